@@ -1,0 +1,37 @@
+PYTHON = .venv/bin/python
+CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+export TMPDIR ?= /tmp
+
+.PHONY: venv test pytest signoff main plots tb-%
+
+venv: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/nutclk.toml
+	@echo "pending (signoff/pending):"
+	@cat signoff/pending
+
+signoff: venv
+	signoff run signoff/nutclk.toml
+
+main: venv
+	signoff sim signoff/nutclk.toml loop --corner tt
+	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.loop/spec/loop/tt
+
+plots: venv
+	signoff sim signoff/nutclk.toml vco --corner tt
+	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.vco/spec/vco/tt
+
+tb-%: venv
+	mkdir -p build/tb/$*/$(CORNER)
+	$(PYTHON) -m nutclk.kit $(CORNER) > build/tb/$*/$(CORNER)/kit.spice
+	{ echo ".include $(HD_SPICE)"; cat circuits/*.spice; } > build/tb/$*/$(CORNER)/cells.spice
+	cd build/tb/$*/$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; tail -n 30 run.log

@@ -1,0 +1,56 @@
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from nutclk import measure, ngspice  # noqa: E402
+
+
+def tuning(folder, target):
+    table = np.genfromtxt(os.path.join(folder, "tuning.csv"), delimiter=",", names=True)
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    for band in np.unique(table["band"]):
+        rows = table[table["band"] == band]
+        axes.plot(rows["vint"], rows["f_mhz"], color=plt.cm.viridis(band / 15), lw=1)
+    axes.axhspan(600, 800, color="0.9", zorder=0)
+    axes.set_xlabel("vint (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("tuning curves, 16 bands, schematic, tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def lock(folder, target, vdd=1.8):
+    names = ["ref_clk", "div_out", "supply", "vint", "vprop", "clk0"]
+    data = ngspice.read_columns(os.path.join(folder, "loop.txt"), names)
+    t = data["scale"]
+    reference = measure.edge_times(t, data["ref_clk"], vdd / 2)
+    divided = measure.edge_times(t, data["div_out"], vdd / 2)
+    times, errors = measure.phase_errors(reference, divided)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
+    top.plot(times * 1e6, errors * 1e12, ".-", ms=2, lw=0.8)
+    top.axhspan(-50, 50, color="0.9", zorder=0)
+    top.set_ylabel("phase error (ps)")
+    top.set_title("lock from a 1 ns phase step, schematic, tt", fontsize=9)
+    bottom.plot(t * 1e6, data["vint"], lw=0.8, label="vint")
+    bottom.plot(t * 1e6, data["vprop"], lw=0.5, label="vprop")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("control (V)")
+    bottom.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+if __name__ == "__main__":
+    folder = sys.argv[1]
+    os.makedirs(os.path.join(ROOT, "doc"), exist_ok=True)
+    if os.path.exists(os.path.join(folder, "tuning.csv")):
+        tuning(folder, os.path.join(ROOT, "doc", "tuning.png"))
+    if os.path.exists(os.path.join(folder, "loop.txt")):
+        lock(folder, os.path.join(ROOT, "doc", "lock.png"))

@@ -1,0 +1,378 @@
+import csv
+import json
+import os
+import re
+import resource
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from nutclk import measure, ngspice  # noqa: E402
+
+BANDS = range(16)
+SWEEP_BAND = 8
+F_TARGET = 800e6
+STEPS_PER_CYCLE = 50
+SETTLE_CYCLES = 5
+COUNT_CYCLES = 13
+LEAST_CYCLES = 10
+LEAST_SWING = 0.05
+BALANCE = 1e-3
+NEXT_BAND_PERIOD = 0.85
+PROBE_PERIOD = 2.5e-9
+SWEEP_FINE = 0.1
+SWEEP_COARSE = 0.2
+DEVICE = "@m.xvco.xc0.xi{side}1.msky130_fd_pr__pfet_01v8[{name}]"
+SIDES = ("a", "b")
+OPERATING = ("vgs", "vds", "vth")
+COLUMNS = ["p0", "n0", "ring"] + [f"{name}_{side}" for side in SIDES for name in OPERATING]
+REGIONS = ("linear", "saturation", "cutoff")
+HD_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"vco bench: {', '.join(missing)} not set")
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+            float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+
+
+def window(vdd):
+    return vdd / 6, 0.264 * vdd, 0.361 * vdd
+
+
+def defined(text, name):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", text, re.I | re.M) is not None
+
+
+def circuit(header, netlist, vdd, loaded=True):
+    text = open(netlist, errors="replace").read()
+    for name in ("vco", "vco_cell", "vco_band"):
+        if not defined(text, name):
+            raise BenchError(f"{netlist} defines no subcircuit {name}")
+    lines = ["* vco with its buffers and bias", f".include {header}", f".include {netlist}"]
+    for name in ("bias",) + (("cml2cmos",) if loaded else ()):
+        if not defined(text, name):
+            raise BenchError(f"{netlist} defines no subcircuit {name}")
+    if not defined(text, "sky130_fd_sc_hd__inv_4"):
+        lines.append(f".include {HD_SPICE}")
+    low, middle, high = window(vdd)
+    lines += [
+        f"vsupply vdd 0 {vdd}",
+        f"vring vdd_ring 0 {vdd}",
+        f"vint vint 0 {middle:.6g}",
+        f"vprop vprop 0 {middle:.6g}",
+        *[f"vb{k} b{k} 0 0" for k in range(4)],
+        "xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd 0 bias",
+        "xvco vint vprop b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 ib_vco vdd_ring 0 vco",
+        "* the other bias outputs feed nmos diodes as in the loop",
+        "xdcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xdcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xdlf ib_lf ib_lf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+    ]
+    if not loaded:
+        lines.append("* no buffers: the operating point does not depend on their gates")
+        lines.append("xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
+        return "\n".join(lines) + "\n"
+    lines += [
+        "xbuf p0 p1 p2 p3 n0 n1 n2 n3 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clkdiv ib_buf vdd 0 cml2cmos",
+        "* each phase drives two inv_4 and 5 fF, the ninth buffer the prescaler",
+        *[f"xl{k}a clk{k} 0 0 vdd vdd o{k}a sky130_fd_sc_hd__inv_4\n"
+          f"xl{k}b clk{k} 0 0 vdd vdd o{k}b sky130_fd_sc_hd__inv_4\ncl{k} clk{k} 0 5f" for k in range(8)],
+        "xldiv clkdiv 0 0 vdd vdd odiv sky130_fd_sc_hd__inv_4",
+        "cldiv clkdiv 0 5f",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def band_lines(vdd, band):
+    return [f"alter vb{k} dc={vdd if band >> k & 1 else 0}" for k in range(4)]
+
+
+def transient_block(name, hint, next_band, first_of_band):
+    """One transient at the present settings. The period estimate in $period comes from
+    the zero crossings of the last run (or from a hint), so the step stays near a fiftieth
+    of a cycle and the record holds about COUNT_CYCLES cycles after SETTLE_CYCLES of start-up.
+    A new band starts from the first point of the last band, a little shorter. A run that
+    caught too few cycles is repeated with the period it measured."""
+    saves = " ".join(["v(p0)", "v(n0)", "i(vring)"]
+                     + [DEVICE.format(side=side, name=name) for side in SIDES for name in OPERATING])
+    lines = []
+    if hint is not None:
+        lines += [f"set period = {hint:.6g}"]
+    elif next_band:
+        lines += ["let shorter = $bandperiod*" + str(NEXT_BAND_PERIOD), 'set period = "$&shorter"']
+    run = [
+        f"let tmax = $period/{STEPS_PER_CYCLE}",
+        f"let tstart = {SETTLE_CYCLES}*$period",
+        f"let tstop = tstart+{COUNT_CYCLES}*$period",
+        "tran $&tmax $&tstop $&tstart $&tmax",
+        f"wrdata {name}.txt {saves}",
+    ]
+    lines += run + [
+        "let diff = v(p0)-v(n0)",
+        "let count = length(diff)",
+        "let last = count-1",
+        "let before = count-2",
+        "let side = diff/(abs(diff)+1e-12)",
+        "let flips = abs(side[1,$&last]-side[0,$&before])",
+        "let crossings = mean(flips)*last/2",
+        "let amplitude = vecmax(abs(diff))",
+        "if crossings > 6",
+        "if amplitude > 0.02",
+        "let measured = 2*(time[$&last]-time[0])/crossings",
+        'set period = "$&measured"',
+        f"if crossings < {2 * LEAST_CYCLES + 3}",
+        *run,
+        "end",
+        "end",
+        "end",
+    ]
+    if first_of_band:
+        lines += ['set bandperiod = "$period"']
+    lines += ["destroy all"]
+    return lines
+
+
+def deck(header, netlist, vdd, points, hints):
+    """points: (name, band, vint, vprop) in run order; hints: period estimates by name."""
+    lines = [circuit(header, netlist, vdd), f".ic v(p0)={vdd} v(n0)={vdd - 0.6}", ".options method=trap",
+             ".control", "set num_threads=1", f"set period = {PROBE_PERIOD}", f"set bandperiod = {PROBE_PERIOD}",
+             "save " + " ".join(["v(p0)", "v(n0)", "i(vring)"]
+                                + [DEVICE.format(side=side, name=name) for side in SIDES for name in OPERATING])]
+    band = None
+    for name, point_band, vint, vprop in points:
+        next_band = band is not None and point_band != band
+        first_of_band = point_band != band
+        if point_band != band:
+            lines += band_lines(vdd, point_band)
+            band = point_band
+        lines += [f"alter vint dc={vint:.6g}", f"alter vprop dc={vprop:.6g}"]
+        lines += transient_block(name, hints.get(name), next_band, first_of_band)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gain_deck(header, netlist, vdd, points):
+    low, middle, high = window(vdd)
+    lines = [circuit(header, netlist, vdd, loaded=False),
+             "* one delay cell at the ring's operating point, loaded by the next cell",
+             "xcode b0 b1 b2 b3 ib_vco g0 g1 g2 g3 t0 t1 t2 t3 vdd_ring 0 vco_band",
+             f"vinp inp 0 dc {vdd} ac 0.5",
+             f"vinn inn 0 dc {vdd} ac -0.5",
+             "xcell inp inn outp outn vint vprop g0 g1 g2 g3 t0 t1 t2 t3 ib_vco vdd_ring 0 vco_cell",
+             "xnext outp outn q1 q2 vint vprop g0 g1 g2 g3 t0 t1 t2 t3 ib_vco vdd_ring 0 vco_cell",
+             ".options method=trap", ".control", "set num_threads=1"]
+    band = None
+    for index, (point_band, vint) in enumerate(points):
+        if point_band != band:
+            lines += band_lines(vdd, point_band)
+            band = point_band
+        lines += [f"alter vint dc={vint:.6g}", f"alter vprop dc={middle:.6g}", "op",
+                  "let common = v(p0)", "let balance = v(p0)-v(n0)",
+                  'set common = "$&common"', 'set balance = "$&balance"',
+                  "alter vinp dc=$common", "alter vinn dc=$common",
+                  "ac lin 1 1meg 1meg",
+                  "let gain = mag(v(outp)-v(outn))",
+                  f'echo "cell {index} gain $&gain common $common balance $balance"',
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def record(folder, name, vdd):
+    """Frequency, ring power, swing, common mode and the integral device's samples of one run,
+    or None for the frequency where the ring did not oscillate."""
+    data = ngspice.read_columns(os.path.join(folder, name + ".txt"), COLUMNS)
+    t = data["scale"]
+    diff = data["p0"] - data["n0"]
+    result = {"name": name, "frequency": None}
+    try:
+        edges = measure.edge_times(t, diff, 0.0)
+    except ValueError:
+        return result
+    if edges.size < LEAST_CYCLES + 1:
+        return result
+    first, last = edges[0], edges[-1]
+    inside = (t >= first) & (t <= last)
+    third = (last - first) / 3
+    early = diff[(t >= first) & (t <= first + third)]
+    late = diff[(t >= last - third) & (t <= last)]
+    if np.ptp(late) < 2 * LEAST_SWING or np.ptp(late) < 0.9 * np.ptp(early):
+        return result
+    result["frequency"] = measure.frequency(edges)
+    result["power"] = measure.average_power(t, data["ring"], vdd, first, last)
+    result["swing"] = float(np.ptp(data["p0"][inside]))
+    result["common"] = float((np.max(data["p0"][inside]) + np.min(data["p0"][inside])) / 2)
+    weights = np.gradient(t)[inside]
+    margins, regions = [], []
+    for side in SIDES:
+        vgs, vds, vth = (data[f"{name}_{side}"][inside] for name in OPERATING)
+        sign = 1.0 if np.median(vgs) >= 0 else -1.0
+        source_gate, source_drain, threshold = sign * vgs, sign * vds, np.abs(vth)
+        overdrive = source_gate - threshold
+        margins.append(float(np.min(overdrive - source_drain)))
+        regions.append(np.where(overdrive <= 0, 2, np.where(source_drain < overdrive, 0, 1)))
+    result["margin"] = min(margins)
+    share = [float(np.sum(weights[regions[0] == index])) for index in range(3)]
+    result["region"] = REGIONS[int(np.argmax(share))]
+    return result
+
+
+def sweep_controls(vdd):
+    """0 to vdd, fine from vdd/3 to 0.8 vdd where the load leaves the linear region and cuts off."""
+    fine_from, fine_to = round(vdd / 3, 1), round(0.8 * vdd, 1)
+    levels = list(np.arange(0.0, fine_from, SWEEP_COARSE)) + list(np.arange(fine_from, fine_to, SWEEP_FINE))
+    levels += list(np.arange(fine_to, vdd, SWEEP_COARSE))
+    levels = sorted({round(float(level), 4) for level in levels if level < vdd - 0.05})
+    return levels + [vdd]
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def tuning_points(vdd):
+    low, middle, high = window(vdd)
+    levels = [low, middle, high]
+    probe = [("probe", BANDS[0], middle, middle)]
+    return probe + [(f"tune_b{band}_v{index}", band, level, middle)
+                     for band in BANDS for index, level in enumerate(levels)], levels
+
+
+def main():
+    header, netlist, folder, vdd, corner = environment()
+    os.makedirs(folder, exist_ok=True)
+    low, middle, high = window(vdd)
+    failures = []
+    figures = {}
+
+    # tuning curves
+    points, levels = tuning_points(vdd)
+    ngspice.run(deck(header, netlist, vdd, points, {"probe": PROBE_PERIOD}), folder, "tuning")
+    points = points[1:]
+    curves = {}
+    results = {}
+    for name, band, vint, vprop in points:
+        results[name] = record(folder, name, vdd)
+        curves.setdefault(band, []).append(results[name]["frequency"])
+    with open(os.path.join(folder, "tuning.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vint", "f_mhz"])
+        for name, band, vint, vprop in points:
+            frequency = results[name]["frequency"]
+            writer.writerow([band, f"{vint:.4f}", "" if frequency is None else f"{frequency / 1e6:.2f}"])
+    silent = [name for name, band, vint, vprop in points if results[name]["frequency"] is None]
+    if silent:
+        failures.append(f"no steady oscillation at {', '.join(silent)}")
+    complete = [band for band in BANDS if None not in curves[band]]
+    table = {band: np.array(curves[band]) for band in complete}
+    if 0 in table:
+        figures["f_low_mhz"] = float(np.min(table[0])) / 1e6
+    if BANDS[-1] in table:
+        figures["f_high_mhz"] = float(np.max(table[BANDS[-1]])) / 1e6
+    pairs = [(band, band + 1) for band in BANDS[:-1] if band in table and band + 1 in table]
+    if len(pairs) == len(BANDS) - 1:
+        shares = []
+        for lower, upper in pairs:
+            span = np.max(table[lower]) - np.min(table[lower])
+            shares.append(100 * (np.max(table[lower]) - np.min(table[upper])) / span)
+        figures["overlap_pct"] = min(shares)
+        for lower, upper in pairs:
+            if not np.all(table[upper] > table[lower]):
+                failures.append(f"frequency does not rise from band {lower} to band {upper}: "
+                                f"{np.round(table[lower] / 1e6, 1)} and {np.round(table[upper] / 1e6, 1)} MHz")
+    margins = [results[f"tune_b{band}_v{len(levels) - 1}"].get("margin") for band in BANDS]
+    if None not in margins:
+        figures["linear_margin_mv"] = 1e3 * min(margins)
+
+    # band for 800 MHz, its gains and the proportional path
+    centre = levels.index(middle)
+    nearest = min(complete, key=lambda band: abs(table[band][centre] - F_TARGET)) if complete else None
+    if nearest is not None:
+        figures["kvi_mhz_per_v"] = (table[nearest][-1] - table[nearest][0]) / (high - low) / 1e6
+        operating = results[f"tune_b{nearest}_v{centre}"]
+
+    # full control sweep in the mid band, then the proportional path
+    controls = sweep_controls(vdd)
+    sweep = [(f"sweep_{index}", SWEEP_BAND, level, level) for index, level in enumerate(controls)]
+    hints = {}
+    if SWEEP_BAND in table:
+        hints[sweep[0][0]] = 0.8 / table[SWEEP_BAND][0]
+    proportional = []
+    if nearest is not None:
+        proportional = [(f"prop_{index}", nearest, middle, level) for index, level in enumerate((low, high))]
+        hints[proportional[0][0]] = 0.9 / table[nearest][0]
+        hints[proportional[1][0]] = 0.9 / table[nearest][-1]
+    ngspice.run(deck(header, netlist, vdd, sweep + proportional, hints), folder, "sweep")
+    found = set()
+    with open(os.path.join(folder, "sweep.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["control", "f_mhz", "region"])
+        for name, band, level, _ in sweep:
+            result = record(folder, name, vdd)
+            if result["frequency"] is not None:
+                found.add(result["region"])
+            writer.writerow([f"{level:.3f}", "" if result["frequency"] is None else
+                             f"{result['frequency'] / 1e6:.2f}", result.get("region", "")])
+    figures["regions"] = len(found)
+    if proportional:
+        ends = [record(folder, name, vdd)["frequency"] for name, *_ in proportional]
+        if None not in ends:
+            figures["kvp_mhz_per_v"] = (ends[1] - ends[0]) / (high - low) / 1e6
+        else:
+            failures.append(f"no steady oscillation in band {nearest} with vprop at a window end")
+
+    # stage gain over bands and the window
+    gains = [(band, level) for band in BANDS for level in (low, middle, high)]
+    log = ngspice.run(gain_deck(header, netlist, vdd, gains), folder, "gain")
+    values, unbalanced = {}, []
+    for match in re.finditer(r"^cell (\d+) gain ([-+0-9.eE]+) common [-+0-9.eE]+ balance ([-+0-9.eE]+)", log, re.M):
+        values[int(match.group(1))] = float(match.group(2))
+        if abs(float(match.group(3))) > BALANCE:
+            unbalanced.append(int(match.group(1)))
+    if unbalanced:
+        failures.append(f"ring operating point not balanced at {len(unbalanced)} gain points")
+    elif len(values) == len(gains):
+        figures["stage_gain"] = min(values.values())
+    else:
+        failures.append(f"stage gain read at {len(values)} of {len(gains)} points")
+
+    for name in ("f_low_mhz", "f_high_mhz", "overlap_pct", "stage_gain", "regions", "linear_margin_mv",
+                 "kvi_mhz_per_v", "kvp_mhz_per_v"):
+        if name in figures:
+            value = figures[name]
+            print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4g}")
+    if nearest is not None and operating["frequency"] is not None:
+        print(f"band_800 = {nearest}")
+        print(f"power_mw = {operating['power'] * 1e3:.4g}")
+    summary = {"corner": corner, "vdd": vdd, "window": [low, middle, high], "figures": figures,
+               "band_800": nearest, "cpu_s": cpu_seconds(),
+               "tuning_mhz": {str(band): [None if f is None else f / 1e6 for f in curves[band]] for band in BANDS},
+               "gains": {f"{band}/{level:.4f}": values.get(index) for index, (band, level) in enumerate(gains)}}
+    if nearest is not None and operating["frequency"] is not None:
+        summary["at_800"] = {key: operating[key] for key in ("frequency", "power", "swing", "common", "margin")}
+    with open(os.path.join(folder, "summary.json"), "w") as handle:
+        json.dump(summary, handle, indent=1)
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, BenchError, ValueError) as failure:
+        print(f"vco bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,153 @@
+import numpy as np
+
+SPUR_FLOOR_DBC = -200.0
+
+
+def _series(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name}: expected a non-empty 1-d array, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: values that are not finite")
+    return array
+
+
+def _times(values, name, least=1):
+    array = _series(values, name)
+    if array.size < least:
+        raise ValueError(f"{name}: {array.size} values, at least {least} needed")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name}: times not strictly increasing")
+    return array
+
+
+def _number(value, name, positive=False):
+    number = float(value)
+    if not np.isfinite(number) or (positive and number <= 0):
+        raise ValueError(f"{name}: {value} is not a finite{' positive' if positive else ''} number")
+    return number
+
+
+def _pair(t, v):
+    t = _times(t, "t", 2)
+    v = _series(v, "v")
+    if t.size != v.size:
+        raise ValueError(f"t and v differ in length: {t.size} and {v.size}")
+    return t, v
+
+
+def edge_times(t, v, level, rising=True):
+    """Times at which v crosses level upward (rising) or downward, interpolated linearly.
+    Samples exactly at the level take no side, so a touch is no edge and a record that
+    starts at the level gives no edge at its first sample."""
+    t, v = _pair(t, v)
+    level = _number(level, "level")
+    side = np.sign(v - level) * (1 if rising else -1)
+    decided = np.flatnonzero(side)
+    before = decided[:-1][(side[decided[:-1]] < 0) & (side[decided[1:]] > 0)]
+    if before.size == 0:
+        raise ValueError(f"v never crosses {level} {'rising' if rising else 'falling'}")
+    after = before + 1
+    fraction = (level - v[before]) / (v[after] - v[before])
+    return t[before] + fraction * (t[after] - t[before])
+
+
+def frequency(edges):
+    """Mean frequency of a clock from its edge times, first to last edge."""
+    edges = _times(edges, "edges", 2)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def _errors(ref_edges, div_edges, period):
+    nearest = np.clip(np.searchsorted(div_edges, ref_edges), 1, max(div_edges.size - 1, 1))
+    later = div_edges[np.minimum(nearest, div_edges.size - 1)] - ref_edges
+    earlier = div_edges[nearest - 1] - ref_edges
+    error = np.where(np.abs(earlier) <= np.abs(later), earlier, later)
+    missing = np.flatnonzero(np.abs(error) >= period / 2)
+    if missing.size:
+        raise ValueError(f"no divider edge within half a period of the reference edge at "
+                         f"{ref_edges[missing[0]]:.6g} s ({missing.size} such edges)")
+    return error
+
+
+def phase_errors(ref_edges, div_edges):
+    """For each reference edge, the nearest divider edge minus the reference edge
+    (positive when the divider lags). Returns (ref_time, error) in seconds."""
+    ref_edges = _times(ref_edges, "ref_edges", 2)
+    div_edges = _times(div_edges, "div_edges")
+    period = (ref_edges[-1] - ref_edges[0]) / (ref_edges.size - 1)
+    return ref_edges.copy(), _errors(ref_edges, div_edges, period)
+
+
+def lock_error(ref_edges, div_edges, last):
+    """Largest absolute phase error over the last `last` reference edges, in seconds.
+    Only those edges need a divider partner; the period comes from all reference edges."""
+    ref_edges = _times(ref_edges, "ref_edges", 2)
+    div_edges = _times(div_edges, "div_edges")
+    if int(last) != last or last < 1:
+        raise ValueError(f"last: {last} is not a positive whole number")
+    if ref_edges.size < last:
+        raise ValueError(f"{ref_edges.size} reference edges, fewer than last = {last}")
+    period = (ref_edges[-1] - ref_edges[0]) / (ref_edges.size - 1)
+    return float(np.max(np.abs(_errors(ref_edges[-int(last):], div_edges, period))))
+
+
+def spur_dbc(edges, f_ref):
+    """Reference spur of a clock from its edge times, in dBc.
+
+    The record is trimmed to its last whole number M of reference periods (N edges,
+    N = M f_clk / f_ref). The time-interval error is tie_k = t_k - (a + b k), with a and b a
+    least-squares line through (k, t_k); its amplitude at f_ref is the direct sum
+    A = 2 |sum_k tie_k exp(-j 2 pi f_ref t_k)| / N. Then beta = 2 pi f_clk A (peak phase
+    deviation, f_clk = 1/b) and the spur is 20 log10(beta / 2) dBc (narrow-band FM, one
+    sideband against the carrier), never below SPUR_FLOOR_DBC. The line absorbs a little of a
+    modulation in phase with it: the level may read low by up to 6/(pi^2 M^2)
+    (0.34 dB at M = 4, under 0.03 dB past 15 periods)."""
+    edges = _times(edges, "edges", 2)
+    f_ref = _number(f_ref, "f_ref", positive=True)
+    ratio = frequency(edges) / f_ref
+    if ratio < 2:
+        raise ValueError(f"clock at {ratio:.3g} times f_ref: the spur aliases, need at least 2")
+    periods = int(np.floor((edges.size + 0.5) / ratio))
+    if periods < 4:
+        raise ValueError(f"edges span {edges.size / ratio:.2f} reference periods, at least 4 needed")
+    count = min(edges.size, int(round(periods * ratio)))
+    kept = edges[-count:] - edges[-count]
+    index = np.arange(count)
+    slope, offset = np.polyfit(index, kept, 1)
+    error = kept - (offset + slope * index)
+    amplitude = 2 * abs(np.sum(error * np.exp(-2j * np.pi * f_ref * kept))) / count
+    beta = 2 * np.pi * amplitude / slope
+    return float(max(20 * np.log10(max(beta / 2, 1e-300)), SPUR_FLOOR_DBC))
+
+
+def average_power(t, current, vdd, t_start, t_stop):
+    """Mean power delivered by a supply source over [t_start, t_stop], in watts:
+    vdd times minus the source's branch current (ngspice counts current into the
+    positive terminal), integrated by trapezoids with the ends interpolated."""
+    t, current = _pair(t, current)
+    vdd = _number(vdd, "vdd", positive=True)
+    t_start, t_stop = _number(t_start, "t_start"), _number(t_stop, "t_stop")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window [{t_start}, {t_stop}] is not inside the record [{t[0]}, {t[-1]}]")
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    power = -vdd * np.interp(times, t, current)
+    span = t_stop - t_start
+    mean = np.trapezoid(power, times) / span
+    magnitude = np.trapezoid(np.abs(power), times) / span
+    if mean < -(1e-12 + 1e-6 * magnitude):
+        raise ValueError(f"mean power {mean:.4g} W is negative: the source absorbs power "
+                         f"(is the current sign or the source wrong?)")
+    return float(mean)
+
+
+def worst(values, key=abs):
+    """The entry of values with the largest key (first one on a tie)."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick the worst from")
+    keys = np.asarray([key(value) for value in values], dtype=float)
+    if not np.all(np.isfinite(keys)):
+        raise ValueError("values whose key is not finite")
+    return values[int(np.argmax(keys))]

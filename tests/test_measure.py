@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from nutclk.measure import (SPUR_FLOOR_DBC, average_power, edge_times, frequency, lock_error,
+                            phase_errors, spur_dbc, worst)
+
+PS = 1e-12
+
+
+def sine(delay=0.37e-9, f=100e6):
+    t = np.arange(0, 50e-9, 5e-12)
+    return t, 0.9 + 0.9 * np.sin(2 * np.pi * f * (t - delay))
+
+
+def square(delay=0.2e-9, period=1.25e-9, ramp=50e-12, cycles=8):
+    corners, levels = [0.0], [0.0]
+    for cycle in range(cycles):
+        start = delay + cycle * period
+        corners += [start, start + ramp, start + period / 2, start + period / 2 + ramp]
+        levels += [0.0, 1.8, 1.8, 0.0]
+    t = np.arange(0, delay + cycles * period, 7e-12)
+    return t, np.interp(t, corners, levels)
+
+
+def test_sine_edges_and_frequency():
+    t, v = sine()
+    rising, falling = edge_times(t, v, 0.9), edge_times(t, v, 0.9, rising=False)
+    assert np.allclose(rising, 0.37e-9 + np.arange(5) * 10e-9, atol=0.1 * PS, rtol=0)
+    assert np.allclose(falling, 5.37e-9 + np.arange(5) * 10e-9, atol=0.1 * PS, rtol=0)
+    assert frequency(rising) == pytest.approx(100e6, rel=1e-3)
+
+
+def test_square_edges_at_half_swing():
+    t, v = square()
+    period = 1.25e-9
+    rising, falling = edge_times(t, v, 0.9), edge_times(t, v, 0.9, rising=False)
+    assert np.allclose(rising, 0.225e-9 + np.arange(8) * period, atol=1e-3 * PS, rtol=0)
+    assert np.allclose(falling, 0.85e-9 + np.arange(8) * period, atol=1e-3 * PS, rtol=0)
+    assert frequency(falling) == pytest.approx(800e6, rel=1e-3)
+
+
+def test_first_sample_and_touch_are_no_edges():
+    t = np.arange(7) * 1e-9
+    assert np.allclose(edge_times(t, [0.9, 1.8, 0, 0.9, 0, 0, 1.8], 0.9), [5.5e-9])
+
+
+def test_phase_error_sign():
+    ref = 1e-6 + np.arange(10) * 20e-9
+    for shift in (30 * PS, -30 * PS):
+        time, error = phase_errors(ref, ref + shift)
+        assert np.array_equal(time, ref)
+        assert np.allclose(error, shift, atol=1e-3 * PS, rtol=0)
+
+
+def test_missing_divider_edge_raises():
+    ref = np.arange(10) * 20e-9
+    with pytest.raises(ValueError, match="no divider edge"):
+        phase_errors(ref, np.delete(ref + 30 * PS, 4))
+
+
+def test_lock_error_picks_worst_of_last():
+    ref = np.arange(10) * 20e-9
+    for tail in ([10 * PS, -40 * PS], [-40 * PS, 10 * PS]):
+        offsets = np.zeros(10)
+        offsets[0] = 100 * PS
+        offsets[-2:] = tail
+        assert lock_error(ref, ref + offsets, 5) == pytest.approx(40 * PS, abs=1e-3 * PS)
+    with pytest.raises(ValueError):
+        lock_error(ref, ref, 11)
+
+
+def clock(peak, count=803, phase=0.0, f_clk=800e6, f_mod=50e6):
+    ideal = 3.1e-6 + np.arange(count) / f_clk
+    return ideal + peak * np.sin(2 * np.pi * f_mod * ideal + phase)
+
+
+def test_spur_of_known_modulation():
+    expected = 20 * np.log10(2 * np.pi * 800e6 * 1 * PS / 2)
+    assert expected == pytest.approx(-51.99, abs=0.01)
+    for phase in (0.0, 1.0, np.pi / 2):
+        assert spur_dbc(clock(1 * PS, phase=phase), 50e6) == pytest.approx(expected, abs=0.2)
+    doubled = spur_dbc(clock(2 * PS), 50e6) - spur_dbc(clock(1 * PS), 50e6)
+    assert doubled == pytest.approx(6.02, abs=0.05)
+
+
+def test_spur_of_clean_clock_is_floor():
+    assert spur_dbc(clock(0.0), 50e6) == SPUR_FLOOR_DBC < -120
+
+
+def test_spur_needs_four_reference_periods():
+    assert spur_dbc(clock(1 * PS, count=64, phase=np.pi / 2), 50e6) == pytest.approx(-51.99, abs=0.2)
+    with pytest.raises(ValueError, match="at least 4"):
+        spur_dbc(clock(1 * PS, count=60), 50e6)
+
+
+def test_average_power_constant_and_pulsed():
+    t = np.linspace(0, 10e-9, 101)
+    assert average_power(t, np.full(t.size, -2e-3), 1.8, 1e-9, 9e-9) == pytest.approx(3.6e-3, rel=1e-9)
+    t = np.array([0, 1.0, 1.001, 2.0, 2.001, 3.0]) * 1e-9
+    current = np.array([0, 0, -10e-3, -10e-3, 0, 0])
+    assert average_power(t, current, 1.8, 0.5e-9, 2.5e-9) == pytest.approx(9e-3, rel=1e-9)
+    assert average_power(t, 0 * current, 1.8, 0.5e-9, 2.5e-9) == 0
+
+
+def test_average_power_rejects_wrong_sign_and_window():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError, match="negative"):
+        average_power(t, np.full(t.size, 2e-3), 1.8, 1e-9, 9e-9)
+    with pytest.raises(ValueError, match="window"):
+        average_power(t, np.full(t.size, -2e-3), 1.8, 1e-9, 11e-9)
+
+
+def test_worst():
+    assert worst([3, -7, 5]) == -7
+    assert worst([3, -7, 5], key=lambda value: value) == 5
+    with pytest.raises(ValueError):
+        worst([])
+
+
+@pytest.mark.parametrize("t, v, reason", [
+    ([0, 1, 2, 3, 4], [0, 1, np.nan, 0, 1], "not finite"),
+    ([0, 2, 1, 3], [0, 1, 0, 1], "increasing"),
+    ([], [], "non-empty"),
+    ([0, 1, 2, 3], [0.5, 0.5, 0.5, 0.5], "never crosses"),
+    ([0, 1, 2], [0, 1, 0, 1], "differ in length"),
+])
+def test_garbled_waveforms_raise(t, v, reason):
+    with pytest.raises(ValueError, match=reason):
+        edge_times(t, v, 0.9)
+
+
+def test_garbled_edges_raise():
+    with pytest.raises(ValueError):
+        frequency([1e-9])
+    with pytest.raises(ValueError):
+        phase_errors([0, 1e-9, np.inf], [0, 1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        lock_error([0, 2e-9, 1e-9], [0, 1e-9, 2e-9], 2)
+    with pytest.raises(ValueError, match="aliases"):
+        spur_dbc(np.arange(20) * 20e-9, 50e6)

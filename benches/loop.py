@@ -20,10 +20,11 @@ STEPS_PER_CYCLE = 50
 
 # trim law of the calibration: code = round(K / dcount), where dcount is the difference of divider
 # counts over 256 reference cycles with vint forced to vlo and to vhi. K is one constant for every
-# corner and N: code 33 (25 uA) at the planned gain of 500 MHz/V over the 0.35 V window at N = 16
-# gives dcount = 256 * 175 / 800 = 56, so K = 33 * 56.
+# corner and N. The plan puts 25 uA at code 33 for 500 MHz/V over the 0.35 V window at N = 16
+# (dcount = 256 * 175 / 800 = 56), and the pump bench at tt gave 23.1 fC/ns at code 33, so
+# K = 33 * 56 * 25 / 23.1.
 TRIM_WINDOW = 256
-TRIM_CONSTANT = 33 * 56
+TRIM_CONSTANT = 2000
 
 
 def environment():

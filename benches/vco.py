@@ -21,6 +21,7 @@ COUNT_CYCLES = 13
 LEAST_CYCLES = 10
 LEAST_SWING = 0.05
 BALANCE = 1e-3
+GAIN_FILE = "gain.txt"
 NEXT_BAND_PERIOD = 0.85
 PROBE_PERIOD = 2.5e-9
 SWEEP_FINE = 0.1
@@ -99,12 +100,14 @@ def band_lines(vdd, band):
     return [f"alter vb{k} dc={vdd if band >> k & 1 else 0}" for k in range(4)]
 
 
-def transient_block(name, hint, next_band, first_of_band):
+def transient_block(name, hint, next_band, first_of_band, extrapolate=False):
     """One transient at the present settings. The period estimate in $period comes from
     the zero crossings of the last run (or from a hint), so the step stays near a fiftieth
     of a cycle and the record holds about COUNT_CYCLES cycles after SETTLE_CYCLES of start-up.
-    A new band starts from the first point of the last band, a little shorter. A run that
-    caught too few cycles is repeated with the period it measured."""
+    A new band starts from the first point of the last band, a little shorter; the third
+    point of a band extrapolates the ratio of the first two twice, because the frequency
+    falls faster toward vhi. A run that caught too few cycles is repeated with the period
+    it measured."""
     saves = " ".join(["v(p0)", "v(n0)", "i(vring)"]
                      + [DEVICE.format(side=side, name=name) for side in SIDES for name in OPERATING])
     lines = []
@@ -112,6 +115,8 @@ def transient_block(name, hint, next_band, first_of_band):
         lines += [f"set period = {hint:.6g}"]
     elif next_band:
         lines += ["let shorter = $bandperiod*" + str(NEXT_BAND_PERIOD), 'set period = "$&shorter"']
+    elif extrapolate:
+        lines += ["let longer = $period*($period/$bandperiod)^2", 'set period = "$&longer"']
     run = [
         f"let tmax = $period/{STEPS_PER_CYCLE}",
         f"let tstart = {SETTLE_CYCLES}*$period",
@@ -144,8 +149,9 @@ def transient_block(name, hint, next_band, first_of_band):
     return lines
 
 
-def deck(header, netlist, vdd, points, hints):
-    """points: (name, band, vint, vprop) in run order; hints: period estimates by name."""
+def deck(header, netlist, vdd, points, hints, extrapolated=()):
+    """points: (name, band, vint, vprop) in run order; hints: period estimates by name;
+    extrapolated: names of points whose estimate extends the trend of their band."""
     lines = [circuit(header, netlist, vdd), f".ic v(p0)={vdd} v(n0)={vdd - 0.6}", ".options method=trap",
              ".control", "set num_threads=1", f"set period = {PROBE_PERIOD}", f"set bandperiod = {PROBE_PERIOD}",
              "save " + " ".join(["v(p0)", "v(n0)", "i(vring)"]
@@ -158,7 +164,7 @@ def deck(header, netlist, vdd, points, hints):
             lines += band_lines(vdd, point_band)
             band = point_band
         lines += [f"alter vint dc={vint:.6g}", f"alter vprop dc={vprop:.6g}"]
-        lines += transient_block(name, hints.get(name), next_band, first_of_band)
+        lines += transient_block(name, hints.get(name), next_band, first_of_band, name in extrapolated)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -184,7 +190,7 @@ def gain_deck(header, netlist, vdd, points):
                   "alter vinp dc=$common", "alter vinn dc=$common",
                   "ac lin 1 1meg 1meg",
                   "let gain = mag(v(outp)-v(outn))",
-                  f'echo "cell {index} gain $&gain common $common balance $balance"',
+                  f'echo "cell {index} gain $&gain common $common balance $balance" >> {GAIN_FILE}',
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -261,7 +267,8 @@ def main():
 
     # tuning curves
     points, levels = tuning_points(vdd)
-    ngspice.run(deck(header, netlist, vdd, points, {"probe": PROBE_PERIOD}), folder, "tuning")
+    last = [name for name, *_ in points if name.endswith(f"_v{len(levels) - 1}")]
+    ngspice.run(deck(header, netlist, vdd, points, {"probe": PROBE_PERIOD}, last), folder, "tuning")
     points = points[1:]
     curves = {}
     results = {}
@@ -337,9 +344,14 @@ def main():
 
     # stage gain over bands and the window
     gains = [(band, level) for band in BANDS for level in (low, middle, high)]
-    log = ngspice.run(gain_deck(header, netlist, vdd, gains), folder, "gain")
+    written = os.path.join(folder, GAIN_FILE)
+    if os.path.exists(written):
+        os.remove(written)
+    ngspice.run(gain_deck(header, netlist, vdd, gains), folder, "gain")
+    text = open(written).read() if os.path.exists(written) else ""
     values, unbalanced = {}, []
-    for match in re.finditer(r"^cell (\d+) gain ([-+0-9.eE]+) common [-+0-9.eE]+ balance ([-+0-9.eE]+)", log, re.M):
+    pattern = r"^cell (\d+) gain ([-+0-9.eE]+) common [-+0-9.eE]+ balance ([-+0-9.eE]+)$"
+    for match in re.finditer(pattern, text, re.M):
         values[int(match.group(1))] = float(match.group(2))
         if abs(float(match.group(3))) > BALANCE:
             unbalanced.append(int(match.group(1)))

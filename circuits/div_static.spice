@@ -16,7 +16,7 @@ xsel nsel1 t b vss vss vdd vdd g sky130_fd_sc_hd__mux2_1 ; smallest, g is high i
 xmc clk g vss vss vdd vdd mc sky130_fd_sc_hd__dfxtp_1 ; mc comes straight from a flop and settles a whole prescaler cycle before it is sampled
 
 * output
-xout clk a vss vss vdd vdd out sky130_fd_sc_hd__dfxtp_2 ; double drive for the pfd, the lock counter and their wiring
+xout clk a vss vss vdd vdd out sky130_fd_sc_hd__dfxtp_4 ; fourfold drive, so the pfd sees a divider edge about as sharp as the reference
 
 * wiring
 cw_clk clk vss 5f

@@ -1,7 +1,13 @@
 .subckt pfd ref div en up upb dn dnb vdd vss
+* input buffers
+xinref ref vss vss vdd vdd refi sky130_fd_sc_hd__clkbuf_1 ; same cell on both inputs, so both flops see the same clock edge
+xindiv div vss vss vdd vdd divi sky130_fd_sc_hd__clkbuf_1 ; matches xinref
+cw_refi refi vss 2f
+cw_divi divi vss 2f
+
 * flops and reset
-xffup ref vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1 ; up flop
-xffdn div vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1 ; dn flop
+xffup refi vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1 ; up flop
+xffdn divi vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1 ; dn flop
 xboth qup qdn vss vss vdd vdd both sky130_fd_sc_hd__nand2_1 ; both set
 xdelay1 both vss vss vdd vdd bothd1 sky130_fd_sc_hd__clkdlybuf4s25_1 ; with the next cell 180 ps at ff_cold
 xdelay2 bothd1 vss vss vdd vdd bothd sky130_fd_sc_hd__clkbuf_1 ; second part of the reset delay

@@ -12,17 +12,17 @@ vc3 c3 0 0
 vc4 c4 0 0
 vc5 c5 0 0
 
-* bias outputs as pmos mirrors of a 10 ua reference
-iref g 0 10u
-xmref g g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbpu ibpu g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbpd ibpd g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbpb ibpb g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbiu ibiu g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbid ibid g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbib ibib g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbpr ibpr g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbir ibir g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
+* bias blocks as in the loop, unused outputs loaded by nmos diodes
+xbias0 bvco0 bbuf0 ibpu ibpd ibpb vddb 0 bias
+xdvco0 bvco0 bvco0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xdbuf0 bbuf0 bbuf0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xbias1 bvco1 bbuf1 ibiu ibid ibib vddb 0 bias
+xdvco1 bvco1 bvco1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xdbuf1 bbuf1 bbuf1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xbias2 bvco2 bbuf2 ibpr ibir bspare vddb 0 bias
+xdvco2 bvco2 bvco2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xdbuf2 bbuf2 bbuf2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xdbspare bspare bspare 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 * one copy with up held, one with dn held, one with both held as during the reset overlap
 xpu vdd 0 0 vdd c0 c1 c2 c3 c4 c5 opu vref ibpu vdd 0 cp_prop

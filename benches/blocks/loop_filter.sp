@@ -7,12 +7,10 @@ vsup vdd 0 {vdd}
 vbsup vddb 0 {vdd}
 vlog vdd_lf 0 {vdd}
 
-* bias outputs as pmos mirrors of a 10 ua reference
-iref g 0 10u
-xmref g g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmba iba g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbb ibb g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbc ibc g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
+* bias blocks as in the loop, unused outputs loaded by nmos diodes
+xbias0 bvco0 bbuf0 iba ibb ibc vddb 0 bias
+xdvco0 bvco0 bvco0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xdbuf0 bbuf0 bbuf0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 * a: vint held, current into vprop and vref, on its own supply for power
 vforce_a fa 0 0

@@ -24,11 +24,9 @@ vc2 c2 0 0
 vc3 c3 0 0
 vc4 c4 0 0
 vc5 c5 0 {vdd}
-iref g 0 10u
-xmref g g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbp ibp g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbi ibi g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
-xmbl ibl g vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2
+xbias bvco bbuf ibp ibi ibl vddb 0 bias
+xdvco bvco bvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xdbuf bbuf bbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xcpp up upb dn dnb c0 c1 c2 c3 c4 c5 op vref ibp vdd 0 cp_prop
 xcpi up upb dn dnb c0 c1 c2 c3 c4 c5 oi ibi vdd 0 cp_int
 vmp op vprop 0

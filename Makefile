@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 export TMPDIR ?= /tmp
 
-.PHONY: venv test pytest signoff main plots tb-%
+.PHONY: venv test signoff main plots drift tb-%
 
 venv: .venv/done
 
@@ -35,3 +35,6 @@ tb-%: venv
 	$(PYTHON) -m nutclk.kit $(CORNER) > build/tb/$*/$(CORNER)/kit.spice
 	{ echo ".include $(HD_SPICE)"; cat circuits/*.spice; } > build/tb/$*/$(CORNER)/cells.spice
 	cd build/tb/$*/$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; tail -n 30 run.log
+
+drift: venv
+	$(PYTHON) benches/drift.py build/drift | tee build/drift.md

@@ -31,8 +31,6 @@ SIDES = ("a", "b")
 OPERATING = ("vgs", "vds", "vth")
 COLUMNS = ["p0", "n0", "ring"] + [f"{name}_{side}" for side in SIDES for name in OPERATING]
 REGIONS = ("linear", "saturation", "cutoff")
-HD_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
 class BenchError(RuntimeError):
@@ -62,11 +60,9 @@ def circuit(header, netlist, vdd, loaded=True):
         if not defined(text, name):
             raise BenchError(f"{netlist} defines no subcircuit {name}")
     lines = ["* vco with its buffers and bias", f".include {header}", f".include {netlist}"]
-    for name in ("bias",) + (("cml2cmos",) if loaded else ()):
+    for name in ("bias", "sky130_fd_sc_hd__inv_4") + (("cml2cmos",) if loaded else ()):
         if not defined(text, name):
             raise BenchError(f"{netlist} defines no subcircuit {name}")
-    if not defined(text, "sky130_fd_sc_hd__inv_4"):
-        lines.append(f".include {HD_SPICE}")
     low, middle, high = window(vdd)
     lines += [
         f"vsupply vdd 0 {vdd}",
@@ -137,7 +133,7 @@ def transient_block(name, hint, next_band, first_of_band, extrapolate=False):
         "if amplitude > 0.02",
         "let measured = 2*(time[$&last]-time[0])/crossings",
         'set period = "$&measured"',
-        f"if crossings < {2 * LEAST_CYCLES + 3}",
+        f"if crossings < {2 * LEAST_CYCLES + 2}",
         *run,
         "end",
         "end",
@@ -223,12 +219,9 @@ def record(folder, name, vdd):
     weights = np.gradient(t)[inside]
     margins, regions = [], []
     for side in SIDES:
-        vgs, vds, vth = (data[f"{name}_{side}"][inside] for name in OPERATING)
-        sign = 1.0 if np.median(vgs) >= 0 else -1.0
-        source_gate, source_drain, threshold = sign * vgs, sign * vds, np.abs(vth)
-        overdrive = source_gate - threshold
-        margins.append(float(np.min(overdrive - source_drain)))
-        regions.append(np.where(overdrive <= 0, 2, np.where(source_drain < overdrive, 0, 1)))
+        region, margin = measure.load_regions(*(data[f"{name}_{side}"][inside] for name in OPERATING))
+        margins.append(margin)
+        regions.append(region)
     result["margin"] = min(margins)
     share = [float(np.sum(weights[regions[0] == index])) for index in range(3)]
     result["region"] = REGIONS[int(np.argmax(share))]
@@ -292,11 +285,7 @@ def main():
         figures["f_high_mhz"] = float(np.max(table[BANDS[-1]])) / 1e6
     pairs = [(band, band + 1) for band in BANDS[:-1] if band in table and band + 1 in table]
     if len(pairs) == len(BANDS) - 1:
-        shares = []
-        for lower, upper in pairs:
-            span = np.max(table[lower]) - np.min(table[lower])
-            shares.append(100 * (np.max(table[lower]) - np.min(table[upper])) / span)
-        figures["overlap_pct"] = min(shares)
+        figures["overlap_pct"] = measure.band_overlap([table[band] for band in BANDS])
         for lower, upper in pairs:
             if not np.all(table[upper] > table[lower]):
                 failures.append(f"frequency does not rise from band {lower} to band {upper}: "

@@ -36,3 +36,235 @@ Ionization Dose Test of a 3GHz Voltage-Controlled-Oscillator* (section III.A).
    * - dose-induced threshold shifts
      - process, supply and temperature corners
      - the same sensitivities of equations 5, 9, 12 and 13
+
+Ports
+-----
+
+The top level circuits/nutclk.spice closes the loop. Until the control logic is built, its codes are
+ports of the top level, set by the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - ref_clk
+     - in
+     - 50 MHz CMOS reference
+   * - en
+     - in
+     - PFD enable, high active
+   * - force, sel1, sel0
+     - in
+     - force vint to a ladder tap (00 vmid, 01 vlo, 10 vhi, 11 vmid)
+   * - b3 to b0
+     - in
+     - band code, b3 the most significant bit
+   * - c5 to c0
+     - in
+     - trim code of both pumps, c5 the most significant bit
+   * - nsel2 to nsel0
+     - in
+     - N − 12, 0 to 4
+   * - div_rst
+     - in
+     - synchronous divider reset, high active
+   * - clk0 to clk7
+     - out
+     - phase k lags phase 0 by k × 45°; each drives two sky130_fd_sc_hd__inv_4 inputs and 5 fF
+   * - div_out
+     - out
+     - divided clock at the PFD
+
+Operation
+---------
+
+The ring's integral and proportional control devices sit in parallel with the diode device of each
+symmetric load, so the frequency falls as either control rises. The PFD's up output (reference ahead)
+therefore drives the pumps' dn inputs. The band code is chosen with vint forced to vmid, and the trim
+code is set by the trim law code = round(K/Δcount) with K = 2000, where Δcount is the difference of
+divider counts over 256 reference cycles with vint forced to vlo and to vhi. The integral window is vlo
+to vhi, vdd/6 to 0.361·vdd.
+
+Ring oscillator
+---------------
+
+Schematic, vco bench (signoff sim signoff/nutclk.toml vco), with the buffer bank and the bias block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band 0 at vhi, band 15 at vlo (MHz)
+     - 417.3, 1525
+     - 331.7, 1120
+     - 548.4, 2064
+   * - smallest band overlap (% of span)
+     - 42.9
+     - 35.4
+     - 46.0
+   * - smallest stage gain
+     - 2.53
+     - 1.97
+     - 2.90
+   * - load regions that oscillate (band 8)
+     - 3
+     - 3
+     - 3
+   * - linear margin of the integral device at vhi (mV)
+     - 148
+     - 282
+     - 110
+   * - Kvi, Kvp in the 800 MHz band (MHz/V)
+     - −352, −352
+     - −220, −220
+     - −534, −535
+   * - band for 800 MHz, its frequency at vmid (MHz)
+     - 4, 767.7
+     - 9, 809.0
+     - 1, 763.2
+   * - ring power at 800 MHz (mW)
+     - 2.61
+     - 2.88
+     - 2.50
+   * - single-ended swing, common mode at p0 (mV, V)
+     - 239, 1.67
+     - 206, 1.59
+     - 250, 1.76
+
+The tuning curves at tt are in tuning.png. The integral gain stays under the planned −500 MHz/V, and the
+band span (103 to 137 MHz at tt) under the planned 150 MHz, because both follow the frequency of band 0,
+which the ff_cold range limit caps. At ss, 1.71 V, −40 °C, a crossing run outside sign-off, the integral
+device leaves its linear region near vint = 0.45 V.
+
+Closed loop
+-----------
+
+Schematic, loop bench (signoff sim signoff/nutclk.toml loop), every analog block on transistors, N = 16,
+from the preset band, integral voltage and trim code with the reference 1 ns ahead, for 2.5 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, trim code
+     - 4, 51
+     - 9, 63 (clamped)
+     - 1, 32
+   * - largest phase error, last 20 reference cycles (ps)
+     - 35.8
+     - 81.2
+     - 25.1
+   * - reference spur (dBc)
+     - −62.0
+     - −63.1
+     - −60.2
+   * - supply power (mW)
+     - 8.35
+     - 7.56
+     - 9.75
+
+The lock transient at tt is in lock.png. At ss_hot the trim code clamps at 63 because of the low ring
+gain, so the crossover and the integral tail are slower than planned and the error has not settled
+under 50 ps after 2.5 µs. The spur figure is taken from the edge times of clk0 in the last 20 reference
+cycles of a noiseless run. It is a deterministic spur, not a random jitter figure.
+
+Blocks
+------
+
+Schematic, block benches (make tb-BLOCK CORNER=...).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - bias
+     - ib_vco, ib_buf, each 10 µA output (µA)
+     - 39.9, 19.9, 10.0
+     - 32.0, 15.9, 8.0
+     - 49.8, 24.8, 12.5
+   * - bias
+     - power (µW)
+     - 220
+     - 167
+     - 288
+   * - cml2cmos
+     - delay rise, fall (ps)
+     - 227, 211
+     - 267, 261
+     - 189, 171
+   * - cml2cmos
+     - duty of clk0 (%)
+     - 48.7
+     - 49.6
+     - 48.6
+   * - cml2cmos
+     - bank power (mW)
+     - 4.73
+     - 3.79
+     - 5.90
+   * - pfd
+     - reset overlap (ps)
+     - 594
+     - 827
+     - 440
+   * - cp_prop
+     - UP, DN at code 33 (µA)
+     - 24.26, 24.60
+     - 24.49, 25.18
+     - 24.20, 23.95
+   * - cp_int
+     - UP, DN at code 33 (µA)
+     - 3.293, 3.293
+     - 3.371, 3.372
+     - 3.217, 3.217
+   * - cp_int
+     - UP/DN mismatch over the window (%)
+     - −0.01
+     - −0.01
+     - −0.01
+   * - loop_filter
+     - vlo, vmid, vhi (V)
+     - 0.300, 0.475, 0.650
+     - 0.285, 0.451, 0.618
+     - 0.315, 0.499, 0.683
+   * - loop_filter
+     - vref output resistance at 10 MHz (Ω)
+     - 279
+     - 433
+     - 184
+   * - loop_filter
+     - Rp (kΩ), Ci (pF), Cp (pF)
+     - 12.0, 11.2, 1.30
+     - 14.2, 12.5, 1.46
+     - 10.1, 10.0, 1.15
+   * - div_tspc, div_static
+     - highest input frequency that divides correctly (GHz)
+     - 3.5
+     - 2.8
+     - 4.5
+   * - div_tspc, div_static
+     - power at 800 MHz (µW)
+     - 118
+     - 109
+     - 130
+
+The PFD and divider figures at ss_hot and ff_cold were measured before the PFD input buffers and the
+dfxtp_4 output flop were added. Both benches were run again at tt after the change, with the same
+overlap (594 ps) and ratios (16 and 12), a path offset of 4.2 ps and divider power of 119 µW. The buffer bank's delay mismatch is
+1.86 ps σ at tt with a pulse input, over the 1.4 ps budget, from a 10-seed mismatch run outside
+sign-off. No layout is drawn, so there is no extracted figure yet.

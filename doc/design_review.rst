@@ -132,3 +132,69 @@ Plan review
      - With the real 0.86 ns overlap at ss_hot the spur is about −42 to −48 dBc, not −60.
      - Budget restated, still 7 dB inside −35 dBc.
      - loop row spur at each corner
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, again without simulation, raised six cases.
+Each was checked against the blocks built so far. The first was simulated; the other five concern the
+logic and the model, which are not built yet, so their rules stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - One calibration does not hold lock over supply. Calibrated at 1.71 V (tt, 27 °C) the loop picks
+       band 6. At 1.89 V the integral window of that band spans 912 to 1028 MHz, so 800 MHz is out of
+       reach and lock is lost. Calibrated at 1.89 V (band 3), the window at 1.71 V spans 560 to
+       691 MHz. The ring's frequency moves by about 1.4 GHz/V of supply, mostly through the gate drive
+       of the band segments and control devices, which are referred to vss while their sources sit at
+       vdd. Temperature holds: calibrated at −40 °C the window at 125 °C still spans 765 to 846 MHz,
+       and calibrated at 125 °C the window at −40 °C spans 713 to 901 MHz.
+     - Not fixed yet. The segment gates and the control references must track the supply (a
+       replica bias that holds the load conductance), and the remaining drift must fit inside the
+       window with margin.
+     - make drift (schematic, tt process); pending: drift_supply
+   * - 2
+     - serious
+     - At ff_cold with N = 12 the band search ends at band 0 with the count still fast at vmid, and
+       stops in a calibration error although the loop could lock there with vint above vmid.
+     - At an end band, an error is reported only if the count at vlo or vhi shows the target outside
+       that band. Lock time runs at N = 12 and 16 at every corner.
+     - pending: nutclk_ctrl, nutclk:spec:lock_time
+   * - 3
+     - serious
+     - A trim constant refitted at each corner hides the bandwidth error that the trim leaves, because
+       the chip has one constant.
+     - One trim constant for every corner and N. The loop bench already derives its preset code from
+       one constant (code = round(K/Δcount), K = 2000); the model and the logic must read that same value.
+     - loop bench at every corner; pending: model, nutclk_ctrl
+   * - 4
+     - serious
+     - If div_out stops while locked, every lock window and the watchdog stop with it, so lock stays
+       high with no output clock, and a calibration step waits for ever.
+     - A timeout in the ref_clk domain on the done toggle after each window, taken as loss of lock, or as
+       a calibration error during calibration. Tested with div_out stopped in both states.
+     - pending: nutclk_ctrl
+   * - 5
+     - serious
+     - A write of nsel or enable while not locked is ignored, and after a reference pause without
+       auto_relock only rst_n restarts the loop.
+     - A write to nsel or enable restarts the sequence from the configuration copy in every state.
+       Tested with a write in each state.
+     - pending: nutclk_ctrl
+   * - 6
+     - serious
+     - Resetting the divider at every count window also hits the lock-detection windows, which puts
+       a 10 ns phase error on the PFD every 1.28 µs.
+     - The divider is reset only for calibration counts and once before the PFD is enabled, never while
+       it is enabled. The loop bench resets the divider only before the enable. The logic bench must
+       assert the rule.
+     - pending: nutclk_ctrl

@@ -151,3 +151,31 @@ def worst(values, key=abs):
     if not np.all(np.isfinite(keys)):
         raise ValueError("values whose key is not finite")
     return values[int(np.argmax(keys))]
+
+
+def band_overlap(curves):
+    """Smallest overlap of adjacent bands in percent of the lower band's span. Each curve holds
+    one band's frequencies over the integral window; bands are in rising order."""
+    if len(curves) < 2:
+        raise ValueError("band_overlap needs at least two bands")
+    shares = []
+    for lower, upper in zip(curves[:-1], curves[1:]):
+        lower, upper = _series(lower, "lower band"), _series(upper, "upper band")
+        span = np.max(lower) - np.min(lower)
+        if span <= 0:
+            raise ValueError("a band with no span")
+        shares.append(100 * (np.max(lower) - np.min(upper)) / span)
+    return float(min(shares))
+
+
+def load_regions(vgs, vds, vth):
+    """Region of a pfet at each sample (0 linear, 1 saturation, 2 cutoff) and its linear margin,
+    the smallest (Vsg - |Vt|) - Vsd, from its operating-point vectors as ngspice reports them."""
+    vgs, vds, vth = (_series(vector, name) for vector, name in ((vgs, "vgs"), (vds, "vds"), (vth, "vth")))
+    if not len(vgs) == len(vds) == len(vth):
+        raise ValueError("operating-point vectors of unequal length")
+    sign = 1.0 if np.median(vgs) >= 0 else -1.0
+    overdrive = sign * vgs - np.abs(vth)
+    source_drain = sign * vds
+    regions = np.where(overdrive <= 0, 2, np.where(source_drain < overdrive, 0, 1))
+    return regions, float(np.min(overdrive - source_drain))

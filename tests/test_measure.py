@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from nutclk import measure
 from nutclk.measure import (SPUR_FLOOR_DBC, average_power, edge_times, frequency, lock_error,
                             phase_errors, spur_dbc, worst)
 
@@ -138,3 +139,48 @@ def test_garbled_edges_raise():
         lock_error([0, 2e-9, 1e-9], [0, 1e-9, 2e-9], 2)
     with pytest.raises(ValueError, match="aliases"):
         spur_dbc(np.arange(20) * 20e-9, 50e6)
+
+
+def test_band_overlap_known_and_worst_in_both_orders():
+    # spans of 100 MHz; overlaps of 30 and 60 MHz
+    first = [[600e6, 700e6], [670e6, 770e6], [710e6, 810e6]]
+    assert measure.band_overlap(first) == pytest.approx(30.0)
+    second = [[600e6, 700e6], [640e6, 740e6], [710e6, 810e6]]
+    assert measure.band_overlap(second) == pytest.approx(30.0)
+
+
+def test_band_overlap_gap_is_negative():
+    assert measure.band_overlap([[600e6, 700e6], [720e6, 820e6]]) == pytest.approx(-20.0)
+
+
+def test_band_overlap_garbled():
+    with pytest.raises(ValueError):
+        measure.band_overlap([[600e6, 700e6]])
+    with pytest.raises(ValueError):
+        measure.band_overlap([[600e6, 600e6], [650e6, 700e6]])
+    with pytest.raises(ValueError):
+        measure.band_overlap([[600e6, np.nan], [650e6, 700e6]])
+
+
+def test_load_regions_known_points():
+    # pfet as ngspice reports it: vgs, vds and vth negative
+    vgs = np.array([-1.3, -1.3, -0.3])
+    vds = np.array([-0.2, -0.9, -0.5])
+    vth = np.array([-0.5, -0.5, -0.5])
+    regions, margin = measure.load_regions(vgs, vds, vth)
+    assert list(regions) == [0, 1, 2]
+    # overdrive 0.8, 0.8, -0.2 less source-drain 0.2, 0.9, 0.5
+    assert margin == pytest.approx(-0.7)
+
+
+def test_load_regions_margin_sign():
+    regions, margin = measure.load_regions([-1.2, -1.2], [-0.3, -0.1], [-0.5, -0.5])
+    assert list(regions) == [0, 0]
+    assert margin == pytest.approx(0.4)
+
+
+def test_load_regions_garbled():
+    with pytest.raises(ValueError):
+        measure.load_regions([-1.2, -1.2], [-0.3], [-0.5, -0.5])
+    with pytest.raises(ValueError):
+        measure.load_regions([], [], [])

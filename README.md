@@ -19,7 +19,29 @@ ref_clk ─► PFD ─┬─► cp_int ─► vint (Ci) ────────
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no layout is drawn yet) and names the sign-off bench that
+made it, run by `signoff sim signoff/nutclk.toml BENCH --corner CORNER`. The ff_cold loop figures come
+from the same bench, benches/loop.py, started by hand with that corner's kit models and the same
+blocks. Rows not yet met or not yet
+built are listed in signoff/pending.
+
+| row | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| lowest frequency of band 0 (MHz) | ≤ 600 | 417.3 | 331.7 | 548.4 | vco |
+| highest frequency of band 15 (MHz) | ≥ 800 | 1525 | 1120 | 2064 | vco |
+| smallest band overlap (% of span) | ≥ 10 | 42.9 | 35.4 | 46.0 | vco |
+| smallest stage gain | ≥ 1.414 | 2.53 | 1.97 | 2.90 | vco |
+| load regions that oscillate | 3 | 3 | 3 | 3 | vco |
+| integral device linear margin at vhi (mV) | ≥ 0 | 148 | 282 | 110 | vco |
+| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 35.8 | 81.2 (missed) | 25.1 | loop |
+| reference spur (dBc) | ≤ −35 | −62.0 | −63.1 | −60.2 | loop |
+| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.35 | 7.56 | 9.75 | loop |
+
+Other figures of the same runs: integral and proportional gain −352 MHz/V at tt (−220 at ss_hot, −534
+at ff_cold), band 4 at tt, band 9 at ss_hot and band 1 at ff_cold for 800 MHz. The loop bench ran its
+preset search and the 2.5 µs closed-loop transient in 13 to 19 minutes a corner on one thread (tt
+13.7, ss_hot 13.6, ff_cold 19.1 minutes of wall time with other work on the machine), under the
+25 minutes above which the two-run substitute would take its place.
 
 ## Use
 
@@ -40,7 +62,9 @@ the project), GNU make, and Python 3.11 with venv. The SKY130 PDK is read from `
 
 Single blocks have short benches in benches/blocks, run at a corner by `make tb-BLOCK CORNER=tt`
 (vco, cml2cmos, bias, pfd, cp, loop_filter, div). One sign-off bench runs alone by
-`signoff sim signoff/nutclk.toml BENCH --corner tt`.
+`signoff sim signoff/nutclk.toml BENCH --corner tt`. `make drift` calibrates the ring at one end of
+the supply or temperature range and reports whether the integral window of the chosen band still holds
+800 MHz at the other end; its last results are in the design review.
 
 ## Layout of the project
 

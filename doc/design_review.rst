@@ -154,9 +154,9 @@ logic and the model, which are not built yet, so their rules stand in the pendin
      - One calibration does not hold lock over supply. Calibrated at 1.71 V (tt, 27 °C) the loop picks
        band 6. At 1.89 V the integral window of that band spans 912 to 1028 MHz, so 800 MHz is out of
        reach and lock is lost. Calibrated at 1.89 V (band 3), the window at 1.71 V spans 560 to
-       691 MHz. The ring's frequency moves by about 1.4 GHz/V of supply, mostly through the gate drive
-       of the band segments and control devices, which are referred to vss while their sources sit at
-       vdd. Temperature holds: calibrated at −40 °C the window at 125 °C still spans 765 to 846 MHz,
+       691 MHz. The gates of the band segments and control devices are referred to vss while
+       their sources sit at vdd, so their drive grows with the supply; no run here has separated the
+       parts of the shift. Temperature holds: calibrated at −40 °C the window at 125 °C still spans 765 to 846 MHz,
        and calibrated at 125 °C the window at −40 °C spans 713 to 901 MHz.
      - Not fixed yet. The segment gates and the control references must track the supply (a
        replica bias that holds the load conductance), and the remaining drift must fit inside the

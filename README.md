@@ -39,9 +39,15 @@ built are listed in signoff/pending.
 
 Other figures of the same runs: integral and proportional gain −352 MHz/V at tt (−220 at ss_hot, −534
 at ff_cold), band 4 at tt, band 9 at ss_hot and band 1 at ff_cold for 800 MHz. The loop bench ran its
-preset search and the 2.5 µs closed-loop transient in 13 to 19 minutes a corner on one thread (tt
-13.7, ss_hot 13.6, ff_cold 19.1 minutes of wall time with other work on the machine), under the
-25 minutes above which the two-run substitute would take its place.
+preset search and the 2.5 µs closed-loop transient in 13 to 19 minutes a corner on one thread with the
+faster ngspice 45 build of the design machine (tt 13.7, ss_hot 13.6, ff_cold 19.1 minutes of wall time
+with other work running). CI runs the stock ngspice 45 build, which took 161 s for the loop bench's
+60 ns open-loop probe at tt where the faster build took 51 s. In the first CI attempt on a clean clone,
+with all six bench runs in parallel, the preset and probe took about 9 minutes and the 2.5 µs transient
+had not finished after 21 more, when the 30-minute limit stopped it. The transistor loop therefore takes
+over 25 minutes a corner in CI, which is where the plan puts the specification's two-run substitute in
+its place. The substitute is not built yet (signoff/pending), and meanwhile the loop bench has a 90-minute
+limit and the vco bench, which took 28 minutes at tt in the same attempt, a 60-minute one.
 
 ## Use
 

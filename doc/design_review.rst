@@ -108,7 +108,9 @@ Plan review
        two-run substitute.
      - 1 ns phase step for 2.5 µs, the loop bench measures only what the comparison needs, and above
        25 minutes a corner the two-run substitute takes its place.
-     - loop bench run time per corner, recorded in README.
+     - loop bench run time per corner, recorded in README: 13.6 to 19.1 minutes with the faster
+       ngspice build of the design machine, over 25 minutes with the stock build of CI. pending:
+       loop_two_run_substitute
    * - 14
      - minor
      - −98 dBc/Hz at 1 MHz from a 3 mW ring is beyond equation 16.

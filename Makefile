@@ -23,7 +23,7 @@ signoff: venv
 	signoff run signoff/nutclk.toml
 
 main: venv
-	signoff sim signoff/nutclk.toml loop --corner tt
+	NUTCLK_LOOP_RUN=whole signoff sim signoff/nutclk.toml loop --corner tt
 	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.loop/spec/loop/tt
 
 plots: venv

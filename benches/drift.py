@@ -37,7 +37,7 @@ def main(folder):
     print("|---|---|---|---|---|---|---|")
     for name, (vdd, temp), (later_vdd, later_temp) in CASES:
         run = os.path.join(folder, name)
-        band, vint, _, _ = loop.preset(header(folder, vdd, temp), netlist, os.path.join(run, "calibrate"), vdd)
+        band, vint, _, _, _ = loop.preset(header(folder, vdd, temp), netlist, os.path.join(run, "calibrate"), vdd)
         low, middle, high = loop.window(later_vdd)
         later = header(folder, later_vdd, later_temp)
         fast = loop.ring_frequency(later, netlist, os.path.join(run, "low"), later_vdd, band, low, middle)

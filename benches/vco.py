@@ -11,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from nutclk import measure, ngspice  # noqa: E402
+from nutclk.bench import environment, window  # noqa: E402
 
 BANDS = range(16)
 SWEEP_BAND = 8
@@ -35,19 +36,6 @@ REGIONS = ("linear", "saturation", "cutoff")
 
 class BenchError(RuntimeError):
     pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"vco bench: {', '.join(missing)} not set")
-    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
-            float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
-
-
-def window(vdd):
-    return vdd / 6, 0.264 * vdd, 0.361 * vdd
 
 
 def defined(text, name):
@@ -252,7 +240,7 @@ def tuning_points(vdd):
 
 
 def main():
-    header, netlist, folder, vdd, corner = environment()
+    header, netlist, folder, vdd, corner = environment("vco")
     os.makedirs(folder, exist_ok=True)
     low, middle, high = window(vdd)
     failures = []

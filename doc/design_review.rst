@@ -108,9 +108,11 @@ Plan review
        two-run substitute.
      - 1 ns phase step for 2.5 µs, the loop bench measures only what the comparison needs, and above
        25 minutes a corner the two-run substitute takes its place.
-     - loop bench run time per corner, recorded in README: 13.6 to 19.1 minutes with the faster
-       ngspice build of the design machine, over 25 minutes with the stock build of CI. pending:
-       loop_two_run_substitute
+     - loop bench run time per corner, recorded in README. The whole transistor loop ran 13.6 to 19.1
+       minutes a corner with the faster ngspice build of the design machine and over 60 with the stock
+       build of CI, so CI's loop bench runs the two-run substitute: a settling run with a behavioural
+       ring and divider fitted at the corner, and ten reference cycles on transistors started in lock
+       (16.8 to 19.9 minutes a corner with the stock build, three corners in parallel on eight cores).
    * - 14
      - minor
      - −98 dBc/Hz at 1 MHz from a 3 mW ring is beyond equation 16.
@@ -128,7 +130,9 @@ Plan review
      - The PMOS threshold moves about 0.25 V from −40 to 125 °C against a 0.35 V window, so a
        temperature sweep after calibration can carry vint out of the linear region.
      - A vint window monitor outside the specification; auto_relock recalibrates on loss of lock.
-     - pending: drift_temperature
+     - make drift (schematic, tt process, 1.8 V): calibrated at −40 °C the window at 125 °C spans
+       765 to 846 MHz, and calibrated at 125 °C the window at −40 °C spans 713 to 901 MHz. The vint
+       window monitor lies outside the specification and is not built.
    * - 17
      - minor
      - With the real 0.86 ns overlap at ss_hot the spur is about −42 to −48 dBc, not −60.

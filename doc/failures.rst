@@ -31,6 +31,27 @@ Static phase offset from unequal PFD input edges
    through the same kit clock buffer, and the divider's output flop is a dfxtp_4 (60 ps edge); the
    remaining asymmetry in the same test is 12 ps.
 
+Transistor loop too slow for CI
+   The whole loop on transistors ran 2.5 µs in 13 to 19 minutes a corner with a faster ngspice build,
+   but CI's stock build took over 60 minutes a corner with the other benches running: one CI run on a
+   clean clone stopped the bench at its 30-minute limit, and a second, with a 90-minute limit, failed
+   its spec check after 91 minutes. The specification's two-run substitute took its
+   place in CI: a settling run with a behavioural ring and divider fitted at the corner, and ten
+   reference cycles on transistors started in lock. The whole run stays as the main job.
+
+Settling run kicked by the PFD enable
+   The first settling run started 2.95 ns off instead of 1 ns, and then needed more than 2.5 µs: the
+   behavioural divider put an edge 0.15 ns before the PFD enable rose at 60 ns, the PFD took it as a
+   divider edge, and its DN output stayed high for the 19 ns to the first reference edge. The enable
+   now rises half a reference period before the divider edge that the reference is aligned to, in
+   every run of the loop bench.
+
+Hold run started off frequency
+   The first ten-cycle transistor run, started from an unsettled settling run, began with the ring
+   about 0.1% slow, and the drift hid most of the correction: the error went from 102 to 81 ps. The
+   hold run now measures the ring's frequency in an open-loop probe at the settled controls and moves
+   vint by the frequency error over the fitted integral gain before its second probe aligns the phase.
+
 Ring VCO
 --------
 

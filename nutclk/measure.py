@@ -70,6 +70,15 @@ def _errors(ref_edges, div_edges, period):
     return error
 
 
+def counts_between(edges, marks):
+    """Number of edges in each interval [marks[k], marks[k+1]) of consecutive marks."""
+    edges = _times(edges, "edges")
+    marks = _times(marks, "marks", 2)
+    if edges[0] > marks[0] or edges[-1] < marks[-1]:
+        raise ValueError("the edges do not span the marks")
+    return np.diff(np.searchsorted(edges, marks, side="left"))
+
+
 def phase_errors(ref_edges, div_edges):
     """For each reference edge, the nearest divider edge minus the reference edge
     (positive when the divider lags). Returns (ref_time, error) in seconds."""

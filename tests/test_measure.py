@@ -184,3 +184,28 @@ def test_load_regions_garbled():
         measure.load_regions([-1.2, -1.2], [-0.3], [-0.5, -0.5])
     with pytest.raises(ValueError):
         measure.load_regions([], [], [])
+
+
+def test_counts_between_known():
+    ring = 0.3e-9 + np.arange(80) * 1.25e-9
+    marks = 1e-9 + np.arange(5) * 20e-9
+    assert list(measure.counts_between(ring, marks)) == [16, 16, 16, 16]
+    marks[2] += 1.25e-9
+    assert list(measure.counts_between(ring, marks)) == [16, 17, 15, 16]
+
+
+def test_counts_between_edge_on_mark_counts_forward():
+    ring = np.arange(40) * 1.0
+    assert list(measure.counts_between(ring, [2.0, 18.0, 34.0])) == [16, 16]
+
+
+def test_counts_between_garbled():
+    ring = np.arange(40) * 1.0
+    with pytest.raises(ValueError):
+        measure.counts_between(ring, [2.0])
+    with pytest.raises(ValueError):
+        measure.counts_between(ring, [18.0, 2.0])
+    with pytest.raises(ValueError):
+        measure.counts_between(ring, [2.0, 50.0])
+    with pytest.raises(ValueError):
+        measure.counts_between(ring[::-1], [2.0, 18.0])

@@ -20,10 +20,9 @@ ref_clk ─► PFD ─┬─► cp_int ─► vint (Ci) ────────
 ## Results
 
 Every figure comes from the schematic (no layout is drawn yet) and names the sign-off bench that
-made it, run by `signoff sim signoff/nutclk.toml BENCH --corner CORNER`. The ff_cold loop figures come
-from the same bench, benches/loop.py, started by hand with that corner's kit models and the same
-blocks. Rows not yet met or not yet
-built are listed in signoff/pending.
+made it, run by `signoff sim signoff/nutclk.toml BENCH --corner CORNER`. The ss_hot and ff_cold loop
+figures come from the same bench, benches/loop.py, started by hand with that corner's kit models and
+the same blocks. Rows not yet met or not yet built are listed in signoff/pending.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -33,27 +32,39 @@ built are listed in signoff/pending.
 | smallest stage gain | ≥ 1.414 | 2.53 | 1.97 | 2.90 | vco |
 | load regions that oscillate | 3 | 3 | 3 | 3 | vco |
 | integral device linear margin at vhi (mV) | ≥ 0 | 148 | 282 | 110 | vco |
-| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 35.8 | 81.2 (missed) | 25.1 | loop |
-| reference spur (dBc) | ≤ −35 | −62.0 | −63.1 | −60.2 | loop |
-| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.35 | 7.56 | 9.75 | loop |
+| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 34.4 | 53.7 (missed) | 27.0 | loop, settling run |
+| reference spur (dBc) | ≤ −35 | −59.8 | −64.1 | −60.6 | loop, hold run |
+| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.35 | 7.56 | 9.75 | loop, hold run |
+
+The loop bench runs the specification's two-run substitute for the whole transistor loop. The settling
+run has the PFD, both pumps, the loop filter and the bias on transistors, and a behavioural ring and
+divider fitted to ring runs at the same corner (frequency against vint and vprop in the preset band); it
+starts from the preset band, integral voltage and trim code with the reference 1 ns ahead and runs
+2.5 µs. The hold run puts every block on transistors, starts in lock from the settled controls with the
+reference 100 ps ahead, and runs ten reference cycles. It must count 16 ring cycles in every divider
+cycle and correct the phase error by more than a tenth of the step, or the bench fails. At every corner
+so far it counted 16 in all ten cycles and took the error from 100 ps to between −12 and −33 ps
+(ten-cycle records in doc/datasheet.rst).
 
 Other figures of the same runs: integral and proportional gain −352 MHz/V at tt (−220 at ss_hot, −534
-at ff_cold), band 4 at tt, band 9 at ss_hot and band 1 at ff_cold for 800 MHz. The loop bench ran its
-preset search and the 2.5 µs closed-loop transient in 13 to 19 minutes a corner on one thread with the
-faster ngspice 45 build of the design machine (tt 13.7, ss_hot 13.6, ff_cold 19.1 minutes of wall time
-with other work running). CI runs the stock ngspice 45 build, which took 161 s for the loop bench's
-60 ns open-loop probe at tt where the faster build took 51 s. In the first CI attempt on a clean clone,
-with all six bench runs in parallel, the preset and probe took about 9 minutes and the 2.5 µs transient
-had not finished after 21 more, when the 30-minute limit stopped it. The transistor loop therefore takes
-over 25 minutes a corner in CI, which is where the plan puts the specification's two-run substitute in
-its place. The substitute is not built yet (signoff/pending), and meanwhile the loop bench has a 90-minute
-limit and the vco bench, which took 28 minutes at tt in the same attempt, a 60-minute one.
+at ff_cold), band 4 at tt, band 9 at ss_hot and band 1 at ff_cold for 800 MHz, trim codes 51, 63
+(clamped) and 32.
+
+Run time of the loop bench with the stock ngspice 45 build, the three corners in parallel on an 8-core
+machine: tt 19.4,
+ss_hot 16.8, ff_cold 19.9 minutes of wall time (preset search, oscillator fit, settling run, two probes
+and the hold run). The whole loop on transistors for 2.5 µs, the main job, ran 13 to 19 minutes a corner
+with a faster ngspice build and took over 60 minutes a corner with the stock build in CI, over the
+25 minutes at which the plan puts the substitute in its place. The vco bench took 28 minutes at tt
+in a CI attempt with six bench runs in parallel; it has a 60-minute limit, and the loop bench one of
+60 minutes.
 
 ## Use
 
 Two commands set up a fresh machine. The first installs the Python environment and passes the tests,
-which is what CI runs. The second runs the main job, the closed loop on transistors at the typical
-corner, and redraws the tuning and lock plots in doc/.
+which is what CI runs. The second runs the main job, the whole closed loop on transistors at the
+typical corner for 2.5 µs (the loop bench with NUTCLK_LOOP_RUN=whole), and redraws the tuning and lock
+plots in doc/.
 
     bash .ci/run
     make main plots

@@ -3,6 +3,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 export TMPDIR ?= /tmp
+SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
 .PHONY: venv test signoff main plots drift tb-%
 
@@ -30,11 +31,15 @@ plots: venv
 	signoff sim signoff/nutclk.toml vco --corner tt
 	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.vco/spec/vco/tt
 
-tb-%: venv
+$(SPICEINIT)/.spiceinit: $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
+	mkdir -p $(SPICEINIT)
+	cp $< $@
+
+tb-%: venv $(SPICEINIT)/.spiceinit
 	mkdir -p build/tb/$*/$(CORNER)
 	$(PYTHON) -m nutclk.kit $(CORNER) > build/tb/$*/$(CORNER)/kit.spice
 	{ echo ".include $(HD_SPICE)"; cat circuits/*.spice; } > build/tb/$*/$(CORNER)/cells.spice
-	cd build/tb/$*/$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; tail -n 30 run.log
+	cd build/tb/$*/$(CORNER) && SPICE_USERINIT_DIR=$(SPICEINIT) ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; tail -n 30 run.log
 
-drift: venv
-	$(PYTHON) benches/drift.py build/drift | tee build/drift.md
+drift: venv $(SPICEINIT)/.spiceinit
+	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/drift.py build/drift | tee build/drift.md

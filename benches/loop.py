@@ -161,6 +161,18 @@ xreset rstin 0 0 vaux vaux div_rst sky130_fd_sc_hd__buf_2
 {bits}"""
 
 
+def transient(saves, step, stop):
+    return f""".options method=trap
+.save {saves}
+.control
+set num_threads=1
+tran {step:.4g} {stop:.6g}
+wrdata loop.txt {saves}
+.endc
+.end
+"""
+
+
 def loop_deck(header, netlist, vdd, band, code, vint, vprop, reference_delay, stop, enable, save_ring):
     loads = "\n".join(f"xl{k}a clk{k} 0 0 vaux vaux o{k}a sky130_fd_sc_hd__inv_4\n"
                       f"xl{k}b clk{k} 0 0 vaux vaux o{k}b sky130_fd_sc_hd__inv_4\n"
@@ -176,15 +188,7 @@ xdut ref_clk en force sel0 sel1 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel2 
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out vdd 0 nutclk
 {loads}
 .ic v(xdut.vint)={vint:.6g} v(xdut.vprop)={vprop:.6g} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.6}
-.options method=trap
-.save {saves}
-.control
-set num_threads=1
-tran {step:.4g} {stop:.6g}
-wrdata loop.txt {saves}
-.endc
-.end
-"""
+{transient(saves, step, stop)}"""
 
 
 def settling_deck(header, netlist, vdd, band, code, vint, oscillator, reference_delay, stop, enable):
@@ -228,15 +232,7 @@ bdivide dsrc 0 v = {vdd / 2} * (1 + tanh(20 * sin(2 * pi * ({F_TARGET:.9g} * tim
 rdivide dsrc divin 50
 xdivbuffer divin 0 0 vaux vaux div_out sky130_fd_sc_hd__buf_4
 .ic v(vint)={vint:.6g} v(vprop)={middle:.6g} v(xph)=0
-.options method=trap
-.save {saves}
-.control
-set num_threads=1
-tran {step:.4g} {stop:.6g}
-wrdata loop.txt {saves}
-.endc
-.end
-"""
+{transient(saves, step, stop)}"""
 
 
 def aligned(probe, vdd, step):

@@ -147,8 +147,8 @@ device leaves its linear region near vint = 0.45 V.
 Closed loop
 -----------
 
-Schematic, loop bench (signoff sim signoff/nutclk.toml loop), N = 16, the specification's two-run
-substitute. The settling run has the PFD, both pumps, the loop filter and the bias on transistors and a
+Schematic, loop bench in `signoff run signoff/nutclk.toml` (CI on a clean clone), N = 16, the
+specification's two-run substitute. The settling run has the PFD, both pumps, the loop filter and the bias on transistors and a
 behavioural ring and divider: the ring's frequency is a cubic in vint through the preset's ring runs
 (vprop at vmid) plus a parabola in vprop through three ring runs 40 mV apart at the preset vint, all in
 the preset band at the same corner, and the gate load of the 32 integral and 32 proportional load
@@ -174,18 +174,18 @@ reference cycles.
    * - largest phase error, last 20 reference cycles (ps)
      - settling
      - 34.4
-     - 53.7
-     - 27.0
+     - 53.8
+     - 25.1
    * - ring at the settled controls, first probe (MHz)
      - hold
      - 800.034
-     - 800.911
-     - 800.064
+     - 800.919
+     - 800.158
    * - phase error at each reference edge (ps)
      - hold
      - 101 83 64 47 30 16 5 −4 −11 −17 −21
-     - 100 88 70 50 32 17 2 −8 −19 −27 −33
-     - 101 84 65 45 31 20 14 6 −2 −8 −12
+     - 100 88 70 50 32 17 2 −7 −18 −26 −32
+     - 101 83 64 44 29 18 12 4 −4 −10 −13
    * - ring cycles in each divider cycle
      - hold
      - 16 in all ten
@@ -194,26 +194,28 @@ reference cycles.
    * - reference spur, last five reference cycles (dBc)
      - hold
      - −59.8
-     - −64.1
-     - −60.6
+     - −63.5
+     - −58.9
    * - supply power, last five reference cycles (mW)
      - hold
      - 8.35
      - 7.56
-     - 9.75
+     - 9.76
 
-The proportional path takes 12 to 18 ps of a 100 ps step in the first cycle, and the error crosses zero
-after seven or eight cycles on its way to the static offset; the settled error of the settling run at tt is that offset
-plus the ripple. At ss_hot the trim code clamps at 63 because of the low ring gain, so the crossover and
-the integral tail are slower than planned and the error has not settled under 50 ps after 2.5 µs. The
-spur figure is taken from the edge times of clk0 in a noiseless run; it is a deterministic spur, not a
-random jitter figure.
+The proportional path takes 12 to 18 ps of a 100 ps step in the first cycle of the hold run. In the
+settling run the error overshoots to about −120 to −135 ps (read every tenth cycle) and then decays on the slow tail of the
+integral path: over the last 20 cycles it still falls from −34 to −26 ps at tt and from −54 to −45 ps
+at ss_hot, and stands at −25 to −23 ps at ff_cold. At ss_hot the trim code clamps at 63 (the trim law
+asks for 87) because of the low ring gain, so the crossover and the integral tail are slower than
+planned. The spur figure is taken from the edge times of clk0 in a noiseless run; it is a
+deterministic spur, not a random jitter figure.
 
 The whole loop on transistors, every block at once, is the main job (make main, tt): from the preset
 with the reference 1 ns ahead for 2.5 µs. Before the PFD enable was moved clear of the divider edges
 it gave 35.8, 81.2 and 25.1 ps of phase error over the last 20 reference cycles at tt, ss_hot and
-ff_cold, −62.0, −63.1 and −60.2 dBc, and 8.35, 7.56 and 9.75 mW, with a faster ngspice build; it has
-not been run since at ss_hot and ff_cold. The lock transient at tt is in lock.png, from that run.
+ff_cold, −62.0, −63.1 and −60.2 dBc, and 8.35, 7.56 and 9.75 mW, with a faster ngspice build, the
+ss_hot and ff_cold runs started by hand without the kit's ngspice start-up settings (see the design
+failures); it has not been run since at ss_hot and ff_cold. The lock transient at tt is in lock.png, from that run.
 
 Blocks
 ------

@@ -112,7 +112,8 @@ Plan review
        minutes a corner with the faster ngspice build of the design machine and over 60 with the stock
        build of CI, so CI's loop bench runs the two-run substitute: a settling run with a behavioural
        ring and divider fitted at the corner, and ten reference cycles on transistors started in lock
-       (16.8 to 19.9 minutes a corner with the stock build, three corners in parallel on eight cores).
+       (20.7 to 24.5 minutes a corner with the stock build in a clean-clone run of .ci/run, six bench
+       runs in parallel on eight cores).
    * - 14
      - minor
      - −98 dBc/Hz at 1 MHz from a 3 mW ring is beyond equation 16.

@@ -52,6 +52,15 @@ Hold run started off frequency
    hold run now measures the ring's frequency in an open-loop probe at the settled controls and moves
    vint by the frequency error over the fitted integral gain before its second probe aligns the phase.
 
+Hand runs without the kit's start-up settings
+   Loop bench runs started by hand at ss_hot put the ring 0.17% slower than the same decks inside
+   signoff (842.89 against 844.21 MHz at band 9, vint = vlo), and chose vint 0.4868 V against 0.4928 V.
+   The hand runs had no ngspice start-up file, while signoff gives every run one with the kit's
+   settings (ngbehavior=hsa, ng_nomodcheck). The block benches and make drift now run with a copy of
+   the kit's start-up file, and the loop figures in the documents are those of signoff run. The block
+   figures in the datasheet and the drift figures in the design review predate this and have not
+   been rerun.
+
 Ring VCO
 --------
 

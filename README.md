@@ -20,9 +20,8 @@ ref_clk ─► PFD ─┬─► cp_int ─► vint (Ci) ────────
 ## Results
 
 Every figure comes from the schematic (no layout is drawn yet) and names the sign-off bench that
-made it, run by `signoff sim signoff/nutclk.toml BENCH --corner CORNER`. The ss_hot and ff_cold loop
-figures come from the same bench, benches/loop.py, started by hand with that corner's kit models and
-the same blocks. Rows not yet met or not yet built are listed in signoff/pending.
+made it, in `signoff run signoff/nutclk.toml` as CI runs it on a clean clone (stock ngspice 45 build).
+Rows not yet met or not yet built are listed in signoff/pending.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -32,9 +31,9 @@ the same blocks. Rows not yet met or not yet built are listed in signoff/pending
 | smallest stage gain | ≥ 1.414 | 2.53 | 1.97 | 2.90 | vco |
 | load regions that oscillate | 3 | 3 | 3 | 3 | vco |
 | integral device linear margin at vhi (mV) | ≥ 0 | 148 | 282 | 110 | vco |
-| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 34.4 | 53.7 (missed) | 27.0 | loop, settling run |
-| reference spur (dBc) | ≤ −35 | −59.8 | −64.1 | −60.6 | loop, hold run |
-| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.35 | 7.56 | 9.75 | loop, hold run |
+| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 34.4 | 53.8 (missed) | 25.1 | loop, settling run |
+| reference spur (dBc) | ≤ −35 | −59.8 | −63.5 | −58.9 | loop, hold run |
+| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.35 | 7.56 | 9.76 | loop, hold run |
 
 The loop bench runs the specification's two-run substitute for the whole transistor loop. The settling
 run has the PFD, both pumps, the loop filter and the bias on transistors, and a behavioural ring and
@@ -43,21 +42,19 @@ starts from the preset band, integral voltage and trim code with the reference 1
 2.5 µs. The hold run puts every block on transistors, starts in lock from the settled controls with the
 reference 100 ps ahead, and runs ten reference cycles. It must count 16 ring cycles in every divider
 cycle and correct the phase error by more than a tenth of the step, or the bench fails. At every corner
-so far it counted 16 in all ten cycles and took the error from 100 ps to between −12 and −33 ps
+so far it counted 16 in all ten cycles and took the error from 100 ps to between −13 and −32 ps
 (ten-cycle records in doc/datasheet.rst).
 
 Other figures of the same runs: integral and proportional gain −352 MHz/V at tt (−220 at ss_hot, −534
 at ff_cold), band 4 at tt, band 9 at ss_hot and band 1 at ff_cold for 800 MHz, trim codes 51, 63
 (clamped) and 32.
 
-Run time of the loop bench with the stock ngspice 45 build, the three corners in parallel on an 8-core
-machine: tt 19.4,
-ss_hot 16.8, ff_cold 19.9 minutes of wall time (preset search, oscillator fit, settling run, two probes
-and the hold run). The whole loop on transistors for 2.5 µs, the main job, ran 13 to 19 minutes a corner
+Run time of the loop bench with the stock ngspice 45 build, in a run of .ci/run on a clean clone on an
+8-core machine with the three loop corners, the three vco corners and one other ngspice run in
+parallel: tt 21.6, ss_hot 20.7, ff_cold 24.5 minutes of wall time (preset search, oscillator fit,
+settling run, two probes and the hold run); the whole of .ci/run took 25 minutes. The whole loop on transistors for 2.5 µs, the main job, ran 13 to 19 minutes a corner
 with a faster ngspice build and took over 60 minutes a corner with the stock build in CI, over the
-25 minutes at which the plan puts the substitute in its place. The vco bench took 28 minutes at tt
-in a CI attempt with six bench runs in parallel; it has a 60-minute limit, and the loop bench one of
-60 minutes.
+25 minutes at which the plan puts the substitute in its place. Both benches have a 60-minute limit.
 
 ## Use
 

@@ -24,8 +24,8 @@ signoff: venv
 	signoff run signoff/nutclk.toml
 
 main: venv
-	NUTCLK_LOOP_RUN=whole signoff sim signoff/nutclk.toml loop --corner tt
-	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.loop/spec/loop/tt
+	NUTCLK_LOOP_RUN=whole signoff sim signoff/nutclk.toml loop --corner tt; status=$$?; \
+	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.loop/spec/loop/tt && exit $$status
 
 plots: venv
 	signoff sim signoff/nutclk.toml vco --corner tt

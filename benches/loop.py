@@ -225,7 +225,7 @@ cw_up up 0 10f
 cw_upb upb 0 10f
 cw_dn dn 0 10f
 cw_dnb dnb 0 10f
-* behavioural oscillator and divider
+* behavioural oscillator and divider; cphase holds the phase state of the model, it is no circuit element
 bphase 0 xph i = 1e9 * ({f} / {F_TARGET:.9g} - 1)
 cphase xph 0 1
 bdivide dsrc 0 v = {vdd / 2} * (1 + tanh(20 * sin(2 * pi * ({F_TARGET:.9g} * time + {F_TARGET * 1e-9:.9g} * v(xph)) / {N})))

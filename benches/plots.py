@@ -37,7 +37,7 @@ def lock(folder, target, vdd=1.8):
     top.plot(times * 1e6, errors * 1e12, ".-", ms=2, lw=0.8)
     top.axhspan(-50, 50, color="0.9", zorder=0)
     top.set_ylabel("phase error (ps)")
-    top.set_title("lock from a 1 ns phase step, schematic, tt", fontsize=9)
+    top.set_title("whole loop on transistors, 1 ns phase step, schematic, tt", fontsize=9)
     bottom.plot(t * 1e6, data["vint"], lw=0.8, label="vint")
     bottom.plot(t * 1e6, data["vprop"], lw=0.5, label="vprop")
     bottom.set_xlabel("time (us)")

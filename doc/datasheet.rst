@@ -211,11 +211,12 @@ planned. The spur figure is taken from the edge times of clk0 in a noiseless run
 deterministic spur, not a random jitter figure.
 
 The whole loop on transistors, every block at once, is the main job (make main, tt): from the preset
-with the reference 1 ns ahead for 2.5 µs. Before the PFD enable was moved clear of the divider edges
-it gave 35.8, 81.2 and 25.1 ps of phase error over the last 20 reference cycles at tt, ss_hot and
-ff_cold, −62.0, −63.1 and −60.2 dBc, and 8.35, 7.56 and 9.75 mW, with a faster ngspice build, the
-ss_hot and ff_cold runs started by hand without the kit's ngspice start-up settings (see the design
-failures); it has not been run since at ss_hot and ff_cold. The lock transient at tt is in lock.png, from that run.
+with the reference 1 ns ahead for 2.5 µs. At tt it gave 35.8 ps of largest phase error over the last
+20 reference cycles, −62.0 dBc and 8.35 mW, in 58 minutes of wall time with the stock ngspice build and
+other runs in parallel. The lock transient is in lock.png, from that run. Before the PFD enable was
+moved clear of the divider edges, the same run gave 81.2 ps at ss_hot and 25.1 ps at ff_cold, started
+by hand with a faster ngspice build and without the kit's ngspice start-up settings (see the design
+failures); it has not been run since at those corners.
 
 Blocks
 ------

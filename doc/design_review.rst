@@ -109,8 +109,8 @@ Plan review
      - 1 ns phase step for 2.5 µs, the loop bench measures only what the comparison needs, and above
        25 minutes a corner the two-run substitute takes its place.
      - loop bench run time per corner, recorded in README. The whole transistor loop ran 13.6 to 19.1
-       minutes a corner with the faster ngspice build of the design machine and over 60 with the stock
-       build of CI, so CI's loop bench runs the two-run substitute: a settling run with a behavioural
+       minutes a corner with a faster ngspice build and 58 minutes at tt with the stock build of CI
+       (make main), so CI's loop bench runs the two-run substitute: a settling run with a behavioural
        ring and divider fitted at the corner, and ten reference cycles on transistors started in lock
        (20.7 to 24.5 minutes a corner with the stock build in a clean-clone run of .ci/run, six bench
        runs in parallel on eight cores).

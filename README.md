@@ -52,16 +52,18 @@ at ff_cold), band 4 at tt, band 9 at ss_hot and band 1 at ff_cold for 800 MHz, t
 Run time of the loop bench with the stock ngspice 45 build, in a run of .ci/run on a clean clone on an
 8-core machine with the three loop corners, the three vco corners and one other ngspice run in
 parallel: tt 21.6, ss_hot 20.7, ff_cold 24.5 minutes of wall time (preset search, oscillator fit,
-settling run, two probes and the hold run); the whole of .ci/run took 25 minutes. The whole loop on transistors for 2.5 µs, the main job, ran 13 to 19 minutes a corner
-with a faster ngspice build and took over 60 minutes a corner with the stock build in CI, over the
-25 minutes at which the plan puts the substitute in its place. Both benches have a 60-minute limit.
+settling run, two probes and the hold run); the whole of .ci/run took 25 minutes. The whole loop on transistors for 2.5 µs, the main job, took 58 minutes at tt with the
+stock build and other runs in parallel (35.8 ps, −62.0 dBc, 8.35 mW; lock transient in doc/lock.png),
+over the 25 minutes at which the plan puts the substitute in its place. Both benches have a 60-minute
+limit.
 
 ## Use
 
 Two commands set up a fresh machine. The first installs the Python environment and passes the tests,
 which is what CI runs. The second runs the main job, the whole closed loop on transistors at the
 typical corner for 2.5 µs (the loop bench with NUTCLK_LOOP_RUN=whole), and redraws the tuning and lock
-plots in doc/.
+plots in doc/. `make main` ends with an error while row model_agreement is pending, because the loop
+bench prints no model comparison yet; it draws the lock plot first.
 
     bash .ci/run
     make main plots

@@ -112,7 +112,7 @@ Plan review
        minutes a corner with a faster ngspice build and 58 minutes at tt with the stock build of CI
        (make main), so CI's loop bench runs the two-run substitute: a settling run with a behavioural
        ring and divider fitted at the corner, and ten reference cycles on transistors started in lock
-       (20.7 to 24.5 minutes a corner with the stock build in a clean-clone run of .ci/run, six bench
+       (20.7 to 26.4 minutes a corner with the stock build in clean-clone runs of .ci/run, six bench
        runs in parallel on eight cores).
    * - 14
      - minor

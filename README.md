@@ -49,10 +49,11 @@ Other figures of the same runs: integral and proportional gain −352 MHz/V at t
 at ff_cold), band 4 at tt, band 9 at ss_hot and band 1 at ff_cold for 800 MHz, trim codes 51, 63
 (clamped) and 32.
 
-Run time of the loop bench with the stock ngspice 45 build, in a run of .ci/run on a clean clone on an
-8-core machine with the three loop corners, the three vco corners and one other ngspice run in
-parallel: tt 21.6, ss_hot 20.7, ff_cold 24.5 minutes of wall time (preset search, oscillator fit,
-settling run, two probes and the hold run); the whole of .ci/run took 25 minutes. The whole loop on transistors for 2.5 µs, the main job, took 58 minutes at tt with the
+Run time of the loop bench with the stock ngspice 45 build, in runs of .ci/run on a clean clone on an
+8-core machine with the three loop corners and the three vco corners in parallel: tt 21.6 and 23.6,
+ss_hot 20.7 and 23.1, ff_cold 24.5 and 26.4 minutes of wall time in two runs (preset search, oscillator
+fit, settling run, two probes and the hold run); the whole of .ci/run took 22.5 to 26.8 minutes in three
+runs. The whole loop on transistors for 2.5 µs, the main job, took 58 minutes at tt with the
 stock build and other runs in parallel (35.8 ps, −62.0 dBc, 8.35 mW; lock transient in doc/lock.png),
 over the 25 minutes at which the plan puts the substitute in its place. Both benches have a 60-minute
 limit.

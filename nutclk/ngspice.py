@@ -13,11 +13,21 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|s
                         r"timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
 
 
+def outputs(deck_text):
+    """Files that the deck's wrdata lines write."""
+    return re.findall(r"^\s*wrdata\s+(\S+)", deck_text, re.I | re.M)
+
+
 def run(deck_text, folder, name="run"):
-    """Write the deck into folder, run ngspice in batch mode and return its log."""
+    """Write the deck into folder, run ngspice in batch mode and return its log. The files of its
+    wrdata lines are removed first and must exist afterwards, so no earlier run's output is read."""
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
+    written = [os.path.join(folder, output) for output in outputs(deck_text)]
+    for path in written:
+        if os.path.exists(path):
+            os.remove(path)
     with open(deck, "w") as handle:
         handle.write(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -30,6 +40,9 @@ def run(deck_text, folder, name="run"):
     found = ERROR_LINE.search(text)
     if found:
         raise SimulationError(f"ngspice reported '{found.group(0).strip()}', see {log}")
+    missing = [path for path in written if not os.path.exists(path)]
+    if missing:
+        raise SimulationError(f"ngspice wrote no {', '.join(missing)}, see {log}")
     return text
 
 

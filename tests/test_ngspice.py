@@ -36,3 +36,22 @@ def test_measures_drop_failed():
     assert found == {"trise": 1.967221e-09}
     found = measures("tper = 1.25e-09\nother = 2\ntper = failed\n")
     assert found == {"other": 2.0}
+
+
+def test_outputs_of_a_deck():
+    from nutclk.ngspice import outputs
+    deck = ".control\ntran 1n 10n\nwrdata loop.txt v(a)\n  WRDATA ring.txt v(b)\n* wrdata old.txt\n.endc\n"
+    assert outputs(deck) == ["loop.txt", "ring.txt"]
+
+
+def test_run_removes_stale_output(tmp_path):
+    from nutclk.ngspice import run
+    stale = tmp_path / "out.txt"
+    stale.write_text("1 2\n")
+    deck = "* wrdata never reached\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nif 0\nwrdata out.txt v(a)\nend\n.endc\n.end\n"
+    with pytest.raises(SimulationError, match="wrote no"):
+        run(deck, str(tmp_path), "stale")
+    assert not stale.exists()
+    deck = "* written\nr1 a 0 1k\nv1 a 0 1\n.control\ntran 1n 10n\nwrdata out.txt v(a)\n.endc\n.end\n"
+    run(deck, str(tmp_path), "fresh")
+    assert read_columns(str(stale), ["a"])["a"][0] == pytest.approx(1.0)

@@ -7,7 +7,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from nutclk import measure, ngspice  # noqa: E402
+from nutclk import measure, ngspice, rtl  # noqa: E402
 from nutclk.bench import environment, window  # noqa: E402
 
 REF_PERIOD = 20e-9
@@ -29,12 +29,9 @@ HOLD_STEP = 100e-12
 VPROP_DELTA = 0.04
 
 # trim law of the calibration: code = round(K / dcount), where dcount is the difference of divider
-# counts over 256 reference cycles with vint forced to vlo and to vhi. K is one constant for every
-# corner and N. The plan puts 25 uA at code 33 for 500 MHz/V over the 0.35 V window at N = 16
-# (dcount = 256 * 175 / 800 = 56), and the pump bench at tt gave 23.1 fC/ns at code 33, so
-# K = 33 * 56 * 25 / 23.1.
-TRIM_WINDOW = 256
-TRIM_CONSTANT = 2000
+# counts over 256 reference cycles with vint forced to vlo and to vhi; K is the logic's one constant
+TRIM_WINDOW = rtl.parameter("TRIM_WINDOW")
+TRIM_CONSTANT = rtl.parameter("TRIM_CONSTANT")
 
 
 def ring_deck(header, netlist, vdd, band, vint, vprop, stop):

@@ -1,0 +1,20 @@
+import pytest
+
+from nutclk.rtl import PACKAGE, parameter
+
+
+def test_trim_constant_from_package():
+    assert parameter("TRIM_WINDOW") == 256
+    assert 1 <= parameter("TRIM_CONSTANT") <= 100000
+
+
+def test_parameter_absent_or_twice(tmp_path):
+    source = tmp_path / "pkg.sv"
+    source.write_text("localparam int unsigned A = 3;\nlocalparam int unsigned A = 4;\n")
+    with pytest.raises(ValueError, match="2 definitions"):
+        parameter("A", str(source))
+    with pytest.raises(ValueError, match="0 definitions"):
+        parameter("B", str(source))
+    with pytest.raises(FileNotFoundError):
+        parameter("A", str(tmp_path / "absent.sv"))
+    assert PACKAGE.endswith("nutclk_pkg.sv")

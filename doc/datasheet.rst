@@ -90,6 +90,85 @@ code is set by the trim law code = round(K/Δcount) with K = 2000, where Δcount
 divider counts over 256 reference cycles with vint forced to vlo and to vhi. The integral window is vlo
 to vhi, vdd/6 to 0.361·vdd.
 
+Control logic
+-------------
+
+nutclk_ctrl (rtl/, SystemVerilog) runs in the ref_clk domain and counts div_out with a counter clocked by
+div_out. The count gate is a level set on a falling ref_clk edge and passes into the div_out domain
+through two flip-flops, and a done toggle returns the same way. A reference watchdog in the div_out
+domain clears lock, sets lost and disables the PFD when four divider edges pass with no reference edge.
+Its force output is named vint_force, because force is a reserved word of SystemVerilog, and drives the
+loop filter's force input.
+
+.. list-table:: Registers (port reg_addr, reg_wdata, reg_wr, reg_rdata in the ref_clk domain)
+   :header-rows: 1
+
+   * - address
+     - register
+     - fields
+     - reset
+   * - 0
+     - CTRL
+     - [0] enable, [1] auto_relock, [4:2] nsel (N − 12). Every accepted write restarts calibration from
+       a new copy of the configuration. A write with nsel above 4 is dropped whole.
+     - 0x11 (enabled, N = 16)
+   * - 1
+     - BAND
+     - [3:0] band, [4] band_override. A read returns the band in use.
+     - band 8
+   * - 2
+     - PTRIM
+     - [5:0] ip_code, [6] trim_override. A read returns the code in use.
+     - code 32
+   * - 3
+     - STATUS
+     - [0] locked, [1] lost (sticky, cleared by writing 1), [2] cal_done, [3] cal_error, [4] busy
+     - 0
+   * - 4
+     - KCOUNT
+     - signed Δcount of the last trim, saturated to 8 bits
+     - 0
+
+Writes to BAND and PTRIM take effect at the next restart. The counts below are localparams of package
+nutclk_pkg. The times are those of the logic bench's lock case at tt, N = 16 (plant parameter set of the
+typical corner, RTL in Icarus).
+
+.. list-table:: Calibration sequence (reference cycles of 20 ns)
+   :header-rows: 1
+
+   * - step
+     - cycles
+     - µs
+   * - reset synchroniser, configuration copy, vint forced to vmid (FORCE_WAIT 75)
+     - 78
+     - 1.55
+   * - band search, four steps of 10 settling, 2 divider reset, 32 counting and the done toggle
+     - 197
+     - 3.94
+   * - nearest band, two steps of 10 + 2 + 64 and the done toggle
+     - 163
+     - 3.26
+   * - trim at vlo and at vhi, two steps of 75 + 2 + 256 and the done toggle
+     - 678
+     - 13.56
+   * - vint forced to vmid while the code is divided, divider reset, PFD enabled on the next falling edge
+     - 77
+     - 1.54
+   * - lock, two windows of exactly 64 divider edges
+     - 140
+     - 2.80
+   * - total
+     - 1333
+     - 26.66
+
+The bias wait (BIAS_WAIT, 100 cycles) runs from reset beside the calibration and only holds back the PFD
+enable. The trim code is round(K/Δcount) with K = TRIM_CONSTANT, clamped to 1 to 63, and Δcount must lie
+between 12 and 120 or calibration stops in cal_error. A search that ends at band 15 is an error only when
+the count at vlo is still below the target, and at band 0 only when the count at vhi is still above it.
+The done toggle times out after 16 reference cycles, which is loss of lock when locked and cal_error while
+calibrating. After 32 lock windows without lock, lost is set. The divider is reset only while the PFD is
+disabled.
+
 Ring oscillator
 ---------------
 

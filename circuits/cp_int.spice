@@ -1,8 +1,8 @@
 .subckt cp_int up upb dn dnb c0 c1 c2 c3 c4 c5 out ibias vdd vss
 * bias
-xmbias ibias ibias nbs vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=286 ; diode, 286 units put the lsb near 0.75 ua / 7.4
-xmbsw nbs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=95 ; closed copy of the code switches
-xmleg tbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 ; 1.4 ua for the tail mirror
+xmbias ibias ibias nbs vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=172 ; diode, 172 units keep the lsb at the proportional lsb over 7.4
+xmbsw nbs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=57 ; closed copy of the code switches, 3 units each
+xmleg tbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=24 ; 1.4 ua for the tail mirror
 xmtbias tbias tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 ; tail diode, 70 na a unit
 xmcnleg vcn tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 ; 0.84 ua cascode bias
 xmcnb vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; puts the dn dac drain near 0.2 v
@@ -20,17 +20,17 @@ xmpc4 cb4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xmnc5 cb5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static code, minimum size
 xmpc5 cb5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static code, minimum size
 * dac
-xmdn0 nsum ibias ns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 ; bit 0, 3 units of 35 na
+xmdn0 nsum ibias ns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 ; bit 0, 3 units of 58 na
 xmdnsw0 ns0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; code switch
-xmdn1 nsum ibias ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6 ; bit 1, 6 units of 35 na
+xmdn1 nsum ibias ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6 ; bit 1, 6 units of 58 na
 xmdnsw1 ns1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; code switch
-xmdn2 nsum ibias ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; bit 2, 12 units of 35 na
+xmdn2 nsum ibias ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; bit 2, 12 units of 58 na
 xmdnsw2 ns2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; code switch
-xmdn3 nsum ibias ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=24 ; bit 3, 24 units of 35 na
+xmdn3 nsum ibias ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=24 ; bit 3, 24 units of 58 na
 xmdnsw3 ns3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; code switch
-xmdn4 nsum ibias ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; bit 4, 48 units of 35 na
+xmdn4 nsum ibias ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; bit 4, 48 units of 58 na
 xmdnsw4 ns4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 ; code switch
-xmdn5 nsum ibias ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=96 ; bit 5, 96 units of 35 na
+xmdn5 nsum ibias ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=96 ; bit 5, 96 units of 58 na
 xmdnsw5 ns5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 ; code switch
 xmup0 psum vbp ps0 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 ; bit 0, gate from the servo
 xmupsw0 ps0 cb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; code switch
@@ -68,17 +68,17 @@ xmsdd vdum dnb nsw vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xmsuo psw up out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; up to out, nfet as for dn so both switch alike
 xmsud psw upb vdum vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; up to the dummy, same as its twin
 * replica
-xmrdn0 rnsum ibias rns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 ; replica bit 0, 3 units of 35 na
+xmrdn0 rnsum ibias rns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 ; replica bit 0, 3 units of 58 na
 xmrdnsw0 rns0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; code switch
-xmrdn1 rnsum ibias rns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6 ; replica bit 1, 6 units of 35 na
+xmrdn1 rnsum ibias rns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6 ; replica bit 1, 6 units of 58 na
 xmrdnsw1 rns1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; code switch
-xmrdn2 rnsum ibias rns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; replica bit 2, 12 units of 35 na
+xmrdn2 rnsum ibias rns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; replica bit 2, 12 units of 58 na
 xmrdnsw2 rns2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; code switch
-xmrdn3 rnsum ibias rns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=24 ; replica bit 3, 24 units of 35 na
+xmrdn3 rnsum ibias rns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=24 ; replica bit 3, 24 units of 58 na
 xmrdnsw3 rns3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; code switch
-xmrdn4 rnsum ibias rns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; replica bit 4, 48 units of 35 na
+xmrdn4 rnsum ibias rns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; replica bit 4, 48 units of 58 na
 xmrdnsw4 rns4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 ; code switch
-xmrdn5 rnsum ibias rns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=96 ; replica bit 5, 96 units of 35 na
+xmrdn5 rnsum ibias rns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=96 ; replica bit 5, 96 units of 58 na
 xmrdnsw5 rns5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 ; code switch
 xmrup0 rpsum vbp rps0 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 ; replica bit 0, gate from the servo
 xmrupsw0 rps0 cb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; code switch
@@ -128,7 +128,7 @@ xmf2 fb out ftail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xmfa fa fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first stage mirror
 xmfb fb fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first stage mirror
 xmfo vdum fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 ; output sink, density of the mirror for low offset
-xmfsrc vdum tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=150 ; 10 ua source covers the 6.4 ua dn current
+xmfsrc vdum tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=250 ; 17.5 ua source covers the 11 ua dn current of code 63
 xcfc fb vdum sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 0.58 pf miller cap, phase margin with the 2 pf load
 xmfcap vdd vdum vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2 pf holds vdum against switch charge
 cw_nbs nbs vss 2f

@@ -2,8 +2,8 @@
 * bias
 xmbias ibias ibias nbs vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=172 ; diode, 172 units keep the lsb at the proportional lsb over 7.4
 xmbsw nbs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=57 ; closed copy of the code switches, 3 units each
-xmleg tbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=24 ; 1.4 ua for the tail mirror
-xmtbias tbias tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 ; tail diode, 70 na a unit
+xmleg tbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; 2.8 ua for the tail mirror, so that tbias settles within 0.3 us of the bias
+xmtbias tbias tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 ; tail diode, 70 na a unit
 xmcnleg vcn tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 ; 0.84 ua cascode bias
 xmcnb vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; puts the dn dac drain near 0.2 v
 * code inverters
@@ -111,16 +111,28 @@ cw_rpsw rpsw vss 2f
 xmrsd rep vdd rnsw vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; closed copy of the dn switch
 xmrsu rpsw vdd rep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; closed copy of the up switch
 xrrep rep vdum vss sky130_fd_pr__res_high_po_0p35 l=300 ; 300 kohm keeps the replica pole above the servo crossover
+* up gate preset
+xmpre vbp ibias npre vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=117 ; preset, 117 dn units into the 144-unit diode
+xmpresw npre vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=39 ; closed copy of the code switches
+xmpd vbp vbp pd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=144 ; diode at the up units' density holds the up gate from power-up, 8.4 ua slews the gate line
+xmpdsw pd vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 ; closed copy of the code switches
+xcvbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pf against the gate caps to vdd leaves the up gate near its level after a supply ramp
+* trim
+xmttail ttail ibias tts vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=36 ; 36 units trim the diode current from 81 to 106% of 144 units
+xmttsw tts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; closed copy of the code switches
+xmt1 vbp tbias ttail vss sky130_fd_pr__nfet_01v8 w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim into the diode, long for a wide linear range
+xmt2 vdd strim ttail vss sky130_fd_pr__nfet_01v8 w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim dumped, driven by the servo
+xcst strim tbias sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pf servo integrator, referred to tbias so that power-up leaves the trim centred
 * servo
-xmstail stail tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 ; 0.2 ua tail keeps the servo slow and stable
+xmstail stail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; four up units, so that the servo waits for the preset of the up gate
 xms1 sa rep stail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair, replica side
 xms2 sb vdum stail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair, reference side
-xmsa sa sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; mirror divides by 4 to lower the servo gain
-xmsb sb sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; mirror divides by 4 to lower the servo gain
-xmspull vbp sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the up gate down
+xmsa sa sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror diode, one unit so that it recovers fast from start-up
+xmsb sb sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror diode, one unit so that it recovers fast from start-up
+xmspull strim sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the trim line down
 xmsc sc sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feeds the push mirror
 xmsd sc sc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; push mirror diode
-xmspush vbp sc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pushes the up gate up
+xmspush strim sc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pushes the trim line up
 * dummy follower
 xmftail ftail tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 ; 2 ua tail
 xmf1 fa vdum ftail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, feedback side
@@ -128,7 +140,7 @@ xmf2 fb out ftail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xmfa fa fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first stage mirror
 xmfb fb fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first stage mirror
 xmfo vdum fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 ; output sink, density of the mirror for low offset
-xmfsrc vdum tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=250 ; 17.5 ua source covers the 11 ua dn current of code 63
+xmfsrc vdum tbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=190 ; 13 ua source covers the 10.4 ua dn current of code 63, short for a light tbias
 xcfc fb vdum sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 0.58 pf miller cap, phase margin with the 2 pf load
 xmfcap vdd vdum vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2 pf holds vdum against switch charge
 cw_nbs nbs vss 2f
@@ -140,6 +152,11 @@ cw_rpsum rpsum vss 6f
 cw_rep rep vss 3f
 cw_vdum vdum vss 4f
 cw_vbp vbp vss 10f
+cw_strim strim vss 3f
+cw_npre npre vss 2f
+cw_pd pd vss 2f
+cw_ttail ttail vss 2f
+cw_tts tts vss 1f
 cw_vcn vcn vss 3f
 cw_stail stail vss 2f
 cw_sa sa vss 2f

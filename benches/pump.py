@@ -1,0 +1,213 @@
+import os
+import resource
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from nutclk import measure, ngspice  # noqa: E402
+from nutclk.bench import environment, window  # noqa: E402
+
+CODES = (1, 33, 63)
+START_CODE = 33
+SWEEP_POINTS = 5
+HELD = ("up", "dn", "both")
+PUMPS = ("prop", "int")
+RAMP = 1e-6
+RECORD = 50e-6
+STEP = 2e-9
+MAX_STEP = 20e-9
+FINAL_SPAN = 2e-6
+TOLERANCE = 0.01
+
+
+def bits(code):
+    if not 0 <= code <= 63 or int(code) != code:
+        raise ValueError(f"code {code} is outside 0 to 63")
+    return [code >> k & 1 for k in range(6)]
+
+
+def circuit(header, netlist, supply, middle_source, code_sources):
+    """Three copies of the pump corner of the loop, each a bias block feeding cp_prop, cp_int and
+    the loop filter, with up held, dn held or both held as during the reset overlap. Both pump
+    outputs of a copy are held at node hold_K by an ideal probe source; vref comes from the
+    loop filter, whose force switch holds vint on vmid."""
+    lines = [f".include {header}", f".include {netlist}", supply, middle_source, *code_sources]
+    for held in HELD:
+        up = "vdd" if held in ("up", "both") else "0"
+        dn = "vdd" if held in ("dn", "both") else "0"
+        upb = "0" if up == "vdd" else "vdd"
+        dnb = "0" if dn == "vdd" else "vdd"
+        codes = " ".join(f"c{k}" for k in range(6))
+        lines += [
+            f"* {held} held",
+            f"xbias_{held} ib_vco_{held} ib_buf_{held} ib_cpp_{held} ib_cpi_{held} ib_lf_{held} vdd 0 bias",
+            f"xdvco_{held} ib_vco_{held} ib_vco_{held} 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 m=2",
+            f"xdbuf_{held} ib_buf_{held} ib_buf_{held} 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1",
+            f"vsp_{held} vdd vddp_{held} 0",
+            f"vsi_{held} vdd vddi_{held} 0",
+            f"xcpp_{held} {up} {upb} {dn} {dnb} {codes} op_{held} vref_{held} ib_cpp_{held} vddp_{held} 0 cp_prop",
+            f"xcpi_{held} {up} {upb} {dn} {dnb} {codes} oi_{held} ib_cpi_{held} vddi_{held} 0 cp_int",
+            f"xlf_{held} vint_{held} vprop_{held} vref_{held} vdd 0 0 ib_lf_{held} vdd 0 loop_filter",
+            f"vmp_{held} op_{held} hold 0",
+            f"vmi_{held} oi_{held} hold 0",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def currents_deck(header, netlist, vdd, code):
+    """DC currents of every copy with the held outputs swept over the integral window. A current
+    into an ammeter is current that the pump pushes out of its output."""
+    low, _, high = window(vdd)
+    step = (high - low) / (SWEEP_POINTS - 1)
+    sources = [f"vc{k} c{k} 0 {vdd if bit else 0}" for k, bit in enumerate(bits(code))]
+    names = [f"i(vm{pump[0]}_{held})" for pump in PUMPS for held in HELD]
+    power = [f"i(vs{pump[0]}_both)" for pump in PUMPS]
+    return f"""* pump currents over the integral window, code {code}
+{circuit(header, netlist, f"vsupply vdd 0 {vdd}", f"vhold hold 0 {low:.6g}", sources)}
+.control
+set num_threads=1
+dc vhold {low:.6g} {high + step / 10:.6g} {step:.6g}
+wrdata currents.txt {' '.join(names + power)}
+.endc
+.end
+"""
+
+
+def ramp_deck(header, netlist, vdd):
+    """Supply ramp from 0 to vdd in RAMP with the code at START_CODE, up and dn held as in each
+    copy, and the held outputs ramping with the supply to vmid."""
+    middle = window(vdd)[1]
+    sources = [f"vc{k} c{k} 0 pwl(0 0 {RAMP:.6g} {vdd if bit else 0})" for k, bit in enumerate(bits(START_CODE))]
+    names = [f"i(vm{pump[0]}_{held})" for pump in PUMPS for held in HELD]
+    return f"""* pump start-up after a supply ramp, code {START_CODE}
+{circuit(header, netlist, f"vsupply vdd 0 pwl(0 0 {RAMP:.6g} {vdd})", f"vhold hold 0 pwl(0 0 {RAMP:.6g} {middle:.6g})", sources)}
+.options method=trap xmu=0.49
+.control
+set num_threads=1
+tran {STEP:.4g} {RECORD:.6g} 0 {MAX_STEP:.4g}
+wrdata ramp.txt {' '.join(names)}
+.endc
+.end
+"""
+
+
+def mismatch_pct(up, down):
+    """Up against dn current in percent of their mean, at each point; both are magnitudes."""
+    up, down = np.asarray(up, dtype=float), np.asarray(down, dtype=float)
+    if up.shape != down.shape or up.size == 0:
+        raise ValueError(f"up and dn currents of shapes {up.shape} and {down.shape}")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise ValueError("currents that are not finite")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise ValueError("an up or dn current that is not positive: the pump is off or a sign is wrong")
+    return 200 * (up - down) / (up + down)
+
+
+def settling_time(t, current, start, reference, tolerance=TOLERANCE, final_span=FINAL_SPAN):
+    """Time from `start` after which `current` stays within tolerance * |reference| of its final
+    value, the mean over the record's last final_span. Zero if it is inside from `start` on.
+    The record's last final_span must vary by less than a quarter of the band, or the current has
+    not settled and the time cannot be measured."""
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 2:
+        raise ValueError(f"time and current of shapes {t.shape} and {current.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))) or np.any(np.diff(t) <= 0):
+        raise ValueError("times not increasing or values that are not finite")
+    band = tolerance * abs(float(reference))
+    if not np.isfinite(band) or band <= 0:
+        raise ValueError(f"reference current {reference} gives no tolerance band")
+    if not t[0] <= start < t[-1] - final_span:
+        raise ValueError(f"start {start} leaves no settled span in the record [{t[0]}, {t[-1]}]")
+    tail = t >= t[-1] - final_span
+    final = float(np.mean(current[tail]))
+    if np.ptp(current[tail]) > band / 4:
+        raise ValueError("the current has not settled within the record")
+    after = t >= start
+    outside = np.flatnonzero(after & (np.abs(current - final) > band))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= t.size:
+        raise ValueError("the current leaves the band at the end of the record")
+    error = np.abs(current - final) - band
+    fraction = error[last] / (error[last] - error[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    header, netlist, folder, vdd, corner = environment("pump")
+    low, middle, high = window(vdd)
+    columns = [f"{pump}_{held}" for pump in PUMPS for held in HELD]
+    figures = {}
+    worst = {pump: [] for pump in PUMPS}
+    currents_at_middle = {}
+
+    for code in CODES:
+        run = os.path.join(folder, f"code{code}")
+        ngspice.run(currents_deck(header, netlist, vdd, code), run, "currents")
+        data = ngspice.read_columns(os.path.join(run, "currents.txt"), columns + ["prop_supply", "int_supply"])
+        vout = data["scale"]
+        if vout.size != SWEEP_POINTS or abs(vout[0] - low) > 1e-6 or abs(vout[-1] - high) > 1e-6:
+            raise ngspice.SimulationError(f"code {code}: sweep points {vout}, expected {SWEEP_POINTS} from vlo to vhi")
+        centre = int(np.argmin(np.abs(vout - middle)))
+        for pump in PUMPS:
+            up = data[f"{pump}_up"]
+            down = -data[f"{pump}_dn"]
+            net = data[f"{pump}_both"]
+            separate = mismatch_pct(up, down)
+            overlap = 100 * net / ((up + down) / 2)
+            worst[pump] += list(separate) + list(overlap)
+            currents_at_middle[pump, code] = (up[centre], down[centre])
+            figures[f"{pump}_up_c{code}_ua"] = up[centre] * 1e6
+            figures[f"{pump}_dn_c{code}_ua"] = down[centre] * 1e6
+            figures[f"{pump}_mismatch_c{code}_pct"] = measure.worst(list(separate) + list(overlap))
+        if code == START_CODE:
+            figures["prop_power_uw"] = data["prop_supply"][centre] * vdd * 1e6
+            figures["int_power_uw"] = data["int_supply"][centre] * vdd * 1e6
+
+    for pump in PUMPS:
+        figures[f"{pump}_mismatch_pct"] = abs(measure.worst(worst[pump]))
+    figures["prop_int_ratio"] = currents_at_middle["prop", START_CODE][1] / currents_at_middle["int", START_CODE][1]
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+    run = os.path.join(folder, "ramp")
+    ngspice.run(ramp_deck(header, netlist, vdd), run, "ramp")
+    data = ngspice.read_columns(os.path.join(run, "ramp.txt"), columns)
+    tail = data["scale"] >= data["scale"][-1] - FINAL_SPAN
+    for pump, name in (("int", "startup_us"), ("prop", "prop_startup_us")):
+        up, down = currents_at_middle[pump, START_CODE]
+        times = []
+        for held, sign, size in (("up", 1, up), ("dn", -1, down), ("both", 1, down)):
+            current = sign * data[f"{pump}_{held}"]
+            final = np.mean(current[tail])
+            try:
+                if held != "both" and not 0.9 * size < final < 1.1 * size:
+                    raise ValueError(f"{final * 1e6:.4g} uA at the end of the record, {size * 1e6:.4g} uA in the "
+                                     f"dc run")
+                times.append(settling_time(data["scale"], current, RAMP, down))
+            except ValueError as failure:
+                print(f"# {pump} {held} current not settled after the ramp: {failure}", file=sys.stderr)
+                break
+        else:
+            print(f"{name} = {max(times) * 1e6:.5g}")
+            print(f"# {pump} start-up, up dn both: {' '.join(f'{x * 1e6:.3f}' for x in times)} us", file=sys.stderr)
+
+    print(f"# {corner}: cpu {cpu_seconds():.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        print(f"pump bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,87 @@
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "pump.py")
+spec = importlib.util.spec_from_file_location("pump_bench", BENCH)
+pump = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(pump)
+
+US = 1e-6
+
+
+def exponential(tau, final=3e-6, start=1e-6, stop=50e-6, initial=0.0):
+    t = np.linspace(0, stop, 20001)
+    value = np.where(t < start, initial, final + (initial - final) * np.exp(-(t - start) / tau))
+    return t, value
+
+
+def test_settling_of_an_exponential():
+    t, current = exponential(0.5 * US)
+    found = pump.settling_time(t, current, 1 * US, 3e-6)
+    assert found == pytest.approx(0.5 * US * np.log(100), rel=2e-3)
+    slower = pump.settling_time(*exponential(1 * US), 1 * US, 3e-6)
+    assert slower == pytest.approx(2 * found, rel=2e-3)
+
+
+def test_settling_from_above_and_of_a_net_current():
+    t, current = exponential(0.5 * US, final=-2e-6, initial=1e-6)
+    assert pump.settling_time(t, current, 1 * US, 3e-6) == pytest.approx(0.5 * US * np.log(100), rel=2e-3)
+    t, net = exponential(0.4 * US, final=0.0, initial=-3e-6)
+    assert pump.settling_time(t, net, 1 * US, 3e-6) == pytest.approx(0.4 * US * np.log(100), rel=2e-3)
+
+
+def test_settled_from_the_start_and_a_late_excursion():
+    t = np.linspace(0, 50e-6, 5001)
+    steady = np.full(t.size, 3e-6)
+    assert pump.settling_time(t, steady, 1 * US, 3e-6) == 0.0
+    kicked = steady.copy()
+    kicked[(t > 20 * US) & (t < 21 * US)] += 1e-6
+    assert pump.settling_time(t, kicked, 1 * US, 3e-6) == pytest.approx(20 * US, abs=0.02 * US)
+
+
+def test_unsettled_and_garbled_records_fail():
+    t, current = exponential(20 * US)
+    with pytest.raises(ValueError, match="not settled"):
+        pump.settling_time(t, current, 1 * US, 3e-6)
+    t, current = exponential(0.5 * US)
+    with pytest.raises(ValueError):
+        pump.settling_time(t, current, 1 * US, 0.0)
+    with pytest.raises(ValueError):
+        pump.settling_time(t[::-1], current, 1 * US, 3e-6)
+    with pytest.raises(ValueError):
+        pump.settling_time(t, current[:-1], 1 * US, 3e-6)
+    broken = current.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        pump.settling_time(t, broken, 1 * US, 3e-6)
+    with pytest.raises(ValueError):
+        pump.settling_time(t, current, 49 * US, 3e-6)
+
+
+def test_mismatch_sign_and_size():
+    assert pump.mismatch_pct([1.02e-6], [0.98e-6])[0] == pytest.approx(4.0)
+    assert pump.mismatch_pct([0.98e-6], [1.02e-6])[0] == pytest.approx(-4.0)
+    assert pump.mismatch_pct([2e-6], [1e-6])[0] == pytest.approx(200 / 3)
+
+
+def test_mismatch_rejects_dead_or_garbled_pumps():
+    with pytest.raises(ValueError, match="not positive"):
+        pump.mismatch_pct([1e-6, 0.0], [1e-6, 1e-6])
+    with pytest.raises(ValueError, match="not positive"):
+        pump.mismatch_pct([1e-6], [-1e-6])
+    with pytest.raises(ValueError):
+        pump.mismatch_pct([1e-6, 1e-6], [1e-6])
+    with pytest.raises(ValueError):
+        pump.mismatch_pct([np.nan], [1e-6])
+    with pytest.raises(ValueError):
+        pump.mismatch_pct([], [])
+
+
+def test_code_bits():
+    assert pump.bits(33) == [1, 0, 0, 0, 0, 1]
+    assert pump.bits(1) == [1, 0, 0, 0, 0, 0]
+    with pytest.raises(ValueError):
+        pump.bits(64)

@@ -1,9 +1,9 @@
 .subckt cp_int up upb dn dnb c0 c1 c2 c3 c4 c5 out ibias vdd vss
 * bias
-xmbias ibias ibias nbs vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=286 ; diode, 286 units put the lsb near 0.75 ua / 7.4
-xmbsw nbs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=95 ; closed copy of the code switches
-xmleg tbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 ; 1.4 ua for the tail mirror
-xmtbias tbias tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 ; tail diode, 70 na a unit
+xmbias ibias ibias nbs vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=172 ; diode, 172 units keep the lsb at the proportional lsb over 7.4
+xmbsw nbs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=57 ; closed copy of the code switches, 3 units each
+xmleg tbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; 2.8 ua for the tail mirror, so that tbias settles within 0.3 us of the bias
+xmtbias tbias tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 ; tail diode, 70 na a unit
 xmcnleg vcn tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 ; 0.84 ua cascode bias
 xmcnb vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; puts the dn dac drain near 0.2 v
 * code inverters
@@ -20,17 +20,17 @@ xmpc4 cb4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xmnc5 cb5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static code, minimum size
 xmpc5 cb5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static code, minimum size
 * dac
-xmdn0 nsum ibias ns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 ; bit 0, 3 units of 35 na
+xmdn0 nsum ibias ns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 ; bit 0, 3 units of 58 na
 xmdnsw0 ns0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; code switch
-xmdn1 nsum ibias ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6 ; bit 1, 6 units of 35 na
+xmdn1 nsum ibias ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6 ; bit 1, 6 units of 58 na
 xmdnsw1 ns1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; code switch
-xmdn2 nsum ibias ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; bit 2, 12 units of 35 na
+xmdn2 nsum ibias ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; bit 2, 12 units of 58 na
 xmdnsw2 ns2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; code switch
-xmdn3 nsum ibias ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=24 ; bit 3, 24 units of 35 na
+xmdn3 nsum ibias ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=24 ; bit 3, 24 units of 58 na
 xmdnsw3 ns3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; code switch
-xmdn4 nsum ibias ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; bit 4, 48 units of 35 na
+xmdn4 nsum ibias ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; bit 4, 48 units of 58 na
 xmdnsw4 ns4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 ; code switch
-xmdn5 nsum ibias ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=96 ; bit 5, 96 units of 35 na
+xmdn5 nsum ibias ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=96 ; bit 5, 96 units of 58 na
 xmdnsw5 ns5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 ; code switch
 xmup0 psum vbp ps0 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 ; bit 0, gate from the servo
 xmupsw0 ps0 cb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; code switch
@@ -68,17 +68,17 @@ xmsdd vdum dnb nsw vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xmsuo psw up out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; up to out, nfet as for dn so both switch alike
 xmsud psw upb vdum vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; up to the dummy, same as its twin
 * replica
-xmrdn0 rnsum ibias rns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 ; replica bit 0, 3 units of 35 na
+xmrdn0 rnsum ibias rns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 ; replica bit 0, 3 units of 58 na
 xmrdnsw0 rns0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; code switch
-xmrdn1 rnsum ibias rns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6 ; replica bit 1, 6 units of 35 na
+xmrdn1 rnsum ibias rns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6 ; replica bit 1, 6 units of 58 na
 xmrdnsw1 rns1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; code switch
-xmrdn2 rnsum ibias rns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; replica bit 2, 12 units of 35 na
+xmrdn2 rnsum ibias rns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; replica bit 2, 12 units of 58 na
 xmrdnsw2 rns2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; code switch
-xmrdn3 rnsum ibias rns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=24 ; replica bit 3, 24 units of 35 na
+xmrdn3 rnsum ibias rns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=24 ; replica bit 3, 24 units of 58 na
 xmrdnsw3 rns3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; code switch
-xmrdn4 rnsum ibias rns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; replica bit 4, 48 units of 35 na
+xmrdn4 rnsum ibias rns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; replica bit 4, 48 units of 58 na
 xmrdnsw4 rns4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 ; code switch
-xmrdn5 rnsum ibias rns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=96 ; replica bit 5, 96 units of 35 na
+xmrdn5 rnsum ibias rns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=96 ; replica bit 5, 96 units of 58 na
 xmrdnsw5 rns5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 ; code switch
 xmrup0 rpsum vbp rps0 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 ; replica bit 0, gate from the servo
 xmrupsw0 rps0 cb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; code switch
@@ -111,16 +111,28 @@ cw_rpsw rpsw vss 2f
 xmrsd rep vdd rnsw vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; closed copy of the dn switch
 xmrsu rpsw vdd rep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; closed copy of the up switch
 xrrep rep vdum vss sky130_fd_pr__res_high_po_0p35 l=300 ; 300 kohm keeps the replica pole above the servo crossover
+* up gate preset
+xmpre vbp ibias npre vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=117 ; preset, 117 dn units into the 144-unit diode
+xmpresw npre vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=39 ; closed copy of the code switches
+xmpd vbp vbp pd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=144 ; diode at the up units' density holds the up gate from power-up, 8.4 ua slews the gate line
+xmpdsw pd vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 ; closed copy of the code switches
+xcvbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pf against the gate caps to vdd leaves the up gate near its level after a supply ramp
+* trim
+xmttail ttail ibias tts vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=36 ; 36 units trim the diode current from 81 to 106% of 144 units
+xmttsw tts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; closed copy of the code switches
+xmt1 vbp tbias ttail vss sky130_fd_pr__nfet_01v8 w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim into the diode, long for a wide linear range
+xmt2 vdd strim ttail vss sky130_fd_pr__nfet_01v8 w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim dumped, driven by the servo
+xcst strim tbias sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pf servo integrator, referred to tbias so that power-up leaves the trim centred
 * servo
-xmstail stail tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 ; 0.2 ua tail keeps the servo slow and stable
+xmstail stail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; four up units, so that the servo waits for the preset of the up gate
 xms1 sa rep stail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair, replica side
 xms2 sb vdum stail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair, reference side
-xmsa sa sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; mirror divides by 4 to lower the servo gain
-xmsb sb sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; mirror divides by 4 to lower the servo gain
-xmspull vbp sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the up gate down
+xmsa sa sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror diode, one unit so that it recovers fast from start-up
+xmsb sb sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror diode, one unit so that it recovers fast from start-up
+xmspull strim sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the trim line down
 xmsc sc sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feeds the push mirror
 xmsd sc sc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; push mirror diode
-xmspush vbp sc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pushes the up gate up
+xmspush strim sc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pushes the trim line up
 * dummy follower
 xmftail ftail tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 ; 2 ua tail
 xmf1 fa vdum ftail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, feedback side
@@ -128,7 +140,7 @@ xmf2 fb out ftail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xmfa fa fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first stage mirror
 xmfb fb fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first stage mirror
 xmfo vdum fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 ; output sink, density of the mirror for low offset
-xmfsrc vdum tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=150 ; 10 ua source covers the 6.4 ua dn current
+xmfsrc vdum tbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=190 ; 13 ua source covers the 10.4 ua dn current of code 63, short for a light tbias
 xcfc fb vdum sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 0.58 pf miller cap, phase margin with the 2 pf load
 xmfcap vdd vdum vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2 pf holds vdum against switch charge
 cw_nbs nbs vss 2f
@@ -140,6 +152,11 @@ cw_rpsum rpsum vss 6f
 cw_rep rep vss 3f
 cw_vdum vdum vss 4f
 cw_vbp vbp vss 10f
+cw_strim strim vss 3f
+cw_npre npre vss 2f
+cw_pd pd vss 2f
+cw_ttail ttail vss 2f
+cw_tts tts vss 1f
 cw_vcn vcn vss 3f
 cw_stail stail vss 2f
 cw_sa sa vss 2f

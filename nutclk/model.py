@@ -1,0 +1,254 @@
+import math
+from dataclasses import asdict, dataclass, fields
+
+import control
+import numpy as np
+from scipy import optimize
+
+F_LOW = 1e3
+POINTS_PER_DECADE = 200
+
+
+@dataclass
+class LoopParameters:
+    """Loop at one corner and N. Pump currents are magnitudes at the trimmed code: *_up flows
+    while the PFD's up output is high (reference ahead) and lowers its node, *_dn while dn is
+    high. The proportional node sees rp and the vref follower's output resistance in series."""
+    f_ref: float
+    n: int
+    kvi: float
+    kvp: float
+    i_int_up: float
+    i_int_dn: float
+    i_prop_up: float
+    i_prop_dn: float
+    ci: float
+    cp: float
+    rp: float
+    r_vref: float
+    overlap: float
+    divider_delay: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+                raise ValueError(f"{field.name}: {value!r} is not a number")
+            if not math.isfinite(value):
+                raise ValueError(f"{field.name}: {value} is not finite")
+        if int(self.n) != self.n or self.n < 1:
+            raise ValueError(f"n: {self.n} is not a positive whole number")
+        self.n = int(self.n)
+        for name in ("kvi", "kvp"):
+            if getattr(self, name) >= 0:
+                raise ValueError(f"{name}: {getattr(self, name)} Hz/V, the ring's gains are negative")
+        for name in ("f_ref", "i_int_up", "i_int_dn", "i_prop_up", "i_prop_dn", "ci", "cp", "rp"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"{name}: {getattr(self, name)} must be positive")
+        for name in ("r_vref", "overlap", "divider_delay"):
+            if getattr(self, name) < 0:
+                raise ValueError(f"{name}: {getattr(self, name)} must not be negative")
+        if self.overlap + self.divider_delay >= 1 / self.f_ref:
+            raise ValueError("overlap and divider delay fill the reference period")
+
+    @classmethod
+    def from_dict(cls, values):
+        names = {field.name for field in fields(cls)}
+        missing, extra = names - set(values), set(values) - names
+        if missing or extra:
+            raise ValueError(f"loop parameters: missing {sorted(missing)}, unknown {sorted(extra)}")
+        return cls(**values)
+
+    def to_dict(self):
+        return asdict(self)
+
+
+def period(p):
+    return 1 / p.f_ref
+
+
+def f_out(p):
+    return p.n * p.f_ref
+
+
+def ripple_tau(p):
+    """Time constant of the proportional node: cp against rp and the vref follower in series."""
+    return (p.rp + p.r_vref) * p.cp
+
+
+def static_offset(p):
+    """Phase error in lock, seconds: during the reset overlap both integral pumps conduct, and
+    the leading pump must make up their difference, i_up (e + overlap) = i_dn overlap."""
+    if p.i_int_dn >= p.i_int_up:
+        return p.overlap * (p.i_int_dn - p.i_int_up) / p.i_int_up
+    return -p.overlap * (p.i_int_up - p.i_int_dn) / p.i_int_dn
+
+
+def _segment(p, duration):
+    """Exact transition of x = [vint, vprop - vref, e] over `duration` with constant currents u into
+    vint and vprop, x' = phi x + gamma u, from Ci dvint/dt = u_int, Cp dvprop/dt = u_prop - vprop/Rs
+    (Rs = rp + r_vref) and de/dt = -(kvi vint + kvp vprop) / (N f_ref), e the output's timing lag."""
+    h, tau, rs, fo = duration, ripple_tau(p), p.rp + p.r_vref, f_out(p)
+    decay = math.exp(-h / tau)
+    area = tau * (1 - decay)
+    phi = np.array([[1.0, 0.0, 0.0],
+                    [0.0, decay, 0.0],
+                    [-p.kvi * h / fo, -p.kvp * area / fo, 1.0]])
+    gamma = np.array([[h / p.ci, 0.0],
+                      [0.0, rs * (1 - decay)],
+                      [-p.kvi * h ** 2 / (2 * p.ci * fo), -p.kvp * rs * (h - area) / fo]])
+    return phi, gamma
+
+
+def _pump_currents(p, leading):
+    """Currents into vint and vprop while one pump leads and while both conduct in the overlap."""
+    if leading == "up":
+        single = np.array([-p.i_int_up, -p.i_prop_up])
+    else:
+        single = np.array([p.i_int_dn, p.i_prop_dn])
+    both = np.array([p.i_int_dn - p.i_int_up, p.i_prop_dn - p.i_prop_up])
+    return single, both
+
+
+def _cycle(p, error):
+    """Map of the state from one sampling instant (divider delay before a reference edge) to the
+    next, with a pump pulse as wide as `error` and the overlap, both starting at the reference edge."""
+    width = abs(error)
+    rest = period(p) - p.divider_delay - width - p.overlap
+    if rest <= 0:
+        raise ValueError(f"phase error {error:.4g} s leaves no room in the reference period (cycle slip)")
+    single, both = _pump_currents(p, "up" if error >= 0 else "dn")
+    transition, offset = np.eye(3), np.zeros(3)
+    for duration, current in ((p.divider_delay, np.zeros(2)), (width, single), (p.overlap, both),
+                              (rest, np.zeros(2))):
+        phi, gamma = _segment(p, duration)
+        transition = phi @ transition
+        offset = phi @ offset + gamma @ current
+    return transition, offset
+
+
+def locked_state(p):
+    """State at a sampling instant in lock: the error at its static offset, vint and the
+    proportional node where one cycle maps the state onto itself."""
+    offset_error = static_offset(p)
+    transition, offset = _cycle(p, offset_error)
+    balance = transition - np.eye(3)
+    known = offset + balance[:, 2] * offset_error
+    solution, *_ = np.linalg.lstsq(balance[:, :2], -known, rcond=None)
+    state = np.array([solution[0], solution[1], offset_error])
+    residual = balance @ state + offset
+    if np.max(np.abs(residual[2])) > 1e-6 * max(abs(offset_error), 1e-15) + 1e-18:
+        raise ValueError(f"no locked state: residual {residual}")
+    return state
+
+
+def phase_step(p, step, cycles):
+    """Phase error at the PFD after each reference edge, seconds, positive with the reference
+    ahead of div_out, taken from the locked static offset. The loop starts in lock and the
+    reference moves `step` ahead at edge 0, so element 0 is `step`."""
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles: {cycles} is not a positive whole number")
+    step = float(step)
+    if not math.isfinite(step):
+        raise ValueError(f"step: {step} is not finite")
+    state = locked_state(p)
+    offset_error = state[2]
+    state[2] += step
+    errors = np.empty(int(cycles))
+    for k in range(int(cycles)):
+        errors[k] = state[2] - offset_error
+        transition, offset = _cycle(p, state[2])
+        state = transition @ state + offset
+    return errors
+
+
+def _gains(p):
+    """Loop coefficients of the sampled model: a (integral) and b (proportional) give the
+    continuous loop gain L(s) = (a / s^2 + b / (s (1 + s tau))) / T, pump gains the mean of up and dn."""
+    i_int = (p.i_int_up + p.i_int_dn) / 2
+    i_prop = (p.i_prop_up + p.i_prop_dn) / 2
+    a = -p.kvi * i_int / (f_out(p) * p.ci)
+    b = -p.kvp * i_prop * (p.rp + p.r_vref) / f_out(p)
+    return a, b
+
+
+def continuous_loop(p):
+    """Continuous loop gain L_c(s) = (a / s^2 + b / (s (1 + s tau))) / T as a control transfer function."""
+    a, b = _gains(p)
+    s = control.tf("s")
+    return (a / s ** 2 + b / (s * (1 + s * ripple_tau(p)))) / period(p)
+
+
+def sampled_loop(p, z):
+    """Sampled loop gain L_d(z), the z-transform of T l_c(kT - d), l_c the impulse response of L_c:
+    L_d(z) = a (T z / (z-1)^2 - d / (z-1)) + b (1 / (z-1) - e^(d/tau) q / (z-q)), q = e^(-T/tau).
+    It is evaluated term by term, because the expanded polynomials lose precision near z = 1."""
+    a, b = _gains(p)
+    t, d, tau = period(p), p.divider_delay, ripple_tau(p)
+    pole = math.exp(-t / tau)
+    return (a * (t * z / (z - 1) ** 2 - d / (z - 1))
+            + b * (1 / (z - 1) - math.exp(d / tau) * pole / (z - pole)))
+
+
+def _loop_response(p, f):
+    f = np.asarray(f, dtype=float)
+    if f.ndim != 1 or f.size == 0 or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError("offset frequencies must be a non-empty 1-d array of positive numbers")
+    a, b = _gains(p)
+    s = 2j * np.pi * f
+    l_c = (a / s ** 2 + b / (s * (1 + s * ripple_tau(p)))) / period(p)
+    l_d = sampled_loop(p, np.exp(s * period(p)))
+    return s, l_c, l_d
+
+
+def transfers(p, f):
+    """Transfers from each injection point to the output timing error over offset frequency f (Hz).
+    The PFD samples the output timing d before each reference edge, so a continuous injection X
+    reaches the output as X (1 - L_c e^(-sd) / (1 + L_d)), and the reference as L_c / (1 + L_d)."""
+    s, l_c, l_d = _loop_response(p, f)
+    tau = ripple_tau(p)
+    rs = p.rp + p.r_vref
+    fo = f_out(p)
+    sensitivity = 1 - l_c * np.exp(-s * p.divider_delay) / (1 + l_d)
+    return {
+        "ref": l_c / (1 + l_d),
+        "vco": sensitivity,
+        "vprop": -p.kvp / (fo * s * (1 + s * tau)) * sensitivity,
+        "i_prop": -p.kvp * rs / (fo * s * (1 + s * tau)) * sensitivity,
+        "i_int": -p.kvi / (fo * p.ci * s ** 2) * sensitivity,
+    }
+
+
+def _reference_gain(p, f):
+    return np.abs(transfers(p, np.atleast_1d(f))["ref"])
+
+
+def _grid(p):
+    decades = math.log10(p.f_ref / 2 / F_LOW)
+    return np.logspace(math.log10(F_LOW), math.log10(p.f_ref / 2), int(decades * POINTS_PER_DECADE))
+
+
+def peaking(p):
+    """Largest gain of reference to output timing, dB (jitter peaking)."""
+    f = _grid(p)
+    gain = _reference_gain(p, f)
+    index = int(np.argmax(gain))
+    low, high = f[max(index - 1, 0)], f[min(index + 1, f.size - 1)]
+    best = optimize.minimize_scalar(lambda x: -_reference_gain(p, 10 ** x)[0],
+                                    bounds=(math.log10(low), math.log10(high)), method="bounded",
+                                    options={"xatol": 1e-7})
+    return float(20 * np.log10(max(gain[index], -best.fun)))
+
+
+def bandwidth(p):
+    """Closed-loop -3 dB frequency of reference to output timing, Hz: the first frequency above
+    the peak at which the gain falls to 1/sqrt(2)."""
+    f = _grid(p)
+    excess = _reference_gain(p, f) - 1 / math.sqrt(2)
+    peak = int(np.argmax(excess))
+    below = np.flatnonzero(excess[peak:] < 0)
+    if below.size == 0:
+        raise ValueError("the closed-loop gain does not fall to -3 dB below half the reference frequency")
+    upper = peak + int(below[0])
+    return float(optimize.brentq(lambda x: _reference_gain(p, x)[0] - 1 / math.sqrt(2),
+                                 f[upper - 1], f[upper], xtol=1e-3, rtol=1e-9))

@@ -1,0 +1,153 @@
+import math
+
+import numpy as np
+import pytest
+
+from nutclk import model
+from nutclk.model import LoopParameters
+
+PS = 1e-12
+F_REF = 50e6
+N = 16
+GAIN = -400e6
+
+
+def parameters(**changes):
+    values = dict(f_ref=F_REF, n=N, kvi=-352e6, kvp=-352e6, i_int_up=3.3e-6, i_int_dn=3.3e-6,
+                  i_prop_up=24.4e-6, i_prop_dn=24.4e-6, ci=11.2e-12, cp=1.3e-12, rp=12e3, r_vref=280,
+                  overlap=0.6e-9, divider_delay=1e-9)
+    values.update(changes)
+    return LoopParameters(**values)
+
+
+def second_order(natural, damping):
+    """A loop whose sampled model approaches H(s) = (2 z wn s + wn^2) / (s^2 + 2 z wn s + wn^2):
+    a far ripple pole, no delay, sampling a hundred times faster than wn."""
+    period, rs, ci = 1 / F_REF, 12e3, 10e-12
+    a = natural ** 2 * period
+    b = 2 * damping * natural * period
+    i_int = a * N * F_REF * ci / -GAIN
+    i_prop = b * N * F_REF / (-GAIN * rs)
+    return parameters(kvi=GAIN, kvp=GAIN, i_int_up=i_int, i_int_dn=i_int, i_prop_up=i_prop, i_prop_dn=i_prop,
+                      ci=ci, cp=period * 1e-4 / rs, rp=rs, r_vref=0.0, overlap=0.0, divider_delay=0.0)
+
+
+def test_first_order_step_has_closed_form():
+    # integral path negligible and ripple pole far: each cycle removes the share b of the error
+    rs = 10e3
+    current = 60e-6
+    p = parameters(kvi=GAIN, kvp=GAIN, i_int_up=1e-9, i_int_dn=1e-9, ci=1.0, i_prop_up=current, i_prop_dn=current,
+                   cp=1e-3 / F_REF / rs, rp=rs, r_vref=0.0, overlap=0.0, divider_delay=0.0)
+    share = -GAIN * current * rs / (N * F_REF)
+    assert share == pytest.approx(0.3)
+    for step in (10 * PS, -10 * PS):
+        errors = model.phase_step(p, step, 12)
+        assert errors[0] == step
+        assert np.allclose(errors, step * (1 - share) ** np.arange(12), atol=1e-4 * PS, rtol=0)
+
+
+def test_small_step_follows_sampled_impulse_response():
+    # the linear recursion e_k = step - sum_j h_(k-j) e_j with h_m = T l_c(mT - d)
+    p = parameters(overlap=0.0)
+    a, b = model._gains(p)
+    period, tau, delay = 1 / F_REF, model.ripple_tau(p), p.divider_delay
+    cycles = 80
+    lag = np.arange(1, cycles) * period - delay
+    response = np.concatenate(([0.0], a * lag + b * (1 - np.exp(-lag / tau))))
+    step = 1e-3 * PS
+    linear = np.zeros(cycles)
+    for k in range(cycles):
+        linear[k] = step - sum(response[k - j] * linear[j] for j in range(k))
+    assert np.allclose(model.phase_step(p, step, cycles), linear, atol=1e-4 * step, rtol=0)
+
+
+def test_static_offset_follows_integral_mismatch():
+    overlap = 0.8e-9
+    low = parameters(i_int_up=3.0e-6, i_int_dn=3.3e-6, overlap=overlap)
+    high = parameters(i_int_up=3.3e-6, i_int_dn=3.0e-6, overlap=overlap)
+    assert model.static_offset(low) == pytest.approx(overlap * 0.1, rel=1e-9)
+    assert model.static_offset(high) == pytest.approx(-overlap * 0.3 / 3.0, rel=1e-9)
+    assert model.locked_state(low)[2] == pytest.approx(overlap * 0.1, rel=1e-9)
+    assert model.static_offset(parameters(overlap=overlap)) == 0.0
+
+
+def test_peaking_and_bandwidth_of_second_order():
+    natural = 2 * np.pi * 20e3
+    for damping in (0.7, 1.0, 1.5):
+        x = (math.sqrt(1 + 8 * damping ** 2) - 1) / (4 * damping ** 2)
+        peak = (1 + 4 * damping ** 2 * x) / ((1 - x) ** 2 + 4 * damping ** 2 * x)
+        corner = 1 + 2 * damping ** 2
+        bandwidth = natural / (2 * np.pi) * math.sqrt(corner + math.sqrt(corner ** 2 + 1))
+        p = second_order(natural, damping)
+        assert model.peaking(p) == pytest.approx(10 * math.log10(peak), abs=0.01)
+        assert model.bandwidth(p) == pytest.approx(bandwidth, rel=0.01)
+
+
+def test_peaking_falls_with_damping():
+    natural = 2 * np.pi * 300e3
+    values = [model.peaking(second_order(natural, damping)) for damping in (0.7, 1.4)]
+    assert values[0] > 2.0 and values[1] < 1.0
+
+
+def test_reference_and_ring_transfers_add_to_one_without_delay():
+    p = parameters(divider_delay=0.0)
+    f = np.logspace(3, 7, 40)
+    found = model.transfers(p, f)
+    assert np.allclose(found["ref"] + found["vco"], 1.0, atol=1e-9)
+    assert abs(found["ref"][0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(found["vco"][0]) < 1e-3
+    delayed = model.transfers(parameters(), f)
+    assert abs(delayed["vco"][-1]) == pytest.approx(1.0, abs=0.1)
+    assert set(found) == {"ref", "vco", "vprop", "i_prop", "i_int"}
+
+
+def test_node_transfers_scale_with_their_paths():
+    p = parameters()
+    f = np.array([5e6])
+    found = model.transfers(p, f)
+    rs = p.rp + p.r_vref
+    assert abs(found["i_prop"][0] / found["vprop"][0]) == pytest.approx(rs, rel=1e-9)
+    s = 2j * np.pi * 5e6
+    expected = -p.kvi / (N * F_REF * p.ci * s ** 2) * found["vco"][0]
+    assert found["i_int"][0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_bandwidth_rises_with_pump_current():
+    low = parameters()
+    high = parameters(i_prop_up=36.6e-6, i_prop_dn=36.6e-6, i_int_up=4.95e-6, i_int_dn=4.95e-6)
+    assert model.bandwidth(high) > 1.3 * model.bandwidth(low)
+
+
+@pytest.mark.parametrize("changes", [
+    {"kvi": 352e6}, {"kvp": 0.0}, {"i_int_up": -3e-6}, {"ci": float("nan")}, {"rp": float("inf")},
+    {"n": 12.5}, {"cp": "1.3p"}, {"overlap": -1e-12}, {"divider_delay": 19.9e-9}, {"f_ref": 0.0},
+    {"n": True},
+])
+def test_garbled_parameters_fail(changes):
+    with pytest.raises(ValueError):
+        parameters(**changes)
+
+
+def test_missing_or_unknown_field_fails():
+    values = parameters().to_dict()
+    assert LoopParameters.from_dict(values) == parameters()
+    missing = dict(values)
+    del missing["r_vref"]
+    with pytest.raises(ValueError, match="r_vref"):
+        LoopParameters.from_dict(missing)
+    with pytest.raises(ValueError, match="rz"):
+        LoopParameters.from_dict(dict(values, rz=1.0))
+
+
+def test_bad_requests_fail():
+    p = parameters()
+    with pytest.raises(ValueError):
+        model.phase_step(p, 1e-9, 0)
+    with pytest.raises(ValueError):
+        model.phase_step(p, float("nan"), 10)
+    with pytest.raises(ValueError, match="cycle slip"):
+        model.phase_step(p, 19e-9, 10)
+    with pytest.raises(ValueError):
+        model.transfers(p, np.array([1e3, -1e3]))
+    with pytest.raises(ValueError):
+        model.transfers(p, np.array([]))

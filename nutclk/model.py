@@ -252,3 +252,26 @@ def bandwidth(p):
     upper = peak + int(below[0])
     return float(optimize.brentq(lambda x: _reference_gain(p, x)[0] - 1 / math.sqrt(2),
                                  f[upper - 1], f[upper], xtol=1e-3, rtol=1e-9))
+
+
+def closed_loop_poles(p):
+    """Roots of 1 + L_d(z) = 0, from (z-1)^2 (z-q) + a (T z (z-q) - d (z-1)(z-q))
+    + b ((z-1)(z-q) - e^(d/tau) q (z-1)^2) = 0."""
+    a, b = _gains(p)
+    t, d, tau = period(p), p.divider_delay, ripple_tau(p)
+    q = math.exp(-t / tau)
+    one = np.poly1d([1.0, -1.0])
+    pole = np.poly1d([1.0, -q])
+    z = np.poly1d([1.0, 0.0])
+    characteristic = (one ** 2 * pole + a * (t * z * pole - d * one * pole)
+                      + b * (one * pole - math.exp(d / tau) * q * one ** 2))
+    return np.roots(characteristic.coeffs)
+
+
+def acquire_tau(p):
+    """Slowest time constant of the closed loop's phase settling, seconds, -T / ln|z| of the
+    largest closed-loop pole. Fails for a loop that does not settle."""
+    largest = float(np.max(np.abs(closed_loop_poles(p))))
+    if not largest < 1:
+        raise ValueError(f"closed-loop pole at |z| = {largest:.6f}: the loop does not settle")
+    return -period(p) / math.log(largest)

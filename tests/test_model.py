@@ -151,3 +151,23 @@ def test_bad_requests_fail():
         model.transfers(p, np.array([1e3, -1e3]))
     with pytest.raises(ValueError):
         model.transfers(p, np.array([]))
+
+
+def test_acquire_tau_of_second_order_loop():
+    natural = 2 * np.pi * 20e3
+    for damping in (1.5, 3.0):
+        slowest = natural * (damping - math.sqrt(damping ** 2 - 1))
+        assert model.acquire_tau(second_order(natural, damping)) == pytest.approx(1 / slowest, rel=0.01)
+
+
+def test_acquire_tau_matches_step_decay():
+    p = parameters()
+    errors = model.phase_step(p, 1e-15, 501)
+    fitted = -200 / F_REF / math.log(errors[500] / errors[300])
+    assert fitted == pytest.approx(model.acquire_tau(p), rel=0.01)
+
+
+def test_unstable_loop_fails():
+    p = parameters(i_prop_up=2e-3, i_prop_dn=2e-3, cp=1e-14)
+    with pytest.raises(ValueError, match="does not settle"):
+        model.acquire_tau(p)

@@ -43,3 +43,10 @@ tb-%: venv $(SPICEINIT)/.spiceinit
 
 drift: venv $(SPICEINIT)/.spiceinit
 	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/drift.py build/drift | tee build/drift.md
+
+logic: venv
+	signoff sim signoff/nutclk.toml logic
+
+reset: venv
+	mkdir -p build/reset
+	SIGNOFF_DIR=build/reset $(PYTHON) benches/reset.py

@@ -4,4 +4,33 @@ package nutclk_pkg;
   localparam int unsigned TRIM_CONSTANT = 2000;
   localparam int unsigned TRIM_WINDOW = 256;
 
+  // count windows, reference cycles
+  localparam int unsigned SEARCH_WINDOW = 32;
+  localparam int unsigned NEAREST_WINDOW = 64;
+  localparam int unsigned LOCK_WINDOW = 64;
+
+  // settling waits, reference cycles of 20 ns
+  // the vint force settled in 0.46 to 1.06 us at the worst corner, so FORCE_WAIT is 1.5 us
+  localparam int unsigned BAND_WAIT = 10;
+  localparam int unsigned FORCE_WAIT = 75;
+  localparam int unsigned DIVIDER_RESET = 2;
+
+  // the pfd is enabled no earlier than BIAS_WAIT cycles after reset, for the integral pump's start-up
+  localparam int unsigned BIAS_WAIT = 100;
+
+  // timeouts and lock
+  localparam int unsigned DONE_TIMEOUT = 16;
+  localparam int unsigned WATCHDOG_PERIODS = 4;
+  localparam int unsigned ACQUIRE_WINDOWS = 32;
+
+  // trim bounds
+  localparam int unsigned DCOUNT_FLOOR = 12;
+  localparam int unsigned DCOUNT_CEILING = 120;
+  localparam int unsigned CODE_MIN = 1;
+  localparam int unsigned CODE_MAX = 63;
+
+  // widths
+  localparam int unsigned COUNT_WIDTH = 10;
+  localparam int unsigned TIMER_WIDTH = 9;
+
 endpackage

@@ -1,0 +1,406 @@
+module nutclk_sequencer
+  import nutclk_pkg::*;
+(
+  input  logic                          clk,
+  input  logic                          reset_n,
+
+  input  logic                          restart,
+  input  logic                          enable_set,
+  input  logic                          auto_relock,
+  input  logic [2:0]                    nsel_set,
+  input  logic                          band_override_set,
+  input  logic [3:0]                    band_set,
+  input  logic                          trim_override_set,
+  input  logic [5:0]                    code_set,
+
+  input  logic                          done,
+  input  logic [COUNT_WIDTH-1:0]        count,
+  input  logic                          ref_missing,
+
+  output logic [3:0]                    band,
+  output logic [5:0]                    ip_code,
+  output logic [2:0]                    nsel,
+  output logic                          vint_force,
+  output logic [1:0]                    sel,
+  output logic                          div_rst,
+  output logic                          gate,
+  output logic                          pfd_en,
+  output logic                          lock,
+  output logic                          lost_event,
+  output logic                          cal_done,
+  output logic                          cal_error,
+  output logic                          busy,
+  output logic signed [COUNT_WIDTH:0]   dcount
+);
+
+  typedef enum logic [3:0] {
+    IDLE, START, SEARCH, NEAR_CHOSEN, NEAR_OTHER, TRIM_LOW, TRIM_HIGH,
+    CLOSE, RELEASE, ACQUIRE, LOCKED, LOST, FAILED
+  } state_t;
+
+  typedef enum logic [1:0] {SETTLE, RESET, GATE, WAIT} phase_t;
+
+  localparam logic [1:0] TAP_MID = 2'b00;
+  localparam logic [1:0] TAP_LOW = 2'b01;
+  localparam logic [1:0] TAP_HIGH = 2'b10;
+
+  localparam int unsigned NUMERATOR_WIDTH = $clog2(2 * TRIM_CONSTANT + DCOUNT_CEILING + 1);
+  localparam int unsigned STEP_WIDTH = $clog2(NUMERATOR_WIDTH + 1);
+  localparam int unsigned BIAS_WIDTH = $clog2(BIAS_WAIT + 1);
+  localparam int unsigned WINDOWS_WIDTH = $clog2(ACQUIRE_WINDOWS);
+
+  state_t                          state;
+  phase_t                          phase;
+  logic [TIMER_WIDTH-1:0]          timer;
+  logic                            load;
+  logic                            band_override;
+  logic                            trim_override;
+  logic [1:0]                      bit_index;
+  logic [3:0]                      chosen;
+  logic [COUNT_WIDTH-1:0]          chosen_count;
+  logic [COUNT_WIDTH-1:0]          low_count;
+  logic                            good;
+  logic [WINDOWS_WIDTH-1:0]        windows;
+  logic [BIAS_WIDTH-1:0]           bias_count;
+  logic                            bias_ready;
+  logic                            gate_request;
+  logic                            pfd_request;
+  logic                            trimmed;
+
+  logic [NUMERATOR_WIDTH-1:0]      numerator;
+  logic [NUMERATOR_WIDTH-1:0]      denominator;
+  logic [NUMERATOR_WIDTH-1:0]      remainder;
+  logic [NUMERATOR_WIDTH-1:0]      quotient;
+  logic [STEP_WIDTH-1:0]           steps;
+  logic [NUMERATOR_WIDTH:0]        shifted;
+
+  logic signed [COUNT_WIDTH:0]     difference;
+  logic [COUNT_WIDTH-1:0]          distance;
+  logic [COUNT_WIDTH-1:0]          chosen_distance;
+  logic [TIMER_WIDTH-1:0]          window;
+  logic                            calibrating;
+  logic                            in_lock;
+  logic                            slow;
+  logic                            timed_out;
+  logic                            window_bad;
+  logic                            last_window;
+
+  assign bias_ready = bias_count == BIAS_WIDTH'(BIAS_WAIT);
+  assign calibrating = state == SEARCH || state == NEAR_CHOSEN || state == NEAR_OTHER
+                       || state == TRIM_LOW || state == TRIM_HIGH;
+  assign in_lock = state == ACQUIRE || state == LOCKED;
+  assign busy = calibrating || state == START || state == CLOSE || state == RELEASE;
+  assign cal_error = state == FAILED;
+  assign difference = $signed({1'b0, low_count}) - $signed({1'b0, count});
+  assign distance = count > COUNT_WIDTH'(NEAREST_WINDOW) ? count - COUNT_WIDTH'(NEAREST_WINDOW)
+                                                        : COUNT_WIDTH'(NEAREST_WINDOW) - count;
+  assign chosen_distance = chosen_count > COUNT_WIDTH'(NEAREST_WINDOW)
+                           ? chosen_count - COUNT_WIDTH'(NEAREST_WINDOW)
+                           : COUNT_WIDTH'(NEAREST_WINDOW) - chosen_count;
+  assign slow = count < COUNT_WIDTH'(SEARCH_WINDOW);
+  assign shifted = {remainder, numerator[NUMERATOR_WIDTH-1]};
+  assign timed_out = phase == WAIT && !done && timer == 0;
+  assign window_bad = phase == WAIT && done && count != COUNT_WIDTH'(LOCK_WINDOW);
+  assign last_window = windows == WINDOWS_WIDTH'(ACQUIRE_WINDOWS - 1);
+
+  always_comb
+    case (state)
+      SEARCH:                  window = TIMER_WIDTH'(SEARCH_WINDOW - 1);
+      NEAR_CHOSEN, NEAR_OTHER: window = TIMER_WIDTH'(NEAREST_WINDOW - 1);
+      TRIM_LOW, TRIM_HIGH:     window = TIMER_WIDTH'(TRIM_WINDOW - 1);
+      default:                 window = TIMER_WIDTH'(LOCK_WINDOW - 1);
+    endcase
+
+  // pump bias wait, counted once from reset
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      bias_count <= '0;
+    else if (!bias_ready)
+      bias_count <= bias_count + 1'b1;
+
+  // gate and pfd enable change on falling edges, half a period from every locked divider edge
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      gate <= 1'b0;
+      pfd_en <= 1'b0;
+    end else begin
+      gate <= gate_request;
+      pfd_en <= pfd_request;
+    end
+
+  // trim division, round(TRIM_CONSTANT / dcount) as floor((2 K + d) / 2 d), one bit a cycle
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      numerator <= '0;
+      denominator <= '0;
+      remainder <= '0;
+      quotient <= '0;
+      steps <= '0;
+    end else if (state == TRIM_HIGH && phase == WAIT && done) begin
+      numerator <= NUMERATOR_WIDTH'(2 * TRIM_CONSTANT) + NUMERATOR_WIDTH'(difference);
+      denominator <= NUMERATOR_WIDTH'(difference) << 1;
+      remainder <= '0;
+      quotient <= '0;
+      steps <= STEP_WIDTH'(NUMERATOR_WIDTH);
+    end else if (steps != 0) begin
+      numerator <= numerator << 1;
+      if (shifted >= {1'b0, denominator}) begin
+        remainder <= NUMERATOR_WIDTH'(shifted - {1'b0, denominator});
+        quotient <= {quotient[NUMERATOR_WIDTH-2:0], 1'b1};
+      end else begin
+        remainder <= NUMERATOR_WIDTH'(shifted);
+        quotient <= {quotient[NUMERATOR_WIDTH-2:0], 1'b0};
+      end
+      steps <= steps - 1'b1;
+    end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state <= START;
+      phase <= SETTLE;
+      timer <= TIMER_WIDTH'(FORCE_WAIT - 1);
+      load <= 1'b1;
+      band_override <= 1'b0;
+      trim_override <= 1'b0;
+      nsel <= 3'd4;
+      band <= 4'd8;
+      ip_code <= 6'd32;
+      bit_index <= 2'd3;
+      chosen <= 4'd8;
+      chosen_count <= '0;
+      low_count <= '0;
+      good <= 1'b0;
+      windows <= '0;
+      vint_force <= 1'b1;
+      sel <= TAP_MID;
+      div_rst <= 1'b0;
+      gate_request <= 1'b0;
+      pfd_request <= 1'b0;
+      lock <= 1'b0;
+      lost_event <= 1'b0;
+      cal_done <= 1'b0;
+      trimmed <= 1'b0;
+      dcount <= '0;
+    end else begin
+      lost_event <= 1'b0;
+
+      if (restart) begin
+        state <= START;
+        timer <= TIMER_WIDTH'(FORCE_WAIT - 1);
+        load <= 1'b1;
+        vint_force <= 1'b1;
+        sel <= TAP_MID;
+        div_rst <= 1'b0;
+        gate_request <= 1'b0;
+        pfd_request <= 1'b0;
+        lock <= 1'b0;
+        cal_done <= 1'b0;
+
+      // loss of lock
+      end else if (in_lock && (ref_missing || timed_out || (window_bad && (state == LOCKED || last_window)))) begin
+        lock <= 1'b0;
+        pfd_request <= 1'b0;
+        gate_request <= 1'b0;
+        lost_event <= 1'b1;
+        vint_force <= 1'b1;
+        sel <= TAP_MID;
+        if (auto_relock) begin
+          state <= START;
+          timer <= TIMER_WIDTH'(FORCE_WAIT - 1);
+          load <= 1'b1;
+          cal_done <= 1'b0;
+        end else begin
+          state <= LOST;
+        end
+
+      // count timeout in calibration
+      end else if (calibrating && timed_out) begin
+        state <= FAILED;
+        vint_force <= 1'b1;
+        sel <= TAP_MID;
+
+      end else begin
+        case (state)
+          START:
+            if (load) begin
+              load <= 1'b0;
+              nsel <= nsel_set;
+              band_override <= band_override_set;
+              trim_override <= trim_override_set;
+              ip_code <= code_set;
+              if (band_override_set)
+                band <= band_set;
+              if (!enable_set)
+                state <= IDLE;
+            end else if (timer != 0) begin
+              timer <= timer - 1'b1;
+            end else if (band_override) begin
+              start_trim();
+            end else begin
+              state <= SEARCH;
+              band <= 4'd8;
+              bit_index <= 2'd3;
+              start_count(TIMER_WIDTH'(BAND_WAIT - 1));
+            end
+
+          SEARCH, NEAR_CHOSEN, NEAR_OTHER, TRIM_LOW, TRIM_HIGH, ACQUIRE, LOCKED:
+            case (phase)
+              SETTLE:
+                if (timer != 0) begin
+                  timer <= timer - 1'b1;
+                end else begin
+                  phase <= RESET;
+                  div_rst <= 1'b1;
+                  timer <= TIMER_WIDTH'(DIVIDER_RESET - 1);
+                end
+              RESET:
+                if (timer != 0) begin
+                  timer <= timer - 1'b1;
+                end else begin
+                  div_rst <= 1'b0;
+                  open_gate();
+                end
+              GATE:
+                if (timer != 0) begin
+                  timer <= timer - 1'b1;
+                end else begin
+                  gate_request <= 1'b0;
+                  phase <= WAIT;
+                  timer <= TIMER_WIDTH'(DONE_TIMEOUT - 1);
+                end
+              WAIT:
+                if (!done) begin
+                  timer <= timer - 1'b1;
+                end else begin
+                  case (state)
+                    SEARCH: begin
+                      if (bit_index == 0) begin
+                        state <= NEAR_CHOSEN;
+                        band <= slow ? band : band & ~4'd1;
+                        chosen <= slow ? band : band & ~4'd1;
+                      end else begin
+                        band <= (slow ? band : band & ~(4'd1 << bit_index)) | (4'd1 << (bit_index - 1'b1));
+                        bit_index <= bit_index - 1'b1;
+                      end
+                      start_count(TIMER_WIDTH'(BAND_WAIT - 1));
+                    end
+                    NEAR_CHOSEN: begin
+                      chosen_count <= count;
+                      if (count < COUNT_WIDTH'(NEAREST_WINDOW) && band != 4'd15) begin
+                        state <= NEAR_OTHER;
+                        band <= band + 1'b1;
+                        start_count(TIMER_WIDTH'(BAND_WAIT - 1));
+                      end else if (count > COUNT_WIDTH'(NEAREST_WINDOW) && band != 4'd0) begin
+                        state <= NEAR_OTHER;
+                        band <= band - 1'b1;
+                        start_count(TIMER_WIDTH'(BAND_WAIT - 1));
+                      end else begin
+                        start_trim();
+                      end
+                    end
+                    NEAR_OTHER: begin
+                      if (distance >= chosen_distance)
+                        band <= chosen;
+                      start_trim();
+                    end
+                    TRIM_LOW: begin
+                      low_count <= count;
+                      state <= TRIM_HIGH;
+                      sel <= TAP_HIGH;
+                      start_count(TIMER_WIDTH'(FORCE_WAIT - 1));
+                    end
+                    TRIM_HIGH: begin
+                      dcount <= difference;
+                      // an end band fails only when the target lies beyond its window
+                      if (difference < $signed((COUNT_WIDTH + 1)'(DCOUNT_FLOOR))
+                          || difference > $signed((COUNT_WIDTH + 1)'(DCOUNT_CEILING))
+                          || (band == 4'd15 && low_count < COUNT_WIDTH'(TRIM_WINDOW))
+                          || (band == 4'd0 && count > COUNT_WIDTH'(TRIM_WINDOW))) begin
+                        state <= FAILED;
+                        sel <= TAP_MID;
+                      end else begin
+                        trimmed <= 1'b1;
+                        start_close();
+                      end
+                    end
+                    ACQUIRE: begin
+                      if (count == COUNT_WIDTH'(LOCK_WINDOW)) begin
+                        good <= 1'b1;
+                        if (good) begin
+                          state <= LOCKED;
+                          lock <= 1'b1;
+                        end
+                      end else begin
+                        good <= 1'b0;
+                        windows <= windows + 1'b1;
+                      end
+                      open_gate();
+                    end
+                    default:
+                      open_gate();
+                  endcase
+                end
+            endcase
+
+          CLOSE:
+            if (timer != 0) begin
+              timer <= timer - 1'b1;
+            end else if (bias_ready && steps == 0) begin
+              if (trimmed)
+                ip_code <= quotient > NUMERATOR_WIDTH'(CODE_MAX) ? 6'(CODE_MAX)
+                         : quotient < NUMERATOR_WIDTH'(CODE_MIN) ? 6'(CODE_MIN) : quotient[5:0];
+              trimmed <= 1'b0;
+              vint_force <= 1'b0;
+              div_rst <= 1'b1;
+              timer <= TIMER_WIDTH'(DIVIDER_RESET - 1);
+              state <= RELEASE;
+            end
+
+          // divider released on a rising edge, pfd enabled on the falling edge after it
+          RELEASE:
+            if (timer != 0) begin
+              timer <= timer - 1'b1;
+            end else begin
+              div_rst <= 1'b0;
+              pfd_request <= 1'b1;
+              cal_done <= 1'b1;
+              good <= 1'b0;
+              windows <= '0;
+              state <= ACQUIRE;
+              open_gate();
+            end
+
+          default: ;
+        endcase
+      end
+    end
+
+  task automatic start_count(input logic [TIMER_WIDTH-1:0] settle);
+    phase <= SETTLE;
+    timer <= settle;
+  endtask
+
+  task automatic open_gate();
+    phase <= GATE;
+    gate_request <= 1'b1;
+    timer <= window;
+  endtask
+
+  task automatic start_trim();
+    if (trim_override) begin
+      start_close();
+    end else begin
+      state <= TRIM_LOW;
+      sel <= TAP_LOW;
+      start_count(TIMER_WIDTH'(FORCE_WAIT - 1));
+    end
+  endtask
+
+  task automatic start_close();
+    state <= CLOSE;
+    sel <= TAP_MID;
+    vint_force <= 1'b1;
+    timer <= TIMER_WIDTH'(FORCE_WAIT - 1);
+  endtask
+
+endmodule

@@ -1,0 +1,458 @@
+import copy
+import json
+import os
+
+import cocotb
+
+from nutclk.cosim import BAND, CTRL, KCOUNT, PTRIM, REF_PERIOD_PS, STATUS, Harness, ctrl_word
+from nutclk.plant import Plant, load
+from nutclk.rtl import parameter
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CASE_FOLDER = os.path.join(ROOT, "tests", "cases", "logic")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+US = 1e-6
+CYCLE = REF_PERIOD_PS * 1e-12
+
+LOCKED, LOST, CAL_DONE, CAL_ERROR, BUSY = 1, 2, 4, 8, 16
+LOCK_BUDGET = 30 * US
+LOCK_LIMIT = 80 * US
+
+TRIM_CONSTANT = parameter("TRIM_CONSTANT")
+TRIM_WINDOW = parameter("TRIM_WINDOW")
+NEAREST_WINDOW = parameter("NEAREST_WINDOW")
+LOCK_WINDOW = parameter("LOCK_WINDOW")
+DONE_TIMEOUT = parameter("DONE_TIMEOUT")
+WATCHDOG_PERIODS = parameter("WATCHDOG_PERIODS")
+ACQUIRE_WINDOWS = parameter("ACQUIRE_WINDOWS")
+CODE_MIN, CODE_MAX = parameter("CODE_MIN"), parameter("CODE_MAX")
+
+
+class CaseFailure(AssertionError):
+    pass
+
+
+def expect(condition, message):
+    if not condition:
+        raise CaseFailure(message)
+
+
+def corner(name):
+    return load(os.path.join(CASE_FOLDER, name + ".json"))
+
+
+def scaled(params, factor):
+    """The same corner with every band frequency multiplied by `factor`."""
+    changed = copy.deepcopy(params)
+    changed["band_hz"] = [[frequency * factor for frequency in row] for row in changed["band_hz"]]
+    return changed
+
+
+def flattened(params, factor):
+    """Every band's tuning curve turned about its vmid frequency, slope times `factor`."""
+    changed = copy.deepcopy(params)
+    changed["band_hz"] = [[row[1] + (frequency - row[1]) * factor for frequency in row]
+                          for row in changed["band_hz"]]
+    return changed
+
+
+class Truth:
+    """What the plant says the logic must find at one divide ratio."""
+
+    def __init__(self, params, nsel):
+        self.plant = Plant(params)
+        self.n = 12 + nsel
+        self.f_ref = self.plant.f_ref
+        self.target = self.n * self.f_ref
+        plant = self.plant
+        misses = [abs(plant.ring_hz(band, plant.vmid) - self.target) for band in range(16)]
+        # each 64-cycle count may be one off, so bands within two counts of the nearest are kept
+        slack = 2 * self.target / NEAREST_WINDOW
+        self.nearest = {band for band in range(16) if misses[band] <= min(misses) + slack}
+
+    def counts(self, band, window=TRIM_WINDOW):
+        plant = self.plant
+        return [plant.ring_hz(band, vint) / self.n * window / self.f_ref for vint in (plant.vlo, plant.vhi)]
+
+    def dcount(self, band):
+        low, high = self.counts(band)
+        return low - high
+
+    def codes(self, band):
+        """Trim codes the logic may set from a count within one of the exact figure."""
+        codes = set()
+        exact = self.dcount(band)
+        for dcount in (int(exact) - 1, int(exact), int(exact) + 1, int(exact) + 2):
+            if dcount > 0:
+                codes.add(min(max(int(TRIM_CONSTANT / dcount + 0.5), CODE_MIN), CODE_MAX))
+        return codes
+
+
+HARNESSES = []
+
+
+async def start(dut, params, nsel=4, auto_relock=0, **options):
+    harness = Harness(dut, params, **options)
+    HARNESSES.append(harness)
+    await harness.reset()
+    await harness.run(4 * CYCLE)
+    if nsel != 4 or auto_relock:
+        await harness.write(CTRL, ctrl_word(nsel=nsel, auto_relock=auto_relock))
+    return harness
+
+
+async def until_locked(harness, limit=LOCK_LIMIT):
+    started = harness.now()
+    held = await harness.run(limit, until=lambda: harness.outputs["lock"])
+    expect(held, f"no lock within {limit / US:.0f} us")
+    return harness.now() - started
+
+
+async def until_status(harness, mask, value, limit):
+    """Runs until STATUS & mask == value, polling STATUS every 64 reference cycles."""
+    for _ in range(int(limit / (64 * CYCLE)) + 1):
+        status = await harness.read(STATUS)
+        if status & mask == value:
+            return status
+        await harness.run(64 * CYCLE)
+    raise CaseFailure(f"STATUS & {mask:#x} never {value:#x} within {limit / US:.0f} us (last {status:#04x})")
+
+
+def signed(byte):
+    return byte - 256 if byte >= 128 else byte
+
+
+def check_clean(harness):
+    expect(not harness.violations, "; ".join(harness.violations[:3]))
+
+
+async def check_locked(harness, truth):
+    """Lock, band, trim code, KCOUNT and vint against the plant."""
+    status = await harness.read(STATUS)
+    kcount = await harness.read(KCOUNT)
+    band = harness.outputs["band"]
+    expect(status & (LOCKED | CAL_DONE | CAL_ERROR) == LOCKED | CAL_DONE, f"STATUS {status:#04x} when locked")
+    expect(harness.outputs["nsel"] == truth.n - 12, f"nsel {harness.outputs['nsel']} for N = {truth.n}")
+    expect(band in truth.nearest, f"band {band}, nearest {sorted(truth.nearest)} for {truth.target / 1e6:.0f} MHz")
+    windows = harness.counts_at_lock[-3:]
+    expect(windows[-2:] == [LOCK_WINDOW] * 2, f"lock declared after counts {windows}")
+    expect(harness.outputs["ip_code"] in truth.codes(band),
+           f"ip_code {harness.outputs['ip_code']}, expected {sorted(truth.codes(band))}")
+    expect(abs(signed(kcount) - truth.dcount(band)) < 2, f"KCOUNT {kcount} for dcount {truth.dcount(band):.2f}")
+    plant = harness.plant
+    vint = plant.vint(harness.now())
+    expect(plant.vlo <= vint <= plant.vhi, f"vint {vint:.3f} V outside {plant.vlo:.3f} to {plant.vhi:.3f} V")
+    check_clean(harness)
+    return f"band {band}, code {harness.outputs['ip_code']}, kcount {kcount}, vint {vint:.3f} V"
+
+
+# lock from reset
+def lock_case(corner_name, nsel):
+    async def case(dut):
+        params = corner(corner_name)
+        harness = await start(dut, params, nsel)
+        elapsed = await until_locked(harness)
+        lock_s = harness.seconds(harness.lock_ps)
+        expect(lock_s < LOCK_BUDGET, f"lock after {lock_s / US:.2f} us")
+        detail = await check_locked(harness, Truth(params, nsel))
+        await harness.run(10 * LOCK_WINDOW * CYCLE)
+        expect(harness.outputs["lock"] == 1, "lock dropped within ten windows")
+        check_clean(harness)
+        return f"lock at {lock_s / US:.2f} us, {detail}"
+    return case
+
+
+# calibration that cannot succeed
+def failing_calibration(make, nsel, reason):
+    async def case(dut):
+        harness = await start(dut, make(), nsel)
+        status = await until_status(harness, CAL_ERROR | BUSY, CAL_ERROR, 40 * US)
+        enabled = await harness.run(20 * US, until=lambda: harness.outputs["pfd_en"] == 1)
+        expect(not enabled, "pfd enabled after a calibration error")
+        expect(harness.outputs["lock"] == 0, "lock set after a calibration error")
+        expect(harness.outputs["vint_force"] == 1 and harness.outputs["sel"] == 0, "vint not parked at vmid")
+        check_clean(harness)
+        return f"{reason}: STATUS {status:#04x}, band {harness.outputs['band']}, KCOUNT {await harness.read(KCOUNT)}"
+    return case
+
+
+def end_band_lock(make, nsel, band):
+    async def case(dut):
+        params = make()
+        harness = await start(dut, params, nsel)
+        await until_locked(harness)
+        detail = await check_locked(harness, Truth(params, nsel))
+        expect(harness.outputs["band"] == band, f"band {harness.outputs['band']}, end band {band} expected")
+        return detail
+    return case
+
+
+# divider stopped
+def divider_stopped_calibrating(after):
+    async def case(dut):
+        harness = await start(dut, corner("tt"))
+        await harness.run(after)
+        harness.stop_divider()
+        status = await until_status(harness, CAL_ERROR | BUSY, CAL_ERROR, 20 * US)
+        expect(harness.outputs["pfd_en"] == 0 and harness.outputs["lock"] == 0, "pfd or lock after the timeout")
+        return f"stopped at {after / US:.1f} us: STATUS {status:#04x}"
+    return case
+
+
+async def divider_stopped_locked(dut):
+    harness = await start(dut, corner("tt"))
+    await until_locked(harness)
+    stopped = harness.now()
+    harness.stop_divider()
+    limit = (LOCK_WINDOW + DONE_TIMEOUT + 8) * CYCLE
+    dropped = await harness.run(limit, until=lambda: not harness.outputs["lock"])
+    expect(dropped, f"lock held {limit / US:.2f} us with div_out stopped")
+    delay = harness.now() - stopped
+    status = await harness.read(STATUS)
+    expect(status & (LOCKED | LOST) == LOST, f"STATUS {status:#04x} after the divider stopped")
+    expect(harness.outputs["pfd_en"] == 0, "pfd still enabled")
+    return f"lock cleared {delay / US:.2f} us after div_out stopped"
+
+
+# reference stopped
+def reference_stopped(auto_relock):
+    async def case(dut):
+        harness = await start(dut, corner("tt"), auto_relock=auto_relock)
+        await until_locked(harness)
+        harness.stop_reference()
+        await harness.run(CYCLE, until=lambda: harness.ref_running is False)
+        stopped = harness.now()
+        period = 1 / harness.plant.frequency(stopped)
+        limit = (WATCHDOG_PERIODS + 4) * period
+        cleared = await harness.run(limit, until=lambda: not harness.outputs["pfd_en"] and not harness.outputs["lock"])
+        expect(cleared, f"pfd_en {harness.outputs['pfd_en']}, lock {harness.outputs['lock']} "
+                        f"{limit * 1e9:.0f} ns after ref_clk stopped")
+        delay = harness.now() - stopped
+        await harness.run(2 * US)
+        expect(harness.outputs["pfd_en"] == 0 and harness.outputs["lock"] == 0, "pfd or lock back without ref_clk")
+        harness.start_reference()
+        await harness.run(4 * CYCLE)
+        status = await harness.read(STATUS)
+        expect(status & LOST, f"lost not set after the reference stopped (STATUS {status:#04x})")
+        if auto_relock:
+            await until_locked(harness)
+            detail = await check_locked(harness, Truth(harness.params, 4))
+            status = await harness.read(STATUS)
+            expect(status & LOST, "lost (sticky) cleared by the relock")
+            await harness.write(STATUS, LOST)
+            status = await harness.read(STATUS)
+            expect(status & (LOST | LOCKED) == LOCKED, f"STATUS {status:#04x} after clearing lost")
+            return f"pfd off {delay * 1e9:.0f} ns after the last reference edge, relocked: {detail}"
+        relocked = await harness.run(40 * US, until=lambda: harness.outputs["lock"] or harness.outputs["pfd_en"])
+        expect(not relocked, "loop restarted without auto_relock")
+        check_clean(harness)
+        return f"pfd off {delay * 1e9:.0f} ns after the last reference edge, stays lost"
+    return case
+
+
+# writes of nsel and enable in every state
+async def reach(harness, state):
+    if state == "calibrating":
+        await harness.run(8 * US)
+        status = await harness.read(STATUS)
+        expect(status & BUSY, f"not calibrating at 8 us (STATUS {status:#04x})")
+    elif state == "trimming":
+        # between the two trim counts, where a new nsel once wrapped dcount
+        await harness.run(17 * US)
+    elif state == "locked":
+        await until_locked(harness)
+    elif state == "lost":
+        harness.stop_reference()
+        await harness.run(2 * US)
+        harness.start_reference()
+        await harness.run(10 * CYCLE)
+        await until_status(harness, LOST | LOCKED | BUSY, LOST, 2 * US)
+    elif state == "error":
+        await until_status(harness, CAL_ERROR | BUSY, CAL_ERROR, 40 * US)
+
+
+def write_case(state, field):
+    async def case(dut):
+        params = corner("tt")
+        if state == "error":
+            params = scaled(params, 0.5)
+        harness = await start(dut, params)
+        if state == "lost":
+            await reach(harness, "locked")
+        await reach(harness, state)
+        if field == "nsel":
+            await harness.write(CTRL, ctrl_word(nsel=0))
+            await harness.run(2 * CYCLE)
+            status = await harness.read(STATUS)
+            expect(status & BUSY and not status & (LOCKED | CAL_ERROR | CAL_DONE),
+                   f"STATUS {status:#04x} after the nsel write")
+            await until_locked(harness)
+            detail = await check_locked(harness, Truth(params, 0))
+            return f"restarted from {state}: {detail}"
+        await harness.write(CTRL, ctrl_word(enable=0))
+        await harness.run(4 * CYCLE)
+        status = await harness.read(STATUS)
+        expect(status & (LOCKED | BUSY | CAL_DONE | CAL_ERROR) == 0, f"STATUS {status:#04x} after enable = 0")
+        expect(harness.outputs["pfd_en"] == 0 and harness.outputs["lock"] == 0, "pfd or lock with enable = 0")
+        stayed = await harness.run(20 * US, until=lambda: harness.outputs["pfd_en"] or harness.outputs["div_rst"])
+        expect(not stayed, "the loop ran with enable = 0")
+        nsel = 0 if state == "error" else 4
+        await harness.write(CTRL, ctrl_word(nsel=nsel))
+        await until_locked(harness)
+        detail = await check_locked(harness, Truth(params, nsel))
+        return f"disabled and enabled from {state}: {detail}"
+    return case
+
+
+async def nsel_refused(dut):
+    harness = await start(dut, corner("tt"))
+    await until_locked(harness)
+    for nsel in (5, 6, 7):
+        await harness.write(CTRL, ctrl_word(nsel=nsel))
+        await harness.run(4 * CYCLE)
+        expect(harness.outputs["lock"] == 1 and harness.outputs["nsel"] == 4, f"nsel {nsel} taken")
+        control = await harness.read(CTRL)
+        expect(control == ctrl_word(nsel=4), f"CTRL {control:#04x} after a write of nsel {nsel}")
+    return "nsel 5, 6 and 7 refused while locked"
+
+
+# override registers
+def override_case(band_override, trim_override):
+    async def case(dut):
+        params = corner("ss_hot")
+        truth = Truth(params, 4)
+        band = min(truth.nearest)
+        harness = await start(dut, params)
+        await harness.write(BAND, 16 * band_override + band)
+        await harness.write(PTRIM, 64 * trim_override + 20)
+        await harness.write(CTRL, ctrl_word())
+        await harness.run(2 * CYCLE)
+        bands = set()
+        await harness.run(LOCK_LIMIT, until=lambda: bands.add(harness.outputs["band"]) or harness.outputs["lock"])
+        expect(harness.outputs["lock"] == 1, "no lock")
+        if band_override:
+            expect(bands == {band}, f"bands {sorted(bands)} with band {band} overridden")
+        else:
+            expect(len(bands) > 1, "no band search")
+        code = harness.outputs["ip_code"]
+        if trim_override:
+            expect(code == 20, f"ip_code {code} with 20 overridden")
+        else:
+            expect(code in truth.codes(harness.outputs["band"]), f"ip_code {code} not trimmed")
+        band_register = await harness.read(BAND)
+        trim_register = await harness.read(PTRIM)
+        expect(band_register == 16 * band_override + harness.outputs["band"], f"BAND {band_register:#04x}")
+        expect(trim_register == 64 * trim_override + code, f"PTRIM {trim_register:#04x}")
+        check_clean(harness)
+        return f"band {harness.outputs['band']} of {sorted(bands)}, code {code}"
+    return case
+
+
+# counts over every band, divider asynchronous to the reference
+def band_counts(corner_name, nsel, offset_ps):
+    async def case(dut):
+        params = corner(corner_name)
+        truth = Truth(params, nsel)
+        misses = []
+        for band in range(16):
+            harness = await start(dut, params, nsel, ref_offset_ps=offset_ps + 1371 * band)
+            await harness.write(BAND, 16 + band)
+            await harness.write(CTRL, ctrl_word(nsel=nsel))
+            await harness.run(4 * CYCLE)
+            await until_status(harness, BUSY, 0, 25 * US)
+            kcount = signed(await harness.read(KCOUNT))
+            dcount = truth.dcount(band)
+            if len(harness.counts) < 2 or abs(kcount - min(max(dcount, -128), 127)) >= 2 or harness.violations:
+                misses.append(f"band {band}: KCOUNT {kcount} for {dcount:.2f}, {harness.violations[:1]}")
+        expect(not misses, "; ".join(misses))
+        return f"16 bands at N = {truth.n}, {corner_name}"
+    return case
+
+
+# lock detection
+async def window_off(dut):
+    harness = await start(dut, corner("ff_cold"), auto_relock=1)
+    await until_locked(harness)
+    await harness.run(2 * LOCK_WINDOW * CYCLE, until=lambda: harness.gate_level == 0)
+    await harness.run(2 * LOCK_WINDOW * CYCLE, until=lambda: harness.gate_level == 1)
+    await harness.run(10 * CYCLE)
+    harness.stop_divider()
+    await harness.run(60e-9)
+    harness.stop_divider(False)
+    dropped = await harness.run((2 * LOCK_WINDOW + 16) * CYCLE, until=lambda: not harness.outputs["lock"])
+    expect(dropped, "lock held after a window short by three divider edges")
+    await until_locked(harness)
+    detail = await check_locked(harness, Truth(harness.params, 4))
+    return f"one short window cleared lock, relocked: {detail}"
+
+
+def pumps_dead(bias_settle_s, locks):
+    async def case(dut):
+        params = corner("tt")
+        params["bias_settle_s"] = bias_settle_s
+        truth = Truth(params, 4)
+        harness = await start(dut, params)
+        if locks:
+            elapsed = await until_locked(harness, 80 * US)
+            detail = await check_locked(harness, truth)
+            return f"pumps alive at {bias_settle_s / US:.0f} us, lock at {elapsed / US:.1f} us: {detail}"
+        locked = await harness.run(30 * US + ACQUIRE_WINDOWS * 1.5 * US, until=lambda: harness.outputs["lock"])
+        expect(not locked, "lock declared with dead pumps")
+        status = await harness.read(STATUS)
+        expect(status & (LOST | LOCKED | BUSY) == LOST, f"STATUS {status:#04x} after {ACQUIRE_WINDOWS} windows")
+        expect(harness.outputs["pfd_en"] == 0, "pfd still enabled")
+        return f"no lock with dead pumps, lost after the acquisition windows"
+    return case
+
+
+CASES = []
+for name in CORNERS:
+    for nsel in (0, 2, 4):
+        CASES.append((f"lock_{name}_n{12 + nsel}", lock_case(name, nsel)))
+CASES += [
+    ("target_above_every_band", failing_calibration(lambda: scaled(corner("tt"), 0.5), 4, "800 MHz above band 15")),
+    ("target_below_every_band", failing_calibration(lambda: scaled(corner("tt"), 2.0), 0, "600 MHz below band 0")),
+    ("dcount_below_floor", failing_calibration(lambda: flattened(corner("tt"), 0.2), 4, "gain a fifth")),
+    ("dcount_above_ceiling", failing_calibration(lambda: flattened(corner("ff_cold"), 3.0), 0, "gain three times")),
+    ("dcount_negative", failing_calibration(lambda: flattened(corner("tt"), -1.0), 4, "gain of the wrong sign")),
+    ("end_band_15_below_vmid", end_band_lock(lambda: scaled(corner("tt"), 780 / 1474), 4, 15)),
+    ("end_band_0_above_vmid", end_band_lock(lambda: scaled(corner("tt"), 820 / 495.16), 4, 0)),
+    ("divider_stopped_in_search", divider_stopped_calibrating(4 * US)),
+    ("divider_stopped_in_trim", divider_stopped_calibrating(15 * US)),
+    ("divider_stopped_locked", divider_stopped_locked),
+    ("reference_stopped_locked", reference_stopped(0)),
+    ("reference_stopped_relock", reference_stopped(1)),
+    ("nsel_above_4_refused", nsel_refused),
+    ("band_override", override_case(1, 0)),
+    ("trim_override", override_case(0, 1)),
+    ("band_and_trim_override", override_case(1, 1)),
+    ("counts_every_band_ff_cold_n12", band_counts("ff_cold", 0, 0)),
+    ("counts_every_band_ss_hot_n16", band_counts("ss_hot", 4, 7919)),
+    ("one_window_off", window_off),
+    ("pumps_late", pumps_dead(28 * US, True)),
+    ("pumps_dead", pumps_dead(1e-3, False)),
+]
+for state in ("calibrating", "trimming", "locked", "lost", "error"):
+    for field in ("nsel", "enable"):
+        CASES.append((f"write_{field}_{state}", write_case(state, field)))
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    selected = [name for name in os.environ.get("NUTCLK_CASES", "").split(",") if name]
+    results = []
+    for name, function in CASES:
+        if selected and name not in selected:
+            continue
+        HARNESSES.clear()
+        try:
+            detail = await function(dut)
+            # every case holds the divider-reset rule and the count check, whatever it tests
+            for harness in HARNESSES:
+                check_clean(harness)
+            results.append({"case": name, "passed": True, "detail": detail})
+        except Exception as failure:
+            # a failing case is recorded and counted; the next case starts from its own reset
+            results.append({"case": name, "passed": False, "detail": f"{type(failure).__name__}: {failure}"})
+        with open(os.environ["NUTCLK_RESULT"], "w") as handle:
+            json.dump(results, handle, indent=1)

@@ -5,6 +5,8 @@ import control
 import numpy as np
 from scipy import optimize
 
+from nutclk.measure import edge_times
+
 F_LOW = 1e3
 POINTS_PER_DECADE = 200
 
@@ -275,3 +277,129 @@ def acquire_tau(p):
     if not largest < 1:
         raise ValueError(f"closed-loop pole at |z| = {largest:.6f}: the loop does not settle")
     return -period(p) / math.log(largest)
+
+
+def _finite(values, name, least=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < least or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: expected at least {least} finite values in a 1-d array")
+    return array
+
+
+def search_band(middle, target):
+    """Band the calibration chooses for `target` from each band's frequency at vmid, in rising
+    band order: a binary search for the first band at or above the target, then the nearer of it
+    and the band below."""
+    middle = _finite(middle, "band frequencies at vmid", 2)
+    if np.any(np.diff(middle) <= 0):
+        raise ValueError("band frequencies at vmid do not rise with the band")
+    first, last = 0, middle.size - 1
+    while first < last:
+        band = (first + last) // 2
+        if middle[band] < target:
+            first = band + 1
+        else:
+            last = band
+    bands = [band for band in (first - 1, first) if 0 <= band < middle.size]
+    return min(bands, key=lambda band: abs(middle[band] - target))
+
+
+def lock_vint(window, curve, target):
+    """Integral voltage at which a band's frequency, a quadratic through its frequencies at the
+    window taps, equals `target`. Fails where the target lies outside the band's window."""
+    window, curve = _finite(window, "window", 3), _finite(curve, "band frequencies", 3)
+    if window.size != 3 or curve.size != 3:
+        raise ValueError("window and band frequencies need three values each")
+    if not curve[0] > curve[1] > curve[2]:
+        raise ValueError(f"band frequencies do not fall with vint: {curve}")
+    if not curve[2] <= target <= curve[0]:
+        raise ValueError(f"{target / 1e6:.1f} MHz lies outside the band's window, "
+                         f"{curve[2] / 1e6:.1f} to {curve[0] / 1e6:.1f} MHz")
+    fit = np.polyfit(window, curve - target, 2)
+    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-12
+             and window[0] - 1e-9 <= root.real <= window[2] + 1e-9]
+    if len(roots) != 1:
+        raise ValueError(f"no single crossing of {target / 1e6:.1f} MHz in the window")
+    return float(roots[0])
+
+
+def trim_code(curve, n, f_ref, constant, cycles=256):
+    """The calibration's trim law: dcount = round(cycles (f(vlo) - f(vhi)) / (N f_ref)) divider
+    counts, code = round(constant / dcount) clamped to 1 to 63. Returns (dcount, code)."""
+    curve = _finite(curve, "band frequencies", 3)
+    dcount = round(cycles * (curve[0] - curve[-1]) / (n * f_ref))
+    if dcount <= 0:
+        raise ValueError(f"dcount {dcount}: the band's frequency does not fall over the window")
+    return dcount, min(63, max(1, round(constant / dcount)))
+
+
+def pulse_widths(t, v, level):
+    """Width of every high pulse of v that starts and ends inside the record, seconds."""
+    rising, falling = edge_times(t, v, level), edge_times(t, v, level, rising=False)
+    widths = []
+    for start in rising:
+        later = falling[falling > start]
+        if later.size:
+            widths.append(later[0] - start)
+    if not widths:
+        raise ValueError("no whole pulse in the record")
+    return np.array(widths)
+
+
+def edge_delays(cause, effect):
+    """For each edge of `effect`, the time since the latest edge of `cause` before it."""
+    cause, effect = _finite(cause, "cause edges"), _finite(effect, "effect edges")
+    index = np.searchsorted(cause, effect) - 1
+    if np.any(index < 0):
+        raise ValueError("an effect edge comes before every cause edge")
+    return effect - cause[index]
+
+
+def settle_time(t, values, start, tolerance):
+    """Time after `start` from which every row of `values` stays within `tolerance` (a share)
+    of its last value. Fails when a row has not settled by the end of the record."""
+    t = _finite(t, "t", 2)
+    rows = np.atleast_2d(np.asarray(values, dtype=float))
+    if rows.shape[1] != t.size or not np.all(np.isfinite(rows)):
+        raise ValueError("values do not match the time points")
+    latest = start
+    for row in rows:
+        final = row[-1]
+        if final == 0:
+            raise ValueError("a row settles at zero, so a share of it means nothing")
+        outside = np.flatnonzero(np.abs(row - final) > tolerance * abs(final))
+        if outside.size and t[outside[-1]] >= t[int(0.9 * t.size)]:
+            raise ValueError("a row is still moving in the last tenth of the record")
+        if outside.size:
+            latest = max(latest, t[outside[-1] + 1])
+    return float(latest - start)
+
+
+def time_constant(t, v, start):
+    """Time from `start` until v has covered 1 - 1/e of its way to its last value."""
+    t, v = _finite(t, "t", 2), _finite(v, "v", 2)
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    after = t >= start
+    initial, final = np.interp(start, t, v), v[-1]
+    if abs(initial - final) == 0:
+        raise ValueError("v does not move after the start")
+    remaining = (v[after] - final) / (initial - final)
+    crossing = np.flatnonzero(remaining <= math.exp(-1))
+    if crossing.size == 0:
+        raise ValueError("v never covers 1 - 1/e of its way")
+    k = crossing[0]
+    times = t[after]
+    if k == 0:
+        return 0.0
+    fraction = (remaining[k - 1] - math.exp(-1)) / (remaining[k - 1] - remaining[k])
+    return float(times[k - 1] + fraction * (times[k] - times[k - 1]) - start)
+
+
+def band_slope(window, curve, vint):
+    """Slope of a band's frequency at vint, Hz/V, from the quadratic through its frequencies at the
+    window taps."""
+    window, curve = _finite(window, "window", 3), _finite(curve, "band frequencies", 3)
+    if window.size != 3 or curve.size != 3:
+        raise ValueError("window and band frequencies need three values each")
+    return float(np.polyval(np.polyder(np.polyfit(window, curve, 2)), vint))

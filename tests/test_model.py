@@ -171,3 +171,94 @@ def test_unstable_loop_fails():
     p = parameters(i_prop_up=2e-3, i_prop_dn=2e-3, cp=1e-14)
     with pytest.raises(ValueError, match="does not settle"):
         model.acquire_tau(p)
+
+
+def test_band_search_picks_the_nearer_band():
+    middle = np.array([560, 620, 680, 740, 800, 860]) * 1e6
+    assert model.search_band(middle, 790e6) == 4
+    assert model.search_band(middle, 775e6) == 4
+    assert model.search_band(middle, 765e6) == 3
+    assert model.search_band(middle, 500e6) == 0
+    assert model.search_band(middle, 900e6) == 5
+    with pytest.raises(ValueError):
+        model.search_band(middle[::-1], 790e6)
+    with pytest.raises(ValueError):
+        model.search_band([560e6, float("nan")], 790e6)
+
+
+def test_lock_vint_on_a_known_quadratic():
+    window = np.array([0.3, 0.475, 0.65])
+    curve = 900e6 - 400e6 * (window - 0.3) - 300e6 * (window - 0.3) ** 2
+    target = 900e6 - 400e6 * 0.1 - 300e6 * 0.01
+    assert model.lock_vint(window, curve, target) == pytest.approx(0.4, abs=1e-9)
+    with pytest.raises(ValueError, match="outside"):
+        model.lock_vint(window, curve, 950e6)
+    with pytest.raises(ValueError, match="fall"):
+        model.lock_vint(window, curve[::-1], target)
+    with pytest.raises(ValueError):
+        model.lock_vint(window[:2], curve[:2], target)
+
+
+def test_trim_law():
+    curve = np.array([823.6e6, 767.6e6, 700.9e6])
+    assert model.trim_code(curve, 16, 50e6, 2000) == (39, 51)
+    assert model.trim_code(curve, 12, 50e6, 2000) == (52, 38)
+    assert model.trim_code(curve, 16, 50e6, 9000) == (39, 63)
+    assert model.trim_code(curve, 16, 50e6, 10) == (39, 1)
+    with pytest.raises(ValueError):
+        model.trim_code(curve[::-1], 16, 50e6, 2000)
+
+
+def test_pulse_widths_and_a_swapped_edge():
+    t = np.arange(0, 100e-9, 1e-12)
+    period, width = 20e-9, 0.6e-9
+    phase = (t - 5e-9) % period
+    v = np.where((t > 5e-9) & (phase < width), 1.8, 0.0)
+    v = np.convolve(v, np.ones(20) / 20, mode="same")
+    assert np.allclose(model.pulse_widths(t, v, 0.9), width, atol=2e-12)
+    inverted = model.pulse_widths(t, 1.8 - v, 0.9)
+    assert np.allclose(inverted, period - width, atol=2e-12)
+    with pytest.raises(ValueError):
+        model.pulse_widths(t, np.zeros_like(t), 0.9)
+
+
+def test_edge_delays():
+    cause = np.arange(10) * 1.25e-9
+    effect = cause[[3, 7]] + 0.4e-9
+    assert np.allclose(model.edge_delays(cause, effect), 0.4e-9)
+    with pytest.raises(ValueError, match="before"):
+        model.edge_delays(cause + 1e-9, np.array([0.5e-9]))
+
+
+def test_settle_time_takes_the_slower_row_in_either_order():
+    t = np.linspace(0, 100e-6, 20001)
+    start = 1e-6
+    fast = 10e-6 * (1 + np.exp(-np.maximum(t - start, 0) / 2e-6))
+    slow = 3e-6 * (1 - 0.5 * np.exp(-np.maximum(t - start, 0) / 5e-6))
+    expected = 5e-6 * math.log(0.5 / 0.01)
+    assert model.settle_time(t, [fast, slow], start, 0.01) == pytest.approx(expected, rel=2e-3)
+    assert model.settle_time(t, [slow, fast], start, 0.01) == pytest.approx(expected, rel=2e-3)
+    moving = 3e-6 * (1 - 0.5 * np.exp(-t / 50e-6))
+    with pytest.raises(ValueError, match="still moving"):
+        model.settle_time(t, [fast, moving], start, 0.01)
+    with pytest.raises(ValueError):
+        model.settle_time(t, [fast[:-1]], start, 0.01)
+
+
+def test_time_constant_of_both_directions():
+    t = np.linspace(0, 3e-6, 30001)
+    start = 20e-9
+    for initial, final in ((0.65, 0.30), (0.30, 0.65)):
+        v = final + (initial - final) * np.exp(-np.maximum(t - start, 0) / 150e-9)
+        assert model.time_constant(t, v, start) == pytest.approx(150e-9, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.time_constant(t, np.full_like(t, 0.3), start)
+
+
+def test_band_slope_of_a_known_quadratic():
+    window = np.array([0.3, 0.475, 0.65])
+    curve = 900e6 - 400e6 * (window - 0.3) - 300e6 * (window - 0.3) ** 2
+    assert model.band_slope(window, curve, 0.4) == pytest.approx(-400e6 - 2 * 300e6 * 0.1, rel=1e-9)
+    assert model.band_slope(window, curve[::-1], 0.4) > 0
+    with pytest.raises(ValueError):
+        model.band_slope(window, [900e6, float("nan"), 700e6], 0.4)

@@ -1,0 +1,611 @@
+import csv
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
+from dataclasses import dataclass, field
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loop as loop_bench  # noqa: E402
+import vco as vco_bench  # noqa: E402
+from nutclk import measure, model, ngspice, rtl  # noqa: E402
+from nutclk.bench import environment, window  # noqa: E402
+
+F_REF = 50e6
+DIVIDERS = range(12, 17)
+GAIN_DELTA = 0.05
+TABLE_CYCLES = (3, 9, 7)
+FORCE_START = 20e-9
+RAMP = 1e-6
+SETTLE_RUN = 120e-6
+SETTLE_SHARE = 0.01
+VREF_FREQUENCY = 2e6
+PFD_STEP = 10e-12
+DIVIDER_CLOCK = 1.25e-9
+JITTER_N = 16
+TRIM_WINDOW = rtl.parameter("TRIM_WINDOW")
+TRIM_CONSTANT = rtl.parameter("TRIM_CONSTANT")
+
+LOADS = """* bias outputs feed the consumers' diodes as in the loop
+xdvco{k} ib_vco{k} ib_vco{k} 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 m=2
+xdbuf{k} ib_buf{k} ib_buf{k} 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Measured:
+    """What the loop comparison needs at one corner: the model's parameters at N = 16 and the
+    preset the transistor runs start from."""
+    corner: str
+    vdd: float
+    parameters: model.LoopParameters
+    band: int
+    vint: float
+    vprop: float
+    code: int
+    found: dict = field(default_factory=dict)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def code_sources(vdd, code, ramp=False):
+    level = f"pwl(0 0 {RAMP:.6g} {vdd})" if ramp else f"{vdd}"
+    return "\n".join(f"vc{k} c{k} 0 {level if code >> k & 1 else 0}" for k in range(6))
+
+
+def bias_block(k, supply="vdd"):
+    return (f"xbias{k} ib_vco{k} ib_buf{k} ib_cpp{k} ib_cpi{k} ib_lf{k} {supply} 0 bias\n"
+            + LOADS.format(k=k))
+
+
+# ring: band curves and gains
+
+@contextmanager
+def ring_cycles(settle, count, least, steps=None):
+    """The vco bench's deck and record with other cycle counts (and steps a cycle)."""
+    names = ("SETTLE_CYCLES", "COUNT_CYCLES", "LEAST_CYCLES", "STEPS_PER_CYCLE")
+    saved = [getattr(vco_bench, name) for name in names]
+    for name, value in zip(names, (settle, count, least, steps or saved[-1])):
+        setattr(vco_bench, name, value)
+    try:
+        yield
+    finally:
+        for name, value in zip(names, saved):
+            setattr(vco_bench, name, value)
+
+
+def tuning(header, netlist, folder, vdd, steps=None):
+    """Frequency of every band at vlo, vmid and vhi with vprop at vmid, 16 rows of 3, Hz. The table
+    takes 3 start-up and 9 counted cycles a point, against 5 and 13 in the vco bench, to hold the
+    bench's run time; the frequency then reads up to about 0.1% low in the high bands, where the
+    ring is still settling."""
+    points, levels = vco_bench.tuning_points(vdd)
+    last = [name for name, *_ in points if name.endswith(f"_v{len(levels) - 1}")]
+    table = np.zeros((16, 3))
+    with ring_cycles(*TABLE_CYCLES, steps=steps):
+        ngspice.run(vco_bench.deck(header, netlist, vdd, points, {"probe": vco_bench.PROBE_PERIOD}, last),
+                    folder, "tuning")
+        for name, band, vint, vprop in points[1:]:
+            frequency = vco_bench.record(folder, name, vdd)["frequency"]
+            if frequency is None:
+                raise BenchError(f"no steady oscillation at {name}")
+            table[band, levels.index(vint)] = frequency
+    return table
+
+
+def gains(header, netlist, folder, vdd, operating, steps=None):
+    """Integral and proportional gain at each (band, vint), Hz/V, by central differences of
+    GAIN_DELTA about the point (vprop at vmid), in one deck."""
+    middle = window(vdd)[1]
+    points, hints = [], {}
+    for index, (band, vint, target) in enumerate(operating):
+        for side, (integral, proportional) in enumerate([(vint - GAIN_DELTA, middle), (vint + GAIN_DELTA, middle),
+                                                          (vint, middle - GAIN_DELTA), (vint, middle + GAIN_DELTA)]):
+            name = f"gain_{index}_{side}"
+            points.append((name, band, integral, proportional))
+            hints[name] = 1 / target
+    found = []
+    with ring_cycles(vco_bench.SETTLE_CYCLES, vco_bench.COUNT_CYCLES, vco_bench.LEAST_CYCLES, steps=steps):
+        ngspice.run(vco_bench.deck(header, netlist, vdd, points, hints), folder, "gains")
+        for index, _ in enumerate(operating):
+            values = [vco_bench.record(folder, f"gain_{index}_{side}", vdd)["frequency"] for side in range(4)]
+            if None in values:
+                raise BenchError(f"no steady oscillation at a gain point of {operating[index]}")
+            found.append(((values[1] - values[0]) / (2 * GAIN_DELTA),
+                          (values[3] - values[2]) / (2 * GAIN_DELTA)))
+    return found
+
+
+# pumps
+
+def pump_deck(header, netlist, vdd, codes, ramp=False, stop=None):
+    """Each pump with one input held: pump up (sources, the pfd's dn) and pump dn (sinks, the pfd's
+    up), all four outputs on one source. With ramp, the supply and code rise from zero."""
+    low, middle, high = window(vdd)
+    supply = f"pwl(0 0 {RAMP:.6g} {vdd})" if ramp else f"{vdd}"
+    lines = [f"* pumps at the trim code, one input held", f".include {header}", f".include {netlist}",
+             f"vsupply vdd 0 {supply}", code_sources(vdd, codes[0], ramp),
+             bias_block(0), bias_block(1),
+             "xlfdiode0 ib_lf0 ib_lf0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4",
+             "xlfdiode1 ib_lf1 ib_lf1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4",
+             f"vref vref 0 {middle:.6g}",
+             f"vout out 0 {middle:.6g}",
+             "xpu vdd 0 0 vdd c0 c1 c2 c3 c4 c5 opu vref ib_cpp0 vdd 0 cp_prop",
+             "xpd 0 vdd vdd 0 c0 c1 c2 c3 c4 c5 opd vref ib_cpp1 vdd 0 cp_prop",
+             "xiu vdd 0 0 vdd c0 c1 c2 c3 c4 c5 oiu ib_cpi0 vdd 0 cp_int",
+             "xid 0 vdd vdd 0 c0 c1 c2 c3 c4 c5 oid ib_cpi1 vdd 0 cp_int",
+             "vpu opu out 0", "vpd out opd 0", "viu oiu out 0", "vid out oid 0",
+             ".options method=trap", ".control", "set num_threads=1"]
+    if ramp:
+        lines += [f"tran 20n {stop:.6g} 0 50n", "wrdata settle.txt i(vpu) i(vpd) i(viu) i(vid)"]
+    else:
+        for code in codes:
+            lines += [f"alter vc{k} dc={vdd if code >> k & 1 else 0}" for k in range(6)]
+            lines += [f"dc vout {low - 0.025:.4f} {high + 0.025:.4f} 0.025",
+                      f"wrdata pump_c{code}.txt i(vpu) i(vpd) i(viu) i(vid)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pumps(header, netlist, folder, vdd, codes):
+    """Currents at each code over the output voltage: {code: (v, prop_up, prop_dn, int_up, int_dn)},
+    named by the pfd output that turns each on (pfd up lowers the node)."""
+    ngspice.run(pump_deck(header, netlist, vdd, codes), folder, "pumps")
+    found = {}
+    for code in codes:
+        data = ngspice.read_columns(os.path.join(folder, f"pump_c{code}.txt"), ["pu", "pd", "iu", "id"])
+        found[code] = (data["scale"], data["pd"], data["pu"], data["id"], data["iu"])
+        for name, current in zip(("prop up", "prop dn", "int up", "int dn"), found[code][1:]):
+            if not np.all(current > 0):
+                raise BenchError(f"code {code}: the {name} current is not positive over the window")
+    return found
+
+
+def pump_currents(found, code, vint, vprop):
+    v, prop_up, prop_dn, int_up, int_dn = found[code]
+    return dict(i_int_up=float(np.interp(vint, v, int_up)), i_int_dn=float(np.interp(vint, v, int_dn)),
+                i_prop_up=float(np.interp(vprop, v, prop_up)), i_prop_dn=float(np.interp(vprop, v, prop_dn)))
+
+
+def integral_mismatch(found, code, vdd):
+    """Largest up/dn difference of the integral pump over the window, in percent of the mean."""
+    low, _, high = window(vdd)
+    v, _, _, int_up, int_dn = found[code]
+    inside = (v >= low - 1e-6) & (v <= high + 1e-6)
+    share = 200 * (int_up - int_dn) / (int_up + int_dn)
+    return float(measure.worst(share[inside]))
+
+
+def bias_settle(header, netlist, folder, vdd, code):
+    ngspice.run(pump_deck(header, netlist, vdd, [code], ramp=True, stop=SETTLE_RUN), folder, "settle")
+    data = ngspice.read_columns(os.path.join(folder, "settle.txt"), ["pu", "pd", "iu", "id"])
+    t = data["scale"]
+    rows = [data[name] for name in ("pu", "pd", "iu", "id")]
+    return model.settle_time(t, rows, RAMP, SETTLE_SHARE)
+
+
+# pfd, divider and filter
+
+def pfd_deck(header, netlist, vdd, code, vint):
+    middle = window(vdd)[1]
+    return f"""* pfd reset overlap, reference and divider edges together, pumps and filter as load
+.include {header}
+.include {netlist}
+vsupply vdd 0 {vdd}
+vauxiliary vaux 0 {vdd}
+vrefsource refs 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rrefsource refs refin 50
+xrefbuffer refin 0 0 vaux vaux ref sky130_fd_sc_hd__buf_4
+vdivsource divs 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rdivsource divs divin 50
+xdivbuffer divin 0 0 vaux vaux div sky130_fd_sc_hd__buf_4
+ven ens 0 {vdd}
+ren ens en 1k
+{code_sources(vdd, code)}
+vforce force 0 0
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+{bias_block(0)}
+xpfd ref div en up upb dn dnb vdd 0 pfd
+xcpp dn dnb up upb c0 c1 c2 c3 c4 c5 vprop vref ib_cpp0 vdd 0 cp_prop
+xcpi dn dnb up upb c0 c1 c2 c3 c4 c5 vint ib_cpi0 vdd 0 cp_int
+xlf vint vprop vref force sel0 sel1 ib_lf0 vdd 0 loop_filter
+cw_vint vint 0 10f
+cw_vprop vprop 0 10f
+cw_vref vref 0 10f
+cw_up up 0 10f
+cw_upb upb 0 10f
+cw_dn dn 0 10f
+cw_dnb dnb 0 10f
+.ic v(vint)={vint:.6g} v(vprop)={middle:.6g}
+.options method=trap
+.control
+set num_threads=1
+tran {PFD_STEP:.4g} 47n 0 {PFD_STEP:.4g}
+wrdata pfd.txt v(up) v(dn)
+.endc
+.end
+"""
+
+
+def overlap(header, netlist, folder, vdd, code, vint):
+    """Reset overlap: width of the up and dn pulses when both inputs rise together, mean of both."""
+    ngspice.run(pfd_deck(header, netlist, vdd, code, vint), folder, "pfd")
+    data = ngspice.read_columns(os.path.join(folder, "pfd.txt"), ["up", "dn"])
+    t = data["scale"]
+    later = t > 20e-9
+    widths = [model.pulse_widths(t[later], data[name][later], vdd / 2) for name in ("up", "dn")]
+    if any(width.size < 2 for width in widths):
+        raise BenchError("the pfd gave fewer than two up and dn pulses")
+    return float(np.mean(np.concatenate(widths))), [float(np.mean(width)) for width in widths]
+
+
+def divider_deck(header, netlist, vdd):
+    half = DIVIDER_CLOCK / 2 - 50e-12
+    return f"""* divider at 800 mhz, n = 16, into the pfd input
+.include {header}
+.include {netlist}
+vsupply vdd 0 {vdd}
+vauxiliary vaux 0 {vdd}
+vclock clks 0 pulse(0 {vdd} 0.2n 50p 50p {half:.6g} {DIVIDER_CLOCK:.6g})
+rclock clks clkin 50
+xclock clkin 0 0 vaux vaux clk sky130_fd_sc_hd__buf_4
+vreset rsts 0 pwl(0 {vdd} 6n {vdd} 6.1n 0)
+rreset rsts rstin 50
+xreset rstin 0 0 vaux vaux rst sky130_fd_sc_hd__buf_2
+vn0 nsel0 0 0
+vn1 nsel1 0 0
+vn2 nsel2 0 {vdd}
+xpre clk mc pre vdd 0 div_tspc
+xdiv pre mc nsel0 nsel1 nsel2 rst div_out vdd 0 div_static
+xload div_out 0 0 vdd vdd div_in sky130_fd_sc_hd__clkbuf_1
+cw_clk clk 0 8f
+cw_mc mc 0 5f
+cw_pre pre 0 5f
+cw_div_out div_out 0 15f
+.options method=trap
+.control
+set num_threads=1
+tran 25p 110n 0 25p
+wrdata divider.txt v(clk) v(pre) v(div_out)
+.endc
+.end
+"""
+
+
+def divider_delay(header, netlist, folder, vdd):
+    """Delay from the prescaler's clock edge to div_out, through the prescaler edge that clocks the
+    output flop; the ratio must be 16."""
+    ngspice.run(divider_deck(header, netlist, vdd), folder, "divider")
+    data = ngspice.read_columns(os.path.join(folder, "divider.txt"), ["clk", "pre", "div"])
+    t = data["scale"]
+    clock, prescaled, divided = (measure.edge_times(t, data[name], vdd / 2) for name in ("clk", "pre", "div"))
+    divided = divided[divided > 20e-9]
+    if divided.size < 3:
+        raise BenchError("fewer than three divider edges")
+    counts = measure.counts_between(clock, divided)
+    if np.any(counts != 16):
+        raise BenchError(f"clock cycles a divider cycle {counts}, not 16")
+    through = divided - model.edge_delays(prescaled, divided)
+    delays = model.edge_delays(clock, through) + (divided - through)
+    if np.ptp(delays) > 5e-12:
+        raise BenchError(f"divider delay varies by {np.ptp(delays) * 1e12:.1f} ps from cycle to cycle")
+    return float(np.mean(delays))
+
+
+def filter_deck(header, netlist, vdd, code, vint):
+    low, middle, high = window(vdd)
+    return f"""* loop filter: rp, ci, cp, vref output resistance, force settling; pumps idle on its nodes
+.include {header}
+.include {netlist}
+vsupply vdd 0 {vdd}
+vauxiliary vaux 0 {vdd}
+{code_sources(vdd, code)}
+{bias_block(0)}
+{bias_block(1)}
+* a: impedances, force open
+vforcea forcea 0 0
+xlfa vint vprop vref forcea 0 0 ib_lf0 vdd 0 loop_filter
+xcppa 0 vdd 0 vdd c0 c1 c2 c3 c4 c5 vprop vref ib_cpp0 vdd 0 cp_prop
+xcpia 0 vdd 0 vdd c0 c1 c2 c3 c4 c5 vint ib_cpi0 vdd 0 cp_int
+xgint vdd vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 m=32
+xgprop vdd vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 m=32
+cw_vint vint 0 10f
+cw_vprop vprop 0 10f
+cw_vref vref 0 10f
+* the integral node floats, so a probe holds its operating point
+vhold hold 0 {vint:.6g}
+rhold hold vint 1e9
+iint 0 vint dc 0 ac 0
+iprop 0 vprop dc 0 ac 0
+iref 0 vref dc 0 ac 0
+* b: force closed onto vlo through kit buffers, vint starts at vhi
+vforces forces 0 pwl(0 0 {FORCE_START:.6g} 0 {FORCE_START + 0.1e-9:.6g} {vdd})
+rforces forces forcein 50
+xforcebuffer forcein 0 0 vaux vaux forceb sky130_fd_sc_hd__buf_2
+vsel0b sel0b 0 {vdd}
+xlfb vintb vpropb vrefb forceb sel0b 0 ib_lf1 vdd 0 loop_filter
+xcppb 0 vdd 0 vdd c0 c1 c2 c3 c4 c5 vpropb vrefb ib_cpp1 vdd 0 cp_prop
+xcpib 0 vdd 0 vdd c0 c1 c2 c3 c4 c5 vintb ib_cpi1 vdd 0 cp_int
+xgintb vdd vintb vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 m=32
+cw_vintb vintb 0 10f
+.ic v(vintb)={high:.6g}
+.options method=trap
+.control
+set num_threads=1
+op
+let base = v(vprop) - v(vref)
+set base = "$&base"
+alter iprop dc=10e-6
+op
+let rp = (v(vprop) - v(vref) - $base) / 10e-6
+echo "filter_rp = $&rp"
+alter iprop dc=0
+alter iint ac=1
+ac lin 1 1meg 1meg
+let ci = 1 / (2 * pi * 1e6 * mag(v(vint)))
+echo "filter_ci = $&ci"
+alter iint ac=0
+alter iprop ac=1
+ac lin 1 1g 1g
+let cp = 1 / (2 * pi * 1e9 * mag(v(vprop)))
+echo "filter_cp = $&cp"
+alter iprop ac=0
+alter iref ac=1
+ac dec 20 100k 10meg
+let zref = mag(v(vref))
+meas ac filter_vref_ohm find zref at={VREF_FREQUENCY:.6g}
+meas ac filter_vref_max_ohm max zref
+tran 1n 2.5u 0 2n
+wrdata force.txt v(vintb)
+.endc
+.end
+"""
+
+
+def loop_filter(header, netlist, folder, vdd, code, vint):
+    log = ngspice.run(filter_deck(header, netlist, vdd, code, vint), folder, "filter")
+    found = ngspice.measures(log)
+    names = ("filter_rp", "filter_ci", "filter_cp", "filter_vref_ohm", "filter_vref_max_ohm")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"loop filter: no {', '.join(missing)} in {folder}/filter.log")
+    for name in names:
+        if not found[name] > 0:
+            raise BenchError(f"loop filter: {name} = {found[name]}")
+    data = ngspice.read_columns(os.path.join(folder, "force.txt"), ["vint"])
+    low = window(vdd)[0]
+    if abs(data["vint"][-1] - low) > 0.01:
+        raise BenchError(f"forced vint ends at {data['vint'][-1]:.4f} V, not at vlo {low:.4f} V")
+    tau = model.time_constant(data["scale"], data["vint"], FORCE_START)
+    return dict(rp=found["filter_rp"], ci=found["filter_ci"], cp=found["filter_cp"],
+                r_vref=found["filter_vref_ohm"], r_vref_max=found["filter_vref_max_ohm"], force_tau=tau)
+
+
+# model over n
+
+def operating_points(table, vdd):
+    """(band, vint, target) for N = 12 to 16: the calibration's band search on the vmid column and
+    the integral voltage on the band's quadratic."""
+    levels = list(window(vdd))
+    points = {}
+    for n in DIVIDERS:
+        target = n * F_REF
+        band = model.search_band(table[:, 1], target)
+        points[n] = (band, model.lock_vint(levels, table[band], target), target)
+    return points
+
+
+def plant(corner, vdd, table, kvi, kvp, force_tau, settle, acquire):
+    return {"corner": corner, "vdd": vdd, "f_ref_hz": F_REF, "window_v": list(window(vdd)),
+            "band_hz": table.tolist(), "kvi_hz_per_v": kvi, "kvp_hz_per_v": kvp, "force_tau_s": force_tau,
+            "bias_settle_s": settle, "acquire_tau_s": acquire}
+
+
+def lock_time(params, folder):
+    """Worst lock time of N = 12 and 16 from the logic's co-simulation, or None where it is not
+    built or gives no lock."""
+    try:
+        from nutclk import cosim
+    except ImportError as missing:
+        print(f"# lock_us not measured: {missing}", file=sys.stderr)
+        return None
+    try:
+        return max(cosim.lock_time(params, n - 12, os.path.join(folder, f"lock_n{n}")) for n in (12, 16))
+    except RuntimeError as failure:
+        print(f"# lock_us not measured: {failure}", file=sys.stderr)
+        return None
+
+
+def jitter(header, netlist, folder, vdd, band, vint, vprop, code, parameters):
+    try:
+        from nutclk import noise
+    except ImportError as missing:
+        print(f"# jitter_ps not measured: {missing}", file=sys.stderr)
+        return None
+    sources = noise.sources(header, netlist, folder, vdd, band, vint, vprop, code, overlap=parameters.overlap)
+    sigma, parts = noise.jitter(lambda f: model.transfers(parameters, f), sources)
+    print("# jitter estimate by source (ps): " + ", ".join(f"{name} {value * 1e12:.2f}"
+                                                          for name, value in parts.items()), file=sys.stderr)
+    return sigma
+
+
+def measure_loop(header, netlist, folder, vdd, corner, pool):
+    """The blocks the loop comparison needs, at N = 16."""
+    middle = window(vdd)[1]
+    preset = loop_bench.preset(header, netlist, os.path.join(folder, "preset"), vdd)
+    band, vint, _, code, found = preset
+    gain_job = pool.submit(gains, header, netlist, os.path.join(folder, "gains"), vdd, [(band, vint, 16 * F_REF)])
+    pump_found = pumps(header, netlist, os.path.join(folder, "pumps"), vdd, [code])
+    width, _ = overlap(header, netlist, os.path.join(folder, "pfd"), vdd, code, vint)
+    delay = divider_delay(header, netlist, os.path.join(folder, "divider"), vdd)
+    passive = loop_filter(header, netlist, os.path.join(folder, "filter"), vdd, code, vint)
+    (kvi, kvp), = gain_job.result()
+    parameters = model.LoopParameters(f_ref=F_REF, n=16, kvi=kvi, kvp=kvp,
+                                      **pump_currents(pump_found, code, vint, middle),
+                                      ci=passive["ci"], cp=passive["cp"], rp=passive["rp"],
+                                      r_vref=passive["r_vref"], overlap=width, divider_delay=delay)
+    return Measured(corner, vdd, parameters, band, vint, middle, code, found)
+
+
+def main_loop():
+    header, netlist, folder, vdd, corner = environment("loop")
+    began = time.time()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        measured = measure_loop(header, netlist, os.path.join(folder, "blocks"), vdd, corner, pool)
+    print(f"# blocks for the comparison: {time.time() - began:.0f} s wall, {cpu_seconds():.0f} s cpu; "
+          f"{json.dumps(measured.parameters.to_dict())}", file=sys.stderr)
+    loop_bench.run(header, netlist, folder, measured)
+
+
+def main():
+    header, netlist, folder, vdd, corner = environment("model")
+    began = time.time()
+    middle = window(vdd)[1]
+    blocks = os.path.join(folder, "blocks")
+
+    # ring
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        table = tuning(header, netlist, os.path.join(blocks, "tuning"), vdd)
+        points = operating_points(table, vdd)
+        band, vint, _ = points[16]
+        gain_job = pool.submit(gains, header, netlist, os.path.join(blocks, "gains"), vdd, [points[16]])
+
+        # trim codes, then pumps, pfd, divider and filter
+        trims = {n: model.trim_code(table[points[n][0]], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW) for n in DIVIDERS}
+        codes = sorted({code for _, code in trims.values()})
+        pump_found = pumps(header, netlist, os.path.join(blocks, "pumps"), vdd, codes)
+        width, widths = overlap(header, netlist, os.path.join(blocks, "pfd"), vdd, trims[16][1], vint)
+        delay = divider_delay(header, netlist, os.path.join(blocks, "divider"), vdd)
+        passive = loop_filter(header, netlist, os.path.join(blocks, "filter"), vdd, trims[16][1], vint)
+        try:
+            settle = bias_settle(header, netlist, os.path.join(blocks, "settle"), vdd, trims[16][1])
+        except ValueError as failure:
+            print(f"# no pump settling time after the supply ramp: {failure}", file=sys.stderr)
+            settle = None
+        print(f"# blocks measured: {time.time() - began:.0f} s wall, {cpu_seconds():.0f} s cpu", file=sys.stderr)
+        (kvi, kvp), = gain_job.result()
+
+    # gains at the other n from the band table, proportional gain in the same ratio as at n = 16
+    levels = window(vdd)
+    found_gains = {16: (kvi, kvp)}
+    for n in DIVIDERS:
+        if n != 16:
+            slope = model.band_slope(levels, table[points[n][0]], points[n][1])
+            found_gains[n] = (slope, slope * kvp / kvi)
+
+    # model at each n
+    rows, loops = [], {}
+    for n in DIVIDERS:
+        band_n, vint_n, target = points[n]
+        kvi, kvp = found_gains[n]
+        dcount, code = trims[n]
+        currents = pump_currents(pump_found, code, vint_n, middle)
+        parameters = model.LoopParameters(f_ref=F_REF, n=n, kvi=kvi, kvp=kvp, **currents, ci=passive["ci"],
+                                          cp=passive["cp"], rp=passive["rp"], r_vref=passive["r_vref"],
+                                          overlap=width, divider_delay=delay)
+        loops[n] = parameters
+        rows.append(dict(n=n, band=band_n, vint_v=vint_n, kvi_mhz_per_v=kvi / 1e6, kvp_mhz_per_v=kvp / 1e6,
+                         dcount=dcount, code=code, **{k + "_ua": v * 1e6 for k, v in currents.items()},
+                         int_mismatch_pct=integral_mismatch(pump_found, code, vdd),
+                         bandwidth_mhz=model.bandwidth(parameters) / 1e6, peaking_db=model.peaking(parameters),
+                         acquire_tau_us=model.acquire_tau(parameters) * 1e6,
+                         offset_ps=model.static_offset(parameters) * 1e12))
+    for row in rows:
+        print("# " + ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
+                               for key, value in row.items()), file=sys.stderr)
+
+    # files for the datasheet and the logic
+    params = plant(corner, vdd, table, found_gains[16][0], found_gains[16][1], passive["force_tau"], settle,
+                   max(row["acquire_tau_us"] for row in rows) * 1e-6)
+    with open(os.path.join(folder, "plant.json"), "w") as handle:
+        json.dump(params, handle, indent=1)
+    with open(os.path.join(folder, "model.csv"), "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    shared = dict(corner=corner, vdd=vdd, ci_pf=passive["ci"] * 1e12, cp_pf=passive["cp"] * 1e12,
+                  rp_kohm=passive["rp"] / 1e3, r_vref_ohm=passive["r_vref"],
+                  r_vref_max_ohm=passive["r_vref_max"], overlap_ps=width * 1e12,
+                  overlap_up_dn_ps=[w * 1e12 for w in widths], divider_delay_ps=delay * 1e12,
+                  force_tau_ns=passive["force_tau"] * 1e9, bias_settle_us=None if settle is None else settle * 1e6,
+                  trim_constant=TRIM_CONSTANT)
+    with open(os.path.join(folder, "parameters.json"), "w") as handle:
+        json.dump({"blocks": shared, "loops": {str(n): p.to_dict() for n, p in loops.items()}}, handle, indent=1)
+    print("# " + json.dumps(shared), file=sys.stderr)
+
+    lock = lock_time(params, os.path.join(folder, "lock")) if settle is not None else None
+    sigma = None
+    if corner == "tt":
+        sigma = jitter(header, netlist, os.path.join(folder, "noise"), vdd, points[JITTER_N][0],
+                       points[JITTER_N][1], middle, trims[JITTER_N][1], loops[JITTER_N])
+
+    bandwidths = [row["bandwidth_mhz"] for row in rows]
+    print(f"bw_min_mhz = {min(bandwidths):.4f}")
+    print(f"bw_max_mhz = {max(bandwidths):.4f}")
+    print(f"peaking_db = {max(row['peaking_db'] for row in rows):.4f}")
+    if lock is not None:
+        print(f"lock_us = {lock * 1e6:.3f}")
+    if sigma is not None:
+        print(f"jitter_ps = {sigma * 1e12:.3f}")
+    print(f"kvi_mhz_per_v = {found_gains[16][0] / 1e6:.2f}")
+    print(f"kvp_mhz_per_v = {found_gains[16][1] / 1e6:.2f}")
+    print(f"code_n16 = {trims[16][1]:d}")
+    print(f"overlap_ps = {width * 1e12:.1f}")
+    print(f"r_vref_ohm = {passive['r_vref']:.1f}")
+    print(f"# wall time {time.time() - began:.0f} s, cpu {cpu_seconds():.0f} s", file=sys.stderr)
+
+
+def main_step_check():
+    """Band edges, Kvi and Kvp at the bench's 50 steps a cycle and at 200, run once outside CI."""
+    header, netlist, folder, vdd, corner = environment("model")
+    results = {}
+    for steps in (vco_bench.STEPS_PER_CYCLE, 200):
+        run = os.path.join(folder, f"steps{steps}")
+        table = tuning(header, netlist, os.path.join(run, "tuning"), vdd, steps=steps)
+        band = model.search_band(table[:, 1], 16 * F_REF)
+        vint = model.lock_vint(window(vdd), table[band], 16 * F_REF)
+        (kvi, kvp), = gains(header, netlist, os.path.join(run, "gains"), vdd, [(band, vint, 16 * F_REF)], steps=steps)
+        results[steps] = (table, band, vint, kvi, kvp)
+    (coarse, band, vint, kvi, kvp), (fine, fine_band, fine_vint, fine_kvi, fine_kvp) = results.values()
+    with open(os.path.join(folder, "step_check.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "tap", "f_50_mhz", "f_200_mhz", "difference_pct"])
+        for row in range(16):
+            for tap in range(3):
+                writer.writerow([row, tap, f"{coarse[row, tap] / 1e6:.3f}", f"{fine[row, tap] / 1e6:.3f}",
+                                 f"{100 * (coarse[row, tap] / fine[row, tap] - 1):.4f}"])
+    edges = 100 * (coarse / fine - 1)
+    print(f"# band edges at 50 against 200 steps a cycle: {np.min(edges):.3f} to {np.max(edges):.3f} %; "
+          f"band {band} and {fine_band}, vint {vint:.4f} and {fine_vint:.4f} V", file=sys.stderr)
+    print(f"edge_step_pct = {float(measure.worst(edges)):.4f}")
+    print(f"kvi_step_pct = {100 * (kvi / fine_kvi - 1):.3f}")
+    print(f"kvp_step_pct = {100 * (kvp / fine_kvp - 1):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        if "--step-check" in sys.argv[1:]:
+            main_step_check()
+        elif "--loop" in sys.argv[1:]:
+            main_loop()
+        else:
+            main()
+    except (ngspice.SimulationError, BenchError, ValueError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

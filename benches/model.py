@@ -4,7 +4,6 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 
@@ -166,6 +165,11 @@ def pumps(header, netlist, folder, vdd, codes):
     """Currents at each code over the output voltage: {code: (v, prop_up, prop_dn, int_up, int_dn)},
     named by the pfd output that turns each on (pfd up lowers the node)."""
     ngspice.run(pump_deck(header, netlist, vdd, codes), folder, "pumps")
+    return read_pumps(folder, codes)
+
+
+def read_pumps(folder, codes):
+    """The pump deck's records; the pump's dn input sinks and is driven by the pfd's up output."""
     found = {}
     for code in codes:
         data = ngspice.read_columns(os.path.join(folder, f"pump_c{code}.txt"), ["pu", "pd", "iu", "id"])
@@ -445,17 +449,16 @@ def jitter(header, netlist, folder, vdd, band, vint, vprop, code, parameters):
     return sigma
 
 
-def measure_loop(header, netlist, folder, vdd, corner, pool):
-    """The blocks the loop comparison needs, at N = 16."""
+def measure_loop(header, netlist, folder, vdd, corner):
+    """The blocks the loop comparison needs, at N = 16: the transistor loop's preset, the gains
+    there, the pumps at its code, the overlap, the divider delay and the filter."""
     middle = window(vdd)[1]
-    preset = loop_bench.preset(header, netlist, os.path.join(folder, "preset"), vdd)
-    band, vint, _, code, found = preset
-    gain_job = pool.submit(gains, header, netlist, os.path.join(folder, "gains"), vdd, [(band, vint, 16 * F_REF)])
+    band, vint, _, code, found = loop_bench.preset(header, netlist, os.path.join(folder, "preset"), vdd)
+    (kvi, kvp), = gains(header, netlist, os.path.join(folder, "gains"), vdd, [(band, vint, 16 * F_REF)])
     pump_found = pumps(header, netlist, os.path.join(folder, "pumps"), vdd, [code])
     width, _ = overlap(header, netlist, os.path.join(folder, "pfd"), vdd, code, vint)
     delay = divider_delay(header, netlist, os.path.join(folder, "divider"), vdd)
     passive = loop_filter(header, netlist, os.path.join(folder, "filter"), vdd, code, vint)
-    (kvi, kvp), = gain_job.result()
     parameters = model.LoopParameters(f_ref=F_REF, n=16, kvi=kvi, kvp=kvp,
                                       **pump_currents(pump_found, code, vint, middle),
                                       ci=passive["ci"], cp=passive["cp"], rp=passive["rp"],
@@ -466,10 +469,11 @@ def measure_loop(header, netlist, folder, vdd, corner, pool):
 def main_loop():
     header, netlist, folder, vdd, corner = environment("loop")
     began = time.time()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        measured = measure_loop(header, netlist, os.path.join(folder, "blocks"), vdd, corner, pool)
+    measured = measure_loop(header, netlist, os.path.join(folder, "blocks"), vdd, corner)
     print(f"# blocks for the comparison: {time.time() - began:.0f} s wall, {cpu_seconds():.0f} s cpu; "
           f"{json.dumps(measured.parameters.to_dict())}", file=sys.stderr)
+    if not hasattr(loop_bench, "run"):
+        raise BenchError("benches/loop.py has no run(header, netlist, folder, measured)")
     loop_bench.run(header, netlist, folder, measured)
 
 
@@ -480,26 +484,24 @@ def main():
     blocks = os.path.join(folder, "blocks")
 
     # ring
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        table = tuning(header, netlist, os.path.join(blocks, "tuning"), vdd)
-        points = operating_points(table, vdd)
-        band, vint, _ = points[16]
-        gain_job = pool.submit(gains, header, netlist, os.path.join(blocks, "gains"), vdd, [points[16]])
+    table = tuning(header, netlist, os.path.join(blocks, "tuning"), vdd)
+    points = operating_points(table, vdd)
+    band, vint, _ = points[16]
+    (kvi, kvp), = gains(header, netlist, os.path.join(blocks, "gains"), vdd, [points[16]])
 
-        # trim codes, then pumps, pfd, divider and filter
-        trims = {n: model.trim_code(table[points[n][0]], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW) for n in DIVIDERS}
-        codes = sorted({code for _, code in trims.values()})
-        pump_found = pumps(header, netlist, os.path.join(blocks, "pumps"), vdd, codes)
-        width, widths = overlap(header, netlist, os.path.join(blocks, "pfd"), vdd, trims[16][1], vint)
-        delay = divider_delay(header, netlist, os.path.join(blocks, "divider"), vdd)
-        passive = loop_filter(header, netlist, os.path.join(blocks, "filter"), vdd, trims[16][1], vint)
-        try:
-            settle = bias_settle(header, netlist, os.path.join(blocks, "settle"), vdd, trims[16][1])
-        except ValueError as failure:
-            print(f"# no pump settling time after the supply ramp: {failure}", file=sys.stderr)
-            settle = None
-        print(f"# blocks measured: {time.time() - began:.0f} s wall, {cpu_seconds():.0f} s cpu", file=sys.stderr)
-        (kvi, kvp), = gain_job.result()
+    # trim codes, then pumps, pfd, divider and filter
+    trims = {n: model.trim_code(table[points[n][0]], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW) for n in DIVIDERS}
+    codes = sorted({code for _, code in trims.values()})
+    pump_found = pumps(header, netlist, os.path.join(blocks, "pumps"), vdd, codes)
+    width, widths = overlap(header, netlist, os.path.join(blocks, "pfd"), vdd, trims[16][1], vint)
+    delay = divider_delay(header, netlist, os.path.join(blocks, "divider"), vdd)
+    passive = loop_filter(header, netlist, os.path.join(blocks, "filter"), vdd, trims[16][1], vint)
+    try:
+        settle = bias_settle(header, netlist, os.path.join(blocks, "settle"), vdd, trims[16][1])
+    except ValueError as failure:
+        print(f"# no pump settling time after the supply ramp: {failure}", file=sys.stderr)
+        settle = None
+    print(f"# blocks measured: {time.time() - began:.0f} s wall, {cpu_seconds():.0f} s cpu", file=sys.stderr)
 
     # gains at the other n from the band table, proportional gain in the same ratio as at n = 16
     levels = window(vdd)

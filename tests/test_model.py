@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -6,6 +7,8 @@ import pytest
 from nutclk import model
 from nutclk.model import LoopParameters
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 PS = 1e-12
 F_REF = 50e6
 N = 16
@@ -262,3 +265,33 @@ def test_band_slope_of_a_known_quadratic():
     assert model.band_slope(window, curve[::-1], 0.4) > 0
     with pytest.raises(ValueError):
         model.band_slope(window, [900e6, float("nan"), 700e6], 0.4)
+
+
+def bench():
+    import importlib.util
+    path = os.path.join(ROOT, "benches", "model.py")
+    specification = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def test_pump_records_are_named_by_the_pfd_output():
+    # the pump's dn input (column pd, sinking) is driven by the pfd's up output
+    module = bench()
+    found = module.read_pumps(CASES, [36])
+    currents = module.pump_currents(found, 36, 0.4, 0.475)
+    assert currents["i_prop_up"] == pytest.approx(27.0e-6 + 1e-6 * 0.175, rel=1e-6)
+    assert currents["i_prop_dn"] == pytest.approx(26.6e-6, rel=1e-6)
+    assert currents["i_int_up"] == pytest.approx(3.62e-6, rel=1e-6)
+    assert currents["i_int_dn"] == pytest.approx(3.61e-6, rel=1e-6)
+    share = 200 * (3.62e-6 - 3.60e-6) / (3.62e-6 + 3.60e-6)
+    assert module.integral_mismatch(found, 36, 1.8) == pytest.approx(share, rel=1e-3)
+
+
+def test_pump_record_with_a_negative_current_fails():
+    module = bench()
+    with pytest.raises(module.BenchError, match="not positive"):
+        module.read_pumps(CASES, [37])
+    with pytest.raises(Exception):
+        module.read_pumps(CASES, [38])

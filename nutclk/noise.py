@@ -298,7 +298,7 @@ def ring_cells(netlist, instance="xvco", nets=None):
     """The ring's delay cells as {cell path: (outp net, outn net)} in the names of the ring deck:
     the vco_cell instances of subcircuit vco, read from the netlist."""
     text = open(netlist).read()
-    ports, body, cell_ports, inside = {}, [], None, None
+    ports, body, inside = {}, [], None
     for words in _statements(text):
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -312,3 +312,16 @@ def test_plot_rejects_garbled_tables(tmp_path):
         phase_noise_plot.read_table(os.path.join(CASES, "phase_noise_garbled.csv"))
     with pytest.raises(ValueError):
         phase_noise_plot.read_table(os.path.join(CASES, "phase_noise_no_total.csv"))
+
+
+def test_kick_schedule_leaves_a_settled_window_after_every_kick():
+    period = 1 / noise.F_RING
+    times, nodes, stop = noise._schedule()
+    assert len(times) == 2 * noise.KICKS_PER_NODE + 1 and 20 <= len(times) <= 50
+    gaps = np.diff(np.append(times, stop)) / period
+    assert np.all(gaps >= noise.KICK_RECOVERY + 1.0)
+    assert nodes.count("p0") == noise.KICKS_PER_NODE + 1 and nodes.count("n0") == noise.KICKS_PER_NODE
+    phases = (times / period) % 1
+    assert phases[-1] == pytest.approx(phases[0], abs=1e-9)
+    spread = np.sort(np.concatenate((phases[0:-1:2], phases[1:-1:2] - 0.5)) % 1)
+    assert np.max(np.diff(spread)) <= 1 / (2 * noise.KICKS_PER_NODE) + 1e-9

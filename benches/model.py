@@ -595,7 +595,7 @@ def main_step_check():
     edges = 100 * (coarse / fine - 1)
     print(f"# band edges at 50 against 200 steps a cycle: {np.min(edges):.3f} to {np.max(edges):.3f} %; "
           f"band {band} and {fine_band}, vint {vint:.4f} and {fine_vint:.4f} V", file=sys.stderr)
-    print(f"edge_step_pct = {float(measure.worst(edges)):.4f}")
+    print(f"edge_step_pct = {float(measure.worst(edges.ravel())):.4f}")
     print(f"kvi_step_pct = {100 * (kvi / fine_kvi - 1):.3f}")
     print(f"kvp_step_pct = {100 * (kvp / fine_kvp - 1):.3f}")
 

@@ -2,8 +2,8 @@
 * bias
 xmbias ibias ibias nbs vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=172 ; diode, 172 units keep the lsb at the proportional lsb over 7.4
 xmbsw nbs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=57 ; closed copy of the code switches, 3 units each
-xmleg tbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 ; 2.8 ua for the tail mirror, so that tbias settles within 0.3 us of the bias
-xmtbias tbias tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 ; tail diode, 70 na a unit
+xmleg tbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=96 ; 5.6 ua for the tail mirror, so that tbias settles within 0.3 us of the bias
+xmtbias tbias tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=80 ; tail diode, 70 na a unit
 xmcnleg vcn tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 ; 0.84 ua cascode bias
 xmcnb vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; puts the dn dac drain near 0.2 v
 * code inverters
@@ -139,8 +139,8 @@ xmf1 fa vdum ftail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmf2 fb out ftail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, out side
 xmfa fa fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first stage mirror
 xmfb fb fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first stage mirror
-xmfo vdum fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 ; output sink, density of the mirror for low offset
-xmfsrc vdum tbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=190 ; 13 ua source covers the 10.4 ua dn current of code 63, short for a light tbias
+xmfo vdum fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 ; output sink at the density of the mirror and the source for low offset
+xmfsrc vdum tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=180 ; 12.6 ua source covers the 10.4 ua dn current of code 63
 xcfc fb vdum sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 0.58 pf miller cap, phase margin with the 2 pf load
 xmfcap vdd vdum vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2 pf holds vdum against switch charge
 cw_nbs nbs vss 2f

@@ -9,7 +9,7 @@ cw_divi divi vss 2f
 xffup refi vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1 ; up flop
 xffdn divi vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1 ; dn flop
 xboth qup qdn vss vss vdd vdd both sky130_fd_sc_hd__nand2_1 ; both set
-xdelay1 both vss vss vdd vdd bothd1 sky130_fd_sc_hd__clkdlybuf4s25_1 ; with the next cell 180 ps at ff_cold
+xdelay1 both vss vss vdd vdd bothd1 sky130_fd_sc_hd__clkdlybuf4s25_1 ; with the next cell 195 ps at ff_cold
 xdelay2 bothd1 vss vss vdd vdd bothd sky130_fd_sc_hd__clkbuf_1 ; second part of the reset delay
 xrst bothd en vss vss vdd vdd rstb sky130_fd_sc_hd__and2_1 ; en low holds both flops in reset
 cw_qup qup vss 3f

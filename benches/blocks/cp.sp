@@ -106,7 +106,7 @@ foreach code 1 33 63
     end
     let k = k + 1
   end
-  dc vout 0.15 0.85 0.005
+  dc vout 0.15 0.85 0.025
   let pup = i(vpu) * 1e6
   let pdn = i(vpd) * 1e6
   let pnet = i(vpb) * 1e6

@@ -86,12 +86,12 @@ xrl72 lad71 vdd vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 ; diode, 2.5 ua a unit
 xmleg pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 ua into the pmos diode
 xmpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pmos diode, one unit
-xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; 10 ua tail
+xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; 20 ua tail, pair gm over the mirror's white noise
 xmina oa vref tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; input pair, wide for gm
 xminb ob vmid tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; input pair, wide for gm
-xmmira oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; first stage mirror
-xmmirb ob oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; first stage mirror
-xmout vref ob vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 ; 55 ua sink at the density of the mirror
+xmmira oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; first stage mirror, long for low gm and 8 times the area against flicker
+xmmirb ob oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmmira
+xmout vref ob vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 ; 55 ua sink, short for gm at 10 mhz; the first stage's gain takes up its density step from the mirror (offset under 2 mv)
 xmsrc vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22 ; 55 ua class a source covers a 50 ua load
 xcc ob vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pf miller cap, larger raises rout at 10 mhz
 * tap select

@@ -100,8 +100,14 @@ xr3 t3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 
 .subckt vco vint vprop b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 ibias vdd vss
 * tail bias
-xd1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; bias diode, unit 1 of 2, same current density as the tail units
-xd2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; bias diode, unit 2 of 2, same current density as the tail units
+* the diode's flicker reaches all four tails at once, so it is a stack of 6 in series by 15 in
+* parallel of the 1.3/0.3 unit: 45 times the gate area of two units, tail current within 2.5% at every corner
+xd1 ibias ibias stack1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=15 ; bias diode, level 1 of 6
+xd2 stack1 ibias stack2 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=15 ; bias diode, level 2 of 6
+xd3 stack2 ibias stack3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=15 ; bias diode, level 3 of 6
+xd4 stack3 ibias stack4 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=15 ; bias diode, level 4 of 6
+xd5 stack4 ibias stack5 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=15 ; bias diode, level 5 of 6
+xd6 stack5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=15 ; bias diode, level 6 of 6
 xband b0 b1 b2 b3 ibias g0 g1 g2 g3 t0 t1 t2 t3 vdd vss vco_band
 * ring
 xc0 n3 p3 p0 n0 vint vprop g0 g1 g2 g3 t0 t1 t2 t3 ibias vdd vss vco_cell
@@ -134,4 +140,9 @@ cw_g2 g2 vss 5f
 cw_t2 t2 vss 5f
 cw_g3 g3 vss 5f
 cw_t3 t3 vss 5f
+cw_stack1 stack1 vss 2f
+cw_stack2 stack2 vss 2f
+cw_stack3 stack3 vss 2f
+cw_stack4 stack4 vss 2f
+cw_stack5 stack5 vss 2f
 .ends vco

@@ -4,12 +4,12 @@ vco tail bias settling after a supply ramp and after a band step, band 4 to 12, 
 
 .param ramp=1u
 .param step_time=4u
-vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vint vint 0 {0.264*vdd}
 vprop vprop 0 {0.264*vdd}
 vb0 b0 0 0
 vb1 b1 0 0
-vb2 b2 0 pwl(0 0 {ramp} {vdd})
+vb2 b2 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vb3 b3 0 pwl(0 0 {step_time} 0 {step_time+100p} {vdd})
 
 xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd 0 bias
@@ -70,8 +70,10 @@ op
 let gm = @m.xvco.xc0.xt1.msky130_fd_pr__nfet_01v8[gm]
 let id = @m.xvco.xc0.xt1.msky130_fd_pr__nfet_01v8[id]
 let tolerance = 0.01 * id / gm
-echo "tail_unit_ua = $&id"
-echo "tail_tolerance_mv = $&tolerance"
+let id_ua = id * 1e6
+let tolerance_mv = tolerance * 1e3
+echo "tail_unit_ua = $&id_ua"
+echo "tail_tolerance_mv = $&tolerance_mv"
 setplot tran1
 let tolerance = op1.tolerance
 let error_ramp = abs(v(mean) - vfinal_ramp) / tolerance

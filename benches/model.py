@@ -312,7 +312,7 @@ def divider_delay(header, netlist, folder, vdd):
     return float(np.mean(delays))
 
 
-def filter_deck(header, netlist, vdd, code, vint):
+def filter_deck(header, netlist, vdd, code, vint, force=True):
     low, middle, high = window(vdd)
     return f"""* loop filter: rp, ci, cp, vref output resistance, force settling; pumps idle on its nodes
 .include {header}
@@ -375,15 +375,17 @@ ac dec 20 100k 10meg
 let zref = mag(v(vref))
 meas ac filter_vref_ohm find zref at={VREF_FREQUENCY:.6g}
 meas ac filter_vref_max_ohm max zref
-tran 1n 2.5u 0 2n
-wrdata force.txt v(vintb)
+{"tran 1n 2.5u 0 2n" if force else ""}
+{"wrdata force.txt v(vintb)" if force else ""}
 .endc
 .end
 """
 
 
-def loop_filter(header, netlist, folder, vdd, code, vint):
-    log = ngspice.run(filter_deck(header, netlist, vdd, code, vint), folder, "filter")
+def loop_filter(header, netlist, folder, vdd, code, vint, force=True):
+    """Rp, Ci, Cp and the vref output resistance at VREF_FREQUENCY (and its largest value to 10 MHz),
+    and with `force` the time constant of vint forced from vhi onto vlo."""
+    log = ngspice.run(filter_deck(header, netlist, vdd, code, vint, force), folder, "filter")
     found = ngspice.measures(log)
     names = ("filter_rp", "filter_ci", "filter_cp", "filter_vref_ohm", "filter_vref_max_ohm")
     missing = [name for name in names if name not in found]
@@ -392,13 +394,16 @@ def loop_filter(header, netlist, folder, vdd, code, vint):
     for name in names:
         if not found[name] > 0:
             raise BenchError(f"loop filter: {name} = {found[name]}")
+    passive = dict(rp=found["filter_rp"], ci=found["filter_ci"], cp=found["filter_cp"],
+                   r_vref=found["filter_vref_ohm"], r_vref_max=found["filter_vref_max_ohm"])
+    if not force:
+        return passive
     data = ngspice.read_columns(os.path.join(folder, "force.txt"), ["vint"])
     low = window(vdd)[0]
     if abs(data["vint"][-1] - low) > 0.01:
         raise BenchError(f"forced vint ends at {data['vint'][-1]:.4f} V, not at vlo {low:.4f} V")
-    tau = model.time_constant(data["scale"], data["vint"], FORCE_START)
-    return dict(rp=found["filter_rp"], ci=found["filter_ci"], cp=found["filter_cp"],
-                r_vref=found["filter_vref_ohm"], r_vref_max=found["filter_vref_max_ohm"], force_tau=tau)
+    passive["force_tau"] = model.time_constant(data["scale"], data["vint"], FORCE_START)
+    return passive
 
 
 # model over n
@@ -458,7 +463,7 @@ def measure_loop(header, netlist, folder, vdd, corner):
     pump_found = pumps(header, netlist, os.path.join(folder, "pumps"), vdd, [code])
     width, _ = overlap(header, netlist, os.path.join(folder, "pfd"), vdd, code, vint)
     delay = divider_delay(header, netlist, os.path.join(folder, "divider"), vdd)
-    passive = loop_filter(header, netlist, os.path.join(folder, "filter"), vdd, code, vint)
+    passive = loop_filter(header, netlist, os.path.join(folder, "filter"), vdd, code, vint, force=False)
     parameters = model.LoopParameters(f_ref=F_REF, n=16, kvi=kvi, kvp=kvp,
                                       **pump_currents(pump_found, code, vint, middle),
                                       ci=passive["ci"], cp=passive["cp"], rp=passive["rp"],

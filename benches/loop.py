@@ -1,13 +1,15 @@
 import os
+import resource
 import sys
 import time
+from types import SimpleNamespace
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from nutclk import measure, ngspice, rtl  # noqa: E402
+from nutclk import measure, model, ngspice, rtl  # noqa: E402
 from nutclk.bench import environment, window  # noqa: E402
 
 REF_PERIOD = 20e-9
@@ -18,20 +20,54 @@ RUN = 2.5e-6
 ENABLE = 60e-9
 LAST = 20
 STEPS_PER_CYCLE = 50
+VPROP_DELTA = 0.04
 
 # two-run substitute of the specification (the transistor loop takes over 25 minutes a corner
-# with the stock ngspice build): the settling run has a behavioural oscillator and divider,
-# fitted at this corner, and the transistor run is ten reference cycles started in lock with a
-# small phase step, which must show N ring cycles a reference cycle and a correction of the right sign:
-# the mean error of the last three cycles below the first by a tenth of the step, above the ripple
-HOLD_CYCLES = 10
-HOLD_STEP = 100e-12
-VPROP_DELTA = 0.04
+# with the stock ngspice build): the settling run has a behavioural oscillator and divider fitted
+# at this corner; the step and spur runs have every block on transistors and start in lock
+CHARGE_WARMUP = 2
+CHARGE_ERRORS = [e * 1e-12 for e in (-120, -90, -60, -30, 0, 30, 60, 90, 120)]
+STEP = 500e-12
+STEP_CYCLES = 14
+SPUR_STEPS_PER_CYCLE = 200
+SPUR_SETTLE = 1
+SPUR_WINDOW = 4
+SPUR_SETTLED = 10e-12
+PRESCALE = 4
+RING_START = 5e-9
+PROBE_WINDOW = 12e-9
+SECANT_LEAST = 50e3
+ALIGN_TOLERANCE = 20e-12
+
+# the ring leaves its start-up transient about 35 ns after the start from its operating point, and
+# the divider, released at 5 ns, gives its second edge about 38 ns later
+LOCKED_ENABLE = 30e-9
+ALIGN_STOP = 47e-9
 
 # trim law of the calibration: code = round(K / dcount), where dcount is the difference of divider
 # counts over 256 reference cycles with vint forced to vlo and to vhi; K is the logic's one constant
 TRIM_WINDOW = rtl.parameter("TRIM_WINDOW")
 TRIM_CONSTANT = rtl.parameter("TRIM_CONSTANT")
+
+
+def note(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Stopwatch:
+    def __init__(self):
+        self.wall, self.cpu = time.time(), cpu_seconds()
+
+    def lap(self, part):
+        wall, cpu = time.time(), cpu_seconds()
+        note(f"{part}: wall {wall - self.wall:.0f} s, cpu {cpu - self.cpu:.0f} s")
+        self.wall, self.cpu = wall, cpu
 
 
 def ring_deck(header, netlist, vdd, band, vint, vprop, stop):
@@ -114,6 +150,17 @@ def preset(header, netlist, folder, vdd):
     return band, vint, curve[-1], code, found
 
 
+def ring_points(header, netlist, folder, vdd, band, vint):
+    """Ring frequency at the window's three taps and at vint in one band, vprop at vmid, as
+    {(band, vint, vprop): hz}: the integral points of the oscillator fit when no preset ran here."""
+    middle = window(vdd)[1]
+    found = {}
+    for k, v in enumerate(sorted(set(window(vdd)) | {vint})):
+        found[band, v, middle] = ring_frequency(header, netlist, os.path.join(folder, f"run{k}"),
+                                                vdd, band, v, middle)
+    return found
+
+
 def fit_oscillator(header, netlist, folder, vdd, band, vint, found):
     """Behavioural oscillator of the settling run, fitted to the ring at this corner:
     f = a(vint) + b(vprop) - b(vmid), a a cubic through the integral points of the preset
@@ -121,6 +168,8 @@ def fit_oscillator(header, netlist, folder, vdd, band, vint, found):
     Returns the two polynomials' coefficients in Hz, highest power first."""
     middle = window(vdd)[1]
     rows = [(v, f) for (b, v, p), f in found.items() if b == band and p == middle]
+    if len(rows) < 3 or (band, vint, middle) not in found:
+        raise ngspice.SimulationError(f"band {band}: {len(rows)} integral points, the preset's among at least 3 needed")
     integral = np.polyfit([v for v, _ in rows], [f for _, f in rows], min(3, len(rows) - 1))
     proportional = [middle - VPROP_DELTA, middle, middle + VPROP_DELTA]
     values = [ring_frequency(header, netlist, os.path.join(folder, f"prop{k}"), vdd, band, vint, v)
@@ -170,12 +219,16 @@ wrdata loop.txt {saves}
 """
 
 
-def loop_deck(header, netlist, vdd, band, code, vint, vprop, reference_delay, stop, enable, save_ring):
+LOOP_NAMES = ["ref_clk", "div_out", "supply", "vint", "vprop", "clk0"]
+
+
+def loop_deck(header, netlist, vdd, band, code, vint, vprop, reference_delay, stop, enable,
+              steps=STEPS_PER_CYCLE):
     loads = "\n".join(f"xl{k}a clk{k} 0 0 vaux vaux o{k}a sky130_fd_sc_hd__inv_4\n"
                       f"xl{k}b clk{k} 0 0 vaux vaux o{k}b sky130_fd_sc_hd__inv_4\n"
                       f"cl{k} clk{k} 0 5f" for k in range(8))
-    step = 1 / F_TARGET / STEPS_PER_CYCLE
-    saves = "v(ref_clk) v(div_out) i(vsupply) v(xdut.vint) v(xdut.vprop)" + (" v(clk0)" if save_ring else "")
+    step = 1 / F_TARGET / steps
+    saves = "v(ref_clk) v(div_out) i(vsupply) v(xdut.vint) v(xdut.vprop) v(clk0)"
     return f"""* nutclk loop on transistors
 .include {header}
 .include {netlist}
@@ -188,22 +241,7 @@ xdut ref_clk en force sel0 sel1 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel2 
 {transient(saves, step, stop)}"""
 
 
-def settling_deck(header, netlist, vdd, band, code, vint, oscillator, reference_delay, stop, enable):
-    """Pumps, filter, pfd and bias on transistors as wired in the top cell; the ring, its
-    buffers and the dividers replaced by the fitted oscillator. Its phase state xph is the
-    ring's time lead over a clock at the target frequency, in ns; the divider output is the
-    sign of the sine of the divided phase, through the same kit buffer as the reference."""
-    middle = window(vdd)[1]
-    integral, proportional = oscillator
-    offset = float(np.polyval(proportional, middle))
-    f = f"({polynomial(integral, 'vint')} + {polynomial(proportional, 'vprop')} - ({offset:.9g}))"
-    step = 1 / F_TARGET / STEPS_PER_CYCLE
-    saves = "v(ref_clk) v(div_out) v(vint) v(vprop)"
-    return f"""* nutclk loop, settling run: behavioural oscillator and divider
-.include {header}
-.include {netlist}
-{sources(vdd, band, code, reference_delay, enable)}
-xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd 0 bias
+PUMPS = """xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd 0 bias
 xpfd ref_clk div_out en up upb dn dnb vdd 0 pfd
 xcpp dn dnb up upb c0 c1 c2 c3 c4 c5 vprop vref ib_cpp vdd 0 cp_prop
 xcpi dn dnb up upb c0 c1 c2 c3 c4 c5 vint ib_cpi vdd 0 cp_int
@@ -222,7 +260,25 @@ cw_up up 0 10f
 cw_upb upb 0 10f
 cw_dn dn 0 10f
 cw_dnb dnb 0 10f
-* behavioural oscillator and divider; cphase holds the phase state of the model, it is no circuit element
+"""
+
+
+def settling_deck(header, netlist, vdd, band, code, vint, oscillator, reference_delay, stop, enable):
+    """Pumps, filter, pfd and bias on transistors as wired in the top cell; the ring, its
+    buffers and the dividers replaced by the fitted oscillator. Its phase state xph is the
+    ring's time lead over a clock at the target frequency, in ns; the divider output is the
+    sign of the sine of the divided phase, through the same kit buffer as the reference."""
+    middle = window(vdd)[1]
+    integral, proportional = oscillator
+    offset = float(np.polyval(proportional, middle))
+    f = f"({polynomial(integral, 'vint')} + {polynomial(proportional, 'vprop')} - ({offset:.9g}))"
+    step = 1 / F_TARGET / STEPS_PER_CYCLE
+    saves = "v(ref_clk) v(div_out) v(vint) v(vprop)"
+    return f"""* nutclk loop, settling run: behavioural oscillator and divider
+.include {header}
+.include {netlist}
+{sources(vdd, band, code, reference_delay, enable)}
+{PUMPS}* behavioural oscillator and divider; cphase holds the phase state of the model, it is no circuit element
 bphase 0 xph i = 1e9 * ({f} / {F_TARGET:.9g} - 1)
 cphase xph 0 1
 bdivide dsrc 0 v = {vdd / 2} * (1 + tanh(20 * sin(2 * pi * ({F_TARGET:.9g} * time + {F_TARGET * 1e-9:.9g} * v(xph)) / {N})))
@@ -232,121 +288,361 @@ xdivbuffer divin 0 0 vaux vaux div_out sky130_fd_sc_hd__buf_4
 {transient(saves, step, stop)}"""
 
 
-def aligned(probe, vdd, step):
+def charge_deck(header, netlist, vdd, code, vint, reference_delay, errors, stop):
+    """The pfd, pumps, filter and bias of the settling run with vint held at `vint` by a source.
+    The divider input comes from a kit dfxtp_4 flop, as the divider's output stage drives it in the
+    loop, clocked through the reference's resistor and kit buffer so that its rising output follows
+    each reference edge by about the next of `errors` seconds plus the flop's delay."""
+    clock, data = [(0.0, 0.0)], [(0.0, 0.0)]
+    for k, error in enumerate(errors):
+        rise = reference_delay + k * REF_PERIOD + error
+        for edge, level in ((rise, vdd), (rise + REF_PERIOD / 2, 0.0)):
+            clock += [(edge - 100e-12, 0.0), (edge, vdd), (edge + REF_PERIOD / 4 - 100e-12, vdd),
+                      (edge + REF_PERIOD / 4, 0.0)]
+            data += [(edge - REF_PERIOD / 4, vdd - level), (edge - REF_PERIOD / 4 + 100e-12, level)]
+    text = {name: " ".join(f"{t:.6g} {v:.4g}" for t, v in points) for name, points in (("clock", clock), ("data", data))}
+    saves = "v(ref_clk) v(div_out) i(vhold)"
+    return f"""* nutclk pfd and pumps at fixed phase errors
+.include {header}
+.include {netlist}
+{sources(vdd, 0, code, reference_delay, REF_PERIOD / 2)}
+{PUMPS}vhold vint 0 {vint:.6g}
+vclock csrc 0 pwl({text["clock"]})
+rclock csrc clkin 50
+xclock clkin 0 0 vaux vaux clk sky130_fd_sc_hd__buf_4
+vdata dsrc 0 pwl({text["data"]})
+rdata dsrc din 50
+xdata din 0 0 vaux vaux d sky130_fd_sc_hd__buf_2
+xout clk d 0 0 vdd vdd div_out sky130_fd_sc_hd__dfxtp_4
+cw_out div_out 0 2f
+.ic v(vprop)={window(vdd)[1]:.6g}
+{transient(saves, 1 / F_TARGET / STEPS_PER_CYCLE, stop)}"""
+
+
+def charge_run(header, netlist, folder, vdd, code, vint):
+    """Static phase offset: the phase error at the pfd pins at which the integral pump's net
+    charge per reference cycle is zero, with vint held at its locked value. Returns the offset,
+    and the errors and charges of the measured cycles."""
+    run = os.path.join(folder, "charge")
+
+    # the flop's delay, so that the errors at the pins span the grid
+    ngspice.run(charge_deck(header, netlist, vdd, code, vint, REF_PERIOD, [0.0] * CHARGE_WARMUP,
+                            (CHARGE_WARMUP + 1) * REF_PERIOD), run, "probe")
+    data = ngspice.read_columns(os.path.join(run, "loop.txt"), ["ref_clk", "div_out", "hold"])
+    reference, divided, _ = edges(data, vdd)
+    delay = measure.phase_errors(reference, divided)[1][-1]
+
+    applied = [-delay] * CHARGE_WARMUP + [error - delay for error in CHARGE_ERRORS]
+    stop = (len(applied) + 1) * REF_PERIOD
+    ngspice.run(charge_deck(header, netlist, vdd, code, vint, REF_PERIOD, applied, stop), run, "charge")
+    data = ngspice.read_columns(os.path.join(run, "loop.txt"), ["ref_clk", "div_out", "hold"])
+    reference, divided, _ = edges(data, vdd)
+    if reference.size != len(applied):
+        raise ngspice.SimulationError(f"charge run: {reference.size} reference edges, {len(applied)} expected")
+    _, errors = measure.phase_errors(reference, divided)
+    # charge into vint: the holding source's branch current flows from vint through the source
+    charges = REF_PERIOD * measure.window_means(data["scale"], data["hold"], reference - REF_PERIOD / 2,
+                                                reference + REF_PERIOD / 2)
+    errors, charges = errors[CHARGE_WARMUP:], charges[CHARGE_WARMUP:]
+    return measure.zero_charge_error(errors, charges), errors, charges
+
+
+def aligned(probe, vdd, lead, earliest=ENABLE):
     """From a probe run with the pfd held off (source delay 1 ns): the reference source delay
-    that puts the buffered reference `step` ahead of the first divider edge after ENABLE, and
-    the enable time half a reference period before that edge, clear of any divider edge."""
+    that puts the buffered reference `lead` ahead of the first divider edge after `earliest`, the
+    enable time half a reference period before that edge, clear of any divider edge, and the edge."""
     divider = measure.edge_times(probe["scale"], probe["div_out"], vdd / 2)
-    divider = divider[divider > ENABLE + 2e-9]
+    divider = divider[divider > earliest + 2e-9]
     reference = measure.edge_times(probe["scale"], probe["ref_clk"], vdd / 2)
     if len(divider) < 1 or len(reference) < 1:
         raise ngspice.SimulationError("the probe run gave no divider or reference edge")
     buffer_delay = reference[0] - 1e-9 - 50e-12
-    return divider[0] - step - buffer_delay - 50e-12, divider[0] - REF_PERIOD / 2
+    return divider[0] - lead - buffer_delay - 50e-12, divider[0] - REF_PERIOD / 2, divider[0]
+
+
+def edges(data, vdd):
+    t = data["scale"]
+    return (measure.edge_times(t, data["ref_clk"], vdd / 2), measure.edge_times(t, data["div_out"], vdd / 2),
+            measure.edge_times(t, data["clk0"], vdd / 2) if "clk0" in data else None)
 
 
 def settle(header, netlist, folder, vdd, band, code, vint, oscillator):
+    """Settling run from the preset with the reference one phase step ahead. Returns the reference
+    edges, the phase error at each, vint over the last reference cycle, and vprop over each cycle."""
     names = ["ref_clk", "div_out", "vint", "vprop"]
     run = os.path.join(folder, "settle")
     ngspice.run(settling_deck(header, netlist, vdd, band, code, vint, oscillator, 1e-9,
                               ENABLE + 2 * REF_PERIOD, None), run, "probe")
-    delay, enable = aligned(ngspice.read_columns(os.path.join(run, "loop.txt"), names), vdd, PHASE_STEP)
+    delay, enable, _ = aligned(ngspice.read_columns(os.path.join(run, "loop.txt"), names), vdd, PHASE_STEP)
     ngspice.run(settling_deck(header, netlist, vdd, band, code, vint, oscillator, delay,
                               delay + RUN, enable), run, "loop")
     data = ngspice.read_columns(os.path.join(run, "loop.txt"), names)
-    t = data["scale"]
-    reference = measure.edge_times(t, data["ref_clk"], vdd / 2)
-    divided = measure.edge_times(t, data["div_out"], vdd / 2)
-    error = measure.lock_error(reference, divided, LAST)
-    last = (t >= reference[-2]) & (t <= reference[-1])
-    return error, float(np.mean(data["vint"][last])), float(np.mean(data["vprop"][last]))
+    reference, divided, _ = edges(data, vdd)
+    _, errors = measure.phase_errors(reference, divided)
+    vint = measure.window_means(data["scale"], data["vint"], reference[-2:-1], reference[-1:])[0]
+    vprop = measure.window_means(data["scale"], data["vprop"], reference[:-1], reference[1:])
+    return reference, errors, float(vint), vprop
 
 
-def hold(header, netlist, folder, vdd, band, code, vint, vprop, gain):
-    """Ten reference cycles on transistors from the settled controls. A first probe with the pfd
-    held off measures the ring's frequency there and moves vint by the frequency error over the
-    integral gain `gain` (Hz/V), so that the run starts in lock; a second probe aligns the phase."""
-    names = ["ref_clk", "div_out", "supply", "vint", "vprop"]
-    run = os.path.join(folder, "hold")
+def probe(header, netlist, folder, name, vdd, band, code, vint, vprop, steps, stop):
+    """Open-loop run with the pfd held off. Returns its record, the ring's edges, and the ring's
+    frequency and mean vprop over the whole prescaler cycles in the last PROBE_WINDOW of the run,
+    so that the prescaler's pattern on the ring period averages out."""
+    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, 1e-9, stop, None, steps),
+                folder, name)
+    data = ngspice.read_columns(os.path.join(folder, "loop.txt"), LOOP_NAMES)
+    ring = measure.edge_times(data["scale"], data["clk0"], vdd / 2)
+    late = ring[ring > stop - PROBE_WINDOW]
+    whole = 1 + PRESCALE * ((late.size - 1) // PRESCALE)
+    if whole < 2 * PRESCALE + 1:
+        raise ngspice.SimulationError(f"{name}: {late.size} ring edges in the last {PROBE_WINDOW * 1e9:.0f} ns")
+    late = late[-whole:]
+    vprop = measure.window_means(data["scale"], data["vprop"], late[:1], late[-1:])[0]
+    return data, ring, measure.frequency(late), float(vprop)
+
+
+def locked_start(header, netlist, folder, vdd, band, code, vint, vprop, gains, lead, steps):
+    """Controls and reference placement for a run that starts in lock at `vprop` with `lead` seconds
+    of phase error at the first reference edge after the enable. Two probes with the pfd held off,
+    each as long as the run before its enable so that the ring has left its start-up transient,
+    measure the ring. With the pfd off vprop drifts toward vref, so each probe's frequency is taken
+    to `vprop` by the proportional gain (gains = (integral, proportional) in Hz/V). The first vint
+    step uses the integral gain, the second the slope between the probes where they differ by more
+    than SECANT_LEAST. The second probe also gives the divider edge that the reference is aligned
+    to; that edge is moved for the last vint step by its distance from the first ring edge times
+    the frequency change, because the divider counts ring cycles from its reset. Returns vint, the
+    reference source delay, the enable time and the probes' (vint, frequency at vprop)."""
+    integral, proportional = gains
     found = []
     for attempt in range(2):
-        ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, 1e-9,
-                              ENABLE + 1.5 * REF_PERIOD, None, False), run, f"probe{attempt}")
-        probe = ngspice.read_columns(os.path.join(run, "loop.txt"), names)
-        divider = measure.edge_times(probe["scale"], probe["div_out"], vdd / 2)
-        found.append((vint, N * measure.frequency(divider[divider > REF_PERIOD])))
-        if attempt == 0:
-            vint += (F_TARGET - found[-1][1]) / gain
-    print("# hold probes: " + ", ".join(f"vint {v:.4f} V {f / 1e6:.3f} MHz" for v, f in found), file=sys.stderr)
-    delay, enable = aligned(probe, vdd, HOLD_STEP)
-    stop = delay + HOLD_CYCLES * REF_PERIOD + 2e-9
-    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, delay, stop, enable, True),
-                run, "loop")
-    data = ngspice.read_columns(os.path.join(run, "loop.txt"), names + ["clk0"])
-    t = data["scale"]
-    reference = measure.edge_times(t, data["ref_clk"], vdd / 2)
-    divided = measure.edge_times(t, data["div_out"], vdd / 2)
-    ring = measure.edge_times(t, data["clk0"], vdd / 2)
+        data, ring, frequency, drifted = probe(header, netlist, folder, f"probe{attempt}", vdd, band, code, vint,
+                                               vprop, steps, ALIGN_STOP)
+        found.append((vint, frequency + proportional * (vprop - drifted)))
+        slope = integral
+        if attempt and abs(found[1][1] - found[0][1]) > SECANT_LEAST:
+            slope = (found[1][1] - found[0][1]) / (found[1][0] - found[0][0])
+        vint += (F_TARGET - found[-1][1]) / slope
+    delay, enable, edge = aligned(data, vdd, 0.0, LOCKED_ENABLE)
+    moved = ring[0] + (edge - ring[0]) * found[-1][1] / F_TARGET
+    return vint, delay + (moved - edge) - lead, enable + (moved - edge), found
+
+
+def started(errors, lead, run):
+    """The first phase error after the enable must be the intended lead, or the start was not in lock."""
+    miss = errors[0] - lead
+    if abs(miss) > ALIGN_TOLERANCE:
+        raise ngspice.SimulationError(f"{run}: first phase error {errors[0] * 1e12:.1f} ps, "
+                                      f"{lead * 1e12:.1f} ps intended")
+    return miss
+
+
+def step_run(header, netlist, folder, vdd, band, code, vint, vprop, gains, offset, enabled=True):
+    """All blocks on transistors from the settled controls, started in lock with the reference
+    STEP ahead of its offset phase at the first edge after the enable, for STEP_CYCLES reference
+    cycles; enabled=False holds the pfd off for the same run. Returns the phase errors and the ring
+    cycles in each divider cycle."""
+    run = os.path.join(folder, "step")
+    vint, delay, enable, found = locked_start(header, netlist, run, vdd, band, code, vint, vprop, gains,
+                                              offset + STEP, STEPS_PER_CYCLE)
+    note("step run probes: " + ", ".join(f"{f / 1e6:.3f} MHz at vint {v:.5f} V" for v, f in found)
+         + f"; run at vint {vint:.5f} V")
+    stop = enable + REF_PERIOD / 2 + (STEP_CYCLES - 1) * REF_PERIOD + REF_PERIOD / 4
+    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, delay, stop,
+                          enable if enabled else None), run, "loop")
+    data = ngspice.read_columns(os.path.join(run, "loop.txt"), LOOP_NAMES)
+    reference, divided, ring = edges(data, vdd)
+    reference = reference[reference > enable]
     _, errors = measure.phase_errors(reference, divided)
-    if errors.size != HOLD_CYCLES + 1:
-        raise ngspice.SimulationError(f"hold run: {errors.size} reference edges, {HOLD_CYCLES + 1} expected")
-    counts = measure.counts_between(ring, divided[divided >= reference[0] - REF_PERIOD / 2])
-    return errors, counts, ring, reference, t, data["supply"]
+    miss = started(errors, offset + STEP, "step run")
+    if errors.size != STEP_CYCLES:
+        raise ngspice.SimulationError(f"step run: {errors.size} reference edges, {STEP_CYCLES} expected")
+    marks = divided[divided > RING_START + 2e-9]
+    counts = measure.counts_between(ring, marks)
+    note(f"step run: first error {miss * 1e12:.1f} ps from the intended; phase errors "
+         f"{' '.join(f'{e * 1e12:.0f}' for e in errors)} ps; ring cycles a divider cycle "
+         f"{' '.join(str(c) for c in counts)}")
+    return errors, counts
 
 
-def whole(header, netlist, folder, vdd, band, code, vint):
+def spur_run(header, netlist, folder, vdd, band, code, vint, vprop, gains, offset):
+    """All blocks on transistors at SPUR_STEPS_PER_CYCLE steps a ring cycle from the settled controls,
+    started in lock at the offset phase; SPUR_SETTLE reference cycles, then a window of SPUR_WINDOW
+    reference cycles for the spur and the supply power. Returns spur (dBc), power (W), the window
+    and the phase errors in it."""
+    run = os.path.join(folder, "spur")
+    vint, delay, enable, found = locked_start(header, netlist, run, vdd, band, code, vint, vprop, gains, offset,
+                                              SPUR_STEPS_PER_CYCLE)
+    note("spur run probes: " + ", ".join(f"{f / 1e6:.3f} MHz at vint {v:.5f} V" for v, f in found)
+         + f"; run at vint {vint:.5f} V")
+    stop = enable + REF_PERIOD / 2 + (SPUR_SETTLE + SPUR_WINDOW) * REF_PERIOD + REF_PERIOD / 4
+    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, delay, stop, enable,
+                          SPUR_STEPS_PER_CYCLE), run, "loop")
+    data = ngspice.read_columns(os.path.join(run, "loop.txt"), LOOP_NAMES)
+    reference, divided, ring = edges(data, vdd)
+    reference = reference[reference > enable]
+    _, errors = measure.phase_errors(reference, divided)
+    miss = started(errors, offset, "spur run")
+    start, stop = reference[SPUR_SETTLE], reference[SPUR_SETTLE + SPUR_WINDOW]
+    inside = errors[SPUR_SETTLE:SPUR_SETTLE + SPUR_WINDOW + 1]
+    note(f"spur run: first error {miss * 1e12:.1f} ps from the intended; phase errors "
+         f"{' '.join(f'{e * 1e12:.1f}' for e in errors)} ps")
+    window_ring = ring[(ring >= start) & (ring <= stop)]
+    return (measure.spur_dbc(window_ring, 1 / REF_PERIOD),
+            measure.average_power(data["scale"], data["supply"], vdd, start, stop), (start, stop), inside)
+
+
+def whole(header, netlist, folder, vdd, band, code, vint, vprop):
     """The whole loop on transistors from the preset with the reference one phase step ahead
-    for 2.5 us: the main job, outside CI."""
-    names = ["ref_clk", "div_out", "supply", "vint", "vprop", "clk0"]
-    middle = window(vdd)[1]
-    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, middle, 1e-9, ENABLE + 3 * REF_PERIOD,
-                          None, False), folder, "probe")
-    delay, enable = aligned(ngspice.read_columns(os.path.join(folder, "loop.txt"), names[:-1]), vdd, PHASE_STEP)
-    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, middle, delay, delay + RUN, enable, True),
+    for 2.5 us: the main job, outside CI. Returns the reference edges after the enable, the phase
+    error at each, the lock error, spur and power over the last LAST cycles, and vint and vprop
+    averaged over the last reference cycle."""
+    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, 1e-9, ENABLE + 3 * REF_PERIOD,
+                          None), folder, "probe")
+    delay, enable, _ = aligned(ngspice.read_columns(os.path.join(folder, "loop.txt"), LOOP_NAMES), vdd,
+                               PHASE_STEP)
+    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, delay, delay + RUN, enable),
                 folder, "loop")
-    data = ngspice.read_columns(os.path.join(folder, "loop.txt"), names)
+    data = ngspice.read_columns(os.path.join(folder, "loop.txt"), LOOP_NAMES)
     t = data["scale"]
-    reference = measure.edge_times(t, data["ref_clk"], vdd / 2)
-    divided = measure.edge_times(t, data["div_out"], vdd / 2)
-    ring = measure.edge_times(t, data["clk0"], vdd / 2)
+    reference, divided, ring = edges(data, vdd)
+    reference = reference[reference > enable]
+    _, errors = measure.phase_errors(reference, divided)
     settled = reference[-LAST]
-    return (measure.lock_error(reference, divided, LAST),
+    last = [measure.window_means(t, data[name], [reference[-2]], [reference[-1]])[0] for name in ("vint", "vprop")]
+    return (reference, errors, measure.lock_error(reference, divided, LAST),
             measure.spur_dbc(ring[ring >= settled], 1 / REF_PERIOD),
-            measure.average_power(t, data["supply"], vdd, settled, reference[-1]))
+            measure.average_power(t, data["supply"], vdd, settled, reference[-1]), float(last[0]), float(last[1]))
+
+
+def agreement(parameters, errors, offset):
+    """Largest distance of the transistor phase errors, taken from the offset, from the model's
+    response to the same first error, in percent of that step; and the model's sequence."""
+    step = errors[0] - offset
+    sequence = model.phase_step(parameters, step, errors.size)
+    return measure.step_agreement(errors - offset, sequence, step), sequence
+
+
+def sequence_text(errors):
+    return " ".join(f"{e * 1e12:.0f}" for e in errors)
+
+
+def whole_run(header, netlist, folder, measured, watch):
+    vdd = measured.vdd
+    reference, errors, error, spur, power, vint, vprop = whole(header, netlist, folder, vdd, measured.band,
+                                                               measured.code, measured.vint, measured.vprop)
+    watch.lap("whole transistor loop")
+    offset, _, _ = charge_run(header, netlist, folder, vdd, measured.code, vint)
+    watch.lap("charge run")
+    residue = float(np.max(np.abs(errors[-LAST:] - offset)))
+    note(f"offset_ps from the charge run at the whole run's final vint {vint:.5f} V"
+         + ("" if measured.parameters is None else
+            f"; the model's pump currents and overlap give {model.static_offset(measured.parameters) * 1e12:.1f} ps"))
+    note(f"residue_ps from the whole run: largest distance of the phase error from the offset over the "
+         f"last {LAST} cycles")
+    print(f"lock_err_ps = {error * 1e12:.2f}")
+    print(f"offset_ps = {offset * 1e12:.2f}")
+    print(f"residue_ps = {residue * 1e12:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    if measured.parameters is None:
+        note("model_err_pct not printed: no loop parameters")
+        return
+    share, sequence = agreement(measured.parameters, errors, offset)
+    note(f"whole run from the preset, phase error from the offset every fifth cycle: transistors "
+         f"{sequence_text(errors[::5] - offset)} ps, model {sequence_text(sequence[::5])} ps")
+    np.savetxt(os.path.join(folder, "model_step.txt"), np.column_stack([reference, sequence + offset]),
+               header="reference edge (s), model phase error (s)")
+    print(f"model_err_pct = {share:.2f}")
+
+
+def run(header, netlist, folder, measured):
+    """Transistor runs of the loop bench at one corner from `measured` (the model bench's Measured:
+    corner, vdd, band, vint, vprop and code of the preset, ring frequencies found in it as
+    {(band, vint, vprop): hz}, and the loop parameters, or None where no model ran). Prints the
+    loop figures."""
+    watch = Stopwatch()
+    if os.environ.get("NUTCLK_LOOP_RUN") == "whole":
+        whole_run(header, netlist, folder, measured, watch)
+        return
+    vdd, band, vint, code, parameters = measured.vdd, measured.band, measured.vint, measured.code, measured.parameters
+
+    # settling run, behavioural ring and divider
+    found = dict(measured.found)
+    middle = window(vdd)[1]
+    if (band, vint, middle) not in found or sum(1 for b, _, p in found if b == band and p == middle) < 3:
+        found.update(ring_points(header, netlist, os.path.join(folder, "ring"), vdd, band, vint))
+    oscillator = fit_oscillator(header, netlist, os.path.join(folder, "ring"), vdd, band, vint, found)
+    watch.lap("oscillator fit")
+    reference, errors, vint_locked, vprop_cycles = settle(header, netlist, folder, vdd, band, code, vint,
+                                                          oscillator)
+    error = float(np.max(np.abs(errors[-LAST:])))
+    note(f"settling run: vint {vint_locked:.5f} V over the last cycle; phase error over the last {LAST} cycles "
+         f"{sequence_text(errors[-LAST:])} ps")
+    watch.lap("settling run")
+
+    # static offset and residue
+    offset, applied, charges = charge_run(header, netlist, folder, vdd, code, vint_locked)
+    residue = float(np.max(np.abs(errors[-LAST:] - offset)))
+    note(f"charge run: integral charge per cycle "
+         + ", ".join(f"{q * 1e15:.3f} fC at {e * 1e12:.0f} ps" for e, q in zip(applied, charges)))
+    note(f"offset_ps from the charge run: phase error at the pfd pins at which the integral pump's net charge "
+         f"per cycle is zero, vint held at the settled {vint_locked:.5f} V"
+         + ("" if parameters is None else
+            f"; the model's pump currents and overlap give {model.static_offset(parameters) * 1e12:.1f} ps"))
+    note(f"residue_ps from the settling run: largest distance of the phase error from the offset over the "
+         f"last {LAST} cycles")
+    print(f"lock_err_ps = {error * 1e12:.2f}")
+    print(f"offset_ps = {offset * 1e12:.2f}")
+    print(f"residue_ps = {residue * 1e12:.2f}")
+    watch.lap("charge run")
+
+    # vprop in lock: the proportional pump's mean current follows the phase error, so its line
+    # through the last cycles of the settling run is taken to the offset
+    vprop_locked = float(np.polyval(np.polyfit(errors[-LAST - 1:-1], vprop_cycles[-LAST:], 1), offset))
+    gains = (float(np.polyval(np.polyder(oscillator[0]), vint_locked)),
+             float(np.polyval(np.polyder(oscillator[1]), vprop_locked)))
+    note(f"vprop in lock {vprop_locked:.5f} V ({vprop_cycles[-1]:.5f} V over the settling run's last cycle); "
+         f"fitted gains {gains[0] / 1e6:.1f} and {gains[1] / 1e6:.1f} MHz/V")
+
+    # step run, every block on transistors
+    step_errors, counts = step_run(header, netlist, folder, vdd, band, code, vint_locked, vprop_locked, gains,
+                                   offset)
+    if np.any(counts != N):
+        raise ngspice.SimulationError(f"step run: ring cycles a divider cycle {counts}, not {N}")
+    watch.lap("step run")
+    if parameters is None:
+        note("model_err_pct not printed: no loop parameters")
+    else:
+        share, sequence = agreement(parameters, step_errors, offset)
+        note(f"step run from the offset: transistors {sequence_text(step_errors - offset)} ps, "
+             f"model {sequence_text(sequence)} ps")
+        print(f"model_err_pct = {share:.2f}")
+
+    # spur and power in lock, every block on transistors
+    spur, power, (start, stop), inside = spur_run(header, netlist, folder, vdd, band, code, vint_locked,
+                                                  vprop_locked, gains, offset)
+    drift = float(np.max(np.abs(inside - offset)))
+    note(f"spur and power window: reference edges {SPUR_SETTLE} to {SPUR_SETTLE + SPUR_WINDOW} after the enable "
+         f"of the spur run, {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {SPUR_STEPS_PER_CYCLE} steps a ring "
+         f"cycle; phase error within {drift * 1e12:.1f} ps of the offset there")
+    watch.lap("spur run")
+    if drift > SPUR_SETTLED:
+        note(f"spur_dbc and power_mw not printed: the phase error strays {drift * 1e12:.1f} ps from the offset "
+             f"in the window, more than {SPUR_SETTLED * 1e12:.0f} ps, so the loop is not settled there "
+             f"(spur {spur:.2f} dBc, power {power * 1e3:.3f} mW)")
+        return
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
 
 
 def main():
     header, netlist, folder, vdd, corner = environment("loop")
-    began = time.time()
+    watch = Stopwatch()
     band, vint, free_running, code, found = preset(header, netlist, os.path.join(folder, "preset"), vdd)
-    print(f"# band {band}, vint {vint:.4f} V ({free_running / 1e6:.2f} MHz), trim code {code}", file=sys.stderr)
-
-    if os.environ.get("NUTCLK_LOOP_RUN") == "whole":
-        error, spur, power = whole(header, netlist, folder, vdd, band, code, vint)
-        print(f"# whole transistor loop; wall time {time.time() - began:.0f} s", file=sys.stderr)
-    else:
-        oscillator = fit_oscillator(header, netlist, os.path.join(folder, "preset"), vdd, band, vint, found)
-        error, vint_locked, vprop_locked = settle(header, netlist, folder, vdd, band, code, vint, oscillator)
-        print(f"# settling run: lock error {error * 1e12:.1f} ps, vint {vint_locked:.4f} V, "
-              f"vprop {vprop_locked:.4f} V", file=sys.stderr)
-        gain = float(np.polyval(np.polyder(oscillator[0]), vint_locked))
-        errors, counts, ring, reference, t, supply = hold(header, netlist, folder, vdd, band, code,
-                                                          vint_locked, vprop_locked, gain)
-        print(f"# hold run: phase errors {' '.join(f'{e * 1e12:.0f}' for e in errors)} ps; "
-              f"ring cycles a divider cycle {' '.join(str(c) for c in counts)}", file=sys.stderr)
-        if np.any(counts != N):
-            raise ngspice.SimulationError(f"hold run: ring cycles a divider cycle {counts}, not {N}")
-        fall = errors[0] - np.mean(errors[-3:])
-        if fall < HOLD_STEP / 10:
-            raise ngspice.SimulationError(f"hold run: the phase error fell by {fall * 1e12:.1f} ps after a "
-                                          f"{HOLD_STEP * 1e12:.0f} ps step, not a correction of the right sign")
-        settled = reference[HOLD_CYCLES // 2]
-        spur = measure.spur_dbc(ring[ring >= settled], 1 / REF_PERIOD)
-        power = measure.average_power(t, supply, vdd, settled, reference[-1])
-        print(f"# wall time {time.time() - began:.0f} s", file=sys.stderr)
-    print(f"lock_err_ps = {error * 1e12:.2f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    note(f"band {band}, vint {vint:.4f} V ({free_running / 1e6:.2f} MHz), trim code {code}")
+    watch.lap("preset")
+    run(header, netlist, folder, SimpleNamespace(corner=corner, vdd=vdd, parameters=None, band=band, vint=vint,
+                                                 vprop=window(vdd)[1], code=code, found=found))
 
 
 if __name__ == "__main__":

@@ -34,7 +34,12 @@ def lock(folder, target, vdd=1.8):
     divided = measure.edge_times(t, data["div_out"], vdd / 2)
     times, errors = measure.phase_errors(reference, divided)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
-    top.plot(times * 1e6, errors * 1e12, ".-", ms=2, lw=0.8)
+    top.plot(times * 1e6, errors * 1e12, ".-", ms=2, lw=0.8, label="transistors")
+    expected = os.path.join(folder, "model_step.txt")
+    if os.path.exists(expected):
+        model = np.loadtxt(expected, ndmin=2)
+        top.plot(model[:, 0] * 1e6, model[:, 1] * 1e12, lw=0.8, label="sampled model")
+        top.legend(fontsize=7)
     top.axhspan(-50, 50, color="0.9", zorder=0)
     top.set_ylabel("phase error (ps)")
     top.set_title("whole loop on transistors, 1 ns phase step, schematic, tt", fontsize=9)

@@ -188,3 +188,56 @@ def load_regions(vgs, vds, vth):
     source_drain = sign * vds
     regions = np.where(overdrive <= 0, 2, np.where(source_drain < overdrive, 0, 1))
     return regions, float(np.min(overdrive - source_drain))
+
+
+def window_means(t, v, starts, stops):
+    """Mean of v over each window [starts[k], stops[k]], by trapezoids with the ends interpolated."""
+    t, v = _pair(t, v)
+    starts, stops = _series(starts, "starts"), _series(stops, "stops")
+    if starts.size != stops.size:
+        raise ValueError(f"{starts.size} window starts and {stops.size} stops")
+    means = np.empty(starts.size)
+    for k, (start, stop) in enumerate(zip(starts, stops)):
+        if not t[0] <= start < stop <= t[-1]:
+            raise ValueError(f"window [{start}, {stop}] is not inside the record [{t[0]}, {t[-1]}]")
+        inside = (t > start) & (t < stop)
+        times = np.concatenate(([start], t[inside], [stop]))
+        means[k] = np.trapezoid(np.interp(times, t, v), times) / (stop - start)
+    return means
+
+
+def zero_charge_error(errors, charges):
+    """Phase error at which the net charge per reference cycle is zero (the static phase offset),
+    by linear interpolation between the two cycles, in order of phase error, whose charges bracket
+    zero. The charge must change sign exactly once along the errors."""
+    errors, charges = _series(errors, "errors"), _series(charges, "charges")
+    if errors.size != charges.size:
+        raise ValueError(f"{errors.size} errors and {charges.size} charges")
+    if errors.size < 2:
+        raise ValueError(f"{errors.size} cycles, at least 2 needed")
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("two cycles with the same phase error")
+    sign = np.sign(charges)
+    turns = np.count_nonzero(np.diff(sign[sign != 0]))
+    if turns == 0:
+        raise ValueError("the charge keeps one sign over the errors: the offset is outside them")
+    if turns > 1:
+        raise ValueError("the charge changes sign more than once along the errors")
+    exact = np.flatnonzero(sign == 0)
+    if exact.size:
+        return float(errors[exact[0]])
+    k = np.flatnonzero(sign[:-1] != sign[1:])[0]
+    return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))
+
+
+def step_agreement(errors, model, step):
+    """Largest |errors[k] - model[k]| as a percentage of the step magnitude."""
+    errors, model = _series(errors, "errors"), _series(model, "model")
+    step = _number(step, "step")
+    if errors.size != model.size:
+        raise ValueError(f"{errors.size} measured cycles and {model.size} model cycles")
+    if step == 0:
+        raise ValueError("step: zero")
+    return float(100 * np.max(np.abs(errors - model)) / abs(step))

@@ -209,3 +209,68 @@ def test_counts_between_garbled():
         measure.counts_between(ring, [2.0, 50.0])
     with pytest.raises(ValueError):
         measure.counts_between(ring[::-1], [2.0, 18.0])
+
+
+def test_window_means_known():
+    t = np.linspace(0, 10e-9, 1001)
+    ramp = 1e8 * t
+    means = measure.window_means(t, ramp, [1e-9, 4e-9], [3e-9, 8e-9])
+    assert np.allclose(means, [0.2, 0.6], rtol=1e-9)
+    ripple = 0.5 + 0.1 * np.sin(2 * np.pi * 1.25e9 * t)
+    assert measure.window_means(t, ripple, [0.8e-9], [5.6e-9])[0] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_window_means_garbled():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError, match="not inside"):
+        measure.window_means(t, t, [9e-9], [11e-9])
+    with pytest.raises(ValueError, match="not inside"):
+        measure.window_means(t, t, [5e-9], [4e-9])
+    with pytest.raises(ValueError, match="starts"):
+        measure.window_means(t, t, [1e-9, 2e-9], [3e-9])
+
+
+@pytest.mark.parametrize("slope", [0.5e-6, -0.8e-6])
+def test_zero_charge_error_known(slope):
+    errors = np.array([-90, -60, -30, -10, 10, 30, 60, 90]) * PS
+    for offset in (-16 * PS, 42 * PS):
+        # unequal slopes on the two sides of zero error, as the up and dn pumps give
+        charges = slope * np.where(errors < 0, 1.0, 1.3) * (errors - offset)
+        assert measure.zero_charge_error(errors, charges) == pytest.approx(offset, abs=1e-3 * PS)
+        assert measure.zero_charge_error(errors[::-1], charges[::-1]) == pytest.approx(offset, abs=1e-3 * PS)
+        shuffled = [4, 0, 6, 2, 7, 1, 5, 3]
+        assert measure.zero_charge_error(errors[shuffled], charges[shuffled]) == pytest.approx(offset, abs=1e-3 * PS)
+
+
+def test_zero_charge_error_garbled():
+    errors = np.array([-60, -30, 0, 30]) * PS
+    with pytest.raises(ValueError, match="charges"):
+        measure.zero_charge_error(errors, [1, 2, 3])
+    with pytest.raises(ValueError, match="one sign"):
+        measure.zero_charge_error(errors, [1, 2, 3, 4])
+    with pytest.raises(ValueError, match="more than once"):
+        measure.zero_charge_error(errors, [1, -1, 1, -1])
+    with pytest.raises(ValueError, match="same phase error"):
+        measure.zero_charge_error([0, 0, 30 * PS], [1, -1, -2])
+    with pytest.raises(ValueError, match="not finite"):
+        measure.zero_charge_error(errors, [1, np.nan, -3, -4])
+
+
+def test_step_agreement_known_and_worst_in_both_orders():
+    model = np.array([500, 400, 250, 100, -20]) * PS
+    for first, second in ((30, -60), (-60, 30)):
+        errors = model.copy()
+        errors[1] += first * PS
+        errors[3] += second * PS
+        assert measure.step_agreement(errors, model, 500 * PS) == pytest.approx(12.0)
+        assert measure.step_agreement(model, errors, -500 * PS) == pytest.approx(12.0)
+
+
+def test_step_agreement_garbled():
+    model = np.array([500, 400, 250]) * PS
+    with pytest.raises(ValueError, match="cycles"):
+        measure.step_agreement(model[:2], model, 500 * PS)
+    with pytest.raises(ValueError, match="zero"):
+        measure.step_agreement(model, model, 0.0)
+    with pytest.raises(ValueError, match="not finite"):
+        measure.step_agreement([500 * PS, np.nan, 1 * PS], model, 500 * PS)

@@ -26,7 +26,7 @@ xu3_6 tail t3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 
 xu3_7 tail t3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; band bit 3 tail, unit 7 of 8, current steps with the load
 xu3_8 tail t3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; band bit 3 tail, unit 8 of 8, current steps with the load
 * load outp
-xda outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; diode of the symmetric load, as wide as one control; below its threshold at the 0.2 to 0.3 v swing, so it carries no current
+xda outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; diode of the symmetric load, as wide as one control
 xia1 outp vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 1 of 4, narrow for a lower threshold at ff_cold
 xia2 outp vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 2 of 4, narrow for a lower threshold at ff_cold
 xia3 outp vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 3 of 4, narrow for a lower threshold at ff_cold
@@ -35,23 +35,23 @@ xpa1 outp vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 p
 xpa2 outp vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 2 of 4, equal to the integral units
 xpa3 outp vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 3 of 4, equal to the integral units
 xpa4 outp vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 4 of 4, equal to the integral units
-xb0a1 outp g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 0 load, unit 1 of 1, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb1a1 outp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 1 of 2, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb1a2 outp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 2 of 2, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2a1 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 1 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2a2 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 2 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2a3 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 3 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2a4 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 4 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a1 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 1 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a2 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 2 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a3 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 3 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a4 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 4 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a5 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 5 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a6 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 6 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a7 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 7 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a8 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 8 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
+xb0a1 outp g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 0 load, unit 1 of 1, units keep the weights at every corner
+xb1a1 outp g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 1 load, unit 1 of 2, units keep the weights at every corner
+xb1a2 outp g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 1 load, unit 2 of 2, units keep the weights at every corner
+xb2a1 outp g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 2 load, unit 1 of 4, units keep the weights at every corner
+xb2a2 outp g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 2 load, unit 2 of 4, units keep the weights at every corner
+xb2a3 outp g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 2 load, unit 3 of 4, units keep the weights at every corner
+xb2a4 outp g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 2 load, unit 4 of 4, units keep the weights at every corner
+xb3a1 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 1 of 8, units keep the weights at every corner
+xb3a2 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 2 of 8, units keep the weights at every corner
+xb3a3 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 3 of 8, units keep the weights at every corner
+xb3a4 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 4 of 8, units keep the weights at every corner
+xb3a5 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 5 of 8, units keep the weights at every corner
+xb3a6 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 6 of 8, units keep the weights at every corner
+xb3a7 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 7 of 8, units keep the weights at every corner
+xb3a8 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 8 of 8, units keep the weights at every corner
 * load outn
-xdb outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; diode of the symmetric load, as wide as one control; below its threshold at the 0.2 to 0.3 v swing, so it carries no current
+xdb outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; diode of the symmetric load, as wide as one control
 xib1 outn vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 1 of 4, narrow for a lower threshold at ff_cold
 xib2 outn vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 2 of 4, narrow for a lower threshold at ff_cold
 xib3 outn vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 3 of 4, narrow for a lower threshold at ff_cold
@@ -60,75 +60,49 @@ xpb1 outn vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 p
 xpb2 outn vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 2 of 4, equal to the integral units
 xpb3 outn vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 3 of 4, equal to the integral units
 xpb4 outn vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 4 of 4, equal to the integral units
-xb0b1 outn g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 0 load, unit 1 of 1, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb1b1 outn g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 1 of 2, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb1b2 outn g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 2 of 2, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2b1 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 1 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2b2 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 2 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2b3 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 3 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2b4 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 4 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b1 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 1 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b2 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 2 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b3 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 3 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b4 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 4 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b5 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 5 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b6 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 6 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b7 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 7 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b8 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 8 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
+xb0b1 outn g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 0 load, unit 1 of 1, units keep the weights at every corner
+xb1b1 outn g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 1 load, unit 1 of 2, units keep the weights at every corner
+xb1b2 outn g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 1 load, unit 2 of 2, units keep the weights at every corner
+xb2b1 outn g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 2 load, unit 1 of 4, units keep the weights at every corner
+xb2b2 outn g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 2 load, unit 2 of 4, units keep the weights at every corner
+xb2b3 outn g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 2 load, unit 3 of 4, units keep the weights at every corner
+xb2b4 outn g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 2 load, unit 4 of 4, units keep the weights at every corner
+xb3b1 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 1 of 8, units keep the weights at every corner
+xb3b2 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 2 of 8, units keep the weights at every corner
+xb3b3 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 3 of 8, units keep the weights at every corner
+xb3b4 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 4 of 8, units keep the weights at every corner
+xb3b5 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 5 of 8, units keep the weights at every corner
+xb3b6 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 6 of 8, units keep the weights at every corner
+xb3b7 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 7 of 8, units keep the weights at every corner
+xb3b8 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 8 of 8, units keep the weights at every corner
 cw_tail tail vss 3f
 .ends vco_cell
 
-.subckt vco_band b0 b1 b2 b3 vbn g0 g1 g2 g3 t0 t1 t2 t3 von vdd vss
+.subckt vco_band b0 b1 b2 b3 vbn g0 g1 g2 g3 t0 t1 t2 t3 vdd vss
 * band decode
 xgp0 g0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives eight load gates
-xgn0 g0 b0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down to the segment drive level, static
+xgn0 g0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down, static
 xs0 vbn b0 t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passes the tail bias when the bit is set, no dc current
-xip0 nb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rail-to-rail complement for the tail side, since the load gate line stops at the drive level
-xin0 nb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; complement pull-down, static
-xr0 t0 nb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
-xgp1 g1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives 16 load gates
-xgn1 g1 b1 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down to the segment drive level, static
+xr0 t0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
+xgp1 g1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives eight load gates
+xgn1 g1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down, static
 xs1 vbn b1 t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passes the tail bias when the bit is set, no dc current
-xip1 nb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rail-to-rail complement for the tail side, since the load gate line stops at the drive level
-xin1 nb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; complement pull-down, static
-xr1 t1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
-xgp2 g2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives 32 load gates
-xgn2 g2 b2 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down to the segment drive level, static
+xr1 t1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
+xgp2 g2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives eight load gates
+xgn2 g2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down, static
 xs2 vbn b2 t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passes the tail bias when the bit is set, no dc current
-xip2 nb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rail-to-rail complement for the tail side, since the load gate line stops at the drive level
-xin2 nb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; complement pull-down, static
-xr2 t2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
-xgp3 g3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives 64 load gates
-xgn3 g3 b3 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down to the segment drive level, static
+xr2 t2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
+xgp3 g3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives eight load gates
+xgn3 g3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down, static
 xs3 vbn b3 t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passes the tail bias when the bit is set, no dc current
-xip3 nb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rail-to-rail complement for the tail side, since the load gate line stops at the drive level
-xin3 nb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; complement pull-down, static
-xr3 t3 nb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
-cw_nb0 nb0 vss 2f
-cw_nb1 nb1 vss 2f
-cw_nb2 nb2 vss 2f
-cw_nb3 nb3 vss 2f
+xr3 t3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
 .ends vco_band
-
-.subckt vco_drive ibias von vdd vss
-* segment drive, a fixed drop below vdd from a copy of the tail bias
-xdon von ibias don vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; stacked pair of diode units, about 9 ua; the lower unit's drain stays near 0.1 v, so the drop hardly follows vdd
-xdon2 don ibias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; lower unit of the stack
-xron1 vdd ron1 vss sky130_fd_pr__res_high_po_0p69 l=82 ; 1 v drop at 9 ua in three units, same kind as the bias resistors so the drop is a ratio of the bandgap
-xron2 ron1 ron2 vss sky130_fd_pr__res_high_po_0p69 l=82 ; drop unit
-xron3 ron2 von vss sky130_fd_pr__res_high_po_0p69 l=82 ; drop unit
-xcon von vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pf holds the segment gates' drop against ring coupling and supply steps
-cw_don don vss 1f
-cw_ron1 ron1 vss 2f
-cw_ron2 ron2 vss 2f
-.ends vco_drive
 
 .subckt vco vint vprop b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 ibias vdd vss
 * tail bias
 xd1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; bias diode, unit 1 of 2, same current density as the tail units
 xd2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; bias diode, unit 2 of 2, same current density as the tail units
-xband b0 b1 b2 b3 ibias g0 g1 g2 g3 t0 t1 t2 t3 von vdd vss vco_band
-xdrive ibias von vdd vss vco_drive
+xband b0 b1 b2 b3 ibias g0 g1 g2 g3 t0 t1 t2 t3 vdd vss vco_band
 * ring
 xc0 n3 p3 p0 n0 vint vprop g0 g1 g2 g3 t0 t1 t2 t3 ibias vdd vss vco_cell
 xc1 p0 n0 p1 n1 vint vprop g0 g1 g2 g3 t0 t1 t2 t3 ibias vdd vss vco_cell
@@ -152,7 +126,6 @@ cw_p2 p2 vss 4f
 cw_n2 n2 vss 4f
 cw_p3 p3 vss 4f
 cw_n3 n3 vss 4f
-cw_von von vss 5f
 cw_g0 g0 vss 5f
 cw_t0 t0 vss 5f
 cw_g1 g1 vss 5f

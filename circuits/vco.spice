@@ -26,7 +26,7 @@ xu3_6 tail t3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 
 xu3_7 tail t3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; band bit 3 tail, unit 7 of 8, current steps with the load
 xu3_8 tail t3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; band bit 3 tail, unit 8 of 8, current steps with the load
 * load outp
-xda outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; diode of the symmetric load, as wide as one control
+xda outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; diode of the symmetric load, as wide as one control; below its threshold at the 0.15 to 0.25 v swing, so it carries no current
 xia1 outp vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 1 of 4, narrow for a lower threshold at ff_cold
 xia2 outp vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 2 of 4, narrow for a lower threshold at ff_cold
 xia3 outp vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 3 of 4, narrow for a lower threshold at ff_cold
@@ -51,7 +51,7 @@ xb3a6 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 
 xb3a7 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 7 of 8, units keep the weights at every corner
 xb3a8 outp g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 8 of 8, units keep the weights at every corner
 * load outn
-xdb outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; diode of the symmetric load, as wide as one control
+xdb outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; diode of the symmetric load, as wide as one control; below its threshold at the 0.15 to 0.25 v swing, so it carries no current
 xib1 outn vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 1 of 4, narrow for a lower threshold at ff_cold
 xib2 outn vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 2 of 4, narrow for a lower threshold at ff_cold
 xib3 outn vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 3 of 4, narrow for a lower threshold at ff_cold
@@ -84,15 +84,15 @@ xgp0 g0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xgn0 g0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down, static
 xs0 vbn b0 t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passes the tail bias when the bit is set, no dc current
 xr0 t0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
-xgp1 g1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives eight load gates
+xgp1 g1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives 16 load gates
 xgn1 g1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down, static
 xs1 vbn b1 t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passes the tail bias when the bit is set, no dc current
 xr1 t1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
-xgp2 g2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives eight load gates
+xgp2 g2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives 32 load gates
 xgn2 g2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down, static
 xs2 vbn b2 t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passes the tail bias when the bit is set, no dc current
 xr2 t2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear
-xgp3 g3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives eight load gates
+xgp3 g3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band inverter, static, drives 64 load gates
 xgn3 g3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; band inverter pull-down, static
 xs3 vbn b3 t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passes the tail bias when the bit is set, no dc current
 xr3 t3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the tail gates when the bit is clear

@@ -89,3 +89,54 @@ that of branch a, so that below the turn-on the amplifier sees a above b and rai
 current reaches its final value within 1 µs of the end of a 1 µs supply ramp at tt, ss_hot, ff_cold,
 ss_cold and ff_hot. A supply step moves vint and vprop with vdd through Ci and Cp, the window taps and
 the segment drive with it, and the gate line through its diode and its capacitor to vdd.
+
+Results
+-------
+
+Schematic, vco bench (signoff sim signoff/nutclk.toml vco) on the repaired ring, and make drift at tt.
+The repair is not adopted yet, because the integral device's linear margin at ff_cold falls to −3.1 mV:
+the window top's source-gate voltage at 1.89 V drops from 1.207 to 1.154 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band 0 at vhi, band 15 at vlo (MHz)
+     - 410.2, 1393
+     - 360.1, 1052
+     - 440.3, 1828
+   * - smallest band overlap (%)
+     - 49.5
+     - 38.0
+     - 53.4
+   * - smallest stage gain
+     - 2.54
+     - 1.87
+     - 2.87
+   * - linear margin at vhi (mV)
+     - 153
+     - 363
+     - −3.1
+   * - Kvi, Kvp in the 800 MHz band (MHz/V)
+     - −350, −350
+     - −210, −210
+     - −590, −591
+   * - supply pushing of the 800 MHz band at vmid (MHz/V)
+     - 95.0
+     - 103.5
+     - 65.9
+   * - drift margin at the supply extremes (MHz)
+     - 41.7
+     - 31.8
+     - 31.7
+   * - linear margin at ss, 1.71 V, −40 °C (mV)
+     - −750
+     - −750
+     - −750
+
+make drift (tt): calibrated at 1.71 V and moved to 1.89 V, margin 59 MHz; 1.89 to 1.71 V, 42 MHz;
+−40 to 125 °C, −3 MHz (missed); 125 to −40 °C, 79 MHz. The first ring missed both supply cases by
+about 110 MHz and gave 950 MHz/V of pushing in band 4 at tt (ring and bias supply 50 mV up).

@@ -32,7 +32,7 @@ STEP_CYCLES = 14
 SPUR_STEPS_PER_CYCLE = 200
 SPUR_SETTLE = 1
 SPUR_WINDOW = 4
-SPUR_SETTLED = 10e-12
+SPUR_DRIFT = 5e-12
 PRESCALE = 4
 RING_START = 5e-9
 PROBE_WINDOW = 12e-9
@@ -621,14 +621,18 @@ def run(header, netlist, folder, measured):
     # spur and power in lock, every block on transistors
     spur, power, (start, stop), inside = spur_run(header, netlist, folder, vdd, band, code, vint_locked,
                                                   vprop_locked, gains, offset)
-    drift = float(np.max(np.abs(inside - offset)))
+    distance = float(np.max(np.abs(inside - offset)))
+    drift = float(np.max(np.abs(np.diff(inside))))
     note(f"spur and power window: reference edges {SPUR_SETTLE} to {SPUR_SETTLE + SPUR_WINDOW} after the enable "
          f"of the spur run, {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {SPUR_STEPS_PER_CYCLE} steps a ring "
-         f"cycle; phase error within {drift * 1e12:.1f} ps of the offset there")
+         f"cycle; phase error within {distance * 1e12:.1f} ps of the charge run's offset, moving at most "
+         f"{drift * 1e12:.1f} ps a reference cycle")
     watch.lap("spur run")
-    if drift > SPUR_SETTLED:
-        note(f"spur_dbc and power_mw not printed: the phase error strays {drift * 1e12:.1f} ps from the offset "
-             f"in the window, more than {SPUR_SETTLED * 1e12:.0f} ps, so the loop is not settled there "
+    # the all-transistor loop can settle some picoseconds beyond the charge run's offset (ss_hot), so the
+    # window is judged by how far the error moves a cycle, not by its distance from that offset
+    if drift > SPUR_DRIFT:
+        note(f"spur_dbc and power_mw not printed: the phase error moves {drift * 1e12:.1f} ps in a reference "
+             f"cycle of the window, more than {SPUR_DRIFT * 1e12:.0f} ps, so the loop is not settled there "
              f"(spur {spur:.2f} dBc, power {power * 1e3:.3f} mW)")
         return
     print(f"spur_dbc = {spur:.2f}")

@@ -149,7 +149,7 @@ def pump_deck(header, netlist, vdd, codes, ramp=False, stop=None):
              "xiu vdd 0 0 vdd c0 c1 c2 c3 c4 c5 oiu ib_cpi0 vdd 0 cp_int",
              "xid 0 vdd vdd 0 c0 c1 c2 c3 c4 c5 oid ib_cpi1 vdd 0 cp_int",
              "vpu opu out 0", "vpd out opd 0", "viu oiu out 0", "vid out oid 0",
-             ".options method=trap", ".control", "set num_threads=1"]
+             ".options method=trap" + (" xmu=0.49" if ramp else ""), ".control", "set num_threads=1"]
     if ramp:
         lines += [f"tran 20n {stop:.6g} 0 50n", "wrdata settle.txt i(vpu) i(vpd) i(viu) i(vid)"]
     else:

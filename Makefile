@@ -30,6 +30,8 @@ main: venv
 plots: venv
 	signoff sim signoff/nutclk.toml vco --corner tt
 	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.vco/spec/vco/tt
+	signoff sim signoff/nutclk.toml model --corner tt
+	$(PYTHON) benches/phase_noise_plot.py build/signoff/nutclk.sim.model/spec/model/tt/noise/phase_noise.csv
 
 $(SPICEINIT)/.spiceinit: $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 	mkdir -p $(SPICEINIT)

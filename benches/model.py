@@ -449,6 +449,9 @@ def jitter(header, netlist, folder, vdd, band, vint, vprop, code, parameters):
         return None
     sources = noise.sources(header, netlist, folder, vdd, band, vint, vprop, code, overlap=parameters.overlap)
     sigma, parts = noise.jitter(lambda f: model.transfers(parameters, f), sources)
+    noise.write_table(os.path.join(folder, "phase_noise.csv"),
+                      noise.phase_noise_table(lambda f: model.transfers(parameters, f), sources,
+                                              np.geomspace(10e3, 25e6, 100)))
     print("# jitter estimate by source (ps): " + ", ".join(f"{name} {value * 1e12:.2f}"
                                                           for name, value in parts.items()), file=sys.stderr)
     return sigma

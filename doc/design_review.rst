@@ -35,54 +35,67 @@ Plan review
        lift the closed-loop bandwidth to 2.5 to 2.8 MHz before any error.
      - Crossover of 2π × 1.45 MHz (Ip·Rp = 0.30 V, Ii about 3.4 µA), trim constant taken from the
        sampled model's −3 dB point.
-     - pending: nutclk:spec:bandwidth_low, nutclk:spec:bandwidth_high, nutclk:spec:model_agreement
+     - model bench at every corner, rows bandwidth_low and bandwidth_high; loop row model_agreement. At
+       tt, N = 16, code 51 on the first pumps the ideal second-order response gives 1.66 MHz, the ripple
+       pole lifts it to 1.97 MHz and the sampled model gives 2.02 MHz. With the plan's constant the
+       bandwidth reached 2.50 MHz at tt and 2.78 MHz at ff_cold (N = 12), so K was taken from the
+       sampled model (1060 on the grown pumps).
    * - 3
      - serious
      - Trim law Ip = K·N/Δcount. The count of divider edges already carries 1/N, so Ip grows as N². At
        N = 12, ff_cold, with Kvi 30% high, ζ falls to 0.73 and peaking reaches 2.1 dB.
      - Ip code = round(K/Δcount) with one K for every N.
-     - pending: nutclk:spec:peaking, nutclk_ctrl
+     - model bench at every corner over N = 12 to 16 with one K (row peaking); logic bench lock cases at
+       N = 12, 14 and 16, which check ip_code = round(K/Δcount) with the package's one constant.
    * - 4
      - serious
      - Integral pump not trimmed. At ff_cold Ii/Ci rises 1.36 times, so at N = 12 with Kvi 30% high
        peaking reaches 1.55 dB.
      - cp_int takes the trim code at Ip/7.4, which holds ωz/ωc over N and Kvi.
      - cp_int is built on the same 6-bit code as cp_prop (block bench benches/blocks/cp.sp, currents
-       against code at each corner); the loop run uses it. Peaking itself: pending nutclk:spec:peaking.
+       against code at each corner) and the pump bench (codes 1, 33 and 63 at every corner); peaking
+       over N at every corner in the model bench.
    * - 5
      - serious
      - Trim windows of 128 cycles with a free-running divider give Δcount ±2 of 20 to 28, and the
        bandwidth error budget sums to 27%.
      - 256-cycle windows with the divider reset at the opening of each calibration window, so Δcount is
        at least 39 and exact to ±1.
-     - pending: nutclk_ctrl, nutclk:spec:bandwidth_low
+     - logic bench trim cases (Δcount below the floor, above the ceiling, negative); the model bench
+       quantises Δcount as the logic counts it. Δcount is 39 to 55 at tt, 63 to 88 at ff_cold and only
+       23 to 32 at ss_hot, where one count is up to 4.3%.
    * - 6
      - serious
      - div_out counted in the ref_clk domain aliases during band search, so every step reads slow and
        lock is never declared.
      - A counter clocked by div_out, gated by a level set on a falling ref_clk edge, with two-flop
        synchronisers and a done toggle.
-     - pending: nutclk_ctrl, nutclk:spec:logic_bench
+     - logic bench cases counts_every_band_ff_cold_n12 and counts_every_band_ss_hot_n16: div_out edges at
+       real-valued times, asynchronous to ref_clk, over all 16 bands by band override; every count must
+       equal the divider edges placed inside the gate.
    * - 7
      - serious
      - ref_clk stops low while locked: DN stays set, vint runs to the rail and lock stays asserted.
      - Reference watchdog in the div_out domain clears lock, sets lost and disables the PFD after four
        divider periods with no reference edge.
-     - pending: nutclk_ctrl, nutclk:spec:logic_bench
+     - logic bench cases reference_stopped_locked (PFD off and lock cleared 114 ns after the last
+       reference edge, lost set) and reference_stopped_relock (auto_relock set, locks again).
    * - 8
      - serious
      - nsel written while locked, or between the two trim counts, leaves lock asserted at the wrong
        frequency, or wraps Δcount and sets an 11 dB peaking.
      - Configuration copied at calibration start, restart on a write, signed Δcount between bounds, code
        clamped to 1 to 63, nsel above 4 refused.
-     - pending: nutclk_ctrl, nutclk:spec:logic_bench
+     - logic bench cases write_nsel and write_enable in the calibrating, trimming, locked, lost and error
+       states, dcount_below_floor, dcount_above_ceiling, dcount_negative and nsel_above_4_refused.
    * - 9
      - serious
      - vref taken straight from the ladder's vmid tap adds about 5.8 kΩ in series with Rp and raises ωc by
        48%.
      - vref from a unity-gain follower on vmid with at most 600 Ω output resistance to 10 MHz.
      - loop_filter block bench (benches/blocks/loop_filter.sp, output resistance by .ac); the loop run
-       carries the follower. Model use of the measured resistance: pending nutclk:spec:model_agreement.
+       carries the follower. The model bench measures the resistance by .ac at every corner and the
+       model puts it in series with Rp.
    * - 10
      - serious
      - Phase spacing budgeted at 2.9σ of one spacing, while the row takes the worst of 8 spacings over
@@ -101,7 +114,9 @@ Plan review
      - serious
      - A four-step band search leaves up to 61 mV of vint outside the window, where the slope reverses.
      - A final step counts the chosen band and its neighbour for 64 cycles and keeps the nearer.
-     - pending: nutclk_ctrl, nutclk:spec:lock_time
+     - logic bench lock cases at three corners (band within two 64-cycle counts of the nearest, vint
+       inside the window at lock), end_band cases at both end bands, and the logic fault
+       logic_nearest_band; row lock_time in the model bench.
    * - 13
      - minor
      - The transistor loop at 50 steps a cycle costs 10 to 20 minutes a corner with no plan for the
@@ -118,14 +133,20 @@ Plan review
      - minor
      - −98 dBc/Hz at 1 MHz from a 3 mW ring is beyond equation 16.
      - VCO target restated as −95 dBc/Hz at 1 MHz including flicker.
-     - pending: nutclk:spec:jitter
+     - model bench at tt, row jitter: the ring's impulse sensitivity by charge kicks and .noise at 16
+       points of the cycle. The ring was −86.5 dBc/Hz at 1 MHz (flicker corner 2.8 MHz), 14.95 ps in
+       all. After the tail bias diode and follower repairs it is −91.3 dBc/Hz with a 130 kHz corner and
+       the estimate 8.68 ps (model bench at tt outside CI); the −95 dBc/Hz target is still missed by the
+       cells' white noise.
    * - 15
      - minor
      - Lock window of ±1 count, PFD enabled on the divider release edge, lock budget without re-forcing
        vint, 1 µA pump step, eight buffers counted instead of nine, nsel 5 to 7 unmapped.
      - Exact count, PFD enabled one edge later, 26.9 µs budget, 0.75 µA steps, nine buffers in the power
        budget, nsel above 4 refused.
-     - loop row power (nine buffers in the run); pending nutclk_ctrl, nutclk:spec:lock_time
+     - loop row power (nine buffers in the run); logic bench (every lock case needs two windows of
+       exactly 64, one_window_off, pumps_dead, nsel_above_4_refused, PFD enabled on the falling edge
+       after the divider release); row lock_time.
    * - 16
      - minor
      - The PMOS threshold moves about 0.25 V from −40 to 125 °C against a 0.35 V window, so a
@@ -145,7 +166,7 @@ Second review of the plan
 
 A second reading of the plan and the specification, again without simulation, raised six cases.
 Each was checked against the blocks built so far. The first was simulated; the other five concern the
-logic and the model, which are not built yet, so their rules stand in the pending list.
+logic and the model. Each now has a case in the logic bench or a row of the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -168,35 +189,40 @@ logic and the model, which are not built yet, so their rules stand in the pendin
      - Not fixed yet. The segment gates and the control references must track the supply (a
        replica bias that holds the load conductance), and the remaining drift must fit inside the
        window with margin.
-     - make drift (schematic, tt process); pending: drift_supply
+     - make drift (schematic, tt process); pending: drift_supply. Attempt 1 (references held at fixed
+       drops below vdd, reviewed below) held both supply cases but was not adopted.
    * - 2
      - serious
      - At ff_cold with N = 12 the band search ends at band 0 with the count still fast at vmid, and
        stops in a calibration error although the loop could lock there with vint above vmid.
      - At an end band, an error is reported only if the count at vlo or vhi shows the target outside
        that band. Lock time runs at N = 12 and 16 at every corner.
-     - pending: nutclk_ctrl, nutclk:spec:lock_time
+     - logic bench cases end_band_0_above_vmid, end_band_15_below_vmid, lock_ff_cold_n12 (band 0, vint
+       0.611 V, above vmid), target_above_every_band and target_below_every_band (cal_error); row
+       lock_time at N = 12 and 16 at every corner.
    * - 3
      - serious
      - A trim constant refitted at each corner hides the bandwidth error that the trim leaves, because
        the chip has one constant.
      - One trim constant for every corner and N. The loop bench already derives its preset code from
        one constant (code = round(K/Δcount), K = 2000); the model and the logic must read that same value.
-     - loop bench at every corner; pending: model, nutclk_ctrl
+     - TRIM_CONSTANT in package nutclk_pkg is the one K; the model bench and the loop bench read it from
+       the RTL source, and every logic bench lock case checks ip_code = round(K/Δcount) with it.
    * - 4
      - serious
      - If div_out stops while locked, every lock window and the watchdog stop with it, so lock stays
        high with no output clock, and a calibration step waits for ever.
      - A timeout in the ref_clk domain on the done toggle after each window, taken as loss of lock, or as
        a calibration error during calibration. Tested with div_out stopped in both states.
-     - pending: nutclk_ctrl
+     - logic bench cases divider_stopped_in_search and divider_stopped_in_trim (cal_error) and
+       divider_stopped_locked (lock cleared 1.60 µs after div_out stops, lost set, PFD disabled).
    * - 5
      - serious
      - A write of nsel or enable while not locked is ignored, and after a reference pause without
        auto_relock only rst_n restarts the loop.
      - A write to nsel or enable restarts the sequence from the configuration copy in every state.
        Tested with a write in each state.
-     - pending: nutclk_ctrl
+     - the ten write_nsel and write_enable cases of the logic bench, one in each state.
    * - 6
      - serious
      - Resetting the divider at every count window also hits the lock-detection windows, which puts
@@ -204,4 +230,162 @@ logic and the model, which are not built yet, so their rules stand in the pendin
      - The divider is reset only for calibration counts and once before the PFD is enabled, never while
        it is enabled. The loop bench resets the divider only before the enable. The logic bench must
        assert the rule.
-     - pending: nutclk_ctrl
+     - every logic bench case fails if div_rst rises while pfd_en is high; div_rst is asserted only for
+       calibration counts and once before the enable.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads it: every netlist, the block benches, the loop
+bench and the waveforms of a loop run at tt, with some block runs repeated at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - Supply ramp to 1.71 V in 1 µs at ss_hot, code 33: cp_int's replica servo slews the 2.7 pF up
+       gate line with about 50 nA, so the up current stays at zero for about 40 µs and vint can only
+       fall.
+     - A diode at the up units' density presets the up gate from power-up; the servo trims the diode
+       current through a bounded pair (81 to 106% of the preset) on an integrator referred to tbias,
+       and its tail comes from the up gate.
+     - pump bench, row pump_startup at every corner: 1.65, 1.86 and 1.44 µs at tt, ss_hot and ff_cold
+       (pump bench runs outside CI); fault pump_servo_reference; the model bench measures the settling
+       after a ramp for the lock time.
+   * - 2
+     - serious
+     - Ring swing 0.15 to 0.25 V, so the load's diode device never conducts and the load is a triode
+       conductance referred to vss: the ring follows VDD at about 950 MHz/V in the 800 MHz band.
+     - Attempt 1 (supply reference design note): bandgap bias, window string from vdd, segment drive at
+       a fixed drop below vdd, filter capacitors to vdd. Pushing fell to 66 to 104 MHz/V and both
+       supply drift cases held, but the ff_cold linear margin fell to −3.1 mV and the −40 to 125 °C
+       drift case missed by 3 MHz, so it is not adopted.
+     - vco bench (pushing, drift rows) on the attempt; make drift. Pending: drift_supply.
+   * - 3
+     - serious
+     - ss, 1.71 V, −40 °C: the integral device leaves its linear region above vint of about 0.45 V and
+       band 0 collapses below its window.
+     - Not mended. A fixed drop below vdd leaves the margin at −750 mV (attempt 1); the mend needs an
+       overdrive that follows the PMOS threshold or lower-threshold control devices.
+     - vco bench at that corner on attempt 1. Pending: slow_cold_linear.
+   * - 4
+     - serious
+     - ss_hot: the trim code clamps at 63 where the law asks for 87, so the bandwidth falls to about
+       1.45 MHz.
+     - Both pump units 1.67 times larger; K refitted once from the sampled model (1060).
+     - codes 14 to 52 over every corner and N (pump part, from vco bench band edges); model bench rows
+       bandwidth_low and bandwidth_high; loop row lock at ss_hot.
+   * - 5
+     - minor
+     - The divider bench runs only N = 12 and 16, where mc never rises.
+     - The divider block bench runs N = 12 to 16 at the top band's frequency at every corner and
+       measures the mc margin.
+     - make tb-div: ratios correct at 1525, 1120 and 2064 MHz; mc margin 163, 239 and 93 ps (25, 27 and
+       19% of the period) at tt, ss_hot and ff_cold. mc toggles only at N = 13 and 14.
+   * - 6
+     - minor
+     - Stale pump figures, wrong comments in vco.spice and pfd.spice, 48.7% buffer duty.
+     - Pump and PFD block benches rerun with the kit's start-up settings; vco.spice comments corrected
+       (band inverters drive 8, 16, 32 and 64 load gates by bit; the diode device carries no current at
+       this swing); the PFD reset delay at ff_cold is 194.5 ps by a run, and pfd.spice says so.
+     - make tb-cp and make tb-pfd at three corners (datasheet, Blocks). The buffer duty belongs to the
+       phases section, which is not written yet (pending phases_datasheet).
+   * - 7
+     - serious
+     - lock_err 34.4 ps at tt mixes a static offset (about 16 ps) with a tail still settling at 2.5 µs.
+     - The loop bench prints offset_ps from a charge run (the error at which the integral charge per
+       cycle is zero, vint held at the settled value) and residue_ps from the settling run apart from
+       lock_err_ps.
+     - loop bench at every corner. At tt (loop bench run outside CI): 34.38 ps = offset −11.28 ps +
+       residue 23.10 ps.
+   * - 8
+     - serious
+     - The spur was read in cycles 5 to 10 of the hold run while the loop still corrected, at 50 steps
+       a cycle.
+     - A separate all-transistor spur run at 200 steps a cycle, started in lock at the offset phase;
+       window of reference edges 1 to 5 after the enable, in which the error must move by at most 5 ps
+       a cycle.
+     - loop row spur at every corner. At tt −65.45 dBc (loop bench run outside CI).
+   * - 9
+     - serious
+     - The hold check passed with the PFD held off when the start was 50 kHz off.
+     - An all-transistor step run of 500 ps compared cycle by cycle with the sampled model's phase_step
+       with the measured parameters.
+     - loop row model_agreement: 2.64% at tt; the same run with the PFD held off gives 98.1% (loop
+       bench runs outside CI).
+   * - 10
+     - minor
+     - measure.worst tested on one list in one order; the min and max picks of the vco bench untested.
+     - Worst-picks of the new measurement code are tested with unequal values in both orders.
+     - tests/test_measure.py, tests/test_model.py, tests/test_pump.py. The min and max picks inside
+       benches/vco.py still have no tests of their own.
+   * - 11
+     - minor
+     - At 50 steps a cycle the ring runs 0.12% slow against 200 steps.
+     - Recorded once at the model bench's step size.
+     - model bench step check at tt outside CI: band edges 0.07 to 0.18% low, Kvi and Kvp 0.73% and
+       0.53% low in magnitude; bands and trim codes unchanged at N = 12 and 16, lock vint within 3 mV.
+
+Review of the supply reference
+------------------------------
+
+The design note "Supply reference of the ring" (attempt 1 at review item 2 of the first loop) was given,
+with the specification alone, to a reviewer who had no part in it, and who checked its cases with small
+circuits of kit devices. The attempt is not adopted (design failures, "Supply-referred ring
+references").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - Segment drive at vdd − 1.5 V instead of vss: segment current falls 27 to 38% (tt to ff, −40 °C,
+       1.89 V), so the band edges fall 42 to 148 MHz and the note's claim that tt is unchanged fails.
+     - Segment units moved to pfet_01v8_lvt at a 1.02 V drive; bands rerun at every corner (range and
+       overlap met on the attempt).
+     - vco bench on attempt 1
+   * - 2
+     - serious
+     - The window string's sink has no room for a cascode, so the drops move 23 to 36 mV of 180 mV over
+       1.71 to 1.89 V and the taps follow only 80 to 87% of a supply change.
+     - Not fixed: an amplifier holding vdd − tap at a bandgap ratio is needed.
+     - pending drift_supply
+   * - 3
+     - serious
+     - A window fixed in source-gate voltage leaves 31% of it outside the integral device's linear
+       region at ss, −40 °C at every supply.
+     - Not fixed; confirmed on the attempt (−750 mV at ss, 1.71 V, −40 °C and −3.1 mV at ff_cold).
+     - pending slow_cold_linear
+   * - 4
+     - serious
+     - A start-up kick cleared by the branch voltage cannot serve both temperature ends: below about
+       0.65 V at −40 °C the bandgap core has almost no restoring drive.
+     - Unequal shunt resistors (10%) give the amplifier a restoring push; checked only with 1 µs ramps
+       at five corners, not with slow ramps or amplifier offset.
+     - attempt 1 bias block runs
+   * - 5
+     - serious
+     - A 10 mV supply step with the mirror gate line held against vss moves every mirrored current by 5
+       to 10.5%, 8 to 36 MHz of ring step.
+     - The gate line follows vdd through its own diode and a capacitor to vdd; not checked with a 10 mV
+       step.
+     - none yet
+   * - 6
+     - minor
+     - The note said the drops stay flat over temperature because the ring's frequency at a fixed
+       source-gate voltage does; the load current changes 1.5 to 4.3 times from −40 to 125 °C.
+     - Text corrected; make drift's temperature cases are the check.
+     - make drift on attempt 1

@@ -61,6 +61,37 @@ Hand runs without the kit's start-up settings
    figures in the datasheet and the drift figures in the design review predate this and have not
    been rerun.
 
+Spur read while the loop still corrected
+   The hold run took the spur over reference cycles 5 to 10, while the phase error was still falling
+   through the offset, and at 50 steps a cycle the ring's timing jumped 0.8 to 1.3 ps at every reference
+   and divider edge. The spur is now taken in a separate all-transistor run at 200 steps a cycle, started
+   in lock at the static offset, over reference cycles 1 to 5 after the enable.
+
+Locked start off frequency
+   Started from the settling run's last-cycle controls, the spur run drifted 20 ps in six cycles. At the
+   end of the settling run vprop still carried the proportional current of the unsettled residue (about
+   0.3 mV, 0.1 MHz), and the ring's frequency rose 0.1 MHz at tt and about 1.4 MHz at ss_hot over the
+   first 35 ns after its start from the operating point. vprop in lock is now taken from the settling
+   run's line of vprop against phase error at the offset, and both open-loop probes run to 47 ns, past
+   the start-up transient, with a secant for the second vint step.
+
+Hold check passed with the PFD held off
+   A count of 16 and a correction of a tenth of the step could be met by frequency drift alone. The hold
+   run is replaced by an all-transistor 500 ps step run compared with the sampled model. With the PFD
+   held off the same run gives 98.1% model error at tt, against 3.8% with the PFD on.
+
+Static offset not set by the pumps
+   The model's offset from pump mismatch and reset overlap is under 0.1 ps, while the charge run gives
+   −11 ps at tt and −29 ps at ss_hot at the PFD pins. The asymmetry lies in the PFD input path, which
+   the model leaves out, so the loop bench prints the offset from the charge run.
+
+Charge-run offset does not hold at ss_hot (open)
+   Started at the charge run's −28.5 ps, the all-transistor loop at ss_hot moves toward about −44 ps at
+   3 ps a cycle, although the vint correction of the locked start was right (secant −226.6 MHz/V against
+   a fitted −226.2). The spur window therefore cannot lie within 10 ps of the charge run's offset there,
+   and the bench judges the window by how far the error moves in one reference cycle (at most 5 ps)
+   instead. The cause of the extra offset is not found.
+
 Ring VCO
 --------
 
@@ -115,6 +146,32 @@ VCO bench
    run counted one edge too few, and ngspice's gmin-stepping notes landed inside an echoed result line.
    The bench now requires the real buffer and bias blocks, stores values before the ac run, gives each
    run its own period hint, and reads its results from a file by whole lines.
+
+Tail bias diode flicker
+   The model bench's jitter estimate at tt was 14.95 ps against 10 ps. The ring was −86.5 dBc/Hz at
+   1 MHz with a 2.8 MHz flicker corner, and 95% of its flicker came from the two-unit tail bias diode
+   (0.78 µm²), whose noise the tail mirror copies into all four cells at once. A longer single diode
+   moved the tail current by 37% or more, and by different amounts over the corners. The diode is now a
+   stack of 6 in series by 15 in parallel of the same 1.3/0.3 unit, with 45 times the area, and the tail
+   current stays within 2.3% at every corner. The estimate fell to 8.68 ps, with the ring at
+   −91.3 dBc/Hz and a 130 kHz flicker corner (model bench, tt, schematic).
+
+Tail bias settling bench operating point
+   The first version of the tail bias settling bench took its 1% tolerance from an operating point at
+   t = 0, where the supply ramp is at 0 V, so gm was zero and no figure was printed. The ramped sources
+   now carry their DC value for the operating point.
+
+Supply-referred ring references (attempt 1, not adopted)
+   The load's gates were referred to vss, so the ring followed the supply at about 950 MHz/V. A bandgap
+   bias, a window string hanging from vdd, a segment drive at a fixed drop below vdd and filter
+   capacitors returned to vdd brought the pushing to 66 to 104 MHz/V, and make drift held both supply
+   cases (42 and 59 MHz of margin). On the way, the segment line stopped above vss and left the tail
+   switches partly on, so band 12 started with no tail current (each band bit then got a full-swing
+   complement), and svt segments at a 1.31 V drive made the ring 16% slower at −40 °C. Lvt segments at
+   1.31, 1.02 and 0.86 V left the −40 to 125 °C drift case at −46, −3 and −8 MHz, the fixed window top
+   lowered the ff_cold linear margin from 110 to −3.1 mV, and the slow-cold collapse (−750 mV) was not
+   mended. The attempt is kept out of the design, and the review of its design note is in the design
+   review. Rows drift_supply and slow_cold_linear stay pending.
 
 Bias
 ----
@@ -197,6 +254,33 @@ Block bench with a reversed reference
    The first path deck pushed its reference current into the mirror diode, so the first charge figures
    were switch charge alone. The block benches now take their currents from the bias block itself.
 
+Trim code clamped at ss_hot
+   The ring's integral gain at ss_hot (−220 MHz/V) made the trim law ask for code 87, the DAC clamped at
+   63, and the loop missed the lock row. Both pump units are now 1.67 times larger (cp_prop diode 23
+   units, cp_int diode 172 units), and the codes lie between 14 and 52 at every corner and N.
+
+Integral pump dead after power-up
+   After a supply ramp the replica servo slewed the up gate line with about 50 nA, and at ss_hot the up
+   current was 0.85 of 2.71 µA 50 µs after the ramp. A diode at the up units' density now holds the up
+   gate from power-up. The servo trims the diode current through a bounded pair, on an integrator
+   referred to tbias, and its tail is taken from the up gate. The start-up is now 1.4 to 1.9 µs (pump
+   bench).
+
+Servo wound up during start-up
+   The first preset version settled in 13 µs. The tbias line slewed 1 V on 1.4 µA and held the dn path
+   off, and the servo, with a 1.8 pF integrator and 4:1 mirrors, wound against the late up gate and
+   recovered slowly. The tail mirror now carries 5.6 µA, the integrator is 0.4 pF with 1:1 mirrors, and
+   a 2 pF capacitor to vss keeps the up gate near its level through the ramp.
+
+Follower offset after the resize
+   With a 13 µA source of short devices and the sink at 10 units, the dummy follower's offset gave a
+   −32 ps path offset at tt. The source is now 180 long units and the sink 12 units at the mirror's
+   density, and the offset is 3.3 ps (PFD block bench).
+
+Trapezoidal ringing on probe currents
+   In the supply-ramp runs the currents through the probe sources flipped sign at every time step, and
+   the model bench found no settling time. Both ramp decks (pump bench, model bench) now use xmu = 0.49.
+
 Loop filter
 -----------
 
@@ -204,10 +288,15 @@ vref follower output resistance
    The first follower gave 790 Ω at 10 MHz at tt and 1174 Ω at ss_hot, over the 600 Ω limit. With the
    output devices in weak inversion and a wider pair it gives 279 Ω at tt and 433 Ω at ss_hot.
 
-Force settling slower than the sequencer step (open)
+Force settling slower than the sequencer step
    The ladder and force switch put 7 to 12 kΩ in front of Ci, so settling to 1 mV takes 458 to 752 ns at
-   tt and up to 1056 ns at ss_hot, against a 0.5 µs step. A lower-resistance ladder would break the
-   block's 0.2 mW. The logic must allow about 1 µs.
+   tt and up to 1056 ns at ss_hot, against the plan's 0.5 µs step. A lower-resistance ladder would break
+   the block's 0.2 mW, so the sequencer waits 1.5 µs (FORCE_WAIT, 75 reference cycles) after each force.
+
+vref follower noise
+   The follower's first-stage mirror (4/0.5 at 5 µA) gave 4.4 ps of the jitter estimate through vprop,
+   mostly flicker. The mirror is now 4/4, and the first stage's tail is 20 µA against the mirror's white
+   noise. That gives 2.0 ps, with 158 Ω at 10 MHz at tt and 360 Ω at ss_hot.
 
 Dividers
 --------
@@ -218,3 +307,44 @@ Divide-by-5 failed at low frequency
    them was shared onto the output while clk was high, which flipped the flop during a long high phase.
    The clocked PMOS now sits next to the stage output. Every corner divides correctly from 300 MHz to
    3 GHz.
+
+Control logic
+-------------
+
+Lock budget over 30 µs in the first sequence
+   With the bias wait in series and 1.5 µs force waits, the sequence came to about 32.5 µs. The bias wait
+   guards only the integral pump's start-up, so it now runs from reset beside the calibration and holds
+   back only the PFD enable. The sequence is 26.7 µs.
+
+Disable waited for the force
+   A CTRL write with enable = 0 left the sequencer busy for the 1.5 µs force wait before it went idle,
+   and the write cases failed. The sequencer now goes idle when it copies the configuration.
+
+Bench dropped divider edges
+   A divider edge within a picosecond of a reference edge was lost when the edge times were rounded, so a
+   locked window counted 63 and lock fell at tt, N = 16. The harness now tracks the last phase boundary
+   it delivered.
+
+Loop model and model bench
+--------------------------
+
+Model bench over its CPU budget
+   The first tt run took 973 s of CPU. The band table at the vco bench's 5 and 13 cycles a point, 20 gain
+   points and a separate preset search made up most of it. The table now takes 3 and 9 cycles a point,
+   only N = 16 has measured gains, and the band search runs on the table, which brought the block
+   measurements to 522 to 639 s.
+
+Pump sweep stuck in gmin stepping
+   A DC sweep of the held pump copies in 5 mV steps needed gmin stepping at every point and ran for over
+   three minutes. Sweeps in 25 mV steps converge directly.
+
+Sampled loop gain lost precision near z = 1
+   Evaluated from the expanded polynomials of a discrete-time transfer function, |L_d| was wrong by a
+   factor of three at 1 kHz and the bandwidth read as 1 kHz. L_d is now evaluated term by term.
+
+Bandwidth over the limit after trim
+   With the plan's constant (K = 2000 on the first pumps) the bandwidth reached 2.503 MHz at tt and
+   2.784 MHz at ff_cold, both at N = 12, because the local integral gain at the lock point is up to 11%
+   above the chord that the trim measures. The sampled model put the centre at K = 1775 on the first
+   pumps, which is 1060 on the pumps grown 1.67 times.
+

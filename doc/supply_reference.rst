@@ -7,6 +7,10 @@ by the source-gate voltages of its integral, proportional and band devices. Ever
 conductance is therefore held at a fixed drop below vdd, and each drop is made from a current that does
 not depend on the supply.
 
+This note describes attempt 1 at the ring's supply reference. It was built on transistors and is not
+part of the design, because of the results at the end of the note. The design review gives the
+independent review of the note, and the design failures give the attempt.
+
 Design
 ------
 
@@ -94,7 +98,7 @@ Results
 -------
 
 Schematic, vco bench (signoff sim signoff/nutclk.toml vco) on the repaired ring, and make drift at tt.
-The repair is not adopted yet, because the integral device's linear margin at ff_cold falls to −3.1 mV:
+The repair is not adopted, because the integral device's linear margin at ff_cold falls to −3.1 mV:
 the window top's source-gate voltage at 1.89 V drops from 1.207 to 1.154 V.
 
 .. list-table::

@@ -17,6 +17,8 @@ N = 16
 F_TARGET = N / REF_PERIOD
 PHASE_STEP = 1e-9
 RUN = 2.5e-6
+# the settling run goes on until the integral tail has decayed at ss_hot, where the crossover is lowest
+SETTLING_RUN = 4e-6
 ENABLE = 60e-9
 LAST = 20
 STEPS_PER_CYCLE = 50
@@ -375,7 +377,7 @@ def settle(header, netlist, folder, vdd, band, code, vint, oscillator):
                               ENABLE + 2 * REF_PERIOD, None), run, "probe")
     delay, enable, _ = aligned(ngspice.read_columns(os.path.join(run, "loop.txt"), names), vdd, PHASE_STEP)
     ngspice.run(settling_deck(header, netlist, vdd, band, code, vint, oscillator, delay,
-                              delay + RUN, enable), run, "loop")
+                              delay + SETTLING_RUN, enable), run, "loop")
     data = ngspice.read_columns(os.path.join(run, "loop.txt"), names)
     reference, divided, _ = edges(data, vdd)
     _, errors = measure.phase_errors(reference, divided)

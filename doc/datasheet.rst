@@ -86,7 +86,7 @@ Operation
 The ring's integral and proportional control devices sit in parallel with the diode device of each
 symmetric load, so the frequency falls as either control rises. The PFD's up output (reference ahead)
 therefore drives the pumps' dn inputs. The band code is chosen with vint forced to vmid, and the trim
-code is set by the trim law code = round(K/Δcount) with K = 2000, where Δcount is the difference of
+code is set by the trim law code = round(K/Δcount) with K = 1060 (TRIM_CONSTANT), where Δcount is the difference of
 divider counts over 256 reference cycles with vint forced to vlo and to vhi. The integral window is vlo
 to vhi, vdd/6 to 0.361·vdd.
 
@@ -297,6 +297,130 @@ moved clear of the divider edges, the same run gave 81.2 ps at ss_hot and 25.1 p
 by hand with a faster ngspice build and without the kit's ngspice start-up settings (see the design
 failures); it has not been run since at those corners.
 
+Loop model
+----------
+
+The model (nutclk/model.py) follows the phase error e, the divider's lag behind the reference in
+seconds, from one reference edge to the next. Between edges
+
+   Ci·dvint/dt = i_int,   Cp·dvprop/dt = i_prop − vprop/(Rp + r_vref),   de/dt = −(Kvi·vint + Kvp·vprop)/(N·f_ref).
+
+At each reference edge the PFD samples e, taken the divider delay before the edge. The leading pump
+conducts for |e|, and both pumps then conduct for the reset overlap, which adds the difference of the up
+and dn currents. Each interval is integrated in closed form. For small signals the open-loop gain is
+L(s) = (a/s² + b/(s(1 + sτ)))/T with a = −Kvi·Ii/(N·f_ref·Ci), b = −Kvp·Ip·(Rp + r_vref)/(N·f_ref),
+τ = (Rp + r_vref)·Cp and T = 1/f_ref, and its sampled form L_d(z) gives the closed loop
+H = L/(1 + L_d). The bandwidth is the first frequency above the peak where |H| is 1/√2, and the peaking
+is the largest value of 20·log|H|.
+
+The model bench (signoff bench model) measures every parameter at the corner before it runs the model:
+the 16 bands at vlo, vmid and vhi, the band search and lock voltage for each N on that table, Kvi and Kvp
+by ±50 mV differences at N = 16, both pumps over the window at each trimmed code, the PFD reset overlap,
+the divider delay, Rp, Ci, Cp and the vref output resistance by .ac, the force time constant, and the
+pumps' settling after a supply ramp. The lock time is the RTL in Icarus around the behavioural plant
+with these parameters, worst of N = 12 and 16, from reset release at the end of the supply ramp. The
+figures below are from the model bench in the clean-clone run of .ci/run with K = 1060 (model with
+schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Kvi, Kvp at N = 16 (MHz/V)
+     - −316.3, −334.0
+     - −229.4, −226.7
+     - −461.5, −489.8
+   * - Δcount and trim code, N = 12 to 16
+     - 55 to 40, codes 19 to 26
+     - 32 to 24, codes 33 to 44
+     - 87 to 62, codes 12 to 17
+   * - integral pump up, dn at the N = 16 code (µA)
+     - 4.334, 4.335
+     - 5.951, 5.952
+     - 3.495, 3.495
+   * - proportional pump up, dn at the N = 16 code (µA)
+     - 32.69, 32.22
+     - 44.66, 44.11
+     - 26.33, 26.15
+   * - Ci, Cp (pF), Rp (kΩ)
+     - 11.06, 1.345, 12.00
+     - 12.40, 1.505, 14.24
+     - 9.78, 1.193, 10.11
+   * - vref output resistance at 2 MHz, largest to 10 MHz (Ω)
+     - 32, 160
+     - 72, 370
+     - 16, 76
+   * - PFD reset overlap, divider delay (ps)
+     - 588, 465
+     - 826, 629
+     - 432, 357
+   * - force time constant (ns), pump settling after the supply ramp (µs)
+     - 82, 2.16
+     - 117, 1.68
+     - 58, 2.91
+   * - closed-loop bandwidth over N = 12 to 16 (MHz)
+     - 1.712 to 2.183
+     - 1.958 to 2.097
+     - 1.710 to 2.388
+   * - largest jitter peaking (dB)
+     - 0.70
+     - 0.55
+     - 0.88
+   * - slowest settling time constant (µs)
+     - 0.93 to 0.96
+     - 1.21 to 1.22
+     - 0.66 to 0.71
+   * - lock from reset, worst of N = 12 and 16 (µs)
+     - 26.74
+     - 26.62
+     - 26.60
+
+The spread of the bandwidth over N comes from the curvature of the band curves: the trim divides by the
+chord slope between vlo and vhi, while the loop sees the local slope at its lock voltage, which runs
+from 0.90 to 1.11 of the chord at tt. The pump settling after a supply ramp (every pump current within
+1% of its final value, model bench) exceeds the sequencer's 2 µs BIAS_WAIT at tt and ff_cold, which is
+harmless because the PFD is enabled about 24 µs after reset. At 50 steps a VCO cycle the band edges
+read 0.07 to 0.18% low and Kvi and Kvp 0.73% and 0.53% low in magnitude against 200 steps (model bench
+step check at tt, run once outside CI), which leaves bands and trim codes unchanged.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an
+estimate from simulated sensitivities and device noise (nutclk/noise.py, run by the model bench at tt).
+The ring's impulse sensitivity comes from 21 charge kicks of 0.21 fC into p0 and n0 in one transient at
+200 steps a cycle (a half-size kick checks linearity to 2.1%), and its device noise from .noise at 16
+points of a settled cycle with the ring nodes held at their transient voltages. The loop filter and the
+pumps come from .noise at the locked operating point (pump noise scaled by the on fraction of the
+cycle), the reference path from the edge noise of a kit inverter counted over 31 stages. Each source
+reaches the output through its own transfer of the loop model, integrated from 10 kHz to 25 MHz. The
+phase noise by source is in phase_noise.png (model bench at tt, schematic blocks).
+
+.. list-table:: Integrated jitter at tt, 10 kHz to 25 MHz, estimate (model bench in the clean-clone run of .ci/run)
+   :header-rows: 1
+
+   * - source
+     - ps rms
+   * - ring
+     - 8.86
+   * - Rp and vref follower (vprop)
+     - 2.20
+   * - proportional pump
+     - 1.37
+   * - integral pump
+     - 1.04
+   * - reference, PFD and divider
+     - 0.03
+   * - total
+     - 9.29
+
+The free-running ring is −91.3 dBc/Hz at 1 MHz from 800 MHz, with a flicker corner of 130 kHz, against
+the plan's −95 dBc/Hz. What is left is the white noise of the delay cells (input pair and tail units)
+and the bias block, at the 0.2 V single-ended swing. The stretch row of 8 ps is missed.
+
 Blocks
 ------
 
@@ -340,21 +464,31 @@ Schematic, block benches (make tb-BLOCK CORNER=...).
      - 594
      - 827
      - 440
+   * - pfd
+     - reset delay (ps)
+     - 257
+     - 347
+     - 194.5
    * - cp_prop
      - UP, DN at code 33 (µA)
-     - 24.26, 24.60
-     - 24.49, 25.18
-     - 24.20, 23.95
+     - 40.84, 41.40
+     - 33.16, 33.61
+     - 50.62, 50.80
    * - cp_int
      - UP, DN at code 33 (µA)
-     - 3.293, 3.293
-     - 3.371, 3.372
-     - 3.217, 3.217
+     - 5.491, 5.490
+     - 4.478, 4.477
+     - 6.739, 6.739
    * - cp_int
-     - UP/DN mismatch over the window (%)
-     - −0.01
-     - −0.01
-     - −0.01
+     - UP/DN mismatch over the window, every code (%)
+     - −0.10 to 0.03
+     - 0.004 to 0.71
+     - −0.69 to 0.02
+   * - cp_int
+     - start-up after a 1 µs supply ramp, code 33 (µs, pump bench)
+     - 1.65
+     - 1.86
+     - 1.44
    * - loop_filter
      - vlo, vmid, vhi (V)
      - 0.300, 0.475, 0.650
@@ -362,9 +496,9 @@ Schematic, block benches (make tb-BLOCK CORNER=...).
      - 0.315, 0.499, 0.683
    * - loop_filter
      - vref output resistance at 10 MHz (Ω)
-     - 279
-     - 433
-     - 184
+     - 158
+     - 360
+     - 75
    * - loop_filter
      - Rp (kΩ), Ci (pF), Cp (pF)
      - 12.0, 11.2, 1.30
@@ -381,8 +515,12 @@ Schematic, block benches (make tb-BLOCK CORNER=...).
      - 109
      - 130
 
-The PFD and divider figures at ss_hot and ff_cold were measured before the PFD input buffers and the
-dfxtp_4 output flop were added. Both benches were run again at tt after the change, with the same
-overlap (594 ps) and ratios (16 and 12), a path offset of 4.2 ps and divider power of 119 µW. The buffer bank's delay mismatch is
-1.86 ps σ at tt with a pulse input, over the 1.4 ps budget, from a 10-seed mismatch run outside
-sign-off. No layout is drawn, so there is no extracted figure yet.
+The pump, PFD and loop filter figures are from runs with the kit's ngspice start-up settings after the
+pump units were grown 1.67 times and the followers resized; the PFD overlap at tt is from the run before
+the dummy follower was resized, which does not touch the PFD. The divider bench runs N = 12 to 16 at the
+top band's frequency (1525, 1120 and 2064 MHz at tt, ss_hot and ff_cold): every ratio is right, and the
+least time from an mc edge to the next prescaler clock edge is 163, 239 and 93 ps (25, 27 and 19% of
+the period). mc toggles only at N = 13 and 14. The bias, cml2cmos and divider power rows predate the
+kit start-up settings and have not been rerun. The buffer bank's delay mismatch is 1.86 ps σ at tt with
+a pulse input, over the 1.4 ps budget, from a 10-seed mismatch run outside sign-off. No layout is drawn,
+so there is no extracted figure yet.

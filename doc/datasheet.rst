@@ -172,7 +172,9 @@ disabled.
 Ring oscillator
 ---------------
 
-Schematic, vco bench (signoff sim signoff/nutclk.toml vco), with the buffer bank and the bias block.
+Schematic, vco bench in the clean-clone run of .ci/run, with the buffer bank and the bias block. The
+band frequency at vmid and the swing rows are from the earlier vco bench runs, before the tail bias
+diode became a stack.
 
 .. list-table::
    :header-rows: 1
@@ -183,36 +185,36 @@ Schematic, vco bench (signoff sim signoff/nutclk.toml vco), with the buffer bank
      - ff_cold
    * - band 0 at vhi, band 15 at vlo (MHz)
      - 417.3, 1525
-     - 331.7, 1120
-     - 548.4, 2064
+     - 332.7, 1126
+     - 549.0, 2060
    * - smallest band overlap (% of span)
      - 42.9
-     - 35.4
-     - 46.0
+     - 35.8
+     - 45.8
    * - smallest stage gain
      - 2.53
-     - 1.97
-     - 2.90
+     - 2.02
+     - 2.88
    * - load regions that oscillate (band 8)
      - 3
      - 3
      - 3
    * - linear margin of the integral device at vhi (mV)
-     - 148
-     - 282
-     - 110
+     - 147
+     - 274
+     - 114
    * - Kvi, Kvp in the 800 MHz band (MHz/V)
-     - −352, −352
-     - −220, −220
-     - −534, −535
+     - −353, −352
+     - −223, −222
+     - −530, −531
    * - band for 800 MHz, its frequency at vmid (MHz)
      - 4, 767.7
      - 9, 809.0
      - 1, 763.2
    * - ring power at 800 MHz (mW)
-     - 2.61
-     - 2.88
-     - 2.50
+     - 2.62
+     - 2.94
+     - 2.47
    * - single-ended swing, common mode at p0 (mV, V)
      - 239, 1.67
      - 206, 1.59
@@ -226,16 +228,26 @@ device leaves its linear region near vint = 0.45 V.
 Closed loop
 -----------
 
-Schematic, loop bench in `signoff run signoff/nutclk.toml` (CI on a clean clone), N = 16, the
-specification's two-run substitute. The settling run has the PFD, both pumps, the loop filter and the bias on transistors and a
-behavioural ring and divider: the ring's frequency is a cubic in vint through the preset's ring runs
-(vprop at vmid) plus a parabola in vprop through three ring runs 40 mV apart at the preset vint, all in
-the preset band at the same corner, and the gate load of the 32 integral and 32 proportional load
-devices stays on vint and vprop. It starts from the preset band, integral voltage and trim code with the
-reference 1 ns ahead and runs 2.5 µs. The hold run has every block on transistors. An open-loop probe
-at the settled controls measures the ring, vint moves by the frequency error over the fitted integral
-gain, and a second probe aligns the reference 100 ps ahead of the divider; the run then covers ten
-reference cycles.
+Schematic, loop bench in `signoff run signoff/nutclk.toml` (the clean-clone run of .ci/run), N = 16,
+the specification's two-run substitute. The bench first measures the model's parameters at the corner
+(as the model bench does, for N = 16 alone) and finds the preset band, integral voltage and trim code.
+
+- The settling run has the PFD, both pumps, the loop filter and the bias on transistors and a behavioural
+  ring and divider. The ring's frequency is a cubic in vint through the preset's ring runs (vprop at
+  vmid) plus a parabola in vprop through three ring runs 40 mV apart, in the preset band at the same
+  corner, and the gate load of the 32 integral and 32 proportional load devices stays on vint and
+  vprop. It starts from the preset with the reference 1 ns ahead and runs 4 µs.
+- The charge run has the PFD, the pumps, the filter and the bias on transistors with vint held at the
+  settled value, and steps the phase error at the PFD pins from −120 to +120 ps over nine cycles. The
+  static offset is the error at which the integral pump's charge per cycle is zero. The residue is the
+  largest distance of the settling run's error from that offset over its last 20 cycles.
+- The step run has every block on transistors. Two open-loop probes at the settled controls measure the
+  ring and correct vint, the reference is placed 500 ps ahead of the offset phase, and the run covers
+  14 reference cycles at 50 steps a ring cycle. It must count 16 ring cycles in every divider cycle, and
+  its phase errors are compared cycle by cycle with the sampled model's response to the same step.
+- The spur run has every block on transistors at 200 steps a ring cycle and starts in lock at the offset
+  phase. Spur and power are read over reference edges 1 to 5 after the enable, where the error may move
+  at most 5 ps a cycle.
 
 .. list-table::
    :header-rows: 1
@@ -247,55 +259,54 @@ reference cycles.
      - ff_cold
    * - band, trim code
      - preset
-     - 4, 51
-     - 9, 63 (clamped)
-     - 1, 32
+     - 4, 26
+     - 9, 44
+     - 1, 17
    * - largest phase error, last 20 reference cycles (ps)
      - settling
-     - 34.4
-     - 53.8
-     - 25.1
-   * - ring at the settled controls, first probe (MHz)
-     - hold
-     - 800.034
-     - 800.919
-     - 800.158
-   * - phase error at each reference edge (ps)
-     - hold
-     - 101 83 64 47 30 16 5 −4 −11 −17 −21
-     - 100 88 70 50 32 17 2 −7 −18 −26 −32
-     - 101 83 64 44 29 18 12 4 −4 −10 −13
-   * - ring cycles in each divider cycle
-     - hold
-     - 16 in all ten
-     - 16 in all ten
-     - 16 in all ten
-   * - reference spur, last five reference cycles (dBc)
-     - hold
-     - −59.8
-     - −63.5
-     - −58.9
-   * - supply power, last five reference cycles (mW)
-     - hold
-     - 8.35
-     - 7.56
-     - 9.76
+     - 23.94
+     - 36.15
+     - 20.14
+   * - static offset at the PFD pins (ps)
+     - charge
+     - −13.16
+     - −33.52
+     - −11.18
+   * - residue, largest distance from the offset over the last 20 cycles (ps)
+     - settling
+     - 10.79
+     - 2.64
+     - 8.96
+   * - largest model error on the 500 ps step (% of the step)
+     - step
+     - 6.96
+     - 5.02
+     - 2.67
+   * - reference spur (dBc)
+     - spur
+     - −64.53
+     - −64.55
+     - −63.58
+   * - supply power (mW)
+     - spur
+     - 8.39
+     - 7.67
+     - 9.80
 
-The proportional path takes 12 to 18 ps of a 100 ps step in the first cycle of the hold run. In the
-settling run the error overshoots to about −120 to −135 ps (read every tenth cycle) and then decays on the slow tail of the
-integral path: over the last 20 cycles it still falls from −34 to −26 ps at tt and from −54 to −45 ps
-at ss_hot, and stands at −25 to −23 ps at ff_cold. At ss_hot the trim code clamps at 63 (the trim law
-asks for 87) because of the low ring gain, so the crossover and the integral tail are slower than
-planned. The spur figure is taken from the edge times of clk0 in a noiseless run; it is a
-deterministic spur, not a random jitter figure.
+The phase errors of the step run at tt, from the offset, were 499 448 382 321 268 219 176 143 113 87 67 49 34 21 ps on transistors against
+499 438 365 296 236 185 143 109 80 57 37 22 9 −2 ps in the model. With the PFD held off the same run at tt gave 98.1% model error (loop bench
+run outside CI on the first pumps), so only a working loop meets the 20% row. The static offset comes
+from the PFD input path, not from the pumps: the model's offset from the pump mismatch and the reset
+overlap is under 0.2 ps at every corner. At ss_hot the all-transistor loop moves on toward about −44 ps
+in the spur run, some 10 ps beyond the charge run's offset, for a reason not found yet. The spur figure
+is taken from the edge times of clk0 in a noiseless run; it is a deterministic spur, not a random
+jitter figure.
 
 The whole loop on transistors, every block at once, is the main job (make main, tt): from the preset
-with the reference 1 ns ahead for 2.5 µs. At tt it gave 35.8 ps of largest phase error over the last
-20 reference cycles, −62.0 dBc and 8.35 mW, in 58 minutes of wall time with the stock ngspice build and
-other runs in parallel. The lock transient is in lock.png, from that run. Before the PFD enable was
-moved clear of the divider edges, the same run gave 81.2 ps at ss_hot and 25.1 ps at ff_cold, started
-by hand with a faster ngspice build and without the kit's ngspice start-up settings (see the design
-failures); it has not been run since at those corners.
+with the reference 1 ns ahead for 2.5 µs. Its last run, before the pump units were grown, gave 35.8 ps
+of largest phase error over the last 20 reference cycles, −62.0 dBc and 8.35 mW, and 3.94% model error
+over all 125 cycles, in 50 minutes of wall time with the stock ngspice build. lock.png shows that run
+with the model's sequence. It has not been run since the pump and noise repairs.
 
 Loop model
 ----------

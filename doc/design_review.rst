@@ -128,16 +128,17 @@ Plan review
        (make main), so CI's loop bench runs the two-run substitute: a settling run with a behavioural
        ring and divider fitted at the corner, and ten reference cycles on transistors started in lock
        (20.7 to 26.4 minutes a corner with the stock build in clean-clone runs of .ci/run, six bench
-       runs in parallel on eight cores).
+       runs in parallel on eight cores). The loop bench now also runs a charge run, an all-transistor step
+       run and a spur run at 200 steps a cycle, about 28 minutes of CPU a corner (README).
    * - 14
      - minor
      - −98 dBc/Hz at 1 MHz from a 3 mW ring is beyond equation 16.
      - VCO target restated as −95 dBc/Hz at 1 MHz including flicker.
      - model bench at tt, row jitter: the ring's impulse sensitivity by charge kicks and .noise at 16
        points of the cycle. The ring was −86.5 dBc/Hz at 1 MHz (flicker corner 2.8 MHz), 14.95 ps in
-       all. After the tail bias diode and follower repairs it is −91.3 dBc/Hz with a 130 kHz corner and
-       the estimate 8.68 ps (model bench at tt outside CI); the −95 dBc/Hz target is still missed by the
-       cells' white noise.
+       all. After the tail bias diode and follower repairs it is −91.3 dBc/Hz with a 130 kHz corner, and
+       the estimate is 9.29 ps in the clean-clone run of .ci/run; the −95 dBc/Hz target is still missed
+       by the cells' white noise.
    * - 15
      - minor
      - Lock window of ±1 count, PFD enabled on the divider release edge, lock budget without re-forcing
@@ -303,8 +304,8 @@ bench and the waveforms of a loop run at tt, with some block runs repeated at ss
      - The loop bench prints offset_ps from a charge run (the error at which the integral charge per
        cycle is zero, vint held at the settled value) and residue_ps from the settling run apart from
        lock_err_ps.
-     - loop bench at every corner. At tt (loop bench run outside CI): 34.38 ps = offset −11.28 ps +
-       residue 23.10 ps.
+     - loop bench at every corner. In the clean-clone run of .ci/run: offset −13.2, −33.5 and −11.2 ps and
+       residue 10.8, 2.6 and 9.0 ps at tt, ss_hot and ff_cold, with a 4 µs settling run.
    * - 8
      - serious
      - The spur was read in cycles 5 to 10 of the hold run while the loop still corrected, at 50 steps
@@ -312,14 +313,14 @@ bench and the waveforms of a loop run at tt, with some block runs repeated at ss
      - A separate all-transistor spur run at 200 steps a cycle, started in lock at the offset phase;
        window of reference edges 1 to 5 after the enable, in which the error must move by at most 5 ps
        a cycle.
-     - loop row spur at every corner. At tt −65.45 dBc (loop bench run outside CI).
+     - loop row spur at every corner; −64.5 dBc at tt in the clean-clone run of .ci/run.
    * - 9
      - serious
      - The hold check passed with the PFD held off when the start was 50 kHz off.
      - An all-transistor step run of 500 ps compared cycle by cycle with the sampled model's phase_step
        with the measured parameters.
-     - loop row model_agreement: 2.64% at tt; the same run with the PFD held off gives 98.1% (loop
-       bench runs outside CI).
+     - loop row model_agreement: 6.96, 5.02 and 2.67% at tt, ss_hot and ff_cold in the clean-clone run
+       of .ci/run; the same run with the PFD held off gave 98.1% at tt (loop bench run outside CI).
    * - 10
      - minor
      - measure.worst tested on one list in one order; the min and max picks of the vco bench untested.

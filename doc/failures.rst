@@ -92,6 +92,14 @@ Charge-run offset does not hold at ss_hot (open)
    and the bench judges the window by how far the error moves in one reference cycle (at most 5 ps)
    instead. The cause of the extra offset is not found.
 
+Lock at ss_hot with the refitted trim
+   With the pump units grown and K = 1195 the settling run gave 47.7 ps at ss_hot, inside 50 ps only
+   because the pumps' path offset of the time (−32 ps) cancelled part of the integral tail. After the
+   dummy follower fix and the refit to K = 1060, the clean-clone run of .ci/run gave 57.9 ps at ss_hot
+   after 2.5 µs (offset −33.5 ps, residue 24.4 ps): the slowest time constant of the loop there is
+   1.2 µs, so the tail had not decayed. The settling run now lasts 4 µs, and a loop bench run at ss_hot
+   gave 36.2 ps (offset −33.5 ps, residue 2.6 ps).
+
 Ring VCO
 --------
 

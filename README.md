@@ -19,58 +19,65 @@ ref_clk ─► PFD ─┬─► cp_int ─► vint (Ci) ────────
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet) and names the sign-off bench that
-made it, in `signoff run signoff/nutclk.toml` as CI runs it on a clean clone (stock ngspice 45 build).
-Rows not yet met or not yet built are listed in signoff/pending.
+Every figure comes from the schematic (no layout is drawn yet) or from the loop model with parameters
+that its bench measured on the schematic, and names the sign-off bench that made it, in
+`signoff run signoff/nutclk.toml` as CI runs it on a clean clone (stock ngspice 45 build). Rows not yet
+met or not yet built are listed in signoff/pending.
 
-| row | limit | tt | ss_hot | ff_cold | run |
+| row | limit | tt | ss_hot | ff_cold | bench, view |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 (MHz) | ≤ 600 | 417.3 | 331.7 | 548.4 | vco |
-| highest frequency of band 15 (MHz) | ≥ 800 | 1525 | 1120 | 2064 | vco |
-| smallest band overlap (% of span) | ≥ 10 | 42.9 | 35.4 | 46.0 | vco |
-| smallest stage gain | ≥ 1.414 | 2.53 | 1.97 | 2.90 | vco |
-| load regions that oscillate | 3 | 3 | 3 | 3 | vco |
-| integral device linear margin at vhi (mV) | ≥ 0 | 148 | 282 | 110 | vco |
-| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 34.4 | 53.8 (missed) | 25.1 | loop, settling run |
-| reference spur (dBc) | ≤ −35 | −59.8 | −63.5 | −58.9 | loop, hold run |
-| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.35 | 7.56 | 9.76 | loop, hold run |
+| lowest frequency of band 0 (MHz) | ≤ 600 | 417.3 | 332.7 | 549.0 | vco, schematic |
+| highest frequency of band 15 (MHz) | ≥ 800 | 1525 | 1126 | 2060 | vco, schematic |
+| smallest band overlap (% of span) | ≥ 10 | 42.9 | 35.8 | 45.8 | vco, schematic |
+| smallest stage gain | ≥ 1.414 | 2.53 | 2.02 | 2.88 | vco, schematic |
+| load regions that oscillate | 3 | 3 | 3 | 3 | vco, schematic |
+| integral device linear margin at vhi (mV) | ≥ 0 | 147 | 274 | 114 | vco, schematic |
+| closed-loop bandwidth over N = 12 to 16 (MHz) | 1.5 to 2.5 | 1.71 to 2.18 | 1.96 to 2.10 | 1.71 to 2.39 | model |
+| jitter peaking (dB) | ≤ 1.5 | 0.70 | 0.55 | 0.88 | model |
+| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 9.29 | | | model |
+| lock from reset, band search and trim included (µs) | ≤ 30 | 26.7 | 26.6 | 26.6 | model with the RTL in Icarus |
+| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 23.9 | 36.2 | 20.1 | loop, settling run (behavioural ring and divider) |
+| model against transistors on a 500 ps step (% of the step) | ≤ 20 | 6.96 | 5.02 | 2.67 | loop, step run |
+| reference spur (dBc) | ≤ −35 | −64.5 | −64.55 | −63.58 | loop, spur run |
+| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.39 | 7.67 | 9.80 | loop, spur run |
+| failed cases of the logic bench | 0 | 0 of 40 | | | logic, RTL |
+| unknown output bits after reset | 0 | 0 | | | logic, RTL |
+| integral pump start-up after a supply ramp (µs) | ≤ 2 | 1.65 | 1.87 | 1.44 | pump, schematic |
+| integral pump up against dn over the window (%) | ≤ 2 | 0.10 | 0.74 | 0.70 | pump, schematic |
+| proportional pump up against dn over the window (%) | ≤ 10 | 2.71 | 2.84 | 1.83 | pump, schematic |
 
-The loop bench runs the specification's two-run substitute for the whole transistor loop. The settling
-run has the PFD, both pumps, the loop filter and the bias on transistors, and a behavioural ring and
-divider fitted to ring runs at the same corner (frequency against vint and vprop in the preset band); it
-starts from the preset band, integral voltage and trim code with the reference 1 ns ahead and runs
-2.5 µs. The hold run puts every block on transistors, starts in lock from the settled controls with the
-reference 100 ps ahead, and runs ten reference cycles. It must count 16 ring cycles in every divider
-cycle and correct the phase error by more than a tenth of the step, or the bench fails. At every corner
-so far it counted 16 in all ten cycles and took the error from 100 ps to between −13 and −32 ps
-(ten-cycle records in doc/datasheet.rst).
+The last three rows are the project's own. The stretch rows miss at the jitter (9.29 against 8 ps) and
+at the bandwidth of ff_cold (2.39 against 2.3 MHz). The loop bench runs the specification's two-run
+substitute for the whole transistor loop. Its settling run has the PFD, both pumps, the loop filter and
+the bias on transistors and a behavioural ring and divider fitted to ring runs at the same corner, and
+runs 4 µs from the preset with the reference 1 ns ahead. A charge run finds the static offset, the error
+at which the integral pump's charge per cycle is zero (−13.2, −33.5 and −11.2 ps). The step run
+puts every block on transistors, starts in lock from the settled controls with the reference 500 ps
+ahead, and is compared cycle by cycle with the sampled model; it must count 16 ring cycles in every
+divider cycle. The spur run puts every block on transistors at 200 steps a ring cycle, starts in lock at
+the offset phase, and reads spur and power over reference edges 1 to 5 after the enable, in which the
+error may move at most 5 ps a cycle. Details are in doc/datasheet.rst.
 
-Other figures of the same runs: integral and proportional gain −352 MHz/V at tt (−220 at ss_hot, −534
-at ff_cold), band 4 at tt, band 9 at ss_hot and band 1 at ff_cold for 800 MHz, trim codes 51, 63
-(clamped) and 32.
-
-Run time of the loop bench with the stock ngspice 45 build, in runs of .ci/run on a clean clone on an
-8-core machine with the three loop corners and the three vco corners in parallel: tt 21.6 and 23.6,
-ss_hot 20.7 and 23.1, ff_cold 24.5 and 26.4 minutes of wall time in two runs (preset search, oscillator
-fit, settling run, two probes and the hold run); the whole of .ci/run took 22.5 to 26.8 minutes in three
-runs. The whole loop on transistors for 2.5 µs, the main job, took 58 minutes at tt with the
-stock build and other runs in parallel (35.8 ps, −62.0 dBc, 8.35 mW; lock transient in doc/lock.png),
-over the 25 minutes at which the plan puts the substitute in its place. Both benches have a 60-minute
-limit.
+Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build: about 55 (benches 35, faults 19, in the first of two runs; 48 minutes of benches in the second, which shared the machine with the first run's faults) minutes of
+wall time. The CPU time of all benches and faults together was about 170 (benches about 140, faults about 31, from the runs' own CPU records, the vco bench estimated at 10 minutes a corner) minutes, so a 2-core machine needs
+about 90 to 100 minutes. Per corner the loop bench takes about 28 minutes of CPU (model measurements 3,
+settling run 7, step run 6, spur run 9), the vco bench 10, the model bench 8 to 11 (11 at tt with the
+jitter estimate), the pump bench 1, and the logic bench once 0.6. The three faults rerun the model
+bench, the pump bench and the logic bench.
 
 ## Use
 
 Two commands set up a fresh machine. The first installs the Python environment and passes the tests,
 which is what CI runs. The second runs the main job, the whole closed loop on transistors at the
-typical corner for 2.5 µs (the loop bench with NUTCLK_LOOP_RUN=whole), and redraws the tuning and lock
-plots in doc/. `make main` ends with an error while row model_agreement is pending, because the loop
-bench prints no model comparison yet; it draws the lock plot first.
+typical corner for 2.5 µs (the loop bench with NUTCLK_LOOP_RUN=whole, which also prints the model's
+agreement over all 125 cycles), and redraws the tuning, lock and phase-noise plots in doc/.
 
     bash .ci/run
     make main plots
 
-The test command is `make test`. It runs the pytest suite of the measurement code, then
-`signoff run signoff/nutclk.toml`, and prints signoff/pending.
+The test command is `make test`. It runs the pytest suite of the measurement code, the model and the
+plant, then `signoff run signoff/nutclk.toml`, and prints signoff/pending. .ci/run installs Icarus
+Verilog (package iverilog) where it is missing, and the Python packages, cocotb among them, into .venv.
 
 The project needs these tools on PATH: ngspice 45, `signoff` (the sign-off command, installed apart from
 the project), GNU make, and Python 3.11 with venv. The SKY130 PDK is read from `$PDK_ROOT`
@@ -78,7 +85,8 @@ the project), GNU make, and Python 3.11 with venv. The SKY130 PDK is read from `
 `SIGNOFF OPEN` means every failure is listed in signoff/pending, which is printed after every run.
 
 Single blocks have short benches in benches/blocks, run at a corner by `make tb-BLOCK CORNER=tt`
-(vco, cml2cmos, bias, pfd, cp, loop_filter, div). One sign-off bench runs alone by
+(vco, vco_startup, cml2cmos, bias, pfd, cp, loop_filter, div). `make logic` and `make reset` run the
+logic bench and the reset test alone. One sign-off bench runs alone by
 `signoff sim signoff/nutclk.toml BENCH --corner tt`. `make drift` calibrates the ring at one end of
 the supply or temperature range and reports whether the integral window of the chosen band still holds
 800 MHz at the other end; its last results are in the design review.
@@ -88,8 +96,9 @@ the supply or temperature range and reports whether the integral window of the c
 | folder | content |
 |---|---|
 | circuits | one subcircuit a block, and the top level nutclk.spice that closes the loop |
-| benches | sign-off benches (vco.py, loop.py), block benches, plots |
-| nutclk | measurement code and the ngspice runner |
+| benches | sign-off benches (vco.py, model.py with loop.py, pump.py, logic.py), block benches, plots |
+| rtl | nutclk_ctrl, the control logic, in SystemVerilog |
+| nutclk | measurement code, the ngspice runner, the loop model, the jitter estimate, the plant and the logic co-simulation |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | datasheet, design review, design failures, plots |
 | tests | pytest suite; tests/cases holds inputs written here |

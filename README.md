@@ -58,12 +58,15 @@ divider cycle. The spur run puts every block on transistors at 200 steps a ring 
 the offset phase, and reads spur and power over reference edges 1 to 5 after the enable, in which the
 error may move at most 5 ps a cycle. Details are in doc/datasheet.rst.
 
-Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build: about 55 (benches 35, faults 19, in the first of two runs; 48 minutes of benches in the second, which shared the machine with the first run's faults) minutes of
-wall time. The CPU time of all benches and faults together was about 170 (benches about 140, faults about 31, from the runs' own CPU records, the vco bench estimated at 10 minutes a corner) minutes, so a 2-core machine needs
-about 90 to 100 minutes. Per corner the loop bench takes about 28 minutes of CPU (model measurements 3,
-settling run 7, step run 6, spur run 9), the vco bench 10, the model bench 8 to 11 (11 at tt with the
-jitter estimate), the pump bench 1, and the logic bench once 0.6. The three faults rerun the model
-bench, the pump bench and the logic bench.
+Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build: about 55 minutes of
+wall time in the first of two runs (benches 35, faults 19); the second run's benches took 48 minutes
+while they shared the machine with the first run's faults. The CPU time of all benches and faults
+together was about 170 minutes (benches about 140, faults about 31, from the benches' own CPU records,
+with the vco bench taken at about 10 minutes a corner), so a 2-core machine needs about 90 to 100
+minutes. Per corner the loop bench takes about 28 minutes of CPU (model measurements 3, settling run 7,
+step run 6, spur run 9), the vco bench 10, the model bench 8 to 11 (11 at tt with the jitter estimate),
+the pump bench 1, and the logic bench once 0.6. The three faults rerun the model bench, the pump bench
+and the logic bench.
 
 ## Use
 

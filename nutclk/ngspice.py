@@ -1,8 +1,16 @@
+import contextlib
 import os
 import re
 import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+
+# decks of one bench at once: independent decks run side by side, each in its own folder with one
+# ngspice thread; two halve a bench's long chains and still keep a 2-core machine's load near its cores
+RUNS_AT_ONCE = 2
 
 
 class SimulationError(RuntimeError):
@@ -77,3 +85,96 @@ def measures(text):
         if match:
             found.pop(match.group(1).lower(), None)
     return found
+
+
+class _Held(threading.local):
+    parts = None
+
+
+_held = _Held()
+
+
+class _Stream:
+    """sys.stdout or sys.stderr that keeps what a task of side_by_side prints until its result is taken,
+    so that the output keeps the order of a run one after another."""
+
+    def __init__(self, stream, key):
+        self.stream, self.key = stream, key
+
+    def write(self, text):
+        if _held.parts is None:
+            return self.stream.write(text)
+        _held.parts.append((self.key, text))
+        return len(text)
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
+
+
+class Task:
+    def __init__(self, future, parts):
+        self.future, self.parts, self.taken = future, parts, False
+
+    def show(self):
+        """Print what the task has printed so far, through the caller's streams."""
+        parts, self.parts[:] = list(self.parts), []
+        for key, text in parts:
+            getattr(sys, key).write(text)
+        for key in sorted({key for key, _ in parts}):
+            getattr(sys, key).flush()
+
+    def result(self):
+        """The task's value once it has ended, or its exception; what it printed comes first."""
+        try:
+            return self.future.result()
+        finally:
+            self.taken = True
+            self.show()
+
+
+class Runs:
+    def __init__(self, workers):
+        self.pool, self.tasks = ThreadPoolExecutor(workers), []
+
+    def submit(self, function, *args, **kwargs):
+        """Start function(*args, **kwargs) when a worker is free and return its Task. Workers take tasks
+        in the order given, so a task may wait for the result of one submitted before it."""
+        parts = []
+
+        def call():
+            _held.parts = parts
+            try:
+                return function(*args, **kwargs)
+            finally:
+                _held.parts = None
+
+        task = Task(self.pool.submit(call), parts)
+        self.tasks.append(task)
+        return task
+
+
+@contextlib.contextmanager
+def side_by_side(workers=RUNS_AT_ONCE):
+    """A pool of `workers` threads for independent parts of a bench, each of which runs its decks in
+    its own folders. Take each task's result in the order of a run one after another: its output is
+    printed then, and its failure raised. A task whose result was not taken is taken at the end, so
+    no failure is lost; after a failure the tasks not yet started are dropped and the running ones
+    are awaited."""
+    streams = sys.stdout, sys.stderr
+    sys.stdout, sys.stderr = (stream if isinstance(stream, _Stream) else _Stream(stream, key)
+                              for stream, key in zip(streams, ("stdout", "stderr")))
+    runs = Runs(workers)
+    try:
+        yield runs
+        for task in runs.tasks:
+            if not task.taken:
+                task.result()
+    except BaseException:
+        runs.pool.shutdown(wait=True, cancel_futures=True)
+        for task in runs.tasks:
+            if not task.taken:
+                task.show()
+        raise
+    finally:
+        runs.pool.shutdown(wait=True)
+        sys.stdout, sys.stderr = streams

@@ -769,11 +769,20 @@ def sources(header, netlist, folder, vdd, band, vint, vprop, code, overlap=None)
     in lock (A^2/Hz), "ref" timing at the PFD input (s^2/Hz). Each is a pair (f, psd) over GRID.
     The vprop source is the node's open-loop noise with the ripple pole taken out, since the loop
     model filters it again. overlap is the PFD reset overlap in seconds; when None it is measured.
-    The details (ISF, corner, checks) are written to noise.json in folder. All are estimates."""
+    The details (ISF, corner, checks) are written to noise.json in folder. All are estimates. The
+    four parts are independent and may run side by side, each in its own folders, as the model
+    bench runs them: ring_noise, pump_noise, vprop_noise and reference_noise, then finish_sources."""
     os.makedirs(folder, exist_ok=True)
     ring = ring_noise(header, netlist, os.path.join(folder, "ring"), vdd, band, vint, vprop)
-    grid = GRID
+    pump_part = pump_noise(header, netlist, folder, vdd, vint, vprop, code, overlap)
+    vprop_part = vprop_noise(header, netlist, os.path.join(folder, "filter"), vdd, vint, code)
+    reference_part = reference_noise(header, netlist, os.path.join(folder, "reference"), vdd)
+    return finish_sources(folder, ring, pump_part, vprop_part, reference_part)
 
+
+def pump_noise(header, netlist, folder, vdd, vint, vprop, code, overlap=None):
+    """Gated pump output noise over GRID, {"i_prop": psd, "i_int": psd}, and the overlap used, which is
+    measured in folder/pfd where it is None."""
     run = os.path.join(folder, "pumps")
     os.makedirs(run, exist_ok=True)
     for name in ("prop.raw", "int.raw"):
@@ -789,9 +798,12 @@ def sources(header, netlist, folder, vdd, band, vint, vprop, code, overlap=None)
     for key, name in (("i_prop", "prop"), ("i_int", "int")):
         f, flicker, other = _split(read_raw(os.path.join(run, f"{name}.raw")))
         # white noise gated on for a share d of the period keeps d of its power, slow noise d squared
-        pumps[key] = _on_band(f, share * other + share ** 2 * flicker, grid)
+        pumps[key] = _on_band(f, share * other + share ** 2 * flicker, GRID)
+    return pumps, overlap
 
-    run = os.path.join(folder, "filter")
+
+def vprop_noise(header, netlist, run, vdd, vint, code):
+    """Noise in series with Rp over GRID, and the node impedance's record."""
     os.makedirs(run, exist_ok=True)
     if os.path.exists(os.path.join(run, "vprop.raw")):
         os.remove(os.path.join(run, "vprop.raw"))
@@ -803,9 +815,16 @@ def sources(header, netlist, folder, vdd, band, vint, vprop, code, overlap=None)
     # the loop model injects vprop noise in series with Rp, ahead of the ripple pole, so the node's
     # noise is referred back through the node impedance against its low-frequency value
     series = (flicker + other) * (impedance["z"][0] / impedance["z"]) ** 2
-    vprop_psd = _on_band(f, series, grid)
+    return _on_band(f, series, GRID), impedance
 
-    f, reference, details = reference_noise(header, netlist, os.path.join(folder, "reference"), vdd)
+
+def finish_sources(folder, ring, pump_part, vprop_part, reference_part):
+    """sources() from the results of ring_noise, pump_noise, vprop_noise and reference_noise."""
+    os.makedirs(folder, exist_ok=True)
+    pumps, overlap = pump_part
+    vprop_psd, impedance = vprop_part
+    f, reference, details = reference_part
+    grid = GRID
     reference_psd = _on_band(f, reference, grid)
 
     found = {"vco": (grid, _on_band(ring["f"], ring["timing"], grid)), "vprop": (grid, vprop_psd),

@@ -55,3 +55,92 @@ def test_run_removes_stale_output(tmp_path):
     deck = "* written\nr1 a 0 1k\nv1 a 0 1\n.control\ntran 1n 10n\nwrdata out.txt v(a)\n.endc\n.end\n"
     run(deck, str(tmp_path), "fresh")
     assert read_columns(str(stale), ["a"])["a"][0] == pytest.approx(1.0)
+
+
+def test_side_by_side_keeps_order_of_results_and_output(capsys):
+    import sys
+    import threading
+    from nutclk.ngspice import side_by_side
+    first_may_end = threading.Event()
+
+    def part(name, wait=None, done=None):
+        if wait is not None:
+            assert wait.wait(60)
+        print(f"# {name} ran", file=sys.stderr)
+        print(f"{name} = 1")
+        if done is not None:
+            done.set()
+        return name
+
+    with side_by_side(2) as runs:
+        first = runs.submit(part, "first", wait=first_may_end)
+        second = runs.submit(part, "second", done=first_may_end)
+        print("main = 0")
+        assert first.result() == "first"
+        assert second.result() == "second"
+    captured = capsys.readouterr()
+    assert captured.out == "main = 0\nfirst = 1\nsecond = 1\n"
+    assert captured.err == "# first ran\n# second ran\n"
+    assert sys.stdout is not None and type(sys.stdout).__name__ != "_Stream"
+
+
+def test_side_by_side_runs_at_most_its_workers():
+    import threading
+    from nutclk.ngspice import side_by_side
+    lock, running, most = threading.Lock(), [0], [0]
+    release = threading.Semaphore(0)
+
+    def part():
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        assert release.acquire(timeout=60)
+        with lock:
+            running[0] -= 1
+
+    with side_by_side(2) as runs:
+        tasks = [runs.submit(part) for _ in range(5)]
+        for _ in tasks:
+            release.release()
+        for task in tasks:
+            task.result()
+    assert most[0] <= 2
+
+
+def test_side_by_side_raises_a_failure_in_order():
+    from nutclk.ngspice import side_by_side
+
+    def fail(text):
+        raise SimulationError(text)
+
+    with pytest.raises(SimulationError, match="first"):
+        with side_by_side(2) as runs:
+            tasks = [runs.submit(fail, "first"), runs.submit(fail, "second")]
+            for task in tasks:
+                task.result()
+    with pytest.raises(SimulationError, match="never taken"):
+        with side_by_side(2) as runs:
+            runs.submit(lambda: 1)
+            runs.submit(fail, "never taken")
+
+
+def test_side_by_side_drops_waiting_tasks_after_a_failure():
+    import time
+    from nutclk.ngspice import side_by_side
+    waiting, ran = [], []
+
+    def hold():
+        # the running task ends once the one behind it is dropped
+        for _ in range(6000):
+            if waiting and waiting[0].future.cancelled():
+                ran.append("held")
+                return
+            time.sleep(0.01)
+
+    with pytest.raises(SimulationError, match="main"):
+        with side_by_side(1) as runs:
+            runs.submit(hold)
+            waiting.append(runs.submit(lambda: ran.append("later")))
+            raise SimulationError("main failed")
+    assert ran == ["held"]
+

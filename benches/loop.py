@@ -68,7 +68,7 @@ class Stopwatch:
 
     def lap(self, part):
         wall, cpu = time.time(), cpu_seconds()
-        note(f"{part}: wall {wall - self.wall:.0f} s, cpu {cpu - self.cpu:.0f} s")
+        note(f"{part}: wall {wall - self.wall:.0f} s, cpu {cpu - self.cpu:.0f} s of the runs that ended in it")
         self.wall, self.cpu = wall, cpu
 
 
@@ -535,10 +535,11 @@ def whole_run(header, netlist, folder, measured, watch):
     watch.lap("whole transistor loop")
     offset, _, _ = charge_run(header, netlist, folder, vdd, measured.code, vint)
     watch.lap("charge run")
+    parameters = loop_parameters(measured)
     residue = float(np.max(np.abs(errors[-LAST:] - offset)))
     note(f"offset_ps from the charge run at the whole run's final vint {vint:.5f} V"
-         + ("" if measured.parameters is None else
-            f"; the model's pump currents and overlap give {model.static_offset(measured.parameters) * 1e12:.1f} ps"))
+         + ("" if parameters is None else
+            f"; the model's pump currents and overlap give {model.static_offset(parameters) * 1e12:.1f} ps"))
     note(f"residue_ps from the whole run: largest distance of the phase error from the offset over the "
          f"last {LAST} cycles")
     print(f"lock_err_ps = {error * 1e12:.2f}")
@@ -546,10 +547,10 @@ def whole_run(header, netlist, folder, measured, watch):
     print(f"residue_ps = {residue * 1e12:.2f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    if measured.parameters is None:
+    if parameters is None:
         note("model_err_pct not printed: no loop parameters")
         return
-    share, sequence = agreement(measured.parameters, errors, offset)
+    share, sequence = agreement(parameters, errors, offset)
     note(f"whole run from the preset, phase error from the offset every fifth cycle: transistors "
          f"{sequence_text(errors[::5] - offset)} ps, model {sequence_text(sequence[::5])} ps")
     np.savetxt(os.path.join(folder, "model_step.txt"), np.column_stack([reference, sequence + offset]),
@@ -557,16 +558,24 @@ def whole_run(header, netlist, folder, measured, watch):
     print(f"model_err_pct = {share:.2f}")
 
 
+def loop_parameters(measured):
+    """The loop parameters of `measured`, waiting for them where they are still being measured beside
+    the transistor runs (a task of ngspice.side_by_side), or None."""
+    parameters = measured.parameters
+    return parameters.result() if hasattr(parameters, "result") else parameters
+
+
 def run(header, netlist, folder, measured):
     """Transistor runs of the loop bench at one corner from `measured` (the model bench's Measured:
     corner, vdd, band, vint, vprop and code of the preset, ring frequencies found in it as
-    {(band, vint, vprop): hz}, and the loop parameters, or None where no model ran). Prints the
-    loop figures."""
+    {(band, vint, vprop): hz}, and the loop parameters, or None where no model ran, or the task that
+    measures them). Prints the loop figures. The spur run goes beside the step run, since both start
+    from the charge run's results; the other runs follow one another."""
     watch = Stopwatch()
     if os.environ.get("NUTCLK_LOOP_RUN") == "whole":
         whole_run(header, netlist, folder, measured, watch)
         return
-    vdd, band, vint, code, parameters = measured.vdd, measured.band, measured.vint, measured.code, measured.parameters
+    vdd, band, vint, code = measured.vdd, measured.band, measured.vint, measured.code
 
     # settling run, behavioural ring and divider
     found = dict(measured.found)
@@ -584,6 +593,7 @@ def run(header, netlist, folder, measured):
 
     # static offset and residue
     offset, applied, charges = charge_run(header, netlist, folder, vdd, code, vint_locked)
+    parameters = loop_parameters(measured)
     residue = float(np.max(np.abs(errors[-LAST:] - offset)))
     note(f"charge run: integral charge per cycle "
          + ", ".join(f"{q * 1e15:.3f} fC at {e * 1e12:.0f} ps" for e, q in zip(applied, charges)))
@@ -606,30 +616,30 @@ def run(header, netlist, folder, measured):
     note(f"vprop in lock {vprop_locked:.5f} V ({vprop_cycles[-1]:.5f} V over the settling run's last cycle); "
          f"fitted gains {gains[0] / 1e6:.1f} and {gains[1] / 1e6:.1f} MHz/V")
 
-    # step run, every block on transistors
-    step_errors, counts = step_run(header, netlist, folder, vdd, band, code, vint_locked, vprop_locked, gains,
-                                   offset)
-    if np.any(counts != N):
-        raise ngspice.SimulationError(f"step run: ring cycles a divider cycle {counts}, not {N}")
-    watch.lap("step run")
-    if parameters is None:
-        note("model_err_pct not printed: no loop parameters")
-    else:
-        share, sequence = agreement(parameters, step_errors, offset)
-        note(f"step run from the offset: transistors {sequence_text(step_errors - offset)} ps, "
-             f"model {sequence_text(sequence)} ps")
-        print(f"model_err_pct = {share:.2f}")
-
-    # spur and power in lock, every block on transistors
-    spur, power, (start, stop), inside = spur_run(header, netlist, folder, vdd, band, code, vint_locked,
-                                                  vprop_locked, gains, offset)
+    # step run and, beside it, the spur and power run in lock, every block on transistors
+    with ngspice.side_by_side(ngspice.RUNS_AT_ONCE - 1) as beside:
+        spur_task = beside.submit(spur_run, header, netlist, folder, vdd, band, code, vint_locked, vprop_locked,
+                                  gains, offset)
+        step_errors, counts = step_run(header, netlist, folder, vdd, band, code, vint_locked, vprop_locked, gains,
+                                       offset)
+        if np.any(counts != N):
+            raise ngspice.SimulationError(f"step run: ring cycles a divider cycle {counts}, not {N}")
+        watch.lap("step run, the spur run beside it")
+        if parameters is None:
+            note("model_err_pct not printed: no loop parameters")
+        else:
+            share, sequence = agreement(parameters, step_errors, offset)
+            note(f"step run from the offset: transistors {sequence_text(step_errors - offset)} ps, "
+                 f"model {sequence_text(sequence)} ps")
+            print(f"model_err_pct = {share:.2f}")
+        spur, power, (start, stop), inside = spur_task.result()
     distance = float(np.max(np.abs(inside - offset)))
     drift = float(np.max(np.abs(np.diff(inside))))
     note(f"spur and power window: reference edges {SPUR_SETTLE} to {SPUR_SETTLE + SPUR_WINDOW} after the enable "
          f"of the spur run, {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {SPUR_STEPS_PER_CYCLE} steps a ring "
          f"cycle; phase error within {distance * 1e12:.1f} ps of the charge run's offset, moving at most "
          f"{drift * 1e12:.1f} ps a reference cycle")
-    watch.lap("spur run")
+    watch.lap("rest of the spur run")
     # the all-transistor loop can settle some picoseconds beyond the charge run's offset (ss_hot), so the
     # window is judged by how far the error moves a cycle, not by its distance from that offset
     if drift > SPUR_DRIFT:

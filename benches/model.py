@@ -44,11 +44,11 @@ class BenchError(RuntimeError):
 
 @dataclass
 class Measured:
-    """What the loop comparison needs at one corner: the model's parameters at N = 16 and the
-    preset the transistor runs start from."""
+    """What the loop comparison needs at one corner: the model's parameters at N = 16 (or the task
+    of ngspice.side_by_side that measures them) and the preset the transistor runs start from."""
     corner: str
     vdd: float
-    parameters: model.LoopParameters
+    parameters: object
     band: int
     vint: float
     vprop: float
@@ -441,13 +441,18 @@ def lock_time(params, folder):
         return None
 
 
-def jitter(header, netlist, folder, vdd, band, vint, vprop, code, parameters):
+def noise_module():
     try:
         from nutclk import noise
     except ImportError as missing:
         print(f"# jitter_ps not measured: {missing}", file=sys.stderr)
         return None
-    sources = noise.sources(header, netlist, folder, vdd, band, vint, vprop, code, overlap=parameters.overlap)
+    return noise
+
+
+def jitter(noise, folder, parameters, tasks):
+    """The jitter estimate from the tasks of the four noise parts (ring, pumps, filter, reference)."""
+    sources = noise.finish_sources(folder, *(task.result() for task in tasks))
     sigma, parts = noise.jitter(lambda f: model.transfers(parameters, f), sources)
     noise.write_table(os.path.join(folder, "phase_noise.csv"),
                       noise.phase_noise_table(lambda f: model.transfers(parameters, f), sources,
@@ -457,55 +462,92 @@ def jitter(header, netlist, folder, vdd, band, vint, vprop, code, parameters):
     return sigma
 
 
-def measure_loop(header, netlist, folder, vdd, corner):
-    """The blocks the loop comparison needs, at N = 16: the transistor loop's preset, the gains
-    there, the pumps at its code, the overlap, the divider delay and the filter."""
+def comparison_blocks(header, netlist, folder, vdd, band, vint, code, delay):
+    """The loop parameters at N = 16 from the gains at the preset, the pumps at its code, the overlap,
+    the filter and the divider delay (a task of ngspice.side_by_side, submitted before this one)."""
+    began = time.time()
     middle = window(vdd)[1]
-    band, vint, _, code, found = loop_bench.preset(header, netlist, os.path.join(folder, "preset"), vdd)
     (kvi, kvp), = gains(header, netlist, os.path.join(folder, "gains"), vdd, [(band, vint, 16 * F_REF)])
     pump_found = pumps(header, netlist, os.path.join(folder, "pumps"), vdd, [code])
     width, _ = overlap(header, netlist, os.path.join(folder, "pfd"), vdd, code, vint)
-    delay = divider_delay(header, netlist, os.path.join(folder, "divider"), vdd)
     passive = loop_filter(header, netlist, os.path.join(folder, "filter"), vdd, code, vint, force=False)
     parameters = model.LoopParameters(f_ref=F_REF, n=16, kvi=kvi, kvp=kvp,
                                       **pump_currents(pump_found, code, vint, middle),
                                       ci=passive["ci"], cp=passive["cp"], rp=passive["rp"],
-                                      r_vref=passive["r_vref"], overlap=width, divider_delay=delay)
+                                      r_vref=passive["r_vref"], overlap=width, divider_delay=delay.result())
+    print(f"# blocks for the comparison, beside the transistor runs: {time.time() - began:.0f} s wall after "
+          f"the preset; {json.dumps(parameters.to_dict())}", file=sys.stderr)
+    return parameters
+
+
+def measure_loop(header, netlist, folder, vdd, corner, beside):
+    """The blocks the loop comparison needs, at N = 16: the transistor loop's preset, found here while
+    the divider delay is measured beside it, and then in `beside` (ngspice.side_by_side) the gains at
+    the preset, the pumps at its code, the overlap and the filter. The Measured holds the task that
+    gives the loop parameters."""
+    middle = window(vdd)[1]
+    delay = beside.submit(divider_delay, header, netlist, os.path.join(folder, "divider"), vdd)
+    band, vint, _, code, found = loop_bench.preset(header, netlist, os.path.join(folder, "preset"), vdd)
+    parameters = beside.submit(comparison_blocks, header, netlist, folder, vdd, band, vint, code, delay)
     return Measured(corner, vdd, parameters, band, vint, middle, code, found)
 
 
 def main_loop():
     header, netlist, folder, vdd, corner = environment("loop")
     began = time.time()
-    measured = measure_loop(header, netlist, os.path.join(folder, "blocks"), vdd, corner)
-    print(f"# blocks for the comparison: {time.time() - began:.0f} s wall, {cpu_seconds():.0f} s cpu; "
-          f"{json.dumps(measured.parameters.to_dict())}", file=sys.stderr)
     if not hasattr(loop_bench, "run"):
         raise BenchError("benches/loop.py has no run(header, netlist, folder, measured)")
-    loop_bench.run(header, netlist, folder, measured)
+    with ngspice.side_by_side(ngspice.RUNS_AT_ONCE - 1) as beside:
+        measured = measure_loop(header, netlist, os.path.join(folder, "blocks"), vdd, corner, beside)
+        print(f"# preset: {time.time() - began:.0f} s wall", file=sys.stderr)
+        loop_bench.run(header, netlist, folder, measured)
+    print(f"# loop bench: {time.time() - began:.0f} s wall, {cpu_seconds():.0f} s cpu", file=sys.stderr)
 
 
 def main():
+    with ngspice.side_by_side() as runs:
+        model_bench(runs)
+
+
+def model_bench(runs):
+    """The model bench, its decks in `runs` (ngspice.side_by_side): the divider beside the band table;
+    then the ring's noise runs (at tt) beside the gains, pumps, pfd, filter and pump settling; then the
+    lock runs and the other noise runs. Results are taken in the order of a run one after another."""
     header, netlist, folder, vdd, corner = environment("model")
     began = time.time()
     middle = window(vdd)[1]
     blocks = os.path.join(folder, "blocks")
 
     # ring
-    table = tuning(header, netlist, os.path.join(blocks, "tuning"), vdd)
+    table_task = runs.submit(tuning, header, netlist, os.path.join(blocks, "tuning"), vdd)
+    delay_task = runs.submit(divider_delay, header, netlist, os.path.join(blocks, "divider"), vdd)
+    table = table_task.result()
     points = operating_points(table, vdd)
     band, vint, _ = points[16]
-    (kvi, kvp), = gains(header, netlist, os.path.join(blocks, "gains"), vdd, [points[16]])
-
-    # trim codes, then pumps, pfd, divider and filter
     trims = {n: model.trim_code(table[points[n][0]], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW) for n in DIVIDERS}
     codes = sorted({code for _, code in trims.values()})
-    pump_found = pumps(header, netlist, os.path.join(blocks, "pumps"), vdd, codes)
-    width, widths = overlap(header, netlist, os.path.join(blocks, "pfd"), vdd, trims[16][1], vint)
-    delay = divider_delay(header, netlist, os.path.join(blocks, "divider"), vdd)
-    passive = loop_filter(header, netlist, os.path.join(blocks, "filter"), vdd, trims[16][1], vint)
+
+    # the ring's noise runs for the jitter estimate, the longest, then gains at n = 16 and the trim
+    # codes' pumps, pfd, filter and pump settling; the tuning deck has ended, so that only the gains
+    # deck sets the vco bench's cycle counts
+    noise = noise_module() if corner == "tt" else None
+    noise_folder = os.path.join(folder, "noise")
+    if noise is not None:
+        ring_noise = runs.submit(noise.ring_noise, header, netlist, os.path.join(noise_folder, "ring"), vdd,
+                                 points[JITTER_N][0], points[JITTER_N][1], middle)
+    tasks = dict(pumps=runs.submit(pumps, header, netlist, os.path.join(blocks, "pumps"), vdd, codes),
+                 gains=runs.submit(gains, header, netlist, os.path.join(blocks, "gains"), vdd, [points[16]]),
+                 pfd=runs.submit(overlap, header, netlist, os.path.join(blocks, "pfd"), vdd, trims[16][1], vint),
+                 filter=runs.submit(loop_filter, header, netlist, os.path.join(blocks, "filter"), vdd, trims[16][1],
+                                    vint),
+                 settle=runs.submit(bias_settle, header, netlist, os.path.join(blocks, "settle"), vdd, trims[16][1]))
+    (kvi, kvp), = tasks["gains"].result()
+    pump_found = tasks["pumps"].result()
+    width, widths = tasks["pfd"].result()
+    delay = delay_task.result()
+    passive = tasks["filter"].result()
     try:
-        settle = bias_settle(header, netlist, os.path.join(blocks, "settle"), vdd, trims[16][1])
+        settle = tasks["settle"].result()
     except ValueError as failure:
         print(f"# no pump settling time after the supply ramp: {failure}", file=sys.stderr)
         settle = None
@@ -559,11 +601,18 @@ def main():
         json.dump({"blocks": shared, "loops": {str(n): p.to_dict() for n, p in loops.items()}}, handle, indent=1)
     print("# " + json.dumps(shared), file=sys.stderr)
 
-    lock = lock_time(params, os.path.join(folder, "lock")) if settle is not None else None
-    sigma = None
-    if corner == "tt":
-        sigma = jitter(header, netlist, os.path.join(folder, "noise"), vdd, points[JITTER_N][0],
-                       points[JITTER_N][1], middle, trims[JITTER_N][1], loops[JITTER_N])
+    lock_task = runs.submit(lock_time, params, os.path.join(folder, "lock")) if settle is not None else None
+    if noise is not None:
+        vint_n = points[JITTER_N][1]
+        noise_tasks = [ring_noise,
+                       runs.submit(noise.pump_noise, header, netlist, noise_folder, vdd, vint_n, middle,
+                                   trims[JITTER_N][1], loops[JITTER_N].overlap),
+                       runs.submit(noise.vprop_noise, header, netlist, os.path.join(noise_folder, "filter"), vdd,
+                                   vint_n, trims[JITTER_N][1]),
+                       runs.submit(noise.reference_noise, header, netlist, os.path.join(noise_folder, "reference"),
+                                   vdd)]
+    lock = lock_task.result() if lock_task is not None else None
+    sigma = None if noise is None else jitter(noise, noise_folder, loops[JITTER_N], noise_tasks)
 
     bandwidths = [row["bandwidth_mhz"] for row in rows]
     print(f"bw_min_mhz = {min(bandwidths):.4f}")

@@ -5,7 +5,7 @@ HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 export TMPDIR ?= /tmp
 SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
-.PHONY: venv test signoff main plots drift tb-%
+.PHONY: venv test signoff main plots drift tb-% crossings
 
 venv: .venv/done
 
@@ -45,6 +45,9 @@ tb-%: venv $(SPICEINIT)/.spiceinit
 
 drift: venv $(SPICEINIT)/.spiceinit
 	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/drift.py build/drift | tee build/drift.md
+
+crossings: venv $(SPICEINIT)/.spiceinit
+	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/crossings.py build/crossings
 
 logic: venv
 	signoff sim signoff/nutclk.toml logic

@@ -3,8 +3,9 @@ divider bench, prescaler and counters together, n = 12 to 16 at the top band's f
 .include cells.spice
 
 * highest ring frequency of band search at this supply: band 15 at vlo (vco bench), 1120 mhz at
-* ss_hot (1.71 v), 1525 mhz at tt (1.8 v) and 2064 mhz at ff_cold (1.89 v)
-.param ftop = {vdd < 1.75 ? 1120e6 : (vdd < 1.85 ? 1525e6 : 2064e6)}
+* ss_hot (1.71 v), 1525 mhz at tt (1.8 v) and 2064 mhz at ff_cold (1.89 v); other corners set ftop_ring
+.param ftop_ring=0
+.param ftop = {ftop_ring > 0 ? ftop_ring : (vdd < 1.75 ? 1120e6 : (vdd < 1.85 ? 1525e6 : 2064e6))}
 .param ptop = {1/ftop}
 .param etop = {ptop/10}
 .csparam ptop = {ptop}

@@ -1,11 +1,12 @@
-vco with buffers and bias, one band, vint and vprop at vmid
+vco with buffers and bias, one band, vint at vmid unless vint_level is set, vprop at vmid
 .include kit.spice
 .include cells.spice
 
 .param band=4
+.param vint_level={0.264*vdd}
 vsupply vdd 0 {vdd}
 vring vdd_ring 0 {vdd}
-vint vint 0 {0.264*vdd}
+vint vint 0 {vint_level}
 vprop vprop 0 {0.264*vdd}
 vb0 b0 0 {vdd*(band%2)}
 vb1 b1 0 {vdd*(floor(band/2)%2)}

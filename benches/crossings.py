@@ -184,12 +184,12 @@ def corner_chain(base, corner):
     """Loop filter first: its taps set vint for the band ends, and band 15 at vlo sets the divider's input."""
     results = {"loop_filter": simulate(os.path.join(base, "loop_filter"), corner, "loop_filter")}
     taps = results["loop_filter"]["figures"]
-    vdd = kit.CORNERS[corner][3] if corner in kit.CORNERS else kit.CORNERS[PASSIVES[corner][0]][3]
-    vlo = taps.get("lf_vlo_v", vdd / 6)
-    vhi = taps.get("lf_vhi_v", 0.361 * vdd)
     results["vco"] = simulate(os.path.join(base, "vco"), corner, "vco")
-    for name, band, level in (("vco_band0_vhi", 0, vhi), ("vco_band15_vlo", 15, vlo)):
-        parameters = {".param band=4": f".param band={band}", ".param vint_level={0.264*vdd}": f".param vint_level={level}"}
+    for name, band, tap in (("vco_band0_vhi", 0, "lf_vhi_v"), ("vco_band15_vlo", 15, "lf_vlo_v")):
+        if tap not in taps:
+            results[name] = {"figures": {}, "error": f"no {tap} from the loop filter bench", "stopped": True, "wall": 0.0}
+            continue
+        parameters = {".param band=4": f".param band={band}", ".param vint_level={0.264*vdd}": f".param vint_level={taps[tap]}"}
         results[name] = simulate(os.path.join(base, name), corner, "vco", parameters)
     top = results["vco_band15_vlo"]["figures"].get("f_mhz")
     if ("div", corner) in SKIPPED:

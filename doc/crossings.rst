@@ -1,0 +1,484 @@
+Corner crossings
+================
+
+Sign-off runs every bench at tt, ss_hot and ff_cold, where the slow process goes with heat, low supply
+and high resistor and capacitor values, and the fast process with cold, high supply and low values.
+The specification's ranges also allow the crossings below. Each block's shortest bench runs once at
+them, outside CI, by `make crossings` (benches/crossings.py), which writes build/crossings.md. The
+script also measures the ring's frequency settling after a band step at the three sign-off corners and
+the two process and temperature crossings.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - name
+     - transistors
+     - resistors and capacitors
+     - supply (V)
+     - temperature (°C)
+   * - ss_cold
+     - ss
+     - high
+     - 1.71
+     - −40
+   * - ff_hot
+     - ff
+     - low
+     - 1.71
+     - 125
+   * - ss_hot_rc_low
+     - ss
+     - low
+     - 1.71
+     - 125
+   * - ff_cold_rc_high
+     - ff
+     - high
+     - 1.89
+     - −40
+
+The two passive crossings keep the supply and temperature of ss_hot and ff_cold and swap only the
+resistor and capacitor corner. Their headers are written by the script, so the kit's corner list is
+unchanged.
+
+Figures are from the schematic, run on 2026-12-22 outside CI with benches/crossings.py (stock ngspice
+45 build). One run of `make crossings` gave the band steps at tt, ss_hot, ff_cold and ff_hot and the
+tt block figures, and was stopped there; the ss_cold band steps (lengthened to 1 µs) and the other
+block runs were made task by task with the same script functions. The tt PFD bench was not rerun, so
+its column is empty; its figures are in the datasheet.
+
+Band settling
+-------------
+
+The band settling bench (vco_band) has the ring with its tail bias, the bias block, the buffer bank with
+its phase loads and the prescaler, and the loop filter forced to vmid as during the band search. The
+band bits come from kit buffers (buf_2) with 100 ps source edges. The band steps from a to b at 100 ns
+and back later, and each step is judged by the time from the first band bit's edge (buffer output at
+half the supply) until every ring period stays within 0.5% of its final value, the mean period over the
+last 50 ns of the step. A step whose period still drifts by more than 0.1% across that window has no
+figure. Band 7 to 8 switches every bit, and 0 to 15 is the largest change of tail current. Each step
+lasts 250 ns, and 1 µs at ss_cold, at 50 or more time steps a ring cycle. The vprop column gives the
+largest move of vprop from its final value after the edge.
+
+.. list-table:: Ring settling after a band step (schematic, vco_band bench)
+   :header-rows: 1
+
+   * - corner
+     - step
+     - final frequency (MHz)
+     - settling (ns)
+     - margin to BAND_WAIT (ns)
+     - vprop excursion (mV)
+   * - tt
+     - 7 → 8
+     - 1033.4
+     - 12.6
+     - 187.4
+     - 1.0
+   * - tt
+     - 8 → 7
+     - 968.1
+     - 7.6
+     - 192.4
+     - 1.0
+   * - tt
+     - 0 → 15
+     - 1477.5
+     - 14.8
+     - 185.2
+     - 1.1
+   * - tt
+     - 15 → 0
+     - 496.5
+     - 2.8
+     - 197.2
+     - 0.8
+   * - ss_hot
+     - 7 → 8
+     - 768.2
+     - 31.4
+     - 168.6
+     - 0.9
+   * - ss_hot
+     - 8 → 7
+     - 720.4
+     - 15.1
+     - 184.9
+     - 0.8
+   * - ss_hot
+     - 0 → 15
+     - 1095.3
+     - 32.4
+     - 167.6
+     - 1.0
+   * - ss_hot
+     - 15 → 0
+     - 377.4
+     - 4.0
+     - 196.0
+     - 0.7
+   * - ff_cold
+     - 7 → 8
+     - 1396.0
+     - 6.4
+     - 193.6
+     - 1.1
+   * - ff_cold
+     - 8 → 7
+     - 1308.2
+     - 5.0
+     - 195.0
+     - 1.1
+   * - ff_cold
+     - 0 → 15
+     - 1991.1
+     - 9.1
+     - 190.9
+     - 1.3
+   * - ff_cold
+     - 15 → 0
+     - 670.0
+     - 1.7
+     - 198.3
+     - 0.8
+   * - ss_cold
+     - 7 → 8
+     - 688.4
+     - 668.7
+     - -468.7
+     - 0.8
+   * - ss_cold
+     - 8 → 7
+     - 626.8
+     - 511.5
+     - -311.5
+     - 0.8
+   * - ss_cold
+     - 0 → 15
+     - 1057.4
+     - 229.3
+     - -29.3
+     - 1.2
+   * - ss_cold
+     - 15 → 0
+     - 146.4
+     - 7.1
+     - 192.9
+     - 0.6
+   * - ff_hot
+     - 7 → 8
+     - 1115.5
+     - 12.6
+     - 187.4
+     - 1.0
+   * - ff_hot
+     - 8 → 7
+     - 1046.2
+     - 10.4
+     - 189.6
+     - 0.9
+   * - ff_hot
+     - 0 → 15
+     - 1591.3
+     - 19.3
+     - 180.7
+     - 1.1
+   * - ff_hot
+     - 15 → 0
+     - 550.3
+     - 3.0
+     - 197.0
+     - 0.7
+
+The sequencer writes the band and loads the settling timer on the same reference edge, so BAND_WAIT
+(10 cycles, 200 ns) is counted from the band write. The divider reset (DIVIDER_RESET, 2 cycles) follows,
+and the count gate opens on the next falling edge, 250 ns after the write; the gate then passes two
+div_out flip-flops before the count starts. At tt, ss_hot, ff_cold and ff_hot the slowest step settles
+in 32.4 ns (ss_hot, band 0 to 15), which leaves 167.6 ns of BAND_WAIT. At ss_cold the ring's output
+common mode settles slowly (from 1.615 to 1.524 V over 1 µs after the step from band 0 to 15, while the
+tail bias line, the bias gate line and the buffer bias move by less than 2 mV), and the step from
+band 7 to 8 takes 668.7 ns, 468.7 ns more than BAND_WAIT. The frequency is then 1.5 to 1.8% from its
+final value at 200 ns, and 0.74% (7 to 8) and 0.51% (8 to 7) on average over a 32-cycle search window
+that opens at 250 ns, under half a count of the search. The trim waits FORCE_WAIT (1.5 µs) after its
+last band write, so the trim counts are not affected.
+
+Blocks
+------
+
+Each block runs its own bench as at the sign-off corners. For the ring, the vco bench also runs band 0
+with vint at vhi and band 15 with vint at vlo, the ends of the range, with the taps measured by the
+loop filter bench at the same corner. The divider bench runs at the band 15 frequency so measured,
+instead of its built-in value for the supply. A block works when it meets the condition in its row.
+
+.. list-table:: Block benches at the crossings (schematic)
+   :header-rows: 1
+
+   * - block
+     - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - bias
+     - ib_vco, ib_buf, ib_cpi (µA)
+     - 39.9, 19.9, 9.99
+     - 34.5, 17.2, 8.64
+     - 41.4, 20.6, 10.4
+     - 42.6, 21.2, 10.7
+     - 37.4, 18.6, 9.35
+   * - bias
+     - largest output change, 0.4 to 1.0 V (%)
+     - -1.51
+     - -1.64
+     - -1.74
+     - -1.73
+     - -1.4
+   * - bias
+     - start-up to 90% after a 1 µs ramp (µs)
+     - 0.785
+     - 0.868
+     - 0.916
+     - 0.916
+     - 0.761
+   * - bias
+     - works (currents present, start-up under 2 µs, compliance change under 10%)
+     - works
+     - works
+     - works
+     - works
+     - works
+   * - cml2cmos
+     - delay rise, fall (ps)
+     - 227, 211
+     - 262, 258
+     - 212, 204
+     - 246, 257
+     - 210, 173
+   * - cml2cmos
+     - duty of clk0 (%)
+     - 48.7
+     - 49.7
+     - 49.4
+     - 50.9
+     - 47.1
+   * - cml2cmos
+     - largest skew from the ideal phase (ps)
+     - 0.21
+     - 0.86
+     - -0.37
+     - 0.21
+     - 0.18
+   * - cml2cmos
+     - bank power (mW)
+     - 4.73
+     - 3.97
+     - 4.42
+     - 4.37
+     - 4.88
+   * - cml2cmos
+     - works (eight phases switch, duty 40 to 60%)
+     - works
+     - works
+     - works
+     - works
+     - works
+   * - pfd
+     - reset overlap, reset delay (ps)
+     - none, none
+     - 812, 360
+     - 549, 241
+     - none, none
+     - none, none
+   * - pfd
+     - charge gain prop, int (fC/ns)
+     - none, none
+     - 31.8, 4.21
+     - 35.4, 5.67
+     - none, none
+     - none, none
+   * - pfd
+     - static offset (ps)
+     - none
+     - 116
+     - 2.98
+     - none
+     - none
+   * - pfd
+     - works (both outputs pulse, charge gains measured, outputs low while disabled)
+     - not rerun (datasheet)
+     - works
+     - works
+     - not run (no kit passives, run at ss_hot in CI)
+     - not run (no kit passives, run at ff_cold in CI)
+   * - cp
+     - cp_prop up, dn at code 33 (µA)
+     - 40.84, 41.4
+     - 34.05, 34.95
+     - 42.98, 43.56
+     - 43.82, 44.75
+     - 38.19, 37.76
+   * - cp
+     - cp_int up, dn at code 33 (µA)
+     - 5.491, 5.49
+     - 3.996, 4.597
+     - 5.82, 5.819
+     - 5.997, 5.997
+     - 5.004, 5.003
+   * - cp
+     - worst up against dn over the window, int, prop (%)
+     - -0.105, 3
+     - -16.1, -28.3
+     - 0.547, 7.24
+     - 0.432, -16.4
+     - 0.251, 3.69
+   * - cp
+     - works (up against dn within 2% (int, vlo to vhi) and 10% (prop, 0.2 to 0.8 V) at codes 1, 33, 63)
+     - works
+     - fails
+     - works
+     - fails
+     - works
+   * - loop_filter
+     - vlo, vmid, vhi (V)
+     - 0.3, 0.475, 0.65
+     - 0.285, 0.451, 0.618
+     - 0.285, 0.451, 0.618
+     - 0.285, 0.451, 0.618
+     - 0.315, 0.499, 0.682
+   * - loop_filter
+     - Rp (kΩ), Ci (pF), Cp (pF)
+     - 12, 11.2, 1.3
+     - 13.1, 12.6, 1.46
+     - 11, 9.97, 1.15
+     - 10.7, 9.96, 1.15
+     - 13.5, 12.6, 1.46
+   * - loop_filter
+     - vref output resistance at 10 MHz (Ω)
+     - 158
+     - 192
+     - 195
+     - 193
+     - 136
+   * - loop_filter
+     - vref shift under 50 µA sunk, sourced (mV)
+     - -1.14, -2.55
+     - -0.478, -926
+     - -1.91, -3.92
+     - -2.03, -4
+     - -0.698, -2.03
+   * - loop_filter
+     - force settling to 1 mV, down, up (ns)
+     - 458, 752
+     - 548, 925
+     - 394, 637
+     - 411, 674
+     - 534, 876
+   * - loop_filter
+     - works (taps present, vref within 20 mV under 50 µA, force settles within FORCE_WAIT (1500 ns))
+     - works
+     - fails
+     - works
+     - works
+     - works
+   * - vco
+     - band 4 at vmid (MHz)
+     - 768.1
+     - 448.7
+     - 834.9
+     - 658.5
+     - 902.3
+   * - vco
+     - band 0 at vhi, band 15 at vlo (MHz)
+     - 417.4, 1523
+     - no oscillation, 1133
+     - 501.6, 1628
+     - 366.6, 1292
+     - 500.3, 1776
+   * - vco
+     - swing at p0, ring power, band 4 (mV, mW)
+     - 240, 2.62
+     - 444, 2.17
+     - 162, 2.49
+     - 327, 2.68
+     - 173, 2.6
+   * - vco
+     - works (all three oscillate, band 0 at vhi ≤ 600 MHz, band 15 at vlo ≥ 800 MHz)
+     - works
+     - fails
+     - works
+     - works
+     - works
+   * - div
+     - input, band 15 at vlo (MHz)
+     - 1523
+     - 1133
+     - 1628
+     - 1292
+     - none
+   * - div
+     - ratios N = 12 to 16 at that input
+     - 12, 13, 14, 15, 16
+     - 12, 13, 14, 15, 16
+     - 12, 13, 14, 15, 16
+     - 12, 13, 14, 15, 16
+     - none, none, none, none, none
+   * - div
+     - least mc edge to clock edge (ps)
+     - 164
+     - 180
+     - 152
+     - 120
+     - none
+   * - div
+     - clock to output at 800 MHz, N = 16 (ps)
+     - 452
+     - 629
+     - 419
+     - 617
+     - none
+   * - div
+     - works (every ratio right at the top band's frequency and at 800 MHz)
+     - works
+     - works
+     - works
+     - works
+     - not run (no kit passives, and band 15 is slower than at ff_cold)
+
+The PFD works at both crossings it ran. Its static offset of 116 ps at ss_cold is the integral pump's
+up and dn mismatch (0.60 µA of 4.2 µA over the 812 ps reset overlap), not the PFD.
+
+Failures at the crossings
+-------------------------
+
+Ring at ss_cold
+   Band 0 with vint at vhi does not oscillate, and band 4 at vmid runs at 449 MHz with a 444 mV swing
+   (240 mV at tt). This is the known failure of the ring at ss, 1.71 V, −40 °C, where the integral
+   device leaves its linear region; the ring is being redesigned and is not mended here. The slow
+   output common mode that stretches the band settling to 669 ns belongs to the same case, and the
+   band settling must be rerun on the new ring.
+
+Integral pump at ss_cold
+   The up current is 13% under the dn current at code 33 (3.996 against 4.597 µA) and 16% at code 1,
+   flat over the window. An operating-point probe at code 33 shows the servo at its end: the trim line
+   sits at 0.7 mV (0.78 V at tt), the trim pair's tail node at 1.2 mV (72 mV at tt), and the replica
+   190 mV below the dummy. The trim pair's gates are at tbias, a PMOS diode 1.09 V below the supply
+   (0.62 V at 1.71 V and −40 °C), and the long NMOS trim devices need about that much gate voltage, so
+   the 36-unit tail has no headroom and the trim current collapses. The proposed mend is to give the
+   tail headroom, for example with nfet_01v8_lvt trim devices, and to rerun the pump bench at every
+   corner.
+
+Proportional pump at code 63, 1.71 V with slow transistors
+   At 0.8 V, the top of the block bench's sweep, the up current of code 63 falls to 49.8 µA at ss_cold
+   (63.6 µA at 0.225 V) and to 72.8 µA at ss_hot_rc_low (82.1 µA), so up against dn reaches −28% and
+   −16%. The up source runs out of headroom at the largest current. The trimmed codes at the slow
+   corners are 33 to 44 and vprop stays near vref in lock, so the loop does not reach this case. The
+   proposed mend is a cap on the proportional code at 1.71 V; the largest code that keeps 10% at 0.8 V
+   has not been measured.
+
+vref follower under a 50 µA source load
+   vref falls by 926 mV at ss_cold and by 809 mV at ss_hot (a probe run of the loop filter bench at
+   the sign-off corner). The class-A source is 22 units of the 2.5 µA mirror, 5.5 times ib_lf, which
+   is 47.5 µA at ss_cold (ib_lf 8.64 µA) and about 44 µA at ss_hot, under the bench's 50 µA. The
+   proposed mend is 28 units (56 µA at the lowest ib_lf of 8 µA, 15 µA and 27 µW more at tt), with
+   the sink and the offset checked again at every corner.

@@ -110,33 +110,6 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def settling(edges, t_step, t_final, t_stop, tolerance=TOLERANCE):
-    """Time from t_step until every ring period stays within tolerance of the mean period over
-    [t_final, t_stop], and that final frequency. The cycle that holds t_step counts as unsettled
-    only when it is out of tolerance."""
-    edges = np.asarray(edges, dtype=float)
-    periods = np.diff(edges)
-    starts, ends = edges[:-1], edges[1:]
-    final = periods[(starts >= t_final) & (ends <= t_stop)]
-    if final.size < 6:
-        raise ValueError(f"{final.size} ring periods in the final window, at least 6 needed")
-    final_period = float(np.mean(final))
-    half = final.size // 2
-    drift = abs(np.mean(final[half:]) - np.mean(final[:half])) / final_period
-    if drift > tolerance / 5:
-        raise ValueError(f"the ring period still drifts by {drift * 100:.2f}% across the final window")
-    after = (ends > t_step) & (ends <= t_stop)
-    if not np.any(after & (starts < t_final)):
-        raise ValueError("no ring period between the band edge and the final window")
-    outside = after & (np.abs(periods / final_period - 1) > tolerance)
-    if not np.any(outside):
-        return 0.0, 1 / final_period
-    last = float(np.max(ends[outside]))
-    if last > t_final:
-        raise ValueError("the ring period is still outside the tolerance in the final window")
-    return last - t_step, 1 / final_period
-
-
 def band_case(folder, corner, pair):
     band_a, band_b = pair
     second, stop, steps = BAND_RUNS.get(corner, BAND_RUN)
@@ -169,7 +142,7 @@ def band_steps(folder, corner, pair):
         t_edge = min(crossings)
         try:
             edges = measure.edge_times(t, data["diff"], 0.0)
-            settle, frequency = settling(edges, t_edge, end - FINAL_WINDOW, end)
+            settle, frequency = measure.settling(edges, t_edge, end - FINAL_WINDOW, end, TOLERANCE)
             step["settle_ns"] = settle * 1e9
             step["frequency_mhz"] = frequency / 1e6
         except ValueError as failure:

@@ -241,3 +241,30 @@ def step_agreement(errors, model, step):
     if step == 0:
         raise ValueError("step: zero")
     return float(100 * np.max(np.abs(errors - model)) / abs(step))
+
+
+def settling(edges, t_step, t_final, t_stop, tolerance=0.005):
+    """Time from t_step until every ring period stays within tolerance of the mean period over
+    [t_final, t_stop], and that final frequency. The cycle that holds t_step counts as unsettled
+    only when it is out of tolerance."""
+    edges = _times(edges, "edges", least=2)
+    periods = np.diff(edges)
+    starts, ends = edges[:-1], edges[1:]
+    final = periods[(starts >= t_final) & (ends <= t_stop)]
+    if final.size < 6:
+        raise ValueError(f"{final.size} ring periods in the final window, at least 6 needed")
+    final_period = float(np.mean(final))
+    half = final.size // 2
+    drift = abs(np.mean(final[half:]) - np.mean(final[:half])) / final_period
+    if drift > tolerance / 5:
+        raise ValueError(f"the ring period still drifts by {drift * 100:.2f}% across the final window")
+    after = (ends > t_step) & (ends <= t_stop)
+    if not np.any(after & (starts < t_final)):
+        raise ValueError("no ring period between the band edge and the final window")
+    outside = after & (np.abs(periods / final_period - 1) > tolerance)
+    if not np.any(outside):
+        return 0.0, 1 / final_period
+    last = float(np.max(ends[outside]))
+    if last > t_final:
+        raise ValueError("the ring period is still outside the tolerance in the final window")
+    return last - t_step, 1 / final_period

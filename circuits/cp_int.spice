@@ -120,8 +120,8 @@ xcvbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pf against the gate caps 
 * trim
 xmttail ttail ibias tts vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=36 ; 36 units trim the diode current from 81 to 106% of 144 units
 xmttsw tts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; closed copy of the code switches
-xmt1 vbp tbias ttail vss sky130_fd_pr__nfet_01v8 w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim into the diode, long for a wide linear range
-xmt2 vdd strim ttail vss sky130_fd_pr__nfet_01v8 w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim dumped, driven by the servo
+xmt1 vbp tbias ttail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim into the diode, long for a wide linear range, lvt for tail headroom at ss cold where tbias is 0.62 v
+xmt2 vdd strim ttail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim dumped, driven by the servo, matches xmt1
 xcst strim tbias sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pf servo integrator, referred to tbias so that power-up leaves the trim centred
 * servo
 xmstail stail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; four up units, so that the servo waits for the preset of the up gate

@@ -468,6 +468,11 @@ Integral pump at ss_cold
    tail headroom, for example with nfet_01v8_lvt trim devices, and to rerun the pump bench at every
    corner.
 
+   The trim pair has since been moved to nfet_01v8_lvt. That halves the miss without closing it: up is
+   7.7% under dn at code 33 (4.252 against 4.597 µA; make tb-cp at ss_cold, run after the table
+   above), the trim line still sits at 4 mV and the tail node at 10 mV, so the pair needs a gate
+   reference above tbias. The figures in the table above are those of the first trim pair.
+
 Proportional pump at code 63, 1.71 V with slow transistors
    At 0.8 V, the top of the block bench's sweep, the up current of code 63 falls to 49.8 µA at ss_cold
    (63.6 µA at 0.225 V) and to 72.8 µA at ss_hot_rc_low (82.1 µA), so up against dn reaches −28% and

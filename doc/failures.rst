@@ -92,6 +92,10 @@ Charge-run offset does not hold at ss_hot (open)
    and the bench judges the window by how far the error moves in one reference cycle (at most 5 ps)
    instead. The cause of the extra offset is not found.
 
+   Leakage into vint is not the cause: with the pumps idle and vint held from 0.3 to 0.7 V, the
+   current into the node (bias, both pumps, loop filter and ring gates, operating point) is under
+   3 pA at tt, ss_hot and ff_cold, worth 0.02 ps of offset against the integral pump's 2.7 µA.
+
 Lock at ss_hot with the refitted trim
    With the pump units grown and K = 1195 the settling run gave 47.7 ps at ss_hot, inside 50 ps only
    because the pumps' path offset of the time (−32 ps) cancelled part of the integral tail. After the
@@ -147,6 +151,13 @@ Integral device leaves the linear region at ss_cold (open)
    At ss, 1.71 V, −40 °C the integral device leaves its linear region near vint = 0.45 V, and at vhi band
    0 falls to 98 MHz (linear margin −973 mV). The window top lies above the load's threshold there. It
    needs a lower window or lower-threshold load devices, and is listed in signoff/pending.
+
+Slow band settling at ss_cold (open)
+   At ss, 1.71 V, −40 °C the ring took 669 ns to settle within 0.5% after a band step from 7 to 8 (band
+   settling bench, make crossings, schematic), against BAND_WAIT of 200 ns; at tt, ss_hot, ff_cold and
+   ff_hot the worst was 32.4 ns. The ring's output common mode relaxes with a time constant of some
+   250 ns there, while the bias lines stay flat. Lengthening BAND_WAIT to about 35 cycles would leave
+   0.3 µs of the 30 µs lock budget, so the mend belongs to the ring's repair at that corner.
 
 VCO bench
    The stand-in buffer copy of the first bench left its outputs floating (singular operating point), an
@@ -289,6 +300,18 @@ Trapezoidal ringing on probe currents
    In the supply-ramp runs the currents through the probe sources flipped sign at every time step, and
    the model bench found no settling time. Both ramp decks (pump bench, model bench) now use xmu = 0.49.
 
+Trim servo at its end at ss_cold (partly mended)
+   At ss, 1.71 V, −40 °C the integral pump's up current was 13% under dn at code 33 (3.996 against
+   4.597 µA, make crossings) and the PFD bench showed 116 ps of static offset. The trim pair's gates sit
+   at tbias, 0.62 V there, so the trim tail had 10 mV across it and the servo railed with its trim line
+   at 4 mV. The trim pair is now nfet_01v8_lvt: up is 7.7% under dn at code 33 (4.252 against
+   4.597 µA), 9.9% at code 1 and 6.8% at code 63 (make tb-cp, ss_cold), unchanged at ff_hot, and the
+   pump bench's rows still hold at tt, ss_hot and ff_cold with the supply-ramp start-up at 1.34, 1.81
+   and 1.10 µs. The trim tail is still starved at ss_cold; the pair needs a gate reference above
+   tbias. The proportional pump's up source runs out of headroom at code 63 near 0.8 V at 1.71 V with
+   slow transistors (−28.3% at ss_cold, −16.4% at ss, 125 °C, low res and cap); the loop does not reach
+   that case in lock (codes 33 to 44 at the slow corners, vprop near vref).
+
 Loop filter
 -----------
 
@@ -305,6 +328,12 @@ vref follower noise
    The follower's first-stage mirror (4/0.5 at 5 µA) gave 4.4 ps of the jitter estimate through vprop,
    mostly flicker. The mirror is now 4/4, and the first stage's tail is 20 µA against the mirror's white
    noise. That gives 2.0 ps, with 158 Ω at 10 MHz at tt and 360 Ω at ss_hot.
+
+vref source current at the slow corners (open)
+   The class-A source of the vref follower is 5.5 times ib_lf, 44 to 48 µA at ss_cold and ss_hot, so
+   vref fell by 0.8 to 0.9 V under the crossing bench's 50 µA source load (make crossings). The
+   proposed mend is 28 source units (15 µA and 27 µW more at tt), with the sink and offset rerun at
+   every corner.
 
 Dividers
 --------

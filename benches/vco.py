@@ -29,7 +29,7 @@ SWEEP_FINE = 0.1
 SWEEP_COARSE = 0.2
 DEVICE = "@m.xvco.xc0.xi{side}1.msky130_fd_pr__pfet_01v8[{name}]"
 SIDES = ("a", "b")
-OPERATING = ("vgs", "vds", "vth")
+OPERATING = ("vgs", "vds", "vth", "vdsat")
 COLUMNS = ["p0", "n0", "ring"] + [f"{name}_{side}" for side in SIDES for name in OPERATING]
 REGIONS = ("linear", "saturation", "cutoff")
 
@@ -205,12 +205,14 @@ def record(folder, name, vdd):
     result["swing"] = float(np.ptp(data["p0"][inside]))
     result["common"] = float((np.max(data["p0"][inside]) + np.min(data["p0"][inside])) / 2)
     weights = np.gradient(t)[inside]
-    margins, regions = [], []
+    margins, regions, saturation = [], [], []
     for side in SIDES:
-        region, margin = measure.load_regions(*(data[f"{name}_{side}"][inside] for name in OPERATING))
+        region, margin = measure.load_regions(*(data[f"{name}_{side}"][inside] for name in OPERATING[:3]))
         margins.append(margin)
+        saturation.append(measure.saturation_margin(data[f"vds_{side}"][inside], data[f"vdsat_{side}"][inside]))
         regions.append(region)
     result["margin"] = min(margins)
+    result["vdsat_margin"] = min(saturation)
     share = [float(np.sum(weights[regions[0] == index])) for index in range(3)]
     result["region"] = REGIONS[int(np.argmax(share))]
     return result
@@ -281,6 +283,9 @@ def main():
     margins = [results[f"tune_b{band}_v{len(levels) - 1}"].get("margin") for band in BANDS]
     if None not in margins:
         figures["linear_margin_mv"] = 1e3 * min(margins)
+    saturation = [results[f"tune_b{band}_v{len(levels) - 1}"].get("vdsat_margin") for band in BANDS]
+    if None not in saturation:
+        figures["vdsat_margin_mv"] = 1e3 * min(saturation)
 
     # band for 800 MHz, its gains and the proportional path
     centre = levels.index(middle)
@@ -340,7 +345,7 @@ def main():
         failures.append(f"stage gain read at {len(values)} of {len(gains)} points")
 
     for name in ("f_low_mhz", "f_high_mhz", "overlap_pct", "stage_gain", "regions", "linear_margin_mv",
-                 "kvi_mhz_per_v", "kvp_mhz_per_v"):
+                 "vdsat_margin_mv", "kvi_mhz_per_v", "kvp_mhz_per_v"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4g}")

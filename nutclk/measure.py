@@ -190,6 +190,15 @@ def load_regions(vgs, vds, vth):
     return regions, float(np.min(overdrive - source_drain))
 
 
+def saturation_margin(vds, vdsat):
+    """Smallest |Vdsat| - |Vds| of a device over its samples: how far it stays below the saturation
+    voltage that its model reports, which for a short channel lies below the overdrive."""
+    vds, vdsat = _series(vds, "vds"), _series(vdsat, "vdsat")
+    if len(vds) != len(vdsat):
+        raise ValueError("operating-point vectors of unequal length")
+    return float(np.min(np.abs(vdsat) - np.abs(vds)))
+
+
 def window_means(t, v, starts, stops):
     """Mean of v over each window [starts[k], stops[k]], by trapezoids with the ends interpolated."""
     t, v = _pair(t, v)

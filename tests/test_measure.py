@@ -274,3 +274,17 @@ def test_step_agreement_garbled():
         measure.step_agreement(model, model, 0.0)
     with pytest.raises(ValueError, match="not finite"):
         measure.step_agreement([500 * PS, np.nan, 1 * PS], model, 500 * PS)
+
+
+def test_saturation_margin_known_and_both_orders():
+    # vdsat 0.4 against source-drain 0.15 and 0.35: the smaller room, 0.05, in either order
+    assert measure.saturation_margin([-0.15, -0.35], [-0.4, -0.4]) == pytest.approx(0.05)
+    assert measure.saturation_margin([-0.35, -0.15], [-0.4, -0.4]) == pytest.approx(0.05)
+    assert measure.saturation_margin([0.5], [0.4]) == pytest.approx(-0.1)
+
+
+def test_saturation_margin_garbled():
+    with pytest.raises(ValueError):
+        measure.saturation_margin([0.1, 0.2], [0.4])
+    with pytest.raises(ValueError):
+        measure.saturation_margin([], [])

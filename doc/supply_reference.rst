@@ -7,9 +7,10 @@ by the source-gate voltages of its integral, proportional and band devices. Ever
 conductance is therefore held at a fixed drop below vdd, and each drop is made from a current that does
 not depend on the supply.
 
-This note describes attempt 1 at the ring's supply reference. It was built on transistors and is not
-part of the design, because of the results at the end of the note. The design review gives the
-independent review of the note, and the design failures give the attempt.
+This note describes two attempts at the ring's supply reference. Attempt 1 holds the drops and was built
+on transistors; it is not part of the design, because of its results below. Attempt 2 keeps attempt 1
+and adds a replica bias that sets the ring's swing from the integral device's threshold. The design
+review gives the independent review of attempt 1, and the design failures give both attempts.
 
 Design
 ------
@@ -144,3 +145,139 @@ the window top's source-gate voltage at 1.89 V drops from 1.207 to 1.154 V.
 make drift (tt): calibrated at 1.71 V and moved to 1.89 V, margin 59 MHz; 1.89 to 1.71 V, 42 MHz;
 −40 to 125 °C, −3 MHz (missed); 125 to −40 °C, 79 MHz. The first ring missed both supply cases by
 about 110 MHz and gave 950 MHz/V of pushing in band 4 at tt (ring and bias supply 50 mV up).
+
+Attempt 2: replica bias of the swing
+------------------------------------
+
+Attempt 1 fixed the source-gate voltage of every load device, but left the tail current fixed. The
+integral device at the top of the window then leaves its linear region wherever its threshold is high
+(ss, −40 °C) or its window top is low (ff_cold at 1.89 V). The device stays linear while the output's low
+level satisfies
+
+.. math::
+
+   V_{out,low} > v_{hi} + |V_{tp}|
+
+at the source-drain voltage that it has there. Attempt 2 sets the tail current so that this holds by a
+fixed overdrive δ at every corner, supply and temperature, as the published symmetric-load ring sets its
+tail from a replica of one half-cell. The swing then follows the PMOS threshold: small at slow and cold
+corners, large at fast and hot ones.
+
+Attempt 1's references stay: the bandgap bias, the window string hanging from vdd, Ci and Cp returned to
+vdd, the segment drive at about vdd − 1.02 V with lvt segment units, and the rail-to-rail tail switch
+complements. The window's source-gate voltages therefore still do not follow vdd.
+
+Parts
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - part
+     - circuit
+     - guards
+   * - replica cell
+     - A copy of the delay cell (the same subcircuit) with one input at vdd and the other at vss, so that
+       the whole tail current flows through one load. Its integral gates sit at a local vhi, its
+       proportional gates at a local vmid, and its band segments and band tail units hang on the ring's
+       own band lines, so that the replica follows the band code.
+     - The replica's conducting output is the ring's static low level at the window top, in every band.
+   * - swing reference
+     - Two stacked PMOS followers of the integral unit's kind (0.7/0.15 µm, eight units each at 1 µA a
+       unit), each in its own well with its body at its source. The upper gate is at the local vhi, the
+       lower gate at the local vmid. The reference is the upper source, vhi + |Vtp| + δ.
+     - The lower follower holds the upper one at a source-drain voltage of 0.23 to 0.30 V, near the
+       ring's swing. At a 1.4 V drop, DIBL (0.07 to 0.13 V/V here) would lower |Vtp| by 80 to 150 mV
+       and eat δ. Eight units cut the followers' flicker, which reaches the tail current as
+       δI/I = v/swing.
+   * - local window
+     - A copy of the loop filter's window string (26 res_high_po_2p85 units, l = 3.8 µm, from vdd) at a
+       105 µA mirror of ib_vco, with the same sink units at the same density. Taps at vdd − 1.154 V and
+       vdd − 1.327 V, each held by a MIM capacitor to vdd.
+     - The vco block has no vhi port. A mismatch ε between this tap and the filter's vhi lowers the
+       ring's margin by ε, so the copy uses the same resistor and sink units.
+   * - amplifier
+     - NMOS input pair (reference on the mirror's diode side, replica output on the other), lvt PMOS
+       mirror, and an lvt PMOS output device that feeds the 6 by 15 tail bias diode stack of the first
+       ring. The amplifier's output node carries the compensation capacitor (to vdd), and the stack's
+       node vbn a MIM capacitor (to vss) against the amplifier's noise and the tails' kick-back.
+     - The stack keeps vbn a low-impedance diode voltage with its large gate area, so the amplifier
+       only sets its current. The lvt mirror lifts the output node to about vdd − 0.6 V, which keeps
+       the input pair in saturation at ss, 1.71 V, −40 °C, where the inputs sit at about 1.52 V.
+   * - local bias
+     - ib_vco (40 µA, a mirror of the bandgap unit) into 16 NMOS diode units (2/1 µm, 2.5 µA a unit),
+       mirrored into the window copy, the amplifier tail, the followers' source and the segment drive.
+     - Every current of the block except the tail is supply-independent; the tail is set by the loop.
+
+The loop around the amplifier is: vbn, the replica's tail, the replica output (gain gm_tail/G_load,
+about 3 from the expected swing), back to the amplifier. With the replica output on the inverting input,
+a high replica output (too little tail current) raises the output device's current and vbn. The
+dominant pole is the amplifier's output node, the second the stack at vbn (about 25 MHz with 2 pF), the
+third the mirror node and the replica output (above 150 MHz). A unity-gain frequency of about 5 MHz is
+the aim, fast enough to follow a band step within the sequencer's band wait of 0.2 µs.
+
+A reference deck of the two followers alone (schematic, ideal window taps, outside CI) gives at 1 µA a
+unit the overdrive δ of the integral device at the window top, with its threshold taken at the
+source-drain voltage of the reference swing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, 1.71 V, −40 °C
+     - ff, 1.71 V, 125 °C
+   * - reference swing vdd − Vref (mV)
+     - 408
+     - 555
+     - 330
+     - 190
+     - 709
+   * - δ (mV)
+     - 65
+     - 73
+     - 54
+     - 59
+     - 101
+   * - upper follower's source-drain voltage (mV)
+     - 262
+     - 231
+     - 303
+     - 254
+     - 244
+
+Start-up and supply
+~~~~~~~~~~~~~~~~~~~
+
+With no tail current the replica output sits at vdd, above the reference, so the amplifier turns its
+output device on. The amplifier's own tail and the followers are mirrors of ib_vco, so the loop has no
+zero-current state of its own once the bandgap has started. A supply step moves the local taps with vdd
+through their capacitors, the reference with them, and the replica output with vdd through its loads.
+
+Open risks
+~~~~~~~~~~
+
+Each is measured, not assumed:
+
+- Stage gain. The swing at the window top becomes about 190 mV at ss, 1.71 V, −40 °C, and about half of
+  that at vlo. In weak inversion the gain is near the swing over 2nU_T, about 1.8 at vlo there. The
+  vco bench measures the gain at tt, ss_hot and ff_cold only.
+- Tail noise. The amplifier's and the followers' input noise reaches all four tails at once, as
+  δI/I = v/swing inside the loop's bandwidth. The vbn line's noise density is compared with the first
+  ring's stack by .noise, and the model bench gives the jitter estimate (9.29 ps at tt before the change,
+  against 10 ps).
+- Power. The swing at tt grows from about 0.2 V to about 0.4 V, so the tail current about doubles,
+  and the replica adds a fifth cell. The ring stood at 8.4 mW of the 20 mW at tt.
+- Dynamic swing. The replica gives the static low level. The ring's nodes do not settle fully at
+  800 MHz, which only raises the low level, but the tail node's movement may split the current
+  differently. The vco bench measures the margin over the cycle.
+- The integral gain and the band edges change with the swing, because the triode conductance of a load
+  falls as its source-drain voltage grows. Range, overlap, Kvi and the trim code are measured again.
+- Temperature drift. The swing grows with temperature, which slows a band at 125 °C; make drift measures
+  both temperature cases.
+- At ff, 1.71 V, 125 °C the swing of about 0.7 V exceeds the diode device's threshold (0.39 V), so the
+  diode conducts, as in the published load; the replica contains it.
+- Mismatch between the local window copy and the loop filter's string lowers δ one for one.

@@ -33,8 +33,8 @@ def main(folder):
         handle.write(f".include {kit.CELLS}\n")
         for block in BLOCKS:
             handle.write(open(os.path.join(ROOT, "circuits", block + ".spice")).read())
-    print("| case | calibrated at | band | vint (V) | moved to | window gives (MHz) | 800 MHz held |")
-    print("|---|---|---|---|---|---|---|")
+    print("| case | calibrated at | band | vint (V) | moved to | window gives (MHz) | margin (MHz) | 800 MHz held |")
+    print("|---|---|---|---|---|---|---|---|")
     for name, (vdd, temp), (later_vdd, later_temp) in CASES:
         run = os.path.join(folder, name)
         band, vint, _, _, _ = loop.preset(header(folder, vdd, temp), netlist, os.path.join(run, "calibrate"), vdd)
@@ -42,9 +42,10 @@ def main(folder):
         later = header(folder, later_vdd, later_temp)
         fast = loop.ring_frequency(later, netlist, os.path.join(run, "low"), later_vdd, band, low, middle)
         slow = loop.ring_frequency(later, netlist, os.path.join(run, "high"), later_vdd, band, high, middle)
-        held = "yes" if slow <= loop.F_TARGET <= fast else "no"
+        margin = min(fast - loop.F_TARGET, loop.F_TARGET - slow)
+        held = "yes" if margin >= 0 else "no"
         print(f"| {name} | {vdd} V, {temp} °C | {band} | {vint:.3f} | {later_vdd} V, {later_temp} °C "
-              f"| {slow / 1e6:.0f} to {fast / 1e6:.0f} | {held} |")
+              f"| {slow / 1e6:.0f} to {fast / 1e6:.0f} | {margin / 1e6:.0f} | {held} |", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,87 +1,42 @@
 .subckt loop_filter vint vprop vref force sel0 sel1 ibias vdd vss
 * integral capacitor
-xci1 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all
-xci2 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all
-xci3 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all
-xci4 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all
-xci5 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all
-xci6 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all
+xci1 vint vdd sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all, returned to vdd so that vint keeps its drop below vdd
+xci2 vint vdd sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all, returned to vdd so that vint keeps its drop below vdd
+xci3 vint vdd sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all, returned to vdd so that vint keeps its drop below vdd
+xci4 vint vdd sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all, returned to vdd so that vint keeps its drop below vdd
+xci5 vint vdd sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all, returned to vdd so that vint keeps its drop below vdd
+xci6 vint vdd sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all, returned to vdd so that vint keeps its drop below vdd
 * proportional branch
 xrp vprop vref vss sky130_fd_pr__res_high_po_0p69 l=24.36 ; 12 kohm at tt, wide for low flicker
-xcp vprop vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 ; 1.3 pf puts the ripple pole near 10 mhz
-* ladder
-xrl1 vss lad1 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl2 lad1 lad2 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl3 lad2 lad3 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl4 lad3 lad4 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl5 lad4 lad5 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl6 lad5 lad6 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl7 lad6 lad7 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl8 lad7 lad8 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl9 lad8 lad9 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl10 lad9 lad10 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl11 lad10 lad11 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl12 lad11 vlo vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl13 vlo lad13 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl14 lad13 lad14 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl15 lad14 lad15 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl16 lad15 lad16 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl17 lad16 lad17 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl18 lad17 lad18 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl19 lad18 vmid vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl20 vmid lad20 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl21 lad20 lad21 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl22 lad21 lad22 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl23 lad22 lad23 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl24 lad23 lad24 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl25 lad24 lad25 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl26 lad25 vhi vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl27 vhi lad27 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl28 lad27 lad28 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl29 lad28 lad29 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl30 lad29 lad30 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl31 lad30 lad31 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl32 lad31 lad32 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl33 lad32 lad33 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl34 lad33 lad34 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl35 lad34 lad35 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl36 lad35 lad36 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl37 lad36 lad37 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl38 lad37 lad38 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl39 lad38 lad39 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl40 lad39 lad40 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl41 lad40 lad41 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl42 lad41 lad42 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl43 lad42 lad43 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl44 lad43 lad44 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl45 lad44 lad45 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl46 lad45 lad46 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl47 lad46 lad47 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl48 lad47 lad48 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl49 lad48 lad49 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl50 lad49 lad50 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl51 lad50 lad51 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl52 lad51 lad52 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl53 lad52 lad53 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl54 lad53 lad54 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl55 lad54 lad55 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl56 lad55 lad56 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl57 lad56 lad57 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl58 lad57 lad58 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl59 lad58 lad59 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl60 lad59 lad60 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl61 lad60 lad61 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl62 lad61 lad62 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl63 lad62 lad63 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl64 lad63 lad64 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl65 lad64 lad65 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl66 lad65 lad66 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl67 lad66 lad67 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl68 lad67 lad68 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl69 lad68 lad69 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl70 lad69 lad70 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl71 lad70 lad71 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
-xrl72 lad71 vdd vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; ladder unit, 72 make 41 kohm
+xcp vprop vdd sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 ; 1.3 pf puts the ripple pole near 10 mhz, returned to vdd as ci
+* window string, fixed drops below vdd from a mirror of the bias unit
+xrw1 vdd win1 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw2 win1 win2 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw3 win2 win3 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw4 win3 win4 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw5 win4 win5 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw6 win5 win6 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw7 win6 win7 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw8 win7 win8 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw9 win8 win9 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw10 win9 win10 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw11 win10 win11 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw12 win11 win12 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw13 win12 win13 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw14 win13 win14 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw15 win14 win15 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw16 win15 win16 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw17 win16 win17 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw18 win17 win18 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw19 win18 win19 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw20 win19 vhi vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw21 vhi win21 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw22 win21 win22 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw23 win22 vmid vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw24 vmid win24 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw25 win24 win25 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xrw26 win25 vlo vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua
+xmwin vlo ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=42 ; 105 ua string sink, 2.5 ua a unit keeps vdsat near 0.1 v for vlo at 0.21 v
 * vref follower
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 ; diode, 2.5 ua a unit
 xmleg pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 ua into the pmos diode
@@ -148,72 +103,27 @@ cw_forceb forceb vss 3f
 cw_nlom nlom vss 1f
 cw_nhim nhim vss 1f
 cw_nmidm nmidm vss 1f
-cw_lad1 lad1 vss 1f
-cw_lad2 lad2 vss 1f
-cw_lad3 lad3 vss 1f
-cw_lad4 lad4 vss 1f
-cw_lad5 lad5 vss 1f
-cw_lad6 lad6 vss 1f
-cw_lad7 lad7 vss 1f
-cw_lad8 lad8 vss 1f
-cw_lad9 lad9 vss 1f
-cw_lad10 lad10 vss 1f
-cw_lad11 lad11 vss 1f
-cw_lad13 lad13 vss 1f
-cw_lad14 lad14 vss 1f
-cw_lad15 lad15 vss 1f
-cw_lad16 lad16 vss 1f
-cw_lad17 lad17 vss 1f
-cw_lad18 lad18 vss 1f
-cw_lad20 lad20 vss 1f
-cw_lad21 lad21 vss 1f
-cw_lad22 lad22 vss 1f
-cw_lad23 lad23 vss 1f
-cw_lad24 lad24 vss 1f
-cw_lad25 lad25 vss 1f
-cw_lad27 lad27 vss 1f
-cw_lad28 lad28 vss 1f
-cw_lad29 lad29 vss 1f
-cw_lad30 lad30 vss 1f
-cw_lad31 lad31 vss 1f
-cw_lad32 lad32 vss 1f
-cw_lad33 lad33 vss 1f
-cw_lad34 lad34 vss 1f
-cw_lad35 lad35 vss 1f
-cw_lad36 lad36 vss 1f
-cw_lad37 lad37 vss 1f
-cw_lad38 lad38 vss 1f
-cw_lad39 lad39 vss 1f
-cw_lad40 lad40 vss 1f
-cw_lad41 lad41 vss 1f
-cw_lad42 lad42 vss 1f
-cw_lad43 lad43 vss 1f
-cw_lad44 lad44 vss 1f
-cw_lad45 lad45 vss 1f
-cw_lad46 lad46 vss 1f
-cw_lad47 lad47 vss 1f
-cw_lad48 lad48 vss 1f
-cw_lad49 lad49 vss 1f
-cw_lad50 lad50 vss 1f
-cw_lad51 lad51 vss 1f
-cw_lad52 lad52 vss 1f
-cw_lad53 lad53 vss 1f
-cw_lad54 lad54 vss 1f
-cw_lad55 lad55 vss 1f
-cw_lad56 lad56 vss 1f
-cw_lad57 lad57 vss 1f
-cw_lad58 lad58 vss 1f
-cw_lad59 lad59 vss 1f
-cw_lad60 lad60 vss 1f
-cw_lad61 lad61 vss 1f
-cw_lad62 lad62 vss 1f
-cw_lad63 lad63 vss 1f
-cw_lad64 lad64 vss 1f
-cw_lad65 lad65 vss 1f
-cw_lad66 lad66 vss 1f
-cw_lad67 lad67 vss 1f
-cw_lad68 lad68 vss 1f
-cw_lad69 lad69 vss 1f
-cw_lad70 lad70 vss 1f
-cw_lad71 lad71 vss 1f
+cw_win1 win1 vss 1f
+cw_win2 win2 vss 1f
+cw_win3 win3 vss 1f
+cw_win4 win4 vss 1f
+cw_win5 win5 vss 1f
+cw_win6 win6 vss 1f
+cw_win7 win7 vss 1f
+cw_win8 win8 vss 1f
+cw_win9 win9 vss 1f
+cw_win10 win10 vss 1f
+cw_win11 win11 vss 1f
+cw_win12 win12 vss 1f
+cw_win13 win13 vss 1f
+cw_win14 win14 vss 1f
+cw_win15 win15 vss 1f
+cw_win16 win16 vss 1f
+cw_win17 win17 vss 1f
+cw_win18 win18 vss 1f
+cw_win19 win19 vss 1f
+cw_win21 win21 vss 1f
+cw_win22 win22 vss 1f
+cw_win24 win24 vss 1f
+cw_win25 win25 vss 1f
 .ends

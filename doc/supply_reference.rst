@@ -281,3 +281,72 @@ Each is measured, not assumed:
 - At ff, 1.71 V, 125 °C the swing of about 0.7 V exceeds the diode device's threshold (0.39 V), so the
   diode conducts, as in the published load; the replica contains it.
 - Mismatch between the local window copy and the loop filter's string lowers δ one for one.
+
+As built
+~~~~~~~~
+
+The block vco_swing in the ring's file holds the local bias, the window copy, the swing reference, the
+replica and the amplifier. Five changes were made on transistors before the results below, each for a
+measured fault:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - change
+     - fault it mends
+     - run
+   * - Replica integral gates on vint, not on the local vhi. The target still comes from the local
+       vhi, so the swing is that of the window top at every vint, and the margin at vint is
+       vhi − vint + δ.
+     - With the tail set at vhi, the swing at vlo fell to about 150 mV at tt, −40 °C, and the buffers
+       stopped toggling (make drift, band 6 at vlo: clk0 held at 1.8 V).
+     - ring deck of make drift at tt, −40 °C, band 6, vlo: clk0 toggles, 920 MHz, 258 mV swing
+   * - Target 112 mV under the reference (2.5 µA in 40 kΩ of res_high_po), a ratio of the bandgap.
+     - The ring's low level at 800 MHz sits 60 to 110 mV above the replica's static one, so the first
+       build ran a swing of 154 mV at tt, −40 °C, band 7, and the buffers stopped.
+     - same ring deck, band 7 at vmid: 212 mV swing, buffers toggle
+   * - 1 MΩ and 2 pF (to vdd) between each local tap and the gates it feeds, and between the target
+       and the amplifier.
+     - The taps carry the bias current's relative noise times their 1.15 V drop, which reaches the tail
+       as that noise over the swing: vbn's noise at 100 kHz was 10 times the first ring's.
+     - .noise of vbn at tt, band 5, vmid (table below)
+   * - 5.4 pF on the amplifier output, 0.8 pF on vbn.
+     - With 1.8 pF on each, a band step from 4 to 12 rang at 22 MHz.
+     - band step at tt: no ringing; the error settles with the segment drive's own recovery
+   * - Stage gain bench: the common mode of the balanced ring comes from a cell with its outputs tied
+       to its own inputs, which reaches the same operating point, instead of a second ring.
+     - The gain deck with a full ring and a second bias took 3.8 min at tt (bandgap op in gmin stepping).
+     - same gains at all 48 points (2.36414 at the smallest), 1.5 min
+
+The vbn line's noise density, .noise at tt, band 5, vint = vprop = vmid, schematic, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - frequency
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - 3 MHz
+     - 10 MHz
+     - rms, 10 kHz to 25 MHz
+   * - first ring, 6 by 15 diode stack (nV/√Hz, µV)
+     - 85
+     - 34
+     - 20
+     - 18
+     - 18
+     - 82
+   * - attempt 2 (nV/√Hz, µV)
+     - 885
+     - 212
+     - 82
+     - 43
+     - 18
+     - 206
+
+Below 1 MHz the bandgap's amplifier mirror, the local bias diode and the segment drive's sink dominate.
+The segment drive's part is the loop's response to the drive's noise on the replica's segments, which
+acts on the ring's segments as well; it was there in attempt 1 without the replica. The loop model's
+jitter estimate is the judge of the sum.

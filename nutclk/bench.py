@@ -12,6 +12,10 @@ def environment(bench):
             float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
 
 
+WINDOW_DROPS = (1.5, 1.5 * 23 / 26, 1.5 * 20 / 26)
+
+
 def window(vdd):
-    """Ladder taps vlo, vmid and vhi of the loop filter, in volts."""
-    return vdd / 6, 0.264 * vdd, 0.361 * vdd
+    """Taps vlo, vmid and vhi of the loop filter's window string, in volts. The string hangs
+    from vdd and carries a supply-independent current, so each tap sits a fixed drop below vdd."""
+    return tuple(vdd - drop for drop in WINDOW_DROPS)

@@ -16,7 +16,7 @@ xdbuf0 bbuf0 bbuf0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 vforce_a fa 0 0
 vsel0_a s0a 0 0
 vsel1_a s1a 0 0
-vint_a vinta 0 {0.264*vdd}
+vint_a vinta 0 {vdd-1.327}
 iprop_a 0 vpropa dc 0
 iref_a 0 vrefa dc 0 ac 1
 xa vinta vpropa vrefa fa s0a s1a iba vdd_lf 0 loop_filter
@@ -36,31 +36,31 @@ xbf fcs 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
 xb0 s0cs 0 0 vdd vdd s0c sky130_fd_sc_hd__buf_2
 xb1 s1cs 0 0 vdd vdd s1c sky130_fd_sc_hd__buf_2
 xc vintc vpropc vrefc fc s0c s1c ibc vdd 0 loop_filter
-.ic v(vintc)={0.361*vdd}
+.ic v(vintc)={vdd-1.154}
 
 .control
 set num_threads=1
-save all @r.xa.xrl72.x0.rbody[i]
+save all @r.xa.xrw1.x0.rbody[i]
 op
 let vs = v(vdd)
 let lo = v(xa.vlo)
 let md = v(xa.vmid)
 let hi = v(xa.vhi)
-let rlo = lo / vs
-let rmd = md / vs
-let rhi = hi / vs
+let dlo = vs - lo
+let dmd = vs - md
+let dhi = vs - hi
 let off = (v(vrefa) - md) * 1e3
-let ilad = abs(@r.xa.xrl72.x0.rbody[i]) * 1e6
+let ilad = abs(@r.xa.xrw1.x0.rbody[i]) * 1e6
 let pwr = -i(vlog) * vs * 1e6
 let vbias = v(iba)
 echo "lf_vlo_v = $&lo"
 echo "lf_vmid_v = $&md"
 echo "lf_vhi_v = $&hi"
-echo "lf_vlo_ratio = $&rlo"
-echo "lf_vmid_ratio = $&rmd"
-echo "lf_vhi_ratio = $&rhi"
+echo "lf_vlo_drop_v = $&dlo"
+echo "lf_vmid_drop_v = $&dmd"
+echo "lf_vhi_drop_v = $&dhi"
 echo "lf_vref_offset_mv = $&off"
-echo "lf_ladder_ua = $&ilad"
+echo "lf_string_ua = $&ilad"
 echo "lf_power_uw = $&pwr"
 echo "lf_ibias_v = $&vbias"
 set vs = "$&vs"
@@ -137,12 +137,12 @@ alter iint_b dc = 0
 
 * open force switch leakage onto vint, worst tap against the window ends
 alter vsel0_a dc = $vs
-dc vint_a 0.25 0.7 0.05
+dc vint_a 0.15 0.8 0.05
 let leak = abs(i(vint_a)) * 1e12
 meas dc lf_force_leak_sel01_pa max leak
 alter vsel0_a dc = 0
 alter vsel1_a dc = $vs
-dc vint_a 0.25 0.7 0.05
+dc vint_a 0.15 0.8 0.05
 let leak = abs(i(vint_a)) * 1e12
 meas dc lf_force_leak_sel10_pa max leak
 

@@ -5,8 +5,8 @@ vco with buffers and bias, one band, vint and vprop at vmid
 .param band=4
 vsupply vdd 0 {vdd}
 vring vdd_ring 0 {vdd}
-vint vint 0 {0.264*vdd}
-vprop vprop 0 {0.264*vdd}
+vint vint 0 {vdd-1.327}
+vprop vprop 0 {vdd-1.327}
 vb0 b0 0 {vdd*(band%2)}
 vb1 b1 0 {vdd*(floor(band/2)%2)}
 vb2 b2 0 {vdd*(floor(band/4)%2)}

@@ -35,21 +35,21 @@ xpa1 outp vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 p
 xpa2 outp vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 2 of 4, equal to the integral units
 xpa3 outp vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 3 of 4, equal to the integral units
 xpa4 outp vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 4 of 4, equal to the integral units
-xb0a1 outp g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 0 load, unit 1 of 1, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb1a1 outp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 1 of 2, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb1a2 outp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 2 of 2, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2a1 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 1 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2a2 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 2 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2a3 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 3 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2a4 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 4 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a1 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 1 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a2 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 2 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a3 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 3 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a4 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 4 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a5 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 5 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a6 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 6 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a7 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 7 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3a8 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 8 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
+xb0a1 outp g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 0 load, unit 1 of 1, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb1a1 outp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 1 of 2, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb1a2 outp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 2 of 2, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb2a1 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 1 of 4, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb2a2 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 2 of 4, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb2a3 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 3 of 4, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb2a4 outp g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 4 of 4, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3a1 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 1 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3a2 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 2 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3a3 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 3 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3a4 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 4 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3a5 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 5 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3a6 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 6 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3a7 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 7 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3a8 outp g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 8 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
 * load outn
 xdb outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; diode of the symmetric load, as wide as one control; below its threshold at the 0.15 to 0.25 v swing, so it carries no current
 xib1 outn vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; integral control, unit 1 of 4, narrow for a lower threshold at ff_cold
@@ -60,21 +60,21 @@ xpb1 outn vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 p
 xpb2 outn vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 2 of 4, equal to the integral units
 xpb3 outn vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 3 of 4, equal to the integral units
 xpb4 outn vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; proportional control, unit 4 of 4, equal to the integral units
-xb0b1 outn g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 0 load, unit 1 of 1, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb1b1 outn g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 1 of 2, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb1b2 outn g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 2 of 2, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2b1 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 1 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2b2 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 2 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2b3 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 3 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb2b4 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 4 of 4, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b1 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 1 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b2 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 2 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b3 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 3 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b4 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 4 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b5 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 5 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b6 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 6 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b7 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 7 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
-xb3b8 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 8 of 8, lvt near its zero-temperature point at the 1 v drive, as wide as the conductance of a full-rail unit asks
+xb0b1 outn g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 0 load, unit 1 of 1, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb1b1 outn g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 1 of 2, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb1b2 outn g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 1 load, unit 2 of 2, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb2b1 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 1 of 4, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb2b2 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 2 of 4, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb2b3 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 3 of 4, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb2b4 outn g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 2 load, unit 4 of 4, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3b1 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 1 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3b2 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 2 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3b3 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 3 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3b4 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 4 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3b5 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 5 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3b6 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 6 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3b7 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 7 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
+xb3b8 outn g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.37 l=0.35 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; band bit 3 load, unit 8 of 8, lvt past its zero-temperature point at the 1.2 v drive, so that the segments slow the ring as it warms
 cw_tail tail vss 3f
 .ends vco_cell
 
@@ -113,9 +113,9 @@ cw_nb3 nb3 vss 2f
 .subckt vco_drive ibias von vdd vss
 * segment drive, a fixed drop below vdd from a copy of the bandgap unit
 xdon von ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 ; 10 ua sink, four local bias units
-xron1 vdd ron1 vss sky130_fd_pr__res_high_po_0p69 l=70.4 ; 1.02 v drop at 10 ua in three units, same kind as the bias resistors so the drop is a ratio of the bandgap
-xron2 ron1 ron2 vss sky130_fd_pr__res_high_po_0p69 l=70.4 ; drop unit
-xron3 ron2 von vss sky130_fd_pr__res_high_po_0p69 l=70.4 ; drop unit
+xron1 vdd ron1 vss sky130_fd_pr__res_high_po_0p69 l=82.8 ; 1.2 v drop at 10 ua in three units, same kind as the bias resistors so the drop is a ratio of the bandgap
+xron2 ron1 ron2 vss sky130_fd_pr__res_high_po_0p69 l=82.8 ; drop unit
+xron3 ron2 von vss sky130_fd_pr__res_high_po_0p69 l=82.8 ; drop unit
 xcon von vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pf holds the segment gates' drop against ring coupling and supply steps
 cw_ron1 ron1 vss 2f
 cw_ron2 ron2 vss 2f
@@ -154,25 +154,23 @@ xrw25 lw24 lw25 vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 
 xrw26 lw25 llo vss sky130_fd_pr__res_high_po_2p85 l=3.8 ; string unit, 26 make 1.5 v at 105 ua as in the loop filter
 xmw llo ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=42 ; 105 ua string sink at the loop filter's density
 * the taps carry the bias current's relative noise times their 1.15 v drop, which reaches the tail
-* as that noise over the swing, so each feeds gates only through a 2 us filter returned to vdd
-xrfhi lhi fhi vss sky130_fd_pr__res_xhigh_po_0p35 l=175 ; about 1 mohm, no dc current
-xcfhi fhi vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pf, pole near 80 khz, under the loop bandwidth
-xrfmid lmid fmid vss sky130_fd_pr__res_xhigh_po_0p35 l=175 ; about 1 mohm, no dc current
-xcfmid fmid vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pf
+* as that noise over the swing; vhi's path is filtered at the target below, vmid's here
+xrfmid lmid fmid vss sky130_fd_pr__res_xhigh_po_0p35 l=175 ; about 1.3 mohm, no dc current
+xcfmid fmid vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pf to vdd, pole near 60 khz, under the loop bandwidth
 
 * swing reference, vhi + |vtp| + delta
 xfn fd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 ; 10 ua into the pmos diode
 xfd fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 ; pmos diode, 2 ua a unit
 xfs vswing fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 ; 10 ua, of which 7.5 ua through the followers, about 1 ua a unit, sets delta near 60 mv
-xf1 fx fhi vswing vswing sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8 ; upper follower, integral unit kind, own well; eight units against flicker
-xf2 vss fmid fx fx sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8 ; lower follower holds the upper one's vsd near the ring's swing, where its dibl is the integral device's
+xf1 fx lhi vswing vswing sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8 ; upper follower, integral unit kind, own well; eight units against flicker
+xf2 vss lmid fx fx sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8 ; lower follower holds the upper one's vsd near the ring's swing, where its dibl is the integral device's
 
 * the ring's low level at 800 mhz sits 60 to 110 mv above the replica's static one, so the target is
 * put a fixed 100 mv under the reference, which widens the swing for the buffers at cold corners
 xrof vswing vtarget vss sky130_fd_pr__res_high_po_0p69 l=87 ; 40 kohm at 2.5 ua, a ratio of the bandgap like the window drops
 xsof vtarget ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 ua, one local bias unit
-xrft vtarget ftarget vss sky130_fd_pr__res_xhigh_po_0p35 l=175 ; about 1 mohm into a gate, filters the followers' and the offset's noise
-xcft ftarget vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pf, pole near 80 khz, outside the swing loop
+xrft vtarget ftarget vss sky130_fd_pr__res_xhigh_po_0p35 l=175 ; about 1.3 mohm into a gate, filters the taps', the followers' and the offset's noise
+xcft ftarget vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pf to vdd, pole near 60 khz, outside the swing loop
 
 * replica cell, one side conducting, integral gates on vint so that the swing stays that of the window
 * top over the whole window and the buffers keep their input at vlo
@@ -224,7 +222,6 @@ cw_lw24 lw24 vss 1f
 cw_lw25 lw25 vss 1f
 cw_lhi lhi vss 2f
 cw_lmid lmid vss 2f
-cw_fhi fhi vss 2f
 cw_fmid fmid vss 2f
 cw_llo llo vss 2f
 cw_fd fd vss 2f

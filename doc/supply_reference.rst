@@ -7,10 +7,12 @@ by the source-gate voltages of its integral, proportional and band devices. Ever
 conductance is therefore held at a fixed drop below vdd, and each drop is made from a current that does
 not depend on the supply.
 
-This note describes two attempts at the ring's supply reference. Attempt 1 holds the drops and was built
-on transistors; it is not part of the design, because of its results below. Attempt 2 keeps attempt 1
-and adds a replica bias that sets the ring's swing from the integral device's threshold. The design
-review gives the independent review of attempt 1, and the design failures give both attempts.
+This note describes three attempts at the ring's supply reference. Attempt 1 holds the drops and was
+built on transistors; it is not part of the design, because of its results below. Attempt 2 keeps
+attempt 1 and adds a replica bias that sets the ring's swing from the integral device's threshold.
+Attempt 3 is attempt 2 with the segment drive raised from 1.02 to 1.2 V, and is the one that meets the
+ring's rows. The design review gives the independent review of attempt 1, and the design failures give
+all three attempts.
 
 Design
 ------
@@ -350,3 +352,226 @@ Below 1 MHz the bandgap's amplifier mirror, the local bias diode and the segment
 The segment drive's part is the loop's response to the drive's noise on the replica's segments, which
 acts on the ring's segments as well; it was there in attempt 1 without the replica. The loop model's
 jitter estimate is the judge of the sum.
+
+Results of attempt 2
+~~~~~~~~~~~~~~~~~~~~
+
+Schematic. vco bench at tt through signoff sim, at ss_hot and ff_cold through the same command bench
+with the kit header and cells that signoff writes, and make drift at tt. CPU time is the bench's own
+(summary.json).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band 0 at vhi, band 15 at vlo (MHz)
+     - 409.7, 1456
+     - 371.4, 1144
+     - 463.5, 1871
+   * - smallest band overlap (%)
+     - 59.5
+     - 58.2
+     - 58.6
+   * - smallest stage gain
+     - 3.55
+     - 3.47
+     - 3.60
+   * - load regions that oscillate (band 8)
+     - 3
+     - 3
+     - 3
+   * - linear margin at vhi (mV)
+     - 122.9
+     - 200.9
+     - 79.7
+   * - Kvi, Kvp in the 800 MHz band (MHz/V)
+     - −454, −466
+     - −313, −323
+     - −624, −649
+   * - band for 800 MHz, ring power there (mW)
+     - 5, 5.00
+     - 8, 5.99
+     - 2, 4.01
+   * - supply pushing of the 800 MHz band at vmid (MHz/V)
+     - 99.8
+     - 92.0
+     - 74.0
+   * - drift margin at the supply extremes (MHz)
+     - 58.1
+     - 36.6
+     - 45.1
+   * - linear margin at ss, 1.71 V, −40 °C, bands 0 and 15 (mV)
+     - 50.5
+     - 49.2
+     - 51.8
+   * - bench CPU time (min)
+     - 20.2
+     - 17.7
+     - 22.6
+
+make drift (tt): calibrated at 1.71 V and moved to 1.89 V, margin 58 MHz; 1.89 to 1.71 V, 74 MHz;
+−40 to 125 °C, 26 MHz; 125 to −40 °C, −4 MHz (missed: band 4 chosen at 125 °C spans 615 to 796 MHz at
+−40 °C). Band 0 at ss, 1.71 V, −40 °C and vhi runs at 248 MHz and keeps its linear margin.
+
+Attempt 2 meets every vco row at the three corners, both supply drift cases and the slow-cold margin,
+and misses the 125 to −40 °C drift case by 4 MHz. The swing now follows the PMOS threshold, so the ring
+at fixed controls runs 9% faster at 125 °C than at −40 °C (band 4 at vmid, tt, without buffers: 795,
+841 and 866 MHz at −40, 27 and 125 °C), where the first ring's fixed tail current kept it flatter. The
+bench's CPU time grew from about 10 minutes to 18 to 23 minutes a corner: the replica and the swing
+block add a fifth of the ring's devices, every operating point of the bandgap falls back on gmin
+stepping, and the supply and slow-cold runs add about 2 minutes. It is not adopted.
+
+Attempt 3: segment drive at 1.2 V
+---------------------------------
+
+The one change is the segment drive's drop, from 1.02 to 1.2 V (three res_high_po units of l = 82.8 µm
+at 10 µA). Lvt segment units at 1.2 V are past their zero-temperature point, so they lose conductance as
+they warm and offset the replica's swing, which grows with temperature. At tt without buffers, band 4 at
+vmid ran 795, 841 and 866 MHz at −40, 27 and 125 °C with the 1.02 V drive, and 922, 944 and 944 MHz with
+1.2 V; band 3, the 800 MHz band at 1.2 V, runs 820 and 862 MHz at −40 and 125 °C. The segments are
+stronger, so the band step grows from about 63 to about 85 MHz at tt and the 800 MHz band moves down
+by one or two codes. Band 0 has no segment on and keeps its frequency.
+
+While attempt 3 was measured, two start-up faults of the swing reference were found and mended; neither
+changes an operating point, so the bench figures below stand. The lower follower's gate sat on the
+filtered vmid, which starts at vdd, so the reference stayed near vdd for several microseconds after the
+bias came up; the lower follower now takes vmid unfiltered, and vhi's filter was dropped because the
+target's filter covers that path. After a 1 µs supply ramp at tt the bias is within 1% at 1.53 µs and the
+target then settles with the target filter's 2.7 µs time constant.
+
+Results of attempt 3
+~~~~~~~~~~~~~~~~~~~~
+
+Schematic, runs as for attempt 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band 0 at vhi, band 15 at vlo (MHz)
+     - 409.7, 1756
+     - 371.4, 1344
+     - 463.6, 2292
+   * - smallest band overlap (%)
+     - 44.6
+     - 44.5
+     - 42.8
+   * - smallest stage gain
+     - 3.50
+     - 3.46
+     - 3.50
+   * - load regions that oscillate (band 8)
+     - 3
+     - 3
+     - 3
+   * - linear margin at vhi (mV)
+     - 112.7
+     - 191.0
+     - 70.1
+   * - Kvi, Kvp in the 800 MHz band (MHz/V)
+     - −461, −471
+     - −317, −325
+     - −624, −632
+   * - band for 800 MHz, ring power there (mW)
+     - 3, 4.70
+     - 6, 6.12
+     - 2, 4.42
+   * - supply pushing of the 800 MHz band at vmid (MHz/V)
+     - 88.7
+     - 98.2
+     - 97.6
+   * - drift margin at the supply extremes (MHz)
+     - 29.6
+     - 35.6
+     - 100.4
+   * - linear margin at ss, 1.71 V, −40 °C, bands 0 and 15 (mV)
+     - 40.8
+     - 40.1
+     - 41.3
+   * - bench CPU time (min)
+     - 17.7
+     - 14.7
+     - 21.8
+
+make drift (tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - band
+     - window at the other end (MHz)
+     - margin (MHz)
+   * - calibrated at 1.71 V, moved to 1.89 V
+     - 4
+     - 775 to 934
+     - 25
+   * - calibrated at 1.89 V, moved to 1.71 V
+     - 3
+     - 672 to 830
+     - 30
+   * - calibrated at −40 °C, moved to 125 °C
+     - 4
+     - 788 to 920
+     - 12
+   * - calibrated at 125 °C, moved to −40 °C
+     - 3
+     - 637 to 820
+     - 20
+
+Attempt 3 meets every vco row at tt, ss_hot and ff_cold, the supply drift row and the slow-cold linear
+row, and holds all four drift cases of make drift.
+
+After a 1 µs supply ramp at tt (ring cells static, band 4), vbn is within 1% of its final value 9.5 µs
+after the ramp, set by the target filter. A band step from 4 to 12 then settles vbn within 1% in 218 ns
+and the replica within 4 mV of the target in 297 ns; both follow the segment drive, whose node jumps
+166 mV when the 64 gates of bit 3 switch and recovers with its own 0.1 µs time constant.
+
+The loop, on attempt 3 at tt (signoff sim, model bench, schematic; the circuit before the two start-up
+mends, which leave every operating point as it was):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - attempt 3
+     - the first ring
+   * - trim code at N = 12 to 16
+     - 15 to 21
+     - inside 1 to 63
+   * - closed-loop bandwidth (MHz)
+     - 1.92 to 2.06
+     - inside 1.5 to 2.5
+   * - jitter peaking (dB)
+     - 0.66
+     - at most 1.5
+   * - lock from reset (µs)
+     - 26.7
+     - at most 30
+   * - jitter estimate, 10 kHz to 25 MHz (ps)
+     - 82.5
+     - 9.29
+   * - of which ring, vprop (ps)
+     - 53.3, 63.0
+     -
+   * - ring phase noise at 1 MHz (dBc/Hz), flicker corner (kHz)
+     - −74.2, 534
+     - −91.3, 130
+
+The pump bench at tt gives an integral pump start-up of 2.07 µs against 2 µs (1.65 µs on the first ring),
+because the bandgap bias of attempt 1 comes up about 0.5 µs after the supply ramp.
+
+Attempt 3 is not adopted: its jitter estimate is eight times the limit. Both large parts come from
+attempt 1's drops, which carry the bias current's relative noise times their size. The vref follower
+follows vmid, 1.327 V below vdd, so that noise reaches vprop, where the first ring's ratio ladder had
+only resistor noise. The segment drive puts 1.2 V times that noise on every segment gate, and at 1 MHz
+the largest ring contributors are the drive's sink, the bandgap amplifier's mirror and branch devices,
+and the swing block's bias diode. The mend is to filter every drop before it reaches a gate that sets
+the frequency (the vref follower's input, and the segment drive through a buffer from a filtered
+reference, since the drive must also absorb the band lines' charge) and to cut the bandgap's flicker.

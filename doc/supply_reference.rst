@@ -321,7 +321,8 @@ measured fault:
      - The gain deck with a full ring and a second bias took 3.8 min at tt (bandgap op in gmin stepping).
      - same gains at all 48 points (2.36414 at the smallest), 1.5 min
 
-The vbn line's noise density, .noise at tt, band 5, vint = vprop = vmid, schematic, outside CI:
+The vbn line's noise density, .noise at tt, band 5, vint = vprop = vmid, schematic, outside CI, on the
+circuit as committed with attempt 3 (its filters are those of the table above, less vhi's):
 
 .. list-table::
    :header-rows: 1
@@ -340,13 +341,13 @@ The vbn line's noise density, .noise at tt, band 5, vint = vprop = vmid, schemat
      - 18
      - 18
      - 82
-   * - attempt 2 (nV/√Hz, µV)
-     - 885
-     - 212
-     - 82
+   * - replica bias (nV/√Hz, µV)
+     - 803
+     - 231
+     - 85
      - 43
      - 18
-     - 206
+     - 207
 
 Below 1 MHz the bandgap's amplifier mirror, the local bias diode and the segment drive's sink dominate.
 The segment drive's part is the loop's response to the drive's noise on the replica's segments, which

@@ -576,3 +576,6 @@ the largest ring contributors are the drive's sink, the bandgap amplifier's mirr
 and the swing block's bias diode. The mend is to filter every drop before it reaches a gate that sets
 the frequency (the vref follower's input, and the segment drive through a buffer from a filtered
 reference, since the drive must also absorb the band lines' charge) and to cut the bandgap's flicker.
+A model bench run at tt outside CI (schematic) with 1.3 MΩ and 2 pF to vdd at the vref follower's input
+cut vprop's part from 63.0 to 10.2 ps and left the ring's 53.3 ps, 54.3 ps in all; that filter is not
+in the committed loop filter.

@@ -264,18 +264,22 @@ bench and the waveforms of a loop run at tt, with some block runs repeated at ss
      - serious
      - Ring swing 0.15 to 0.25 V, so the load's diode device never conducts and the load is a triode
        conductance referred to vss: the ring follows VDD at about 950 MHz/V in the 800 MHz band.
-     - Attempt 1 (supply reference design note): bandgap bias, window string from vdd, segment drive at
-       a fixed drop below vdd, filter capacitors to vdd. Pushing fell to 66 to 104 MHz/V and both
-       supply drift cases held, but the ff_cold linear margin fell to −3.1 mV and the −40 to 125 °C
-       drift case missed by 3 MHz, so it is not adopted.
-     - vco bench (pushing, drift rows) on the attempt; make drift. Pending: drift_supply.
+     - Three attempts (supply reference design note). Attempt 1: bandgap bias, window string from vdd,
+       segment drive at a fixed drop below vdd, filter capacitors to vdd; pushing 66 to 104 MHz/V and
+       both supply cases held, but the ff_cold linear margin fell to −3.1 mV and one temperature case
+       missed by 3 MHz. Attempt 2 added a replica swing bias and missed one temperature case by 4 MHz.
+       Attempt 3 (segment drive at 1.2 V) held all four drift cases, but its loop's jitter estimate
+       rose to 82.5 ps through the noise of the bias-current drops. None is adopted.
+     - vco bench (pushing, drift margin) and make drift on each attempt; model bench at tt on attempt 3.
+       Pending: drift_supply, with attempt 3's figures.
    * - 3
      - serious
      - ss, 1.71 V, −40 °C: the integral device leaves its linear region above vint of about 0.45 V and
        band 0 collapses below its window.
-     - Not mended. A fixed drop below vdd leaves the margin at −750 mV (attempt 1); the mend needs an
-       overdrive that follows the PMOS threshold or lower-threshold control devices.
-     - vco bench at that corner on attempt 1. Pending: slow_cold_linear.
+     - Not mended in the design. A fixed drop below vdd left the margin at −750 mV (attempt 1); the
+       replica swing bias of attempts 2 and 3 holds it at 49 and 40 mV, but attempt 3 is not adopted
+       for its jitter estimate.
+     - vco bench at that corner on each attempt. Pending: slow_cold_linear, with attempt 3's figure.
    * - 4
      - serious
      - ss_hot: the trim code clamps at 63 where the law asks for 87, so the bandwidth falls to about
@@ -390,3 +394,89 @@ references").
        source-gate voltage does; the load current changes 1.5 to 4.3 times from −40 to 125 °C.
      - Text corrected; make drift's temperature cases are the check.
      - make drift on attempt 1
+
+Review of attempt 2 of the supply reference
+-------------------------------------------
+
+The design note "Supply reference of the ring", with attempt 2 proposed and not yet built, was given
+with the specification alone to a reviewer who had no part in it, while attempt 2 was being built. The
+reviewer checked cases with small decks of kit devices and a stand-in load of its own (one integral, one
+proportional and one diode unit with 0 to 8 lvt segments), so its figures are those of that stand-in,
+not of the ring. The builder did not see the findings; the last column says which run of attempts 2
+and 3 bears on each. Attempts 2 and 3 are not adopted (design failures, "Replica swing bias" and
+"Segment drive at 1.2 V").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - The linear test uses the threshold, but a 0.15 µm unit saturates at its model's vdsat, below
+       Vsg − |Vt| (tt 399 against 499 mV); the swing the replica sets is past vdsat at tt (−17 mV),
+       ff, 1.89 V, −40 °C (−66 mV) and ff, 1.71 V, 125 °C (−167 mV).
+     - Judge the margin against vdsat as well. The vco bench now prints vdsat_margin_mv beside the
+       threshold margin (91.35 mV on the first ring at tt, vco bench run outside CI).
+     - vco bench figure vdsat_margin_mv (printed, no row); not run on the attempts
+   * - 2
+     - serious
+     - Mismatch eats δ: the local window copy against the filter's string, σ of at least 25 mV, and
+       the followers against the integral units, 11.2 mV σ (60 samples, tt_mm), against δ of 53 mV at
+       ff, 1.89 V, −40 °C.
+     - Drive the followers from the filter's own vhi through a port, and size δ to 3σ of the rest.
+     - not run: no mismatch run of the attempts
+   * - 3
+     - serious
+     - At ss, 1.71 V, −40 °C a tail set at vhi leaves 77 mV of swing in band 0 at vlo, where the stage
+       gain cannot reach √2.
+     - Drive the replica's integral gates from vint, or clamp the least swing.
+     - attempt 2 as built: the replica's integral gates moved to vint after the buffers stopped at
+       tt, −40 °C, vlo; stage gain 3.46 or more at the three corners (not run at that corner)
+   * - 4
+     - moderate
+     - A swing of 77 to 764 mV over corners changes the slope at the buffers' inputs (0.64 to 0.77 mV/ps
+       at ss cold), so buffer offset costs more phase spacing.
+     - Run the buffer-offset case at ss, 1.71 V, −40 °C in the phases bench.
+     - not run: the phases bench is not built (pending phase_spacing)
+   * - 5
+     - moderate
+     - Tail noise reaches frequency 3.4 to 3.8 times more strongly at the new swings, and the followers
+       and taps alone use the 3.7 ps left in the jitter budget.
+     - Judge the tail as frequency noise; filter the taps; keep the amplifier under 10 nV/√Hz.
+     - borne out in part: attempt 3's jitter estimate is 82.5 ps at tt (ring 53.3 ps, vprop 63.0 ps;
+       model bench, schematic), mostly from the drops below vdd that feed the vref follower and the
+       segments; vbn 207 against 82 µV rms (.noise at tt)
+   * - 6
+     - moderate
+     - The gains bend near vhi (Kvp at vhi 1.21 to 2.12 times that at vmid in the stand-in), which a
+       two-point trim cannot see.
+     - Check bandwidth with the lock point at both window ends.
+     - model bench at tt on attempt 3: bandwidth 1.92 to 2.06 MHz at the locked points; window ends not
+       run
+   * - 7
+     - moderate
+     - The replica loop's gain spreads seven times over corners, so at ss cold it settles in 72 to
+       122 ns and the 0.2 µs band wait leaves 6 to 20% of a band step.
+     - Longer band wait or a corner-independent loop gain; phase margin at ff, 1.71 V, 125 °C.
+     - attempt 2 as built: a band step from 4 to 12 rang at 22 MHz until the compensation moved; the
+       replica settles within 4 mV in 297 ns at tt, longer than BAND_WAIT
+   * - 8
+     - moderate
+     - The replica holds vprop at vmid, while a 30 mV proportional pulse costs 9 to 40 mV of δ.
+     - Measure the cycle's lowest level in band 0 at vhi at the fast corners with proportional pulses.
+     - not run
+   * - 9
+     - minor
+     - The followers' current source has 154 mV at ss cold and delivers 91 to 94% of its current.
+     - A wide source with a small saturation voltage.
+     - not run
+   * - 10
+     - minor
+     - Tap capacitors large enough for the noise give 2 to 5.6 µs of settling after start-up.
+     - Gate the band search on settled taps; count it in the lock time.
+     - attempt 3 as built: vbn within 1% 9.5 µs after a 1 µs ramp at tt, set by the target filter

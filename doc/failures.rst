@@ -190,7 +190,32 @@ Supply-referred ring references (attempt 1, not adopted)
    1.31, 1.02 and 0.86 V left the −40 to 125 °C drift case at −46, −3 and −8 MHz, the fixed window top
    lowered the ff_cold linear margin from 110 to −3.1 mV, and the slow-cold collapse (−750 mV) was not
    mended. The attempt is kept out of the design, and the review of its design note is in the design
-   review. Rows drift_supply and slow_cold_linear stay pending.
+   review.
+
+Replica swing bias (attempt 2, not adopted)
+   A replica cell and an amplifier set the ring's tail so that the integral device stays linear at the
+   window top at every corner. The slow-cold margin went from −750 to +49 mV and every vco row held at
+   tt, ss_hot and ff_cold, but the 125 to −40 °C drift case of make drift missed by 4 MHz: the swing
+   follows the PMOS threshold, so the ring at fixed controls ran 9% faster at 125 °C than at −40 °C. On
+   the way, with the replica's integral gates at vhi the swing at vlo fell to 150 mV at tt, −40 °C and
+   the buffers stopped (the gates moved to vint and the target 112 mV lower); a follower at a 1.4 V drop
+   would have lost its overdrive to DIBL (a second follower holds it at 0.25 V); the taps multiplied
+   the bias current's noise (RC filters added); the swing loop rang at 22 MHz on a band step
+   (compensation moved to the amplifier's output); and a lower follower on a filtered vmid delayed
+   start-up (now unfiltered).
+
+Segment drive at 1.2 V (attempt 3, not adopted)
+   Lvt segments past their zero-temperature point offset the swing's rise with temperature, and all
+   four make drift cases held (25, 30, 12 and 20 MHz at tt), with the supply drift margin at 29.6, 35.6
+   and 100.4 MHz and the slow-cold margin at 40.1 mV or more (vco bench at tt, ss_hot and ff_cold). The
+   loop missed the jitter estimate, 82.5 ps at tt against 10 ps (ring 53.3 ps, vprop 63.0 ps; model
+   bench, schematic), and the integral pump's start-up took 2.07 µs against 2 µs, because the bandgap
+   comes up about 0.5 µs after the ramp. Attempt 1's drops carry the bias current's relative noise
+   times 1.2 to 1.3 V: vmid into the vref follower, and the segment drive onto every segment gate. A
+   1.3 MΩ and 2 pF filter at the vref follower's input cut vprop's part to 10.2 ps in a run outside CI;
+   the ring's part needs the segment drive buffered from a filtered reference and a quieter bandgap.
+   After three recorded attempts drift_supply and slow_cold_linear stay in the pending list with the
+   best figures, those of attempt 3.
 
 Bias
 ----

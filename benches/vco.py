@@ -10,7 +10,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from nutclk import measure, ngspice  # noqa: E402
+from nutclk import kit, measure, ngspice  # noqa: E402
 from nutclk.bench import environment, window  # noqa: E402
 
 BANDS = range(16)
@@ -32,6 +32,9 @@ SIDES = ("a", "b")
 OPERATING = ("vgs", "vds", "vth", "vdsat")
 COLUMNS = ["p0", "n0", "ring"] + [f"{name}_{side}" for side in SIDES for name in OPERATING]
 REGIONS = ("linear", "saturation", "cutoff")
+SUPPLIES = (1.71, 1.89)
+COLD_CORNER = "ss_cold"
+COLD_BANDS = (0, 15)
 
 
 class BenchError(RuntimeError):
@@ -241,6 +244,28 @@ def tuning_points(vdd):
                      for band in BANDS for index, level in enumerate(levels)], levels
 
 
+def supply_points(band, vdd):
+    """The band's window at one supply, each control at its own drop below that supply."""
+    low, middle, high = window(vdd)
+    tag = f"{vdd:.2f}".replace(".", "p")
+    return [(f"supply_{tag}_v{index}", band, level, middle) for index, level in enumerate((low, middle, high))]
+
+
+def supply_figures(band_curve, vdd, ends):
+    """Drift margin and pushing of one band from its window (vlo, vmid, vhi frequencies) at the
+    corner's supply and at the supply extremes: the smallest distance, in Hz, by which the window
+    at another supply still holds the target, and the frequency's slope at vmid over the supply."""
+    if not ends:
+        raise ValueError("no supply other than the corner's")
+    for supply, curve in ends.items():
+        if len(curve) != 3 or None in curve:
+            raise ValueError(f"incomplete window at {supply} V")
+    margin = min(min(curve[0] - F_TARGET, F_TARGET - curve[2]) for curve in ends.values())
+    middles = {vdd: band_curve[1], **{supply: curve[1] for supply, curve in ends.items()}}
+    low, high = min(middles), max(middles)
+    return margin, (middles[high] - middles[low]) / (high - low)
+
+
 def main():
     header, netlist, folder, vdd, corner = environment("vco")
     os.makedirs(folder, exist_ok=True)
@@ -324,6 +349,40 @@ def main():
         else:
             failures.append(f"no steady oscillation in band {nearest} with vprop at a window end")
 
+    # the 800 MHz band's window at the supply extremes
+    if nearest is not None:
+        ends = {}
+        for supply in SUPPLIES:
+            if abs(supply - vdd) < 1e-6:
+                continue
+            points = supply_points(nearest, supply)
+            hints = {name: 1 / table[nearest][index] for index, (name, *_) in enumerate(points)}
+            tag = f"{supply:.2f}".replace(".", "p")
+            ngspice.run(deck(header, netlist, supply, points, hints), folder, f"supply_{tag}")
+            ends[supply] = [record(folder, name, supply)["frequency"] for name, *_ in points]
+            if None in ends[supply]:
+                failures.append(f"no steady oscillation in band {nearest} at {supply} V")
+        if not any(None in curve for curve in ends.values()):
+            margin, pushing = supply_figures(table[nearest], vdd, ends)
+            figures["drift_margin_mhz"] = margin / 1e6
+            figures["pushing_mhz_per_v"] = pushing / 1e6
+
+    # slow and cold at the low supply, built here because no sign-off corner has it
+    cold_vdd = kit.CORNERS[COLD_CORNER][3]
+    cold_header = os.path.join(folder, f"kit_{COLD_CORNER}.spice")
+    with open(cold_header, "w") as handle:
+        handle.write(kit.header(COLD_CORNER))
+    cold_low, cold_middle, cold_high = window(cold_vdd)
+    cold = [(f"cold_b{band}", band, cold_high, cold_middle) for band in COLD_BANDS]
+    cold_hints = {name: 2 / table[band][-1] for name, band, *_ in cold if band in table}
+    ngspice.run(deck(cold_header, netlist, cold_vdd, cold, cold_hints), folder, "cold")
+    cold_results = [record(folder, name, cold_vdd) for name, *_ in cold]
+    cold_margins = [result.get("margin") for result in cold_results]
+    if None not in cold_margins:
+        figures["linear_margin_cold_mv"] = 1e3 * min(cold_margins)
+    if cold_results[0]["frequency"] is not None:
+        figures["f_low_cold_mhz"] = cold_results[0]["frequency"] / 1e6
+
     # stage gain over bands and the window
     gains = [(band, level) for band in BANDS for level in (low, middle, high)]
     written = os.path.join(folder, GAIN_FILE)
@@ -345,7 +404,8 @@ def main():
         failures.append(f"stage gain read at {len(values)} of {len(gains)} points")
 
     for name in ("f_low_mhz", "f_high_mhz", "overlap_pct", "stage_gain", "regions", "linear_margin_mv",
-                 "vdsat_margin_mv", "kvi_mhz_per_v", "kvp_mhz_per_v"):
+                 "vdsat_margin_mv", "kvi_mhz_per_v", "kvp_mhz_per_v", "drift_margin_mhz",
+                 "pushing_mhz_per_v", "linear_margin_cold_mv", "f_low_cold_mhz"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4g}")

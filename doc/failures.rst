@@ -337,6 +337,12 @@ Trim servo at its end at ss_cold (partly mended)
    slow transistors (−28.3% at ss_cold, −16.4% at ss, 125 °C, low res and cap); the loop does not reach
    that case in lock (codes 33 to 44 at the slow corners, vprop near vref).
 
+Fault patch left behind by a circuit change
+   After the trim pair moved to lvt devices, the fault patch pump_servo_reference no longer applied,
+   because its context held the old device lines, and the clean-clone run of .ci/run ended SIGNOFF FAIL
+   on the faults. The patch now carries the new lines; applied to a copy it makes the pump bench's
+   start-up row miss at tt (2.43 µs) and ss_hot (3.56 µs).
+
 Loop filter
 -----------
 

@@ -88,11 +88,15 @@ the project), GNU make, and Python 3.11 with venv. The SKY130 PDK is read from `
 `SIGNOFF OPEN` means every failure is listed in signoff/pending, which is printed after every run.
 
 Single blocks have short benches in benches/blocks, run at a corner by `make tb-BLOCK CORNER=tt`
-(vco, vco_startup, cml2cmos, bias, pfd, cp, loop_filter, div). `make logic` and `make reset` run the
+(vco, vco_startup, vco_band, cml2cmos, bias, pfd, cp, loop_filter, div). `make logic` and `make reset` run the
 logic bench and the reset test alone. One sign-off bench runs alone by
 `signoff sim signoff/nutclk.toml BENCH --corner tt`. `make drift` calibrates the ring at one end of
 the supply or temperature range and reports whether the integral window of the chosen band still holds
-800 MHz at the other end; its last results are in the design review.
+800 MHz at the other end; its last results are in the design review. `make crossings` runs each block's
+bench once at the crossings that the specification's ranges allow (ss at 1.71 V and −40 °C, ff at
+1.71 V and 125 °C, and the passives against the transistors) and the ring's settling after a band step
+at five corners; its results, from a run outside CI, are in doc/crossings.rst. doc/supply_reference.rst
+records three attempts at the ring's supply reference, none adopted.
 
 ## Layout of the project
 

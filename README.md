@@ -56,7 +56,7 @@ puts every block on transistors, starts in lock from the settled controls with t
 ahead, and is compared cycle by cycle with the sampled model; it must count 16 ring cycles in every
 divider cycle. The spur run puts every block on transistors at 200 steps a ring cycle, starts in lock at
 the offset phase, and reads spur and power over reference edges 1 to 5 after the enable, in which the
-error may move at most 5 ps a cycle. Details are in doc/datasheet.rst.
+error may move at most 5 ps a cycle. Details are in the datasheet, section "Closed loop".
 
 Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build: about 55 minutes of
 wall time in the first of two runs (benches 35, faults 19); the second run's benches took 48 minutes
@@ -95,8 +95,9 @@ the supply or temperature range and reports whether the integral window of the c
 800 MHz at the other end; its last results are in the design review. `make crossings` runs each block's
 bench once at the crossings that the specification's ranges allow (ss at 1.71 V and −40 °C, ff at
 1.71 V and 125 °C, and the passives against the transistors) and the ring's settling after a band step
-at five corners; its results, from a run outside CI, are in doc/crossings.rst. doc/supply_reference.rst
-records three attempts at the ring's supply reference, none adopted.
+at five corners; its results, from a run outside CI, are in the reference page "Corner crossings". The
+design note "Supply reference of the ring" records three attempts at the ring's supply reference, none
+adopted.
 
 ## Layout of the project
 

@@ -203,6 +203,10 @@ diode became a stack.
      - 147
      - 274
      - 114
+   * - margin of the integral device to its model's vdsat at vhi (mV)
+     - 91.4
+     - 206
+     - 49.6
    * - Kvi, Kvp in the 800 MHz band (MHz/V)
      - −353, −352
      - −223, −222
@@ -222,8 +226,38 @@ diode became a stack.
 
 The tuning curves at tt are in tuning.png. The integral gain stays under the planned −500 MHz/V, and the
 band span (103 to 137 MHz at tt) under the planned 150 MHz, because both follow the frequency of band 0,
-which the ff_cold range limit caps. At ss, 1.71 V, −40 °C, a crossing run outside sign-off, the integral
-device leaves its linear region near vint = 0.45 V.
+which the ff_cold range limit caps. The linear margin is (Vsg − |Vt|) − Vsd of the integral device at
+the lowest point of the cycle; the vdsat margin is the model's saturation voltage less Vsd, which for a
+0.15 µm device lies below the overdrive.
+
+The ring follows the supply, because its load gates are referred to vss (design review, first loop,
+item 2). The vco bench measures it at each corner with the controls at the ladder's taps of each
+supply, in the clean-clone run of .ci/run (schematic); no row holds these figures, and the repair is
+open (pending drift_supply and slow_cold_linear; design note "Supply reference of the ring").
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - supply pushing of the 800 MHz band at vmid, 1.71 to 1.89 V (MHz/V)
+     - 783
+     - 693
+     - 1000
+   * - margin by which the band's window, chosen at the corner's supply, holds 800 MHz at 1.71 and
+       1.89 V (MHz)
+     - −46.7
+     - −98.0
+     - −115.6
+   * - at ss, 1.71 V, −40 °C: band 0 at vhi (MHz), linear margin of bands 0 and 15 at vhi (mV)
+     - 98.1, −972
+     - 98.2, −972
+     - 98.1, −972
+
+The slow-cold row is the same crossing built by the bench at each sign-off corner, so its three
+columns agree. The closed-loop supply sensitivity from the model is not computed yet.
 
 Closed loop
 -----------

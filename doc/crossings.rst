@@ -391,7 +391,7 @@ instead of its built-in value for the supply. A block works when it meets the co
    * - vco
      - band 0 at vhi, band 15 at vlo (MHz)
      - 417.4, 1523
-     - no oscillation, 1133
+     - none in 45 ns (98.1 in the vco bench), 1133
      - 501.6, 1628
      - 366.6, 1292
      - 500.3, 1776
@@ -452,11 +452,13 @@ Failures at the crossings
 -------------------------
 
 Ring at ss_cold
-   Band 0 with vint at vhi does not oscillate, and band 4 at vmid runs at 449 MHz with a 444 mV swing
-   (240 mV at tt). This is the known failure of the ring at ss, 1.71 V, −40 °C, where the integral
-   device leaves its linear region; the ring is being redesigned and is not mended here. The slow
-   output common mode that stretches the band settling to 669 ns belongs to the same case, and the
-   band settling must be rerun on the new ring.
+   Band 0 with vint at vhi gives no figure in the 45 ns of the block deck, which needs 16 cycles; the
+   vco bench's own run at this crossing finds it at 98.1 MHz, far below its window, with the integral
+   device 972 mV outside its linear region. Band 4 at vmid runs at 449 MHz with a 444 mV swing (240 mV
+   at tt). This is the known failure of the ring at ss, 1.71 V, −40 °C; three attempts at its repair
+   are recorded in the design note "Supply reference of the ring", none adopted, and it is not mended
+   here. The slow output common mode that stretches the band settling to 669 ns belongs to the same
+   case, and the band settling must be rerun on a repaired ring.
 
 Integral pump at ss_cold
    The up current is 13% under the dn current at code 33 (3.996 against 4.597 µA) and 16% at code 1,

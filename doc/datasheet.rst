@@ -257,7 +257,7 @@ open (pending drift_supply and slow_cold_linear; design note "Supply reference o
      - 98.1, −972
 
 The slow-cold row is the same crossing built by the bench at each sign-off corner, so its three
-columns agree. The closed-loop supply sensitivity from the model is not computed yet.
+columns agree within 0.1 MHz. The closed-loop supply sensitivity from the model is not computed yet.
 
 Closed loop
 -----------
@@ -298,34 +298,34 @@ the specification's two-run substitute. The bench first measures the model's par
      - 1, 17
    * - largest phase error, last 20 reference cycles (ps)
      - settling
-     - 23.94
+     - 23.93
      - 36.15
-     - 20.14
+     - 19.89
    * - static offset at the PFD pins (ps)
      - charge
-     - −13.16
-     - −33.52
-     - −11.18
+     - −13.12
+     - −33.51
+     - −11.05
    * - residue, largest distance from the offset over the last 20 cycles (ps)
      - settling
-     - 10.79
+     - 10.81
      - 2.64
-     - 8.96
+     - 8.84
    * - largest model error on the 500 ps step (% of the step)
      - step
      - 6.96
      - 5.02
-     - 2.67
+     - 2.31
    * - reference spur (dBc)
      - spur
-     - −64.53
-     - −64.55
-     - −63.58
+     - −64.54
+     - −64.54
+     - −63.18
    * - supply power (mW)
      - spur
      - 8.39
-     - 7.67
-     - 9.80
+     - 7.68
+     - 9.81
 
 The phase errors of the step run at tt, from the offset, were 499 448 382 321 268 219 176 143 113 87 67 49 34 21 ps on transistors against
 499 438 365 296 236 185 143 109 80 57 37 22 9 −2 ps in the model. With the PFD held off the same run at tt gave 98.1% model error (loop bench
@@ -456,11 +456,11 @@ phase noise by source is in phase_noise.png (model bench at tt, schematic blocks
    * - proportional pump
      - 1.37
    * - integral pump
-     - 1.04
+     - 1.06
    * - reference, PFD and divider
      - 0.03
    * - total
-     - 9.29
+     - 9.30
 
 The free-running ring is −91.3 dBc/Hz at 1 MHz from 800 MHz, with a flicker corner of 130 kHz, against
 the plan's −95 dBc/Hz. What is left is the white noise of the delay cells (input pair and tail units)
@@ -530,10 +530,10 @@ Schematic, block benches (make tb-BLOCK CORNER=...).
      - 0.004 to 0.71
      - −0.69 to 0.02
    * - cp_int
-     - start-up after a 1 µs supply ramp, code 33 (µs, pump bench)
-     - 1.65
-     - 1.86
-     - 1.44
+     - start-up after a 1 µs supply ramp, code 33 (µs, pump bench, lvt trim pair)
+     - 1.34
+     - 1.81
+     - 1.10
    * - loop_filter
      - vlo, vmid, vhi (V)
      - 0.300, 0.475, 0.650

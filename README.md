@@ -34,39 +34,42 @@ met or not yet built are listed in signoff/pending.
 | integral device linear margin at vhi (mV) | ≥ 0 | 147 | 274 | 114 | vco, schematic |
 | closed-loop bandwidth over N = 12 to 16 (MHz) | 1.5 to 2.5 | 1.71 to 2.18 | 1.96 to 2.10 | 1.71 to 2.39 | model |
 | jitter peaking (dB) | ≤ 1.5 | 0.70 | 0.55 | 0.88 | model |
-| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 9.29 | | | model |
+| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 9.30 | | | model |
 | lock from reset, band search and trim included (µs) | ≤ 30 | 26.7 | 26.6 | 26.6 | model with the RTL in Icarus |
-| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 23.9 | 36.2 | 20.1 | loop, settling run (behavioural ring and divider) |
-| model against transistors on a 500 ps step (% of the step) | ≤ 20 | 6.96 | 5.02 | 2.67 | loop, step run |
-| reference spur (dBc) | ≤ −35 | −64.5 | −64.55 | −63.58 | loop, spur run |
-| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.39 | 7.67 | 9.80 | loop, spur run |
+| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 23.9 | 36.2 | 19.9 | loop, settling run (behavioural ring and divider) |
+| model against transistors on a 500 ps step (% of the step) | ≤ 20 | 6.96 | 5.02 | 2.31 | loop, step run |
+| reference spur (dBc) | ≤ −35 | −64.54 | −64.54 | −63.18 | loop, spur run |
+| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.39 | 7.68 | 9.81 | loop, spur run |
 | failed cases of the logic bench | 0 | 0 of 40 | | | logic, RTL |
 | unknown output bits after reset | 0 | 0 | | | logic, RTL |
-| integral pump start-up after a supply ramp (µs) | ≤ 2 | 1.65 | 1.87 | 1.44 | pump, schematic |
-| integral pump up against dn over the window (%) | ≤ 2 | 0.10 | 0.74 | 0.70 | pump, schematic |
+| integral pump start-up after a supply ramp (µs) | ≤ 2 | 1.34 | 1.81 | 1.10 | pump, schematic |
+| integral pump up against dn over the window (%) | ≤ 2 | 0.35 | 0.76 | 0.23 | pump, schematic |
 | proportional pump up against dn over the window (%) | ≤ 10 | 2.71 | 2.84 | 1.83 | pump, schematic |
 
-The last three rows are the project's own. The stretch rows miss at the jitter (9.29 against 8 ps) and
+The last three rows are the project's own. The stretch rows miss at the jitter (9.30 against 8 ps) and
 at the bandwidth of ff_cold (2.39 against 2.3 MHz). The loop bench runs the specification's two-run
 substitute for the whole transistor loop. Its settling run has the PFD, both pumps, the loop filter and
 the bias on transistors and a behavioural ring and divider fitted to ring runs at the same corner, and
 runs 4 µs from the preset with the reference 1 ns ahead. A charge run finds the static offset, the error
-at which the integral pump's charge per cycle is zero (−13.2, −33.5 and −11.2 ps). The step run
+at which the integral pump's charge per cycle is zero (−13.1, −33.5 and −11.1 ps). The step run
 puts every block on transistors, starts in lock from the settled controls with the reference 500 ps
 ahead, and is compared cycle by cycle with the sampled model; it must count 16 ring cycles in every
 divider cycle. The spur run puts every block on transistors at 200 steps a ring cycle, starts in lock at
 the offset phase, and reads spur and power over reference edges 1 to 5 after the enable, in which the
 error may move at most 5 ps a cycle. Details are in the datasheet, section "Closed loop".
 
-Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build: about 55 minutes of
-wall time in the first of two runs (benches 35, faults 19); the second run's benches took 48 minutes
-while they shared the machine with the first run's faults. The CPU time of all benches and faults
-together was about 170 minutes (benches about 140, faults about 31, from the benches' own CPU records,
-with the vco bench taken at about 10 minutes a corner), so a 2-core machine needs about 90 to 100
-minutes. Per corner the loop bench takes about 28 minutes of CPU (model measurements 3, settling run 7,
-step run 6, spur run 9), the vco bench 10, the model bench 8 to 11 (11 at tt with the jitter estimate),
-the pump bench 1, and the logic bench once 0.6. The three faults rerun the model bench, the pump bench
-and the logic bench.
+Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build, in the last run:
+49 minutes of wall time (benches 34, faults 14.5). The model and loop benches run independent ngspice
+decks side by side, at most two at a time, each in its own folder with one ngspice thread, and take
+their results in the order of a run one after another, so their decks, figures and failures are those
+of that run. The CPU time of all benches and faults together was about 208 minutes, over the
+200-minute budget: benches 177 (loop 105, vco 38, model 31, pump 2.7, logic 0.6), faults 31 (the
+model bench again at three corners 28, pump 2.6, logic 0.6), from the benches' own CPU records. A
+2-core machine therefore needs about 105 to 110 minutes, inside CI's 120 minutes with little room. The
+same decks took 10 to 20% more CPU with the machine full than alone, and the vco bench gained the
+supply and slow-cold runs (about 2 minutes a corner); cutting the CPU time back under 200 minutes is
+open. Per corner the loop bench takes 34 to 36 minutes of CPU, the vco bench 11 to 14, the model bench
+8.5 to 12 (12 at tt with the jitter estimate), the pump bench 1, and the logic bench once 0.6.
 
 ## Use
 

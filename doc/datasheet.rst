@@ -226,7 +226,7 @@ diode became a stack.
 
 The tuning curves at tt are in tuning.png. The integral gain stays under the planned −500 MHz/V, and the
 band span (103 to 137 MHz at tt) under the planned 150 MHz, because both follow the frequency of band 0,
-which the ff_cold range limit caps. The linear margin is (Vsg − |Vt|) − Vsd of the integral device at
+which the ff_cold range limit caps. The linear margin is (Vsg − \|Vt\|) − Vsd of the integral device at
 the lowest point of the cycle; the vdsat margin is the model's saturation voltage less Vsd, which for a
 0.15 µm device lies below the overdrive.
 
@@ -351,12 +351,12 @@ seconds, from one reference edge to the next. Between edges
    Ci·dvint/dt = i_int,   Cp·dvprop/dt = i_prop − vprop/(Rp + r_vref),   de/dt = −(Kvi·vint + Kvp·vprop)/(N·f_ref).
 
 At each reference edge the PFD samples e, taken the divider delay before the edge. The leading pump
-conducts for |e|, and both pumps then conduct for the reset overlap, which adds the difference of the up
+conducts for \|e\|, and both pumps then conduct for the reset overlap, which adds the difference of the up
 and dn currents. Each interval is integrated in closed form. For small signals the open-loop gain is
 L(s) = (a/s² + b/(s(1 + sτ)))/T with a = −Kvi·Ii/(N·f_ref·Ci), b = −Kvp·Ip·(Rp + r_vref)/(N·f_ref),
 τ = (Rp + r_vref)·Cp and T = 1/f_ref, and its sampled form L_d(z) gives the closed loop
-H = L/(1 + L_d). The bandwidth is the first frequency above the peak where |H| is 1/√2, and the peaking
-is the largest value of 20·log|H|.
+H = L/(1 + L_d). The bandwidth is the first frequency above the peak where \|H\| is 1/√2, and the peaking
+is the largest value of 20·log\|H\|.
 
 The model bench (signoff bench model) measures every parameter at the corner before it runs the model:
 the 16 bands at vlo, vmid and vhi, the band search and lock voltage for each N on that table, Kvi and Kvp

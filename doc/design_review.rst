@@ -418,7 +418,7 @@ and 3 bears on each. Attempts 2 and 3 are not adopted (design failures, "Replica
    * - 1
      - serious
      - The linear test uses the threshold, but a 0.15 µm unit saturates at its model's vdsat, below
-       Vsg − |Vt| (tt 399 against 499 mV); the swing the replica sets is past vdsat at tt (−17 mV),
+       Vsg − \|Vt\| (tt 399 against 499 mV); the swing the replica sets is past vdsat at tt (−17 mV),
        ff, 1.89 V, −40 °C (−66 mV) and ff, 1.71 V, 125 °C (−167 mV).
      - Judge the margin against vdsat as well. The vco bench now prints vdsat_margin_mv beside the
        threshold margin (91.35 mV on the first ring at tt, vco bench run outside CI).

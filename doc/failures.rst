@@ -407,7 +407,7 @@ Pump sweep stuck in gmin stepping
    three minutes. Sweeps in 25 mV steps converge directly.
 
 Sampled loop gain lost precision near z = 1
-   Evaluated from the expanded polynomials of a discrete-time transfer function, |L_d| was wrong by a
+   Evaluated from the expanded polynomials of a discrete-time transfer function, \|L_d\| was wrong by a
    factor of three at 1 kHz and the bandwidth read as 1 kHz. L_d is now evaluated term by term.
 
 Bandwidth over the limit after trim

@@ -189,9 +189,9 @@ Parts
    * - swing reference
      - Two stacked PMOS followers of the integral unit's kind (0.7/0.15 µm, eight units each at 1 µA a
        unit), each in its own well with its body at its source. The upper gate is at the local vhi, the
-       lower gate at the local vmid. The reference is the upper source, vhi + |Vtp| + δ.
+       lower gate at the local vmid. The reference is the upper source, vhi + \|Vtp\| + δ.
      - The lower follower holds the upper one at a source-drain voltage of 0.23 to 0.30 V, near the
-       ring's swing. At a 1.4 V drop, DIBL (0.07 to 0.13 V/V here) would lower |Vtp| by 80 to 150 mV
+       ring's swing. At a 1.4 V drop, DIBL (0.07 to 0.13 V/V here) would lower \|Vtp\| by 80 to 150 mV
        and eat δ. Eight units cut the followers' flicker, which reaches the tail current as
        δI/I = v/swing.
    * - local window

@@ -19,6 +19,9 @@ PHASE_STEP = 1e-9
 RUN = 2.5e-6
 # the settling run goes on until the integral tail has decayed at ss_hot, where the crossover is lowest
 SETTLING_RUN = 4e-6
+# its oscillator is a phase state, so no ring cycle sets the step: 50 ps against 25 ps moved the
+# lock error at tt from 23.93 to 24.00 ps and vint by 0.08 mV (runs of the settling deck at both)
+SETTLING_STEP = 50e-12
 ENABLE = 60e-9
 LAST = 20
 STEPS_PER_CYCLE = 50
@@ -214,6 +217,7 @@ def transient(saves, step, stop):
 .save {saves}
 .control
 set num_threads=1
+set numdgt=12
 tran {step:.4g} {stop:.6g}
 wrdata loop.txt {saves}
 .endc
@@ -274,7 +278,6 @@ def settling_deck(header, netlist, vdd, band, code, vint, oscillator, reference_
     integral, proportional = oscillator
     offset = float(np.polyval(proportional, middle))
     f = f"({polynomial(integral, 'vint')} + {polynomial(proportional, 'vprop')} - ({offset:.9g}))"
-    step = 1 / F_TARGET / STEPS_PER_CYCLE
     saves = "v(ref_clk) v(div_out) v(vint) v(vprop)"
     return f"""* nutclk loop, settling run: behavioural oscillator and divider
 .include {header}
@@ -287,7 +290,7 @@ bdivide dsrc 0 v = {vdd / 2} * (1 + tanh(20 * sin(2 * pi * ({F_TARGET:.9g} * tim
 rdivide dsrc divin 50
 xdivbuffer divin 0 0 vaux vaux div_out sky130_fd_sc_hd__buf_4
 .ic v(vint)={vint:.6g} v(vprop)={middle:.6g} v(xph)=0
-{transient(saves, step, stop)}"""
+{transient(saves, SETTLING_STEP, stop)}"""
 
 
 def charge_deck(header, netlist, vdd, code, vint, reference_delay, errors, stop):
@@ -429,6 +432,23 @@ def locked_start(header, netlist, folder, vdd, band, code, vint, vprop, gains, l
     return vint, delay + (moved - edge) - lead, enable + (moved - edge), found
 
 
+def refined_start(header, netlist, folder, vdd, band, code, vprop, gains, lead, steps, coarse):
+    """locked_start at `steps` a ring cycle from a start found at fewer steps (`coarse`, what
+    locked_start returned): one probe from the coarse vint, its frequency taken to `vprop` by the
+    proportional gain, gives the last vint step by the integral gain, and the divider edge that the
+    reference is aligned to, moved as in locked_start. The coarse probes lie too close together for
+    their slope: a secant over their 0.6 mV moved the spur run's start 4 ps a reference cycle at tt."""
+    integral, proportional = gains
+    vint = coarse[0]
+    data, ring, frequency, drifted = probe(header, netlist, folder, "probe0", vdd, band, code, vint, vprop, steps,
+                                           ALIGN_STOP)
+    measured = frequency + proportional * (vprop - drifted)
+    delay, enable, edge = aligned(data, vdd, 0.0, LOCKED_ENABLE)
+    moved = ring[0] + (edge - ring[0]) * measured / F_TARGET
+    return vint + (F_TARGET - measured) / integral, delay + (moved - edge) - lead, enable + (moved - edge), \
+        [(vint, measured)]
+
+
 def started(errors, lead, run):
     """The first phase error after the enable must be the intended lead, or the start was not in lock."""
     miss = errors[0] - lead
@@ -438,14 +458,19 @@ def started(errors, lead, run):
     return miss
 
 
-def step_run(header, netlist, folder, vdd, band, code, vint, vprop, gains, offset, enabled=True):
-    """All blocks on transistors from the settled controls, started in lock with the reference
-    STEP ahead of its offset phase at the first edge after the enable, for STEP_CYCLES reference
-    cycles; enabled=False holds the pfd off for the same run. Returns the phase errors and the ring
-    cycles in each divider cycle."""
+def step_start(header, netlist, folder, vdd, band, code, vint, vprop, gains, offset):
+    """locked_start of the step run, at STEPS_PER_CYCLE, with the reference STEP ahead of its offset."""
+    return locked_start(header, netlist, os.path.join(folder, "step"), vdd, band, code, vint, vprop, gains,
+                        offset + STEP, STEPS_PER_CYCLE)
+
+
+def step_run(header, netlist, folder, vdd, band, code, vprop, offset, start, enabled=True):
+    """All blocks on transistors from the settled controls, started in lock (`start`, from step_start)
+    with the reference STEP ahead of its offset phase at the first edge after the enable, for
+    STEP_CYCLES reference cycles; enabled=False holds the pfd off for the same run. Returns the phase
+    errors and the ring cycles in each divider cycle."""
     run = os.path.join(folder, "step")
-    vint, delay, enable, found = locked_start(header, netlist, run, vdd, band, code, vint, vprop, gains,
-                                              offset + STEP, STEPS_PER_CYCLE)
+    vint, delay, enable, found = start
     note("step run probes: " + ", ".join(f"{f / 1e6:.3f} MHz at vint {v:.5f} V" for v, f in found)
          + f"; run at vint {vint:.5f} V")
     stop = enable + REF_PERIOD / 2 + (STEP_CYCLES - 1) * REF_PERIOD + REF_PERIOD / 4
@@ -466,15 +491,15 @@ def step_run(header, netlist, folder, vdd, band, code, vint, vprop, gains, offse
     return errors, counts
 
 
-def spur_run(header, netlist, folder, vdd, band, code, vint, vprop, gains, offset):
+def spur_run(header, netlist, folder, vdd, band, code, vprop, gains, offset, coarse):
     """All blocks on transistors at SPUR_STEPS_PER_CYCLE steps a ring cycle from the settled controls,
-    started in lock at the offset phase; SPUR_SETTLE reference cycles, then a window of SPUR_WINDOW
-    reference cycles for the spur and the supply power. Returns spur (dBc), power (W), the window
-    and the phase errors in it."""
+    started in lock at the offset phase from the step run's start (`coarse`, refined_start);
+    SPUR_SETTLE reference cycles, then a window of SPUR_WINDOW reference cycles for the spur and the
+    supply power. Returns spur (dBc), power (W), the window and the phase errors in it."""
     run = os.path.join(folder, "spur")
-    vint, delay, enable, found = locked_start(header, netlist, run, vdd, band, code, vint, vprop, gains, offset,
-                                              SPUR_STEPS_PER_CYCLE)
-    note("spur run probes: " + ", ".join(f"{f / 1e6:.3f} MHz at vint {v:.5f} V" for v, f in found)
+    vint, delay, enable, found = refined_start(header, netlist, run, vdd, band, code, vprop, gains, offset,
+                                               SPUR_STEPS_PER_CYCLE, coarse)
+    note("spur run probe: " + ", ".join(f"{f / 1e6:.3f} MHz at vint {v:.5f} V" for v, f in found)
          + f"; run at vint {vint:.5f} V")
     stop = enable + REF_PERIOD / 2 + (SPUR_SETTLE + SPUR_WINDOW) * REF_PERIOD + REF_PERIOD / 4
     ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, delay, stop, enable,
@@ -616,12 +641,14 @@ def run(header, netlist, folder, measured):
     note(f"vprop in lock {vprop_locked:.5f} V ({vprop_cycles[-1]:.5f} V over the settling run's last cycle); "
          f"fitted gains {gains[0] / 1e6:.1f} and {gains[1] / 1e6:.1f} MHz/V")
 
-    # step run and, beside it, the spur and power run in lock, every block on transistors
+    # step run and, beside it, the spur and power run in lock from the step run's start, every block on
+    # transistors
+    start = step_start(header, netlist, folder, vdd, band, code, vint_locked, vprop_locked, gains, offset)
+    watch.lap("step run probes")
     with ngspice.side_by_side(ngspice.RUNS_AT_ONCE - 1) as beside:
-        spur_task = beside.submit(spur_run, header, netlist, folder, vdd, band, code, vint_locked, vprop_locked,
-                                  gains, offset)
-        step_errors, counts = step_run(header, netlist, folder, vdd, band, code, vint_locked, vprop_locked, gains,
-                                       offset)
+        spur_task = beside.submit(spur_run, header, netlist, folder, vdd, band, code, vprop_locked, gains, offset,
+                                  start)
+        step_errors, counts = step_run(header, netlist, folder, vdd, band, code, vprop_locked, offset, start)
         if np.any(counts != N):
             raise ngspice.SimulationError(f"step run: ring cycles a divider cycle {counts}, not {N}")
         watch.lap("step run, the spur run beside it")

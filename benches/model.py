@@ -21,7 +21,7 @@ from nutclk.bench import environment, window  # noqa: E402
 F_REF = 50e6
 DIVIDERS = range(12, 17)
 GAIN_DELTA = 0.05
-TABLE_CYCLES = (3, 9, 7)
+TABLE_CYCLES = (3, 9, 6)
 FORCE_START = 20e-9
 RAMP = 1e-6
 SETTLE_RUN = 120e-6
@@ -88,22 +88,37 @@ def ring_cycles(settle, count, least, steps=None):
             setattr(vco_bench, name, value)
 
 
-def tuning(header, netlist, folder, vdd, steps=None):
-    """Frequency of every band at vlo, vmid and vhi with vprop at vmid, 16 rows of 3, Hz. The table
-    takes 3 start-up and 9 counted cycles a point, against 5 and 13 in the vco bench, to hold the
-    bench's run time; the frequency then reads up to about 0.1% low in the high bands, where the
-    ring is still settling."""
+def tuning(header, netlist, folder, vdd, steps=None, runs=None):
+    """Frequency of every band at vlo, vmid and vhi with vprop at vmid, 16 rows of 3, Hz, from two
+    decks, the even bands and the odd ones, side by side in `runs` (ngspice.side_by_side) or one
+    after the other. The table takes 3 start-up and 9 counted cycles a point, against 5 and 13 in
+    the vco bench, to hold the bench's run time; the frequency then reads up to about 0.1% low in
+    the high bands, where the ring is still settling."""
     points, levels = vco_bench.tuning_points(vdd)
-    last = [name for name, *_ in points if name.endswith(f"_v{len(levels) - 1}")]
+    middle = levels[1]
+    parts = []
+    with ring_cycles(*TABLE_CYCLES, steps=steps):
+        for first in (0, 1):
+            part = [(f"probe{first}", first, middle, middle)] + [point for point in points[1:]
+                                                                  if point[1] % 2 == first]
+            last = [name for name, *_ in part if name.endswith(f"_v{len(levels) - 1}")]
+            text = vco_bench.deck(header, netlist, vdd, part, {f"probe{first}": vco_bench.PROBE_PERIOD}, last,
+                                  trend=True)
+            parts.append((text, os.path.join(folder, f"part{first}"), part[1:]))
+    if runs is None:
+        for text, where, _ in parts:
+            ngspice.run(text, where, "tuning")
+    else:
+        for task in [runs.submit(ngspice.run, text, where, "tuning") for text, where, _ in parts]:
+            task.result()
     table = np.zeros((16, 3))
     with ring_cycles(*TABLE_CYCLES, steps=steps):
-        ngspice.run(vco_bench.deck(header, netlist, vdd, points, {"probe": vco_bench.PROBE_PERIOD}, last),
-                    folder, "tuning")
-        for name, band, vint, vprop in points[1:]:
-            frequency = vco_bench.record(folder, name, vdd)["frequency"]
-            if frequency is None:
-                raise BenchError(f"no steady oscillation at {name}")
-            table[band, levels.index(vint)] = frequency
+        for _, where, part in parts:
+            for name, band, vint, vprop in part:
+                frequency = vco_bench.record(where, name, vdd)["frequency"]
+                if frequency is None:
+                    raise BenchError(f"no steady oscillation at {name}")
+                table[band, levels.index(vint)] = frequency
     return table
 
 
@@ -510,8 +525,8 @@ def main():
 
 
 def model_bench(runs):
-    """The model bench, its decks in `runs` (ngspice.side_by_side): the divider beside the band table;
-    then the ring's noise runs (at tt) beside the gains, pumps, pfd, filter and pump settling; then the
+    """The model bench, its decks in `runs` (ngspice.side_by_side): the band table's two decks; then the
+    divider, the ring's noise runs (at tt), the gains, pumps, pfd, filter and pump settling; then the
     lock runs and the other noise runs. Results are taken in the order of a run one after another."""
     header, netlist, folder, vdd, corner = environment("model")
     began = time.time()
@@ -519,9 +534,8 @@ def model_bench(runs):
     blocks = os.path.join(folder, "blocks")
 
     # ring
-    table_task = runs.submit(tuning, header, netlist, os.path.join(blocks, "tuning"), vdd)
+    table = tuning(header, netlist, os.path.join(blocks, "tuning"), vdd, runs=runs)
     delay_task = runs.submit(divider_delay, header, netlist, os.path.join(blocks, "divider"), vdd)
-    table = table_task.result()
     points = operating_points(table, vdd)
     band, vint, _ = points[16]
     trims = {n: model.trim_code(table[points[n][0]], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW) for n in DIVIDERS}

@@ -87,23 +87,15 @@ def band_lines(vdd, band):
     return [f"alter vb{k} dc={vdd if band >> k & 1 else 0}" for k in range(4)]
 
 
-def transient_block(name, hint, next_band, first_of_band, extrapolate=False):
-    """One transient at the present settings. The period estimate in $period comes from
-    the zero crossings of the last run (or from a hint), so the step stays near a fiftieth
-    of a cycle and the record holds about COUNT_CYCLES cycles after SETTLE_CYCLES of start-up.
-    A new band starts from the first point of the last band, a little shorter; the third
-    point of a band extrapolates the ratio of the first two twice, because the frequency
-    falls faster toward vhi. A run that caught too few cycles is repeated with the period
-    it measured."""
+def transient_block(name, estimate, first_of_band, stored=None):
+    """One transient at the present settings. `estimate` holds the control lines that set the
+    period estimate $period before the run (none: the last run's measured period stands), so the
+    step stays near a fiftieth of a cycle and the record holds about COUNT_CYCLES cycles after
+    SETTLE_CYCLES of start-up. A run that caught too few cycles is repeated with the period it
+    measured. `stored` names a variable that keeps the measured period for later estimates."""
     saves = " ".join(["v(p0)", "v(n0)", "i(vring)"]
                      + [DEVICE.format(side=side, name=name) for side in SIDES for name in OPERATING])
-    lines = []
-    if hint is not None:
-        lines += [f"set period = {hint:.6g}"]
-    elif next_band:
-        lines += ["let shorter = $bandperiod*" + str(NEXT_BAND_PERIOD), 'set period = "$&shorter"']
-    elif extrapolate:
-        lines += ["let longer = $period*($period/$bandperiod)^2", 'set period = "$&longer"']
+    lines = list(estimate)
     run = [
         f"let tmax = $period/{STEPS_PER_CYCLE}",
         f"let tstart = {SETTLE_CYCLES}*$period",
@@ -132,26 +124,67 @@ def transient_block(name, hint, next_band, first_of_band, extrapolate=False):
     ]
     if first_of_band:
         lines += ['set bandperiod = "$period"']
+    if stored:
+        lines += [f'set {stored} = "$period"']
     lines += ["destroy all"]
     return lines
 
 
-def deck(header, netlist, vdd, points, hints, extrapolated=()):
+def estimate_lines(hint, next_band, extrapolate, trend):
+    """Period estimate of a run: a hint; else, in a table of bands, the trend of the earlier bands
+    (`trend` = (a, b, c): this band's last period times the ratio b/c of the same two points a band
+    earlier, or this band's first point from the two bands before it; or (a,): a stored period, the
+    probe's at the first band's middle level); else a new band starts from
+    the first point of the last band, a little shorter, and the third point of a band extrapolates
+    the ratio of the first two twice, because the frequency falls faster toward vhi."""
+    if hint is not None:
+        return [f"set period = {hint:.6g}"]
+    if trend is not None:
+        return [f"let estimate = {'*'.join('$' + name for name in trend[:2])}"
+                + "".join(f"/${name}" for name in trend[2:]), 'set period = "$&estimate"']
+    if next_band:
+        return ["let shorter = $bandperiod*" + str(NEXT_BAND_PERIOD), 'set period = "$&shorter"']
+    if extrapolate:
+        return ["let longer = $period*($period/$bandperiod)^2", 'set period = "$&longer"']
+    return []
+
+
+def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False):
     """points: (name, band, vint, vprop) in run order; hints: period estimates by name;
-    extrapolated: names of points whose estimate extends the trend of their band."""
+    extrapolated: names of points whose estimate extends the trend of their band; trend: the
+    points are a table of bands with the same levels in the same order after a hinted probe at the
+    first band's middle level, and each estimate from the second band on follows the measured
+    periods of the bands before it."""
     lines = [circuit(header, netlist, vdd), f".ic v(p0)={vdd} v(n0)={vdd - 0.6}", ".options method=trap",
              ".control", "set num_threads=1", f"set period = {PROBE_PERIOD}", f"set bandperiod = {PROBE_PERIOD}",
              "save " + " ".join(["v(p0)", "v(n0)", "i(vring)"]
                                 + [DEVICE.format(side=side, name=name) for side in SIDES for name in OPERATING])]
-    band = None
+    band, order, position = None, [], 0
     for name, point_band, vint, vprop in points:
         next_band = band is not None and point_band != band
         first_of_band = point_band != band
         if point_band != band:
             lines += band_lines(vdd, point_band)
             band = point_band
+            order.append(band)
+            position = 0
+        else:
+            position += 1
+        stored, known = None, None
+        if trend and name in hints:
+            position -= 1
+        elif trend:
+            stored = f"t{band}_{position}"
+            earlier = order[-2] if len(order) > 1 else None
+            if earlier is None and position == 1:
+                known = ("bandperiod",)
+            elif earlier is not None and position > 0:
+                known = (f"t{band}_{position - 1}", f"t{earlier}_{position}", f"t{earlier}_{position - 1}")
+            elif len(order) > 2 and position == 0:
+                known = (f"t{earlier}_0", f"t{earlier}_0", f"t{order[-3]}_0")
         lines += [f"alter vint dc={vint:.6g}", f"alter vprop dc={vprop:.6g}"]
-        lines += transient_block(name, hints.get(name), next_band, first_of_band, name in extrapolated)
+        lines += transient_block(name, estimate_lines(hints.get(name), next_band, name in extrapolated, known),
+                                 first_of_band, stored)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -276,7 +309,7 @@ def main():
     # tuning curves
     points, levels = tuning_points(vdd)
     last = [name for name, *_ in points if name.endswith(f"_v{len(levels) - 1}")]
-    ngspice.run(deck(header, netlist, vdd, points, {"probe": PROBE_PERIOD}, last), folder, "tuning")
+    ngspice.run(deck(header, netlist, vdd, points, {"probe": PROBE_PERIOD}, last, trend=True), folder, "tuning")
     points = points[1:]
     curves = {}
     results = {}
@@ -367,21 +400,23 @@ def main():
             figures["drift_margin_mhz"] = margin / 1e6
             figures["pushing_mhz_per_v"] = pushing / 1e6
 
-    # slow and cold at the low supply, built here because no sign-off corner has it
-    cold_vdd = kit.CORNERS[COLD_CORNER][3]
-    cold_header = os.path.join(folder, f"kit_{COLD_CORNER}.spice")
-    with open(cold_header, "w") as handle:
-        handle.write(kit.header(COLD_CORNER))
-    cold_low, cold_middle, cold_high = window(cold_vdd)
-    cold = [(f"cold_b{band}", band, cold_high, cold_middle) for band in COLD_BANDS]
-    cold_hints = {name: 2 / table[band][-1] for name, band, *_ in cold if band in table}
-    ngspice.run(deck(cold_header, netlist, cold_vdd, cold, cold_hints), folder, "cold")
-    cold_results = [record(folder, name, cold_vdd) for name, *_ in cold]
-    cold_margins = [result.get("margin") for result in cold_results]
-    if None not in cold_margins:
-        figures["linear_margin_cold_mv"] = 1e3 * min(cold_margins)
-    if cold_results[0]["frequency"] is not None:
-        figures["f_low_cold_mhz"] = cold_results[0]["frequency"] / 1e6
+    # slow and cold at the low supply, built here because no sign-off corner has it; the case is the
+    # same whichever corner runs the bench, so it runs at tt alone
+    if corner == "tt":
+        cold_vdd = kit.CORNERS[COLD_CORNER][3]
+        cold_header = os.path.join(folder, f"kit_{COLD_CORNER}.spice")
+        with open(cold_header, "w") as handle:
+            handle.write(kit.header(COLD_CORNER))
+        cold_low, cold_middle, cold_high = window(cold_vdd)
+        cold = [(f"cold_b{band}", band, cold_high, cold_middle) for band in COLD_BANDS]
+        cold_hints = {name: 2 / table[band][-1] for name, band, *_ in cold if band in table}
+        ngspice.run(deck(cold_header, netlist, cold_vdd, cold, cold_hints), folder, "cold")
+        cold_results = [record(folder, name, cold_vdd) for name, *_ in cold]
+        cold_margins = [result.get("margin") for result in cold_results]
+        if None not in cold_margins:
+            figures["linear_margin_cold_mv"] = 1e3 * min(cold_margins)
+        if cold_results[0]["frequency"] is not None:
+            figures["f_low_cold_mhz"] = cold_results[0]["frequency"] / 1e6
 
     # stage gain over bands and the window
     gains = [(band, level) for band in BANDS for level in (low, middle, high)]

@@ -270,7 +270,10 @@ the specification's two-run substitute. The bench first measures the model's par
   ring and divider. The ring's frequency is a cubic in vint through the preset's ring runs (vprop at
   vmid) plus a parabola in vprop through three ring runs 40 mV apart, in the preset band at the same
   corner, and the gate load of the 32 integral and 32 proportional load devices stays on vint and
-  vprop. It starts from the preset with the reference 1 ns ahead and runs 4 µs.
+  vprop. It starts from the preset with the reference 1 ns ahead and runs 4 µs at a 50 ps step. Its
+  oscillator is a phase state, so no ring cycle sets the step; the same deck at 25 ps gave 23.93
+  against 24.00 ps of lock error at tt and vint 0.08 mV apart (settling decks of one loop bench run,
+  run by hand at both steps).
 - The charge run has the PFD, the pumps, the filter and the bias on transistors with vint held at the
   settled value, and steps the phase error at the PFD pins from −120 to +120 ps over nine cycles. The
   static offset is the error at which the integral pump's charge per cycle is zero. The residue is the
@@ -280,8 +283,9 @@ the specification's two-run substitute. The bench first measures the model's par
   14 reference cycles at 50 steps a ring cycle. It must count 16 ring cycles in every divider cycle, and
   its phase errors are compared cycle by cycle with the sampled model's response to the same step.
 - The spur run has every block on transistors at 200 steps a ring cycle and starts in lock at the offset
-  phase. Spur and power are read over reference edges 1 to 5 after the enable, where the error may move
-  at most 5 ps a cycle.
+  phase. One open-loop probe at 200 steps from the step run's corrected vint measures the ring, and vint
+  moves by its frequency error over the fitted integral gain. Spur and power are read over reference
+  edges 1 to 5 after the enable, where the error may move at most 5 ps a cycle.
 
 .. list-table::
    :header-rows: 1

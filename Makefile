@@ -5,7 +5,7 @@ HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 export TMPDIR ?= /tmp
 SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
-.PHONY: venv test signoff main plots drift tb-% crossings
+.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png
 
 venv: .venv/done
 
@@ -14,14 +14,16 @@ venv: .venv/done
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: venv
+test: venv layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/nutclk.toml
+	signoff run signoff/vco.toml
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
 
-signoff: venv
+signoff: venv layout
 	signoff run signoff/nutclk.toml
+	signoff run signoff/vco.toml
 
 main: venv
 	NUTCLK_LOOP_RUN=whole signoff sim signoff/nutclk.toml loop --corner tt; status=$$?; \
@@ -55,3 +57,20 @@ logic: venv
 reset: venv
 	mkdir -p build/reset
 	SIGNOFF_DIR=build/reset $(PYTHON) benches/reset.py
+
+# the layout script needs the klayout module of the kit tools' python
+PYTHON_EXE ?= /opt/eda/bin/python
+
+layout: build/layout/vco.gds build/layout/vco.schematic.spice
+
+build/layout/vco.gds: layout/vco.py
+	$(PYTHON_EXE) layout/vco.py $@
+
+# the drawn wiring takes the place of the schematic's estimated wire loads, so the layout is
+# compared with the schematic without them
+build/layout/vco.schematic.spice: circuits/vco.spice
+	mkdir -p build/layout
+	grep -v -i '^cw_' $< > $@
+
+layout-png:
+	$(PYTHON_EXE) layout/vco.py --png doc/layout.png

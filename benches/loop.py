@@ -98,7 +98,7 @@ xdcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xdcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xdlf ib_lf ib_lf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 .ic v(p0)={vdd} v(n0)={vdd - 0.6}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 tran {step:.4g} {stop:.4g}
@@ -212,8 +212,10 @@ xreset rstin 0 0 vaux vaux div_rst sky130_fd_sc_hd__buf_2
 {bits}"""
 
 
+# klu: the same spur, power and lock error as the default solver to five digits at tt, for 12 to 19% less
+# cpu (spur and settling decks of one loop bench run, by hand); never in a .noise run
 def transient(saves, step, stop):
-    return f""".options method=trap
+    return f""".options method=trap klu
 .save {saves}
 .control
 set num_threads=1

@@ -149,13 +149,15 @@ def estimate_lines(hint, next_band, extrapolate, trend):
     return []
 
 
+# klu: the same frequencies as the default solver to every printed digit over a band table at tt, for
+# about a fifth less cpu (ring bench, by hand)
 def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False):
     """points: (name, band, vint, vprop) in run order; hints: period estimates by name;
     extrapolated: names of points whose estimate extends the trend of their band; trend: the
     points are a table of bands with the same levels in the same order after a hinted probe at the
     first band's middle level, and each estimate from the second band on follows the measured
     periods of the bands before it."""
-    lines = [circuit(header, netlist, vdd), f".ic v(p0)={vdd} v(n0)={vdd - 0.6}", ".options method=trap",
+    lines = [circuit(header, netlist, vdd), f".ic v(p0)={vdd} v(n0)={vdd - 0.6}", ".options method=trap klu",
              ".control", "set num_threads=1", f"set period = {PROBE_PERIOD}", f"set bandperiod = {PROBE_PERIOD}",
              "save " + " ".join(["v(p0)", "v(n0)", "i(vring)"]
                                 + [DEVICE.format(side=side, name=name) for side in SIDES for name in OPERATING])]

@@ -1,6 +1,6 @@
 .subckt vco_cell inp inn outp outn vint vprop g0 g1 g2 g3 t0 t1 t2 t3 vbn vdd vss
 * input pair
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.18 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 ; lvt for headroom, wide for gain at ss_hot, l=0.18 for less gds
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.18 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 ; lvt for headroom, wide for gain at ss_hot, 0.18 long for less gds
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.18 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 ; matches xm1
 * tail dac
 xt1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; base tail, unit 1 of 7, twice min length, single finger so units match

@@ -75,6 +75,14 @@ Locked start off frequency
    run's line of vprop against phase error at the offset, and both open-loop probes run to 47 ns, past
    the start-up transient, with a secant for the second vint step.
 
+Spur run started off frequency from one probe
+   To save one of its two probes at 200 steps a cycle, the spur run took a single probe from the step
+   run's vint and moved vint by the secant of the step run's probes. Those probes lie 0.6 mV apart, so
+   their slope read −268 MHz/V against about −317 MHz/V, vint went 0.4 mV too far, and the error moved
+   5.4 ps a cycle in the spur window at tt, over the 5 ps that the window allows. The one probe now moves
+   vint by the fitted integral gain: at tt the window then moved at most 2.9 ps a cycle (spur −65.25 dBc,
+   a spur run by hand from that loop bench run's controls).
+
 Hold check passed with the PFD held off
    A count of 16 and a correction of a tenth of the step could be met by frequency drift alone. The hold
    run is replaced by an all-transistor 500 ps step run compared with the sampled model. With the PFD
@@ -216,6 +224,54 @@ Segment drive at 1.2 V (attempt 3, not adopted)
    the ring's part needs the segment drive buffered from a filtered reference and a quieter bandgap.
    After three recorded attempts drift_supply and slow_cold_linear stay in the pending list with the
    best figures, those of attempt 3.
+
+Drawn ring oscillator
+---------------------
+
+Kit PCells not usable from the layout script
+   The kit's KLayout device generators import gdsfactory and kfactory, which the kit tools' Python does
+   not have, so they cannot run from a plain klayout.db script. The script draws every device from the
+   kit's rules, with the layer numbers read from the kit's layer properties by name.
+
+Rows drawn mirrored
+   db.DTrans(0, 5) was read as a rotation and a mirror, not as an offset, and rows came out mirrored.
+   Every offset is now written DTrans(rotation, mirror, x, y).
+
+Property error from a device comment
+   netgen read the text after ";" on the input pair as parameters, and the comment held "l=0.18", so
+   LVS reported property errors. The comment no longer holds a parameter.
+
+Contacts of the tail and pair rows too close
+   The tail and pair rows shared one contact line for the tail node, and their contacts came closer
+   than the licon and li spacing rules allow. The pair sits 0.5 µm higher on its own contact line, and
+   met1 joins the two.
+
+Abutted guard rings too close, band well over a tap
+   The side contacts of the rings of two abutted stages were 0.18 µm apart, under ct.2's 0.19 µm, and the
+   band decode's nwell reached over the first stage's p-tap ring. The side contacts sit off centre, and
+   the band's nwell and tap strips were pulled back by 1 µm.
+
+Bias stack open
+   With 15 units a row, the join of each level started one strip past the end of its source bus, and
+   the ibias line sat one offset too high, so LVS found open stack nodes. Both were moved.
+
+Heavy and unequal ring loads
+   The first extraction put about 40 fF of wiring on each ring node, against the 4 fF estimate, and
+   3.5 to 5 fF more on the wrap-around nodes p3 and n3. The pair's drains now sit on a bus across the
+   middle of the diffusion instead of met1 straps (gate-to-tail coupling 14.4 to 5.7 fF), and the
+   stages are placed in the folded order 0, 1, 3, 2 with p and n tracks of equal length: 31.9 to 33.0 fF
+   a node (capacitance-only extraction by Magic, run by hand).
+
+Bias ring joined to vss only through the substrate
+   signoff's lvs refused a tail device of a stage because its vss reached the rest of the net only
+   through the substrate: the bias stack's guard ring, which carries the vss label, stopped 0.23 µm
+   short of the band decode's vss rail. A met1 strap now joins them.
+
+LVS against the estimated wire loads
+   signoff's lvs refused the schematic because its cw\_ capacitors are ideal elements that no layout
+   draws. They estimate the wiring that the layout now draws, so the drawn block is compared with
+   circuits/vco.spice without them (written by make layout). The loop's benches still simulate the
+   schematic with them until the extracted ring replaces it there.
 
 Bias
 ----

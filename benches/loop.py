@@ -39,7 +39,6 @@ SPUR_SETTLE = 1
 SPUR_WINDOW = 4
 SPUR_DRIFT = 5e-12
 PRESCALE = 4
-RING_START = 5e-9
 PROBE_WINDOW = 12e-9
 SECANT_LEAST = 50e3
 ALIGN_TOLERANCE = 20e-12
@@ -485,7 +484,9 @@ def step_run(header, netlist, folder, vdd, band, code, vprop, offset, start, ena
     miss = started(errors, offset + STEP, "step run")
     if errors.size != STEP_CYCLES:
         raise ngspice.SimulationError(f"step run: {errors.size} reference edges, {STEP_CYCLES} expected")
-    marks = divided[divided > RING_START + 2e-9]
+    # the divider's first cycle after its reset is short (12 ring cycles at tt), so the count starts at
+    # the first divider edge after the enable, where the run is in lock
+    marks = divided[divided > enable]
     counts = measure.counts_between(ring, marks)
     note(f"step run: first error {miss * 1e12:.1f} ps from the intended; phase errors "
          f"{' '.join(f'{e * 1e12:.0f}' for e in errors)} ps; ring cycles a divider cycle "

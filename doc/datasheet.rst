@@ -186,11 +186,11 @@ diode became a stack.
    * - band 0 at vhi, band 15 at vlo (MHz)
      - 417.3, 1525
      - 332.7, 1126
-     - 549.0, 2060
+     - 549.0, 2059
    * - smallest band overlap (% of span)
-     - 42.9
+     - 42.8
      - 35.8
-     - 45.8
+     - 45.7
    * - smallest stage gain
      - 2.53
      - 2.02
@@ -204,11 +204,11 @@ diode became a stack.
      - 274
      - 114
    * - margin of the integral device to its model's vdsat at vhi (mV)
-     - 91.4
+     - 91.5
      - 206
-     - 49.6
+     - 49.7
    * - Kvi, Kvp in the 800 MHz band (MHz/V)
-     - −353, −352
+     - −352, −352
      - −223, −222
      - −530, −531
    * - band for 800 MHz, its frequency at vmid (MHz)
@@ -244,8 +244,8 @@ open (pending drift_supply and slow_cold_linear; design note "Supply reference o
      - ff_cold
    * - supply pushing of the 800 MHz band at vmid, 1.71 to 1.89 V (MHz/V)
      - 783
-     - 693
-     - 1000
+     - 694
+     - 998
    * - margin by which the band's window, chosen at the corner's supply, holds 800 MHz at 1.71 and
        1.89 V (MHz)
      - −46.7
@@ -253,11 +253,70 @@ open (pending drift_supply and slow_cold_linear; design note "Supply reference o
      - −115.6
    * - at ss, 1.71 V, −40 °C: band 0 at vhi (MHz), linear margin of bands 0 and 15 at vhi (mV)
      - 98.1, −972
-     - 98.2, −972
-     - 98.1, −972
+     -
+     -
 
-The slow-cold row is the same crossing built by the bench at each sign-off corner, so its three
-columns agree within 0.1 MHz. The closed-loop supply sensitivity from the model is not computed yet.
+The slow-cold row is one crossing whichever corner runs the bench, so the bench builds it in its tt
+run alone (earlier runs built it at every corner and agreed within 0.1 MHz). The closed-loop supply
+sensitivity from the model is not computed yet.
+
+Drawn ring oscillator
+---------------------
+
+The vco cell (four delay cells, the tail DAC, the band decode, the tail bias stack and the eight MIM
+capacitors) is drawn by layout/vco.py, a klayout.db script that writes build/layout/vco.gds (make
+layout, doc/layout.png). The four stage cells are alike and face the same way, placed in the folded
+order 0, 1, 3, 2 so that no link spans more than two stages, and each half of a stage is the mirror of
+the other. The tail DAC's 22 units stand in a mirror-symmetric order about the centre, a p-tap ring
+surrounds the pair and the tail and an n-tap ring the loads, and each stage has one MIM capacitor with
+p on its top plate and one with n. Every ring node runs on its own met2 track, and the p and n tracks
+of each stage are equally long. The cell measures 104.2 by 49.9 µm (5195 µm²).
+
+signoff/vco.toml judges the drawn cell: zero errors in Magic's full rules and in the kit's KLayout
+deck, an LVS match with circuits/vco.spice without its estimated wire loads, capacitance-only
+extraction (608.7 fF of wiring in all), and row drawn_cover on the extracted netlist with the schematic
+buffer bank, bias block and inv_4 loads as the ring's load (ring bench). The extracted ring carries
+32.3 to 33.3 fF of wiring on each ring node, against the 4 fF that the schematic estimates, and runs
+at 0.90 of the schematic's frequency at every corner. The vco, model and loop benches still simulate
+the schematic ring (pending vco_extracted_loop).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (MHz)
+     - view
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band 0 at vhi
+     - schematic (vco bench)
+     - 417.3
+     - 332.7
+     - 549.0
+   * - band 0 at vhi
+     - extracted (ring bench)
+     - 377.1
+     - 301.4
+     - 495.3
+   * - band 15 at vlo
+     - schematic (vco bench)
+     - 1525
+     - 1126
+     - 2059
+   * - band 15 at vlo
+     - extracted (ring bench)
+     - 1379
+     - 1020
+     - 1859
+   * - cover margin over 600 to 800 MHz (drawn_cover, at least 0)
+     - extracted (ring bench)
+     - 42.37
+     - 23.64
+     - 63.98
+
+The extracted figures are from the clean-clone run of .ci/run (`signoff run signoff/vco.toml`); the
+schematic ones from the vco bench of the same run. The smallest cover term is the overlap of bands 14
+and 15 at tt and ff_cold and of bands 10 and 11 at ss_hot.
 
 Closed loop
 -----------
@@ -271,16 +330,18 @@ the specification's two-run substitute. The bench first measures the model's par
   vmid) plus a parabola in vprop through three ring runs 40 mV apart, in the preset band at the same
   corner, and the gate load of the 32 integral and 32 proportional load devices stays on vint and
   vprop. It starts from the preset with the reference 1 ns ahead and runs 4 µs at a 50 ps step. Its
-  oscillator is a phase state, so no ring cycle sets the step; the same deck at 25 ps gave 23.93
-  against 24.00 ps of lock error at tt and vint 0.08 mV apart (settling decks of one loop bench run,
-  run by hand at both steps).
+  oscillator is a phase state, so no ring cycle sets the step. The same decks at 25 and 50 ps gave
+  23.93 and 24.00 ps of lock error at tt and 15.91 and 15.50 ps at ff_cold (settling decks of loop
+  bench runs, run by hand at both steps without the kit's ngspice start-up file, so their figures
+  differ from the bench's by some picoseconds).
 - The charge run has the PFD, the pumps, the filter and the bias on transistors with vint held at the
   settled value, and steps the phase error at the PFD pins from −120 to +120 ps over nine cycles. The
   static offset is the error at which the integral pump's charge per cycle is zero. The residue is the
   largest distance of the settling run's error from that offset over its last 20 cycles.
 - The step run has every block on transistors. Two open-loop probes at the settled controls measure the
   ring and correct vint, the reference is placed 500 ps ahead of the offset phase, and the run covers
-  14 reference cycles at 50 steps a ring cycle. It must count 16 ring cycles in every divider cycle, and
+  14 reference cycles at 50 steps a ring cycle. It must count 16 ring cycles in every divider cycle after
+  the enable, and
   its phase errors are compared cycle by cycle with the sampled model's response to the same step.
 - The spur run has every block on transistors at 200 steps a ring cycle and starts in lock at the offset
   phase. One open-loop probe at 200 steps from the step run's corrected vint measures the ring, and vint
@@ -297,42 +358,42 @@ the specification's two-run substitute. The bench first measures the model's par
      - ff_cold
    * - band, trim code
      - preset
-     - 4, 26
+     - 4, 27
      - 9, 44
      - 1, 17
    * - largest phase error, last 20 reference cycles (ps)
      - settling
-     - 23.93
-     - 36.15
-     - 19.89
+     - 24.16
+     - 38.83
+     - 10.62
    * - static offset at the PFD pins (ps)
      - charge
      - −13.12
-     - −33.51
+     - −33.52
      - −11.05
    * - residue, largest distance from the offset over the last 20 cycles (ps)
      - settling
-     - 10.81
-     - 2.64
-     - 8.84
+     - 11.04
+     - 5.31
+     - 1.90
    * - largest model error on the 500 ps step (% of the step)
      - step
-     - 6.96
-     - 5.02
-     - 2.31
+     - 5.21
+     - 5.18
+     - 1.99
    * - reference spur (dBc)
      - spur
-     - −64.54
-     - −64.54
-     - −63.18
+     - −64.72
+     - −65.06
+     - −63.41
    * - supply power (mW)
      - spur
      - 8.39
-     - 7.68
+     - 7.67
      - 9.81
 
-The phase errors of the step run at tt, from the offset, were 499 448 382 321 268 219 176 143 113 87 67 49 34 21 ps on transistors against
-499 438 365 296 236 185 143 109 80 57 37 22 9 −2 ps in the model. With the PFD held off the same run at tt gave 98.1% model error (loop bench
+The phase errors of the step run at tt, from the offset, were 499 447 377 316 259 210 170 135 103 78 58 39 23 11 ps on transistors against
+499 439 365 296 236 186 144 109 80 57 37 22 9 −2 ps in the model. With the PFD held off the same run at tt gave 98.1% model error (loop bench
 run outside CI on the first pumps), so only a working loop meets the 20% row. The static offset comes
 from the PFD input path, not from the pumps: the model's offset from the pump mismatch and the reset
 overlap is under 0.2 ps at every corner. At ss_hot the all-transistor loop moves on toward about −44 ps
@@ -383,15 +444,15 @@ schematic blocks).
      - −229.4, −226.7
      - −461.5, −489.8
    * - Δcount and trim code, N = 12 to 16
-     - 55 to 40, codes 19 to 26
+     - 55 to 39, codes 19 to 27
      - 32 to 24, codes 33 to 44
      - 87 to 62, codes 12 to 17
    * - integral pump up, dn at the N = 16 code (µA)
-     - 4.334, 4.335
+     - 4.499, 4.500
      - 5.951, 5.952
      - 3.495, 3.495
    * - proportional pump up, dn at the N = 16 code (µA)
-     - 32.69, 32.22
+     - 33.94, 33.45
      - 44.66, 44.11
      - 26.33, 26.15
    * - Ci, Cp (pF), Rp (kΩ)
@@ -409,21 +470,21 @@ schematic blocks).
    * - force time constant (ns), pump settling after the supply ramp (µs)
      - 82, 2.16
      - 117, 1.68
-     - 58, 2.91
+     - 58, 2.66
    * - closed-loop bandwidth over N = 12 to 16 (MHz)
-     - 1.712 to 2.183
-     - 1.958 to 2.097
-     - 1.710 to 2.388
+     - 1.782 to 2.182
+     - 1.958 to 2.090
+     - 1.710 to 2.382
    * - largest jitter peaking (dB)
-     - 0.70
+     - 0.68
      - 0.55
      - 0.88
    * - slowest settling time constant (µs)
-     - 0.93 to 0.96
+     - 0.94 to 0.96
      - 1.21 to 1.22
-     - 0.66 to 0.71
+     - 0.66 to 0.70
    * - lock from reset, worst of N = 12 and 16 (µs)
-     - 26.74
+     - 26.66
      - 26.62
      - 26.60
 
@@ -454,17 +515,17 @@ phase noise by source is in phase_noise.png (model bench at tt, schematic blocks
    * - source
      - ps rms
    * - ring
-     - 8.86
+     - 8.62
    * - Rp and vref follower (vprop)
-     - 2.20
+     - 2.15
    * - proportional pump
-     - 1.37
+     - 1.40
    * - integral pump
-     - 1.06
+     - 1.04
    * - reference, PFD and divider
      - 0.03
    * - total
-     - 9.30
+     - 9.05
 
 The free-running ring is −91.3 dBc/Hz at 1 MHz from 800 MHz, with a flicker corner of 130 kHz, against
 the plan's −95 dBc/Hz. What is left is the white noise of the delay cells (input pair and tail units)

@@ -83,6 +83,13 @@ Spur run started off frequency from one probe
    vint by the fitted integral gain: at tt the window then moved at most 2.9 ps a cycle (spur −65.25 dBc,
    a spur run by hand from that loop bench run's controls).
 
+Step run counted the divider's first cycle after its reset
+   With the KLU solver the tt step run counted 12 ring cycles in its first divider cycle and failed in
+   the clean-clone run. The divider's first cycle after its reset is short (7.9 to 22.9 ns), and the
+   count began 2 ns after the ring's start, so it took that cycle in; the runs with the default solver
+   had not. The count now begins at the first divider edge after the PFD enable, where the run is in
+   lock (16 in each of the 13 cycles of the failed run's record).
+
 Hold check passed with the PFD held off
    A count of 16 and a correction of a tenth of the step could be met by frequency drift alone. The hold
    run is replaced by an all-transistor 500 ps step run compared with the sampled model. With the PFD
@@ -457,6 +464,16 @@ Model bench over its CPU budget
    points and a separate preset search made up most of it. The table now takes 3 and 9 cycles a point,
    only N = 16 has measured gains, and the band search runs on the table, which brought the block
    measurements to 522 to 639 s.
+
+CI over its CPU budget
+   A clean-clone run took about 208 minutes of CPU against the 200 that a 2-core machine can spend in
+   CI's 120 minutes. The loop bench's settling run, whose oscillator is a phase state, ran at the 25 ps
+   step of a ring cycle; the spur run's two open-loop probes ran at 200 steps a ring cycle; 14 of the
+   model table's 63 runs were repeated because their period estimate was short; and the vco bench built
+   the slow-cold crossing, the same case, at every corner. The settling run takes a 50 ps step, the
+   spur run one probe from the step run's vint, the table's estimates follow the earlier bands (no
+   repeat left), the crossing runs at tt alone, and the ring and loop transients use the KLU solver.
+   The next clean-clone run, with the drawn ring's configuration added, took 175 minutes.
 
 Pump sweep stuck in gmin stepping
    A DC sweep of the held pump copies in 5 mV steps needed gmin stepping at every point and ran for over

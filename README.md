@@ -19,57 +19,61 @@ ref_clk ─► PFD ─┬─► cp_int ─► vint (Ci) ────────
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet) or from the loop model with parameters
-that its bench measured on the schematic, and names the sign-off bench that made it, in
-`signoff run signoff/nutclk.toml` as CI runs it on a clean clone (stock ngspice 45 build). Rows not yet
-met or not yet built are listed in signoff/pending.
+Every loop figure comes from the schematic or from the loop model with parameters that its bench
+measured on the schematic, and names the sign-off bench that made it, in
+`signoff run signoff/nutclk.toml` as CI runs it on a clean clone (stock ngspice 45 build). The ring and
+its tail bias are drawn (layout/vco.py) and judged apart by `signoff run signoff/vco.toml` on their
+extracted netlist: zero DRC errors, an LVS match and row drawn_cover; the loop's benches do not simulate
+the extracted ring yet. Rows not yet met or not yet built are listed in signoff/pending.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view |
 |---|---|---|---|---|---|
 | lowest frequency of band 0 (MHz) | ≤ 600 | 417.3 | 332.7 | 549.0 | vco, schematic |
-| highest frequency of band 15 (MHz) | ≥ 800 | 1525 | 1126 | 2060 | vco, schematic |
-| smallest band overlap (% of span) | ≥ 10 | 42.9 | 35.8 | 45.8 | vco, schematic |
+| highest frequency of band 15 (MHz) | ≥ 800 | 1525 | 1126 | 2059 | vco, schematic |
+| smallest band overlap (% of span) | ≥ 10 | 42.8 | 35.8 | 45.7 | vco, schematic |
 | smallest stage gain | ≥ 1.414 | 2.53 | 2.02 | 2.88 | vco, schematic |
 | load regions that oscillate | 3 | 3 | 3 | 3 | vco, schematic |
 | integral device linear margin at vhi (mV) | ≥ 0 | 147 | 274 | 114 | vco, schematic |
-| closed-loop bandwidth over N = 12 to 16 (MHz) | 1.5 to 2.5 | 1.71 to 2.18 | 1.96 to 2.10 | 1.71 to 2.39 | model |
-| jitter peaking (dB) | ≤ 1.5 | 0.70 | 0.55 | 0.88 | model |
-| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 9.30 | | | model |
+| closed-loop bandwidth over N = 12 to 16 (MHz) | 1.5 to 2.5 | 1.78 to 2.18 | 1.96 to 2.09 | 1.71 to 2.38 | model |
+| jitter peaking (dB) | ≤ 1.5 | 0.68 | 0.55 | 0.88 | model |
+| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 9.05 | | | model |
 | lock from reset, band search and trim included (µs) | ≤ 30 | 26.7 | 26.6 | 26.6 | model with the RTL in Icarus |
-| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 23.9 | 36.2 | 19.9 | loop, settling run (behavioural ring and divider) |
-| model against transistors on a 500 ps step (% of the step) | ≤ 20 | 6.96 | 5.02 | 2.31 | loop, step run |
-| reference spur (dBc) | ≤ −35 | −64.54 | −64.54 | −63.18 | loop, spur run |
-| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.39 | 7.68 | 9.81 | loop, spur run |
+| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 24.2 | 38.8 | 10.6 | loop, settling run (behavioural ring and divider) |
+| model against transistors on a 500 ps step (% of the step) | ≤ 20 | 5.21 | 5.18 | 1.99 | loop, step run |
+| reference spur (dBc) | ≤ −35 | −64.72 | −65.06 | −63.41 | loop, spur run |
+| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.39 | 7.67 | 9.81 | loop, spur run |
 | failed cases of the logic bench | 0 | 0 of 40 | | | logic, RTL |
 | unknown output bits after reset | 0 | 0 | | | logic, RTL |
 | integral pump start-up after a supply ramp (µs) | ≤ 2 | 1.34 | 1.81 | 1.10 | pump, schematic |
 | integral pump up against dn over the window (%) | ≤ 2 | 0.35 | 0.76 | 0.23 | pump, schematic |
 | proportional pump up against dn over the window (%) | ≤ 10 | 2.71 | 2.84 | 1.83 | pump, schematic |
+| drawn ring: cover margin of the bands over 600 to 800 MHz (MHz) | ≥ 0 | 42.37 | 23.64 | 63.98 | ring (signoff/vco.toml), extracted |
 
-The last three rows are the project's own. The stretch rows miss at the jitter (9.30 against 8 ps) and
-at the bandwidth of ff_cold (2.39 against 2.3 MHz). The loop bench runs the specification's two-run
+The pump rows are the project's own. The stretch rows miss at the jitter (9.05 against 8 ps) and
+at the bandwidth of ff_cold (2.38 against 2.3 MHz). The loop bench runs the specification's two-run
 substitute for the whole transistor loop. Its settling run has the PFD, both pumps, the loop filter and
 the bias on transistors and a behavioural ring and divider fitted to ring runs at the same corner, and
-runs 4 µs from the preset with the reference 1 ns ahead. A charge run finds the static offset, the error
+runs 4 µs from the preset with the reference 1 ns ahead, at a 50 ps step. A charge run finds the static offset, the error
 at which the integral pump's charge per cycle is zero (−13.1, −33.5 and −11.1 ps). The step run
 puts every block on transistors, starts in lock from the settled controls with the reference 500 ps
 ahead, and is compared cycle by cycle with the sampled model; it must count 16 ring cycles in every
-divider cycle. The spur run puts every block on transistors at 200 steps a ring cycle, starts in lock at
-the offset phase, and reads spur and power over reference edges 1 to 5 after the enable, in which the
+divider cycle after the enable. The spur run puts every block on transistors at 200 steps a ring cycle,
+starts in lock at the offset phase from the step run's vint after one probe at that step, and reads spur
+and power over reference edges 1 to 5 after the enable, in which the
 error may move at most 5 ps a cycle. Details are in the datasheet, section "Closed loop".
 
 Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build, in the last run:
-49 minutes of wall time (benches 34, faults 14.5). The model and loop benches run independent ngspice
-decks side by side, at most two at a time, each in its own folder with one ngspice thread, and take
-their results in the order of a run one after another, so their decks, figures and failures are those
-of that run. The CPU time of all benches and faults together was about 208 minutes, over the
-200-minute budget: benches 177 (loop 105, vco 38, model 31, pump 2.7, logic 0.6), faults 31 (the
-model bench again at three corners 28, pump 2.6, logic 0.6), from the benches' own CPU records. A
-2-core machine therefore needs about 105 to 110 minutes, inside CI's 120 minutes with little room. The
-same decks took 10 to 20% more CPU with the machine full than alone, and the vco bench gained the
-supply and slow-cold runs (about 2 minutes a corner); cutting the CPU time back under 200 minutes is
-open. Per corner the loop bench takes 34 to 36 minutes of CPU, the vco bench 11 to 14, the model bench
-8.5 to 12 (12 at tt with the jitter estimate), the pump bench 1, and the logic bench once 0.6.
+34 minutes of wall time (signoff/nutclk.toml: benches 23.4, faults 6.9; signoff/vco.toml 3.3). The
+model, loop and ring benches run independent ngspice decks side by side, at most two at a time, each in
+its own folder with one ngspice thread, and take their results in the order of a run one after another,
+so their decks, figures and failures are those of that run. The CPU time of all benches and faults
+together was 175 minutes, from the benches' own CPU records: benches 149 (loop 68, vco 33, model 29,
+ring 16, pump 2.9, logic 0.7) and faults 26 (the model bench again at three corners 22, pump 3.1, logic
+0.7). The reset test and signoff's DRC, LVS and extraction keep no CPU record and are not counted (the
+three layout checks took 10 s of wall time). A 2-core machine therefore needs about 90 minutes, inside
+CI's 120. The CPU time of one deck varies on this machine (a two-point band deck took 12.3 to 30.1 s
+in runs by hand over one day), so the figure moves from run to run. Per corner the loop bench takes 23 minutes of CPU, the vco bench 9 to 12, the
+model bench 8 to 11.5 (11.5 at tt with the jitter estimate), the ring bench 5, and the pump bench 1.
 
 ## Use
 
@@ -81,12 +85,14 @@ agreement over all 125 cycles), and redraws the tuning, lock and phase-noise plo
     bash .ci/run
     make main plots
 
-The test command is `make test`. It runs the pytest suite of the measurement code, the model and the
-plant, then `signoff run signoff/nutclk.toml`, and prints signoff/pending. .ci/run installs Icarus
+The test command is `make test`. It draws the ring's layout (`make layout`), runs the pytest suite of
+the measurement code, the model and the plant, then `signoff run signoff/nutclk.toml` and
+`signoff run signoff/vco.toml`, and prints signoff/pending. .ci/run installs Icarus
 Verilog (package iverilog) where it is missing, and the Python packages, cocotb among them, into .venv.
 
 The project needs these tools on PATH: ngspice 45, `signoff` (the sign-off command, installed apart from
-the project), GNU make, and Python 3.11 with venv. The SKY130 PDK is read from `$PDK_ROOT`
+the project), Magic, netgen, KLayout, GNU make, and Python 3.11 with venv. The layout script runs on
+`$PYTHON_EXE` (`/opt/eda/bin/python` by default), a Python with the klayout module. The SKY130 PDK is read from `$PDK_ROOT`
 (`/opt/pdk` by default). `signoff` ends with one verdict line, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means every failure is listed in signoff/pending, which is printed after every run.
 
@@ -107,9 +113,10 @@ adopted.
 | folder | content |
 |---|---|
 | circuits | one subcircuit a block, and the top level nutclk.spice that closes the loop |
-| benches | sign-off benches (vco.py, model.py with loop.py, pump.py, logic.py), block benches, plots |
+| layout | vco.py, the klayout.db script that draws the vco cell |
+| benches | sign-off benches (vco.py, model.py with loop.py, pump.py, logic.py, ring.py), block benches, plots |
 | rtl | nutclk_ctrl, the control logic, in SystemVerilog |
 | nutclk | measurement code, the ngspice runner, the loop model, the jitter estimate, the plant and the logic co-simulation |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations (nutclk.toml for the loop, vco.toml for the drawn ring), the locked limits, the faults and the pending list |
 | doc | datasheet, design review, design failures, plots |
 | tests | pytest suite; tests/cases holds inputs written here |

@@ -21,6 +21,7 @@ COLUMNS = ["p0", "n0", "ring"]
 # the buffer bank and the bias are the drawn ring's load and source, not drawn yet, so they come
 # from their schematics and the row judges the ring alone
 LOADS = [os.path.join(ROOT, "circuits", name + ".spice") for name in ("cml2cmos", "bias")]
+VCO_CIRCUIT = vco_bench.circuit
 
 
 class BenchError(RuntimeError):
@@ -65,39 +66,12 @@ def cover_margin(table):
 
 
 def circuit(header, netlist, vdd):
-    """The vco bench's ring with its bias, buffer bank and inv_4 loads, with the same lines as
-    vco.circuit(), the bias and buffers from their schematics, and checked only for the subcircuits
-    that a drawn ring keeps: the extracted vco is flat, with no vco_cell or vco_band inside."""
-    text = open(netlist, errors="replace").read()
-    for name in ("vco", "sky130_fd_sc_hd__inv_4"):
-        if not vco_bench.defined(text, name):
-            raise BenchError(f"{netlist} defines no subcircuit {name}")
+    """The vco bench's ring with its bias, buffer bank and inv_4 loads, the bias and buffers from their
+    schematics; the extracted vco is flat, with no vco_cell or vco_band inside."""
     for path in LOADS:
         if not os.path.exists(path):
             raise BenchError(f"no load schematic {path}")
-    low, middle, high = window(vdd)
-    lines = [
-        "* vco with its buffers and bias", f".include {header}", f".include {netlist}",
-        *[f".include {path}" for path in LOADS],
-        f"vsupply vdd 0 {vdd}",
-        f"vring vdd_ring 0 {vdd}",
-        f"vint vint 0 {middle:.6g}",
-        f"vprop vprop 0 {middle:.6g}",
-        *[f"vb{k} b{k} 0 0" for k in range(4)],
-        "xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd 0 bias",
-        "xvco vint vprop b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 ib_vco vdd_ring 0 vco",
-        "* the other bias outputs feed nmos diodes as in the loop",
-        "xdcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xdcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xdlf ib_lf ib_lf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xbuf p0 p1 p2 p3 n0 n1 n2 n3 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clkdiv ib_buf vdd 0 cml2cmos",
-        "* each phase drives two inv_4 and 5 fF, the ninth buffer the prescaler",
-        *[f"xl{k}a clk{k} 0 0 vdd vdd o{k}a sky130_fd_sc_hd__inv_4\n"
-          f"xl{k}b clk{k} 0 0 vdd vdd o{k}b sky130_fd_sc_hd__inv_4\ncl{k} clk{k} 0 5f" for k in range(8)],
-        "xldiv clkdiv 0 0 vdd vdd odiv sky130_fd_sc_hd__inv_4",
-        "cldiv clkdiv 0 5f",
-    ]
-    return "\n".join(lines) + "\n"
+    return VCO_CIRCUIT(header, netlist, vdd, includes=LOADS, inner=False)
 
 
 @contextmanager

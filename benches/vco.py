@@ -45,12 +45,15 @@ def defined(text, name):
     return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", text, re.I | re.M) is not None
 
 
-def circuit(header, netlist, vdd, loaded=True):
-    text = open(netlist, errors="replace").read()
-    for name in ("vco", "vco_cell", "vco_band"):
+def circuit(header, netlist, vdd, loaded=True, includes=(), inner=True):
+    """The ring with its bias, buffer bank and loads; `includes` are netlists beside the cell netlist,
+    and inner=False accepts a vco without its vco_cell and vco_band, as the flat extracted ring is."""
+    text = "".join(open(path, errors="replace").read() for path in (netlist, *includes))
+    for name in ("vco",) + (("vco_cell", "vco_band") if inner else ()):
         if not defined(text, name):
             raise BenchError(f"{netlist} defines no subcircuit {name}")
-    lines = ["* vco with its buffers and bias", f".include {header}", f".include {netlist}"]
+    lines = ["* vco with its buffers and bias", f".include {header}", f".include {netlist}",
+             *[f".include {path}" for path in includes]]
     for name in ("bias", "sky130_fd_sc_hd__inv_4") + (("cml2cmos",) if loaded else ()):
         if not defined(text, name):
             raise BenchError(f"{netlist} defines no subcircuit {name}")

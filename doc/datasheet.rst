@@ -265,7 +265,7 @@ Drawn ring oscillator
 
 The vco cell (four delay cells, the tail DAC, the band decode, the tail bias stack and the eight MIM
 capacitors) is drawn by layout/vco.py, a klayout.db script that writes build/layout/vco.gds (make
-layout, doc/layout.png). The four stage cells are alike and face the same way, placed in the folded
+layout); doc/layout.png is drawn from the same layout by the script (make layout-png). The four stage cells are alike and face the same way, placed in the folded
 order 0, 1, 3, 2 so that no link spans more than two stages, and each half of a stage is the mirror of
 the other. The tail DAC's 22 units stand in a mirror-symmetric order about the centre, a p-tap ring
 surrounds the pair and the tail and an n-tap ring the loads, and each stage has one MIM capacitor with

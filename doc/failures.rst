@@ -473,7 +473,7 @@ CI over its CPU budget
    the slow-cold crossing, the same case, at every corner. The settling run takes a 50 ps step, the
    spur run one probe from the step run's vint, the table's estimates follow the earlier bands (no
    repeat left), the crossing runs at tt alone, and the ring and loop transients use the KLU solver.
-   The next clean-clone run, with the drawn ring's configuration added, took 175 minutes.
+   A clean-clone run with these changes and the drawn ring's configuration added took 175 minutes.
 
 Pump sweep stuck in gmin stepping
    A DC sweep of the held pump copies in 5 mV steps needed gmin stepping at every point and ran for over

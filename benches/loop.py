@@ -20,7 +20,7 @@ RUN = 2.5e-6
 # the settling run goes on until the integral tail has decayed at ss_hot, where the crossover is lowest
 SETTLING_RUN = 4e-6
 # its oscillator is a phase state, so no ring cycle sets the step: 50 ps against 25 ps moved the
-# lock error at tt from 23.93 to 24.00 ps and vint by 0.08 mV (runs of the settling deck at both)
+# lock error from 23.93 to 24.00 ps at tt and from 15.91 to 15.50 ps at ff_cold (settling decks by hand)
 SETTLING_STEP = 50e-12
 ENABLE = 60e-9
 LAST = 20
@@ -211,8 +211,8 @@ xreset rstin 0 0 vaux vaux div_rst sky130_fd_sc_hd__buf_2
 {bits}"""
 
 
-# klu: the same spur, power and lock error as the default solver to five digits at tt, for 12 to 19% less
-# cpu (spur and settling decks of one loop bench run, by hand); never in a .noise run
+# klu: the same spur and power as the default solver to six digits and the lock error within 0.01 ps at
+# tt, for 12 to 19% less cpu (spur and settling decks of one loop bench run, by hand); never in .noise
 def transient(saves, step, stop):
     return f""".options method=trap klu
 .save {saves}
@@ -438,7 +438,7 @@ def refined_start(header, netlist, folder, vdd, band, code, vprop, gains, lead, 
     locked_start returned): one probe from the coarse vint, its frequency taken to `vprop` by the
     proportional gain, gives the last vint step by the integral gain, and the divider edge that the
     reference is aligned to, moved as in locked_start. The coarse probes lie too close together for
-    their slope: a secant over their 0.6 mV moved the spur run's start 4 ps a reference cycle at tt."""
+    their slope: a secant over their 0.6 mV moved the spur run's error 5.4 ps a reference cycle at tt."""
     integral, proportional = gains
     vint = coarse[0]
     data, ring, frequency, drifted = probe(header, netlist, folder, "probe0", vdd, band, code, vint, vprop, steps,

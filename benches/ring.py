@@ -10,14 +10,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import model as model_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
-from nutclk import measure, ngspice  # noqa: E402
+from nutclk import ngspice  # noqa: E402
 from nutclk.bench import environment, window  # noqa: E402
 
 F_LOW = 600e6
 F_HIGH = 800e6
 BANDS = vco_bench.BANDS
 STEPS_PER_CYCLE = 50
-COLUMNS = ["p0", "n0", "ring"]
 # the buffer bank and the bias are the drawn ring's load and source, not drawn yet, so they come
 # from their schematics and the row judges the ring alone
 LOADS = [os.path.join(ROOT, "circuits", name + ".spice") for name in ("cml2cmos", "bias")]
@@ -76,34 +75,14 @@ def circuit(header, netlist, vdd):
 
 @contextmanager
 def flat_ring():
-    """The vco bench's deck with no probe inside the ring, whose devices the extraction renames."""
+    """The vco bench's deck and record with no probe inside the ring, whose devices the extraction
+    renames."""
     saved = vco_bench.SIDES, vco_bench.circuit
     vco_bench.SIDES, vco_bench.circuit = (), circuit
     try:
         yield
     finally:
         vco_bench.SIDES, vco_bench.circuit = saved
-
-
-def steady_frequency(folder, name):
-    """Frequency of one run by the vco bench's test of a steady oscillation (at least LEAST_CYCLES
-    cycles, the last third's swing at least twice LEAST_SWING and 0.9 of the first third's), or None."""
-    data = ngspice.read_columns(os.path.join(folder, name + ".txt"), COLUMNS)
-    t = data["scale"]
-    diff = data["p0"] - data["n0"]
-    try:
-        edges = measure.edge_times(t, diff, 0.0)
-    except ValueError:
-        return None
-    if edges.size < vco_bench.LEAST_CYCLES + 1:
-        return None
-    first, last = edges[0], edges[-1]
-    third = (last - first) / 3
-    early = diff[(t >= first) & (t <= first + third)]
-    late = diff[(t >= last - third) & (t <= last)]
-    if np.ptp(late) < 2 * vco_bench.LEAST_SWING or np.ptp(late) < 0.9 * np.ptp(early):
-        return None
-    return measure.frequency(edges)
 
 
 def chain(header, netlist, folder, vdd, level, tag):
@@ -116,7 +95,7 @@ def chain(header, netlist, folder, vdd, level, tag):
     points += [(f"{tag}_b{band}", band, level, middle) for band in BANDS]
     ngspice.run(vco_bench.deck(header, netlist, vdd, points, {points[0][0]: vco_bench.PROBE_PERIOD}, trend=True),
                 folder, tag)
-    found = {band: steady_frequency(folder, name) for name, band, *_ in points[1:]}
+    found = {band: vco_bench.record(folder, name, vdd)["frequency"] for name, band, *_ in points[1:]}
     silent = [f"band {band} at {tag}" for band, frequency in found.items() if frequency is None]
     if silent:
         raise BenchError(f"no steady oscillation in {', '.join(silent)}")

@@ -30,7 +30,6 @@ SWEEP_COARSE = 0.2
 DEVICE = "@m.xvco.xc0.xi{side}1.msky130_fd_pr__pfet_01v8[{name}]"
 SIDES = ("a", "b")
 OPERATING = ("vgs", "vds", "vth", "vdsat")
-COLUMNS = ["p0", "n0", "ring"] + [f"{name}_{side}" for side in SIDES for name in OPERATING]
 REGIONS = ("linear", "saturation", "cutoff")
 SUPPLIES = (1.71, 1.89)
 COLD_CORNER = "ss_cold"
@@ -223,8 +222,10 @@ def gain_deck(header, netlist, vdd, points):
 
 def record(folder, name, vdd):
     """Frequency, ring power, swing, common mode and the integral device's samples of one run,
-    or None for the frequency where the ring did not oscillate."""
-    data = ngspice.read_columns(os.path.join(folder, name + ".txt"), COLUMNS)
+    or None for the frequency where the ring did not oscillate; with no SIDES (a ring whose inner
+    devices are not probed) no samples."""
+    columns = ["p0", "n0", "ring"] + [f"{name}_{side}" for side in SIDES for name in OPERATING]
+    data = ngspice.read_columns(os.path.join(folder, name + ".txt"), columns)
     t = data["scale"]
     diff = data["p0"] - data["n0"]
     result = {"name": name, "frequency": None}
@@ -245,6 +246,8 @@ def record(folder, name, vdd):
     result["power"] = measure.average_power(t, data["ring"], vdd, first, last)
     result["swing"] = float(np.ptp(data["p0"][inside]))
     result["common"] = float((np.max(data["p0"][inside]) + np.min(data["p0"][inside])) / 2)
+    if not SIDES:
+        return result
     weights = np.gradient(t)[inside]
     margins, regions, saturation = [], [], []
     for side in SIDES:

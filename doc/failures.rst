@@ -274,6 +274,13 @@ Bias ring joined to vss only through the substrate
    through the substrate: the bias stack's guard ring, which carries the vss label, stopped 0.23 µm
    short of the band decode's vss rail. A met1 strap now joins them.
 
+Cover row counted as schematic
+   With the buffer bank and the bias block listed as cells of the drawn ring's configuration, signoff
+   judged drawn_cover on the schematic, because those two blocks have no layout. They are the ring's
+   load and source, not part of the drawn block, so the ring bench now includes their schematics
+   itself and the configuration lists the vco and the kit's inv_4 alone; the row is judged on the
+   extracted ring.
+
 LVS against the estimated wire loads
    signoff's lvs refused the schematic because its cw\_ capacitors are ideal elements that no layout
    draws. They estimate the wiring that the layout now draws, so the drawn block is compared with
@@ -473,7 +480,8 @@ CI over its CPU budget
    the slow-cold crossing, the same case, at every corner. The settling run takes a 50 ps step, the
    spur run one probe from the step run's vint, the table's estimates follow the earlier bands (no
    repeat left), the crossing runs at tt alone, and the ring and loop transients use the KLU solver.
-   A clean-clone run with these changes and the drawn ring's configuration added took 175 minutes.
+   Two clean-clone runs with these changes and the drawn ring's configuration added took 175 and 193
+   minutes, with the same figures.
 
 Pump sweep stuck in gmin stepping
    A DC sweep of the held pump copies in 5 mV steps needed gmin stepping at every point and ran for over

@@ -63,17 +63,19 @@ and power over reference edges 1 to 5 after the enable, in which the
 error may move at most 5 ps a cycle. Details are in the datasheet, section "Closed loop".
 
 Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build, in the last run:
-34 minutes of wall time (signoff/nutclk.toml: benches 23.4, faults 6.9; signoff/vco.toml 3.3). The
+38 minutes of wall time (signoff/nutclk.toml: benches 27.5, faults 7.4; signoff/vco.toml 2.8). The
 model, loop and ring benches run independent ngspice decks side by side, at most two at a time, each in
 its own folder with one ngspice thread, and take their results in the order of a run one after another,
 so their decks, figures and failures are those of that run. The CPU time of all benches and faults
-together was 175 minutes, from the benches' own CPU records: benches 149 (loop 68, vco 33, model 29,
-ring 16, pump 2.9, logic 0.7) and faults 26 (the model bench again at three corners 22, pump 3.1, logic
+together was 193 minutes, from the benches' own CPU records: benches 165 (loop 82, vco 35, model 31,
+ring 14, pump 3.4, logic 0.7) and faults 27 (the model bench again at three corners 24, pump 2.8, logic
 0.7). The reset test and signoff's DRC, LVS and extraction keep no CPU record and are not counted (the
-three layout checks took 10 s of wall time). A 2-core machine therefore needs about 90 minutes, inside
-CI's 120. The CPU time of one deck varies on this machine (a two-point band deck took 12.3 to 30.1 s
-in runs by hand over one day), so the figure moves from run to run. Per corner the loop bench takes 23 minutes of CPU, the vco bench 9 to 12, the
-model bench 8 to 11.5 (11.5 at tt with the jitter estimate), the ring bench 5, and the pump bench 1.
+three layout checks took 9 s of wall time). A 2-core machine therefore needs about 97 minutes, inside
+CI's 120, with little room. The run before it, on the same decks with the same figures, took 175
+minutes of CPU and 34 minutes of wall time: the CPU time of one deck varies on this machine (a
+two-point band deck took 12.3 to 30.1 s in runs by hand over one day), so the figure moves from run to
+run. Per corner the loop bench takes 26 to 29 minutes of CPU, the vco bench 10 to 13, the model bench
+8.5 to 12.5 (12.5 at tt with the jitter estimate), the ring bench 4 to 5, and the pump bench about 1.
 
 ## Use
 

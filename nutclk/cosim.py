@@ -331,8 +331,9 @@ def simulate(runner, folder, module, testcase, environment):
         raise RuntimeError(f"{module}.{testcase}: {failed} of {total} cocotb tests failed (see {folder}/sim.log)")
 
 
-def lock_time(params, nsel, folder):
-    """Seconds from reset release to the lock flag, by nutclk_ctrl in Icarus around the plant."""
+def lock_run(params, nsel, folder):
+    """The figures of one lock run of nutclk_ctrl in Icarus around the plant (lock_result, with the
+    status), after checking that it calibrated and locked."""
     check(params)
     if not 0 <= nsel <= 4:
         raise ValueError(f"nsel = {nsel} is outside 0 to 4")
@@ -357,7 +358,12 @@ def lock_time(params, nsel, folder):
                            f"band {result['band']}, kcount {result['kcount']})")
     if result["lock_s"] is None:
         raise RuntimeError(f"no lock within {LOCK_LIMIT_CYCLES} reference cycles at nsel = {nsel}")
-    return result["lock_s"]
+    return result
+
+
+def lock_time(params, nsel, folder):
+    """Seconds from reset release to the lock flag, by nutclk_ctrl in Icarus around the plant."""
+    return lock_run(params, nsel, folder)["lock_s"]
 
 
 def reset_unknowns(folder):

@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import sys
 from contextlib import contextmanager
 
@@ -23,8 +25,94 @@ LOADS = [os.path.join(ROOT, "circuits", name + ".spice") for name in ("cml2cmos"
 VCO_CIRCUIT = vco_bench.circuit
 
 
+RING = [side + str(stage) for stage in range(4) for side in "pn"]
+SUPPLIES = ("vdd", "vss")
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5f, 2e-15, 3meg), as a float."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def couplings(text, cell="vco"):
+    """Capacitance between each pair of nets of the subcircuit `cell` in a netlist's text, F, keyed by
+    the two net names in lower case and sorted order; capacitors on the same two nets add up, and one
+    with both ends on a net is left out. Raises ValueError where the subcircuit is missing or a
+    capacitor's line is not two nets and a finite, non-negative value."""
+    lines = []
+    for raw in text.splitlines():
+        raw = re.split(r"[;$]", raw, maxsplit=1)[0]
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    inside, found, table = False, False, {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell
+            found |= inside
+        elif word == ".ends":
+            inside = False
+        elif inside and word.startswith("c"):
+            if len(fields) < 4:
+                raise ValueError(f"capacitor with no value: {line.strip()}")
+            value = spice_number(fields[3])
+            if not math.isfinite(value) or value < 0:
+                raise ValueError(f"capacitor value not finite and non-negative: {line.strip()}")
+            pair = tuple(sorted((fields[1].lower(), fields[2].lower())))
+            if pair[0] != pair[1]:
+                table[pair] = table.get(pair, 0.0) + value
+    if not found:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    return table
+
+
+def coupling_mismatch(table):
+    """Worst difference between the two halves of a ring stage in wiring capacitance, F.
+
+    table is couplings() of the drawn ring. Stage k takes (p[k-1], n[k-1]) as (in_p, in_n), stage 0
+    the crossed pair (n3, p3), and drives (p[k], n[k]) as (out_p, out_n). For each stage the terms
+    are the absolute differences of
+    - cross: C(in_p, out_n) against C(in_n, out_p)
+    - straight: C(in_p, out_p) against C(in_n, out_n)
+    - supplies: C(out_p, vdd) + C(out_p, vss) against the same of out_n
+    - total: out_p's capacitance to all other nets against out_n's
+    Returns the worst term, its name and all terms by name. Raises ValueError where a ring node has
+    no capacitance in the table."""
+    total = {}
+    for pair, value in table.items():
+        for net in pair:
+            total[net] = total.get(net, 0.0) + value
+    missing = [net for net in RING if net not in total]
+    if missing:
+        raise ValueError(f"no wiring capacitance on {', '.join(missing)}")
+
+    def between(a, b):
+        return table.get(tuple(sorted((a, b))), 0.0)
+
+    terms = {}
+    for stage in range(4):
+        in_p, in_n = ("n3", "p3") if stage == 0 else (f"p{stage - 1}", f"n{stage - 1}")
+        out_p, out_n = f"p{stage}", f"n{stage}"
+        terms[f"stage {stage} cross"] = abs(between(in_p, out_n) - between(in_n, out_p))
+        terms[f"stage {stage} straight"] = abs(between(in_p, out_p) - between(in_n, out_n))
+        supplies = [sum(between(node, supply) for supply in SUPPLIES) for node in (out_p, out_n)]
+        terms[f"stage {stage} supplies"] = abs(supplies[0] - supplies[1])
+        terms[f"stage {stage} total"] = abs(total[out_p] - total[out_n])
+    worst = max(terms, key=terms.get)
+    return terms[worst], worst, terms
 
 
 def cover_margin(table):
@@ -120,6 +208,9 @@ def band_table(header, netlist, folder, vdd):
 def main():
     header, netlist, folder, vdd, corner = environment("ring")
     os.makedirs(folder, exist_ok=True)
+    with open(netlist, errors="replace") as source:
+        wiring = couplings(source.read())
+    mismatch = coupling_mismatch(wiring) if wiring else None
     table, levels = band_table(header, netlist, folder, vdd)
     margin, worst, terms = cover_margin(table)
 
@@ -131,8 +222,17 @@ def main():
         overlap = terms.get(f"bands {band} and {band + 1} overlap")
         print(f"{band:4d} {row}" + ("" if overlap is None else f" {overlap / 1e6:8.2f}"), file=sys.stderr)
     print(f"worst term: {worst}, {margin / 1e6:.2f} MHz", file=sys.stderr)
+    if mismatch is None:
+        print("no wiring capacitance in the vco netlist: coupling mismatch not measured", file=sys.stderr)
+    else:
+        worst_pair, pair_name, pair_terms = mismatch
+        print("stage halves, fF: " + ", ".join(f"{name} {value * 1e15:.3f}" for name, value in pair_terms.items()),
+              file=sys.stderr)
+        print(f"worst halves: {pair_name}, {worst_pair * 1e15:.3f} fF", file=sys.stderr)
     print(f"cpu time: {model_bench.cpu_seconds():.1f} s", file=sys.stderr)
     print(f"cover_margin_mhz = {margin / 1e6:.4g}")
+    if mismatch is not None:
+        print(f"coupling_mismatch_ff = {mismatch[0] * 1e15:.4g}")
 
 
 if __name__ == "__main__":

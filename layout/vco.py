@@ -382,16 +382,21 @@ STAGE = 2 * EDGE
 BIAS_X = -EDGE - BAND_WIDTH - 11.45
 BIAS_Y = 5.0
 BIAS_PITCH = 3.2
-TRACK_Y = 32.0
+TRACK_Y = 33.0
 TRACK_PITCH = 1.6
-PAIR_PITCH = 3.2
-CAP_Y = 48.0
+SHIELD_GAP = 0.8
+PAIR_PITCH = TRACK_PITCH + 2 * SHIELD_GAP
+TRACK = 0.4
+SHIELD = 0.3
+SPINE_X = -EDGE + 1.0
+CAP_Y = 49.0
 
 # stage positions from the left: folded, so that no link spans more than two stages
 FOLD = [0, 1, 3, 2]
 CAP_X = 4.5
 TOP_X = 0.5
 CAPM = 3.05
+REACH = CAP_X + 1.0
 
 
 # six rows of 15 units, level 1 at the top
@@ -427,12 +432,12 @@ def draw_bias(pen):
     return join_x + 0.62
 
 
-def draw_cap(pen, top_net_x, bottom_track_y, top_track_y, x):
+def draw_cap(pen, top_net_x, bottom_track_y, top_track_y, x, floor):
     half = CAPM / 2
     pen.box("capm", x - half, CAP_Y - half, x + half, CAP_Y + half)
     plate = half + 0.2
     pen.box("met3", x - plate, CAP_Y - plate, x + plate, CAP_Y + plate)
-    pen.box("met3", x - 0.15, bottom_track_y - 0.15, x + 0.15, CAP_Y)
+    pen.box("met3", x - 0.15, floor - 0.15, x + 0.15, CAP_Y)
     pen.via2(x, bottom_track_y)
     for via_x in contact_column(x - half + 0.3, x + half - 0.3, 0.2, 0.2):
         for via_y in contact_column(CAP_Y - half + 0.3, CAP_Y + half - 0.3, 0.2, 0.2):
@@ -440,7 +445,7 @@ def draw_cap(pen, top_net_x, bottom_track_y, top_track_y, x):
     pen.box("met4", x - half + 0.2, CAP_Y - half + 0.2, x + half - 0.2, CAP_Y + half - 0.2)
     pen.box("met4", min(x, top_net_x) - 0.2, CAP_Y - 0.6, max(x, top_net_x) + 0.2, CAP_Y + 0.6)
     pen.via3(top_net_x, CAP_Y)
-    pen.box("met3", top_net_x - 0.15, top_track_y - 0.2, top_net_x + 0.15, CAP_Y + 0.15)
+    pen.box("met3", top_net_x - 0.15, floor - 0.15, top_net_x + 0.15, CAP_Y + 0.15)
     pen.via2(top_net_x, top_track_y)
 
 
@@ -477,38 +482,39 @@ def draw_top(layout, stage_cell, band_cell):
     pen.box("met1", -1.0, RAIL_VDD[0], 1.0, RAIL_VDD[1])
     pen.label("met1", "vdd", 0, (RAIL_VDD[0] + RAIL_VDD[1]) / 2)
 
-    # ring: a met2 track a node, the p and n tracks of every stage equally long
-    track = {}
+    # ring: a met2 track a node, vdd shields between the stages' pairs; each pair's tracks span three
+    # whole stages, so that all are equally long and every stage's leads, mirrored p to n, cross them
+    # in pairs; stubs and cap leads run over both tracks of their pair, so that p and n leads are
+    # equally long
+    track, stubs = {}, {}
     for stage in range(4):
-        track["p%d" % stage] = TRACK_Y + PAIR_PITCH * stage
-        track["n%d" % stage] = TRACK_Y + PAIR_PITCH * stage + TRACK_PITCH
-    taps = {name: [] for name in track}
+        track["p%d" % stage] = TRACK_Y + PAIR_PITCH * stage + SHIELD_GAP
+        track["n%d" % stage] = TRACK_Y + PAIR_PITCH * stage + SHIELD_GAP + TRACK_PITCH
     for stage, x in enumerate(centers):
         before = (stage - 1) % 4
         inputs = ("n3", "p3") if stage == 0 else ("p%d" % before, "n%d" % before)
         for name, lead in (("p%d" % stage, x - TRUNK), ("n%d" % stage, x + TRUNK),
                            (inputs[0], x + RISER), (inputs[1], x - RISER)):
-            taps[name].append(("stub", lead))
-        taps["p%d" % stage] += [("plate", x + CAP_X), ("lead", x - TOP_X)]
-        taps["n%d" % stage] += [("plate", x - CAP_X), ("lead", x + TOP_X)]
-        draw_cap(pen, x - TOP_X, track["n%d" % stage], track["p%d" % stage], x - CAP_X)
-        draw_cap(pen, x + TOP_X, track["p%d" % stage], track["n%d" % stage], x + CAP_X)
-    spans = []
+            stubs.setdefault(name, []).append(lead)
+        draw_cap(pen, x - TOP_X, track["n%d" % stage], track["p%d" % stage], x - CAP_X, track["p%d" % stage])
+        draw_cap(pen, x + TOP_X, track["p%d" % stage], track["n%d" % stage], x + CAP_X, track["p%d" % stage])
     for stage in range(4):
-        leads = [lead for name in ("p%d" % stage, "n%d" % stage) for kind, lead in taps[name]]
-        spans.append((min(leads) - 0.4, max(leads) + 0.4))
-    length = max(right - left for left, right in spans)
-    lowest, highest = min(left for left, right in spans), max(right for left, right in spans)
-    for stage, (left, right) in enumerate(spans):
-        start = min(max(left - (length - (right - left)) / 2, lowest), highest - length)
+        first, last = sorted((FOLD[stage], FOLD[(stage + 1) % 4]))
+        first, last = (first, first + 2) if first + 2 < len(FOLD) else (last - 2, last)
+        left, right = first * STAGE - REACH, last * STAGE + REACH
+        roof = track["n%d" % stage]
         for name in ("p%d" % stage, "n%d" % stage):
             y = track[name]
-            pen.box("met2", start, y - 0.2, start + length, y + 0.2)
-            for kind, lead in taps[name]:
-                if kind == "stub":
-                    pen.box("met3", lead - 0.15, CELL_TOP - 0.4, lead + 0.15, y + 0.15)
-                    pen.via2(lead, y)
-            pen.label("met2", name, start + 0.2, y, half=0.1)
+            pen.box("met2", left, y - TRACK / 2, right, y + TRACK / 2)
+            for lead in stubs[name]:
+                pen.box("met3", lead - 0.15, CELL_TOP - 0.4, lead + 0.15, roof + 0.15)
+                pen.via2(lead, y)
+            pen.label("met2", name, left + 0.2, y, half=0.1)
+    shields = [TRACK_Y + PAIR_PITCH * stage for stage in range(5)]
+    for y in shields:
+        pen.box("met2", SPINE_X - SHIELD / 2, y - SHIELD / 2, (len(FOLD) - 1) * STAGE + REACH, y + SHIELD / 2)
+    pen.box("met2", SPINE_X - SHIELD / 2, CELL_TOP - 0.425, SPINE_X + SHIELD / 2, shields[-1])
+    pen.via1(SPINE_X, CELL_TOP - 0.425, horizontal=False)
     return top
 
 

@@ -497,3 +497,15 @@ Bandwidth over the limit after trim
    above the chord that the trim measures. The sampled model put the centre at K = 1775 on the first
    pumps, which is 1060 on the pumps grown 1.67 times.
 
+Drawn ring's stage halves unequal
+   The extraction gave the two cross couplings of stages 1 to 3 27 to 37% apart (n0–p1 3.08 fF against
+   p0–n1 2.16 fF, n1–p2 3.87 against p1–n2 2.43 fF) and the two outputs of a stage up to 0.79 fF apart
+   in their capacitance to the supplies. Each stage's n track ran 1.2 µm from the next stage's p track
+   where their extents overlapped; the p stubs ended 1.6 µm lower than the n stubs, so a stage's input
+   and output stubs ran side by side over unequal lengths; and tracks lengthened to one length ended
+   beside some leads of a stage but not beside their mirror images. A vdd shield now runs between the
+   stages' track pairs and outside the outer ones, each pair's tracks span three whole stages, the
+   stubs and cap leads run over both tracks of their pair, and the stack sits 1 µm higher, where the
+   lowest track no longer sees the stages below it more than its partner does. The worst difference
+   between a stage's halves fell from 1.44 to 0.035 fF, at 2.9 to 3.3 fF more wiring a node
+   (capacitance-only extraction by Magic; ring bench, row coupling_mismatch).

@@ -234,7 +234,8 @@ class Harness:
             wake_ps = math.inf if wake is None else self.origin_ps + int(math.ceil(wake * 1e12))
             limit_ps = min(ref_ps, wake_ps, end_ps)
             edge = None if self.div_stuck else plant.next_edge(self.now(), self.seconds(limit_ps), self.boundary)
-            if edge is not None and self.origin_ps + int(round(edge[0] * 1e12)) < limit_ps:
+            # an edge that rounds onto the reference edge goes first, or it would be searched past
+            if edge is not None and self.origin_ps + int(round(edge[0] * 1e12)) <= limit_ps:
                 await self._wait_until(self.origin_ps + int(round(edge[0] * 1e12)))
                 plant.advance(self.now())
                 self.div_level = edge[1]

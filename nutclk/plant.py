@@ -271,7 +271,10 @@ class Plant:
                 return None
             time = time + (goal - self.phase(time)) / rate
             if time > limit:
-                return None
+                # a step past the limit ends the search only when the edge lies past it
+                if self.phase(limit) < goal:
+                    return None
+                time = limit
             if abs(self.phase(time) - goal) < CONVERGED:
                 return max(time, t), 1 if goal == math.floor(goal) else 0, goal
         raise RuntimeError(f"plant edge search did not converge after t = {t:.9g} s")

@@ -15,17 +15,32 @@ US = 1e-6
 CYCLE = REF_PERIOD_PS * 1e-12
 
 LOCKED, LOST, CAL_DONE, CAL_ERROR, BUSY = 1, 2, 4, 8, 16
-LOCK_BUDGET = 30 * US
 LOCK_LIMIT = 80 * US
 
+# the specified numbers, typed in here so that a slip in the package cannot move a limit with it
+# (datasheet, Control logic: registers, calibration sequence and the text below it; architecture,
+# Calibration and lock); counts in reference cycles unless marked
+LOCK_BUDGET = 30 * US           # specification, lock from reset within 30 us
+SEARCH_WINDOW = 32              # four band search steps of 32
+NEAREST_WINDOW = 64             # the chosen band and its neighbour, 64 each
+LOCK_WINDOW = 64                # lock after two windows of exactly 64 divider edges
+DIVIDER_RESET = 2               # divider reset before each count and before the pfd enable
+DONE_TIMEOUT = 16               # the done toggle times out after 16
+ACQUIRE_WINDOWS = 32            # lost after 32 lock windows without lock
+SYNCHRONISER_STAGES = 2         # flip-flops of each crossing
+# the watchdog: four idle divider edges after the crossing of the reference count (two synchroniser
+# stages and the compare stage), so the pfd is off on the seventh divider edge after the last reference edge
+WATCHDOG_PERIODS = 4
+WATCHDOG_EDGES = SYNCHRONISER_STAGES + 1 + WATCHDOG_PERIODS
+DCOUNT_FLOOR, DCOUNT_CEILING = 12, 120
+CODE_MIN, CODE_MAX = 1, 63
+KCOUNT_MIN, KCOUNT_MAX = -128, 127
+
+# calibration timing, which a faster calibration may change (datasheet, Calibration sequence)
+TRIM_WINDOW = 256               # trim counts at vlo and vhi
+
+# fitted to the loop, shared with the model and the loop bench, so read from the package
 TRIM_CONSTANT = parameter("TRIM_CONSTANT")
-TRIM_WINDOW = parameter("TRIM_WINDOW")
-NEAREST_WINDOW = parameter("NEAREST_WINDOW")
-LOCK_WINDOW = parameter("LOCK_WINDOW")
-DONE_TIMEOUT = parameter("DONE_TIMEOUT")
-WATCHDOG_PERIODS = parameter("WATCHDOG_PERIODS")
-ACQUIRE_WINDOWS = parameter("ACQUIRE_WINDOWS")
-CODE_MIN, CODE_MAX = parameter("CODE_MIN"), parameter("CODE_MAX")
 
 
 class CaseFailure(AssertionError):
@@ -88,11 +103,51 @@ class Truth:
         return codes
 
 
+class Bench(Harness):
+    """The harness with what the cases time: count windows, divider resets, divider edges since the
+    last reference edge."""
+
+    def __init__(self, dut, params, **options):
+        super().__init__(dut, params, **options)
+        self.gates = []
+        self.gate_closed_ps = None
+        self.resets = []
+        self.reset_ps = None
+        self.div_seen = 0
+        self.div_since_ref = 0
+        self.pfd_off_edges = []
+
+    async def _ref_edge(self):
+        await super()._ref_edge()
+        if self.ref_level:
+            self.div_since_ref = 0
+
+    def _watch_counter(self):
+        opened = self.gate_open_ps if self.gate_level else None
+        super()._watch_counter()
+        if opened is not None and not self.gate_level:
+            self.gates.append(round((self.ps - opened) / REF_PERIOD_PS))
+            self.gate_closed_ps = self.ps
+        level = int(self.dut.div_out.value)
+        if level and not self.div_seen:
+            self.div_since_ref += 1
+        self.div_seen = level
+
+    def _check(self, before, after):
+        super()._check(before, after)
+        if after["div_rst"] and not before.get("div_rst", 0):
+            self.reset_ps = self.ps
+        elif before.get("div_rst", 0) and not after["div_rst"] and self.reset_ps is not None:
+            self.resets.append(round((self.ps - self.reset_ps) / REF_PERIOD_PS))
+        if before.get("pfd_en", 0) and not after["pfd_en"]:
+            self.pfd_off_edges.append(self.div_since_ref)
+
+
 HARNESSES = []
 
 
 async def start(dut, params, nsel=4, auto_relock=0, **options):
-    harness = Harness(dut, params, **options)
+    harness = Bench(dut, params, **options)
     HARNESSES.append(harness)
     await harness.reset()
     await harness.run(4 * CYCLE)
@@ -146,12 +201,27 @@ async def check_locked(harness, truth):
     return f"band {band}, code {harness.outputs['ip_code']}, kcount {kcount}, vint {vint:.3f} V"
 
 
+def check_windows(harness):
+    """Count windows and divider resets from reset to lock: four search steps, one or two nearest-band
+    counts, two trim counts, then lock windows."""
+    gates = harness.gates
+    expect(gates[:4] == [SEARCH_WINDOW] * 4, f"search windows {gates[:4]}")
+    rest = gates[4:]
+    fitting = [nearest for nearest in (1, 2) if rest[:nearest] == [NEAREST_WINDOW] * nearest
+               and rest[nearest:nearest + 2] == [TRIM_WINDOW] * 2
+               and len(rest) >= nearest + 4 and set(rest[nearest + 2:]) == {LOCK_WINDOW}]
+    expect(fitting, f"count windows {gates}")
+    expect(set(harness.resets) == {DIVIDER_RESET} and len(harness.resets) == 4 + fitting[0] + 3,
+           f"divider resets of {harness.resets} cycles")
+
+
 # lock from reset
 def lock_case(corner_name, nsel):
     async def case(dut):
         params = corner(corner_name)
         harness = await start(dut, params, nsel)
         elapsed = await until_locked(harness)
+        check_windows(harness)
         lock_s = harness.seconds(harness.lock_ps)
         expect(lock_s < LOCK_BUDGET, f"lock after {lock_s / US:.2f} us")
         detail = await check_locked(harness, Truth(params, nsel))
@@ -172,7 +242,11 @@ def failing_calibration(make, nsel, reason):
         expect(harness.outputs["lock"] == 0, "lock set after a calibration error")
         expect(harness.outputs["vint_force"] == 1 and harness.outputs["sel"] == 0, "vint not parked at vmid")
         check_clean(harness)
-        return f"{reason}: STATUS {status:#04x}, band {harness.outputs['band']}, KCOUNT {await harness.read(KCOUNT)}"
+        band = harness.outputs["band"]
+        kcount = signed(await harness.read(KCOUNT))
+        dcount = Truth(harness.params, nsel).dcount(band)
+        expect(abs(kcount - min(max(dcount, KCOUNT_MIN), KCOUNT_MAX)) < 2, f"KCOUNT {kcount} for dcount {dcount:.2f}")
+        return f"{reason}: STATUS {status:#04x}, band {band}, KCOUNT {kcount} for dcount {dcount:.1f}"
     return case
 
 
@@ -187,15 +261,40 @@ def end_band_lock(make, nsel, band):
     return case
 
 
+# trim code at its clamp: round(K / dcount) above CODE_MAX for dcount 12 to 16
+def clamped_lock(make, nsel):
+    async def case(dut):
+        params = make()
+        truth = Truth(params, nsel)
+        harness = await start(dut, params, nsel)
+        locked = await harness.run(LOCK_LIMIT, until=lambda: harness.outputs["lock"])
+        expect(locked, f"no lock: band {harness.outputs['band']}, code {harness.outputs['ip_code']}, "
+                       f"STATUS {await harness.read(STATUS):#04x}, KCOUNT {signed(await harness.read(KCOUNT))}, "
+                       f"counts {harness.counts[-6:]}")
+        detail = await check_locked(harness, truth)
+        dcount = truth.dcount(harness.outputs["band"])
+        expect(TRIM_CONSTANT / (dcount + 1) > CODE_MAX + 0.5, f"dcount {dcount:.2f} does not reach the clamp")
+        expect(harness.outputs["ip_code"] == CODE_MAX, f"ip_code {harness.outputs['ip_code']} for dcount "
+                                                       f"{dcount:.2f}, clamp {CODE_MAX}")
+        return f"dcount {dcount:.2f}: {detail}"
+    return case
+
+
 # divider stopped
 def divider_stopped_calibrating(after):
     async def case(dut):
         harness = await start(dut, corner("tt"))
         await harness.run(after)
         harness.stop_divider()
-        status = await until_status(harness, CAL_ERROR | BUSY, CAL_ERROR, 20 * US)
+        failed = await harness.run(20 * US, until=lambda: int(harness.dut.cal_error.value) == 1)
+        expect(failed, "no calibration error with div_out stopped")
+        delay = round((harness.ps - harness.gate_closed_ps) / REF_PERIOD_PS)
+        expect(DONE_TIMEOUT <= delay <= DONE_TIMEOUT + 1,
+               f"cal_error {delay} cycles after the count window closed, timeout {DONE_TIMEOUT}")
+        status = await harness.read(STATUS)
+        expect(status & (CAL_ERROR | BUSY) == CAL_ERROR, f"STATUS {status:#04x} after the timeout")
         expect(harness.outputs["pfd_en"] == 0 and harness.outputs["lock"] == 0, "pfd or lock after the timeout")
-        return f"stopped at {after / US:.1f} us: STATUS {status:#04x}"
+        return f"stopped at {after / US:.1f} us: STATUS {status:#04x}, {delay} cycles after the window"
     return case
 
 
@@ -207,11 +306,14 @@ async def divider_stopped_locked(dut):
     limit = (LOCK_WINDOW + DONE_TIMEOUT + 8) * CYCLE
     dropped = await harness.run(limit, until=lambda: not harness.outputs["lock"])
     expect(dropped, f"lock held {limit / US:.2f} us with div_out stopped")
+    cycles = round((harness.ps - harness.gate_closed_ps) / REF_PERIOD_PS)
+    expect(DONE_TIMEOUT <= cycles <= DONE_TIMEOUT + 1,
+           f"lock cleared {cycles} cycles after the count window closed, timeout {DONE_TIMEOUT}")
     delay = harness.now() - stopped
     status = await harness.read(STATUS)
     expect(status & (LOCKED | LOST) == LOST, f"STATUS {status:#04x} after the divider stopped")
     expect(harness.outputs["pfd_en"] == 0, "pfd still enabled")
-    return f"lock cleared {delay / US:.2f} us after div_out stopped"
+    return f"lock cleared {delay / US:.2f} us after div_out stopped, {cycles} cycles after the window"
 
 
 # reference stopped
@@ -223,11 +325,14 @@ def reference_stopped(auto_relock):
         await harness.run(CYCLE, until=lambda: harness.ref_running is False)
         stopped = harness.now()
         period = 1 / harness.plant.frequency(stopped)
-        limit = (WATCHDOG_PERIODS + 4) * period
+        limit = (WATCHDOG_EDGES + 2) * period
         cleared = await harness.run(limit, until=lambda: not harness.outputs["pfd_en"] and not harness.outputs["lock"])
         expect(cleared, f"pfd_en {harness.outputs['pfd_en']}, lock {harness.outputs['lock']} "
                         f"{limit * 1e9:.0f} ns after ref_clk stopped")
         delay = harness.now() - stopped
+        edges = harness.pfd_off_edges[-1]
+        expect(edges == WATCHDOG_EDGES, f"pfd off {edges} divider edges after the last reference edge, "
+                                        f"{WATCHDOG_EDGES} built")
         await harness.run(2 * US)
         expect(harness.outputs["pfd_en"] == 0 and harness.outputs["lock"] == 0, "pfd or lock back without ref_clk")
         harness.start_reference()
@@ -242,11 +347,11 @@ def reference_stopped(auto_relock):
             await harness.write(STATUS, LOST)
             status = await harness.read(STATUS)
             expect(status & (LOST | LOCKED) == LOCKED, f"STATUS {status:#04x} after clearing lost")
-            return f"pfd off {delay * 1e9:.0f} ns after the last reference edge, relocked: {detail}"
+            return f"pfd off {delay * 1e9:.0f} ns, {edges} divider edges after the last reference edge, relocked: {detail}"
         relocked = await harness.run(40 * US, until=lambda: harness.outputs["lock"] or harness.outputs["pfd_en"])
         expect(not relocked, "loop restarted without auto_relock")
         check_clean(harness)
-        return f"pfd off {delay * 1e9:.0f} ns after the last reference edge, stays lost"
+        return f"pfd off {delay * 1e9:.0f} ns, {edges} divider edges after the last reference edge, stays lost"
     return case
 
 
@@ -396,12 +501,18 @@ def pumps_dead(bias_settle_s, locks):
             elapsed = await until_locked(harness, 80 * US)
             detail = await check_locked(harness, truth)
             return f"pumps alive at {bias_settle_s / US:.0f} us, lock at {elapsed / US:.1f} us: {detail}"
-        locked = await harness.run(30 * US + ACQUIRE_WINDOWS * 1.5 * US, until=lambda: harness.outputs["lock"])
-        expect(not locked, "lock declared with dead pumps")
+        enabled = await harness.run(LOCK_BUDGET, until=lambda: harness.outputs["pfd_en"])
+        expect(enabled, "pfd never enabled")
+        first = len(harness.counts)
+        locked = await harness.run(ACQUIRE_WINDOWS * 1.5 * US, until=lambda: harness.outputs["lock"]
+                                   or not harness.outputs["pfd_en"])
+        expect(not harness.outputs["lock"], "lock declared with dead pumps")
+        windows = len(harness.counts) - first
+        expect(windows == ACQUIRE_WINDOWS, f"pfd disabled after {windows} windows")
         status = await harness.read(STATUS)
         expect(status & (LOST | LOCKED | BUSY) == LOST, f"STATUS {status:#04x} after {ACQUIRE_WINDOWS} windows")
         expect(harness.outputs["pfd_en"] == 0, "pfd still enabled")
-        return f"no lock with dead pumps, lost after the acquisition windows"
+        return f"no lock with dead pumps, lost after {windows} windows"
     return case
 
 
@@ -415,8 +526,14 @@ CASES += [
     ("dcount_below_floor", failing_calibration(lambda: flattened(corner("tt"), 0.2), 4, "gain a fifth")),
     ("dcount_above_ceiling", failing_calibration(lambda: flattened(corner("ff_cold"), 3.0), 0, "gain three times")),
     ("dcount_negative", failing_calibration(lambda: flattened(corner("tt"), -1.0), 4, "gain of the wrong sign")),
+    ("kcount_saturated_negative", failing_calibration(lambda: flattened(corner("ff_cold"), -3.0), 0,
+                                                      "gain three times of the wrong sign")),
+    ("code_clamp_tt_n16", clamped_lock(lambda: flattened(scaled(corner("tt"), 790 / 767.68), 0.35), 4)),
+    ("code_clamp_ss_hot_n16", clamped_lock(lambda: flattened(corner("ss_hot"), 0.66), 4)),
     ("end_band_15_below_vmid", end_band_lock(lambda: scaled(corner("tt"), 780 / 1474), 4, 15)),
     ("end_band_0_above_vmid", end_band_lock(lambda: scaled(corner("tt"), 820 / 495.16), 4, 0)),
+    # band 4 at vmid exactly on the target, so div_out edges fall on reference edges in every count
+    ("divider_on_reference_edges", end_band_lock(lambda: scaled(corner("tt"), 800e6 / 767.68e6), 4, 4)),
     ("divider_stopped_in_search", divider_stopped_calibrating(4 * US)),
     ("divider_stopped_in_trim", divider_stopped_calibrating(15 * US)),
     ("divider_stopped_locked", divider_stopped_locked),

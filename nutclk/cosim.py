@@ -83,8 +83,9 @@ class Harness:
         return values
 
     def _check(self, before, after):
-        if after["div_rst"] and not before.get("div_rst", 0) and (after["pfd_en"] or before.get("pfd_en", 0)):
-            self.violations.append(f"div_rst rose with the pfd enabled at {self.now() * 1e6:.4f} us")
+        # the divider is reset only while the pfd is disabled, checked at every sample
+        if after["div_rst"] and (after["pfd_en"] or (not before.get("div_rst", 0) and before.get("pfd_en", 0))):
+            self.violations.append(f"div_rst high with the pfd enabled at {self.now() * 1e6:.4f} us")
         if after["lock"] and not before.get("lock", 0):
             self.counts_at_lock = list(self.counts)
             if self.lock_ps is None:

@@ -160,7 +160,8 @@ class Plant:
             self.target = self.tap(c["sel"])
         elif c["pfd_en"] and self.t0 >= self.bias_settle:
             goal = n * self.f_ref
-            settled = curve.solve(goal, self.vint0) if c["ref_running"] and not c["div_stuck"] else None
+            held = c["div_stuck"] or c["div_rst"]
+            settled = curve.solve(goal, self.vint0) if c["ref_running"] and not held else None
             if settled is not None and 0 <= settled <= self.vdd and curve.slope(settled) < 0:
                 self.kind = "acquire"
                 ref_phase = (self.t0 - c["ref_edge"]) * self.f_ref
@@ -169,12 +170,12 @@ class Plant:
                 self.rate0 = curve(self.vint0) / n - self.f_ref
                 self.target = settled
             else:
-                # an unreachable target, a stopped reference or a stuck divider drives vint to a rail
+                # an unreachable target, a stopped reference or a stuck or held divider drives vint to a rail
                 self.kind = "runaway"
                 fast = curve(self.vint0) > goal
                 if not c["ref_running"]:
                     fast = True
-                elif c["div_stuck"]:
+                elif held:
                     fast = False
                 self.target = self.vdd if fast else 0.0
 

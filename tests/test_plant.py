@@ -105,6 +105,24 @@ def test_unreachable_target_runs_to_a_rail():
     assert stopped.target == pytest.approx(1.8)
 
 
+def test_held_divider_pumps_toward_the_fast_rail():
+    plant = Plant(parameters(bias_settle_s=0.0), vint=0.45)
+    plant.advance(0.0, band=0, nsel=4, force=0, pfd_en=1, div_rst=1)
+    assert plant.kind == "runaway" and plant.target == 0.0
+    assert plant.vint(1e-7) < 0.45
+    plant.advance(1e-7, div_rst=0)
+    assert plant.kind == "acquire"
+
+
+def test_edge_at_the_limit_is_found():
+    plant = Plant(parameters(), vint=0.45)
+    plant.advance(0.0, band=2, nsel=0, force=0, div_rst=1)
+    plant.advance(1e-7, div_rst=0)
+    rise = plant.next_edge(1e-7, 1.0)
+    assert plant.next_edge(1e-7, rise[0]) == pytest.approx(rise, abs=1e-15)
+    assert plant.next_edge(1e-7, rise[0] - 1e-12) is None
+
+
 @pytest.mark.parametrize("change", [
     {"band_hz": [[8e8, 7.5e8, 7e8]] * 15},
     {"band_hz": [[8e8, 7.5e8]] * 16},

@@ -497,3 +497,21 @@ Bandwidth over the limit after trim
    above the chord that the trim measures. The sampled model put the centre at K = 1775 on the first
    pumps, which is 1060 on the pumps grown 1.67 times.
 
+
+Control logic after the drawn-ring review
+-----------------------------------------
+
+Divider edges lost on reference edges after a divider reset
+   With a band exactly on the target at vmid (tt scaled so that band 4 runs at 800 MHz, N = 16), every
+   div_out edge fell within a picosecond of a reference edge. An edge whose time rounded onto the
+   reference edge was not delivered, and after a divider reset no boundary was known yet, so the next
+   search aimed past it: div_out stayed low and the count timed out in cal_error. The harness now
+   delivers an edge that rounds onto the reference edge first, and the plant's edge search no longer
+   gives up when one step overshoots the limit with the edge before it (logic bench case
+   divider_on_reference_edges).
+
+Trim override lost on a restart in CLOSE
+   PTRIM written with the override (code 20), then CTRL written while the sequencer waited in CLOSE:
+   after relock ip_code was 27 with the override bit set. The flag that marks a finished trim was never
+   cleared on a restart, so the next CLOSE wrote the earlier quotient over the copied override. The
+   sequencer clears it when it copies the configuration (logic bench case trim_override_restart_in_close).

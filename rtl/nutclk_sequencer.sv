@@ -224,6 +224,7 @@ module nutclk_sequencer
           START:
             if (load) begin
               load <= 1'b0;
+              trimmed <= 1'b0;
               nsel <= nsel_set;
               band_override <= band_override_set;
               trim_override <= trim_override_set;

@@ -453,6 +453,30 @@ def override_case(band_override, trim_override):
     return case
 
 
+async def override_restart_in_close(dut):
+    """PTRIM written with the override during a calibration, CTRL written while the trimmed code waits
+    in CLOSE: the restart takes the override, not the code of the calibration it cut short."""
+    params = corner("tt")
+    truth = Truth(params, 4)
+    harness = await start(dut, params)
+    await harness.write(PTRIM, 64 + 20)
+    high = await harness.run(LOCK_BUDGET, until=lambda: harness.outputs["sel"] == 2)
+    expect(high, "no trim count at vhi")
+    # CLOSE starts as vint goes back to vmid with the pfd still disabled
+    closing = await harness.run(LOCK_BUDGET, until=lambda: harness.outputs["sel"] == 0)
+    expect(closing and harness.outputs["vint_force"] == 1 and not harness.outputs["pfd_en"], "no close after the trim")
+    await harness.write(CTRL, ctrl_word())
+    status = await harness.read(STATUS)
+    expect(status & (BUSY | CAL_DONE) == BUSY and not harness.outputs["pfd_en"], f"STATUS {status:#04x} after the write")
+    await until_locked(harness)
+    code = harness.outputs["ip_code"]
+    trim_register = await harness.read(PTRIM)
+    expect(code == 20 and trim_register == 64 + 20, f"ip_code {code}, PTRIM {trim_register:#04x} with 20 overridden")
+    expect(harness.outputs["band"] in truth.nearest, f"band {harness.outputs['band']}")
+    check_clean(harness)
+    return f"restarted in close: band {harness.outputs['band']}, code {code}, PTRIM {trim_register:#04x}"
+
+
 # counts over every band, divider asynchronous to the reference
 def band_counts(corner_name, nsel, offset_ps):
     async def case(dut):
@@ -543,6 +567,7 @@ CASES += [
     ("band_override", override_case(1, 0)),
     ("trim_override", override_case(0, 1)),
     ("band_and_trim_override", override_case(1, 1)),
+    ("trim_override_restart_in_close", override_restart_in_close),
     ("counts_every_band_ff_cold_n12", band_counts("ff_cold", 0, 0)),
     ("counts_every_band_ss_hot_n16", band_counts("ss_hot", 4, 7919)),
     ("one_window_off", window_off),

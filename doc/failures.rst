@@ -515,3 +515,11 @@ Trim override lost on a restart in CLOSE
    after relock ip_code was 27 with the override bit set. The flag that marks a finished trim was never
    cleared on a restart, so the next CLOSE wrote the earlier quotient over the copied override. The
    sequencer clears it when it copies the configuration (logic bench case trim_override_restart_in_close).
+
+Reference gap in calibration ended in cal_error
+   A 2 µs gap of ref_clk during the trim ended in cal_error with no relock even with auto_relock set. The
+   reference watchdog ran only while the PFD was enabled, so the count that spanned the gap was taken as
+   a trim count and Δcount fell outside its bounds. The watchdog now runs in calibration too, from a flop
+   on the falling edge; a reference lost in calibration sets lost and restarts calibration with
+   auto_relock, or parks in lost without it (logic bench cases reference_gap_in_trim and
+   reference_gap_in_trim_relock).

@@ -5,7 +5,7 @@ module nutclk_count
   input  logic                   reset_n,
   input  logic                   gate,
   input  logic [2:0]             ref_gray,
-  input  logic                   pfd_en,
+  input  logic                   watch,
   output logic [COUNT_WIDTH-1:0] count,
   output logic                   done_toggle,
   output logic                   ref_missing
@@ -15,12 +15,12 @@ module nutclk_count
   logic                                    gate_last;
   logic [2:0]                              gray_synced;
   logic [2:0]                              gray_last;
-  logic                                    pfd_synced;
+  logic                                    watch_synced;
   logic [$clog2(WATCHDOG_PERIODS)-1:0]     idle;
 
   nutclk_sync #(.WIDTH(1)) gate_sync (.clk(div_out), .reset_n(reset_n), .d(gate), .q(gate_synced));
   nutclk_sync #(.WIDTH(3)) gray_sync (.clk(div_out), .reset_n(reset_n), .d(ref_gray), .q(gray_synced));
-  nutclk_sync #(.WIDTH(1)) pfd_sync (.clk(div_out), .reset_n(reset_n), .d(pfd_en), .q(pfd_synced));
+  nutclk_sync #(.WIDTH(1)) watch_sync (.clk(div_out), .reset_n(reset_n), .d(watch), .q(watch_synced));
 
   // edge counter
   // the count is held from the close of the gate until it opens again, so the reference
@@ -48,7 +48,7 @@ module nutclk_count
       ref_missing <= 1'b0;
     end else begin
       gray_last <= gray_synced;
-      if (!pfd_synced) begin
+      if (!watch_synced) begin
         idle <= '0;
         ref_missing <= 1'b0;
       end else if (gray_synced != gray_last) begin

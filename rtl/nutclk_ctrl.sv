@@ -30,6 +30,7 @@ module nutclk_ctrl
   logic [5:0]                    code_set;
   logic                          gate;
   logic                          pfd_request;
+  logic                          watch;
   logic                          lock_request;
   logic [COUNT_WIDTH-1:0]        count;
   logic                          done_toggle;
@@ -65,12 +66,12 @@ module nutclk_ctrl
     .trim_override_set(trim_override_set), .code_set(code_set),
     .done(done_synced != done_last), .count(count), .ref_missing(ref_missing_synced),
     .band(band), .ip_code(ip_code), .nsel(nsel), .vint_force(vint_force), .sel(sel),
-    .div_rst(div_rst), .gate(gate), .pfd_en(pfd_request), .lock(lock_request),
+    .div_rst(div_rst), .gate(gate), .pfd_en(pfd_request), .watch(watch), .lock(lock_request),
     .lost_event(lost_event), .cal_done(cal_done), .cal_error(cal_error), .busy(busy), .dcount(dcount)
   );
 
   nutclk_count counter (
-    .div_out(div_out), .reset_n(div_reset_n), .gate(gate), .ref_gray(ref_gray), .pfd_en(pfd_request),
+    .div_out(div_out), .reset_n(div_reset_n), .gate(gate), .ref_gray(ref_gray), .watch(watch),
     .count(count), .done_toggle(done_toggle), .ref_missing(ref_missing)
   );
 

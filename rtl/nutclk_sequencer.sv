@@ -25,6 +25,7 @@ module nutclk_sequencer
   output logic                          div_rst,
   output logic                          gate,
   output logic                          pfd_en,
+  output logic                          watch,
   output logic                          lock,
   output logic                          lost_event,
   output logic                          cal_done,
@@ -119,13 +120,16 @@ module nutclk_sequencer
       bias_count <= bias_count + 1'b1;
 
   // gate and pfd enable change on falling edges, half a period from every locked divider edge
+  // the reference watchdog runs in calibration and in lock, from a flop for its synchroniser
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
       gate <= 1'b0;
       pfd_en <= 1'b0;
+      watch <= 1'b0;
     end else begin
       gate <= gate_request;
       pfd_en <= pfd_request;
+      watch <= calibrating || in_lock;
     end
 
   // trim division, round(TRIM_CONSTANT / dcount) as floor((2 K + d) / 2 d), one bit a cycle
@@ -196,9 +200,11 @@ module nutclk_sequencer
         lock <= 1'b0;
         cal_done <= 1'b0;
 
-      // loss of lock
-      end else if (in_lock && (ref_missing || timed_out || (window_bad && (state == LOCKED || last_window)))) begin
+      // loss of lock, or of the reference in calibration
+      end else if ((in_lock && (ref_missing || timed_out || (window_bad && (state == LOCKED || last_window))))
+                   || (calibrating && ref_missing)) begin
         lock <= 1'b0;
+        div_rst <= 1'b0;
         pfd_request <= 1'b0;
         gate_request <= 1'b0;
         lost_event <= 1'b1;

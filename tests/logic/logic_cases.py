@@ -355,6 +355,42 @@ def reference_stopped(auto_relock):
     return case
 
 
+# reference gap in calibration
+def reference_gap_in_trim(auto_relock):
+    async def case(dut):
+        params = corner("tt")
+        truth = Truth(params, 4)
+        harness = await start(dut, params, auto_relock=auto_relock)
+        counting = await harness.run(LOCK_BUDGET, until=lambda: harness.outputs["sel"] == 1 and harness.gate_level)
+        expect(counting, "no trim count at vlo")
+        await harness.run(50 * CYCLE)
+        harness.stop_reference()
+        await harness.run(CYCLE, until=lambda: harness.ref_running is False)
+        await harness.run(2 * US)
+        harness.start_reference()
+        errors = []
+        watch = lambda: errors.append(1) if int(harness.dut.cal_error.value) else False
+        if auto_relock:
+            locked = await harness.run(LOCK_LIMIT, until=lambda: watch() or harness.outputs["lock"])
+            expect(not errors, "cal_error after the reference gap")
+            expect(locked, "no relock after the reference gap")
+            detail = await check_locked(harness, truth)
+            status = await harness.read(STATUS)
+            expect(status & LOST, f"lost not set by the reference gap (STATUS {status:#04x})")
+            return f"2 us gap in the trim, lost and relocked: {detail}"
+        await harness.run(LOCK_LIMIT, until=lambda: watch() or harness.outputs["lock"] or harness.outputs["pfd_en"])
+        expect(not errors, "cal_error after the reference gap")
+        expect(not harness.outputs["lock"] and not harness.outputs["pfd_en"], "loop closed without auto_relock")
+        status = await harness.read(STATUS)
+        expect(status & (LOST | LOCKED | BUSY | CAL_ERROR) == LOST, f"STATUS {status:#04x} after the gap")
+        expect(harness.outputs["vint_force"] == 1 and harness.outputs["sel"] == 0, "vint not parked at vmid")
+        await harness.write(CTRL, ctrl_word())
+        await until_locked(harness)
+        detail = await check_locked(harness, truth)
+        return f"2 us gap in the trim, lost, locked after a CTRL write: {detail}"
+    return case
+
+
 # writes of nsel and enable in every state
 async def reach(harness, state):
     if state == "calibrating":
@@ -563,6 +599,8 @@ CASES += [
     ("divider_stopped_locked", divider_stopped_locked),
     ("reference_stopped_locked", reference_stopped(0)),
     ("reference_stopped_relock", reference_stopped(1)),
+    ("reference_gap_in_trim", reference_gap_in_trim(0)),
+    ("reference_gap_in_trim_relock", reference_gap_in_trim(1)),
     ("nsel_above_4_refused", nsel_refused),
     ("band_override", override_case(1, 0)),
     ("trim_override", override_case(0, 1)),

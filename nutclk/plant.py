@@ -17,6 +17,10 @@ class ParameterError(ValueError):
     pass
 
 
+class EdgeSearchError(RuntimeError):
+    pass
+
+
 def _number(params, name, low=None, high=None):
     if name not in params:
         raise ParameterError(f"parameter set has no {name}")
@@ -278,4 +282,4 @@ class Plant:
                 time = limit
             if abs(self.phase(time) - goal) < CONVERGED:
                 return max(time, t), 1 if goal == math.floor(goal) else 0, goal
-        raise RuntimeError(f"plant edge search did not converge after t = {t:.9g} s")
+        raise EdgeSearchError(f"plant edge search did not converge after t = {t:.9g} s")

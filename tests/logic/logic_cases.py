@@ -5,7 +5,8 @@ import os
 import cocotb
 
 from nutclk.cosim import BAND, CTRL, KCOUNT, PTRIM, REF_PERIOD_PS, STATUS, Harness, ctrl_word
-from nutclk.plant import Plant, load
+import nutclk.plant
+from nutclk.plant import EdgeSearchError, Plant, load
 from nutclk.rtl import parameter
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -576,6 +577,29 @@ def pumps_dead(bias_settle_s, locks):
     return case
 
 
+# a plant that fails
+async def edge_search_fails(dut):
+    """An edge search that cannot converge fails its run with the plant's message, and the next run
+    from reset is clean."""
+    iterations = nutclk.plant.EDGE_ITERATIONS
+    nutclk.plant.EDGE_ITERATIONS = 1
+    try:
+        harness = await start(dut, corner("tt"))
+        await until_locked(harness)
+    except EdgeSearchError as failure:
+        message = str(failure)
+    else:
+        raise CaseFailure("the edge search converged in a single step")
+    finally:
+        nutclk.plant.EDGE_ITERATIONS = iterations
+    HARNESSES.clear()
+    params = corner("tt")
+    harness = await start(dut, params)
+    await until_locked(harness)
+    detail = await check_locked(harness, Truth(params, 4))
+    return f"{message}; the next run locked: {detail}"
+
+
 CASES = []
 for name in CORNERS:
     for nsel in (0, 2, 4):
@@ -611,6 +635,7 @@ CASES += [
     ("one_window_off", window_off),
     ("pumps_late", pumps_dead(28 * US, True)),
     ("pumps_dead", pumps_dead(1e-3, False)),
+    ("edge_search_fails", edge_search_fails),
 ]
 for state in ("calibrating", "trimming", "locked", "lost", "error"):
     for field in ("nsel", "enable"):

@@ -39,6 +39,8 @@ KCOUNT_MIN, KCOUNT_MAX = -128, 127
 
 # calibration timing, which a faster calibration may change (datasheet, Calibration sequence)
 TRIM_WINDOW = 256               # trim counts at vlo and vhi
+FORCE_WAIT = 75                 # settling after each force tap change, before the divider reset
+BAND_WAIT = 10                  # settling after each band step
 
 # fitted to the loop, shared with the model and the loop bench, so read from the package
 TRIM_CONSTANT = parameter("TRIM_CONSTANT")
@@ -111,6 +113,10 @@ class Bench(Harness):
     def __init__(self, dut, params, **options):
         super().__init__(dut, params, **options)
         self.gates = []
+        self.settles = []
+        self.settle = None
+        self.changed_ps = {"band": None, "sel": None}
+        self.release_ps = None
         self.gate_closed_ps = None
         self.resets = []
         self.reset_ps = None
@@ -123,11 +129,23 @@ class Bench(Harness):
         if self.ref_level:
             self.div_since_ref = 0
 
+    def _since(self, name):
+        """Reference cycles since the last change of a control, if it changed after the last count."""
+        changed = self.changed_ps[name]
+        if changed is None or (self.gate_closed_ps is not None and changed < self.gate_closed_ps):
+            return None
+        return (self.ps - changed) / REF_PERIOD_PS
+
     def _watch_counter(self):
+        was_open = self.gate_level
         opened = self.gate_open_ps if self.gate_level else None
         super()._watch_counter()
+        if not was_open and self.gate_level:
+            self.settle = (self._since("band"), self._since("sel"))
         if opened is not None and not self.gate_level:
-            self.gates.append(round((self.ps - opened) / REF_PERIOD_PS))
+            window = round((self.ps - opened) / REF_PERIOD_PS)
+            self.gates.append(window)
+            self.settles.append((window,) + (self.settle or (None, None)))
             self.gate_closed_ps = self.ps
         level = int(self.dut.div_out.value)
         if level and not self.div_seen:
@@ -136,10 +154,20 @@ class Bench(Harness):
 
     def _check(self, before, after):
         super()._check(before, after)
+        for name in self.changed_ps:
+            if name in before and after[name] != before[name]:
+                self.changed_ps[name] = self.ps
         if after["div_rst"] and not before.get("div_rst", 0):
             self.reset_ps = self.ps
         elif before.get("div_rst", 0) and not after["div_rst"] and self.reset_ps is not None:
             self.resets.append(round((self.ps - self.reset_ps) / REF_PERIOD_PS))
+            self.release_ps = self.ps
+        # the pfd is enabled on the falling reference edge after the divider release
+        if after["pfd_en"] and not before.get("pfd_en", 0):
+            delay = None if self.release_ps is None else self.ps - self.release_ps
+            if delay is None or abs(delay - REF_PERIOD_PS // 2) > 2:
+                self.violations.append(f"pfd enabled {delay} ps after the divider release at "
+                                       f"{self.now() * 1e6:.4f} us")
         if before.get("pfd_en", 0) and not after["pfd_en"]:
             self.pfd_off_edges.append(self.div_since_ref)
 
@@ -214,6 +242,14 @@ def check_windows(harness):
     expect(fitting, f"count windows {gates}")
     expect(set(harness.resets) == {DIVIDER_RESET} and len(harness.resets) == 4 + fitting[0] + 3,
            f"divider resets of {harness.resets} cycles")
+    # settling from the control change to the gate, which opens on the falling edge after the reset
+    for window, band_settle, sel_settle in harness.settles:
+        if window == SEARCH_WINDOW and band_settle is not None:
+            expect(abs(band_settle - (BAND_WAIT + DIVIDER_RESET + 0.5)) < 0.01,
+                   f"search count {band_settle:.2f} cycles after the band step")
+        if window == TRIM_WINDOW:
+            expect(sel_settle is not None and abs(sel_settle - (FORCE_WAIT + DIVIDER_RESET + 0.5)) < 0.01,
+                   f"trim count {sel_settle} cycles after the force tap changed")
 
 
 # lock from reset
@@ -614,6 +650,7 @@ CASES += [
                                                       "gain three times of the wrong sign")),
     ("code_clamp_tt_n16", clamped_lock(lambda: flattened(scaled(corner("tt"), 790 / 767.68), 0.35), 4)),
     ("code_clamp_ss_hot_n16", clamped_lock(lambda: flattened(corner("ss_hot"), 0.66), 4)),
+    ("dcount_near_ceiling", end_band_lock(lambda: flattened(corner("ff_cold"), 1.3), 0, 0)),
     ("end_band_15_below_vmid", end_band_lock(lambda: scaled(corner("tt"), 780 / 1474), 4, 15)),
     ("end_band_0_above_vmid", end_band_lock(lambda: scaled(corner("tt"), 820 / 495.16), 4, 0)),
     # band 4 at vmid exactly on the target, so div_out edges fall on reference edges in every count

@@ -523,3 +523,20 @@ Reference gap in calibration ended in cal_error
    on the falling edge; a reference lost in calibration sets lost and restarts calibration with
    auto_relock, or parks in lost without it (logic bench cases reference_gap_in_trim and
    reference_gap_in_trim_relock).
+
+Logic bench took its limits from the package it tests
+   The bench read LOCK_WINDOW, DONE_TIMEOUT, WATCHDOG_PERIODS, ACQUIRE_WINDOWS and the code limits from
+   package nutclk_pkg, so a slip there moved the limit with it: LOCK_WINDOW 63, CODE_MAX 64 (which makes
+   the clamp write code 0), ACQUIRE_WINDOWS 4, DONE_TIMEOUT 160 and WATCHDOG_PERIODS 8 each passed with no
+   failure, and no case reached the code clamp or KCOUNT's saturation. The divider-reset rule was checked
+   only where div_rst rose, so a PFD enabled inside the release's two-cycle reset passed. The bench now
+   holds the specified counts itself, times every count window, settling wait, divider reset, done
+   timeout, watchdog and acquisition against them, checks the divider-reset rule at every sample, and
+   has cases at the code clamp and at both KCOUNT saturations; each of these slips now fails cases.
+
+Watchdog latency stated as four divider edges
+   The datasheet gave four divider edges from the last reference edge to the PFD disable. The reference
+   count crosses into the div_out domain through two synchroniser stages and a compare stage before the
+   four idle edges are counted, so the PFD goes off on the seventh divider edge after the last reference
+   edge, six divider periods (114 ns after ref_clk stops low in lock at tt). The logic bench now checks
+   that figure.

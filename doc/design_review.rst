@@ -480,3 +480,116 @@ and 3 bears on each. Attempts 2 and 3 are not adopted (design failures, "Replica
      - Tap capacitors large enough for the noise give 2 to 5.6 µs of settling after start-up.
      - Gate the band search on settled taps; count it in the lock time.
      - attempt 3 as built: vbn within 1% 9.5 µs after a 1 µs ramp at tt, set by the target filter
+
+Slips against the logic bench
+-----------------------------
+
+Each slip below is a patch applied by hand to a copy of the tree, never to the product, and the logic
+bench (49 cases) was run on the copy. None is a signoff fault and no gate rests on them. A slip is
+caught when at least one case fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 28
+
+   * - #
+     - part
+     - slip
+     - result
+     - failing cases
+   * - 1
+     - package
+     - LOCK_WINDOW 63
+     - caught, 31 failures: lock windows of 63 cycles
+     - every lock case, the write cases, the clamp and relock cases
+   * - 2
+     - package
+     - CODE_MAX 64, so the clamp writes 6'(64) = 0
+     - caught, 2 failures: ip_code 0 for a clamp at 63
+     - code_clamp_tt_n16, code_clamp_ss_hot_n16
+   * - 3
+     - package
+     - ACQUIRE_WINDOWS 4
+     - caught, 1 failure: PFD disabled after 4 windows
+     - pumps_dead
+   * - 4
+     - package
+     - DONE_TIMEOUT 160
+     - caught, 3 failures: cal_error 160 cycles after the window closed
+     - divider_stopped_in_search, divider_stopped_in_trim, divider_stopped_locked
+   * - 5
+     - package
+     - WATCHDOG_PERIODS 8
+     - caught, 2 failures: PFD still enabled 180 ns after ref_clk stopped
+     - reference_stopped_locked, reference_stopped_relock
+   * - 6
+     - package
+     - TRIM_WINDOW 255
+     - caught, 9 failures: trim windows of 255 cycles
+     - the nine lock cases
+   * - 7
+     - package
+     - FORCE_WAIT 20
+     - caught, 10 failures: trim count 22.5 cycles after the force tap changed
+     - the nine lock cases, counts_every_band_ff_cold_n12
+   * - 8
+     - package
+     - BAND_WAIT 5
+     - caught, 9 failures: search count 7.5 cycles after the band step
+     - the nine lock cases
+   * - 9
+     - package
+     - DCOUNT_FLOOR 16
+     - caught, 2 failures: cal_error at Δcount 14 and 15
+     - code_clamp_tt_n16, code_clamp_ss_hot_n16
+   * - 10
+     - package
+     - DCOUNT_CEILING 100
+     - caught, 1 failure: cal_error at Δcount 114
+     - dcount_near_ceiling
+   * - 11
+     - sequencer
+     - PFD enabled on entry to the release's two-cycle divider reset
+     - caught, 41 failures: div_rst high with the PFD enabled
+     - every case that closes the loop
+   * - 12
+     - sequencer
+     - PFD enabled on the rising edge that releases the divider, not the falling edge after it
+     - caught, 41 failures: PFD enabled 0 ps after the release
+     - every case that closes the loop
+   * - 13
+     - sequencer
+     - lock after one good window instead of two
+     - caught, 31 failures: lock after a single 64-edge window
+     - every case that locks
+   * - 14
+     - sequencer
+     - trim division without rounding, floor(K/Δcount)
+     - caught, 4 failures: ip_code one low
+     - lock_ff_cold_n14, lock_ff_cold_n16, end_band_15_below_vmid, one_window_off
+   * - 15
+     - sequencer
+     - finished-trim flag kept over a restart (the fault before this review)
+     - caught, 1 failure: ip_code 27 with 20 overridden
+     - trim_override_restart_in_close
+   * - 16
+     - sequencer
+     - reference watchdog in lock only (the fault before this review)
+     - caught, 2 failures: cal_error after a 2 µs reference gap in the trim
+     - reference_gap_in_trim, reference_gap_in_trim_relock
+   * - 17
+     - sequencer
+     - nearest band: a tie keeps the neighbour instead of the chosen band
+     - missed
+     - a tie is not specified, and the bench accepts every band within two counts of the nearest
+   * - 18
+     - registers
+     - KCOUNT not saturated (dcount[7:0])
+     - caught, 2 failures: KCOUNT 8 for Δcount 263, −8 for −263
+     - dcount_above_ceiling, kcount_saturated_negative
+   * - 19
+     - crossing
+     - reference count crossed in binary instead of Gray code
+     - missed
+     - the cycle-based bench has no metastability or skew in a crossing; a crossing check belongs to a
+       CDC review of the RTL

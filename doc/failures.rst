@@ -509,3 +509,46 @@ Drawn ring's stage halves unequal
    lowest track no longer sees the stages below it more than its partner does. The worst difference
    between a stage's halves fell from 1.44 to 0.035 fF, at 2.9 to 3.3 fF more wiring a node
    (capacitance-only extraction by Magic; ring bench, row coupling_mismatch).
+
+Control logic after the drawn-ring review
+-----------------------------------------
+
+Divider edges lost on reference edges after a divider reset
+   With a band exactly on the target at vmid (tt scaled so that band 4 runs at 800 MHz, N = 16), every
+   div_out edge fell within a picosecond of a reference edge. An edge whose time rounded onto the
+   reference edge was not delivered, and after a divider reset no boundary was known yet, so the next
+   search aimed past it: div_out stayed low and the count timed out in cal_error. The harness now
+   delivers an edge that rounds onto the reference edge first, and the plant's edge search no longer
+   gives up when one step overshoots the limit with the edge before it (logic bench case
+   divider_on_reference_edges).
+
+Trim override lost on a restart in CLOSE
+   PTRIM written with the override (code 20), then CTRL written while the sequencer waited in CLOSE:
+   after relock ip_code was 27 with the override bit set. The flag that marks a finished trim was never
+   cleared on a restart, so the next CLOSE wrote the earlier quotient over the copied override. The
+   sequencer clears it when it copies the configuration (logic bench case trim_override_restart_in_close).
+
+Reference gap in calibration ended in cal_error
+   A 2 µs gap of ref_clk during the trim ended in cal_error with no relock even with auto_relock set. The
+   reference watchdog ran only while the PFD was enabled, so the count that spanned the gap was taken as
+   a trim count and Δcount fell outside its bounds. The watchdog now runs in calibration too, from a flop
+   on the falling edge; a reference lost in calibration sets lost and restarts calibration with
+   auto_relock, or parks in lost without it (logic bench cases reference_gap_in_trim and
+   reference_gap_in_trim_relock).
+
+Logic bench took its limits from the package it tests
+   The bench read LOCK_WINDOW, DONE_TIMEOUT, WATCHDOG_PERIODS, ACQUIRE_WINDOWS and the code limits from
+   package nutclk_pkg, so a slip there moved the limit with it: LOCK_WINDOW 63, CODE_MAX 64 (which makes
+   the clamp write code 0), ACQUIRE_WINDOWS 4, DONE_TIMEOUT 160 and WATCHDOG_PERIODS 8 each passed with no
+   failure, and no case reached the code clamp or KCOUNT's saturation. The divider-reset rule was checked
+   only where div_rst rose, so a PFD enabled inside the release's two-cycle reset passed. The bench now
+   holds the specified counts itself, times every count window, settling wait, divider reset, done
+   timeout, watchdog and acquisition against them, checks the divider-reset rule at every sample, and
+   has cases at the code clamp and at both KCOUNT saturations; each of these slips now fails cases.
+
+Watchdog latency stated as four divider edges
+   The datasheet gave four divider edges from the last reference edge to the PFD disable. The reference
+   count crosses into the div_out domain through two synchroniser stages and a compare stage before the
+   four idle edges are counted, so the PFD goes off on the seventh divider edge after the last reference
+   edge, six divider periods (114 ns after ref_clk stops low in lock at tt). The logic bench now checks
+   that figure.

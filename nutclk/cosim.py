@@ -83,8 +83,9 @@ class Harness:
         return values
 
     def _check(self, before, after):
-        if after["div_rst"] and not before.get("div_rst", 0) and (after["pfd_en"] or before.get("pfd_en", 0)):
-            self.violations.append(f"div_rst rose with the pfd enabled at {self.now() * 1e6:.4f} us")
+        # the divider is reset only while the pfd is disabled, checked at every sample
+        if after["div_rst"] and (after["pfd_en"] or (not before.get("div_rst", 0) and before.get("pfd_en", 0))):
+            self.violations.append(f"div_rst high with the pfd enabled at {self.now() * 1e6:.4f} us")
         if after["lock"] and not before.get("lock", 0):
             self.counts_at_lock = list(self.counts)
             if self.lock_ps is None:
@@ -234,7 +235,8 @@ class Harness:
             wake_ps = math.inf if wake is None else self.origin_ps + int(math.ceil(wake * 1e12))
             limit_ps = min(ref_ps, wake_ps, end_ps)
             edge = None if self.div_stuck else plant.next_edge(self.now(), self.seconds(limit_ps), self.boundary)
-            if edge is not None and self.origin_ps + int(round(edge[0] * 1e12)) < limit_ps:
+            # an edge that rounds onto the reference edge goes first, or it would be searched past
+            if edge is not None and self.origin_ps + int(round(edge[0] * 1e12)) <= limit_ps:
                 await self._wait_until(self.origin_ps + int(round(edge[0] * 1e12)))
                 plant.advance(self.now())
                 self.div_level = edge[1]

@@ -17,6 +17,10 @@ class ParameterError(ValueError):
     pass
 
 
+class EdgeSearchError(RuntimeError):
+    pass
+
+
 def _number(params, name, low=None, high=None):
     if name not in params:
         raise ParameterError(f"parameter set has no {name}")
@@ -160,7 +164,8 @@ class Plant:
             self.target = self.tap(c["sel"])
         elif c["pfd_en"] and self.t0 >= self.bias_settle:
             goal = n * self.f_ref
-            settled = curve.solve(goal, self.vint0) if c["ref_running"] and not c["div_stuck"] else None
+            held = c["div_stuck"] or c["div_rst"]
+            settled = curve.solve(goal, self.vint0) if c["ref_running"] and not held else None
             if settled is not None and 0 <= settled <= self.vdd and curve.slope(settled) < 0:
                 self.kind = "acquire"
                 ref_phase = (self.t0 - c["ref_edge"]) * self.f_ref
@@ -169,12 +174,12 @@ class Plant:
                 self.rate0 = curve(self.vint0) / n - self.f_ref
                 self.target = settled
             else:
-                # an unreachable target, a stopped reference or a stuck divider drives vint to a rail
+                # an unreachable target, a stopped reference or a stuck or held divider drives vint to a rail
                 self.kind = "runaway"
                 fast = curve(self.vint0) > goal
                 if not c["ref_running"]:
                     fast = True
-                elif c["div_stuck"]:
+                elif held:
                     fast = False
                 self.target = self.vdd if fast else 0.0
 
@@ -271,7 +276,10 @@ class Plant:
                 return None
             time = time + (goal - self.phase(time)) / rate
             if time > limit:
-                return None
+                # a step past the limit ends the search only when the edge lies past it
+                if self.phase(limit) < goal:
+                    return None
+                time = limit
             if abs(self.phase(time) - goal) < CONVERGED:
                 return max(time, t), 1 if goal == math.floor(goal) else 0, goal
-        raise RuntimeError(f"plant edge search did not converge after t = {t:.9g} s")
+        raise EdgeSearchError(f"plant edge search did not converge after t = {t:.9g} s")

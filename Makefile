@@ -61,16 +61,10 @@ reset: venv
 # the layout script needs the klayout module of the kit tools' python
 PYTHON_EXE ?= /opt/eda/bin/python
 
-layout: build/layout/vco.gds build/layout/vco.schematic.spice
+layout: build/layout/vco.gds
 
 build/layout/vco.gds: layout/vco.py
 	$(PYTHON_EXE) layout/vco.py $@
-
-# the drawn wiring takes the place of the schematic's estimated wire loads, so the layout is
-# compared with the schematic without them
-build/layout/vco.schematic.spice: circuits/vco.spice
-	mkdir -p build/layout
-	grep -v -i '^cw_' $< > $@
 
 layout-png:
 	$(PYTHON_EXE) layout/vco.py --png doc/layout.png

@@ -1,6 +1,5 @@
 import os
 import sys
-from contextlib import contextmanager
 
 import numpy as np
 
@@ -20,7 +19,6 @@ STEPS_PER_CYCLE = 50
 # the buffer bank and the bias are the drawn ring's load and source, not drawn yet, so they come
 # from their schematics and the row judges the ring alone
 LOADS = [os.path.join(ROOT, "circuits", name + ".spice") for name in ("cml2cmos", "bias")]
-VCO_CIRCUIT = vco_bench.circuit
 
 
 class BenchError(RuntimeError):
@@ -64,27 +62,6 @@ def cover_margin(table):
     return float(terms[worst]), worst, {name: float(value) for name, value in terms.items()}
 
 
-def circuit(header, netlist, vdd):
-    """The vco bench's ring with its bias, buffer bank and inv_4 loads, the bias and buffers from their
-    schematics; the extracted vco is flat, with no vco_cell or vco_band inside."""
-    for path in LOADS:
-        if not os.path.exists(path):
-            raise BenchError(f"no load schematic {path}")
-    return VCO_CIRCUIT(header, netlist, vdd, includes=LOADS, inner=False)
-
-
-@contextmanager
-def flat_ring():
-    """The vco bench's deck and record with no probe inside the ring, whose devices the extraction
-    renames."""
-    saved = vco_bench.SIDES, vco_bench.circuit
-    vco_bench.SIDES, vco_bench.circuit = (), circuit
-    try:
-        yield
-    finally:
-        vco_bench.SIDES, vco_bench.circuit = saved
-
-
 def chain(header, netlist, folder, vdd, level, tag):
     """Frequency of every band with vint at one level and vprop at vmid, Hz, in one deck. A probe
     run in band 0 gives the first period, and each band's estimate follows the two bands before it
@@ -93,8 +70,8 @@ def chain(header, netlist, folder, vdd, level, tag):
     middle = window(vdd)[1]
     points = [(f"probe_{tag}", BANDS[0], level, middle)]
     points += [(f"{tag}_b{band}", band, level, middle) for band in BANDS]
-    ngspice.run(vco_bench.deck(header, netlist, vdd, points, {points[0][0]: vco_bench.PROBE_PERIOD}, trend=True),
-                folder, tag)
+    ngspice.run(vco_bench.deck(header, netlist, vdd, points, {points[0][0]: vco_bench.PROBE_PERIOD}, trend=True,
+                               includes=LOADS), folder, tag)
     found = {band: vco_bench.record(folder, name, vdd)["frequency"] for name, band, *_ in points[1:]}
     silent = [f"band {band} at {tag}" for band, frequency in found.items() if frequency is None]
     if silent:
@@ -107,9 +84,12 @@ def band_table(header, netlist, folder, vdd):
     table's cycle counts. Each end of the window is a chain of its own, run side by side, because
     the period at vhi is up to a third longer than at vlo, so an estimate carried from one end to
     the other would cost a second run in most bands."""
+    for path in LOADS:
+        if not os.path.exists(path):
+            raise BenchError(f"no load schematic {path}")
     low, middle, high = window(vdd)
     ends = {"vlo": low, "vhi": high}
-    with flat_ring(), model_bench.ring_cycles(*model_bench.TABLE_CYCLES, steps=STEPS_PER_CYCLE):
+    with model_bench.ring_cycles(*model_bench.TABLE_CYCLES, steps=STEPS_PER_CYCLE):
         with ngspice.side_by_side() as runs:
             tasks = [runs.submit(chain, header, netlist, os.path.join(folder, tag), vdd, level, tag)
                      for tag, level in ends.items()]

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from nutclk import kit, measure, ngspice  # noqa: E402
+from nutclk import kit, measure, netlist as netlists, ngspice  # noqa: E402
 from nutclk.bench import environment, window  # noqa: E402
 
 BANDS = range(16)
@@ -23,12 +23,16 @@ LEAST_CYCLES = 10
 LEAST_SWING = 0.05
 BALANCE = 1e-3
 GAIN_FILE = "gain.txt"
+STAGES = 4
+INJECTED = (0, 2)
+INJECTION = 1e-6
 NEXT_BAND_PERIOD = 0.85
 PROBE_PERIOD = 2.5e-9
 SWEEP_FINE = 0.1
 SWEEP_COARSE = 0.2
-DEVICE = "@m.xvco.xc0.xi{side}1.msky130_fd_pr__pfet_01v8[{name}]"
-SIDES = ("a", "b")
+DEVICE = "@m.xvco.{path}.m{model}[{name}]"
+# the integral load devices of stage 0, on p0 and on n0
+SIDES = {"a": "p0", "b": "n0"}
 OPERATING = ("vgs", "vds", "vth", "vdsat")
 REGIONS = ("linear", "saturation", "cutoff")
 SUPPLIES = (1.71, 1.89)
@@ -44,13 +48,28 @@ def defined(text, name):
     return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", text, re.I | re.M) is not None
 
 
-def circuit(header, netlist, vdd, loaded=True, includes=(), inner=True):
-    """The ring with its bias, buffer bank and loads; `includes` are netlists beside the cell netlist,
-    and inner=False accepts a vco without its vco_cell and vco_band, as the flat extracted ring is."""
+def probes(netlist):
+    """Probe of each operating figure of the integral load devices of SIDES, found by their
+    connections in subcircuit vco (flat as extracted, or in its delay cells as drawn in the
+    schematic): {side: {figure: probe}}."""
+    try:
+        found = netlists.devices(open(netlist, errors="replace").read(), "vco")
+        chosen = {side: netlists.control_device(found, "vint", node) for side, node in SIDES.items()}
+    except ValueError as failure:
+        raise BenchError(f"{netlist}: {failure}") from None
+    return {side: {name: DEVICE.format(path=device.path, model=device.model, name=name) for name in OPERATING}
+            for side, device in chosen.items()}
+
+
+def saved(netlist):
+    return ["v(p0)", "v(n0)", "i(vring)"] + [probe for side in probes(netlist).values() for probe in side.values()]
+
+
+def circuit(header, netlist, vdd, loaded=True, includes=()):
+    """The ring with its bias, buffer bank and loads; `includes` are netlists beside the cell netlist."""
     text = "".join(open(path, errors="replace").read() for path in (netlist, *includes))
-    for name in ("vco",) + (("vco_cell", "vco_band") if inner else ()):
-        if not defined(text, name):
-            raise BenchError(f"{netlist} defines no subcircuit {name}")
+    if not defined(text, "vco"):
+        raise BenchError(f"{netlist} defines no subcircuit vco")
     lines = ["* vco with its buffers and bias", f".include {header}", f".include {netlist}",
              *[f".include {path}" for path in includes]]
     for name in ("bias", "sky130_fd_sc_hd__inv_4") + (("cml2cmos",) if loaded else ()):
@@ -89,21 +108,20 @@ def band_lines(vdd, band):
     return [f"alter vb{k} dc={vdd if band >> k & 1 else 0}" for k in range(4)]
 
 
-def transient_block(name, estimate, first_of_band, stored=None):
+def transient_block(name, estimate, first_of_band, saves, stored=None):
     """One transient at the present settings. `estimate` holds the control lines that set the
     period estimate $period before the run (none: the last run's measured period stands), so the
     step stays near a fiftieth of a cycle and the record holds about COUNT_CYCLES cycles after
     SETTLE_CYCLES of start-up. A run that caught too few cycles is repeated with the period it
-    measured. `stored` names a variable that keeps the measured period for later estimates."""
-    saves = " ".join(["v(p0)", "v(n0)", "i(vring)"]
-                     + [DEVICE.format(side=side, name=name) for side in SIDES for name in OPERATING])
+    measured. `saves` are the vectors written; `stored` names a variable that keeps the measured
+    period for later estimates."""
     lines = list(estimate)
     run = [
         f"let tmax = $period/{STEPS_PER_CYCLE}",
         f"let tstart = {SETTLE_CYCLES}*$period",
         f"let tstop = tstart+{COUNT_CYCLES}*$period",
         "tran $&tmax $&tstop $&tstart $&tmax",
-        f"wrdata {name}.txt {saves}",
+        f"wrdata {name}.txt {' '.join(saves)}",
     ]
     lines += run + [
         "let diff = v(p0)-v(n0)",
@@ -153,16 +171,16 @@ def estimate_lines(hint, next_band, extrapolate, trend):
 
 # klu: the same frequencies as the default solver to every printed digit over a band table at tt, for
 # about a fifth less cpu (ring bench, by hand)
-def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False):
+def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False, includes=()):
     """points: (name, band, vint, vprop) in run order; hints: period estimates by name;
     extrapolated: names of points whose estimate extends the trend of their band; trend: the
     points are a table of bands with the same levels in the same order after a hinted probe at the
     first band's middle level, and each estimate from the second band on follows the measured
-    periods of the bands before it."""
-    lines = [circuit(header, netlist, vdd), f".ic v(p0)={vdd} v(n0)={vdd - 0.6}", ".options method=trap klu",
-             ".control", "set num_threads=1", f"set period = {PROBE_PERIOD}", f"set bandperiod = {PROBE_PERIOD}",
-             "save " + " ".join(["v(p0)", "v(n0)", "i(vring)"]
-                                + [DEVICE.format(side=side, name=name) for side in SIDES for name in OPERATING])]
+    periods of the bands before it; includes: netlists beside the cell netlist."""
+    saves = saved(netlist)
+    lines = [circuit(header, netlist, vdd, includes=includes), f".ic v(p0)={vdd} v(n0)={vdd - 0.6}",
+             ".options method=trap klu", ".control", "set num_threads=1", f"set period = {PROBE_PERIOD}",
+             f"set bandperiod = {PROBE_PERIOD}", "save " + " ".join(saves)]
     band, order, position = None, [], 0
     for name, point_band, vint, vprop in points:
         next_band = band is not None and point_band != band
@@ -188,42 +206,68 @@ def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False):
                 known = (f"t{earlier}_0", f"t{earlier}_0", f"t{order[-3]}_0")
         lines += [f"alter vint dc={vint:.6g}", f"alter vprop dc={vprop:.6g}"]
         lines += transient_block(name, estimate_lines(hints.get(name), next_band, name in extrapolated, known),
-                                 first_of_band, stored)
+                                 first_of_band, saves, stored)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def gain_deck(header, netlist, vdd, points):
+def gain_deck(header, netlist, vdd, points, includes=()):
+    """Gain of each delay cell in the ring itself, at the ring's balanced operating point: an ac
+    current into the outputs of stage 0, then of stage 2, drives the ring, and a stage's gain at
+    1 MHz is its output swing over its input swing, the previous stage's output, for the three
+    stages that the current does not drive. Each cell is so measured as wired and loaded in the
+    ring, flat or not. points: (band, vint) with vprop at vmid."""
     low, middle, high = window(vdd)
-    lines = [circuit(header, netlist, vdd, loaded=False),
-             "* one delay cell at the ring's operating point, loaded by the next cell",
-             "xcode b0 b1 b2 b3 ib_vco g0 g1 g2 g3 t0 t1 t2 t3 vdd_ring 0 vco_band",
-             f"vinp inp 0 dc {vdd} ac 0.5",
-             f"vinn inn 0 dc {vdd} ac -0.5",
-             "xcell inp inn outp outn vint vprop g0 g1 g2 g3 t0 t1 t2 t3 ib_vco vdd_ring 0 vco_cell",
-             "xnext outp outn q1 q2 vint vprop g0 g1 g2 g3 t0 t1 t2 t3 ib_vco vdd_ring 0 vco_cell",
-             ".options method=trap", ".control", "set num_threads=1"]
+    lines = [circuit(header, netlist, vdd, loaded=False, includes=includes),
+             "* differential ac current into the outputs of stages 0 and 2, off until set"]
+    for stage in INJECTED:
+        lines += [f"iinjp{stage} 0 p{stage} dc 0 ac 0", f"iinjn{stage} n{stage} 0 dc 0 ac 0"]
+    lines += [".options method=trap", ".control", "set num_threads=1"]
     band = None
     for index, (point_band, vint) in enumerate(points):
         if point_band != band:
             lines += band_lines(vdd, point_band)
             band = point_band
         lines += [f"alter vint dc={vint:.6g}", f"alter vprop dc={middle:.6g}", "op",
-                  "let common = v(p0)", "let balance = v(p0)-v(n0)",
-                  'set common = "$&common"', 'set balance = "$&balance"',
-                  "alter vinp dc=$common", "alter vinn dc=$common",
-                  "ac lin 1 1meg 1meg",
-                  "let gain = mag(v(outp)-v(outn))",
-                  f'echo "cell {index} gain $&gain common $common balance $balance" >> {GAIN_FILE}',
-                  "destroy all"]
+                  "let common = v(p0)", 'set common = "$&common"']
+        for stage in range(STAGES):
+            lines += [f"let balance{stage} = v(p{stage})-v(n{stage})", f'set balance{stage} = "$&balance{stage}"']
+        lines.append("destroy all")
+        for injected in INJECTED:
+            lines += [f"alter @iinjp{injected}[acmag] = {INJECTION}", f"alter @iinjn{injected}[acmag] = {INJECTION}",
+                      "ac lin 1 1meg 1meg"]
+            for offset in range(1, STAGES):
+                stage, before = (injected + offset) % STAGES, (injected + offset - 1) % STAGES
+                lines += [f"let gain{stage} = mag(v(p{stage})-v(n{stage}))/mag(v(p{before})-v(n{before}))",
+                          f'set gain{stage} = "$&gain{stage}"']
+            lines += [f"alter @iinjp{injected}[acmag] = 0", f"alter @iinjn{injected}[acmag] = 0", "destroy all"]
+        gains = " ".join(f"$gain{stage}" for stage in range(STAGES))
+        balances = " ".join(f"$balance{stage}" for stage in range(STAGES))
+        lines.append(f'echo "cell {index} gains {gains} common $common balance {balances}" >> {GAIN_FILE}')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def read_gains(text, count):
+    """Smallest stage gain of each point written by gain_deck, and the points whose ring
+    operating point is not balanced within BALANCE in some stage."""
+    number = r"[-+0-9.eE]+"
+    pattern = (rf"^cell (\d+) gains ((?:{number} ){{{STAGES}}})common {number} "
+               rf"balance ((?:{number} ?){{{STAGES}}})$")
+    values, unbalanced = {}, []
+    for match in re.finditer(pattern, text, re.M):
+        index = int(match.group(1))
+        if index >= count:
+            continue
+        values[index] = min(float(word) for word in match.group(2).split())
+        if max(abs(float(word)) for word in match.group(3).split()) > BALANCE:
+            unbalanced.append(index)
+    return values, unbalanced
+
+
 def record(folder, name, vdd):
-    """Frequency, ring power, swing, common mode and the integral device's samples of one run,
-    or None for the frequency where the ring did not oscillate; with no SIDES (a ring whose inner
-    devices are not probed) no samples."""
+    """Frequency, ring power, swing, common mode and the integral devices' samples of one run,
+    or None for the frequency where the ring did not oscillate."""
     columns = ["p0", "n0", "ring"] + [f"{name}_{side}" for side in SIDES for name in OPERATING]
     data = ngspice.read_columns(os.path.join(folder, name + ".txt"), columns)
     t = data["scale"]
@@ -246,8 +290,6 @@ def record(folder, name, vdd):
     result["power"] = measure.average_power(t, data["ring"], vdd, first, last)
     result["swing"] = float(np.ptp(data["p0"][inside]))
     result["common"] = float((np.max(data["p0"][inside]) + np.min(data["p0"][inside])) / 2)
-    if not SIDES:
-        return result
     weights = np.gradient(t)[inside]
     margins, regions, saturation = [], [], []
     for side in SIDES:
@@ -433,12 +475,7 @@ def main():
         os.remove(written)
     ngspice.run(gain_deck(header, netlist, vdd, gains), folder, "gain")
     text = open(written).read() if os.path.exists(written) else ""
-    values, unbalanced = {}, []
-    pattern = r"^cell (\d+) gain ([-+0-9.eE]+) common [-+0-9.eE]+ balance ([-+0-9.eE]+)$"
-    for match in re.finditer(pattern, text, re.M):
-        values[int(match.group(1))] = float(match.group(2))
-        if abs(float(match.group(3))) > BALANCE:
-            unbalanced.append(int(match.group(1)))
+    values, unbalanced = read_gains(text, len(gains))
     if unbalanced:
         failures.append(f"ring operating point not balanced at {len(unbalanced)} gain points")
     elif len(values) == len(gains):

@@ -75,7 +75,6 @@ xb3b5 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 
 xb3b6 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 6 of 8, units keep the weights at every corner
 xb3b7 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 7 of 8, units keep the weights at every corner
 xb3b8 outn g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; band bit 3 load, unit 8 of 8, units keep the weights at every corner
-cw_tail tail vss 3f
 .ends vco_cell
 
 .subckt vco_band b0 b1 b2 b3 vbn g0 g1 g2 g3 t0 t1 t2 t3 vdd vss
@@ -123,26 +122,4 @@ xcm2a p2 n2 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 ; sets the stage delay, ban
 xcm2b n2 p2 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 ; mirrored plates keep p and n loaded alike
 xcm3a p3 n3 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 ; sets the stage delay, band 0 below 560 mhz at ff_cold
 xcm3b n3 p3 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 ; mirrored plates keep p and n loaded alike
-* wiring
-cw_p0 p0 vss 4f
-cw_n0 n0 vss 4f
-cw_p1 p1 vss 4f
-cw_n1 n1 vss 4f
-cw_p2 p2 vss 4f
-cw_n2 n2 vss 4f
-cw_p3 p3 vss 4f
-cw_n3 n3 vss 4f
-cw_g0 g0 vss 5f
-cw_t0 t0 vss 5f
-cw_g1 g1 vss 5f
-cw_t1 t1 vss 5f
-cw_g2 g2 vss 5f
-cw_t2 t2 vss 5f
-cw_g3 g3 vss 5f
-cw_t3 t3 vss 5f
-cw_stack1 stack1 vss 2f
-cw_stack2 stack2 vss 2f
-cw_stack3 stack3 vss 2f
-cw_stack4 stack4 vss 2f
-cw_stack5 stack5 vss 2f
 .ends vco

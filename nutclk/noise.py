@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from . import measure, ngspice
+from . import measure, netlist as netlists, ngspice
 
 F_RING = 800e6
 F_REF = 50e6
@@ -286,43 +286,41 @@ def measure_isf(header, netlist, folder, vdd, band, vint, vprop):
             "rms": rms, "edges": edges, "reference": reference}
 
 
-def _statements(text):
-    joined = re.sub(r"\n\+", " ", text)
-    for line in joined.splitlines():
-        line = line.split(";")[0].strip()
-        if line and not line.startswith("*"):
-            yield line.split()
-
-
-def ring_cells(netlist, instance="xvco", nets=None):
-    """The ring's delay cells as {cell path: (outp net, outn net)} in the names of the ring deck:
-    the vco_cell instances of subcircuit vco, read from the netlist."""
-    text = open(netlist).read()
-    ports, body, inside = {}, [], None
-    for words in _statements(text):
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1]
-            ports[inside] = words[2:]
-        elif keyword == ".ends":
-            inside = None
-        elif inside == "vco" and keyword.startswith("x"):
-            body.append(words)
-    if "vco" not in ports or "vco_cell" not in ports:
-        raise ValueError(f"{netlist}: subcircuits vco and vco_cell not found")
-    cell_ports = ports["vco_cell"]
-    outer = dict(zip(ports["vco"], nets or ["vint", "vprop", "b0", "b1", "b2", "b3"] + RING_NODES[0::2]
-                     + RING_NODES[1::2] + ["ib_vco", "vdd", "0"]))
-    cells = {}
-    for words in body:
-        if words[-1] != "vco_cell":
+def ring_cells(netlist, instance="xvco"):
+    """The ring's delay cells and the devices of each, from the connections of subcircuit vco in
+    the netlist, flat as extracted or in its delay cells as in the schematic. Returns (cells,
+    devices): cells is {cell: (outp net, outn net)} in the names of the ring deck, one cell a stage
+    (stage0 to stage3); devices is {instance path in the deck: (cell or None, group)} for every
+    transistor of the vco, a device outside the stages (bias diode, band decoder) with cell None.
+    The group names what the device is by its gate: cell.vint, cell.vprop, cell.band (band loads),
+    cell.diode, cell.pair, cell.tail; outside the cells vco. and its gate net."""
+    try:
+        found = netlists.devices(open(netlist, errors="replace").read(), "vco")
+        stages = netlists.ring_stages(found)
+    except ValueError as failure:
+        raise ValueError(f"{netlist}: {failure}") from None
+    cells = {f"stage{stage}": (RING_NODES[2 * stage], RING_NODES[2 * stage + 1]) for stage in range(4)}
+    devices = {}
+    for device in found:
+        if device.path not in stages and "fet" not in device.model:
             continue
-        inner = dict(zip(cell_ports, words[1:-1]))
-        name = lambda net: outer.get(net, f"{instance}.{net}")
-        cells[f"{instance}.{words[0].lower()}"] = (name(inner["outp"]), name(inner["outn"]))
-    if len(cells) != 4:
-        raise ValueError(f"{netlist}: {len(cells)} vco_cell instances in vco, four expected")
-    return cells
+        gate = device.nodes[1]
+        stage = stages.get(device.path)
+        if stage is None:
+            devices[f"{instance}.{device.path}"] = (None, "vco." + re.sub(r"\d+$", "", gate))
+            continue
+        if gate in ("vint", "vprop"):
+            group = gate
+        elif gate in device.channel():
+            group = "diode"
+        elif gate in RING_NODES:
+            group = "pair"
+        elif any(net in cells[f"stage{stage}"] for net in device.channel()):
+            group = "band"
+        else:
+            group = "tail"
+        devices[f"{instance}.{device.path}"] = (f"stage{stage}", "cell." + group)
+    return cells, devices
 
 
 def node_phases(edges, time, period):
@@ -391,15 +389,18 @@ set filetype=binary
 """
 
 
-def _owner(device, cells):
-    path = device.split(".", 1)[1] if "." in device else device
-    for cell in cells:
-        if path.startswith(cell + "."):
-            return cell
-    return None
+def _instance(device):
+    """Instance path of a device of a noise plot: m.xvco.x74.msky130_fd_pr__pfet_01v8 is xvco.x74,
+    the kit device inside its subcircuit left off."""
+    words = device.split(".")
+    return ".".join(words[1:-1]) if len(words) > 2 else device
 
 
-def combine_ring(cells, weights, runs, bias_transfers):
+def _owner(device, devices):
+    return devices.get(_instance(device), (None, None))[0]
+
+
+def combine_ring(cells, devices, weights, runs, bias_transfers):
     """Timing-rate noise of the free-running ring, (s/s)^2/Hz over the noise frequencies, as
     (white, flicker, check). Each device's noise reaches the output through the ISF of the node
     it drives, weighted at every point of the cycle (cyclostationary). Its white part adds as the
@@ -410,16 +411,16 @@ def combine_ring(cells, weights, runs, bias_transfers):
     A device outside the cells (bias, band decoder) acts on all cells together through the tail
     bias, and its sign at each point is that of the ac transfer from the tail bias node.
     check is the ratio of the rebuilt cell-device noise to the noise of the run with ISF weights
-    at the same points, which must be near 1. parts holds each device's (white, flicker)."""
+    at the same points, which must be near 1. parts holds each device's (white, flicker). devices
+    gives each device's cell by instance path, as ring_cells does."""
     count = len(runs)
     if not count == len(weights) == len(bias_transfers):
         raise ValueError("points, weights and transfers differ in number")
-    devices = runs[0]["isf"].keys()
     white, flicker = 0.0, 0.0
     rebuilt, direct = 0.0, 0.0
     parts = {}
-    for device in devices:
-        cell = _owner(device, cells)
+    for device in runs[0]["isf"]:
+        cell = _owner(device, devices)
         if cell is None:
             amplitude, power = 0.0, 0.0
             for run, transfer in zip(runs, bias_transfers):
@@ -485,7 +486,7 @@ def ring_noise(header, netlist, folder, vdd, band, vint, vprop):
     for time in instants:
         phases = node_phases(edges, time, period)
         weights.append({node: float(isf_value(isf["coefficients"], [phases[node]])[0]) for node in RING_NODES})
-    cells = ring_cells(netlist)
+    cells, devices = ring_cells(netlist)
 
     run = os.path.join(folder, "points")
     os.makedirs(run, exist_ok=True)
@@ -509,7 +510,7 @@ def ring_noise(header, netlist, folder, vdd, band, vint, vprop):
         if name.endswith(".raw"):
             os.remove(os.path.join(run, name))
 
-    white, flicker, check, parts = combine_ring(cells, weights, runs, transfers)
+    white, flicker, check, parts = combine_ring(cells, devices, weights, runs, transfers)
     if not 0.9 < check < 1.1:
         raise ngspice.SimulationError(f"the cell-device noise rebuilt from unit weights is {check:.3f} of the "
                                       f"noise with ISF weights: the sign model of the devices does not hold")
@@ -518,7 +519,8 @@ def ring_noise(header, netlist, folder, vdd, band, vint, vprop):
     return {"f": f, "timing": timing, "white": white, "flicker": flicker,
             "corner": flicker_corner(f, white, flicker), "check": check,
             "phase_noise_1mhz": float(phase_noise_dbc(at_1mhz)), "isf": isf, "instants": instants,
-            "weights": weights, "bias_transfers": transfers, "parts": parts}
+            "weights": weights, "bias_transfers": transfers, "parts": parts,
+            "groups": {device: devices.get(_instance(device), (None, None))[1] for device in parts}}
 
 
 def _split(vectors):
@@ -743,14 +745,16 @@ def reference_noise(header, netlist, folder, vdd):
     return f, timing, {"slope": slope_in, "edge_rms": float(np.sqrt(edge_variance)), "white": white}
 
 
-def _groups(f, parts, frequency):
-    """Ring timing-rate noise at one frequency summed by device group (instance name without
-    its cell and unit number), (white, flicker) each, largest first."""
+def _groups(f, parts, frequency, named=None):
+    """Ring timing-rate noise at one frequency summed by device group, (white, flicker) each,
+    largest first: the group that `named` gives a device of the vco, else its instance name
+    without unit numbers."""
     groups = {}
     for device, (white, flicker) in parts.items():
-        words = device.split(".")
-        name = ".".join(re.sub(r"_?\d+$", "", word) for word in words[1:-1]) or device
-        name = re.sub(r"^xvco\.xc\.", "cell.", name)
+        name = (named or {}).get(device)
+        if name is None:
+            words = device.split(".")
+            name = ".".join(re.sub(r"_?\d+$", "", word) for word in words[1:-1]) or device
         values = [float(np.interp(np.log(frequency), np.log(f), np.broadcast_to(part, np.shape(f))))
                   for part in (white, flicker)]
         groups[name] = [a + b for a, b in zip(groups.get(name, [0.0, 0.0]), values)]
@@ -844,7 +848,7 @@ def finish_sources(folder, ring, pump_part, vprop_part, reference_part):
         "overlap_s": overlap, "reference_stage_edge_rms_s": details["edge_rms"],
         "reference_stage_slope_v_per_s": details["slope"],
         "psd_at_1mhz": {name: float(_on_band(f_, psd, np.array([1e6]))[0]) for name, (f_, psd) in found.items()},
-        "ring_rate_at_1mhz_by_group": _groups(ring["f"], ring["parts"], 1e6),
+        "ring_rate_at_1mhz_by_group": _groups(ring["f"], ring["parts"], 1e6, ring.get("groups")),
         "vprop_series_resistance_ohm": float(impedance["z"][0]),
     }
     with open(os.path.join(folder, "noise.json"), "w") as handle:

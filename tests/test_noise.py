@@ -178,7 +178,8 @@ def device(flicker, other):
 
 
 def test_combine_ring_weights_each_point_with_its_sign():
-    cells = {"xvco.xc0": ("p0", "n0")}
+    cells = {"stage0": ("p0", "n0")}
+    devices = {"xvco.xc0": ("stage0", "cell.load")}
     weights = [{"p0": 2.0, "n0": -1.0}, {"p0": -1.0, "n0": 3.0}]
     transfers = [-5.0, 5.0]
     flicker_load, other_load = 4.0, 1.0
@@ -201,7 +202,7 @@ def test_combine_ring_weights_each_point_with_its_sign():
         weighted_pair = (point["p0"] - point["n0"]) ** 2 * pair ** 2
         run["isf"]["m.xvco.xc0.load"] = device(flicker_load * weighted_load, other_load * weighted_load)
         run["isf"]["m.xvco.xc0.pair"] = device(weighted_pair, weighted_pair)
-    white, flicker, check, parts = noise.combine_ring(cells, weights, runs, transfers)
+    white, flicker, check, parts = noise.combine_ring(cells, devices, weights, runs, transfers)
 
     load_flicker = (np.mean([2.0, -1.0]) * 2) ** 2
     load_white = np.mean([4.0, 1.0]) * 1.0
@@ -220,15 +221,35 @@ def test_combine_ring_weights_each_point_with_its_sign():
 
 
 def test_combine_ring_bias_sign_held_over_the_cycle():
-    cells = {"xvco.xc0": ("p0", "n0")}
+    cells = {"stage0": ("p0", "n0")}
+    devices = {"xvco.xd1": (None, "vco.ibias")}
     weights = [{"p0": 1.0, "n0": 1.0}] * 2
-    runs = [{"p": {}, "n": {}, "both": {}, "isf": {"m.xbias.diode": device(4.0, 0.0)}}] * 2
-    _, same, _, _ = noise.combine_ring(cells, weights, runs, [-1.0, -2.0])
-    _, opposite, _, _ = noise.combine_ring(cells, weights, runs, [-1.0, 2.0])
-    assert same[0] == pytest.approx(4.0)
+    runs = [{"p": {}, "n": {}, "both": {}, "isf": {"m.xbias.diode": device(4.0, 0.0),
+                                                    "m.xvco.xd1.msky130_fd_pr__nfet_01v8": device(1.0, 0.0)}}] * 2
+    _, same, _, _ = noise.combine_ring(cells, devices, weights, runs, [-1.0, -2.0])
+    _, opposite, _, _ = noise.combine_ring(cells, devices, weights, runs, [-1.0, 2.0])
+    assert same[0] == pytest.approx(4.0 + 1.0)
     assert opposite[0] == pytest.approx(0.0)
     with pytest.raises(ValueError):
-        noise.combine_ring(cells, weights, runs, [-1.0])
+        noise.combine_ring(cells, devices, weights, runs, [-1.0])
+
+
+def test_combine_ring_flat_devices_by_their_cell():
+    # a device of the flat ring's stage 0 is weighted by the isf of p0 and n0; with its
+    # instance path unknown, the same noise counts as bias noise through the tail transfer
+    cells, devices = noise.ring_cells(os.path.join(CASES, "flat_ring.spice"))
+    name = "m.xvco.x5.msky130_fd_pr__pfet_01v8"
+    weights = [{node: 0.0 for node in noise.RING_NODES} for _ in range(2)]
+    weights[0]["p0"], weights[1]["p0"] = 2.0, 1.0
+    load = device(4.0, 1.0)
+    runs = [{"p": {name: load}, "n": {name: device(0.0, 0.0)}, "both": {name: load},
+             "isf": {name: device(4.0 * point["p0"] ** 2, point["p0"] ** 2)}} for point in weights]
+    white, flicker, check, parts = noise.combine_ring(cells, devices, weights, runs, [1.0, 1.0])
+    assert flicker[0] == pytest.approx((1.5 * 2.0) ** 2)
+    assert white[0] == pytest.approx(2.5)
+    assert check == pytest.approx(1.0)
+    _, as_bias, _, _ = noise.combine_ring(cells, {}, weights, runs, [1.0, 1.0])
+    assert as_bias[0] == pytest.approx(((2.0 * 2.0 + 1.0 * 2.0) / 2) ** 2)
 
 
 def vectors(extra=None):
@@ -279,12 +300,39 @@ def test_read_raw(tmp_path):
         noise.read_raw(str(tmp_path / "missing.raw"))
 
 
+STAGES = {"stage0": ("p0", "n0"), "stage1": ("p1", "n1"), "stage2": ("p2", "n2"), "stage3": ("p3", "n3")}
+
+
 def test_ring_cells_from_the_vco_schematic():
-    cells = noise.ring_cells(os.path.join(ROOT, "circuits", "vco.spice"))
-    assert cells == {"xvco.xc0": ("p0", "n0"), "xvco.xc1": ("p1", "n1"),
-                     "xvco.xc2": ("p2", "n2"), "xvco.xc3": ("p3", "n3")}
+    cells, devices = noise.ring_cells(os.path.join(ROOT, "circuits", "vco.spice"))
+    assert cells == STAGES
+    assert devices["xvco.xc2.xia3"] == ("stage2", "cell.vint")
+    assert devices["xvco.xc0.xm1"] == ("stage0", "cell.pair")
+    assert devices["xvco.xc3.xt7"] == ("stage3", "cell.tail")
+    assert devices["xvco.xc1.xda"] == ("stage1", "cell.diode")
+    assert devices["xvco.xc1.xb3b8"] == ("stage1", "cell.band")
+    assert devices["xvco.xd4"] == (None, "vco.ibias")
+    assert devices["xvco.xband.xs2"][0] is None
+    counts = [sum(owner == cell for owner, _ in devices.values()) for cell in STAGES]
+    assert counts == [counts[0]] * 4 and counts[0] > 40
     with pytest.raises(ValueError):
         noise.ring_cells(os.path.join(CASES, "noise_three_cells.spice"))
+
+
+def test_ring_cells_from_the_flat_ring():
+    cells, devices = noise.ring_cells(os.path.join(CASES, "flat_ring.spice"))
+    assert cells == STAGES
+    # x1 and x4 have drain and source swapped, x2 and x3 reach the stage through its tail net
+    assert [devices[f"xvco.x{k}"] for k in range(5)] == [("stage0", "cell.pair"), ("stage0", "cell.pair"),
+                                                         ("stage0", "cell.tail"), ("stage0", "cell.tail"),
+                                                         ("stage0", "cell.vint")]
+    assert devices["xvco.x46"] == ("stage3", "cell.pair")
+    assert devices["xvco.x60"] == (None, "vco.ibias")
+    assert devices["xvco.x64"][0] is None and devices["xvco.x65"][0] is None
+    assert "xvco.x14" not in devices
+    assert sorted({owner for owner, _ in devices.values() if owner}) == sorted(STAGES)
+    with pytest.raises(ValueError, match="shared by stages 1 and 2"):
+        noise.ring_cells(os.path.join(CASES, "flat_ring_shared_tail.spice"))
 
 
 def test_phase_noise_table_and_plot(tmp_path):

@@ -497,3 +497,16 @@ Bandwidth over the limit after trim
    above the chord that the trim measures. The sampled model put the centre at K = 1775 on the first
    pumps, which is 1060 on the pumps grown 1.67 times.
 
+
+Extracted ring in the benches
+-----------------------------
+
+Probes and stage gain tied to the schematic's cells
+   The vco bench probed the integral device by its schematic path (xvco.xc0.xia1) and measured the stage
+   gain on a separate vco_cell, and the ring noise took each device's stage from its vco_cell instance.
+   The extraction is flat (devices X0 to X481, inner nets such as xc0_tail), so none of the three could
+   run on the drawn ring, and the ring bench skipped the probes. The bench now finds the integral devices
+   of stage 0 by their connections (gate vint, drain p0 or n0, source vdd; half of them are extracted
+   with drain and source the other way round), measures each stage's gain in the ring itself from an ac
+   current into the outputs of stages 0 and 2, and the noise takes each device's stage from its drain
+   and source nets (the stage's outputs, or its tail), in the flat and the hierarchical netlist alike.

@@ -21,6 +21,17 @@ STEP = 2e-9
 MAX_STEP = 20e-9
 FINAL_SPAN = 2e-6
 TOLERANCE = 0.01
+# the calibration writes the trim code over the reset code 32; the lowest and highest codes the
+# model bench's trims reach are 12 and 44
+STEP_FROM = 32
+STEP_CODES = (12, 44)
+STEP_AT = 0.5e-6
+STEP_RECORD = 10.5e-6
+STEP_EDGE = 100e-12
+STEP_MAX_STEP = 5e-9
+# after a code step up and dn drift by about 1.5% over 10 us at ff_cold, which moves the loop gain
+# alone; the net current sets the static phase offset, 1% of the dn current being 6 ps at tt
+STEP_TOLERANCE = {"up": 0.02, "dn": 0.02, "both": 0.01}
 
 
 def bits(code):
@@ -89,6 +100,28 @@ def ramp_deck(header, netlist, vdd):
 set num_threads=1
 tran {STEP:.4g} {RECORD:.6g} 0 {MAX_STEP:.4g}
 wrdata ramp.txt {' '.join(names)}
+.endc
+.end
+"""
+
+
+def step_deck(header, netlist, vdd, code):
+    """The trim code stepped from STEP_FROM to `code` at STEP_AT with STEP_EDGE edges, supply on and
+    the held outputs at vmid, as at the sequencer's code write with the pfd off."""
+    middle = window(vdd)[1]
+    sources = []
+    for k, (before, after) in enumerate(zip(bits(STEP_FROM), bits(code))):
+        start, end = vdd if before else 0, vdd if after else 0
+        sources.append(f"vc{k} c{k} 0 pwl(0 {start} {STEP_AT:.6g} {start} {STEP_AT + STEP_EDGE:.6g} {end})")
+    names = [f"i(vm{pump[0]}_{held})" for pump in PUMPS for held in HELD]
+    return f"""* pump code step from {STEP_FROM} to {code}
+{circuit(header, netlist, f"vsupply vdd 0 {vdd}", f"vhold hold 0 {middle:.6g}", sources)}
+* plain trap rings from sample to sample by 0.3% of the current at ff_cold
+.options method=trap xmu=0.49
+.control
+set num_threads=1
+tran {STEP:.4g} {STEP_RECORD:.6g} 0 {STEP_MAX_STEP:.4g}
+wrdata step.txt {' '.join(names)}
 .endc
 .end
 """
@@ -201,6 +234,30 @@ def main():
         else:
             print(f"{name} = {max(times) * 1e6:.5g}")
             print(f"# {pump} start-up, up dn both: {' '.join(f'{x * 1e6:.3f}' for x in times)} us", file=sys.stderr)
+
+    for code in STEP_CODES:
+        run = os.path.join(folder, f"step{code}")
+        ngspice.run(step_deck(header, netlist, vdd, code), run, "step")
+        data = ngspice.read_columns(os.path.join(run, "step.txt"), columns)
+        tail = data["scale"] >= data["scale"][-1] - FINAL_SPAN
+        times = {}
+        for pump in PUMPS:
+            down = np.mean(-data[f"{pump}_dn"][tail])
+            for held, sign in (("up", 1), ("dn", -1), ("both", 1)):
+                current = sign * data[f"{pump}_{held}"]
+                try:
+                    times[pump, held] = settling_time(data["scale"], current, STEP_AT, down,
+                                                      STEP_TOLERANCE[held])
+                except ValueError as failure:
+                    print(f"# {pump} {held} current after the step to code {code}: {failure}", file=sys.stderr)
+        # the integral pump sets the wait before the pfd is enabled; the proportional one is noted
+        integral = [times.get(("int", held)) for held in HELD]
+        if None not in integral:
+            print(f"code_step_{code}_us = {max(integral) * 1e6:.5g}")
+        print(f"# code {STEP_FROM} to {code}, settling of up and dn to 2% and of the net current to 1% of the dn "
+              f"current: "
+              + "; ".join(f"{pump} " + " ".join("-" if (pump, held) not in times else f"{times[pump, held] * 1e6:.3f}"
+                                                for held in HELD) for pump in PUMPS) + " us", file=sys.stderr)
 
     print(f"# {corner}: cpu {cpu_seconds():.0f} s", file=sys.stderr)
 

@@ -85,3 +85,15 @@ def test_code_bits():
     assert pump.bits(1) == [1, 0, 0, 0, 0, 0]
     with pytest.raises(ValueError):
         pump.bits(64)
+
+
+def test_code_step_deck_steps_each_bit_once():
+    deck = pump.step_deck("header.spice", "cells.spice", 1.8, 12)
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vc")}
+    assert len(sources) == 6
+    # 32 is bit 5 alone, 12 is bits 2 and 3
+    for k, (before, after) in enumerate([(0, 0), (0, 0), (0, 1), (0, 1), (0, 0), (1, 0)]):
+        values = sources[f"vc{k}"].split("pwl(")[1].rstrip(")").split()
+        assert float(values[1]) == 1.8 * before and float(values[-1]) == 1.8 * after
+        assert float(values[-2]) == pytest.approx(pump.STEP_AT + pump.STEP_EDGE)
+    assert "xmu=0.49" in deck

@@ -10,10 +10,13 @@ package nutclk_pkg;
   localparam int unsigned LOCK_WINDOW = 64;
 
   // settling waits, reference cycles of 20 ns
-  // the vint force settled in 0.46 to 1.06 us at the worst corner, so FORCE_WAIT is 1.5 us
+  // the vint force settled to 1 mV in 0.39 to 1.06 us over the corners, so FORCE_WAIT is 1.1 us
   localparam int unsigned BAND_WAIT = 10;
-  localparam int unsigned FORCE_WAIT = 75;
+  localparam int unsigned FORCE_WAIT = 55;
   localparam int unsigned DIVIDER_RESET = 2;
+  // the pfd stays off this long after the trim code is written, for the pumps' settling after a
+  // code step; no shorter than FORCE_WAIT, which it replaces in the close
+  localparam int unsigned PUMP_WAIT = 120;
 
   // the pfd is enabled no earlier than BIAS_WAIT cycles after reset, for the integral pump's start-up
   localparam int unsigned BIAS_WAIT = 100;

@@ -342,14 +342,16 @@ module nutclk_sequencer
                 end
             endcase
 
+          // the code is written as soon as the quotient is ready, and the pfd waits PUMP_WAIT after it
           CLOSE:
-            if (timer != 0) begin
-              timer <= timer - 1'b1;
-            end else if (bias_ready && steps == 0) begin
-              if (trimmed)
-                ip_code <= quotient > NUMERATOR_WIDTH'(CODE_MAX) ? 6'(CODE_MAX)
-                         : quotient < NUMERATOR_WIDTH'(CODE_MIN) ? 6'(CODE_MIN) : quotient[5:0];
+            if (trimmed && steps == 0) begin
+              ip_code <= quotient > NUMERATOR_WIDTH'(CODE_MAX) ? 6'(CODE_MAX)
+                       : quotient < NUMERATOR_WIDTH'(CODE_MIN) ? 6'(CODE_MIN) : quotient[5:0];
               trimmed <= 1'b0;
+              timer <= TIMER_WIDTH'(PUMP_WAIT - 1);
+            end else if (timer != 0) begin
+              timer <= timer - 1'b1;
+            end else if (bias_ready && !trimmed) begin
               vint_force <= 1'b0;
               div_rst <= 1'b1;
               timer <= TIMER_WIDTH'(DIVIDER_RESET - 1);

@@ -5,7 +5,7 @@ HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 export TMPDIR ?= /tmp
 SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
-.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png
+.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only
 
 venv: .venv/done
 
@@ -53,6 +53,15 @@ crossings: venv $(SPICEINIT)/.spiceinit
 
 logic: venv
 	signoff sim signoff/nutclk.toml logic
+
+# the logic bench's plant parameter sets from the model bench at its three corners
+plant-cases:
+	for corner in tt ss_hot ff_cold; do signoff sim signoff/nutclk.toml model --corner $$corner || exit 1; done
+	$(PYTHON) benches/plant_cases.py
+
+# the same from the model bench runs already in build/
+plant-cases-only:
+	$(PYTHON) benches/plant_cases.py
 
 reset: venv
 	mkdir -p build/reset

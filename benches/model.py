@@ -441,19 +441,69 @@ def plant(corner, vdd, table, kvi, kvp, force_tau, settle, acquire):
             "bias_settle_s": settle, "acquire_tau_s": acquire}
 
 
-def lock_time(params, folder):
-    """Worst lock time of N = 12 and 16 from the logic's co-simulation, or None where it is not
-    built or gives no lock."""
+def lock_time(params, folder, loops, pump_found, header, netlist, vdd):
+    """Worst lock time of N = 12 to 16, or None where the logic is not built or a run gives no lock.
+    The logic's co-simulation around the plant gives the lock flag and the state at the pfd enable.
+    From there the sampled loop model (nutclk.acquire) at each N's loop parameters, with the pump
+    currents at the co-simulation's code, gives the phase error at each reference edge, taken from the
+    model's static offset to the one that the loop bench's charge run (pfd, pumps, filter and bias on
+    transistors) finds at that code and lock voltage. The loop is phase locked from the edge after
+    which that error stays within 50 ps."""
     try:
         from nutclk import cosim
     except ImportError as missing:
         print(f"# lock_us not measured: {missing}", file=sys.stderr)
         return None
-    try:
-        return max(cosim.lock_time(params, n - 12, os.path.join(folder, f"lock_n{n}")) for n in (12, 16))
-    except RuntimeError as failure:
-        print(f"# lock_us not measured: {failure}", file=sys.stderr)
-        return None
+    from nutclk import acquire
+    period, cycles = 1 / F_REF, 1000
+    levels = window(vdd)
+    worst = None
+    for n in DIVIDERS:
+        try:
+            result = cosim.lock_run(params, n - 12, os.path.join(folder, f"lock_n{n}"))
+        except RuntimeError as failure:
+            print(f"# lock_us not measured: {failure}", file=sys.stderr)
+            return None
+        start = result["closure"]
+        if start is None:
+            print(f"# lock_us not measured: N = {n} ends its run with the loop not acquiring", file=sys.stderr)
+            return None
+        band, code = result["band"], result["ip_code"]
+        vint = model.lock_vint(levels, params["band_hz"][band], n * F_REF)
+        # a code the bench did not measure takes the nearest measured code's currents in proportion
+        nearest = min(pump_found, key=lambda known: abs(known - code))
+        currents = {key: value * code / nearest
+                    for key, value in pump_currents(pump_found, nearest, vint, levels[1]).items()}
+        scale = "measured at the code" if nearest == code else f"scaled from code {nearest}"
+        p = model.LoopParameters.from_dict(dict(loops[n].to_dict(), **currents))
+        offset, _, _ = loop_bench.charge_run(header, netlist, os.path.join(folder, f"charge_n{n}"), vdd, code, vint)
+        # first sample at the reference edge half a period after the enable
+        first = -period * (start["lead_cycles"] + start["divider_error_hz"] * period / 2)
+        try:
+            errors = acquire.acquisition(p, start["ring_error_hz"], first, cycles)
+        except ValueError as failure:
+            print(f"# lock_us not measured: N = {n}: {failure}", file=sys.stderr)
+            return None
+        errors = errors + offset - model.static_offset(p)
+        edge = acquire.settled_edge(errors)
+        if edge is None:
+            print(f"# lock_us not measured: N = {n}: the phase error is not within "
+                  f"{acquire.PHASE_LIMIT * 1e12:.0f} ps after {cycles} reference cycles (offset "
+                  f"{offset * 1e12:.1f} ps)", file=sys.stderr)
+            return None
+        enable = start["enable_s"] + period / 2
+        phase_lock = enable + edge * period
+        at_flag = errors[min(max(0, int(np.ceil((result["lock_s"] - enable) / period))), errors.size - 1)]
+        lock = max(result["lock_s"], phase_lock)
+        print(f"# lock N = {n}: band {band}, code {code} (pump currents {scale}), pfd enabled at "
+              f"{start['enable_s'] * 1e6:.3f} us with the ring {start['ring_error_hz'] / 1e6:+.3f} MHz off and "
+              f"{first * 1e12:.0f} ps at the first edge, peak {np.max(np.abs(errors)) * 1e12:.0f} ps, offset "
+              f"{offset * 1e12:.1f} ps (charge run; model {model.static_offset(p) * 1e12:.1f} ps); flag "
+              f"{result['lock_s'] * 1e6:.3f} us with {at_flag * 1e12:.0f} ps, within "
+              f"{acquire.PHASE_LIMIT * 1e12:.0f} ps from {phase_lock * 1e6:.3f} us; lock {lock * 1e6:.3f} us",
+              file=sys.stderr)
+        worst = lock if worst is None else max(worst, lock)
+    return worst
 
 
 def noise_module():
@@ -615,7 +665,8 @@ def model_bench(runs):
         json.dump({"blocks": shared, "loops": {str(n): p.to_dict() for n, p in loops.items()}}, handle, indent=1)
     print("# " + json.dumps(shared), file=sys.stderr)
 
-    lock_task = runs.submit(lock_time, params, os.path.join(folder, "lock")) if settle is not None else None
+    lock_task = runs.submit(lock_time, params, os.path.join(folder, "lock"), loops, pump_found, header, netlist,
+                            vdd) if settle is not None else None
     if noise is not None:
         vint_n = points[JITTER_N][1]
         noise_tasks = [ring_noise,

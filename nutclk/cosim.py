@@ -275,7 +275,17 @@ def lock_result(harness):
     plant = harness.plant
     return {"lock_s": None if harness.lock_ps is None else harness.seconds(harness.lock_ps),
             "band": harness.outputs["band"], "ip_code": harness.outputs["ip_code"],
-            "vint": plant.vint(harness.now()), "violations": harness.violations}
+            "vint": plant.vint(harness.now()), "violations": harness.violations, "closure": closure(plant)}
+
+
+def closure(plant):
+    """The plant at the pfd enable of the last acquisition, for a loop model to take over: the enable
+    time (s), the divider's phase lead over the reference (cycles) and its frequency error (Hz) then,
+    and the ring's frequency error (Hz). None where the plant is not acquiring."""
+    if plant.kind != "acquire":
+        return None
+    return {"enable_s": plant.t0, "lead_cycles": plant.error0, "divider_error_hz": plant.rate0,
+            "ring_error_hz": plant.rate0 * plant.divide()}
 
 
 @cocotb.test()

@@ -54,14 +54,16 @@ crossings: venv $(SPICEINIT)/.spiceinit
 logic: venv
 	signoff sim signoff/nutclk.toml logic
 
-# the logic bench's plant parameter sets from the model bench at its three corners
+# the logic bench's plant parameter sets from the model bench at its three corners; each run
+# empties the bench's folder, so each set is written after its run
 plant-cases:
-	for corner in tt ss_hot ff_cold; do signoff sim signoff/nutclk.toml model --corner $$corner || exit 1; done
-	$(PYTHON) benches/plant_cases.py
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/nutclk.toml model --corner $$corner && $(PYTHON) benches/plant_cases.py $$corner || exit 1; \
+	done
 
-# the same from the model bench runs already in build/
+# the set of CORNER from the model bench run already in build/
 plant-cases-only:
-	$(PYTHON) benches/plant_cases.py
+	$(PYTHON) benches/plant_cases.py $(CORNER)
 
 reset: venv
 	mkdir -p build/reset

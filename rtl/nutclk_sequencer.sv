@@ -307,7 +307,7 @@ module nutclk_sequencer
                       low_count <= count;
                       state <= TRIM_HIGH;
                       sel <= TAP_HIGH;
-                      start_count(TIMER_WIDTH'(FORCE_WAIT - 1));
+                      start_count(TIMER_WIDTH'(TRIM_WAIT - 1));
                     end
                     TRIM_HIGH: begin
                       dcount <= difference;
@@ -394,7 +394,7 @@ module nutclk_sequencer
     end else begin
       state <= TRIM_LOW;
       sel <= TAP_LOW;
-      start_count(TIMER_WIDTH'(FORCE_WAIT - 1));
+      start_count(TIMER_WIDTH'(TRIM_WAIT - 1));
     end
   endtask
 

@@ -44,7 +44,7 @@ def generate(runs, cases, corner):
     params["source"] = dict(
         generated_by=f"{SCRIPT} from plant.json of the model bench run "
                      f"'signoff sim signoff/nutclk.toml model --corner {corner}'",
-        bench="model", corner=corner, view=f"vco {view(run)}, the other blocks schematic",
+        bench="model", corner=corner, view=f"vco {view(run)}; the other blocks schematic",
         **ORIGINS)
     target = os.path.join(cases, f"{corner}.json")
     with open(target, "w") as handle:

@@ -497,3 +497,45 @@ Bandwidth over the limit after trim
    above the chord that the trim measures. The sampled model put the centre at K = 1775 on the first
    pumps, which is 1060 on the pumps grown 1.67 times.
 
+
+Lock time to phase lock
+-----------------------
+
+Lock flag up before phase lock
+   The lock flag is two 64-cycle windows without a missing or extra divider edge. It rose 26.66 µs after
+   reset release at tt with the phase error still −391 ps (N = 16) and +549 ps (N = 12), because the
+   loop is released at vmid, up to half a band step (about ±32 MHz at tt) from the target, and the
+   integral path needs 4 to 5 µs to pull that in. Row lock_time now counts to the reference edge from
+   which the phase error stays within 50 ps: the co-simulation gives the state at the PFD enable, and
+   the sampled loop model at each N's parameters carries it on about the offset that the charge run
+   (PFD, pumps, filter and bias on transistors) finds at that N's code and lock voltage. On the 1.5 µs
+   force waits with the code step below mended this gave 28.82 µs at tt and 30.54 µs at ss_hot
+   (N = 12), over the limit. The force wait is now 1.1 µs (the force settles to 1 mV in 0.39 to
+   1.06 µs) and the force wait before each trim count 0.7 µs, since the count averages the force's
+   residue over 256 cycles (0.6 mV left at 0.7 µs in the model bench's force run from vhi to vlo at
+   ss_hot, under 0.01 counts); ss_hot came to
+   29.74 µs.
+
+Acquisition tail read against zero
+   The 1.5 µs (tt) and 2.2 µs (ss_hot) tails of the earlier settling runs were fitted to errors that
+   settle onto their static offset (−24 ps at tt, N = 12, and −26 ps at ss_hot), not onto zero, and the
+   plant then took them as the loop's own pole. Settling runs by hand from loop closure (the loop
+   bench's settling deck, vint at vmid, the first error as the divider's release gives it;
+   benches/acquire_check.py) came within 50 ps 4.24 and 3.58 µs after the enable at tt
+   (N = 12 and 16) and 4.90 and 4.12 µs at ss_hot, where the sampled model alone needs 4.62, 4.52,
+   5.46 and 4.54 µs and the model bench, with the charge run's offset, 4.97, 4.31, 6.71 and 5.77 µs.
+   The transistor loop's main decay is faster than the model's slowest pole (about 0.8 against
+   0.95 µs at tt), as its lower proportional gain would make it; the model bench's figure is the
+   slower of the two.
+
+PFD enabled during the pump's code step
+   The trim code and the vint release came in one cycle and the PFD 40 ns later. After a step from the
+   reset code 32 the integral pump's net current takes 1.01 µs (ff_cold) to 2.28 µs (ss_hot) to come
+   within 1% of the dn current for the step to 12, and 0.62 to 0.96 µs for the step to 44 (pump bench),
+   26 to 34% high 20 to 100 ns after the step to 12. The code is now written as soon as the quotient is
+   ready, and the PFD stays off for PUMP_WAIT (2.4 µs) after it, in which the vint force also settles.
+
+Code step run rang
+   With plain trapezoidal integration the held pump currents of the code step run alternated from
+   sample to sample by 0.3% of the current at ff_cold, so no current settled within 1%. The step run
+   uses xmu = 0.49, as the supply ramp run does.

@@ -13,8 +13,8 @@ package nutclk_pkg;
   // the vint force settled to 1 mV in 0.39 to 1.06 us over the corners, so FORCE_WAIT is 1.1 us
   localparam int unsigned BAND_WAIT = 10;
   localparam int unsigned FORCE_WAIT = 55;
-  // a trim count averages the force's residue over its 256 cycles, so 0.7 us of settling leave
-  // dcount within 0.05 counts at every corner
+  // a trim count averages the force's residue over its 256 cycles: after 0.7 us of settling the
+  // residue moves dcount by under 0.01 counts at ss_hot
   localparam int unsigned TRIM_WAIT = 35;
   localparam int unsigned DIVIDER_RESET = 2;
   // the pfd stays off this long after the trim code is written, for the pumps' settling after a

@@ -31,16 +31,26 @@ VPROP_DELTA = 0.04
 # with the stock ngspice build): the settling run has a behavioural oscillator and divider fitted
 # at this corner; the step and spur runs have every block on transistors and start in lock
 CHARGE_WARMUP = 2
+# pulse run: two pulses a side at the pfd pins, less the flop's delay (about 150 ps at tt)
+PULSE_ERRORS = [250e-12, 500e-12]
+PULSE_DELAY = 150e-12
 CHARGE_ERRORS = [e * 1e-12 for e in (-120, -90, -60, -30, 0, 30, 60, 90, 120)]
-STEP = 500e-12
-STEP_CYCLES = 14
+# step run: a phase and frequency step from lock, the reference STEP ahead of its offset and vint raised
+# so that the ring runs FREQUENCY_STEP low; over STEP_CYCLES both paths act, so that a model with Kvi
+# halved or doubled, Kvp 25% low or the integral path removed misses by 24 to 80% (model at the three
+# corners), where a 500 ps phase step over 14 cycles told none of them. The probe's frequency is good
+# to about 0.3 MHz, so the step is 4 MHz
+STEP = 400e-12
+FREQUENCY_STEP = 4e6
+STEP_CYCLES = 22
+# 36 steps a ring cycle hold its cpu time to that of the 14-cycle run at 50
+STEP_STEPS_PER_CYCLE = 36
 SPUR_STEPS_PER_CYCLE = 200
 SPUR_SETTLE = 1
 SPUR_WINDOW = 4
 SPUR_DRIFT = 5e-12
 PRESCALE = 4
 PROBE_WINDOW = 12e-9
-SECANT_LEAST = 50e3
 ALIGN_TOLERANCE = 20e-12
 
 # the ring leaves its start-up transient about 35 ns after the start from its operating point, and
@@ -294,11 +304,12 @@ xdivbuffer divin 0 0 vaux vaux div_out sky130_fd_sc_hd__buf_4
 {transient(saves, SETTLING_STEP, stop)}"""
 
 
-def charge_deck(header, netlist, vdd, code, vint, reference_delay, errors, stop):
+def charge_deck(header, netlist, vdd, code, vint, reference_delay, errors, stop, proportional=False):
     """The pfd, pumps, filter and bias of the settling run with vint held at `vint` by a source.
     The divider input comes from a kit dfxtp_4 flop, as the divider's output stage drives it in the
     loop, clocked through the reference's resistor and kit buffer so that its rising output follows
-    each reference edge by about the next of `errors` seconds plus the flop's delay."""
+    each reference edge by about the next of `errors` seconds plus the flop's delay. With
+    `proportional`, a zero-volt source between the proportional pump and vprop gives its current."""
     clock, data = [(0.0, 0.0)], [(0.0, 0.0)]
     for k, error in enumerate(errors):
         rise = reference_delay + k * REF_PERIOD + error
@@ -307,12 +318,13 @@ def charge_deck(header, netlist, vdd, code, vint, reference_delay, errors, stop)
                       (edge + REF_PERIOD / 4, 0.0)]
             data += [(edge - REF_PERIOD / 4, vdd - level), (edge - REF_PERIOD / 4 + 100e-12, level)]
     text = {name: " ".join(f"{t:.6g} {v:.4g}" for t, v in points) for name, points in (("clock", clock), ("data", data))}
-    saves = "v(ref_clk) v(div_out) i(vhold)"
+    saves = "v(ref_clk) v(div_out) i(vhold)" + (" i(vpump)" if proportional else "")
+    pumps = PUMPS.replace(" vprop vref ib_cpp ", " pump vref ib_cpp ") + "vpump pump vprop 0\n" if proportional else PUMPS
     return f"""* nutclk pfd and pumps at fixed phase errors
 .include {header}
 .include {netlist}
 {sources(vdd, 0, code, reference_delay, REF_PERIOD / 2)}
-{PUMPS}vhold vint 0 {vint:.6g}
+{pumps}vhold vint 0 {vint:.6g}
 vclock csrc 0 pwl({text["clock"]})
 rclock csrc clkin 50
 xclock clkin 0 0 vaux vaux clk sky130_fd_sc_hd__buf_4
@@ -351,6 +363,33 @@ def charge_run(header, netlist, folder, vdd, code, vint):
                                                 reference + REF_PERIOD / 2)
     errors, charges = errors[CHARGE_WARMUP:], charges[CHARGE_WARMUP:]
     return measure.zero_charge_error(errors, charges), errors, charges
+
+
+def pulse_currents(header, netlist, folder, vdd, code, vint):
+    """Charge per second of pfd pulse of the proportional pump into vprop, for the pfd's up output
+    (reference ahead) and its dn output, as (up, dn) in A: the difference of the charges after two
+    pulses of one side, PULSE_ERRORS apart, each over its cycle and the next, over the difference of
+    the errors at the pfd pins. The DC current of the pump deck overstates it: part of each pulse's
+    charge flows back after the pulse."""
+    run = os.path.join(folder, "pulses")
+    errors = [0.0, 0.0]
+    for error in PULSE_ERRORS + [-e for e in PULSE_ERRORS]:
+        errors += [error - PULSE_DELAY, -PULSE_DELAY]
+    stop = (len(errors) + 1) * REF_PERIOD
+    ngspice.run(charge_deck(header, netlist, vdd, code, vint, REF_PERIOD, errors, stop, proportional=True), run,
+                "pulses")
+    data = ngspice.read_columns(os.path.join(run, "loop.txt"), ["ref_clk", "div_out", "hold", "pump"])
+    reference, divided, _ = edges(data, vdd)
+    if reference.size != len(errors):
+        raise ngspice.SimulationError(f"pulse run: {reference.size} reference edges, {len(errors)} expected")
+    _, found = measure.phase_errors(reference, divided)
+    charges = REF_PERIOD * measure.window_means(data["scale"], data["pump"], reference - REF_PERIOD / 2,
+                                                reference + REF_PERIOD / 2)
+    groups = [(found[k], charges[k] + charges[k + 1]) for k in range(2, len(errors), 2)]
+    (e1, q1), (e2, q2), (e3, q3), (e4, q4) = groups
+    if not (0 < e1 < e2 and 0 > e3 > e4):
+        raise ngspice.SimulationError(f"pulse run: errors {[g[0] for g in groups]} are not two pulses a side")
+    return -(q2 - q1) / (e2 - e1), -(q4 - q3) / (e4 - e3)
 
 
 def aligned(probe, vdd, lead, earliest=ENABLE):
@@ -407,30 +446,34 @@ def probe(header, netlist, folder, name, vdd, band, code, vint, vprop, steps, st
     return data, ring, measure.frequency(late), float(vprop)
 
 
-def locked_start(header, netlist, folder, vdd, band, code, vint, vprop, gains, lead, steps):
-    """Controls and reference placement for a run that starts in lock at `vprop` with `lead` seconds
-    of phase error at the first reference edge after the enable. Two probes with the pfd held off,
-    each as long as the run before its enable so that the ring has left its start-up transient,
-    measure the ring. With the pfd off vprop drifts toward vref, so each probe's frequency is taken
-    to `vprop` by the proportional gain (gains = (integral, proportional) in Hz/V). The first vint
-    step uses the integral gain, the second the slope between the probes where they differ by more
-    than SECANT_LEAST. The second probe also gives the divider edge that the reference is aligned
-    to; that edge is moved for the last vint step by its distance from the first ring edge times
-    the frequency change, because the divider counts ring cycles from its reset. Returns vint, the
-    reference source delay, the enable time and the probes' (vint, frequency at vprop)."""
+def locked_start(header, netlist, folder, vdd, band, code, vint, vprop, gains, lead, steps, raised=0.0):
+    """Controls and reference placement for a run that starts at `vprop` with vint `raised` above its
+    lock value and `lead` seconds of phase error at the first reference edge after the enable. Two
+    probes with the pfd held off, each as long as the run before its enable so that the ring has
+    left its start-up transient, measure the ring, the first at `vint`, the second at the first
+    probe's lock estimate plus `raised`. With the pfd off vprop drifts toward vref, so each probe's
+    frequency is taken to `vprop` by the proportional gain (gains = (integral, proportional) in
+    Hz/V). Each lock estimate takes the probe's frequency error over the integral gain, so that the
+    run's ring lies `raised` times that gain below the target as its last probe measured it (the
+    probes' slope is no better: 371 MHz/V over 4.7 mV against 317.5 fitted, tt). The second probe
+    also gives the divider edge that the
+    reference is aligned to; that edge is moved for the last vint step by its distance from the first
+    ring edge times the frequency change, because the divider counts ring cycles from its reset (the
+    start-up moves it further, so the second probe lies at the run's vint). Returns vint at the
+    target, the reference source delay, the enable time and the probes' (vint, frequency at vprop)."""
     integral, proportional = gains
     found = []
+    at = vint
     for attempt in range(2):
-        data, ring, frequency, drifted = probe(header, netlist, folder, f"probe{attempt}", vdd, band, code, vint,
+        data, ring, frequency, drifted = probe(header, netlist, folder, f"probe{attempt}", vdd, band, code, at,
                                                vprop, steps, ALIGN_STOP)
-        found.append((vint, frequency + proportional * (vprop - drifted)))
-        slope = integral
-        if attempt and abs(found[1][1] - found[0][1]) > SECANT_LEAST:
-            slope = (found[1][1] - found[0][1]) / (found[1][0] - found[0][0])
-        vint += (F_TARGET - found[-1][1]) / slope
+        found.append((at, frequency + proportional * (vprop - drifted)))
+        lock = at + (F_TARGET - found[-1][1]) / integral
+        at = lock + raised
+    running = found[-1][1] + integral * (at - found[-1][0])
     delay, enable, edge = aligned(data, vdd, 0.0, LOCKED_ENABLE)
-    moved = ring[0] + (edge - ring[0]) * found[-1][1] / F_TARGET
-    return vint, delay + (moved - edge) - lead, enable + (moved - edge), found
+    moved = ring[0] + (edge - ring[0]) * found[-1][1] / running
+    return lock, delay + (moved - edge) - lead, enable + (moved - edge), found
 
 
 def refined_start(header, netlist, folder, vdd, band, code, vprop, gains, lead, steps, coarse):
@@ -459,24 +502,30 @@ def started(errors, lead, run):
     return miss
 
 
+def vint_step(gains):
+    """Rise of vint above its lock value that puts the ring FREQUENCY_STEP below the target."""
+    return FREQUENCY_STEP / abs(gains[0])
+
+
 def step_start(header, netlist, folder, vdd, band, code, vint, vprop, gains, offset):
-    """locked_start of the step run, at STEPS_PER_CYCLE, with the reference STEP ahead of its offset."""
+    """locked_start of the step run, at STEP_STEPS_PER_CYCLE, with the reference STEP ahead of its offset and
+    vint raised by vint_step."""
     return locked_start(header, netlist, os.path.join(folder, "step"), vdd, band, code, vint, vprop, gains,
-                        offset + STEP, STEPS_PER_CYCLE)
+                        offset + STEP, STEP_STEPS_PER_CYCLE, vint_step(gains))
 
 
-def step_run(header, netlist, folder, vdd, band, code, vprop, offset, start, enabled=True):
-    """All blocks on transistors from the settled controls, started in lock (`start`, from step_start)
-    with the reference STEP ahead of its offset phase at the first edge after the enable, for
-    STEP_CYCLES reference cycles; enabled=False holds the pfd off for the same run. Returns the phase
-    errors and the ring cycles in each divider cycle."""
+def step_run(header, netlist, folder, vdd, band, code, vprop, offset, start, raised, enabled=True):
+    """All blocks on transistors from the settled controls (`start`, from step_start), vint `raised` above
+    its lock value and the reference STEP ahead of its offset phase at the first edge after the enable,
+    for STEP_CYCLES reference cycles; enabled=False holds the pfd off for the same run. Returns the
+    phase errors and the ring cycles in each divider cycle."""
     run = os.path.join(folder, "step")
     vint, delay, enable, found = start
     note("step run probes: " + ", ".join(f"{f / 1e6:.3f} MHz at vint {v:.5f} V" for v, f in found)
-         + f"; run at vint {vint:.5f} V")
+         + f"; lock at vint {vint:.5f} V, run at {vint + raised:.5f} V")
     stop = enable + REF_PERIOD / 2 + (STEP_CYCLES - 1) * REF_PERIOD + REF_PERIOD / 4
-    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, delay, stop,
-                          enable if enabled else None), run, "loop")
+    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint + raised, vprop, delay, stop,
+                          enable if enabled else None, STEP_STEPS_PER_CYCLE), run, "loop")
     data = ngspice.read_columns(os.path.join(run, "loop.txt"), LOOP_NAMES)
     reference, divided, ring = edges(data, vdd)
     reference = reference[reference > enable]
@@ -544,12 +593,12 @@ def whole(header, netlist, folder, vdd, band, code, vint, vprop):
             measure.average_power(t, data["supply"], vdd, settled, reference[-1]), float(last[0]), float(last[1]))
 
 
-def agreement(parameters, errors, offset):
+def agreement(parameters, errors, offset, raised=0.0):
     """Largest distance of the transistor phase errors, taken from the offset, from the model's
-    response to the same first error, in percent of that step; and the model's sequence."""
-    step = errors[0] - offset
-    sequence = model.phase_step(parameters, step, errors.size)
-    return measure.step_agreement(errors - offset, sequence, step), sequence
+    response to the same first error and vint `raised` above its lock value, in percent of the largest
+    transistor error; and the model's sequence."""
+    sequence = model.step_response(parameters, errors[0] - offset, raised, errors.size)
+    return model.agreement(errors - offset, sequence), sequence
 
 
 def sequence_text(errors):
@@ -651,16 +700,22 @@ def run(header, netlist, folder, measured):
     with ngspice.side_by_side(ngspice.RUNS_AT_ONCE - 1) as beside:
         spur_task = beside.submit(spur_run, header, netlist, folder, vdd, band, code, vprop_locked, gains, offset,
                                   start)
-        step_errors, counts = step_run(header, netlist, folder, vdd, band, code, vprop_locked, offset, start)
+        raised = vint_step(gains)
+        step_errors, counts = step_run(header, netlist, folder, vdd, band, code, vprop_locked, offset, start,
+                                       raised)
         if np.any(counts != N):
             raise ngspice.SimulationError(f"step run: ring cycles a divider cycle {counts}, not {N}")
         watch.lap("step run, the spur run beside it")
         if parameters is None:
             note("model_err_pct not printed: no loop parameters")
         else:
-            share, sequence = agreement(parameters, step_errors, offset)
-            note(f"step run from the offset: transistors {sequence_text(step_errors - offset)} ps, "
-                 f"model {sequence_text(sequence)} ps")
+            share, sequence = agreement(parameters, step_errors, offset, raised)
+            note(f"step run from the offset, vint {raised * 1e3:.3f} mV above lock: transistors "
+                 f"{sequence_text(step_errors - offset)} ps, model {sequence_text(sequence)} ps")
+            np.savetxt(os.path.join(folder, "step", "step_errors.txt"),
+                       np.column_stack([step_errors - offset, sequence]),
+                       header=f"offset {offset:.6e} s, vint raised {raised:.6e} V; transistor and model phase "
+                              f"error from the offset (s)")
             print(f"model_err_pct = {share:.2f}")
         spur, power, (start, stop), inside = spur_task.result()
     distance = float(np.max(np.abs(inside - offset)))

@@ -486,8 +486,13 @@ def comparison_blocks(header, netlist, folder, vdd, band, vint, code, delay):
     pump_found = pumps(header, netlist, os.path.join(folder, "pumps"), vdd, [code])
     width, _ = overlap(header, netlist, os.path.join(folder, "pfd"), vdd, code, vint)
     passive = loop_filter(header, netlist, os.path.join(folder, "filter"), vdd, code, vint, force=False)
-    parameters = model.LoopParameters(f_ref=F_REF, n=16, kvi=kvi, kvp=kvp,
-                                      **pump_currents(pump_found, code, vint, middle),
+    currents = pump_currents(pump_found, code, vint, middle)
+    pulses = loop_bench.pulse_currents(header, netlist, os.path.join(folder, "pulse"), vdd, code, vint)
+    print(f"# proportional pump at code {code}: {pulses[0] * 1e6:.2f} and {pulses[1] * 1e6:.2f} uA a second of pfd "
+          f"pulse, up and dn, against {currents['i_prop_up'] * 1e6:.2f} and {currents['i_prop_dn'] * 1e6:.2f} uA DC",
+          file=sys.stderr)
+    currents.update(i_prop_up=pulses[0], i_prop_dn=pulses[1])
+    parameters = model.LoopParameters(f_ref=F_REF, n=16, kvi=kvi, kvp=kvp, **currents,
                                       ci=passive["ci"], cp=passive["cp"], rp=passive["rp"],
                                       r_vref=passive["r_vref"], overlap=width, divider_delay=delay.result())
     print(f"# blocks for the comparison, beside the transistor runs: {time.time() - began:.0f} s wall after "

@@ -497,3 +497,38 @@ Bandwidth over the limit after trim
    above the chord that the trim measures. The sampled model put the centre at K = 1775 on the first
    pumps, which is 1060 on the pumps grown 1.67 times.
 
+
+Model agreement that could not fail
+   The model comparison took the all-transistor loop 14 cycles after a 500 ps phase step, against a
+   slowest closed-loop pole of 0.94 µs at tt. Over those cycles the integral path moves the error by a
+   few percent, so models with the integral path removed (5.4%), Kvi halved (3.4%) or doubled (10.3%)
+   and Kvp from 0.52 to 1.41 times its value all met the 20% row on the landed tt sequence. The step
+   run now starts with vint raised so that the ring runs 4 MHz low and the reference 400 ps ahead of
+   the static offset, for 22 cycles, and the difference is taken as a share of the largest transistor
+   error. On the recorded tt run (loop bench, schematic) the nominal model misses by 4.22%, and models
+   with the integral path removed, Kvi halved or doubled and Kvp 0.75 or 1.25 times by 27.4, 45.7,
+   72.0, 20.8 and 21.0%. Kvp 25% off stays close to the row: no phase and frequency step from lock
+   over 14 to 80 cycles moves a model with Kvp 25% high more than 18% from the nominal one on this
+   loop, because the difference it makes, 0.25 times the proportional share of the closed-loop
+   response, sums to 0.18 to 0.21 of the largest error over 14 to 28 cycles. A first run with a 2 MHz
+   step took the lock voltage from the slope between its two probes (371 MHz/V over 4.7 mV against
+   317.5 MHz/V fitted), so the ring ran 2.33 MHz low instead of 2, and the model missed by 18.44%; the
+   lock voltage now comes from the last probe, 0.8 mV from the run's vint, over the fitted integral
+   gain, and the step is twice as large.
+
+Proportional gain below the model's
+   The landed tt step run fitted a model with Kvp 0.88 times the measured one (bandwidth 1.58 MHz at
+   N = 16 against 1.78). The ring's gains at the loop's lock point (the settling run's oscillator fit,
+   −317.5 and −334.4 MHz/V) agree with the gains deck (−316.3 and −334.0 MHz/V); the PFD's pulses
+   widen by 0.93 to 0.97 ps per ps of error and their difference follows the error; vref's excursion
+   during a pulse integrates to under 0.5 V·ps. The proportional pump, driven by the PFD, delivers
+   less charge than its DC current times the pulse: at code 27, tt, 31.9 µA (up) and 29.0 µA (dn) a
+   second of pulse against 33.9 and 33.5 µA DC. After a dn pulse of 450 ps a current of −1.1 to −2 µA
+   flows out of vprop for nanoseconds, the net current in the following reset overlap is −4 µA instead
+   of −0.4 µA, and the dn DAC's drain node sags by 9 mV. The model now takes the proportional pump's
+   charge per second of pulse from a pulse run (two pulses a side through the PFD at each N's code)
+   instead of its DC current; on the landed sequence its error falls from 5.3% to 2.8%, and the best
+   fit is Kvp 0.94 times the measured one. On the new tt step run (4 MHz and 400 ps step) the model
+   misses by 4.22% with the pulse charge and 8.98% with the DC currents, and the best fit is Kvi 1.006
+   and Kvp 0.963 times the measured −316.3 and −334.0 MHz/V (0.73% misfit). The bandwidth at N = 16,
+   tt, falls from 1.78 to 1.62 MHz.

@@ -15,7 +15,9 @@ POINTS_PER_DECADE = 200
 class LoopParameters:
     """Loop at one corner and N. Pump currents are magnitudes at the trimmed code: *_up flows
     while the PFD's up output is high (reference ahead) and lowers its node, *_dn while dn is
-    high. The proportional node sees rp and the vref follower's output resistance in series."""
+    high. The proportional pump's are its charge per second of PFD pulse, which is less than its
+    DC current because part of each pulse's charge flows back after the pulse. The proportional
+    node sees rp and the vref follower's output resistance in series."""
     f_ref: float
     n: int
     kvi: float
@@ -144,24 +146,42 @@ def locked_state(p):
     return state
 
 
-def phase_step(p, step, cycles):
+def step_response(p, step, vint_step, cycles):
     """Phase error at the PFD after each reference edge, seconds, positive with the reference
-    ahead of div_out, taken from the locked static offset. The loop starts in lock and the
-    reference moves `step` ahead at edge 0, so element 0 is `step`."""
+    ahead of div_out, taken from the locked static offset. The loop starts from its locked state
+    with the reference `step` ahead at edge 0 and vint `vint_step` volts above its lock value (the
+    ring off by kvi * vint_step), so element 0 is `step`."""
     if int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles: {cycles} is not a positive whole number")
-    step = float(step)
-    if not math.isfinite(step):
-        raise ValueError(f"step: {step} is not finite")
+    step, vint_step = float(step), float(vint_step)
+    if not (math.isfinite(step) and math.isfinite(vint_step)):
+        raise ValueError(f"step {step}, vint step {vint_step}: not finite")
     state = locked_state(p)
     offset_error = state[2]
     state[2] += step
+    state[0] += vint_step
     errors = np.empty(int(cycles))
     for k in range(int(cycles)):
         errors[k] = state[2] - offset_error
         transition, offset = _cycle(p, state[2])
         state = transition @ state + offset
     return errors
+
+
+def phase_step(p, step, cycles):
+    """step_response from lock with the reference `step` ahead at edge 0 and vint at its lock value."""
+    return step_response(p, step, 0.0, cycles)
+
+
+def agreement(measured, modelled):
+    """Largest difference of two phase error sequences, in percent of the largest measured error."""
+    measured, modelled = _finite(measured, "measured errors"), _finite(modelled, "model errors")
+    if measured.size != modelled.size:
+        raise ValueError(f"{measured.size} measured cycles and {modelled.size} model cycles")
+    largest = float(np.max(np.abs(measured)))
+    if largest == 0:
+        raise ValueError("the measured errors are all zero")
+    return float(100 * np.max(np.abs(measured - modelled)) / largest)
 
 
 def _gains(p):

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 
@@ -295,3 +296,73 @@ def test_pump_record_with_a_negative_current_fails():
         module.read_pumps(CASES, [37])
     with pytest.raises(Exception):
         module.read_pumps(CASES, [38])
+
+
+def test_frequency_step_settles_back_to_the_offset():
+    # vint above its lock value puts the ring low, so the error grows before the integral path
+    # brings vint back and the error returns to zero
+    p = parameters()
+    raised = 5e-3
+    errors = model.step_response(p, 0.0, raised, 400)
+    assert errors[0] == 0.0
+    assert errors[1] > 0
+    # first cycle: the ring runs kvi * raised low for one reference period, less the divider delay's share
+    assert errors[1] == pytest.approx(-p.kvi * raised / (N * F_REF) / F_REF, rel=0.05)
+    assert abs(errors[-1]) < 1e-3 * np.max(np.abs(errors))
+    assert np.array_equal(model.step_response(p, 3e-10, 0.0, 30), model.phase_step(p, 3e-10, 30))
+
+
+def test_frequency_step_without_integral_path_holds_an_error():
+    # with no integral current only the proportional path answers, and it holds the error at which
+    # its mean correction cancels the ring's offset
+    p = parameters(i_int_up=1e-15, i_int_dn=1e-15, overlap=0.0)
+    raised = 2e-3
+    errors = model.step_response(p, 0.0, raised, 300)
+    a, b = model._gains(p)
+    drift = -p.kvi * raised / (N * F_REF) / F_REF
+    assert errors[-1] == pytest.approx(drift / b, rel=0.02)
+
+
+def test_agreement_is_a_share_of_the_largest_measured_error():
+    measured = np.array([100.0, 200.0, -300.0, 50.0]) * PS
+    assert model.agreement(measured, measured) == 0.0
+    assert model.agreement(measured, measured + np.array([0, 30, 0, -60]) * PS) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        model.agreement(measured, measured[:3])
+    with pytest.raises(ValueError):
+        model.agreement(np.zeros(4), measured)
+
+
+def recorded_step():
+    with open(os.path.join(CASES, "loop_step_tt.json")) as handle:
+        case = json.load(handle)
+    return case, LoopParameters.from_dict(case["parameters"]), np.array(case["transistor_errors_s"])
+
+
+def perturbed(p, change):
+    values = p.to_dict()
+    if change == "no integral path":
+        values.update(i_int_up=1e-6 * p.i_int_up, i_int_dn=1e-6 * p.i_int_dn)
+    else:
+        name, factor = change
+        values[name] *= factor
+    return LoopParameters(**values)
+
+
+def recorded_agreement(p, case, errors):
+    sequence = model.step_response(p, errors[0], case["vint_raised_v"], errors.size)
+    return model.agreement(errors, sequence)
+
+
+def test_recorded_step_run_passes_the_nominal_model():
+    case, p, errors = recorded_step()
+    assert errors.size == case["cycles"] >= 20
+    share = recorded_agreement(p, case, errors)
+    assert share == pytest.approx(case["model_err_pct"], abs=0.01)
+    assert share < 20
+
+
+@pytest.mark.parametrize("change", ["no integral path", ("kvi", 0.5), ("kvi", 2.0), ("kvp", 0.75), ("kvp", 1.25)])
+def test_recorded_step_run_fails_a_wrong_model(change):
+    case, p, errors = recorded_step()
+    assert recorded_agreement(perturbed(p, change), case, errors) > 20

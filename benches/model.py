@@ -30,6 +30,8 @@ VREF_FREQUENCY = 2e6
 PFD_STEP = 10e-12
 DIVIDER_CLOCK = 1.25e-9
 JITTER_N = 16
+SUPPLY_STEP = 0.01
+SUPPLY_CYCLES = 200
 TRIM_WINDOW = rtl.parameter("TRIM_WINDOW")
 TRIM_CONSTANT = rtl.parameter("TRIM_CONSTANT")
 
@@ -274,9 +276,10 @@ def overlap(header, netlist, folder, vdd, code, vint):
     return float(np.mean(np.concatenate(widths))), [float(np.mean(width)) for width in widths]
 
 
-def divider_deck(header, netlist, vdd):
+def divider_deck(header, netlist, vdd, n=16):
     half = DIVIDER_CLOCK / 2 - 50e-12
-    return f"""* divider at 800 mhz, n = 16, into the pfd input
+    selects = "\n".join(f"vn{k} nsel{k} 0 {vdd if (n - 12) >> k & 1 else 0}" for k in range(3))
+    return f"""* divider at 800 mhz, n = {n}, into the pfd input
 .include {header}
 .include {netlist}
 vsupply vdd 0 {vdd}
@@ -287,9 +290,7 @@ xclock clkin 0 0 vaux vaux clk sky130_fd_sc_hd__buf_4
 vreset rsts 0 pwl(0 {vdd} 6n {vdd} 6.1n 0)
 rreset rsts rstin 50
 xreset rstin 0 0 vaux vaux rst sky130_fd_sc_hd__buf_2
-vn0 nsel0 0 0
-vn1 nsel1 0 0
-vn2 nsel2 0 {vdd}
+{selects}
 xpre clk mc pre vdd 0 div_tspc
 xdiv pre mc nsel0 nsel1 nsel2 rst div_out vdd 0 div_static
 xload div_out 0 0 vdd vdd div_in sky130_fd_sc_hd__clkbuf_1
@@ -307,10 +308,10 @@ wrdata divider.txt v(clk) v(pre) v(div_out)
 """
 
 
-def divider_delay(header, netlist, folder, vdd):
+def divider_delay(header, netlist, folder, vdd, n=16):
     """Delay from the prescaler's clock edge to div_out, through the prescaler edge that clocks the
-    output flop; the ratio must be 16."""
-    ngspice.run(divider_deck(header, netlist, vdd), folder, "divider")
+    output flop; the ratio must be n."""
+    ngspice.run(divider_deck(header, netlist, vdd, n), folder, "divider")
     data = ngspice.read_columns(os.path.join(folder, "divider.txt"), ["clk", "pre", "div"])
     t = data["scale"]
     clock, prescaled, divided = (measure.edge_times(t, data[name], vdd / 2) for name in ("clk", "pre", "div"))
@@ -318,8 +319,8 @@ def divider_delay(header, netlist, folder, vdd):
     if divided.size < 3:
         raise BenchError("fewer than three divider edges")
     counts = measure.counts_between(clock, divided)
-    if np.any(counts != 16):
-        raise BenchError(f"clock cycles a divider cycle {counts}, not 16")
+    if np.any(counts != n):
+        raise BenchError(f"clock cycles a divider cycle {counts}, not {n}")
     through = divided - model.edge_delays(prescaled, divided)
     delays = model.edge_delays(clock, through) + (divided - through)
     if np.ptp(delays) > 5e-12:
@@ -529,41 +530,119 @@ def main():
         model_bench(runs)
 
 
+def cosim_codes(params, folder):
+    """Band and trim code that the logic sets at each N in its co-simulation at this corner, as
+    {n: (band, code)}, or None where the co-simulation is not built or does not calibrate."""
+    try:
+        from nutclk import cosim
+    except ImportError as missing:
+        print(f"# no trim codes from the co-simulation: {missing}", file=sys.stderr)
+        return None
+    found = {}
+    for n in DIVIDERS:
+        try:
+            result = cosim.lock_run(params, n - 12, os.path.join(folder, f"n{n}"))
+        except RuntimeError as failure:
+            print(f"# no trim code from the co-simulation at N = {n}: {failure}", file=sys.stderr)
+            return None
+        found[n] = (int(result["band"]), int(result["ip_code"]))
+    return found
+
+
+def supply_pushing(header, netlist, folder, vdd, band, vint, vprop, target):
+    """Free-running ring, its buffers and bias with vint and vprop held at `vint` and `vprop` (as Ci
+    and Cp hold them), at vdd and SUPPLY_STEP above it, side by side in two decks: the two
+    frequencies, Hz."""
+    found = []
+    for k, supply in enumerate((vdd, vdd + SUPPLY_STEP)):
+        where = os.path.join(folder, f"supply{k}")
+        with ring_cycles(vco_bench.SETTLE_CYCLES, vco_bench.COUNT_CYCLES, vco_bench.LEAST_CYCLES):
+            ngspice.run(vco_bench.deck(header, netlist, supply, [("supply", band, vint, vprop)],
+                                       {"supply": 1 / target}), where, "supply")
+            frequency = vco_bench.record(where, "supply", supply)["frequency"]
+        if frequency is None:
+            raise BenchError(f"no steady oscillation at {supply:.3f} V")
+        found.append(frequency)
+    return found
+
+
+def supply_step(parameters, pushing):
+    """Largest phase error at the PFD, seconds, after a SUPPLY_STEP step of the supply in lock, from
+    the loop model: the ring moves by pushing * SUPPLY_STEP, as vint moving by that over Kvi would."""
+    errors = model.step_response(parameters, 0.0, pushing * SUPPLY_STEP / parameters.kvi, SUPPLY_CYCLES)
+    return float(np.max(np.abs(errors)))
+
+
+def loop_row(n, band, vint, dcount, code, gains_n, pump_found, passive, width, delay, vdd, pulses=None):
+    """The model at one N from its blocks; returns its parameters and its row of model.csv. The
+    proportional pump's currents are its charge per second of pfd pulse (`pulses`, up and dn, from
+    loop_bench.pulse_currents) where given, else its DC currents."""
+    kvi, kvp = gains_n
+    currents = pump_currents(pump_found, code, vint, window(vdd)[1])
+    direct = {"dc_" + name: currents[name] for name in ("i_prop_up", "i_prop_dn")}
+    if pulses is not None:
+        currents.update(i_prop_up=pulses[0], i_prop_dn=pulses[1])
+    parameters = model.LoopParameters(f_ref=F_REF, n=n, kvi=kvi, kvp=kvp, **currents, ci=passive["ci"],
+                                      cp=passive["cp"], rp=passive["rp"], r_vref=passive["r_vref"],
+                                      overlap=width, divider_delay=delay)
+    row = dict(n=n, band=band, vint_v=vint, kvi_mhz_per_v=kvi / 1e6, kvp_mhz_per_v=kvp / 1e6, dcount=dcount,
+               code=code, **{k + "_ua": v * 1e6 for k, v in currents.items()},
+               **{k + "_ua": v * 1e6 for k, v in direct.items()}, int_mismatch_pct=integral_mismatch(pump_found, code, vdd), ci_pf=passive["ci"] * 1e12,
+               cp_pf=passive["cp"] * 1e12, rp_kohm=passive["rp"] / 1e3, overlap_ps=width * 1e12,
+               divider_delay_ps=delay * 1e12, bandwidth_mhz=model.bandwidth(parameters) / 1e6,
+               peaking_db=model.peaking(parameters), acquire_tau_us=model.acquire_tau(parameters) * 1e6,
+               offset_ps=model.static_offset(parameters) * 1e12)
+    return parameters, row
+
+
 def model_bench(runs):
     """The model bench, its decks in `runs` (ngspice.side_by_side): the band table's two decks; then the
-    divider, the ring's noise runs (at tt), the gains, pumps, pfd, filter and pump settling; then the
-    lock runs and the other noise runs. Results are taken in the order of a run one after another."""
+    dividers, the ring's noise runs (at tt), the supply pushing, the gains at every N, pumps, pfd, filter
+    and pump settling; a first model at the trim law's codes gives the plant of the logic's
+    co-simulation, which sets each N's band and code; the proportional pump's pulse charge at those;
+    then the lock runs and the other noise runs. Results are taken in the order of a run one after another."""
     header, netlist, folder, vdd, corner = environment("model")
     began = time.time()
     middle = window(vdd)[1]
+    levels = window(vdd)
     blocks = os.path.join(folder, "blocks")
 
     # ring
     table = tuning(header, netlist, os.path.join(blocks, "tuning"), vdd, runs=runs)
-    delay_task = runs.submit(divider_delay, header, netlist, os.path.join(blocks, "divider"), vdd)
+    delay_tasks = {n: runs.submit(divider_delay, header, netlist, os.path.join(blocks, f"divider_n{n}"), vdd, n)
+                   for n in DIVIDERS}
     points = operating_points(table, vdd)
     band, vint, _ = points[16]
     trims = {n: model.trim_code(table[points[n][0]], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW) for n in DIVIDERS}
-    codes = sorted({code for _, code in trims.values()})
+    # the co-simulation's codes lie near the trim law's, so the pump deck takes their neighbours too
+    codes = sorted({min(63, max(1, code + k)) for _, code in trims.values() for k in (-1, 0, 1)})
 
-    # the ring's noise runs for the jitter estimate, the longest, then gains at n = 16 and the trim
-    # codes' pumps, pfd, filter and pump settling; the tuning deck has ended, so that only the gains
-    # deck sets the vco bench's cycle counts
+    # the ring's noise runs for the jitter estimate, the longest, then the supply pushing, the gains
+    # at every n and the codes' pumps, pfd, filter and pump settling; the tuning deck has ended, so
+    # that only the vco bench's own cycle counts are set
     noise = noise_module() if corner == "tt" else None
     noise_folder = os.path.join(folder, "noise")
     if noise is not None:
         ring_noise = runs.submit(noise.ring_noise, header, netlist, os.path.join(noise_folder, "ring"), vdd,
                                  points[JITTER_N][0], points[JITTER_N][1], middle)
-    tasks = dict(pumps=runs.submit(pumps, header, netlist, os.path.join(blocks, "pumps"), vdd, codes),
-                 gains=runs.submit(gains, header, netlist, os.path.join(blocks, "gains"), vdd, [points[16]]),
+    tasks = dict(supply=runs.submit(supply_pushing, header, netlist, os.path.join(blocks, "supply"), vdd, band,
+                                    vint, middle, 16 * F_REF),
+                 pumps=runs.submit(pumps, header, netlist, os.path.join(blocks, "pumps"), vdd, codes),
+                 gains=runs.submit(gains, header, netlist, os.path.join(blocks, "gains"), vdd,
+                                   [points[n] for n in DIVIDERS]),
                  pfd=runs.submit(overlap, header, netlist, os.path.join(blocks, "pfd"), vdd, trims[16][1], vint),
                  filter=runs.submit(loop_filter, header, netlist, os.path.join(blocks, "filter"), vdd, trims[16][1],
                                     vint),
                  settle=runs.submit(bias_settle, header, netlist, os.path.join(blocks, "settle"), vdd, trims[16][1]))
-    (kvi, kvp), = tasks["gains"].result()
+    free_running = tasks["supply"].result()
+    pushing = (free_running[1] - free_running[0]) / SUPPLY_STEP
+    print(f"# supply pushing, ring free-running in band {band} with vint {vint:.4f} V and vprop {middle:.4f} V "
+          f"held: {free_running[0] / 1e6:.3f} MHz at {vdd:.3f} V, {free_running[1] / 1e6:.3f} MHz at "
+          f"{vdd + SUPPLY_STEP:.3f} V, {pushing / 1e6:.1f} MHz/V", file=sys.stderr)
+    found_gains = dict(zip(DIVIDERS, tasks["gains"].result()))
     pump_found = tasks["pumps"].result()
     width, widths = tasks["pfd"].result()
-    delay = delay_task.result()
+    delays = {n: task.result() for n, task in delay_tasks.items()}
     passive = tasks["filter"].result()
     try:
         settle = tasks["settle"].result()
@@ -572,31 +651,54 @@ def model_bench(runs):
         settle = None
     print(f"# blocks measured: {time.time() - began:.0f} s wall, {cpu_seconds():.0f} s cpu", file=sys.stderr)
 
-    # gains at the other n from the band table, proportional gain in the same ratio as at n = 16
-    levels = window(vdd)
-    found_gains = {16: (kvi, kvp)}
+    # first model at the trim law's codes, with the pfd and filter at n = 16: the plant of the co-simulation
+    first = [loop_row(n, points[n][0], points[n][1], *trims[n], found_gains[n], pump_found, passive, width,
+                      delays[n], vdd)[1] for n in DIVIDERS]
+    params = plant(corner, vdd, table, found_gains[16][0], found_gains[16][1], passive["force_tau"], settle,
+                   max(row["acquire_tau_us"] for row in first) * 1e-6)
+    chosen = cosim_codes(params, os.path.join(folder, "codes")) if settle is not None else None
+    if chosen is None:
+        chosen = {n: (points[n][0], trims[n][1]) for n in DIVIDERS}
+        print("# bw_min_mhz, bw_max_mhz and peaking_db not printed: no band and code from the co-simulation",
+              file=sys.stderr)
+        settled_codes = False
+    else:
+        settled_codes = True
+    print("# band and code by n, co-simulation against the trim law on the band table: "
+          + ", ".join(f"N = {n} band {chosen[n][0]} code {chosen[n][1]} ({points[n][0]}, {trims[n][1]})"
+                      for n in DIVIDERS), file=sys.stderr)
+
+    # each n at its band and code: gains where the band moved, pumps at codes not yet run
+    operating = {}
     for n in DIVIDERS:
-        if n != 16:
-            slope = model.band_slope(levels, table[points[n][0]], points[n][1])
-            found_gains[n] = (slope, slope * kvp / kvi)
+        band_n, code_n = chosen[n]
+        vint_n = points[n][1] if band_n == points[n][0] else model.lock_vint(levels, table[band_n], n * F_REF)
+        operating[n] = (band_n, vint_n, code_n)
+    moved = [n for n in DIVIDERS if operating[n][0] != points[n][0]]
+    if moved:
+        moved_gains = runs.submit(gains, header, netlist, os.path.join(blocks, "gains_moved"), vdd,
+                                  [(operating[n][0], operating[n][1], n * F_REF) for n in moved])
+    missing = sorted({operating[n][2] for n in DIVIDERS} - set(codes))
+    if missing:
+        more_pumps = runs.submit(pumps, header, netlist, os.path.join(blocks, "pumps_more"), vdd, missing)
+    # the overlap and the filter do not move with the code or vint: at codes 20 to 27 and vint 0.38 to
+    # 0.56 V they read 588.1 to 588.3 ps, 11.06 pF, 1.345 pF and 12.0 kohm (model bench, tt, schematic),
+    # so they are taken at n = 16's code; the pulse charge is measured at each n's code
+    pulsed = {n: runs.submit(loop_bench.pulse_currents, header, netlist, os.path.join(blocks, f"pulse_n{n}"), vdd,
+                             operating[n][2], operating[n][1]) for n in DIVIDERS}
+    if moved:
+        found_gains.update(zip(moved, moved_gains.result()))
+    if missing:
+        pump_found.update(more_pumps.result())
 
     # model at each n
     rows, loops = [], {}
     for n in DIVIDERS:
-        band_n, vint_n, target = points[n]
-        kvi, kvp = found_gains[n]
-        dcount, code = trims[n]
-        currents = pump_currents(pump_found, code, vint_n, middle)
-        parameters = model.LoopParameters(f_ref=F_REF, n=n, kvi=kvi, kvp=kvp, **currents, ci=passive["ci"],
-                                          cp=passive["cp"], rp=passive["rp"], r_vref=passive["r_vref"],
-                                          overlap=width, divider_delay=delay)
-        loops[n] = parameters
-        rows.append(dict(n=n, band=band_n, vint_v=vint_n, kvi_mhz_per_v=kvi / 1e6, kvp_mhz_per_v=kvp / 1e6,
-                         dcount=dcount, code=code, **{k + "_ua": v * 1e6 for k, v in currents.items()},
-                         int_mismatch_pct=integral_mismatch(pump_found, code, vdd),
-                         bandwidth_mhz=model.bandwidth(parameters) / 1e6, peaking_db=model.peaking(parameters),
-                         acquire_tau_us=model.acquire_tau(parameters) * 1e6,
-                         offset_ps=model.static_offset(parameters) * 1e12))
+        band_n, vint_n, code_n = operating[n]
+        dcount = model.trim_code(table[band_n], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW)[0]
+        loops[n], row = loop_row(n, band_n, vint_n, dcount, code_n, found_gains[n], pump_found, passive, width,
+                                 delays[n], vdd, pulsed[n].result())
+        rows.append(row)
     for row in rows:
         print("# " + ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
                                for key, value in row.items()), file=sys.stderr)
@@ -613,40 +715,50 @@ def model_bench(runs):
     shared = dict(corner=corner, vdd=vdd, ci_pf=passive["ci"] * 1e12, cp_pf=passive["cp"] * 1e12,
                   rp_kohm=passive["rp"] / 1e3, r_vref_ohm=passive["r_vref"],
                   r_vref_max_ohm=passive["r_vref_max"], overlap_ps=width * 1e12,
-                  overlap_up_dn_ps=[w * 1e12 for w in widths], divider_delay_ps=delay * 1e12,
+                  overlap_up_dn_ps=[w * 1e12 for w in widths], divider_delay_ps=delays[16] * 1e12,
                   force_tau_ns=passive["force_tau"] * 1e9, bias_settle_us=None if settle is None else settle * 1e6,
-                  trim_constant=TRIM_CONSTANT)
+                  trim_constant=TRIM_CONSTANT, pushing_mhz_per_v=pushing / 1e6)
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
-        json.dump({"blocks": shared, "loops": {str(n): p.to_dict() for n, p in loops.items()}}, handle, indent=1)
+        json.dump({"blocks": shared, "loops": {str(n): p.to_dict() for n, p in loops.items()},
+                   "operating": {str(row["n"]): {key: row[key] for key in ("band", "vint_v", "dcount", "code")}
+                                 for row in rows}}, handle, indent=1)
     print("# " + json.dumps(shared), file=sys.stderr)
 
     lock_task = runs.submit(lock_time, params, os.path.join(folder, "lock")) if settle is not None else None
     if noise is not None:
-        vint_n = points[JITTER_N][1]
+        vint_n, code_n = operating[JITTER_N][1], operating[JITTER_N][2]
         noise_tasks = [ring_noise,
                        runs.submit(noise.pump_noise, header, netlist, noise_folder, vdd, vint_n, middle,
-                                   trims[JITTER_N][1], loops[JITTER_N].overlap),
+                                   code_n, loops[JITTER_N].overlap),
                        runs.submit(noise.vprop_noise, header, netlist, os.path.join(noise_folder, "filter"), vdd,
-                                   vint_n, trims[JITTER_N][1]),
+                                   vint_n, code_n),
                        runs.submit(noise.reference_noise, header, netlist, os.path.join(noise_folder, "reference"),
                                    vdd)]
     lock = lock_task.result() if lock_task is not None else None
     sigma = None if noise is None else jitter(noise, noise_folder, loops[JITTER_N], noise_tasks)
+    step = supply_step(loops[16], pushing)
+    print(f"# supply step: {SUPPLY_STEP * 1e3:.0f} mV moves the free-running ring {pushing * SUPPLY_STEP / 1e6:.3f} "
+          f"MHz ({pushing / 1e6:.1f} MHz/V); the loop model at N = 16 gives {step * 1e12:.1f} ps of largest phase "
+          f"error, {step * 1e12 / (SUPPLY_STEP * 1e3):.2f} ps/mV", file=sys.stderr)
 
     bandwidths = [row["bandwidth_mhz"] for row in rows]
-    print(f"bw_min_mhz = {min(bandwidths):.4f}")
-    print(f"bw_max_mhz = {max(bandwidths):.4f}")
-    print(f"peaking_db = {max(row['peaking_db'] for row in rows):.4f}")
+    if settled_codes:
+        print(f"bw_min_mhz = {min(bandwidths):.4f}")
+        print(f"bw_max_mhz = {max(bandwidths):.4f}")
+        print(f"peaking_db = {max(row['peaking_db'] for row in rows):.4f}")
     if lock is not None:
         print(f"lock_us = {lock * 1e6:.3f}")
     if sigma is not None:
         print(f"jitter_ps = {sigma * 1e12:.3f}")
     print(f"kvi_mhz_per_v = {found_gains[16][0] / 1e6:.2f}")
     print(f"kvp_mhz_per_v = {found_gains[16][1] / 1e6:.2f}")
-    print(f"code_n16 = {trims[16][1]:d}")
+    print(f"code_n16 = {operating[16][2]:d}")
     print(f"overlap_ps = {width * 1e12:.1f}")
     print(f"r_vref_ohm = {passive['r_vref']:.1f}")
+    print(f"supply_step_ps = {step * 1e12:.2f}")
     print(f"# wall time {time.time() - began:.0f} s, cpu {cpu_seconds():.0f} s", file=sys.stderr)
+    if not settled_codes:
+        raise BenchError("the co-simulation gave no band and code at every N")
 
 
 def main_step_check():

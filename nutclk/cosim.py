@@ -239,10 +239,11 @@ class Harness:
             if edge is not None and self.origin_ps + int(round(edge[0] * 1e12)) <= limit_ps:
                 await self._wait_until(self.origin_ps + int(round(edge[0] * 1e12)))
                 plant.advance(self.now())
+                rising = edge[1] and not self.div_level
                 self.div_level = edge[1]
                 self.boundary = edge[2]
                 self.dut.div_out.value = self.div_level
-                if self.div_level:
+                if rising:
                     self.div_rises.append(self.ps)
             elif limit_ps == end_ps:
                 if end_ps > self.ps:

@@ -405,11 +405,12 @@ module nutclk_sequencer
     end
   endtask
 
+  // an override code was written at the configuration copy, so the close waits PUMP_WAIT for it
   task automatic start_close();
     state <= CLOSE;
     sel <= TAP_MID;
     vint_force <= 1'b1;
-    timer <= TIMER_WIDTH'(FORCE_WAIT - 1);
+    timer <= TIMER_WIDTH'((trim_override ? PUMP_WAIT : FORCE_WAIT) - 1);
   endtask
 
 endmodule

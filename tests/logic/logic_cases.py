@@ -39,7 +39,9 @@ KCOUNT_MIN, KCOUNT_MAX = -128, 127
 
 # calibration timing, which a faster calibration may change (datasheet, Calibration sequence)
 TRIM_WINDOW = 256               # trim counts at vlo and vhi
-FORCE_WAIT = 75                 # settling after each force tap change, before the divider reset
+FORCE_WAIT = 55                 # vint force settling before the band search
+TRIM_WAIT = 35                  # settling after each force tap change, before a trim count's divider reset
+PUMP_WAIT = 120                 # pfd held off after the trim code is written, for the pumps' code step
 BAND_WAIT = 10                  # settling after each band step
 
 # fitted to the loop, shared with the model and the loop bench, so read from the package
@@ -115,7 +117,7 @@ class Bench(Harness):
         self.gates = []
         self.settles = []
         self.settle = None
-        self.changed_ps = {"band": None, "sel": None}
+        self.changed_ps = {"band": None, "sel": None, "ip_code": None}
         self.release_ps = None
         self.gate_closed_ps = None
         self.resets = []
@@ -168,6 +170,11 @@ class Bench(Harness):
             if delay is None or abs(delay - REF_PERIOD_PS // 2) > 2:
                 self.violations.append(f"pfd enabled {delay} ps after the divider release at "
                                        f"{self.now() * 1e6:.4f} us")
+            # the pumps settle after a code step before the loop closes
+            coded = self.changed_ps["ip_code"]
+            if coded is not None and self.ps - coded < PUMP_WAIT * REF_PERIOD_PS:
+                self.violations.append(f"pfd enabled {(self.ps - coded) / REF_PERIOD_PS:.1f} cycles after a code "
+                                       f"step at {self.now() * 1e6:.4f} us")
         if before.get("pfd_en", 0) and not after["pfd_en"]:
             self.pfd_off_edges.append(self.div_since_ref)
 
@@ -248,7 +255,7 @@ def check_windows(harness):
             expect(abs(band_settle - (BAND_WAIT + DIVIDER_RESET + 0.5)) < 0.01,
                    f"search count {band_settle:.2f} cycles after the band step")
         if window == TRIM_WINDOW:
-            expect(sel_settle is not None and abs(sel_settle - (FORCE_WAIT + DIVIDER_RESET + 0.5)) < 0.01,
+            expect(sel_settle is not None and abs(sel_settle - (TRIM_WAIT + DIVIDER_RESET + 0.5)) < 0.01,
                    f"trim count {sel_settle} cycles after the force tap changed")
 
 

@@ -23,12 +23,20 @@ ORIGINS = {
 
 
 def view(run):
-    """The view the run simulated the ring from: the suffix of the vco netlist signoff wrote for it."""
+    """The view the run simulated the ring from: the suffix of the vco netlist signoff wrote for it, or
+    extracted where the netlist carries no suffix and Magic's title line."""
     netlists = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(run)))), "netlists")
     found = sorted(name for name in os.listdir(netlists) if name.startswith("vco.") and name.endswith(".spice"))
     if len(found) != 1:
         raise SystemExit(f"{netlists}: vco netlists {found}, one expected")
-    return found[0][len("vco."):-len(".spice")]
+    suffix = found[0][len("vco."):-len(".spice")]
+    if suffix:
+        return suffix
+    with open(os.path.join(netlists, found[0])) as handle:
+        first = handle.readline()
+    if "extracted" not in first:
+        raise SystemExit(f"{netlists}/{found[0]}: neither a named view nor an extracted netlist")
+    return "extracted"
 
 
 def generate(runs, cases, corner):

@@ -4,7 +4,8 @@ nutclk datasheet
 nutclk is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 12 to 16 and delivers
 eight phases of a 600 to 800 MHz clock, 45° apart, on SKY130 at 1.8 V ±5% from −40 to 125 °C. Every
 figure below names the run that made it and says whether it comes from the schematic, the model or an
-extracted layout. No layout is drawn yet, so every transistor figure is from the schematic.
+extracted layout. The ring oscillator and its tail bias are drawn, and the vco, model and loop benches
+simulate the extracted ring (capacitance only) with every other block from its schematic.
 
 Changes from the published design
 ---------------------------------
@@ -86,7 +87,7 @@ Operation
 The ring's integral and proportional control devices sit in parallel with the diode device of each
 symmetric load, so the frequency falls as either control rises. The PFD's up output (reference ahead)
 therefore drives the pumps' dn inputs. The band code is chosen with vint forced to vmid, and the trim
-code is set by the trim law code = round(K/Δcount) with K = 1060 (TRIM_CONSTANT), where Δcount is the difference of
+code is set by the trim law code = round(K/Δcount) with K = 1220 (TRIM_CONSTANT), where Δcount is the difference of
 divider counts over 256 reference cycles with vint forced to vlo and to vhi. The integral window is vlo
 to vhi, vdd/6 to 0.361·vdd.
 
@@ -96,7 +97,14 @@ Control logic
 nutclk_ctrl (rtl/, SystemVerilog) runs in the ref_clk domain and counts div_out with a counter clocked by
 div_out. The count gate is a level set on a falling ref_clk edge and passes into the div_out domain
 through two flip-flops, and a done toggle returns the same way. A reference watchdog in the div_out
-domain clears lock, sets lost and disables the PFD when four divider edges pass with no reference edge.
+domain runs during calibration and lock. The reference's 3-bit Gray count crosses into the div_out
+domain through two synchroniser stages and a compare stage, and four more divider edges with no change
+flag the reference as missing, so the PFD goes off and lock clears on the seventh divider edge after the
+last reference edge (114 ns after ref_clk stops low in lock at tt, logic bench). In lock this sets lost
+and disables the PFD. In calibration it sets lost, and when the reference returns calibration restarts
+if auto_relock is set, or the sequencer stays in lost with vint parked at vmid. The watchdog needs fewer
+than five divider edges a reference period, which div_out meets below about 150 MHz (116 MHz at most in
+a search, ff_cold, band 8, N = 12).
 Its force output is named vint_force, because force is a reserved word of SystemVerilog, and drives the
 loop filter's force input.
 
@@ -130,8 +138,8 @@ loop filter's force input.
      - 0
 
 Writes to BAND and PTRIM take effect at the next restart. The counts below are localparams of package
-nutclk_pkg. The times are those of the logic bench's lock case at tt, N = 16 (plant parameter set of the
-typical corner, RTL in Icarus).
+nutclk_pkg. The total is that of the logic bench's lock case at tt, N = 16 (plant parameter set of the
+typical corner, RTL in Icarus, 25.82 µs); the close is the rest of that total after the other steps.
 
 .. list-table:: Calibration sequence (reference cycles of 20 ns)
    :header-rows: 1
@@ -139,27 +147,28 @@ typical corner, RTL in Icarus).
    * - step
      - cycles
      - µs
-   * - reset synchroniser, configuration copy, vint forced to vmid (FORCE_WAIT 75)
-     - 78
-     - 1.55
+   * - reset synchroniser, configuration copy, vint forced to vmid (FORCE_WAIT 55)
+     - 58
+     - 1.16
    * - band search, four steps of 10 settling, 2 divider reset, 32 counting and the done toggle
      - 197
      - 3.94
    * - nearest band, two steps of 10 + 2 + 64 and the done toggle
      - 163
      - 3.26
-   * - trim at vlo and at vhi, two steps of 75 + 2 + 256 and the done toggle
-     - 678
-     - 13.56
-   * - vint forced to vmid while the code is divided, divider reset, PFD enabled on the next falling edge
-     - 77
-     - 1.54
+   * - trim at vlo and at vhi, two steps of TRIM_WAIT 35 + 2 + 256 and the done toggle
+     - 598
+     - 11.96
+   * - close: vint forced to vmid, the code written when the quotient is ready, the PFD held off for
+       PUMP_WAIT 120 after it for the pumps' code step, divider reset, PFD enabled on the next falling edge
+     - 135
+     - 2.70
    * - lock, two windows of exactly 64 divider edges
      - 140
      - 2.80
    * - total
-     - 1333
-     - 26.66
+     - 1291
+     - 25.82
 
 The bias wait (BIAS_WAIT, 100 cycles) runs from reset beside the calibration and only holds back the PFD
 enable. The trim code is round(K/Δcount) with K = TRIM_CONSTANT, clamped to 1 to 63, and Δcount must lie
@@ -167,62 +176,77 @@ between 12 and 120 or calibration stops in cal_error. A search that ends at band
 the count at vlo is still below the target, and at band 0 only when the count at vhi is still above it.
 The done toggle times out after 16 reference cycles, which is loss of lock when locked and cal_error while
 calibrating. After 32 lock windows without lock, lost is set. The divider is reset only while the PFD is
-disabled.
+disabled. An override code is copied at the restart, so the close then waits PUMP_WAIT as well.
+
+The lock flag (STATUS bit 0) means that two successive windows of 64 reference cycles each held exactly
+64 divider edges. It says that the frequency is locked, not that the phase has settled: in the model
+bench at tt (extracted ring, K = 1060, run by hand) the flag rose 25.78 to 25.90 µs after reset release
+with the phase error at the PFD between −265 and +243 ps over N = 12 to 16, and the error stayed within
+50 ps from 24.94 to 27.50 µs. Row lock_time counts to the later of the two.
 
 Ring oscillator
 ---------------
 
-Schematic, vco bench in the clean-clone run of .ci/run, with the buffer bank and the bias block. The
-band frequency at vmid and the swing rows are from the earlier vco bench runs, before the tail bias
-diode became a stack.
+Vco bench with the buffer bank and the bias block. The extracted figures are from the clean-clone run
+of .ci/run on commit 6c153a2 (the drawn ring, capacitance only); the schematic figures from the
+clean-clone run before the ring was drawn into the loop benches (commit 55fc188, schematic ring with
+4 fF wire estimates). The swing rows are from earlier vco bench runs and were not rerun.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - band 0 at vhi, band 15 at vlo (MHz)
-     - 417.3, 1525
-     - 332.7, 1126
-     - 549.0, 2059
+     - tt, schematic / extracted
+     - ss_hot, schematic / extracted
+     - ff_cold, schematic / extracted
+   * - band 0 at vhi (MHz)
+     - 417.3 / 373.0
+     - 332.7 / 298.6
+     - 549.0 / 489.5
+   * - band 15 at vlo (MHz)
+     - 1525 / 1367
+     - 1126 / 1011
+     - 2059 / 1841
    * - smallest band overlap (% of span)
-     - 42.8
-     - 35.8
-     - 45.7
+     - 42.8 / 43.15
+     - 35.8 / 35.85
+     - 45.7 / 45.91
    * - smallest stage gain
-     - 2.53
-     - 2.02
-     - 2.88
+     - 2.53 / 2.529
+     - 2.02 / 2.015
+     - 2.88 / 2.883
    * - load regions that oscillate (band 8)
-     - 3
-     - 3
-     - 3
+     - 3 / 3
+     - 3 / 3
+     - 3 / 3
    * - linear margin of the integral device at vhi (mV)
-     - 147
-     - 274
-     - 114
+     - 147 / 148.5
+     - 274 / 274.7
+     - 114 / 115.5
    * - margin of the integral device to its model's vdsat at vhi (mV)
-     - 91.5
-     - 206
-     - 49.7
+     - 91.5 / 92.77
+     - 206 / 207.1
+     - 49.7 / 51.09
    * - Kvi, Kvp in the 800 MHz band (MHz/V)
-     - −352, −352
-     - −223, −222
-     - −530, −531
-   * - band for 800 MHz, its frequency at vmid (MHz)
-     - 4, 767.7
-     - 9, 809.0
-     - 1, 763.2
+     - −352, −352 / −306.8, −306.7
+     - −223, −222 / −197.6, −197.9
+     - −530, −531 / −459.6, −460.1
+   * - band for 800 MHz
+     - 4 / 6
+     - 9 / 11
+     - 1 / 2
    * - ring power at 800 MHz (mW)
-     - 2.62
-     - 2.94
-     - 2.47
-   * - single-ended swing, common mode at p0 (mV, V)
+     - 2.62 / 3.09
+     - 2.94 / 3.30
+     - 2.47 / 2.78
+   * - single-ended swing, common mode at p0 (mV, V), schematic
      - 239, 1.67
      - 206, 1.59
      - 250, 1.76
+
+The extracted ring runs at 0.89 to 0.90 of the schematic, so 800 MHz falls two bands higher at tt and
+ss_hot and one at ff_cold, where the tail current and the power are higher. The stage gain is measured
+in the ring itself, every stage, from an ac current into the outputs of stages 0 and 2.
 
 The tuning curves at tt are in tuning.png. The integral gain stays under the planned −500 MHz/V, and the
 band span (103 to 137 MHz at tt) under the planned 150 MHz, because both follow the frequency of band 0,
@@ -243,22 +267,29 @@ open (pending drift_supply and slow_cold_linear; design note "Supply reference o
      - ss_hot
      - ff_cold
    * - supply pushing of the 800 MHz band at vmid, 1.71 to 1.89 V (MHz/V)
-     - 783
-     - 694
-     - 998
+     - 774.7
+     - 676.1
+     - 928.4
    * - margin by which the band's window, chosen at the corner's supply, holds 800 MHz at 1.71 and
        1.89 V (MHz)
-     - −46.7
-     - −98.0
-     - −115.6
+     - −16.97
+     - −100.9
+     - −115.3
    * - at ss, 1.71 V, −40 °C: band 0 at vhi (MHz), linear margin of bands 0 and 15 at vhi (mV)
-     - 98.1, −972
+     - 87.92, −964.5
      -
      -
 
 The slow-cold row is one crossing whichever corner runs the bench, so the bench builds it in its tt
-run alone (earlier runs built it at every corner and agreed within 0.1 MHz). The closed-loop supply
-sensitivity from the model is not computed yet.
+run alone (earlier runs built it at every corner and agreed within 0.1 MHz). These figures are from the
+extracted ring in the clean-clone run on commit 6c153a2.
+
+The model bench measures the pushing of the free-running ring with vint and vprop held, as Ci and Cp
+hold them, at the corner's supply and 10 mV above it (938.9, 829.6 and 1001.1 MHz/V at tt, ss_hot and
+ff_cold, extracted ring), and runs the loop model at N = 16 on that step. The largest phase error at
+the PFD is 1103, 1179 and 1136 ps, about 110 to 118 ps per mV of supply step (stretch row
+supply_step_stretch, 50 ps, missed). The ring's supply reference, whose three recorded attempts are
+in the design note "Supply reference of the ring", is the repair.
 
 Drawn ring oscillator
 ---------------------
@@ -269,16 +300,20 @@ layout); doc/layout.png is drawn from the same layout by the script (make layout
 order 0, 1, 3, 2 so that no link spans more than two stages, and each half of a stage is the mirror of
 the other. The tail DAC's 22 units stand in a mirror-symmetric order about the centre, a p-tap ring
 surrounds the pair and the tail and an n-tap ring the loads, and each stage has one MIM capacitor with
-p on its top plate and one with n. Every ring node runs on its own met2 track, and the p and n tracks
-of each stage are equally long. The cell measures 104.2 by 49.9 µm (5195 µm²).
+p on its top plate and one with n. Every ring node runs on its own met2 track. Each stage's pair of
+tracks spans three whole stages, a vdd met2 shield runs between the pairs and outside the outer two, and
+every lead of a stage crosses both tracks of its pair, so that the two halves of a stage see the same
+wiring. The cell measures 104.2 by 50.85 µm (5299 µm²).
 
 signoff/vco.toml judges the drawn cell: zero errors in Magic's full rules and in the kit's KLayout
-deck, an LVS match with circuits/vco.spice without its estimated wire loads, capacitance-only
-extraction (608.7 fF of wiring in all), and row drawn_cover on the extracted netlist with the schematic
-buffer bank, bias block and inv_4 loads as the ring's load (ring bench). The extracted ring carries
-32.3 to 33.3 fF of wiring on each ring node, against the 4 fF that the schematic estimates, and runs
-at 0.90 of the schematic's frequency at every corner. The vco, model and loop benches still simulate
-the schematic ring (pending vco_extracted_loop).
+deck, an LVS match with circuits/vco.spice, capacitance-only extraction (645.1 fF of wiring in all),
+row drawn_cover on the extracted netlist with the schematic buffer bank, bias block and inv_4 loads as
+the ring's load, and the project row coupling_mismatch (ring bench). The extracted ring carries 35.4 to
+36.1 fF of wiring on each ring node, 2.9 to 3.3 fF of it to the shields, and each stage's two halves
+match within 0.035 fF in their cross and straight couplings, their capacitance to the supplies and in
+total (1.44 fF apart before the shields). The ring runs at 0.90 of the schematic's frequency at every
+corner. The schematic carries no wire estimates on the ring; the vco, model and loop benches of
+signoff/nutclk.toml simulate the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -310,18 +345,20 @@ the schematic ring (pending vco_extracted_loop).
      - 1859
    * - cover margin over 600 to 800 MHz (drawn_cover, at least 0)
      - extracted (ring bench)
-     - 42.37
-     - 23.64
-     - 63.98
+     - 42.08
+     - 23.58
+     - 63.60
 
-The extracted figures are from the clean-clone run of .ci/run (`signoff run signoff/vco.toml`); the
-schematic ones from the vco bench of the same run. The smallest cover term is the overlap of bands 14
+The cover margins are from the clean-clone run of .ci/run on commit 6c153a2 (`signoff run
+signoff/vco.toml`); the band rows above them from the vco bench of the run before the shields were
+drawn (schematic, and extracted by the ring bench). The smallest cover term is the overlap of bands 14
 and 15 at tt and ff_cold and of bands 10 and 11 at ss_hot.
 
 Closed loop
 -----------
 
-Schematic, loop bench in `signoff run signoff/nutclk.toml` (the clean-clone run of .ci/run), N = 16,
+Loop bench in `signoff run signoff/nutclk.toml` (the clean-clone run of .ci/run on commit 6c153a2),
+extracted ring with every other block from its schematic, N = 16,
 the specification's two-run substitute. The bench first measures the model's parameters at the corner
 (as the model bench does, for N = 16 alone) and finds the preset band, integral voltage and trim code.
 
@@ -338,11 +375,16 @@ the specification's two-run substitute. The bench first measures the model's par
   settled value, and steps the phase error at the PFD pins from −120 to +120 ps over nine cycles. The
   static offset is the error at which the integral pump's charge per cycle is zero. The residue is the
   largest distance of the settling run's error from that offset over its last 20 cycles.
-- The step run has every block on transistors. Two open-loop probes at the settled controls measure the
-  ring and correct vint, the reference is placed 500 ps ahead of the offset phase, and the run covers
-  14 reference cycles at 50 steps a ring cycle. It must count 16 ring cycles in every divider cycle after
-  the enable, and
-  its phase errors are compared cycle by cycle with the sampled model's response to the same step.
+- The step run has every block on transistors and steps both the phase and the frequency, so that both
+  loop paths act. Two open-loop probes at the settled controls find the lock voltage (the last probe
+  over the fitted integral gain), vint starts above it so that the ring runs 4 MHz low, the reference is
+  placed 400 ps ahead of the offset phase, and the run covers 22 reference cycles at 36 steps a ring
+  cycle. It must count 16 ring cycles in every divider cycle after the enable, and its phase errors are
+  compared cycle by cycle with the sampled model's response to the same step. The figure is the largest
+  difference as a share of the largest transistor error. On the recorded tt run (tests/cases,
+  schematic ring) the nominal model differs by 4.22%, and models with the integral path removed, Kvi
+  halved or doubled and Kvp 0.75 or 1.25 times by 27.4, 45.7, 72.0, 20.8 and 21.0% (tests/test_model.py),
+  so a Kvp error of 25% sits just past the row.
 - The spur run has every block on transistors at 200 steps a ring cycle and starts in lock at the offset
   phase. One open-loop probe at 200 steps from the step run's corrected vint measures the ring, and vint
   moves by its frequency error over the fitted integral gain. Spur and power are read over reference
@@ -356,43 +398,38 @@ the specification's two-run substitute. The bench first measures the model's par
      - tt
      - ss_hot
      - ff_cold
-   * - band, trim code
-     - preset
-     - 4, 27
-     - 9, 44
-     - 1, 17
    * - largest phase error, last 20 reference cycles (ps)
      - settling
-     - 24.16
-     - 38.83
-     - 10.62
+     - 24.60
+     - 43.76
+     - 10.28
    * - static offset at the PFD pins (ps)
      - charge
-     - −13.12
-     - −33.52
-     - −11.05
+     - −16.69
+     - −39.24
+     - −10.72
    * - residue, largest distance from the offset over the last 20 cycles (ps)
      - settling
-     - 11.04
-     - 5.31
-     - 1.90
-   * - largest model error on the 500 ps step (% of the step)
+     - 7.91
+     - 4.52
+     - 0.57
+   * - largest model error on the phase and frequency step (% of the largest error)
      - step
-     - 5.21
-     - 5.18
-     - 1.99
+     - 3.71
+     - 5.68
+     - 2.45
    * - reference spur (dBc)
      - spur
-     - −64.72
-     - −65.06
-     - −63.41
+     - −65.72
+     - −64.01
+     - −64.85
    * - supply power (mW)
      - spur
-     - 8.39
-     - 7.67
-     - 9.81
+     - 8.86
+     - 8.07
+     - 10.14
 
-The phase errors of the step run at tt, from the offset, were 499 447 377 316 259 210 170 135 103 78 58 39 23 11 ps on transistors against
+The following sequences are from the earlier 500 ps phase step on the schematic ring. The phase errors of the step run at tt, from the offset, were 499 447 377 316 259 210 170 135 103 78 58 39 23 11 ps on transistors against
 499 439 365 296 236 186 144 109 80 57 37 22 9 −2 ps in the model. With the PFD held off the same run at tt gave 98.1% model error (loop bench
 run outside CI on the first pumps), so only a working loop meets the 20% row. The static offset comes
 from the PFD input path, not from the pumps: the model's offset from the pump mismatch and the reset
@@ -429,8 +466,15 @@ by ±50 mV differences at N = 16, both pumps over the window at each trimmed cod
 the divider delay, Rp, Ci, Cp and the vref output resistance by .ac, the force time constant, and the
 pumps' settling after a supply ramp. The lock time is the RTL in Icarus around the behavioural plant
 with these parameters, worst of N = 12 and 16, from reset release at the end of the supply ramp. The
-figures below are from the model bench in the clean-clone run of .ci/run with K = 1060 (model with
-schematic blocks).
+figures below are from the model bench in the clean-clone run of .ci/run before the ring was drawn
+into the loop benches (commit 55fc188, K = 1060, schematic ring), and are not yet replaced by the
+extracted ring's. On the extracted ring with K = 1220 (clean-clone run on commit 6c153a2) the model
+bench measures Kvi and Kvp at each N's operating point (−295 to −351 and −307 to −342 MHz/V at tt),
+takes each N's band and code from the co-simulation (codes 25 to 36 at tt, 42 to 58 at ss_hot, 16 to
+23 at ff_cold) and the proportional pump at its charge per second of PFD pulse (42.28 µA up at code
+36, tt, against 45.12 µA DC), and gives 1.919 to 2.101, 1.692 to 1.808 and 1.938 to 2.236 MHz of
+bandwidth, 0.74, 0.75 and 0.85 dB of peaking and 27.46, 29.32 and 26.26 µs of lock to phase lock
+(README, results).
 
 .. list-table::
    :header-rows: 1
@@ -502,34 +546,40 @@ Jitter estimate
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an
 estimate from simulated sensitivities and device noise (nutclk/noise.py, run by the model bench at tt).
 The ring's impulse sensitivity comes from 21 charge kicks of 0.21 fC into p0 and n0 in one transient at
-200 steps a cycle (a half-size kick checks linearity to 2.1%), and its device noise from .noise at 16
+200 steps a cycle (a half-size kick at the first kick's phase checks linearity: it differs from the
+fitted sensitivity by 0.034 of the ISF's rms on the extracted ring at tt, against a tolerance of
+0.10, and by 0.098 on the schematic ring; each kick moves the timing by about 0.27 ps against a 6.25 ps time step, and larger kicks of about
+2% of the node charge have not been run), and its device noise from .noise at 16
 points of a settled cycle with the ring nodes held at their transient voltages. The loop filter and the
 pumps come from .noise at the locked operating point (pump noise scaled by the on fraction of the
 cycle), the reference path from the edge noise of a kit inverter counted over 31 stages. Each source
 reaches the output through its own transfer of the loop model, integrated from 10 kHz to 25 MHz. The
 phase noise by source is in phase_noise.png (model bench at tt, schematic blocks).
 
-.. list-table:: Integrated jitter at tt, 10 kHz to 25 MHz, estimate (model bench in the clean-clone run of .ci/run)
+.. list-table:: Integrated jitter at tt, 10 kHz to 25 MHz, estimate (model bench in the clean-clone run of .ci/run on commit 6c153a2, extracted ring)
    :header-rows: 1
 
    * - source
      - ps rms
    * - ring
-     - 8.62
+     - 7.35
    * - Rp and vref follower (vprop)
-     - 2.15
+     - 1.89
    * - proportional pump
-     - 1.40
+     - 1.57
    * - integral pump
-     - 1.04
+     - 0.99
    * - reference, PFD and divider
      - 0.03
    * - total
-     - 9.05
+     - 7.81
 
 The free-running ring is −91.3 dBc/Hz at 1 MHz from 800 MHz, with a flicker corner of 130 kHz, against
-the plan's −95 dBc/Hz. What is left is the white noise of the delay cells (input pair and tail units)
-and the bias block, at the 0.2 V single-ended swing. The stretch row of 8 ps is missed.
+the plan's −95 dBc/Hz (schematic ring, commit 55fc188). What is left is the white noise of the delay
+cells (input pair and tail units) and the bias block, at the 0.2 V single-ended swing. On the extracted
+ring, with the loop at K = 1220, the estimate is 7.81 ps (table above, clean-clone run on commit 6c153a2),
+inside the stretch row of 8 ps. The PLL figure of merit 10·log((σt/1 s)²·P/1 mW), from 7.81 ps and
+8.86 mW at tt, is −212.7 dB, an estimate; published ring PLLs reach about −225 to −235 dB.
 
 Blocks
 ------
@@ -632,5 +682,5 @@ top band's frequency (1525, 1120 and 2064 MHz at tt, ss_hot and ff_cold): every 
 least time from an mc edge to the next prescaler clock edge is 163, 239 and 93 ps (25, 27 and 19% of
 the period). mc toggles only at N = 13 and 14. The bias, cml2cmos and divider power rows predate the
 kit start-up settings and have not been rerun. The buffer bank's delay mismatch is 1.86 ps σ at tt with
-a pulse input, over the 1.4 ps budget, from a 10-seed mismatch run outside sign-off. No layout is drawn,
-so there is no extracted figure yet.
+a pulse input, over the 1.4 ps budget, from a 10-seed mismatch run outside sign-off. Of these blocks
+none is drawn, so every figure here is from the schematic.

@@ -593,3 +593,129 @@ caught when at least one case fails.
      - missed
      - the cycle-based bench has no metastability or skew in a crossing; a crossing check belongs to a
        CDC review of the RTL
+
+The slips were run on the bench before the calibration waits changed (force wait 1.1 µs, trim wait
+0.7 µs, pump wait 2.4 µs); the bench has since had its typed-in waits updated and a check of the pump
+wait added, and the slips have not been run again.
+
+Review of the loop on the drawn ring
+------------------------------------
+
+The landed loop (before the drawn ring entered the loop benches) was read against its own runs: the
+decks, the model bench's parameters, the model comparison with perturbed models on the recorded tt
+sequence, the logic bench with slips in the package, and the extracted ring's netlist. The findings and
+what covers each are below. Figures name their runs; "CI" is the clean-clone run of .ci/run recorded in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - The vco, model and loop benches simulated the schematic ring with 4 fF wire estimates, while the
+       extracted ring carries 32 to 36 fF a node and runs at 0.90 of the schematic.
+     - The vco cell gets its layout key in signoff/nutclk.toml; the cw\_ estimates leave the schematic.
+       The vco bench finds the integral devices by their connections and measures the stage gain in the
+       ring itself; the noise assigns devices to stages by their drain and source nets.
+     - vco, model and loop benches on the extracted ring at every corner (CI); tests/test_vco_probes.py,
+       tests/test_noise.py on flat netlists in tests/cases
+   * - 2
+     - minor
+     - The two cross couplings of stages 1 to 3 were 27 to 37% apart in the extraction (n0–p1 3.08 fF
+       against p0–n1 2.16 fF).
+     - vdd shields between the stages' track pairs, tracks over three whole stages, leads over both
+       tracks of their pair.
+     - ring bench, project row coupling_mismatch (0.035 fF against 0.1 fF); tests/test_ring_coupling.py
+   * - 3
+     - serious
+     - Kvp at N = 12 to 15 was scaled from N = 16 by the ratio Kvp/Kvi, 9% high at tt and 11% high at
+       ff_cold for N = 12.
+     - Kvi and Kvp are measured at each N's operating point, the divider delay at each N, and the
+       proportional pump's pulse charge at each N's code.
+     - model bench, rows bandwidth_low, bandwidth_high, peaking (CI)
+   * - 4
+     - moderate
+     - The model rounded its own chord to a trim code, which differed from the RTL's at tt, N = 12 and
+       at four of five N at ss_hot.
+     - Each N's band and code come from the co-simulation of the RTL at the corner (cosim.lock_run).
+     - model bench, the band and code line of its log (CI)
+   * - 5
+     - serious
+     - Row lock_time was the sequencer's fixed count: the flag rose at 26.66 µs at tt with the phase
+       error still −391 ps (N = 16) and +549 ps (N = 12).
+     - Row lock_time counts to the reference edge after which the error stays within 50 ps, worst of
+       five N. The sampled loop model carries the co-simulation's state at the PFD enable, about the
+       offset that the charge run (transistors) finds at each N's code. Force wait 1.1 µs and trim wait
+       0.7 µs, from the force run's settling.
+     - model bench, row lock_time at every corner (CI); settling runs by hand from loop closure at tt
+       and ss_hot (design failures, "Acquisition tail read against zero")
+   * - 6
+     - serious
+     - The model comparison passed with the integral path removed (5.4%), Kvi halved (3.4%) or doubled
+       (10.3%) and Kvp 0.52 to 1.41 times.
+     - The step run starts with the ring 4 MHz low and the reference 400 ps ahead of the offset, for
+       22 cycles; the error is a share of the largest transistor error.
+     - loop bench, row model_agreement (CI); tests/test_model.py on the recorded tt sequence in
+       tests/cases, which fails the five perturbed models (Kvp 0.75 and 1.25 times by 20.8 and 21.0%,
+       close to the row)
+   * - 7
+     - moderate
+     - The landed tt sequence fitted Kvp 0.88 times the model's.
+     - The proportional pump delivers less charge than its DC current times the pulse (31.9 and
+       29.0 µA against 33.9 and 33.5 µA at code 27, tt); the model takes the pulse charge.
+     - loop bench pulse run inside the model bench; fitted Kvi 1.006 and Kvp 0.963 times the measured
+       gains on the tt step run (design failures, "Proportional gain below the model's")
+   * - 8
+     - serious
+     - PTRIM written with its override, then CTRL written in CLOSE: after relock ip_code was 27 with the
+       override bit set.
+     - trimmed is cleared at the configuration copy.
+     - logic bench case trim_override_restart_in_close
+   * - 9
+     - serious
+     - The logic bench read its limits from the package it tests; five package slips passed.
+     - The specified counts are typed into the bench with their sources.
+     - logic bench; slips by hand (section above)
+   * - 10
+     - serious
+     - The divider-reset rule was checked only where div_rst rose; no case reached the code clamp or
+       KCOUNT's saturation; a 2 µs reference gap in the trim ended in cal_error without relock; a
+       non-converging edge search crashed the bench.
+     - The rule is checked at every sample and the plant pumps while the divider is held; cases at the
+       clamp and both saturations; the watchdog runs in calibration; the search failure fails its case.
+     - logic bench cases code_clamp_*, kcount_saturated_negative, reference_gap_in_trim,
+       reference_gap_in_trim_relock, edge_search_fails
+   * - 11
+     - moderate
+     - The plant sets were typed in from old runs (ff_cold acquire tau 2.2 µs against 0.66 to 0.70 µs).
+     - benches/plant_cases.py writes them from the model bench's plant.json, with the run recorded
+       (make plant-cases).
+     - tests/cases/logic, from the schematic ring's runs; sets from the extracted ring fail five cases
+       that are built on the schematic band table (pending logic_plant_sets)
+   * - 12
+     - serious
+     - The trim code and the vint release came in one cycle and the PFD 40 ns later, while the integral
+       pump needs 1 to 2.3 µs after a code step.
+     - The code is written when the quotient is ready, and the PFD stays off for PUMP_WAIT (2.4 µs)
+       after it, also after an override code.
+     - pump bench code steps 32 to 12 and 32 to 44 at every corner (project rows); logic bench check of
+       PUMP_WAIT at every PFD enable
+   * - 13
+     - minor
+     - The closed-loop supply sensitivity was not computed; a 10 mV step moved the free-running ring by
+       8.5 MHz at tt.
+     - The model bench measures the pushing on the extracted ring and runs the loop model on the step.
+     - model bench figure supply_step_ps, stretch row supply_step_stretch (missed, gates nothing)
+   * - 14
+     - minor
+     - The datasheet said that the ISF kicks were linear to 2.1%, where the runs print 0.098 against a
+       0.10 tolerance; the slow-cold pending row's 0.45 V held for bands 9 to 15 only.
+     - The datasheet gives the printed figure and says that the kick size is unchanged; the pending row
+       gives the limit by band.
+     - model bench at tt, noise.json half_kick_difference; signoff/pending slow_cold_linear

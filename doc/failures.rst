@@ -642,3 +642,43 @@ Proportional gain below the model's
    misses by 4.22% with the pulse charge and 8.98% with the DC currents, and the best fit is Kvi 1.006
    and Kvp 0.963 times the measured −316.3 and −334.0 MHz/V (0.73% misfit). The bandwidth at N = 16,
    tt, falls from 1.78 to 1.62 MHz.
+
+Loop on the drawn ring
+----------------------
+
+Bandwidth below its limit at ss_hot after the pulse charge
+   With the proportional pump taken at its charge per second of PFD pulse and the gains measured at
+   each N's operating point on the extracted ring, the model bench gave 1.640 to 1.840 MHz at tt, 1.459
+   to 1.554 MHz at ss_hot and 1.686 to 1.858 MHz at ff_cold with K = 1060 (model bench runs by hand at
+   each corner, extracted ring): row bandwidth_low missed at ss_hot, N = 15. The trim constant was
+   refitted once on those runs' parameters, the model rerun with the pump currents scaled to each new
+   code: K = 1220 gives 1.70 to 2.24 MHz over the corners and N, with codes 16 to 59.
+
+Override code closed the loop inside the pump wait
+   With the band and trim overrides set, calibration skips the trim, so the close came about 2.25 µs
+   after the override code was copied, inside the 2.4 µs that the integral pump needs after a code
+   step. The logic bench now checks at every PFD enable that PUMP_WAIT has passed since the last code
+   change (case band_and_trim_override failed), and the close waits PUMP_WAIT when the trim is
+   overridden.
+
+Harness counted a divider rise twice
+   When a case stopped div_out while it was high and restarted it, the plant's next edge was a high
+   level again, and the harness counted a divider rise that the counter never saw (case
+   one_window_off: count 60 for 61 edges). The harness counts a rise only on a change from low to
+   high.
+
+Logic cases tied to the schematic band table
+   Plant sets generated from the extracted ring's model runs failed five cases (code_clamp_tt_n16,
+   end_band_15_below_vmid, end_band_0_above_vmid, divider_on_reference_edges, pumps_dead), whose
+   scenarios scale the set to reach a clamp, an end band or an exact band, and were written against the
+   schematic's band table. The bench keeps the schematic sets until those cases are rebuilt (pending
+   logic_plant_sets).
+
+CI over its CPU budget on the drawn ring
+   The clean-clone run of .ci/run on commit 6c153a2 passed in 51.8 minutes of wall time on 8 cores, but
+   took 223.3 minutes of user CPU time, over the 200 minutes within which a 2-core machine lands inside
+   CI's 120 minutes. The model bench grew from 31 to 56.7 minutes over three corners (gains, divider
+   delay and pulse charge at every N, five charge runs for the lock time, the supply pushing), and the
+   fault model_prop_bias_width reruns it at every corner. Not mended yet: the charge runs and the
+   co-simulation for the codes repeat work that the lock runs and the loop bench already do, and are the
+   first places to cut.

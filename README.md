@@ -19,63 +19,70 @@ ref_clk ─► PFD ─┬─► cp_int ─► vint (Ci) ────────
 
 ## Results
 
-Every loop figure comes from the schematic or from the loop model with parameters that its bench
-measured on the schematic, and names the sign-off bench that made it, in
-`signoff run signoff/nutclk.toml` as CI runs it on a clean clone (stock ngspice 45 build). The ring and
-its tail bias are drawn (layout/vco.py) and judged apart by `signoff run signoff/vco.toml` on their
-extracted netlist: zero DRC errors, an LVS match and row drawn_cover; the loop's benches do not simulate
-the extracted ring yet. Rows not yet met or not yet built are listed in signoff/pending.
+Every figure below comes from the clean-clone run of .ci/run on commit 6c153a2 (`signoff run
+signoff/nutclk.toml` and `signoff run signoff/vco.toml`, stock ngspice 45 build). The ring oscillator
+and its tail bias are drawn (layout/vco.py): the vco, model and loop benches simulate the extracted ring
+(capacitance only, Magic), with every other block from its schematic, and signoff/vco.toml judges the
+drawn cell alone (zero DRC errors, an LVS match, rows drawn_cover and coupling_mismatch). Model figures
+use parameters that the model bench measured on that netlist at the same corner. Rows not yet met or
+not yet built are listed in signoff/pending.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 (MHz) | ≤ 600 | 417.3 | 332.7 | 549.0 | vco, schematic |
-| highest frequency of band 15 (MHz) | ≥ 800 | 1525 | 1126 | 2059 | vco, schematic |
-| smallest band overlap (% of span) | ≥ 10 | 42.8 | 35.8 | 45.7 | vco, schematic |
-| smallest stage gain | ≥ 1.414 | 2.53 | 2.02 | 2.88 | vco, schematic |
-| load regions that oscillate | 3 | 3 | 3 | 3 | vco, schematic |
-| integral device linear margin at vhi (mV) | ≥ 0 | 147 | 274 | 114 | vco, schematic |
-| closed-loop bandwidth over N = 12 to 16 (MHz) | 1.5 to 2.5 | 1.78 to 2.18 | 1.96 to 2.09 | 1.71 to 2.38 | model |
-| jitter peaking (dB) | ≤ 1.5 | 0.68 | 0.55 | 0.88 | model |
-| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 9.05 | | | model |
-| lock from reset, band search and trim included (µs) | ≤ 30 | 26.7 | 26.6 | 26.6 | model with the RTL in Icarus |
-| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 24.2 | 38.8 | 10.6 | loop, settling run (behavioural ring and divider) |
-| model against transistors on a 500 ps step (% of the step) | ≤ 20 | 5.21 | 5.18 | 1.99 | loop, step run |
-| reference spur (dBc) | ≤ −35 | −64.72 | −65.06 | −63.41 | loop, spur run |
-| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.39 | 7.67 | 9.81 | loop, spur run |
-| failed cases of the logic bench | 0 | 0 of 40 | | | logic, RTL |
+| lowest frequency of band 0 (MHz) | ≤ 600 | 373.0 | 298.6 | 489.5 | vco, extracted ring |
+| highest frequency of band 15 (MHz) | ≥ 800 | 1367 | 1011 | 1841 | vco, extracted ring |
+| smallest band overlap (% of span) | ≥ 10 | 43.15 | 35.85 | 45.91 | vco, extracted ring |
+| smallest stage gain | ≥ 1.414 | 2.529 | 2.015 | 2.883 | vco, extracted ring |
+| load regions that oscillate | 3 | 3 | 3 | 3 | vco, extracted ring |
+| integral device linear margin at vhi (mV) | ≥ 0 | 148.5 | 274.7 | 115.5 | vco, extracted ring |
+| closed-loop bandwidth over N = 12 to 16 (MHz) | 1.5 to 2.5 | 1.92 to 2.10 | 1.69 to 1.81 | 1.94 to 2.24 | model, extracted ring |
+| jitter peaking (dB) | ≤ 1.5 | 0.74 | 0.75 | 0.85 | model, extracted ring |
+| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 7.81 | | | model, extracted ring |
+| lock from reset to phase lock within 50 ps, worst of N = 12 to 16 (µs) | ≤ 30 | 27.46 | 29.32 | 26.26 | model with the RTL in Icarus |
+| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 24.6 | 43.76 | 10.28 | loop, settling run (behavioural ring and divider) |
+| model against transistors on a phase and frequency step (% of the largest error) | ≤ 20 | 3.71 | 5.68 | 2.45 | loop, step run, extracted ring |
+| reference spur (dBc) | ≤ −35 | −65.72 | −64.01 | −64.85 | loop, spur run, extracted ring |
+| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.86 | 8.07 | 10.14 | loop, spur run, extracted ring |
+| phase error after a 10 mV supply step (ps), stretch | ≤ 50 | 1103 | 1179 | 1136 | model, pushing on the extracted ring |
+| failed cases of the logic bench | 0 | 0 of 49 | | | logic, RTL |
 | unknown output bits after reset | 0 | 0 | | | logic, RTL |
 | integral pump start-up after a supply ramp (µs) | ≤ 2 | 1.34 | 1.81 | 1.10 | pump, schematic |
 | integral pump up against dn over the window (%) | ≤ 2 | 0.35 | 0.76 | 0.23 | pump, schematic |
 | proportional pump up against dn over the window (%) | ≤ 10 | 2.71 | 2.84 | 1.83 | pump, schematic |
-| drawn ring: cover margin of the bands over 600 to 800 MHz (MHz) | ≥ 0 | 42.37 | 23.64 | 63.98 | ring (signoff/vco.toml), extracted |
+| integral pump settling after a code step 32 to 12, 32 to 44 (µs) | ≤ 2.4 | 1.59, 0.64 | 2.28, 0.96 | 1.01, 0.62 | pump, schematic |
+| drawn ring: cover margin of the bands over 600 to 800 MHz (MHz) | ≥ 0 | 42.08 | 23.58 | 63.60 | ring (signoff/vco.toml), extracted |
+| drawn ring: worst difference between a stage's halves (fF) | ≤ 0.1 | 0.035 | 0.035 | 0.035 | ring (signoff/vco.toml), extracted |
 
-The pump rows are the project's own. The stretch rows miss at the jitter (9.05 against 8 ps) and
-at the bandwidth of ff_cold (2.38 against 2.3 MHz). The loop bench runs the specification's two-run
-substitute for the whole transistor loop. Its settling run has the PFD, both pumps, the loop filter and
-the bias on transistors and a behavioural ring and divider fitted to ring runs at the same corner, and
-runs 4 µs from the preset with the reference 1 ns ahead, at a 50 ps step. A charge run finds the static offset, the error
-at which the integral pump's charge per cycle is zero (−13.1, −33.5 and −11.1 ps). The step run
-puts every block on transistors, starts in lock from the settled controls with the reference 500 ps
-ahead, and is compared cycle by cycle with the sampled model; it must count 16 ring cycles in every
-divider cycle after the enable. The spur run puts every block on transistors at 200 steps a ring cycle,
-starts in lock at the offset phase from the step run's vint after one probe at that step, and reads spur
-and power over reference edges 1 to 5 after the enable, in which the
-error may move at most 5 ps a cycle. Details are in the datasheet, section "Closed loop".
+The pump and coupling rows are the project's own. The stretch rows miss at the smallest bandwidth of
+ss_hot (1.69 against 1.7 MHz) and at the supply step; the jitter estimate meets its stretch row (7.81
+against 8 ps). The PLL figure of merit, 10·log((σt/1 s)²·P/1 mW) from the jitter estimate and the
+power at tt, is −212.7 dB, an estimate; published ring PLLs reach about −225 to −235 dB. The lock
+flag rises when the loop is frequency locked, about 25.8 µs after reset release, with the phase error
+still up to a few hundred picoseconds; row lock_time counts to phase lock (datasheet, "Control logic").
 
-Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build, in the last run:
-38 minutes of wall time (signoff/nutclk.toml: benches 27.5, faults 7.4; signoff/vco.toml 2.8). The
-model, loop and ring benches run independent ngspice decks side by side, at most two at a time, each in
-its own folder with one ngspice thread, and take their results in the order of a run one after another,
-so their decks, figures and failures are those of that run. The CPU time of all benches and faults
-together was 193 minutes, from the benches' own CPU records: benches 165 (loop 82, vco 35, model 31,
-ring 14, pump 3.4, logic 0.7) and faults 27 (the model bench again at three corners 24, pump 2.8, logic
-0.7). The reset test and signoff's DRC, LVS and extraction keep no CPU record and are not counted (the
-three layout checks took 9 s of wall time). A 2-core machine therefore needs about 97 minutes, inside
-CI's 120, with little room. The run before it, on the same decks with the same figures, took 175
-minutes of CPU and 34 minutes of wall time: the CPU time of one deck varies on this machine (a
-two-point band deck took 12.3 to 30.1 s in runs by hand over one day), so the figure moves from run to
-run. Per corner the loop bench takes 26 to 29 minutes of CPU, the vco bench 10 to 13, the model bench
-8.5 to 12.5 (12.5 at tt with the jitter estimate), the ring bench 4 to 5, and the pump bench about 1.
+The loop bench runs the specification's two-run substitute for the whole transistor loop. Its settling
+run has the PFD, both pumps, the loop filter and the bias on transistors and a behavioural ring and
+divider fitted to extracted-ring runs at the same corner, and runs 4 µs from the preset with the
+reference 1 ns ahead, at a 50 ps step. A charge run finds the static offset, the error at which the
+integral pump's charge per cycle is zero (−16.7, −39.2 and −10.7 ps). The step run puts every block on
+transistors, starts with the ring 4 MHz low and the reference 400 ps ahead of the offset phase, runs 22
+reference cycles, must count 16 ring cycles in every divider cycle after the enable, and is compared
+cycle by cycle with the sampled model. The spur run puts every block on transistors at 200 steps a ring
+cycle, starts in lock at the offset phase, and reads spur and power over reference edges 1 to 5 after
+the enable. Details are in the datasheet, section "Closed loop".
+
+Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build, in the last run
+(commit 6c153a2): 51.8 minutes of wall time (signoff/nutclk.toml: benches 28.8, faults 20.5;
+signoff/vco.toml 2.2). The CPU time of the whole run, as `time` reported it, was 223.3 minutes of user
+and 2.5 of system time, over the 200 minutes that a 2-core machine needs to land inside CI's 120
+minutes. From the benches' own records: vco 33.5 (677, 576 and 755 s), model 56.7 (1284, 995 and
+1122 s), loop 63.2 (1248, 1192 and 1353 s), pump 3.7, ring 10.5; the faults rerun the model bench at
+three corners (about as long again), the pump and the logic bench. The model bench grew by the gains,
+divider delay and pulse charge at every N, the charge runs of the lock time at every N and the supply
+pushing, and its fault doubles that growth. This overrun is open (design failures, "CI over its CPU
+budget on the drawn ring"). The benches run independent ngspice decks side by side, at most two at a
+time, each in its own folder with one ngspice thread, and take their results in the order of a run one
+after another.
 
 ## Use
 

@@ -61,9 +61,10 @@ plant-cases:
 	  signoff sim signoff/nutclk.toml model --corner $$corner && $(PYTHON) benches/plant_cases.py $$corner || exit 1; \
 	done
 
-# the set of CORNER from the model bench run already in build/
+# the set of CORNER from the model bench run already in build/, or from the model folder RUNS of a
+# saved run with ORIGIN naming that run ({corner} for the corner)
 plant-cases-only:
-	$(PYTHON) benches/plant_cases.py $(CORNER)
+	$(PYTHON) benches/plant_cases.py $(if $(RUNS),--runs $(RUNS)) $(if $(ORIGIN),--origin "$(ORIGIN)") $(CORNER)
 
 reset: venv
 	mkdir -p build/reset

@@ -12,6 +12,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 RUNS = os.path.join(ROOT, "build", "signoff", "nutclk.sim.model", "spec", "model")
 CASES = os.path.join(ROOT, "tests", "cases", "logic")
 SCRIPT = "benches/plant_cases.py"
+SIM_RUN = "the model bench run 'signoff sim signoff/nutclk.toml model --corner {corner}'"
 ORIGINS = {
     "band_hz": "the bench's band table: every band at vlo, vmid and vhi, vprop at vmid",
     "kvi_hz_per_v": "the bench's gains run at the N = 16 operating point",
@@ -39,7 +40,16 @@ def view(run):
     return "extracted"
 
 
-def generate(runs, cases, corner):
+def trim_constant(run):
+    """The trim constant the run's loop model used, from its parameters.json, or None."""
+    source = os.path.join(run, "parameters.json")
+    if not os.path.exists(source):
+        return None
+    with open(source) as handle:
+        return json.load(handle).get("blocks", {}).get("trim_constant")
+
+
+def generate(runs, cases, corner, origin=SIM_RUN):
     run = os.path.join(runs, corner)
     source = os.path.join(run, "plant.json")
     if not os.path.exists(source):
@@ -50,10 +60,12 @@ def generate(runs, cases, corner):
     if params["corner"] != corner:
         raise SystemExit(f"{source} is of corner {params['corner']}, not {corner}")
     params["source"] = dict(
-        generated_by=f"{SCRIPT} from plant.json of the model bench run "
-                     f"'signoff sim signoff/nutclk.toml model --corner {corner}'",
+        generated_by=f"{SCRIPT} from plant.json of {origin.format(corner=corner)}",
         bench="model", corner=corner, view=f"vco {view(run)}; the other blocks schematic",
         **ORIGINS)
+    constant = trim_constant(run)
+    if constant is not None:
+        params["source"]["trim_constant"] = constant
     target = os.path.join(cases, f"{corner}.json")
     with open(target, "w") as handle:
         json.dump(params, handle, indent=1)
@@ -65,10 +77,12 @@ def main():
     parser = argparse.ArgumentParser(description="the logic bench's plant parameter sets from model bench runs")
     parser.add_argument("--runs", default=RUNS, help="folder of the model bench's corner folders")
     parser.add_argument("--cases", default=CASES)
+    parser.add_argument("--origin", default=SIM_RUN,
+                        help="the run that made the folder, as the sets record it; {corner} names the corner")
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
     arguments = parser.parse_args()
     for corner in arguments.corners:
-        print(generate(arguments.runs, arguments.cases, corner))
+        print(generate(arguments.runs, arguments.cases, corner, arguments.origin))
 
 
 if __name__ == "__main__":

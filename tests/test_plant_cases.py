@@ -10,7 +10,7 @@ plant_cases = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plant_cases)
 
 
-def model_run(tmp_path, corner, view="schematic", **changes):
+def model_run(tmp_path, corner, view="schematic", trim_constant=None, **changes):
     with open(os.path.join(ROOT, "tests", "cases", "logic", "tt.json")) as handle:
         params = json.load(handle)
     params.pop("source", None)
@@ -18,6 +18,8 @@ def model_run(tmp_path, corner, view="schematic", **changes):
     runs = tmp_path / "nutclk.sim.model" / "spec" / "model"
     (runs / corner).mkdir(parents=True)
     (runs / corner / "plant.json").write_text(json.dumps(params))
+    if trim_constant is not None:
+        (runs / corner / "parameters.json").write_text(json.dumps({"blocks": {"trim_constant": trim_constant}}))
     netlists = tmp_path / "nutclk.sim.model" / "netlists"
     netlists.mkdir(exist_ok=True)
     (netlists / f"vco.{view}.spice").write_text("")
@@ -34,16 +36,21 @@ def test_a_generated_set_is_the_run_with_its_record(tmp_path):
     assert written == params
     assert record["corner"] == "ss_hot" and record["bench"] == "model"
     assert "benches/plant_cases.py" in record["generated_by"]
-    assert "--corner ss_hot" in record["generated_by"]
+    assert "'signoff sim signoff/nutclk.toml model --corner ss_hot'" in record["generated_by"]
     assert record["view"].startswith("vco schematic")
+    assert "trim_constant" not in record
 
 
-def test_the_view_follows_the_netlist(tmp_path):
-    runs, _ = model_run(tmp_path, "tt", view="layout")
+def test_a_set_records_the_run_it_came_from(tmp_path):
+    runs, _ = model_run(tmp_path, "ff_cold", trim_constant=1234)
     cases = tmp_path / "cases"
     cases.mkdir()
-    record = json.loads(open(plant_cases.generate(str(runs), str(cases), "tt")).read())["source"]
-    assert record["view"].startswith("vco layout")
+    origin = "the model bench at corner {corner} of a saved run"
+    record = json.loads(open(plant_cases.generate(str(runs), str(cases), "ff_cold", origin)).read())["source"]
+    assert record["generated_by"] == "benches/plant_cases.py from plant.json of the model bench at corner ff_cold " \
+                                     "of a saved run"
+    assert "signoff sim" not in record["generated_by"]
+    assert record["trim_constant"] == 1234
 
 
 def test_a_missing_or_wrong_run_stops(tmp_path):

@@ -4,6 +4,8 @@ import os
 
 import pytest
 
+from nutclk.rtl import parameter
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 spec = importlib.util.spec_from_file_location("plant_cases", os.path.join(ROOT, "benches", "plant_cases.py"))
 plant_cases = importlib.util.module_from_spec(spec)
@@ -51,6 +53,22 @@ def test_a_set_records_the_run_it_came_from(tmp_path):
                                      "of a saved run"
     assert "signoff sim" not in record["generated_by"]
     assert record["trim_constant"] == 1234
+
+
+@pytest.mark.parametrize("corner", plant_cases.CORNERS)
+def test_the_sets_are_of_the_built_trim_constant(corner):
+    with open(os.path.join(ROOT, "tests", "cases", "logic", f"{corner}.json")) as handle:
+        record = json.load(handle)["source"]
+    assert record["corner"] == corner
+    assert record["trim_constant"] == parameter("TRIM_CONSTANT")
+
+
+def test_the_view_follows_the_netlist(tmp_path):
+    runs, _ = model_run(tmp_path, "tt", view="layout")
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    record = json.loads(open(plant_cases.generate(str(runs), str(cases), "tt")).read())["source"]
+    assert record["view"].startswith("vco layout")
 
 
 def test_a_missing_or_wrong_run_stops(tmp_path):

@@ -46,6 +46,8 @@ BAND_WAIT = 10                  # settling after each band step
 
 # fitted to the loop, shared with the model and the loop bench, so read from the package
 TRIM_CONSTANT = parameter("TRIM_CONSTANT")
+# the clamp: round(K / dcount) above CODE_MAX from the floor up to K / (CODE_MAX + 0.5)
+CLAMP_DCOUNT = (DCOUNT_FLOOR + TRIM_CONSTANT / (CODE_MAX + 0.5)) / 2
 
 
 class CaseFailure(AssertionError):
@@ -74,6 +76,52 @@ def flattened(params, factor):
     changed["band_hz"] = [[row[1] + (frequency - row[1]) * factor for frequency in row]
                           for row in changed["band_hz"]]
     return changed
+
+
+# scenarios placed on the set's own band table
+def target_hz(params, nsel):
+    return (12 + nsel) * params["f_ref_hz"]
+
+
+def nearest_band(params, nsel):
+    """The band whose vmid frequency lies nearest the target."""
+    return min(range(16), key=lambda band: abs(params["band_hz"][band][1] - target_hz(params, nsel)))
+
+
+def on_target(params, nsel, band):
+    """Every band scaled so that `band` runs exactly at the target at vmid."""
+    return scaled(params, target_hz(params, nsel) / params["band_hz"][band][1])
+
+
+def end_band(params, nsel, band):
+    """Every band scaled so that the target lies halfway from the end band's vmid frequency to its
+    outer tap: band 15 below the target at vmid and reaching it towards vlo, band 0 above it and
+    reaching it towards vhi."""
+    low, middle, high = params["band_hz"][band]
+    outer = {15: low, 0: high}[band]
+    return scaled(params, target_hz(params, nsel) / (middle + (outer - middle) / 2))
+
+
+def between_bands(params, nsel):
+    """Every band scaled so that the target lies halfway between the vmid frequencies of the two
+    bands around it, the largest miss at vmid that the band table allows."""
+    middles = [row[1] for row in params["band_hz"]]
+    target = target_hz(params, nsel)
+    below = [band for band in range(15) if middles[band] <= target < middles[band + 1]]
+    expect(below, f"{target / 1e6:.0f} MHz outside the bands' vmid frequencies")
+    return scaled(params, target / ((middles[below[0]] + middles[below[0] + 1]) / 2))
+
+
+def clamped(params, nsel):
+    """The band nearest the target, turned flat to the middle of the clamp's dcount range and the set
+    scaled so that the target lies halfway from that band's vmid frequency to its vlo frequency."""
+    band = nearest_band(params, nsel)
+    low, middle, high = params["band_hz"][band]
+    target = target_hz(params, nsel)
+    # product of the scale and the flattening that gives CLAMP_DCOUNT
+    product = CLAMP_DCOUNT * target / (TRIM_WINDOW * (low - high))
+    scale = (target - product * (low - middle) / 2) / middle
+    return flattened(scaled(params, scale), product / scale)
 
 
 class Truth:
@@ -300,12 +348,23 @@ def end_band_lock(make, nsel, band):
         harness = await start(dut, params, nsel)
         await until_locked(harness)
         detail = await check_locked(harness, Truth(params, nsel))
-        expect(harness.outputs["band"] == band, f"band {harness.outputs['band']}, end band {band} expected")
+        expect(harness.outputs["band"] == band, f"band {harness.outputs['band']}, band {band} expected")
         return detail
     return case
 
 
-# trim code at its clamp: round(K / dcount) above CODE_MAX for dcount 12 to 16
+def exact_band_lock(corner_name, nsel):
+    """The band nearest the target scaled exactly onto it at vmid, so that div_out edges fall on
+    reference edges in its counts at vmid and once locked."""
+    async def case(dut):
+        params = corner(corner_name)
+        band = nearest_band(params, nsel)
+        detail = await end_band_lock(lambda: on_target(params, nsel, band), nsel, band)(dut)
+        return f"band {band} at {params['band_hz'][band][1] / 1e6:.2f} MHz scaled onto the target: {detail}"
+    return case
+
+
+# trim code at its clamp: round(K / dcount) above CODE_MAX from the floor up to K / (CODE_MAX + 0.5)
 def clamped_lock(make, nsel):
     async def case(dut):
         params = make()
@@ -595,9 +654,9 @@ async def window_off(dut):
     return f"one short window cleared lock, relocked: {detail}"
 
 
-def pumps_dead(bias_settle_s, locks):
+def pumps_dead(make, bias_settle_s, locks):
     async def case(dut):
-        params = corner("tt")
+        params = make()
         params["bias_settle_s"] = bias_settle_s
         truth = Truth(params, 4)
         harness = await start(dut, params)
@@ -607,6 +666,9 @@ def pumps_dead(bias_settle_s, locks):
             return f"pumps alive at {bias_settle_s / US:.0f} us, lock at {elapsed / US:.1f} us: {detail}"
         enabled = await harness.run(LOCK_BUDGET, until=lambda: harness.outputs["pfd_en"])
         expect(enabled, "pfd never enabled")
+        # a ring held within a count of the target counts 64 in some windows, as a locked loop does
+        held = harness.plant.ring_hz(harness.outputs["band"], harness.plant.vint(harness.now())) - truth.target
+        expect(abs(held) * LOCK_WINDOW > truth.target, f"ring held {held / 1e6:+.1f} MHz off, within a count")
         first = len(harness.counts)
         locked = await harness.run(ACQUIRE_WINDOWS * 1.5 * US, until=lambda: harness.outputs["lock"]
                                    or not harness.outputs["pfd_en"])
@@ -616,7 +678,7 @@ def pumps_dead(bias_settle_s, locks):
         status = await harness.read(STATUS)
         expect(status & (LOST | LOCKED | BUSY) == LOST, f"STATUS {status:#04x} after {ACQUIRE_WINDOWS} windows")
         expect(harness.outputs["pfd_en"] == 0, "pfd still enabled")
-        return f"no lock with dead pumps, lost after {windows} windows"
+        return f"no lock with dead pumps, ring held {held / 1e6:+.1f} MHz off, lost after {windows} windows"
     return case
 
 
@@ -655,13 +717,12 @@ CASES += [
     ("dcount_negative", failing_calibration(lambda: flattened(corner("tt"), -1.0), 4, "gain of the wrong sign")),
     ("kcount_saturated_negative", failing_calibration(lambda: flattened(corner("ff_cold"), -3.0), 0,
                                                       "gain three times of the wrong sign")),
-    ("code_clamp_tt_n16", clamped_lock(lambda: flattened(scaled(corner("tt"), 790 / 767.68), 0.35), 4)),
+    ("code_clamp_tt_n16", clamped_lock(lambda: clamped(corner("tt"), 4), 4)),
     ("code_clamp_ss_hot_n16", clamped_lock(lambda: flattened(corner("ss_hot"), 0.66), 4)),
     ("dcount_near_ceiling", end_band_lock(lambda: flattened(corner("ff_cold"), 1.3), 0, 0)),
-    ("end_band_15_below_vmid", end_band_lock(lambda: scaled(corner("tt"), 780 / 1474), 4, 15)),
-    ("end_band_0_above_vmid", end_band_lock(lambda: scaled(corner("tt"), 820 / 495.16), 4, 0)),
-    # band 4 at vmid exactly on the target, so div_out edges fall on reference edges in every count
-    ("divider_on_reference_edges", end_band_lock(lambda: scaled(corner("tt"), 800e6 / 767.68e6), 4, 4)),
+    ("end_band_15_below_vmid", end_band_lock(lambda: end_band(corner("tt"), 4, 15), 4, 15)),
+    ("end_band_0_above_vmid", end_band_lock(lambda: end_band(corner("tt"), 4, 0), 4, 0)),
+    ("divider_on_reference_edges", exact_band_lock("tt", 4)),
     ("divider_stopped_in_search", divider_stopped_calibrating(4 * US)),
     ("divider_stopped_in_trim", divider_stopped_calibrating(15 * US)),
     ("divider_stopped_locked", divider_stopped_locked),
@@ -677,8 +738,9 @@ CASES += [
     ("counts_every_band_ff_cold_n12", band_counts("ff_cold", 0, 0)),
     ("counts_every_band_ss_hot_n16", band_counts("ss_hot", 4, 7919)),
     ("one_window_off", window_off),
-    ("pumps_late", pumps_dead(28 * US, True)),
-    ("pumps_dead", pumps_dead(1e-3, False)),
+    ("pumps_late", pumps_dead(lambda: corner("tt"), 28 * US, True)),
+    # the ring held off the target by more than a count
+    ("pumps_dead", pumps_dead(lambda: between_bands(corner("tt"), 4), 1e-3, False)),
     ("edge_search_fails", edge_search_fails),
 ]
 for state in ("calibrating", "trimming", "locked", "lost", "error"):

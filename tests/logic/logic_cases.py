@@ -48,6 +48,9 @@ BAND_WAIT = 10                  # settling after each band step
 TRIM_CONSTANT = parameter("TRIM_CONSTANT")
 # the clamp: round(K / dcount) above CODE_MAX from the floor up to K / (CODE_MAX + 0.5)
 CLAMP_DCOUNT = (DCOUNT_FLOOR + TRIM_CONSTANT / (CODE_MAX + 0.5)) / 2
+# two below the ceiling: each trim count may be one off, so the measured dcount lies within two of the
+# exact one and stays at or under the ceiling, which the sequencer must take
+NEAR_CEILING_DCOUNT = DCOUNT_CEILING - 2
 
 
 class CaseFailure(AssertionError):
@@ -112,16 +115,25 @@ def between_bands(params, nsel):
     return scaled(params, target / ((middles[below[0]] + middles[below[0] + 1]) / 2))
 
 
-def clamped(params, nsel):
+def clamped(params, nsel, tap):
     """The band nearest the target, turned flat to the middle of the clamp's dcount range and the set
-    scaled so that the target lies halfway from that band's vmid frequency to its vlo frequency."""
+    scaled so that the target lies halfway from that band's vmid frequency to its frequency at `tap`
+    (0 for vlo, 2 for vhi)."""
     band = nearest_band(params, nsel)
     low, middle, high = params["band_hz"][band]
+    outer = params["band_hz"][band][tap]
     target = target_hz(params, nsel)
     # product of the scale and the flattening that gives CLAMP_DCOUNT
     product = CLAMP_DCOUNT * target / (TRIM_WINDOW * (low - high))
-    scale = (target - product * (low - middle) / 2) / middle
+    scale = (target - product * (outer - middle) / 2) / middle
     return flattened(scaled(params, scale), product / scale)
+
+
+def steepened(params, nsel, dcount):
+    """Every band's tuning curve turned about its vmid frequency so that the band nearest the target
+    spans `dcount` from its trim count at vlo to the one at vhi."""
+    low, _, high = params["band_hz"][nearest_band(params, nsel)]
+    return flattened(params, dcount * target_hz(params, nsel) / (TRIM_WINDOW * (low - high)))
 
 
 class Truth:
@@ -361,6 +373,22 @@ def exact_band_lock(corner_name, nsel):
         band = nearest_band(params, nsel)
         detail = await end_band_lock(lambda: on_target(params, nsel, band), nsel, band)(dut)
         return f"band {band} at {params['band_hz'][band][1] / 1e6:.2f} MHz scaled onto the target: {detail}"
+    return case
+
+
+def near_ceiling_lock(corner_name, nsel):
+    """The band nearest the target steepened to NEAR_CEILING_DCOUNT: the calibration takes the dcount
+    and locks in that band."""
+    async def case(dut):
+        params = corner(corner_name)
+        band = nearest_band(params, nsel)
+        changed = steepened(params, nsel, NEAR_CEILING_DCOUNT)
+        dcount = Truth(changed, nsel).dcount(band)
+        # within 5% of the ceiling, and every measured figure at or under it
+        expect(0.95 * DCOUNT_CEILING <= dcount < DCOUNT_CEILING - 1,
+               f"dcount {dcount:.2f} not just below the ceiling, {DCOUNT_CEILING}")
+        detail = await end_band_lock(lambda: changed, nsel, band)(dut)
+        return f"dcount {dcount:.2f}, ceiling {DCOUNT_CEILING}: {detail}"
     return case
 
 
@@ -717,9 +745,11 @@ CASES += [
     ("dcount_negative", failing_calibration(lambda: flattened(corner("tt"), -1.0), 4, "gain of the wrong sign")),
     ("kcount_saturated_negative", failing_calibration(lambda: flattened(corner("ff_cold"), -3.0), 0,
                                                       "gain three times of the wrong sign")),
-    ("code_clamp_tt_n16", clamped_lock(lambda: clamped(corner("tt"), 4), 4)),
-    ("code_clamp_ss_hot_n16", clamped_lock(lambda: flattened(corner("ss_hot"), 0.66), 4)),
-    ("dcount_near_ceiling", end_band_lock(lambda: flattened(corner("ff_cold"), 1.3), 0, 0)),
+    # the target above the band's vmid frequency at tt, below it at ss_hot
+    ("code_clamp_tt_n16", clamped_lock(lambda: clamped(corner("tt"), 4, 0), 4)),
+    ("code_clamp_ss_hot_n16", clamped_lock(lambda: clamped(corner("ss_hot"), 4, 2), 4)),
+    # the steepest corner at the lowest target
+    ("dcount_near_ceiling", near_ceiling_lock("ff_cold", 0)),
     ("end_band_15_below_vmid", end_band_lock(lambda: end_band(corner("tt"), 4, 15), 4, 15)),
     ("end_band_0_above_vmid", end_band_lock(lambda: end_band(corner("tt"), 4, 0), 4, 0)),
     ("divider_on_reference_edges", exact_band_lock("tt", 4)),

@@ -5,7 +5,7 @@ HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 export TMPDIR ?= /tmp
 SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
-.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only
+.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only isf-check
 
 venv: .venv/done
 
@@ -64,6 +64,19 @@ plant-cases:
 # the set of CORNER from the model bench run already in build/
 plant-cases-only:
 	$(PYTHON) benches/plant_cases.py $(CORNER)
+
+# kick linearity of the ring's isf at tt, once outside ci: the extracted ring and kit header of a vco
+# bench run (run first where there is none; rerun it after a layout change), the operating point
+# and loop at n = 16 of a model bench run at tt
+MODEL_RUN ?= build/signoff/nutclk.sim.model/spec/model/tt
+VCO_RUN = $(CURDIR)/build/signoff/nutclk.sim.vco
+
+isf-check: layout
+	test -f $(VCO_RUN)/spec/vco/tt/header.spice || signoff sim signoff/nutclk.toml vco --corner tt
+	mkdir -p build/isf
+	SIGNOFF_HEADER=$(VCO_RUN)/spec/vco/tt/header.spice SIGNOFF_NETLIST=$(VCO_RUN)/spec/vco/tt/cells.spice \
+	SIGNOFF_DIR=$(CURDIR)/build/isf SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt SPICE_USERINIT_DIR=$(VCO_RUN)/spice \
+	$(PYTHON) benches/isf_check.py $(MODEL_RUN)
 
 reset: venv
 	mkdir -p build/reset

@@ -237,31 +237,35 @@ def _schedule(count=KICKS_PER_NODE, period=1 / F_RING):
     return np.asarray(times), nodes, stop
 
 
-def measure_isf(header, netlist, folder, vdd, band, vint, vprop):
-    """Impulse sensitivity of a ring node from charge kicks: an unkicked and a kicked transient
-    of the same deck, the kicks into p0 and n0. Returns a dict with the Fourier coefficients of
-    the timing shift per charge (s/C) against phase from the node's own rising crossing (p0 and
-    n0 fitted together, since the cell is symmetric), the measured period, the node capacitance
-    and swing, the kick charge, the linearity check and the reference run's data."""
-    times, nodes, stop = _schedule()
-    log = ngspice.run(ring_deck(header, netlist, vdd, band, vint, vprop, stop),
-                      os.path.join(folder, "reference"), "ring")
+def isf_reference(header, netlist, folder, vdd, band, vint, vprop):
+    """The unkicked run of the kick schedule: its crossings, measured period, node capacitance of p0
+    and swing of p0, and its data."""
+    times, _, stop = _schedule()
+    log = ngspice.run(ring_deck(header, netlist, vdd, band, vint, vprop, stop), folder, "ring")
     capacitance = ngspice.measures(log).get("node_capacitance")
     if capacitance is None or not capacitance > 0:
         raise ngspice.SimulationError("the node capacitance of p0 was not measured")
-    reference = ngspice.read_columns(os.path.join(folder, "reference", "ring.txt"), RING_NODES)
+    reference = ngspice.read_columns(os.path.join(folder, "ring.txt"), RING_NODES)
     edges = crossings(reference)
     period = float(np.median(np.diff(edges[0][edges[0] > times[0]])))
     settled = reference["scale"] > START_CYCLES / F_RING / 2
     swing = float(np.ptp(reference["p0"][settled]))
-    charge = KICK_SHARE * capacitance * swing
+    return {"period": period, "capacitance": capacitance, "swing": swing, "edges": edges, "reference": reference}
+
+
+def isf_kicks(header, netlist, folder, vdd, band, vint, vprop, base, share=KICK_SHARE):
+    """The kicked run of the kick schedule against isf_reference's run `base`, each kick `share` of
+    the node charge (capacitance times swing of p0) and the last one half of it. Returns what
+    measure_isf does, with the timing shift of each kick, without judging the half kick."""
+    times, nodes, stop = _schedule()
+    charge = share * base["capacitance"] * base["swing"]
     charges = np.full(len(times), charge)
     charges[-1] = charge / 2
-
     kicks = list(zip(times, nodes, charges))
-    ngspice.run(ring_deck(header, netlist, vdd, band, vint, vprop, stop, kicks), os.path.join(folder, "kicked"), "ring")
-    kicked = crossings(ngspice.read_columns(os.path.join(folder, "kicked", "ring.txt"), RING_NODES))
-    shifts = kick_shifts(edges, kicked, times, period)
+    ngspice.run(ring_deck(header, netlist, vdd, band, vint, vprop, stop, kicks), folder, "ring")
+    kicked = crossings(ngspice.read_columns(os.path.join(folder, "ring.txt"), RING_NODES))
+    period = base["period"]
+    shifts = kick_shifts(base["edges"], kicked, times, period)
     phases = kick_phases(kicked[0], kicked[1], times, nodes, period)
     sensitivity = shifts / charges
 
@@ -277,13 +281,54 @@ def measure_isf(header, netlist, folder, vdd, band, vint, vprop):
                                       - isf_value(fit_isf(phases[n_only], sensitivity[n_only], 3), grid)) ** 2)))
     expected = float(isf_value(coefficients, phases[-1:])[0])
     linearity = abs(sensitivity[-1] - expected) / rms
-    if linearity > LINEARITY_TOLERANCE:
-        raise ngspice.SimulationError(f"the half kick gives {sensitivity[-1]:.4g} s/C against {expected:.4g} "
+    return {"coefficients": coefficients, "period": period, "capacitance": base["capacitance"],
+            "swing": base["swing"], "share": share, "charge": charge, "charges": charges, "shifts": shifts,
+            "phases": phases, "sensitivity": sensitivity, "nodes": nodes, "residual": residual / rms,
+            "symmetry": symmetry / rms, "linearity": linearity, "half_kick": (float(sensitivity[-1]), expected),
+            "rms": rms, "edges": base["edges"], "reference": base["reference"]}
+
+
+def measure_isf(header, netlist, folder, vdd, band, vint, vprop):
+    """Impulse sensitivity of a ring node from charge kicks: an unkicked and a kicked transient
+    of the same deck, the kicks into p0 and n0. Returns a dict with the Fourier coefficients of
+    the timing shift per charge (s/C) against phase from the node's own rising crossing (p0 and
+    n0 fitted together, since the cell is symmetric), the measured period, the node capacitance
+    and swing, the kick charge, the linearity check and the reference run's data."""
+    base = isf_reference(header, netlist, os.path.join(folder, "reference"), vdd, band, vint, vprop)
+    isf = isf_kicks(header, netlist, os.path.join(folder, "kicked"), vdd, band, vint, vprop, base)
+    if isf["linearity"] > LINEARITY_TOLERANCE:
+        half, expected = isf["half_kick"]
+        raise ngspice.SimulationError(f"the half kick gives {half:.4g} s/C against {expected:.4g} "
                                       f"from the full kicks: the kicks are not in the linear regime")
-    return {"coefficients": coefficients, "period": period, "capacitance": capacitance, "swing": swing,
-            "charge": charge, "phases": phases, "sensitivity": sensitivity, "nodes": nodes,
-            "residual": residual / rms, "symmetry": symmetry / rms, "linearity": linearity,
-            "rms": rms, "edges": edges, "reference": reference}
+    return isf
+
+
+def kick_departure(base_phases, base_sensitivity, phases, sensitivity, coefficients):
+    """How far kicks of another size depart from the same kicks of the size used, kick by kick: each
+    kick's sensitivity less the base kick's, the base moved to the other kick's phase along the base
+    ISF `coefficients` (fit_isf), over the base ISF's rms; and the gain, the least-squares scale from
+    the moved base sensitivities to the other ones. Returns (departures, gain)."""
+    arrays = [np.asarray(x, float) for x in (base_phases, base_sensitivity, phases, sensitivity)]
+    coefficients = np.asarray(coefficients, float)
+    if arrays[0].ndim != 1 or arrays[0].size < 2 or any(x.shape != arrays[0].shape for x in arrays):
+        raise ValueError(f"kicks of shapes {[x.shape for x in arrays]}")
+    if coefficients.ndim != 1 or coefficients.size < 3 or coefficients.size % 2 == 0:
+        raise ValueError(f"{coefficients.size} Fourier coefficients")
+    if not all(np.all(np.isfinite(x)) for x in arrays + [coefficients]):
+        raise ValueError("values that are not finite")
+    base_phases, base_sensitivity, phases, sensitivity = arrays
+    if np.any(base_phases < 0) or np.any(base_phases >= 1) or np.any(phases < 0) or np.any(phases >= 1):
+        raise ValueError("phases outside one cycle")
+    apart = (phases - base_phases + 0.5) % 1 - 0.5
+    if np.any(np.abs(apart) > 0.05):
+        raise ValueError(f"kicks {np.abs(apart).max():.3f} cycles apart: not the same kicks")
+    grid = np.linspace(0, 1, 256, endpoint=False)
+    rms = float(np.sqrt(np.mean(isf_value(coefficients, grid) ** 2)))
+    if not rms > 0:
+        raise ValueError("an ISF of zero rms")
+    moved = base_sensitivity + isf_value(coefficients, phases) - isf_value(coefficients, base_phases)
+    gain = float(moved @ sensitivity / (moved @ moved))
+    return (sensitivity - moved) / rms, gain
 
 
 def ring_cells(netlist, instance="xvco"):
@@ -471,35 +516,39 @@ def phase_noise_dbc(timing_psd, carrier=F_RING):
     return 10 * np.log10((2 * np.pi * carrier) ** 2 * np.asarray(timing_psd, float) / 2)
 
 
-def ring_noise(header, netlist, folder, vdd, band, vint, vprop):
-    """Free-running ring timing noise from the ISF by charge kicks and .noise at points of the
-    cycle. The kicks go into p0 and n0 only: the other six nodes are given the same ISF against
-    their own crossings, since the four cells and their loads are alike. Returns a dict: f, timing
-    (s^2/Hz), white and flicker rate parts, flicker corner, phase noise at 1 MHz (dBc/Hz at
-    800 MHz) and the ISF measurement."""
-    isf = measure_isf(header, netlist, os.path.join(folder, "isf"), vdd, band, vint, vprop)
+def cycle_points(isf, count=INSTANTS):
+    """Instants over the last whole cycle of the ISF's reference run and the ring node voltages
+    at each, as (instants, points)."""
     period, edges, reference = isf["period"], isf["edges"], isf["reference"]
-    instants = cycle_instants(edges, reference["scale"][-1], period)
+    instants = cycle_instants(edges, reference["scale"][-1], period, count)
     points = [{node: float(np.interp(time, reference["scale"], reference[node])) for node in RING_NODES}
               for time in instants]
+    return instants, points
+
+
+def isf_weights(coefficients, edges, instants, period):
+    """ISF of every ring node at each instant, from its own phase, as a list of dicts."""
     weights = []
     for time in instants:
         phases = node_phases(edges, time, period)
-        weights.append({node: float(isf_value(isf["coefficients"], [phases[node]])[0]) for node in RING_NODES})
-    cells, devices = ring_cells(netlist)
+        weights.append({node: float(isf_value(coefficients, [phases[node]])[0]) for node in RING_NODES})
+    return weights
 
-    run = os.path.join(folder, "points")
+
+def point_noise(header, netlist, run, vdd, band, vint, vprop, points, weights):
+    """ring_noise_deck in folder run: the noise frequencies, each point's device noise by case (as
+    combine_ring takes them) and the tail bias transfers."""
     os.makedirs(run, exist_ok=True)
     for name in os.listdir(run):
         if name.endswith(".raw"):
             os.remove(os.path.join(run, name))
     log = ngspice.run(ring_noise_deck(header, netlist, vdd, band, vint, vprop, points, weights), run, "noise")
     found = ngspice.measures(log)
-    transfers = [found.get(f"bias_transfer_{index}") for index in range(len(instants))]
+    transfers = [found.get(f"bias_transfer_{index}") for index in range(len(points))]
     if any(value is None for value in transfers):
         raise ngspice.SimulationError("a tail bias transfer was not measured")
     runs, f = [], None
-    for index in range(len(instants)):
+    for index in range(len(points)):
         run_devices = {}
         for case in ("p", "n", "both", "isf"):
             vectors = read_raw(os.path.join(run, f"point{index}_{case}.raw"))
@@ -509,7 +558,21 @@ def ring_noise(header, netlist, folder, vdd, band, vint, vprop):
     for name in os.listdir(run):
         if name.endswith(".raw"):
             os.remove(os.path.join(run, name))
+    return f, runs, transfers
 
+
+def ring_noise(header, netlist, folder, vdd, band, vint, vprop):
+    """Free-running ring timing noise from the ISF by charge kicks and .noise at points of the
+    cycle. The kicks go into p0 and n0 only: the other six nodes are given the same ISF against
+    their own crossings, since the four cells and their loads are alike. Returns a dict: f, timing
+    (s^2/Hz), white and flicker rate parts, flicker corner, phase noise at 1 MHz (dBc/Hz at
+    800 MHz) and the ISF measurement."""
+    isf = measure_isf(header, netlist, os.path.join(folder, "isf"), vdd, band, vint, vprop)
+    instants, points = cycle_points(isf)
+    weights = isf_weights(isf["coefficients"], isf["edges"], instants, isf["period"])
+    cells, devices = ring_cells(netlist)
+    f, runs, transfers = point_noise(header, netlist, os.path.join(folder, "points"), vdd, band, vint, vprop,
+                                     points, weights)
     white, flicker, check, parts = combine_ring(cells, devices, weights, runs, transfers)
     if not 0.9 < check < 1.1:
         raise ngspice.SimulationError(f"the cell-device noise rebuilt from unit weights is {check:.3f} of the "

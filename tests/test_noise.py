@@ -373,3 +373,38 @@ def test_kick_schedule_leaves_a_settled_window_after_every_kick():
     assert phases[-1] == pytest.approx(phases[0], abs=1e-9)
     spread = np.sort(np.concatenate((phases[0:-1:2], phases[1:-1:2] - 0.5)) % 1)
     assert np.max(np.diff(spread)) <= 1 / (2 * noise.KICKS_PER_NODE) + 1e-9
+
+
+def test_kick_departure_against_the_same_kicks_moved_in_phase():
+    coefficients = np.array([-100.0, -1400.0, 1000.0, 90.0, -240.0, -280.0, 310.0, 0, 0, 0, 0])
+    base_phases = (0.1 + np.arange(21) * 0.618) % 1
+    scatter = 40.0 * np.cos(7.3 * np.arange(21))
+    base = noise.isf_value(coefficients, base_phases) + scatter
+    phases = (base_phases + 0.004) % 1
+    larger = 1.05 * noise.isf_value(coefficients, phases) + scatter
+    grid = np.linspace(0, 1, 1000, endpoint=False)
+    rms = np.sqrt(np.mean(noise.isf_value(coefficients, grid) ** 2))
+    departures, _ = noise.kick_departure(base_phases, base, phases, larger, coefficients)
+    assert np.allclose(departures, 0.05 * noise.isf_value(coefficients, phases) / rms, atol=1e-9)
+    _, gain = noise.kick_departure(base_phases, base - scatter, phases, larger - scatter, coefficients)
+    assert gain == pytest.approx(1.05, rel=1e-9)
+    same, gain = noise.kick_departure(base_phases, base, base_phases, base, coefficients)
+    assert np.allclose(same, 0.0) and gain == pytest.approx(1.0)
+
+
+def test_kick_departure_rejects_garbled_kicks():
+    coefficients = np.array([0.0, 1000.0, 0.0])
+    phases = np.linspace(0, 1, 20, endpoint=False)
+    values = noise.isf_value(coefficients, phases)
+    with pytest.raises(ValueError):
+        noise.kick_departure(phases, values, phases[:-1], values[:-1], coefficients)
+    with pytest.raises(ValueError):
+        noise.kick_departure(phases, values, (phases + 0.3) % 1, values, coefficients)
+    with pytest.raises(ValueError):
+        noise.kick_departure(phases, values, phases, np.where(phases > 0.5, np.nan, values), coefficients)
+    with pytest.raises(ValueError):
+        noise.kick_departure(phases, values, phases + 1.0, values, coefficients)
+    with pytest.raises(ValueError):
+        noise.kick_departure(phases, values, phases, values, np.zeros(3))
+    with pytest.raises(ValueError):
+        noise.kick_departure(phases, values, phases, values, coefficients[:2])

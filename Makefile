@@ -5,7 +5,7 @@ HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 export TMPDIR ?= /tmp
 SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
-.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only
+.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only flow
 
 venv: .venv/done
 
@@ -65,6 +65,10 @@ plant-cases:
 # saved run with ORIGIN naming that run ({corner} for the corner)
 plant-cases-only:
 	$(PYTHON) benches/plant_cases.py $(if $(RUNS),--runs $(RUNS)) $(if $(ORIGIN),--origin "$(ORIGIN)") $(CORNER)
+
+# the stock OpenROAD flow on the logic and its timing at the slow and fast corners, in build/flow
+flow:
+	python3 flow/run.py
 
 reset: venv
 	mkdir -p build/reset

@@ -682,3 +682,15 @@ CI over its CPU budget on the drawn ring
    fault model_prop_bias_width reruns it at every corner. Not mended yet: the charge runs and the
    co-simulation for the codes repeat work that the lock runs and the loop bench already do, and are the
    first places to cut.
+
+Logic flow
+----------
+
+Lock status bit timed as a synchronous crossing
+   The first run of the stock flow on nutclk_ctrl (flow bench) closed with -8.78 ns of setup slack at
+   the slow corner, from the watchdog flag counter.ref_missing (div_out) to reg_rdata[0] (ref_clk
+   output): lock is lock_request gated by ref_missing without a synchroniser, and the host reads it in
+   STATUS. The constraints named that crossing for pfd_en and lock but not for the read data, so it
+   was timed on the nearest edges of 5.5 and 20 ns. The crossing now has the same one-period bound
+   (set_max_delay -ignore_clock_latency, no hold) to reg_rdata[0]; the flow bench then met setup and
+   hold at both corners.

@@ -16,7 +16,9 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW = os.path.join(ROOT, "flow")
 LIB_DIR = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
-CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+# liberty and interconnect: the sign-off's max and min RC lie about 11% from nominal, and the
+# flow's extraction rules have the nominal one only
+CORNERS = {"slow": ("sky130_fd_sc_hd__ss_100C_1v60.lib", 1.11), "fast": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", 0.89)}
 POWER_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 DESIGN = "sky130hd/nutclk_ctrl/base"
 
@@ -43,9 +45,20 @@ def run(command, log, env):
         return handle.read()
 
 
-def sta(results, reports, lib, env, power=False):
+def spef(results, reports, factor, env):
+    path = reports + ".spef"
+    env = dict(env, FLOW_ODB=os.path.join(results, "6_final.odb"), FLOW_SPEF=path, FLOW_RC_FACTOR=str(factor),
+               FLOW_RCX_RULES=os.path.join(os.environ["FLOW_HOME"], "platforms", "sky130hd", "rcx_patterns.rules"))
+    text = run(["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit", os.path.join(FLOW, "rc.tcl")],
+               reports + ".rc.log", env)
+    if re.search(r"^\[ERROR", text, re.M) or not os.path.exists(path):
+        fail(f"extraction failed, log in {reports}.rc.log", reports + ".rc.log")
+    return path
+
+
+def sta(results, reports, lib, spef_path, env, power=False):
     env = dict(env, FLOW_LIB=os.path.join(LIB_DIR, lib), FLOW_NETLIST=os.path.join(results, "6_final.v"),
-               FLOW_SPEF=os.path.join(results, "6_final.spef"), FLOW_SDC=os.path.join(FLOW, "nutclk_ctrl.sdc"),
+               FLOW_SPEF=spef_path, FLOW_SDC=os.path.join(FLOW, "nutclk_ctrl.sdc"),
                FLOW_REPORTS=reports)
     if power:
         env["FLOW_POWER"] = "1"
@@ -94,11 +107,11 @@ def main():
     with open(os.path.join(logs, "6_report.json")) as handle:
         final = json.load(handle)
 
-    # each corner alone, parasitics of the flow's extraction (6_final.spef)
+    # each corner alone
     setup, hold = {}, {}
-    for corner, lib in CORNERS.items():
+    for corner, (lib, factor) in CORNERS.items():
         reports = os.path.join(folder, f"sta_{corner}")
-        text = sta(results, reports, lib, env)
+        text = sta(results, reports, lib, spef(results, reports, factor, env), env)
         setup[corner] = slack_ns(text, "setup_slack", reports + ".log")
         hold[corner] = slack_ns(text, "hold_slack", reports + ".log")
         for kind in ("max", "min"):
@@ -108,7 +121,7 @@ def main():
 
     # power at tt: ref_clk 50 MHz, div_out 66.7 MHz (800 MHz / 12), inputs toggling 0.1 a clock
     reports = os.path.join(folder, "sta_power_tt")
-    text = sta(results, reports, POWER_LIB, env, power=True)
+    text = sta(results, reports, POWER_LIB, os.path.join(results, "6_final.spef"), env, power=True)
     total = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
     groups = {name: re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.M) for name in ("Sequential", "Combinational", "Clock")}
     if total:

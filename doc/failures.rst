@@ -687,7 +687,7 @@ Logic flow
 ----------
 
 Lock status bit timed as a synchronous crossing
-   The first run of the stock flow on nutclk_ctrl (flow bench) closed with -8.78 ns of setup slack at
+   The first run of the stock flow on nutclk_ctrl closed with -8.78 ns of setup slack (its final report) at
    the slow corner, from the watchdog flag counter.ref_missing (div_out) to reg_rdata[0] (ref_clk
    output): lock is lock_request gated by ref_missing without a synchroniser, and the host reads it in
    STATUS. The constraints named that crossing for pfd_en and lock but not for the read data, so it

@@ -5,7 +5,7 @@ HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 export TMPDIR ?= /tmp
 SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
-.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only isf-check
+.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only isf-check flow
 
 venv: .venv/done
 
@@ -78,6 +78,10 @@ isf-check: layout
 	SIGNOFF_HEADER=$(VCO_RUN)/spec/vco/tt/header.spice SIGNOFF_NETLIST=$(VCO_RUN)/spec/vco/tt/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/isf SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt SPICE_USERINIT_DIR=$(VCO_RUN)/spice \
 	$(PYTHON) benches/isf_check.py $(MODEL_RUN)
+
+# the stock OpenROAD flow on the logic and its timing at the slow and fast corners, in build/flow
+flow:
+	python3 flow/run.py
 
 reset: venv
 	mkdir -p build/reset

@@ -337,20 +337,25 @@ cw_out div_out 0 2f
 {transient(saves, 1 / F_TARGET / STEPS_PER_CYCLE, stop)}"""
 
 
-def charge_run(header, netlist, folder, vdd, code, vint):
-    """Static phase offset: the phase error at the pfd pins at which the integral pump's net
-    charge per reference cycle is zero, with vint held at its locked value. Returns the offset,
-    and the errors and charges of the measured cycles."""
-    run = os.path.join(folder, "charge")
-
-    # the flop's delay, so that the errors at the pins span the grid
+def flop_delay(header, netlist, folder, vdd, code, vint):
+    """The charge deck's phase error at the pfd pins with no error applied: the flop's delay."""
     ngspice.run(charge_deck(header, netlist, vdd, code, vint, REF_PERIOD, [0.0] * CHARGE_WARMUP,
-                            (CHARGE_WARMUP + 1) * REF_PERIOD), run, "probe")
-    data = ngspice.read_columns(os.path.join(run, "loop.txt"), ["ref_clk", "div_out", "hold"])
+                            (CHARGE_WARMUP + 1) * REF_PERIOD), folder, "probe")
+    data = ngspice.read_columns(os.path.join(folder, "loop.txt"), ["ref_clk", "div_out", "hold"])
     reference, divided, _ = edges(data, vdd)
-    delay = measure.phase_errors(reference, divided)[1][-1]
+    return measure.phase_errors(reference, divided)[1][-1]
 
-    applied = [-delay] * CHARGE_WARMUP + [error - delay for error in CHARGE_ERRORS]
+
+def charge_run(header, netlist, folder, vdd, code, vint, grid=CHARGE_ERRORS, delay=None):
+    """Static phase offset: the phase error at the pfd pins at which the integral pump's net
+    charge per reference cycle is zero, with vint held at its locked value, over the errors of
+    `grid`. The flop's delay is probed first unless given. Returns the offset, and the errors and
+    charges of the measured cycles."""
+    run = os.path.join(folder, "charge")
+    if delay is None:
+        delay = flop_delay(header, netlist, run, vdd, code, vint)
+
+    applied = [-delay] * CHARGE_WARMUP + [error - delay for error in grid]
     stop = (len(applied) + 1) * REF_PERIOD
     ngspice.run(charge_deck(header, netlist, vdd, code, vint, REF_PERIOD, applied, stop), run, "charge")
     data = ngspice.read_columns(os.path.join(run, "loop.txt"), ["ref_clk", "div_out", "hold"])

@@ -20,8 +20,12 @@ from nutclk.bench import environment, window  # noqa: E402
 
 F_REF = 50e6
 DIVIDERS = range(12, 17)
+PARITY_DIVIDERS = {0: 16, 1: 15}
 GAIN_DELTA = 0.05
-TABLE_CYCLES = (3, 9, 6)
+# start-up, counted and least cycles a ring point: the band table's, and the gains' (differences of
+# neighbouring points, whose common settling error cancels)
+TABLE_CYCLES = (3, 6, 4)
+GAIN_CYCLES = (3, 9, 6)
 FORCE_START = 20e-9
 RAMP = 1e-6
 SETTLE_RUN = 120e-6
@@ -32,6 +36,10 @@ DIVIDER_CLOCK = 1.25e-9
 JITTER_N = 16
 SUPPLY_STEP = 0.01
 SUPPLY_CYCLES = 200
+# the lock time's charge runs: static offsets of -9.4 to -38.7 ps at N = 12 to 16 over the three corners
+# (model bench, extracted ring, run of 6c153a2 on the loop bench's grid of -120 to 120 ps); the part of
+# that grid about them, so that the cycles that bracket an offset follow the same cycles as there
+CHARGE_GRID = [e * 1e-12 for e in (-90, -60, -30, 0, 30)]
 TRIM_WINDOW = rtl.parameter("TRIM_WINDOW")
 TRIM_CONSTANT = rtl.parameter("TRIM_CONSTANT")
 
@@ -93,7 +101,7 @@ def ring_cycles(settle, count, least, steps=None):
 def tuning(header, netlist, folder, vdd, steps=None, runs=None):
     """Frequency of every band at vlo, vmid and vhi with vprop at vmid, 16 rows of 3, Hz, from two
     decks, the even bands and the odd ones, side by side in `runs` (ngspice.side_by_side) or one
-    after the other. The table takes 3 start-up and 9 counted cycles a point, against 5 and 13 in
+    after the other. The table takes 3 start-up and 6 counted cycles a point, against 5 and 9 in
     the vco bench, to hold the bench's run time; the frequency then reads up to about 0.1% low in
     the high bands, where the ring is still settling."""
     points, levels = vco_bench.tuning_points(vdd)
@@ -136,7 +144,7 @@ def gains(header, netlist, folder, vdd, operating, steps=None):
             points.append((name, band, integral, proportional))
             hints[name] = 1 / target
     found = []
-    with ring_cycles(vco_bench.SETTLE_CYCLES, vco_bench.COUNT_CYCLES, vco_bench.LEAST_CYCLES, steps=steps):
+    with ring_cycles(*GAIN_CYCLES, steps=steps):
         ngspice.run(vco_bench.deck(header, netlist, vdd, points, hints), folder, "gains")
         for index, _ in enumerate(operating):
             values = [vco_bench.record(folder, f"gain_{index}_{side}", vdd)["frequency"] for side in range(4)]
@@ -450,15 +458,13 @@ def lock_time(params, folder, loops, pump_found, header, netlist, vdd):
     model's static offset to the one that the loop bench's charge run (pfd, pumps, filter and bias on
     transistors) finds at that code and lock voltage. The loop is phase locked from the edge after
     which that error stays within 50 ps."""
-    try:
-        from nutclk import cosim
-    except ImportError as missing:
-        print(f"# lock_us not measured: {missing}", file=sys.stderr)
+    cosim = cosim_module("lock_us not measured")
+    if cosim is None:
         return None
     from nutclk import acquire
     period, cycles = 1 / F_REF, 1000
     levels = window(vdd)
-    worst = None
+    worst, delay = None, None
     for n in DIVIDERS:
         try:
             result = cosim.lock_run(params, n - 12, os.path.join(folder, f"lock_n{n}"))
@@ -477,7 +483,10 @@ def lock_time(params, folder, loops, pump_found, header, netlist, vdd):
                     for key, value in pump_currents(pump_found, nearest, vint, levels[1]).items()}
         scale = "measured at the code" if nearest == code else f"scaled from code {nearest}"
         p = model.LoopParameters.from_dict(dict(loops[n].to_dict(), **currents))
-        offset, _, _ = loop_bench.charge_run(header, netlist, os.path.join(folder, f"charge_n{n}"), vdd, code, vint)
+        if delay is None:
+            delay = loop_bench.flop_delay(header, netlist, os.path.join(folder, "probe"), vdd, code, vint)
+        offset, _, _ = loop_bench.charge_run(header, netlist, os.path.join(folder, f"charge_n{n}"), vdd, code, vint,
+                                             CHARGE_GRID, delay)
         # first sample at the reference edge half a period after the enable
         first = -period * (start["lead_cycles"] + start["divider_error_hz"] * period / 2)
         try:
@@ -505,6 +514,16 @@ def lock_time(params, folder, loops, pump_found, header, netlist, vdd):
               file=sys.stderr)
         worst = lock if worst is None else max(worst, lock)
     return worst
+
+
+def cosim_module(lost):
+    """nutclk.cosim, or None with the note `lost` where the logic's co-simulation is not built."""
+    try:
+        from nutclk import cosim
+    except ImportError as missing:
+        print(f"# {lost}: {missing}", file=sys.stderr)
+        return None
+    return cosim
 
 
 def noise_module():
@@ -583,10 +602,8 @@ def main():
 def cosim_codes(params, folder):
     """Band and trim code that the logic sets at each N in its co-simulation at this corner, as
     {n: (band, code)}, or None where the co-simulation is not built or does not calibrate."""
-    try:
-        from nutclk import cosim
-    except ImportError as missing:
-        print(f"# no trim codes from the co-simulation: {missing}", file=sys.stderr)
+    cosim = cosim_module("no trim codes from the co-simulation")
+    if cosim is None:
         return None
     found = {}
     for n in DIVIDERS:
@@ -623,6 +640,31 @@ def supply_step(parameters, pushing):
     return float(np.max(np.abs(errors)))
 
 
+def pulse_charges(operating, measured, pump_found, vdd):
+    """Pulse charge of the proportional pump, up and dn, at each n's code: where not measured, its DC
+    current at the code times the ratio of pulse charge to DC current, linear in the code between the
+    measured codes. Against pulse runs at every n the ratio so taken was within 0.16% (model bench,
+    extracted ring, tt, ss_hot and ff_cold, run of 6c153a2)."""
+    middle = window(vdd)[1]
+    ratios = {}
+    for n, pulses in measured.items():
+        _, vint, code = operating[n]
+        direct = pump_currents(pump_found, code, vint, middle)
+        ratios[code] = (pulses[0] / direct["i_prop_up"], pulses[1] / direct["i_prop_dn"])
+    known = sorted(ratios)
+    found = {}
+    for n, (_, vint, code) in operating.items():
+        if n in measured:
+            found[n] = measured[n]
+            continue
+        direct = pump_currents(pump_found, code, vint, middle)
+        found[n] = tuple(float(np.interp(code, known, [ratios[k][side] for k in known])) * direct[name]
+                         for side, name in enumerate(("i_prop_up", "i_prop_dn")))
+    print("# pulse charge measured at N = " + ", ".join(str(n) for n in sorted(measured)) + "; at the others "
+          "the DC current times the ratio interpolated in the code", file=sys.stderr)
+    return found
+
+
 def loop_row(n, band, vint, dcount, code, gains_n, pump_found, passive, width, delay, vdd, pulses=None):
     """The model at one N from its blocks; returns its parameters and its row of model.csv. The
     proportional pump's currents are its charge per second of pfd pulse (`pulses`, up and dn, from
@@ -649,7 +691,8 @@ def model_bench(runs):
     """The model bench, its decks in `runs` (ngspice.side_by_side): the band table's two decks; then the
     dividers, the ring's noise runs (at tt), the supply pushing, the gains at every N, pumps, pfd, filter
     and pump settling; a first model at the trim law's codes gives the plant of the logic's
-    co-simulation, which sets each N's band and code; the proportional pump's pulse charge at those;
+    co-simulation, which sets each N's band and code; the proportional pump's pulse charge at the lowest
+    and highest of those codes;
     then the lock runs and the other noise runs. Results are taken in the order of a run one after another."""
     header, netlist, folder, vdd, corner = environment("model")
     began = time.time()
@@ -659,13 +702,18 @@ def model_bench(runs):
 
     # ring
     table = tuning(header, netlist, os.path.join(blocks, "tuning"), vdd, runs=runs)
-    delay_tasks = {n: runs.submit(divider_delay, header, netlist, os.path.join(blocks, f"divider_n{n}"), vdd, n)
-                   for n in DIVIDERS}
+    # the divider's delay moves with the parity of n alone: within 0.12 ps among even n and among odd n
+    # at tt, ss_hot and ff_cold, 2.2 to 4.0 ps between them (model bench, extracted ring, run of 6c153a2,
+    # every n measured)
+    measured_delays = {n: runs.submit(divider_delay, header, netlist, os.path.join(blocks, f"divider_n{n}"), vdd, n)
+                       for n in PARITY_DIVIDERS.values()}
+    delay_tasks = {n: measured_delays[PARITY_DIVIDERS[n % 2]] for n in DIVIDERS}
     points = operating_points(table, vdd)
     band, vint, _ = points[16]
     trims = {n: model.trim_code(table[points[n][0]], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW) for n in DIVIDERS}
-    # the co-simulation's codes lie near the trim law's, so the pump deck takes their neighbours too
-    codes = sorted({min(63, max(1, code + k)) for _, code in trims.values() for k in (-1, 0, 1)})
+    # the co-simulation's codes: 14 of 15 at the trim law's over the three corners (run of 6c153a2);
+    # a code it sets beyond these takes a second pump deck
+    codes = sorted({code for _, code in trims.values()})
 
     # the ring's noise runs for the jitter estimate, the longest, then the supply pushing, the gains
     # at every n and the codes' pumps, pfd, filter and pump settling; the tuning deck has ended, so
@@ -733,13 +781,15 @@ def model_bench(runs):
         more_pumps = runs.submit(pumps, header, netlist, os.path.join(blocks, "pumps_more"), vdd, missing)
     # the overlap and the filter do not move with the code or vint: at codes 20 to 27 and vint 0.38 to
     # 0.56 V they read 588.1 to 588.3 ps, 11.06 pF, 1.345 pF and 12.0 kohm (model bench, tt, schematic),
-    # so they are taken at n = 16's code; the pulse charge is measured at each n's code
+    # so they are taken at n = 16's code; the pulse charge is measured at the lowest and the highest code
+    ends = sorted({min(DIVIDERS, key=lambda n: operating[n][2]), max(DIVIDERS, key=lambda n: operating[n][2])})
     pulsed = {n: runs.submit(loop_bench.pulse_currents, header, netlist, os.path.join(blocks, f"pulse_n{n}"), vdd,
-                             operating[n][2], operating[n][1]) for n in DIVIDERS}
+                             operating[n][2], operating[n][1]) for n in ends}
     if moved:
         found_gains.update(zip(moved, moved_gains.result()))
     if missing:
         pump_found.update(more_pumps.result())
+    pulses = pulse_charges(operating, {n: task.result() for n, task in pulsed.items()}, pump_found, vdd)
 
     # model at each n
     rows, loops = [], {}
@@ -747,7 +797,7 @@ def model_bench(runs):
         band_n, vint_n, code_n = operating[n]
         dcount = model.trim_code(table[band_n], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW)[0]
         loops[n], row = loop_row(n, band_n, vint_n, dcount, code_n, found_gains[n], pump_found, passive, width,
-                                 delays[n], vdd, pulsed[n].result())
+                                 delays[n], vdd, pulses[n])
         rows.append(row)
     for row in rows:
         print("# " + ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"

@@ -139,7 +139,13 @@ loop filter's force input.
 
 Writes to BAND and PTRIM take effect at the next restart. The counts below are localparams of package
 nutclk_pkg. The total is that of the logic bench's lock case at tt, N = 16 (plant parameter set of the
-typical corner, RTL in Icarus, 25.82 µs); the close is the rest of that total after the other steps.
+typical corner, RTL in Icarus, 25.78 µs); the close is the rest of that total after the other steps.
+The logic bench's plant parameter sets (tt, ss_hot, ff_cold) are the model bench's plant.json from the
+clean-clone run of .ci/run on commit 6c153a2 (trim constant 1220, the ring from its extracted layout,
+the other blocks from their schematics); each set records that run (benches/plant_cases.py). The lock
+detector counts frequency only: with the pumps dead, a ring held within one count (12.5 MHz at
+800 MHz) of the target can set the flag until a window slips (a probe of the logic bench at tt: flag
+up 9.71 µs after the PFD enable, lost 1.4 µs later).
 
 .. list-table:: Calibration sequence (reference cycles of 20 ns)
    :header-rows: 1
@@ -183,6 +189,48 @@ The lock flag (STATUS bit 0) means that two successive windows of 64 reference c
 bench at tt (extracted ring, K = 1060, run by hand) the flag rose 25.78 to 25.90 µs after reset release
 with the phase error at the PFD between −265 and +243 ps over N = 12 to 16, and the error stayed within
 50 ps from 24.94 to 27.50 µs. Row lock_time counts to the later of the two.
+
+Logic flow
+----------
+
+The control logic nutclk_ctrl goes through the stock OpenROAD flow on sky130hd from the RTL by one
+script (flow/run.py, the flow bench, make flow), repaired at the slow and the fast corner, and is then
+timed on the routed netlist by OpenSTA at each corner loaded alone, with 5% early and late derates
+on cells and nets. The flow's extraction rules have a nominal corner only: the script scales its
+extraction by 1.11 at the slow corner and 0.89 at the fast one, a choice that follows sign-off's
+RC corners, not a separate extraction. The kit has no slow Liberty at 125 °C; the slow corner is
+100 °C at 1.60 V. The flow's make lvs fails as installed and is left out. Clocks: ref_clk at 20 ns;
+div_out at 5.5 ns, twelve periods of 2.18 GHz, above the top band's highest frequency at ff_cold
+(1841 MHz on the extracted ring, about 2.1 GHz on the schematic). The crossings are bounded at the
+synchronisers' first stages (gate, gray and watch into div_out; done and missing into ref_clk) by
+set_max_delay with no hold check; the count bus, held while it is read, and the watchdog flag into
+pfd_en, lock and the status bit by one reference period. Figures from the flow bench (signoff sim,
+routed layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die, core (µm²)
+     - 175.0 × 175.0 µm (30,628), core 29,090
+   * - cells
+     - 1,347 standard cells (214 registers) and 384 taps, 47.9% of the core
+   * - setup slack, slow (ss, 100 °C, 1.60 V, RC × 1.11) / fast (ff, −40 °C, 1.95 V, RC × 0.89) (ns)
+     - 0.364 / 2.993
+   * - hold slack, slow / fast (ns)
+     - 0.290 / 0.095
+   * - detailed-route violations
+     - 0
+   * - power at tt, ref_clk 50 MHz, div_out 66.7 MHz, inputs toggling 0.1 a clock (mW)
+     - 1.86 (clock tree 0.44, sequential 0.63, combinational 0.79)
+
+The worst setup path at the slow corner is the divider-domain counter's increment (counter.count[1]
+to count[5]); the worst hold path at both corners is the removal check of the reference-domain reset
+synchroniser. The logic's 1.86 mW replaces the plan's 0.5 mW estimate in the power budget: with the
+spur run's 8.86 mW of the analog blocks at tt (section "Closed loop"), the PLL takes about 10.7 mW,
+against the 20 mW row. The combinational share follows the assumed input activity; the clock and
+sequential share (about 1.07 mW) hardly does.
 
 Ring oscillator
 ---------------
@@ -461,20 +509,17 @@ H = L/(1 + L_d). The bandwidth is the first frequency above the peak where \|H\|
 is the largest value of 20·log\|H\|.
 
 The model bench (signoff bench model) measures every parameter at the corner before it runs the model:
-the 16 bands at vlo, vmid and vhi, the band search and lock voltage for each N on that table, Kvi and Kvp
-by ±50 mV differences at N = 16, both pumps over the window at each trimmed code, the PFD reset overlap,
-the divider delay, Rp, Ci, Cp and the vref output resistance by .ac, the force time constant, and the
-pumps' settling after a supply ramp. The lock time is the RTL in Icarus around the behavioural plant
-with these parameters, worst of N = 12 and 16, from reset release at the end of the supply ramp. The
-figures below are from the model bench in the clean-clone run of .ci/run before the ring was drawn
-into the loop benches (commit 55fc188, K = 1060, schematic ring), and are not yet replaced by the
-extracted ring's. On the extracted ring with K = 1220 (clean-clone run on commit 6c153a2) the model
-bench measures Kvi and Kvp at each N's operating point (−295 to −351 and −307 to −342 MHz/V at tt),
-takes each N's band and code from the co-simulation (codes 25 to 36 at tt, 42 to 58 at ss_hot, 16 to
-23 at ff_cold) and the proportional pump at its charge per second of PFD pulse (42.28 µA up at code
-36, tt, against 45.12 µA DC), and gives 1.919 to 2.101, 1.692 to 1.808 and 1.938 to 2.236 MHz of
-bandwidth, 0.74, 0.75 and 0.85 dB of peaking and 27.46, 29.32 and 26.26 µs of lock to phase lock
-(README, results).
+the 16 bands at vlo, vmid and vhi; the band search and lock voltage for each N on that table; Kvi and Kvp
+by ±50 mV differences at each N's operating point; both pumps over the window at each code; the
+proportional pump's charge per second of PFD pulse at the lowest and the highest code of the five N
+(between them its ratio to the DC current is interpolated in the code); the PFD reset overlap; the
+divider delay at an odd and an even N; Rp, Ci, Cp and the vref output resistance by .ac; the force time
+constant; and the pumps' settling after a supply ramp. Each N's band and code are those that the RTL
+sets in its co-simulation around the behavioural plant at the corner. The lock time runs to phase
+lock, worst of N = 12 to 16 (section "Lock time"). The figures below are from the model bench in the
+clean-clone run of .ci/run on commit 6c153a2 (extracted ring, K = 1220); that run still measured the
+pulse charge at every N (the interpolation is within 0.16% of it) and the divider delay at every N
+(within 0.12 ps at each parity).
 
 .. list-table::
    :header-rows: 1
@@ -484,53 +529,57 @@ bandwidth, 0.74, 0.75 and 0.85 dB of peaking and 27.46, 29.32 and 26.26 µs of l
      - ss_hot
      - ff_cold
    * - Kvi, Kvp at N = 16 (MHz/V)
-     - −316.3, −334.0
-     - −229.4, −226.7
-     - −461.5, −489.8
-   * - Δcount and trim code, N = 12 to 16
-     - 55 to 39, codes 19 to 27
-     - 32 to 24, codes 33 to 44
-     - 87 to 62, codes 12 to 17
+     - −313.6, −310.8
+     - −204.8, −202.1
+     - −401.8, −429.0
+   * - Kvi over N = 12 to 16 (MHz/V)
+     - −295.3 to −350.8
+     - −188.1 to −206.1
+     - −401.8 to −520.7
+   * - band, Δcount and trim code, N = 12 to 16
+     - bands 3 to 6, 48 to 34, codes 25 to 36
+     - bands 6 to 11, 29 to 21, codes 42 to 58
+     - bands 0 to 2, 78 to 54, codes 16 to 23
    * - integral pump up, dn at the N = 16 code (µA)
-     - 4.499, 4.500
-     - 5.951, 5.952
-     - 3.495, 3.495
-   * - proportional pump up, dn at the N = 16 code (µA)
-     - 33.94, 33.45
-     - 44.66, 44.11
-     - 26.33, 26.15
+     - 5.984, 5.985
+     - 7.813, 7.815
+     - 4.715, 4.716
+   * - proportional pump up, dn at the N = 16 code, pulse charge (DC) (µA)
+     - 42.28, 37.76 (45.12, 44.52)
+     - 50.82, 39.83 (58.63, 57.95)
+     - 34.39, 32.99 (35.53, 35.34)
    * - Ci, Cp (pF), Rp (kΩ)
      - 11.06, 1.345, 12.00
      - 12.40, 1.505, 14.24
      - 9.78, 1.193, 10.11
    * - vref output resistance at 2 MHz, largest to 10 MHz (Ω)
-     - 32, 160
-     - 72, 370
+     - 33, 160
+     - 72, 369
      - 16, 76
-   * - PFD reset overlap, divider delay (ps)
-     - 588, 465
-     - 826, 629
-     - 432, 357
+   * - PFD reset overlap (ps); divider delay, even and odd N (ps)
+     - 588; 464.7, 467.4
+     - 826; 629.3, 633.3
+     - 432; 356.7, 358.9
    * - force time constant (ns), pump settling after the supply ramp (µs)
-     - 82, 2.16
-     - 117, 1.68
-     - 58, 2.66
+     - 82, 2.06
+     - 117, 1.60
+     - 58, 2.46
    * - closed-loop bandwidth over N = 12 to 16 (MHz)
-     - 1.782 to 2.182
-     - 1.958 to 2.090
-     - 1.710 to 2.382
+     - 1.919 to 2.101
+     - 1.692 to 1.807
+     - 1.938 to 2.236
    * - largest jitter peaking (dB)
-     - 0.68
-     - 0.55
-     - 0.88
+     - 0.74
+     - 0.75
+     - 0.85
    * - slowest settling time constant (µs)
-     - 0.94 to 0.96
-     - 1.21 to 1.22
-     - 0.66 to 0.70
-   * - lock from reset, worst of N = 12 and 16 (µs)
-     - 26.66
-     - 26.62
-     - 26.60
+     - 0.78 to 0.83
+     - 0.90 to 0.96
+     - 0.59 to 0.65
+   * - lock from reset to phase lock, worst of N = 12 to 16 (µs)
+     - 27.46
+     - 29.32
+     - 26.26
 
 The spread of the bandwidth over N comes from the curvature of the band curves: the trim divides by the
 chord slope between vlo and vhi, while the loop sees the local slope at its lock voltage, which runs
@@ -545,11 +594,18 @@ Jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an
 estimate from simulated sensitivities and device noise (nutclk/noise.py, run by the model bench at tt).
-The ring's impulse sensitivity comes from 21 charge kicks of 0.21 fC into p0 and n0 in one transient at
-200 steps a cycle (a half-size kick at the first kick's phase checks linearity: it differs from the
-fitted sensitivity by 0.034 of the ISF's rms on the extracted ring at tt, against a tolerance of
-0.10, and by 0.098 on the schematic ring; each kick moves the timing by about 0.27 ps against a 6.25 ps time step, and larger kicks of about
-2% of the node charge have not been run), and its device noise from .noise at 16
+The ring's impulse sensitivity comes from 21 charge kicks of 0.005 of the node charge (0.261 fC on the
+extracted ring at tt, moving the timing by 0.29 ps rms and 0.53 ps at most) into p0 and n0 in one
+transient at 200 steps a cycle; a half-size kick at the first kick's phase differs from the fitted
+sensitivity by 0.034 of the ISF's rms on the extracted ring at tt (0.098 on the schematic ring), against
+a tolerance of 0.10. Kicks of 0.02 and 0.04 of the node charge (1.05 and 2.09 fC, moving the timing by
+up to 4.4 ps) give 1.002 and 1.003 times the timing shift per unit charge of the 0.005 kicks; kick by
+kick they depart from them by 0.031 and 0.036 of the ISF's rms (0.072 and 0.105 at most, at the ISF's
+steepest zero crossing), and those departures are common to both sizes (correlation 0.96), so they
+are the numerical scatter of the small kicks rather than nonlinearity. With the ISF of the larger kicks
+the ISF's rms rises by 0.25% and 0.64%, the ring's jitter contribution from 7.35 to 7.40 and 7.44 ps
+and the total estimate from 7.81 to 7.86 and 7.90 ps (make isf-check, run once outside CI at the N = 16
+operating point of the clean-clone run on commit 6c153a2, extracted ring, tt). Its device noise comes from .noise at 16
 points of a settled cycle with the ring nodes held at their transient voltages. The loop filter and the
 pumps come from .noise at the locked operating point (pump noise scaled by the on fraction of the
 cycle), the reference path from the edge noise of a kit inverter counted over 31 stages. Each source

@@ -545,7 +545,8 @@ caught when at least one case fails.
    * - 10
      - package
      - DCOUNT_CEILING 100
-     - caught, 1 failure: cal_error at Δcount 114
+     - caught, 1 failure: cal_error at Δcount 114 (run on the earlier near-ceiling case; the case now
+       runs at Δcount 118, two below the ceiling, and the slip was not rerun)
      - dcount_near_ceiling
    * - 11
      - sequencer
@@ -696,8 +697,9 @@ the README.
      - The plant sets were typed in from old runs (ff_cold acquire tau 2.2 µs against 0.66 to 0.70 µs).
      - benches/plant_cases.py writes them from the model bench's plant.json, with the run recorded
        (make plant-cases).
-     - tests/cases/logic, from the schematic ring's runs; sets from the extracted ring fail five cases
-       that are built on the schematic band table (pending logic_plant_sets)
+     - tests/cases/logic, from the extracted ring's model runs (clean-clone run on commit 6c153a2, trim
+       constant 1220); the clamp, end band, exact band, near-ceiling and dead pump cases placed on each
+       set's own band table; logic bench 49 of 49
    * - 12
      - serious
      - The trim code and the vint release came in one cycle and the PFD 40 ns later, while the integral
@@ -716,6 +718,8 @@ the README.
      - minor
      - The datasheet said that the ISF kicks were linear to 2.1%, where the runs print 0.098 against a
        0.10 tolerance; the slow-cold pending row's 0.45 V held for bands 9 to 15 only.
-     - The datasheet gives the printed figure and says that the kick size is unchanged; the pending row
-       gives the limit by band.
-     - model bench at tt, noise.json half_kick_difference; signoff/pending slow_cold_linear
+     - The datasheet gives the printed figure and a run with kicks of 0.02 and 0.04 of the node charge:
+       1.002 and 1.003 times the CI kick's timing shift per unit charge, scatter common to both sizes,
+       jitter estimate 7.81 to 7.90 ps; the kick size is unchanged. The pending row gives the limit by band.
+     - model bench at tt, noise.json half_kick_difference; make isf-check (outside CI, extracted ring,
+       tt); signoff/pending slow_cold_linear

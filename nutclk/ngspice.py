@@ -40,11 +40,15 @@ def run(deck_text, folder, name="run"):
         handle.write(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, env=env)
+        process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT, env=env)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log, "a") as out:
+        out.write(f"\n* cpu {usage.ru_utime + usage.ru_stime:.1f} s\n")
     text = open(log, errors="replace").read()
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode}, see {log}")
     found = ERROR_LINE.search(text)
     if found:
         raise SimulationError(f"ngspice reported '{found.group(0).strip()}', see {log}")

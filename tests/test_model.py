@@ -366,3 +366,21 @@ def test_recorded_step_run_passes_the_nominal_model():
 def test_recorded_step_run_fails_a_wrong_model(change):
     case, p, errors = recorded_step()
     assert recorded_agreement(perturbed(p, change), case, errors) > 20
+
+
+def test_pulse_charge_between_measured_codes_follows_the_ratio():
+    module = bench()
+    v = np.linspace(0.2, 1.0, 9)
+    found = {code: (v, *(np.full(v.size, code * scale * 1e-6) for scale in (1.0, 1.1, 0.2, 0.2)))
+             for code in (20, 25, 30)}
+    operating = {12: (3, 0.5, 20), 13: (3, 0.45, 25), 14: (4, 0.5, 30)}
+    up_20, dn_20 = 0.9 * 20e-6, 0.7 * 22e-6
+    up_30, dn_30 = 0.8 * 30e-6, 0.6 * 33e-6
+    for measured in ({12: (up_20, dn_20), 14: (up_30, dn_30)}, {14: (up_30, dn_30), 12: (up_20, dn_20)}):
+        pulses = module.pulse_charges(operating, measured, found, 1.8)
+        assert pulses[12] == (up_20, dn_20)
+        assert pulses[14] == (up_30, dn_30)
+        assert pulses[13][0] == pytest.approx(0.85 * 25e-6, rel=1e-9)
+        assert pulses[13][1] == pytest.approx(0.65 * 27.5e-6, rel=1e-9)
+    with pytest.raises(KeyError):
+        module.pulse_charges({**operating, 15: (5, 0.5, 33)}, {12: (up_20, dn_20)}, found, 1.8)

@@ -167,14 +167,14 @@ up 9.71 µs after the PFD enable, lost 1.4 µs later).
      - 11.96
    * - close: vint forced to vmid, the code written when the quotient is ready, the PFD held off for
        PUMP_WAIT 120 after it for the pumps' code step, divider reset, PFD enabled on the next falling edge
-     - 135
-     - 2.70
+     - 133
+     - 2.66
    * - lock, two windows of exactly 64 divider edges
      - 140
      - 2.80
    * - total
-     - 1291
-     - 25.82
+     - 1289
+     - 25.78
 
 The bias wait (BIAS_WAIT, 100 cycles) runs from reset beside the calibration and only holds back the PFD
 enable. The trim code is round(K/Δcount) with K = TRIM_CONSTANT, clamped to 1 to 63, and Δcount must lie
@@ -634,8 +634,12 @@ The free-running ring is −91.3 dBc/Hz at 1 MHz from 800 MHz, with a flicker co
 the plan's −95 dBc/Hz (schematic ring, commit 55fc188). What is left is the white noise of the delay
 cells (input pair and tail units) and the bias block, at the 0.2 V single-ended swing. On the extracted
 ring, with the loop at K = 1220, the estimate is 7.81 ps (table above, clean-clone run on commit 6c153a2),
-inside the stretch row of 8 ps. The PLL figure of merit 10·log((σt/1 s)²·P/1 mW), from 7.81 ps and
-8.86 mW at tt, is −212.7 dB, an estimate; published ring PLLs reach about −225 to −235 dB.
+inside the stretch row of 8 ps. The clean-clone run on commit d3016e5, whose band table counts 6 cycles
+a point and whose gains count 9, puts the ring's operating point 0.5 mV away and gives 7.89 ps (ring
+7.43 ps, the other sources unchanged to 0.01 ps; half-kick difference 0.004). The PLL figure of merit
+10·log((σt/1 s)²·P/1 mW), from 7.89 ps at tt, is −212.6 dB with the analog blocks' 8.86 mW and
+−211.8 dB with the routed logic's 1.86 mW added, an estimate; published ring PLLs reach about −225 to
+−235 dB.
 
 Blocks
 ------

@@ -694,3 +694,21 @@ Lock status bit timed as a synchronous crossing
    was timed on the nearest edges of 5.5 and 20 ns. The crossing now has the same one-period bound
    (set_max_delay -ignore_clock_latency, no hold) to reg_rdata[0]; the flow bench then met setup and
    hold at both corners.
+
+The CPU budget after the model bench cuts
+   The model bench measured the proportional pump's pulse charge and the divider delay at every N, ran
+   the pump deck at the trim law's codes and their neighbours, and probed the flop's delay before each
+   of five nine-point charge runs. The pulse charge's ratio to the DC current is linear in the code to
+   0.16% and the divider delay follows the parity of N to 0.12 ps (run on 6c153a2, every N measured),
+   so the bench now measures both at two points; the pump deck takes the trim law's codes (a code that
+   the co-simulation sets beyond them gets a second deck), the charge runs share one probe and take the
+   five points of the old grid about the offsets, and the band table counts 6 cycles a point. At tt the
+   bench fell from 1171 to 950 s of CPU in runs beside one another (model bench, tt, by hand); the lock
+   time of the clean-clone run moved by 0, +0.06 and −0.02 µs at tt, ss_hot and ff_cold, with the charge
+   runs' offsets up to 1.5 ps more negative at ss_hot. The clean-clone
+   run on commit d3016e5 still took 248 minutes of CPU for benches and faults, because the machine ran
+   the unchanged loop bench 1.40 times slower than in the run on 6c153a2; scaled by it, 177 minutes. A
+   start-up current kick in place of the ring's held initial condition did not shorten the ring decks
+   (92 against 88 s on one deck, side by side), and a 100 ps settling step moved the model error at
+   ss_hot from 5.62 to 7.68% through the fit of vprop in lock; neither was kept. Open: pending
+   ci_cpu_budget.

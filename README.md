@@ -19,7 +19,7 @@ ref_clk ─► PFD ─┬─► cp_int ─► vint (Ci) ────────
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 6c153a2 (`signoff run
+Every figure below comes from the clean-clone run of .ci/run on commit d3016e5 (`signoff run
 signoff/nutclk.toml` and `signoff run signoff/vco.toml`, stock ngspice 45 build). The ring oscillator
 and its tail bias are drawn (layout/vco.py): the vco, model and loop benches simulate the extracted ring
 (capacitance only, Magic), with every other block from its schematic, and signoff/vco.toml judges the
@@ -29,34 +29,40 @@ not yet built are listed in signoff/pending.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 (MHz) | ≤ 600 | 373.0 | 298.6 | 489.5 | vco, extracted ring |
-| highest frequency of band 15 (MHz) | ≥ 800 | 1367 | 1011 | 1841 | vco, extracted ring |
-| smallest band overlap (% of span) | ≥ 10 | 43.15 | 35.85 | 45.91 | vco, extracted ring |
+| lowest frequency of band 0 (MHz) | ≤ 600 | 373.0 | 298.5 | 489.6 | vco, extracted ring |
+| highest frequency of band 15 (MHz) | ≥ 800 | 1366 | 1011 | 1841 | vco, extracted ring |
+| smallest band overlap (% of span) | ≥ 10 | 43.11 | 35.74 | 45.70 | vco, extracted ring |
 | smallest stage gain | ≥ 1.414 | 2.529 | 2.015 | 2.883 | vco, extracted ring |
 | load regions that oscillate | 3 | 3 | 3 | 3 | vco, extracted ring |
 | integral device linear margin at vhi (mV) | ≥ 0 | 148.5 | 274.7 | 115.5 | vco, extracted ring |
 | closed-loop bandwidth over N = 12 to 16 (MHz) | 1.5 to 2.5 | 1.92 to 2.10 | 1.69 to 1.81 | 1.94 to 2.24 | model, extracted ring |
 | jitter peaking (dB) | ≤ 1.5 | 0.74 | 0.75 | 0.85 | model, extracted ring |
-| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 7.81 | | | model, extracted ring |
-| lock from reset to phase lock within 50 ps, worst of N = 12 to 16 (µs) | ≤ 30 | 27.46 | 29.32 | 26.26 | model with the RTL in Icarus |
+| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 7.89 | | | model, extracted ring |
+| lock from reset to phase lock within 50 ps, worst of N = 12 to 16 (µs) | ≤ 30 | 27.46 | 29.38 | 26.24 | model with the RTL in Icarus |
 | phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 24.6 | 43.76 | 10.28 | loop, settling run (behavioural ring and divider) |
-| model against transistors on a phase and frequency step (% of the largest error) | ≤ 20 | 3.71 | 5.68 | 2.45 | loop, step run, extracted ring |
+| model against transistors on a phase and frequency step (% of the largest error) | ≤ 20 | 3.68 | 5.62 | 2.48 | loop, step run, extracted ring |
 | reference spur (dBc) | ≤ −35 | −65.72 | −64.01 | −64.85 | loop, spur run, extracted ring |
-| supply power, locked at 800 MHz (mW) | ≤ 20 at tt | 8.86 | 8.07 | 10.14 | loop, spur run, extracted ring |
-| phase error after a 10 mV supply step (ps), stretch | ≤ 50 | 1103 | 1179 | 1136 | model, pushing on the extracted ring |
+| supply power of the analog blocks, locked at 800 MHz (mW) | ≤ 20 at tt | 8.86 | 8.07 | 10.14 | loop, spur run, extracted ring |
+| phase error after a 10 mV supply step (ps), stretch | ≤ 50 | 1105 | 1179 | 1136 | model, pushing on the extracted ring |
 | failed cases of the logic bench | 0 | 0 of 49 | | | logic, RTL |
 | unknown output bits after reset | 0 | 0 | | | logic, RTL |
+| setup slack of the routed logic, worst of the slow and fast corner (ns) | ≥ 0 | 0.364 | | | flow, routed layout |
+| hold slack of the routed logic, worst of the slow and fast corner (ns) | ≥ 0 | 0.095 | | | flow, routed layout |
+| violations left by the detailed router | 0 | 0 | | | flow, routed layout |
 | integral pump start-up after a supply ramp (µs) | ≤ 2 | 1.34 | 1.81 | 1.10 | pump, schematic |
 | integral pump up against dn over the window (%) | ≤ 2 | 0.35 | 0.76 | 0.23 | pump, schematic |
 | proportional pump up against dn over the window (%) | ≤ 10 | 2.71 | 2.84 | 1.83 | pump, schematic |
 | integral pump settling after a code step 32 to 12, 32 to 44 (µs) | ≤ 2.4 | 1.59, 0.64 | 2.28, 0.96 | 1.01, 0.62 | pump, schematic |
-| drawn ring: cover margin of the bands over 600 to 800 MHz (MHz) | ≥ 0 | 42.08 | 23.58 | 63.60 | ring (signoff/vco.toml), extracted |
+| drawn ring: cover margin of the bands over 600 to 800 MHz (MHz) | ≥ 0 | 42.01 | 23.53 | 63.05 | ring (signoff/vco.toml), extracted |
 | drawn ring: worst difference between a stage's halves (fF) | ≤ 0.1 | 0.035 | 0.035 | 0.035 | ring (signoff/vco.toml), extracted |
 
 The pump and coupling rows are the project's own. The stretch rows miss at the smallest bandwidth of
-ss_hot (1.69 against 1.7 MHz) and at the supply step; the jitter estimate meets its stretch row (7.81
-against 8 ps). The PLL figure of merit, 10·log((σt/1 s)²·P/1 mW) from the jitter estimate and the
-power at tt, is −212.7 dB, an estimate; published ring PLLs reach about −225 to −235 dB. The lock
+ss_hot (1.69 against 1.7 MHz) and at the supply step; the jitter estimate meets its stretch row (7.89
+against 8 ps). The routed logic takes 1.86 mW more at tt (flow bench, routed netlist, OpenSTA at the
+typical corner with the activity that the datasheet states), about 10.7 mW in all. The PLL figure of
+merit, 10·log((σt/1 s)²·P/1 mW) from the jitter estimate and the power at tt, is −212.6 dB with the
+analog blocks' 8.86 mW and −211.8 dB with the logic's power added, an estimate; published ring PLLs
+reach about −225 to −235 dB. The lock
 flag rises when the loop is frequency locked, about 25.8 µs after reset release, with the phase error
 still up to a few hundred picoseconds; row lock_time counts to phase lock (datasheet, "Control logic").
 
@@ -72,16 +78,21 @@ cycle, starts in lock at the offset phase, and reads spur and power over referen
 the enable. Details are in the datasheet, section "Closed loop".
 
 Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build, in the last run
-(commit 6c153a2): 51.8 minutes of wall time (signoff/nutclk.toml: benches 28.8, faults 20.5;
-signoff/vco.toml 2.2). The CPU time of the whole run, as `time` reported it, was 223.3 minutes of user
-and 2.5 of system time, over the 200 minutes that a 2-core machine needs to land inside CI's 120
-minutes. From the benches' own records: vco 33.5 (677, 576 and 755 s), model 56.7 (1284, 995 and
-1122 s), loop 63.2 (1248, 1192 and 1353 s), pump 3.7, ring 10.5; the faults rerun the model bench at
-three corners (about as long again), the pump and the logic bench. The model bench grew by the gains,
-divider delay and pulse charge at every N, the charge runs of the lock time at every N and the supply
-pushing, and its fault doubles that growth. This overrun is open (design failures, "CI over its CPU
-budget on the drawn ring"). The benches run independent ngspice decks side by side, at most two at a
-time, each in its own folder with one ngspice thread, and take their results in the order of a run one
+(commit d3016e5): 54.2 minutes of wall time (signoff/nutclk.toml: benches 34.8, faults 16.8;
+signoff/vco.toml 2.2). The CPU time of the whole run, as `time` reported it, was 246.4 minutes of user
+and 2.9 of system time. From the benches' own records: vco 36.0 (726, 663 and 771 s), model 52.5
+(1228, 873 and 1047 s), loop 88.8 (1921, 1629 and 1775 s), flow 8.5 (511 s; the stock flow 507 s),
+pump 4.9, logic 0.7, ring 9.9; faults: model 41.8, pump 4.4, logic 0.7; 248.1 in all. The machine ran
+slow in that run: the loop and pump benches, whose decks did not change, took 88.8 and 4.9 minutes
+against 63.2 and 3.7 in the run on commit 6c153a2 (1.40 and 1.32 times), and one parse-only ngspice
+deck took 5.4 to 15 s of CPU within the same hour. Scaled by those two benches, the run is 177 to 188
+minutes at the speed of the run on 6c153a2, against 226 there; measured as it ran, it is over the 200
+minutes within which a 2-core machine lands inside CI's 120 minutes (signoff/pending,
+ci_cpu_budget). The cut from the model bench (the pulse charge at two codes and the divider delay at two
+N, the pump deck at the trim law's codes, one flop-delay probe and five-point charge runs for the lock
+time, six counted cycles a band-table point) is saved again in its fault's rerun; the vco bench counts
+nine cycles a point instead of 13; the flow bench is new. The benches run independent ngspice decks side
+by side, at most two at a time, each in its own folder with one ngspice thread, and take their results in the order of a run one
 after another.
 
 ## Use

@@ -102,8 +102,8 @@ def tuning(header, netlist, folder, vdd, steps=None, runs=None):
     """Frequency of every band at vlo, vmid and vhi with vprop at vmid, 16 rows of 3, Hz, from two
     decks, the even bands and the odd ones, side by side in `runs` (ngspice.side_by_side) or one
     after the other. The table takes 3 start-up and 6 counted cycles a point, against 5 and 9 in
-    the vco bench, to hold the bench's run time; the frequency then reads up to about 0.1% low in
-    the high bands, where the ring is still settling."""
+    the vco bench, to hold the bench's run time; it then reads 0.11% low to 0.03% high against the vco
+    bench's table (clean-clone run on d3016e5, three corners), where the ring is still settling."""
     points, levels = vco_bench.tuning_points(vdd)
     middle = levels[1]
     parts = []
@@ -692,8 +692,8 @@ def model_bench(runs):
     dividers, the ring's noise runs (at tt), the supply pushing, the gains at every N, pumps, pfd, filter
     and pump settling; a first model at the trim law's codes gives the plant of the logic's
     co-simulation, which sets each N's band and code; the proportional pump's pulse charge at the lowest
-    and highest of those codes;
-    then the lock runs and the other noise runs. Results are taken in the order of a run one after another."""
+    and highest of those codes; then the lock runs and the other noise runs. Results are taken in the
+    order of a run one after another."""
     header, netlist, folder, vdd, corner = environment("model")
     began = time.time()
     middle = window(vdd)[1]

@@ -516,7 +516,7 @@ proportional pump's charge per second of PFD pulse at the lowest and the highest
 divider delay at an odd and an even N; Rp, Ci, Cp and the vref output resistance by .ac; the force time
 constant; and the pumps' settling after a supply ramp. Each N's band and code are those that the RTL
 sets in its co-simulation around the behavioural plant at the corner. The lock time runs to phase
-lock, worst of N = 12 to 16 (section "Lock time"). The figures below are from the model bench in the
+lock, worst of N = 12 to 16 (section "Control logic"). The figures below are from the model bench in the
 clean-clone run of .ci/run on commit 6c153a2 (extracted ring, K = 1220); that run still measured the
 pulse charge at every N (the interpolation is within 0.16% of it) and the divider delay at every N
 (within 0.12 ps at each parity).

@@ -86,9 +86,12 @@ pump 4.9, logic 0.7, ring 9.9; faults: model 41.8, pump 4.4, logic 0.7; 248.1 in
 slow in that run: the loop and pump benches, whose decks did not change, took 88.8 and 4.9 minutes
 against 63.2 and 3.7 in the run on commit 6c153a2 (1.40 and 1.32 times), and one parse-only ngspice
 deck took 5.4 to 15 s of CPU within the same hour. Scaled by those two benches, the run is 177 to 188
-minutes at the speed of the run on 6c153a2, against 226 there; measured as it ran, it is over the 200
-minutes within which a 2-core machine lands inside CI's 120 minutes (signoff/pending,
-ci_cpu_budget). The cut from the model bench (the pulse charge at two codes and the divider delay at two
+minutes at the speed of the run on 6c153a2, against 226 there. A second clean-clone run of the same
+benches (commit fa222e4, documents only) took 58.7 minutes of wall time and 253.1 minutes of user and
+2.9 of system time; by the benches' records 254.8 (vco 34.1, model 46.6, loop 83.9, flow 7.7, pump
+4.5, ring 13.1, logic 0.7; faults: model 56.9, pump 6.4, logic 0.9), 192 to 209 scaled by the loop
+and pump benches. Measured as they ran, both runs are over the 200 minutes within which a 2-core
+machine lands inside CI's 120 minutes (signoff/pending, ci_cpu_budget). The cut from the model bench (the pulse charge at two codes and the divider delay at two
 N, the pump deck at the trim law's codes, one flop-delay probe and five-point charge runs for the lock
 time, six counted cycles a band-table point) is saved again in its fault's rerun; the vco bench counts
 nine cycles a point instead of 13; the flow bench is new. The benches run independent ngspice decks side

@@ -145,7 +145,8 @@ clean-clone run of .ci/run on commit 6c153a2 (trim constant 1220, the ring from 
 the other blocks from their schematics); each set records that run (benches/plant_cases.py). The lock
 detector counts frequency only: with the pumps dead, a ring held within one count (12.5 MHz at
 800 MHz) of the target can set the flag until a window slips (a probe of the logic bench at tt: flag
-up 9.71 µs after the PFD enable, lost 1.4 µs later).
+up 9.71 µs after the PFD enable, lost 1.4 µs later); the logic bench keeps that case, pumps_dead_tt_set,
+as a listed miss counted apart from its failures.
 
 .. list-table:: Calibration sequence (reference cycles of 20 ns)
    :header-rows: 1

@@ -712,3 +712,12 @@ The CPU budget after the model bench cuts
    (92 against 88 s on one deck, side by side), and a 100 ps settling step moved the model error at
    ss_hot from 5.62 to 7.68% through the fit of vprop in lock; neither was kept. Open: pending
    ci_cpu_budget.
+
+Lock flag with the pumps dead
+   On the plant sets from the extracted ring the case pumps_dead (typical set, pumps dead, no lock
+   expected) failed: calibration leaves band 6 running 6.7 MHz above 800 MHz at vmid, 0.54 of a count a
+   window, and the frequency-only lock detector saw two windows of exactly 64 edges, so the flag rose for
+   1.4 µs before a window slipped. Its cause is the detector, which has no phase or pump condition. The
+   case was first rebuilt with the ring held between two bands, which passes and keeps the 32-window
+   timeout tested; the typical-set case is back beside it as pumps_dead_tt_set, a listed miss of the logic
+   bench counted apart from its failures (signoff/pending, logic_listed_misses). Not mended.

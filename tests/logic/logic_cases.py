@@ -682,7 +682,7 @@ async def window_off(dut):
     return f"one short window cleared lock, relocked: {detail}"
 
 
-def pumps_dead(make, bias_settle_s, locks):
+def pumps_dead(make, bias_settle_s, locks, held_off=True):
     async def case(dut):
         params = make()
         params["bias_settle_s"] = bias_settle_s
@@ -696,7 +696,8 @@ def pumps_dead(make, bias_settle_s, locks):
         expect(enabled, "pfd never enabled")
         # a ring held within a count of the target counts 64 in some windows, as a locked loop does
         held = harness.plant.ring_hz(harness.outputs["band"], harness.plant.vint(harness.now())) - truth.target
-        expect(abs(held) * LOCK_WINDOW > truth.target, f"ring held {held / 1e6:+.1f} MHz off, within a count")
+        if held_off:
+            expect(abs(held) * LOCK_WINDOW > truth.target, f"ring held {held / 1e6:+.1f} MHz off, within a count")
         first = len(harness.counts)
         locked = await harness.run(ACQUIRE_WINDOWS * 1.5 * US, until=lambda: harness.outputs["lock"]
                                    or not harness.outputs["pfd_en"])
@@ -732,6 +733,13 @@ async def edge_search_fails(dut):
     detail = await check_locked(harness, Truth(params, 4))
     return f"{message}; the next run locked: {detail}"
 
+
+# cases that fail and stay in, counted apart from the failures, each with its reason
+LISTED_MISSES = {
+    "pumps_dead_tt_set": "the lock detector counts frequency only: with the pumps dead and the ring held "
+                         "within a count of the target, two windows can count exactly 64 and the flag rises "
+                         "until a window slips",
+}
 
 CASES = []
 for name in CORNERS:
@@ -771,6 +779,8 @@ CASES += [
     ("pumps_late", pumps_dead(lambda: corner("tt"), 28 * US, True)),
     # the ring held off the target by more than a count
     ("pumps_dead", pumps_dead(lambda: between_bands(corner("tt"), 4), 1e-3, False)),
+    # the typical set as it is: the ring held where calibration leaves it
+    ("pumps_dead_tt_set", pumps_dead(lambda: corner("tt"), 1e-3, False, held_off=False)),
     ("edge_search_fails", edge_search_fails),
 ]
 for state in ("calibrating", "trimming", "locked", "lost", "error"):

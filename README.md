@@ -56,7 +56,9 @@ not yet built are listed in signoff/pending.
 | drawn ring: cover margin of the bands over 600 to 800 MHz (MHz) | ≥ 0 | 42.01 | 23.53 | 63.05 | ring (signoff/vco.toml), extracted |
 | drawn ring: worst difference between a stage's halves (fF) | ≤ 0.1 | 0.035 | 0.035 | 0.035 | ring (signoff/vco.toml), extracted |
 
-The pump and coupling rows are the project's own. The stretch rows miss at the smallest bandwidth of
+The pump and coupling rows are the project's own. Since that run the logic bench has a 50th case,
+pumps_dead_tt_set, a listed miss counted apart from its failures (signoff sim of the logic bench: 49
+cases pass, the listed miss fails; signoff/pending, logic_listed_misses). The stretch rows miss at the smallest bandwidth of
 ss_hot (1.69 against 1.7 MHz) and at the supply step; the jitter estimate meets its stretch row (7.89
 against 8 ps). The routed logic takes 1.86 mW more at tt (flow bench, routed netlist, OpenSTA at the
 typical corner with the activity that the datasheet states), about 10.7 mW in all. The PLL figure of

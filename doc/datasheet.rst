@@ -205,8 +205,9 @@ div_out at 5.5 ns, twelve periods of 2.18 GHz, above the top band's highest freq
 (1841 MHz on the extracted ring, about 2.1 GHz on the schematic). The crossings are bounded at the
 synchronisers' first stages (gate, gray and watch into div_out; done and missing into ref_clk) by
 set_max_delay with no hold check; the count bus, held while it is read, and the watchdog flag into
-pfd_en, lock and the status bit by one reference period. Figures from the flow bench (signoff sim,
-routed layout).
+pfd_en, lock and the status bit by one reference period. Figures from the flow bench (routed layout):
+the slacks and violations as the clean-clone run of .ci/run on commit d3016e5 printed them, the die,
+cells, per-corner slacks and power from its comment lines in a signoff sim run of the same flow.
 
 .. list-table::
    :header-rows: 1

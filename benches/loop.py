@@ -45,7 +45,9 @@ FREQUENCY_STEP = 4e6
 STEP_CYCLES = 22
 # 36 steps a ring cycle hold its cpu time to that of the 14-cycle run at 50
 STEP_STEPS_PER_CYCLE = 36
-SPUR_STEPS_PER_CYCLE = 200
+# the same spur run at tt from one loop bench run's controls gave -65.72 dBc and 8.864 mW at 200 steps
+# a ring cycle, -64.99 dBc and 8.865 mW at 100, -67.23 dBc and 8.868 mW at 70 (by hand, 2026-12-23)
+SPUR_STEPS_PER_CYCLE = 100
 SPUR_SETTLE = 1
 SPUR_WINDOW = 4
 SPUR_DRIFT = 5e-12

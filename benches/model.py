@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import loop as loop_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
-from nutclk import measure, model, ngspice, rtl  # noqa: E402
+from nutclk import measure, model, netlist as netlists, ngspice, rtl  # noqa: E402
 from nutclk.bench import environment, window  # noqa: E402
 
 F_REF = 50e6
@@ -584,6 +584,7 @@ def measure_loop(header, netlist, folder, vdd, corner, beside):
 
 def main_loop():
     header, netlist, folder, vdd, corner = environment("loop")
+    netlist = netlists.merged_copy(netlist, folder)
     began = time.time()
     if not hasattr(loop_bench, "run"):
         raise BenchError("benches/loop.py has no run(header, netlist, folder, measured)")
@@ -694,7 +695,10 @@ def model_bench(runs):
     co-simulation, which sets each N's band and code; the proportional pump's pulse charge at the lowest
     and highest of those codes; then the lock runs and the other noise runs. Results are taken in the
     order of a run one after another."""
-    header, netlist, folder, vdd, corner = environment("model")
+    header, extracted, folder, vdd, corner = environment("model")
+    # the noise runs read each device's noise, so they take the netlist as extracted, but for the
+    # ring's kick transients
+    netlist = netlists.merged_copy(extracted, folder)
     began = time.time()
     middle = window(vdd)[1]
     levels = window(vdd)
@@ -721,8 +725,8 @@ def model_bench(runs):
     noise = noise_module() if corner == "tt" else None
     noise_folder = os.path.join(folder, "noise")
     if noise is not None:
-        ring_noise = runs.submit(noise.ring_noise, header, netlist, os.path.join(noise_folder, "ring"), vdd,
-                                 points[JITTER_N][0], points[JITTER_N][1], middle)
+        ring_noise = runs.submit(noise.ring_noise, header, extracted, os.path.join(noise_folder, "ring"), vdd,
+                                 points[JITTER_N][0], points[JITTER_N][1], middle, netlist)
     tasks = dict(supply=runs.submit(supply_pushing, header, netlist, os.path.join(blocks, "supply"), vdd, band,
                                     vint, middle, 16 * F_REF),
                  pumps=runs.submit(pumps, header, netlist, os.path.join(blocks, "pumps"), vdd, codes),
@@ -829,11 +833,11 @@ def model_bench(runs):
     if noise is not None:
         vint_n, code_n = operating[JITTER_N][1], operating[JITTER_N][2]
         noise_tasks = [ring_noise,
-                       runs.submit(noise.pump_noise, header, netlist, noise_folder, vdd, vint_n, middle,
+                       runs.submit(noise.pump_noise, header, extracted, noise_folder, vdd, vint_n, middle,
                                    code_n, loops[JITTER_N].overlap),
-                       runs.submit(noise.vprop_noise, header, netlist, os.path.join(noise_folder, "filter"), vdd,
+                       runs.submit(noise.vprop_noise, header, extracted, os.path.join(noise_folder, "filter"), vdd,
                                    vint_n, code_n),
-                       runs.submit(noise.reference_noise, header, netlist, os.path.join(noise_folder, "reference"),
+                       runs.submit(noise.reference_noise, header, extracted, os.path.join(noise_folder, "reference"),
                                    vdd)]
     lock = lock_task.result() if lock_task is not None else None
     sigma = None if noise is None else jitter(noise, noise_folder, loops[JITTER_N], noise_tasks)

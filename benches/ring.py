@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model as model_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
 from nutclk import ngspice  # noqa: E402
+from nutclk import netlist as netlists  # noqa: E402
 from nutclk.bench import environment, window  # noqa: E402
 
 F_LOW = 600e6
@@ -191,7 +192,7 @@ def main():
     with open(netlist, errors="replace") as source:
         wiring = couplings(source.read())
     mismatch = coupling_mismatch(wiring) if wiring else None
-    table, levels = band_table(header, netlist, folder, vdd)
+    table, levels = band_table(header, netlists.merged_copy(netlist, folder), folder, vdd)
     margin, worst, terms = cover_margin(table)
 
     print(f"bands at {corner}, {vdd} V, vint at " + ", ".join(f"{level:.4f}" for level in levels)

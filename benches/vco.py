@@ -351,7 +351,7 @@ def supply_figures(band_curve, vdd, ends):
 
 def main():
     header, netlist, folder, vdd, corner = environment("vco")
-    os.makedirs(folder, exist_ok=True)
+    netlist = netlists.merged_copy(netlist, folder)
     low, middle, high = window(vdd)
     failures = []
     figures = {}

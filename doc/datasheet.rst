@@ -435,8 +435,10 @@ the specification's two-run substitute. The bench first measures the model's par
   schematic ring) the nominal model differs by 4.22%, and models with the integral path removed, Kvi
   halved or doubled and Kvp 0.75 or 1.25 times by 27.4, 45.7, 72.0, 20.8 and 21.0% (tests/test_model.py),
   so a Kvp error of 25% sits just past the row.
-- The spur run has every block on transistors at 200 steps a ring cycle and starts in lock at the offset
-  phase. One open-loop probe at 200 steps from the step run's corrected vint measures the ring, and vint
+- The spur run has every block on transistors at 100 steps a ring cycle and starts in lock at the offset
+  phase (at tt, from one loop bench run's controls, the same run gave −64.99 dBc and 8.865 mW at 100
+  steps, −65.72 dBc and 8.864 mW at 200 and −67.23 dBc and 8.868 mW at 70, by hand; 100 halves the
+  run's steps). One open-loop probe at 100 steps from the step run's corrected vint measures the ring, and vint
   moves by its frequency error over the fitted integral gain. Spur and power are read over reference
   edges 1 to 5 after the enable, where the error may move at most 5 ps a cycle.
 

@@ -314,7 +314,7 @@ bench and the waveforms of a loop run at tt, with some block runs repeated at ss
      - serious
      - The spur was read in cycles 5 to 10 of the hold run while the loop still corrected, at 50 steps
        a cycle.
-     - A separate all-transistor spur run at 200 steps a cycle, started in lock at the offset phase;
+     - A separate all-transistor spur run at 200 (now 100) steps a cycle, started in lock at the offset phase;
        window of reference edges 1 to 5 after the enable, in which the error must move by at most 5 ps
        a cycle.
      - loop row spur at every corner; −64.5 dBc at tt in the clean-clone run of .ci/run.

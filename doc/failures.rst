@@ -713,6 +713,23 @@ The CPU budget after the model bench cuts
    ss_hot from 5.62 to 7.68% through the fit of vprop in lock; neither was kept. Open: pending
    ci_cpu_budget.
 
+Extracted fingers simulated one by one
+   The extraction writes each finger of a drawn device as its own instance: 482 transistors in the
+   ring against 107 in its schematic, and the kit's cells repeat their parallel fingers too, so every
+   deck with the ring evaluated about twice the devices that the circuit needs. The vco, ring, model
+   and loop benches now simulate a copy of the netlist in which devices of one cell definition that
+   share every node, model and parameter are one device with m the count (nutclk/netlist.py,
+   merge_parallel); the runs have no mismatch, so the circuit is the same. A ring deck gave the same
+   waveform to 1 nV and the PFD deck the same pulses (tt, by hand), and the model bench at tt printed
+   every figure to the last digit as before, in 769 against 906 s of user CPU time. The loop bench's figures
+   moved within their numerical scatter (lock error 24.60 to 24.71 ps, residue 7.91 to 8.03 ps, model
+   error 3.68 to 6.22%, spur −65.72 to −65.35 dBc at tt): the step run's two probes read the ring
+   0.3 MHz apart for the same vint, which moves its start. The noise runs that name devices keep the
+   netlist as extracted. A first version merged across the two definitions that the cell netlist gives
+   of some kit cells, doubling their devices (PFD overlap 525.7 against 588.2 ps); each definition is now
+   merged apart. The spur run now takes 100 steps a ring cycle (−64.99 dBc against −65.72 at 200 at tt,
+   the same controls). The loop bench at tt fell from 1398 to 957 s of CPU by its own record.
+
 Lock flag with the pumps dead
    On the plant sets from the extracted ring the case pumps_dead (typical set, pumps dead, no lock
    expected) failed: calibration leaves band 6 running 6.7 MHz above 800 MHz at vmid, 0.54 of a count a

@@ -1,3 +1,4 @@
+import os
 import re
 from dataclasses import dataclass
 
@@ -115,3 +116,55 @@ def control_device(found, gate, drain, source="vdd"):
         raise ValueError(f"no p device with gate {gate}, drain {drain} and source {source}")
     return min(chosen, key=lambda device: [int(part) if part.isdigit() else part
                                           for part in re.split(r"(\d+)", device.path)])
+
+
+def merge_parallel(text):
+    """The netlist with the kit devices of each subcircuit that share every node, model and parameter
+    but m written as one device, with m the sum: the extraction gives each finger of a drawn device
+    as its own instance. Without mismatch the merged devices are identical, so the circuit is the
+    same; a run with mismatch samples must not use it, since each instance draws its own. Lines
+    other than kit device instances inside a subcircuit are kept as they are; comments on merged
+    lines are dropped."""
+    lines = re.sub(r"\n\+", " ", text).split("\n")
+    merged, inside, first, total = [], None, {}, {}
+    for line in lines:
+        words = line.split(";")[0].split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            # by definition, not by name: a netlist can define a cell twice
+            inside = len(merged)
+        elif keyword == ".ends":
+            inside = None
+        elif inside is not None and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if nodes and nodes[-1].lower().startswith("sky130_fd_pr__"):
+                values = [word for word in words[1:] if "=" in word]
+                counts = [word for word in values if word.lower().startswith("m=")]
+                if len(counts) > 1:
+                    raise ValueError(f"{words[0]}: more than one m")
+                count = float(counts[0][2:]) if counts else 1.0
+                if count <= 0 or count != int(count):
+                    raise ValueError(f"{words[0]}: m is not a positive whole number")
+                rest = [word for word in values if not word.lower().startswith("m=")]
+                key = (inside, " ".join(nodes).lower(), " ".join(rest).lower())
+                if key not in first:
+                    first[key] = (len(merged), words[0], nodes, rest)
+                    total[key] = 0
+                    merged.append(None)
+                total[key] += int(count)
+                continue
+        merged.append(line)
+    for key, (index, name, nodes, rest) in first.items():
+        merged[index] = " ".join([name, *nodes, *rest, f"m={total[key]}"])
+    return "\n".join(merged)
+
+
+def merged_copy(path, folder):
+    """merge_parallel of the netlist at `path`, written into `folder`; the copy's path."""
+    with open(path, errors="replace") as handle:
+        text = merge_parallel(handle.read())
+    os.makedirs(folder, exist_ok=True)
+    target = os.path.join(folder, "merged.spice")
+    with open(target, "w") as handle:
+        handle.write(text)
+    return target

@@ -561,13 +561,15 @@ def point_noise(header, netlist, run, vdd, band, vint, vprop, points, weights):
     return f, runs, transfers
 
 
-def ring_noise(header, netlist, folder, vdd, band, vint, vprop):
+def ring_noise(header, netlist, folder, vdd, band, vint, vprop, kicked=None):
     """Free-running ring timing noise from the ISF by charge kicks and .noise at points of the
     cycle. The kicks go into p0 and n0 only: the other six nodes are given the same ISF against
-    their own crossings, since the four cells and their loads are alike. Returns a dict: f, timing
-    (s^2/Hz), white and flicker rate parts, flicker corner, phase noise at 1 MHz (dBc/Hz at
-    800 MHz) and the ISF measurement."""
-    isf = measure_isf(header, netlist, os.path.join(folder, "isf"), vdd, band, vint, vprop)
+    their own crossings, since the four cells and their loads are alike. `kicked`, where given, is
+    the netlist of the kick transients (the same circuit with parallel devices merged); the .noise
+    runs take `netlist`, whose devices they name. Returns a dict: f, timing (s^2/Hz), white and
+    flicker rate parts, flicker corner, phase noise at 1 MHz (dBc/Hz at 800 MHz) and the ISF
+    measurement."""
+    isf = measure_isf(header, kicked or netlist, os.path.join(folder, "isf"), vdd, band, vint, vprop)
     instants, points = cycle_points(isf)
     weights = isf_weights(isf["coefficients"], isf["edges"], instants, isf["period"])
     cells, devices = ring_cells(netlist)

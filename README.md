@@ -75,7 +75,7 @@ reference 1 ns ahead, at a 50 ps step. A charge run finds the static offset, the
 integral pump's charge per cycle is zero (−16.7, −39.2 and −10.7 ps). The step run puts every block on
 transistors, starts with the ring 4 MHz low and the reference 400 ps ahead of the offset phase, runs 22
 reference cycles, must count 16 ring cycles in every divider cycle after the enable, and is compared
-cycle by cycle with the sampled model. The spur run puts every block on transistors at 200 steps a ring
+cycle by cycle with the sampled model. The spur run puts every block on transistors at 100 steps a ring
 cycle, starts in lock at the offset phase, and reads spur and power over reference edges 1 to 5 after
 the enable. Details are in the datasheet, section "Closed loop".
 

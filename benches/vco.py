@@ -65,8 +65,9 @@ def saved(netlist):
     return ["v(p0)", "v(n0)", "i(vring)"] + [probe for side in probes(netlist).values() for probe in side.values()]
 
 
-def circuit(header, netlist, vdd, loaded=True, includes=()):
-    """The ring with its bias, buffer bank and loads; `includes` are netlists beside the cell netlist."""
+def circuit(header, netlist, vdd, loaded=True, includes=(), bank_supply=False):
+    """The ring with its bias, buffer bank and loads; `includes` are netlists beside the cell netlist;
+    `bank_supply` gives the bank a source of its own, vbank, for its power."""
     text = "".join(open(path, errors="replace").read() for path in (netlist, *includes))
     if not defined(text, "vco"):
         raise BenchError(f"{netlist} defines no subcircuit vco")
@@ -93,8 +94,11 @@ def circuit(header, netlist, vdd, loaded=True, includes=()):
         lines.append("* no buffers: the operating point does not depend on their gates")
         lines.append("xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
         return "\n".join(lines) + "\n"
+    bank = "vdd_bank" if bank_supply else "vdd"
+    if bank_supply:
+        lines.append(f"vbank vdd_bank 0 {vdd}")
     lines += [
-        "xbuf p0 p1 p2 p3 n0 n1 n2 n3 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clkdiv ib_buf vdd 0 cml2cmos",
+        f"xbuf p0 p1 p2 p3 n0 n1 n2 n3 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clkdiv ib_buf {bank} 0 cml2cmos",
         "* each phase drives two inv_4 and 5 fF, the ninth buffer the prescaler",
         *[f"xl{k}a clk{k} 0 0 vdd vdd o{k}a sky130_fd_sc_hd__inv_4\n"
           f"xl{k}b clk{k} 0 0 vdd vdd o{k}b sky130_fd_sc_hd__inv_4\ncl{k} clk{k} 0 5f" for k in range(8)],

@@ -277,3 +277,40 @@ def settling(edges, t_step, t_final, t_stop, tolerance=0.005):
     if last > t_final:
         raise ValueError("the ring period is still outside the tolerance in the final window")
     return last - t_step, 1 / final_period
+
+
+def phase_spacings(trains):
+    """Mean spacing of adjacent phases over whole cycles, in seconds: trains holds the rising edge
+    times of clk0 to clk(n-1) in phase order; entry k is clk(k+1) - clk(k), the last the next clk0 -
+    clk(n-1). A cycle runs from one clk0 edge to the next, and each other phase must rise exactly
+    once inside it; edges of other phases before the first or after the last clk0 edge are left
+    out. A phase that rises out of order gives a negative spacing, not an error."""
+    trains = [_times(train, f"clk{k}") for k, train in enumerate(trains)]
+    if len(trains) < 2:
+        raise ValueError(f"{len(trains)} phases, at least 2 needed")
+    first = trains[0]
+    if first.size < 2:
+        raise ValueError("clk0 rises fewer than twice: no whole cycle")
+    spacings = []
+    for start, stop in zip(first[:-1], first[1:]):
+        times = [start]
+        for k, train in enumerate(trains[1:], 1):
+            inside = train[(train > start) & (train < stop)]
+            if inside.size != 1:
+                raise ValueError(f"clk{k} rises {inside.size} times in the cycle of clk0 from {start:.6g} s")
+            times.append(inside[0])
+        times.append(stop)
+        spacings.append(np.diff(times))
+    return np.mean(spacings, axis=0)
+
+
+def spacing_errors(spacings, period):
+    """Distance of each adjacent-phase spacing from period/n, with the spacings scaled so that
+    they add up to period (the loop holds the period; the scaling assumes every spacing moves in
+    proportion to it)."""
+    spacings = _series(spacings, "spacings")
+    period = _number(period, "period", positive=True)
+    total = float(np.sum(spacings))
+    if total <= 0:
+        raise ValueError(f"spacings add up to {total:.4g} s, not a positive period")
+    return spacings * period / total - period / spacings.size

@@ -1,0 +1,237 @@
+"""Phases bench: the drawn ring, the buffer bank with its dummies and the bias block, each output
+loaded by two inv_4 inputs and 5 fF (the vco bench's circuit), tuned to 800 MHz as calibration and
+the loop tune it, one mismatch sample a run.
+
+All of a run is one ngspice deck, because setting up the sample's devices costs more than a
+short transient. With vint and vprop at vmid the deck walks from a start band, one band a
+step, until two neighbouring bands bracket 800 MHz and keeps the nearer, as the nearest-band step
+of calibration does. In that band a second point at the window end on the target's side gives
+the slope, and the integral voltage for 800 MHz follows by linear interpolation. The last
+transient at that voltage records the eight outputs. The loop would hold the period at 1.25 ns
+exactly; the run's period is left within PULL of it and the spacings are scaled to 1.25 ns, which
+assumes that every spacing moves in proportion to the period near the lock point (the correction
+is printed as the frequency before scaling)."""
+import csv
+import json
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import vco as vco_bench  # noqa: E402
+from nutclk import measure, ngspice  # noqa: E402
+from nutclk.bench import environment, window  # noqa: E402
+
+F_TARGET = 800e6
+PERIOD = 1 / F_TARGET
+PHASES = 8
+BANDS = 16
+# bands for 800 MHz in the vco bench on the drawn ring (datasheet, vco bench table); only where the
+# walk starts, it finds the band at any start
+START_BAND = {"tt": 6, "ss_hot": 11, "ff_cold": 2}
+MIDDLE_BAND = 8
+# search transients: the period from the second to the fourth rising crossing of p0 - n0; the first
+# cycle after the start runs 0.4% long, the third within 0.1% (tt, by hand)
+SEARCH_STEPS = 40
+FROM_RISE = 2
+RISES = 2
+# record: settle, then whole cycles of clk0 at 50 steps a cycle; 50 against 100 steps moved the
+# eight spacings by 0.5 ps at most, 100 against 200 by 0.2 ps (tt, sample 1, by hand)
+STEPS = 50
+SETTLE_CYCLES = 3
+CYCLES = 4
+# the run's frequency must lie this close to 800 MHz for the scaling to stand
+PULL = 0.02
+RECORD = "phases.txt"
+POINTS = "points.txt"
+SPACINGS = "spacings.csv"
+RING = [f"v({side}{stage})" for stage in range(4) for side in "pn"]
+CLOCKS = [f"v(clk{k})" for k in range(PHASES)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def band_lines(vdd):
+    """Band code bits from the variable band."""
+    lines = []
+    for bit in range(4):
+        lines += [f"let level = {vdd}*(floor($band/{2 ** bit}) - 2*floor($band/{2 ** (bit + 1)}))",
+                  f"alter vb{bit} dc=$&level"]
+    return lines
+
+
+def period_lines(vdd, tag):
+    """One search transient at the band and vint held in variables: its period into $period and a
+    line into POINTS."""
+    stop = FROM_RISE + RISES + 1.5
+    return band_lines(vdd) + [
+        "alter vint dc=$vnow",
+        f"let tmax = $estimate/{SEARCH_STEPS}",
+        f"let tstop = {stop}*$estimate",
+        "tran $&tmax $&tstop 0 $&tmax",
+        f"meas tran ta when v(p0)=v(n0) rise={FROM_RISE}",
+        f"meas tran tb when v(p0)=v(n0) rise={FROM_RISE + RISES}",
+        f"let measured = (tb-ta)/{RISES}",
+        'set period = "$&measured"',
+        'set estimate = "$&measured"',
+        f'echo "{tag} $band $vnow $period" >> {POINTS}',
+        "destroy all",
+    ]
+
+
+def deck(header, netlist, vdd, start):
+    low, middle, high = window(vdd)
+    saves = RING + CLOCKS + ["i(vbank)"]
+    lines = [vco_bench.circuit(header, netlist, vdd, bank_supply=True),
+             f".ic v(p0)={vdd} v(n0)={vdd - 0.6}", ".options method=trap klu", ".control",
+             "set num_threads=1", "save " + " ".join(saves),
+             f"set band = {start}", f"set vnow = {middle:.6g}", f"set estimate = {PERIOD:.6g}"]
+    # band walk at vmid
+    lines += period_lines(vdd, "walk")
+    lines += ['set pband = "$period"', f"if $pband > {PERIOD:.6g}", "set step = 1", "else", "set step = -1", "end",
+              "set done = 0",
+              "while $done = 0",
+              "let next = $band + $step",
+              'set next = "$&next"',
+              f"if $next < 0 | $next > {BANDS - 1}",
+              "set done = 1",
+              "else",
+              'set from = "$band"', 'set band = "$next"',
+              *period_lines(vdd, "walk"),
+              f"if ($period - {PERIOD:.6g})*($pband - {PERIOD:.6g}) <= 0",
+              "set done = 1",
+              f"if abs(1/$pband - {F_TARGET:.6g}) <= abs(1/$period - {F_TARGET:.6g})",
+              'set band = "$from"',
+              "else",
+              'set pband = "$period"',
+              "end",
+              "else",
+              'set pband = "$period"',
+              "end",
+              "end",
+              "end"]
+    # slope point at the window end on the target's side, then vint for 800 MHz
+    lines += [f"if $pband > {PERIOD:.6g}", f"set vnow = {low:.6g}", "else", f"set vnow = {high:.6g}", "end",
+              'set estimate = "$pband"',
+              *period_lines(vdd, "slope"),
+              f"let vstar = {middle:.6g} + ({F_TARGET:.6g} - 1/$pband)*($vnow - {middle:.6g})/(1/$period - 1/$pband)",
+              f"if vstar < {low:.6g}", f"let vstar = {low:.6g}", "end",
+              f"if vstar > {high:.6g}", f"let vstar = {high:.6g}", "end",
+              'set vnow = "$&vstar"']
+    # record
+    lines += band_lines(vdd) + [
+        "alter vint dc=$vnow",
+        f'echo "record $band $vnow" >> {POINTS}',
+        f"let tmax = {PERIOD / STEPS:.6g}",
+        f"let tstart = {SETTLE_CYCLES * PERIOD:.6g}",
+        f"let tstop = {(SETTLE_CYCLES + CYCLES + 1.3) * PERIOD:.6g}",
+        "tran $&tmax $&tstop $&tstart $&tmax",
+        f"wrdata {RECORD} {' '.join(saves)}",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_points(path):
+    walk, slope, record = [], None, None
+    for line in open(path):
+        words = line.split()
+        if words[0] == "walk":
+            walk.append((int(float(words[1])), float(words[2]), float(words[3])))
+        elif words[0] == "slope":
+            slope = (int(float(words[1])), float(words[2]), float(words[3]))
+        elif words[0] == "record":
+            record = (int(float(words[1])), float(words[2]))
+    if not walk or slope is None or record is None:
+        raise BenchError(f"{path}: the search wrote no complete record")
+    return walk, slope, record
+
+
+def duty(rising, falling):
+    """Mean high time over the period of each whole cycle of one output."""
+    shares = []
+    for a, b in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > a) & (falling < b)]
+        if fall.size != 1:
+            raise BenchError(f"an output falls {fall.size} times in one cycle")
+        shares.append((fall[0] - a) / (b - a))
+    return float(np.mean(shares))
+
+
+def analyse(folder, vdd):
+    data = ngspice.read_columns(os.path.join(folder, RECORD), RING + CLOCKS + ["bank"])
+    t = data["scale"]
+    rising = [measure.edge_times(t, data[name], vdd / 2) for name in CLOCKS]
+    falling = [measure.edge_times(t, data[name], vdd / 2, rising=False) for name in CLOCKS]
+    ring = []
+    for k in range(PHASES):
+        stage, sign = k % 4, 1 if k < 4 else -1
+        ring.append(measure.edge_times(t, sign * (data[f"v(p{stage})"] - data[f"v(n{stage})"]), 0.0))
+    if rising[0].size < CYCLES + 1:
+        raise BenchError(f"clk0 rose {rising[0].size} times in the record, {CYCLES + 1} needed")
+    spacings = measure.phase_spacings(rising)
+    ring_spacings = measure.phase_spacings(ring)
+    period = float(np.sum(spacings))
+    delays = []
+    for k in range(PHASES):
+        # each output edge against the last ring crossing before it
+        edges = rising[k][rising[k] > ring[k][0]]
+        delays.append(float(np.mean([edge - ring[k][ring[k] < edge][-1] for edge in edges])))
+    start, stop = rising[0][0], rising[0][-1]
+    return {"spacings": spacings, "errors": measure.spacing_errors(spacings, PERIOD), "period": period,
+            "ring_errors": measure.spacing_errors(ring_spacings, PERIOD), "delays": np.array(delays),
+            "duties": np.array([duty(r, f) for r, f in zip(rising, falling)]),
+            "bank_power": measure.average_power(t, data["bank"], vdd, start, stop)}
+
+
+def main():
+    header, netlist, folder, vdd, corner = environment("phases")
+    os.makedirs(folder, exist_ok=True)
+    points = os.path.join(folder, POINTS)
+    if os.path.exists(points):
+        os.remove(points)
+    start = START_BAND.get(corner, MIDDLE_BAND)
+    ngspice.run(deck(header, netlist, vdd, start), folder, "phases")
+    walk, slope, (band, vint) = read_points(points)
+    found = analyse(folder, vdd)
+    frequency = 1 / found["period"]
+    worst = measure.worst(range(PHASES), key=lambda k: abs(found["errors"][k]))
+    with open(os.path.join(folder, SPACINGS), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["pair", "spacing_ps", "scaled_err_ps", "ring_err_ps", "delay_ps", "duty_pct"])
+        for k in range(PHASES):
+            writer.writerow([f"clk{k}-clk{(k + 1) % PHASES}", f"{found['spacings'][k] * 1e12:.3f}",
+                             f"{found['errors'][k] * 1e12:.3f}", f"{found['ring_errors'][k] * 1e12:.3f}",
+                             f"{found['delays'][k] * 1e12:.2f}", f"{found['duties'][k] * 100:.2f}"])
+    summary = {"corner": corner, "seed": os.environ.get("SIGNOFF_SEED"), "band": band, "vint": vint,
+               "walk": walk, "slope": slope, "f_hz": frequency, "bank_power_w": found["bank_power"],
+               "cpu_s": vco_bench.cpu_seconds()}
+    with open(os.path.join(folder, "summary.json"), "w") as handle:
+        json.dump(summary, handle, indent=1)
+    print(f"# band {band} from {start} ({len(walk)} walk runs), vint {vint:.4f} V, {frequency / 1e6:.2f} MHz "
+          f"before scaling; worst pair clk{worst}-clk{(worst + 1) % PHASES}; cpu {summary['cpu_s']:.1f} s",
+          file=sys.stderr)
+    if abs(frequency / F_TARGET - 1) > PULL:
+        raise BenchError(f"the run's ring is at {frequency / 1e6:.2f} MHz, more than {PULL:.0%} from the target "
+                         f"(band {band}, vint {vint:.4f} V)")
+    print(f"spacing_err_ps = {abs(found['errors'][worst]) * 1e12:.4g}")
+    print(f"ring_err_ps = {np.max(np.abs(found['ring_errors'])) * 1e12:.4g}")
+    print(f"delay_spread_ps = {np.ptp(found['delays']) * 1e12:.4g}")
+    print(f"duty_min_pct = {np.min(found['duties']) * 100:.4g}")
+    print(f"duty_max_pct = {np.max(found['duties']) * 100:.4g}")
+    print(f"f_mhz = {frequency / 1e6:.5g}")
+    print(f"bank_power_mw = {found['bank_power'] * 1e3:.4g}")
+    print(f"band = {band}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, BenchError, ValueError) as failure:
+        print(f"phases bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,16 +1,3 @@
-"""Phases bench: the drawn ring, the buffer bank with its dummies and the bias block, each output
-loaded by two inv_4 inputs and 5 fF (the vco bench's circuit), tuned to 800 MHz as calibration and
-the loop tune it, one mismatch sample a run.
-
-All of a run is one ngspice deck, because setting up the sample's devices costs more than a
-short transient. With vint and vprop at vmid the deck walks from a start band, one band a
-step, until two neighbouring bands bracket 800 MHz and keeps the nearer, as the nearest-band step
-of calibration does. In that band a second point at the window end on the target's side gives
-the slope, and the integral voltage for 800 MHz follows by linear interpolation. The last
-transient at that voltage records the eight outputs. The loop would hold the period at 1.25 ns
-exactly; the run's period is left within PULL of it and the spacings are scaled to 1.25 ns, which
-assumes that every spacing moves in proportion to the period near the lock point (the correction
-is printed as the frequency before scaling)."""
 import csv
 import json
 import os
@@ -34,15 +21,19 @@ BANDS = 16
 # walk starts, it finds the band at any start
 START_BAND = {"tt": 6, "ss_hot": 11, "ff_cold": 2}
 MIDDLE_BAND = 8
-# search transients: the period from the second to the fourth rising crossing of p0 - n0; the first
-# cycle after the start runs 0.4% long, the third within 0.1% (tt, by hand)
-SEARCH_STEPS = 40
+# search transients: the period from the second rising crossing of p0 - n0, over one cycle in the band
+# walk and two for the slope; the first cycle after the start runs 0.4% long, the second 0.15%, the
+# third within 0.1% (tt, by hand)
+SEARCH_STEPS = 30
 FROM_RISE = 2
-RISES = 2
+WALK_RISES = 1
+SLOPE_RISES = 2
 # record: settle, then whole cycles of clk0 at 50 steps a cycle; 50 against 100 steps moved the
-# eight spacings by 0.5 ps at most, 100 against 200 by 0.2 ps (tt, sample 1, by hand)
+# eight spacings by 0.5 ps at most, 100 against 200 by 0.2 ps (tt, one sample, by hand). Over 80 ns
+# from the start one ff_cold sample kept its spacings within 0.6 ps from the eighth cycle on, after a
+# shift of up to 4.3 ps in the fifth to seventh; a tt sample wandered by up to 2.6 ps over 60 ns
 STEPS = 50
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 8
 CYCLES = 4
 # the run's frequency must lie this close to 800 MHz for the scaling to stand
 PULL = 0.02
@@ -66,18 +57,18 @@ def band_lines(vdd):
     return lines
 
 
-def period_lines(vdd, tag):
-    """One search transient at the band and vint held in variables: its period into $period and a
-    line into POINTS."""
-    stop = FROM_RISE + RISES + 1.5
+def period_lines(vdd, tag, rises):
+    """One search transient at the band and vint held in variables: its period over `rises` cycles
+    into $period and a line into POINTS."""
+    stop = FROM_RISE + rises + 1.5
     return band_lines(vdd) + [
         "alter vint dc=$vnow",
         f"let tmax = $estimate/{SEARCH_STEPS}",
         f"let tstop = {stop}*$estimate",
         "tran $&tmax $&tstop 0 $&tmax",
         f"meas tran ta when v(p0)=v(n0) rise={FROM_RISE}",
-        f"meas tran tb when v(p0)=v(n0) rise={FROM_RISE + RISES}",
-        f"let measured = (tb-ta)/{RISES}",
+        f"meas tran tb when v(p0)=v(n0) rise={FROM_RISE + rises}",
+        f"let measured = (tb-ta)/{rises}",
         'set period = "$&measured"',
         'set estimate = "$&measured"',
         f'echo "{tag} $band $vnow $period" >> {POINTS}',
@@ -86,6 +77,22 @@ def period_lines(vdd, tag):
 
 
 def deck(header, netlist, vdd, start):
+    """The drawn ring, the buffer bank with its dummies and the bias block, each output
+    loaded by two inv_4 inputs and 5 fF (the vco bench's circuit), tuned to 800 MHz as calibration and
+    the loop tune it, one mismatch sample a run.
+
+    All of a run is one ngspice deck, because setting up the sample's devices costs more than a
+    short transient. With vint and vprop at vmid the deck walks from a start band, one band a
+    step, until two neighbouring bands bracket 800 MHz and keeps the nearer, as the nearest-band step
+    of calibration does. In that band a second point at the window end on the target's side gives
+    the slope, and the integral voltage for 800 MHz follows by linear interpolation. The last
+    transient at that voltage records the eight outputs. The loop would hold the period at 1.25 ns
+    exactly; the run's period is left within PULL of it and the spacings are scaled to add up to
+    1.25 ns. That assumes every spacing moves in proportion to the period: it holds for the ring's
+    stage delays, while a difference of two buffer delays does not scale, so that part of the error
+    is off by the relative frequency error, 0.23 to 0.51% in the runs at tt, ss_hot and ff_cold
+    (801.9 to 804.1 MHz before scaling, printed as f_mhz: the walk's one-cycle periods read a
+    little long, and the window's curve bends between vmid and the slope point)."""
     low, middle, high = window(vdd)
     saves = RING + CLOCKS + ["i(vbank)"]
     lines = [vco_bench.circuit(header, netlist, vdd, bank_supply=True),
@@ -93,7 +100,7 @@ def deck(header, netlist, vdd, start):
              "set num_threads=1", "save " + " ".join(saves),
              f"set band = {start}", f"set vnow = {middle:.6g}", f"set estimate = {PERIOD:.6g}"]
     # band walk at vmid
-    lines += period_lines(vdd, "walk")
+    lines += period_lines(vdd, "walk", WALK_RISES)
     lines += ['set pband = "$period"', f"if $pband > {PERIOD:.6g}", "set step = 1", "else", "set step = -1", "end",
               "set done = 0",
               "while $done = 0",
@@ -103,7 +110,7 @@ def deck(header, netlist, vdd, start):
               "set done = 1",
               "else",
               'set from = "$band"', 'set band = "$next"',
-              *period_lines(vdd, "walk"),
+              *period_lines(vdd, "walk", WALK_RISES),
               f"if ($period - {PERIOD:.6g})*($pband - {PERIOD:.6g}) <= 0",
               "set done = 1",
               f"if abs(1/$pband - {F_TARGET:.6g}) <= abs(1/$period - {F_TARGET:.6g})",
@@ -119,7 +126,7 @@ def deck(header, netlist, vdd, start):
     # slope point at the window end on the target's side, then vint for 800 MHz
     lines += [f"if $pband > {PERIOD:.6g}", f"set vnow = {low:.6g}", "else", f"set vnow = {high:.6g}", "end",
               'set estimate = "$pband"',
-              *period_lines(vdd, "slope"),
+              *period_lines(vdd, "slope", SLOPE_RISES),
               f"let vstar = {middle:.6g} + ({F_TARGET:.6g} - 1/$pband)*($vnow - {middle:.6g})/(1/$period - 1/$pband)",
               f"if vstar < {low:.6g}", f"let vstar = {low:.6g}", "end",
               f"if vstar > {high:.6g}", f"let vstar = {high:.6g}", "end",

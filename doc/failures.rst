@@ -320,6 +320,38 @@ Bank power and input load over budget (unmet)
    The seven dummies cost about 0.7 mW, so the bank draws 4.73 mW against 4.05 mW, and each ring node
    carries four pair gates (27 to 29 fF) against a 10 fF aim.
 
+Phase spacing under the kit's mismatch (unmet)
+   The phases bench (drawn ring, bank, bias and loads tuned to 800 MHz, 20 fixed-seed samples of the
+   kit's mismatch on every device a corner) misses row phase_spacing at every corner: the largest
+   spacing error is 48.74, 52.98 and 50.32 ps at tt, ss_hot and ff_cold against 10 ps, and no sample
+   is under it (11.77 to 52.98 ps). The worst is the same sample at each corner, sample 17, where
+   clk0 to clk1 is 107 ps at tt. The spacings of the ring nodes themselves stay within 6.14 ps; the
+   delays from a ring node's crossing to its output spread by 20 to 57 ps over the eight buffers of a
+   sample, about 12 ps σ a buffer, and the duty cycles run from 45.1 to 59.5%. The rising and falling
+   delays of a buffer move apart, the mark of an offset at a threshold. The 1.86 ps σ above is not
+   borne out by these samples. The bank draws 4.98, 4.06 and 6.39 mW (mean of the samples).
+
+   Cause, from a sensitivity run by hand (tt, one buffer with its loads, sine inputs of 0.23 V peak to
+   peak a side at 1.67 V, a 10 mV gate offset on one device at a time, scaled by the kit's threshold
+   mismatch of that device): the mirror output device xm4 gives 8.2 ps σ of rising and 11.0 ps of
+   falling delay, the mirror diode xm3 3.9 and 4.3 ps, each pair device 3.6 to 4.7 ps, xn1 1.5 and
+   4.8 ps, the rest under 1 ps; 11.1 and 14.0 ps in all. The pair gives about 1.2 ps for each mV of
+   its own offset, against 0.87 ps from the ring's differential slope of 1.15 mV/ps alone.
+
+   Attempts, by the same sensitivity run, none adopted:
+   1. The mirror at four times its area with the same W/L (8/0.3 and 16/0.6), or longer alone (4/0.25,
+      6/0.25): the output stops toggling; at 4/0.25 d1 falls from 0.78 to 0.52 V and the pair sits
+      deep in triode (16/0.6 also in the phases bench, 6 samples at tt).
+   2. xn1 at 2/0.3: 12.4 and 13.6 ps.
+   3. The pair at 12/0.25: 10.7 and 13.0 ps, for four times its gate load on the ring.
+   4. The mirror at 12/0.15: 9.3 and 10.6 ps.
+
+   With the ring nodes' own error at up to 6.14 ps, each buffer would need about 1.5 to 2 ps σ. The
+   pair alone is 5.8 ps at its present size, so it would need some 15 times its area, roughly 15 times
+   the gate load on a ring node, which the ring cannot drive at 800 MHz. A mend needs a first stage
+   whose offset is the pair's alone (resistor loads of kit poly, the mirror moved behind a gain
+   stage) together with a larger pair and a ring that drives it, or a larger ring swing; not built.
+
 PFD
 ---
 

@@ -760,7 +760,9 @@ Extracted fingers simulated one by one
    netlist as extracted. A first version merged across the two definitions that the cell netlist gives
    of some kit cells, doubling their devices (PFD overlap 525.7 against 588.2 ps); each definition is now
    merged apart. The spur run now takes 100 steps a ring cycle (−64.99 dBc against −65.72 at 200 at tt,
-   the same controls). The loop bench at tt fell from 1398 to 957 s of CPU by its own record.
+   the same controls). The loop bench at tt fell from 1398 to 957 s of CPU by its own record, the vco bench from 535 to 310 s
+   with the same figures but the slow-cold case's last digit (−964.4 to −964.5 mV, 87.96 to 87.95 MHz),
+   and the ring bench from 175 to 118 s with the same figures (user CPU time, tt).
 
 Lock flag with the pumps dead
    On the plant sets from the extracted ring the case pumps_dead (typical set, pumps dead, no lock

@@ -139,7 +139,7 @@ adopted.
 |---|---|
 | circuits | one subcircuit a block, and the top level nutclk.spice that closes the loop |
 | layout | vco.py, the klayout.db script that draws the vco cell |
-| benches | sign-off benches (vco.py, model.py with loop.py, pump.py, logic.py, ring.py, phases.py), block benches, plots |
+| benches | sign-off benches (vco.py, model.py with loop.py, pump.py, logic.py, ring.py, phases.py), block benches, plots, spec_table.py (the datasheet's specification table from a run's values.csv files) |
 | rtl | nutclk_ctrl, the control logic, in SystemVerilog |
 | nutclk | measurement code, the ngspice runner, the loop model, the jitter estimate, the plant and the logic co-simulation |
 | signoff | the sign-off configurations (nutclk.toml for the loop, vco.toml for the drawn ring), the locked limits, the faults and the pending list |

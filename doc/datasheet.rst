@@ -404,6 +404,329 @@ signoff/vco.toml`); the band rows above them from the vco bench of the run befor
 drawn (schematic, and extracted by the ring bench). The smallest cover term is the overlap of bands 14
 and 15 at tt and ff_cold and of bands 10 and 11 at ss_hot.
 
+Output phases
+-------------
+
+Phases bench (benches/phases.py, row phase_spacing), transistor-level simulation of the extracted drawn
+ring (capacitance only) with the buffer bank (cml2cmos: the eight phase buffers, the prescaler's buffer
+and the dummies), the bias block and the loads from their schematics; each output drives two
+sky130_fd_sc_hd__inv_4 inputs and 5 fF. Each run is one sample of the kit's mismatch models on every
+device, with a fixed seed: samples 1 to 20, sample k with seed k at every corner. The run finds the band
+and the integral voltage for 800 MHz as calibration and the loop do (a walk over the bands with vint
+and vprop at vmid, then vint interpolated from a second point at the end of the window), settles for
+eight cycles and records four whole cycles of clk0 at 50 steps a cycle. Outputs cross at vdd/2, ring
+nodes where p equals n of their stage (clk k follows stage k mod 4, inverted for clk4 to clk7). A
+spacing is the mean over the four cycles of clk(k+1) − clk(k), the last one the next clk0 − clk7; its
+error is its distance from 156.25 ps after the eight spacings are scaled to add up to 1.25 ns.
+
+The loop holds the period at 1.25 ns; the bench's run is left within 2% of it and its spacings are
+scaled. That assumes every spacing moves in proportion to the period. It holds for the ring's stage
+delays, while a difference of two buffer delays does not scale, so that part of an error is off by the
+relative frequency error of the run, 0.23 to 0.51% here (801.87 to 804.05 MHz before scaling), under
+0.3 ps on the largest errors.
+
+The figures are from the phases bench run `signoff sim signoff/nutclk.toml phases --corner CORNER -j 2`
+at tt, ss_hot and ff_cold, one corner after the other, on commit 7794d09 (2026-12-23). The tables were
+made by benches/phases_table.py from each sample's spacings.csv and summary.json of that run (one
+argument a corner, the folder of its sample folders). It reads the spacing errors at the three decimals
+of spacings.csv, so a figure can differ in the last digit from the bench's own print (the least worst
+sample at ss_hot is 13.53 ps here, 13.52 ps in the print). σ is the standard deviation over the samples
+(n − 1).
+
+Row phase_spacing, the largest spacing error over the 20 samples at most 10 ps, is missed at every
+corner: 48.74, 52.98 and 50.32 ps at tt, ss_hot and ff_cold, and no sample meets it (11.77 ps at
+least). The error comes from the buffers, not the ring: the ring nodes' own spacings stay within
+6.14 ps of 156.25 ps, while each buffer's delay from its ring node's crossing spreads by 9.7 to 18.8 ps
+σ over the samples. The offsets of a buffer's mirror load and input pair, met by the ring's slow
+differential edge, cause that spread; the 1.86 ps σ of the pulse-input run in section "Blocks" is not
+borne out on the ring (design failures, "Phase spacing under the kit's mismatch", with the buffer's
+sensitivity by device and four attempts, none adopted). The worst sample is sample 17 at each corner,
+where clk0's buffer is late: at tt its delay is 298.76 ps against 253.00 to 271.14 ps for the other
+seven (its spacings.csv), so clk7 to clk0 stretches by 40.08 ps and clk0 to clk1 shrinks by 48.74 ps.
+The largest σ of a single spacing error is 18.92 to 22.72 ps, against the 2.4 ps σ a spacing of the
+plan's budget (design review, plan review, item 10).
+
+.. list-table:: Spacing of the output phases
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - samples
+     - 20
+     - 20
+     - 20
+   * - band; run frequency before scaling (MHz)
+     - 6; 801.87 to 803.47
+     - 11; 803.08 to 804.05
+     - 2, 3; 803.12 to 803.91
+   * - largest spacing error (ps), row phase_spacing
+     - 48.74
+     - 52.98
+     - 50.32
+   * - its sample and pair
+     - sample 17, clk0 to clk1
+     - sample 17, clk0 to clk1
+     - sample 17, clk0 to clk1
+   * - largest spacing error of a sample, least and median over the samples (ps)
+     - 11.77, 29.66
+     - 13.53, 31.10
+     - 13.12, 29.03
+   * - largest spacing error at the ring nodes (ps)
+     - 6.11
+     - 6.14
+     - 5.84
+   * - largest systematic skew, mean of a pair's error over the samples (ps)
+     - 5.21
+     - 5.18
+     - 5.56
+   * - largest σ of a pair's error over the samples (ps)
+     - 20.49
+     - 22.72
+     - 18.92
+   * - bank power, mean (least to largest) (mW)
+     - 4.97 (4.81 to 5.21)
+     - 4.06 (3.94 to 4.23)
+     - 6.38 (6.09 to 6.74)
+
+.. list-table:: Delay from the ring node's crossing to the rising output (ps)
+   :header-rows: 1
+
+   * - output
+     - tt, mean, σ
+     - ss_hot, mean, σ
+     - ff_cold, mean, σ
+   * - clk0
+     - 265.2, 14.5
+     - 337.1, 15.2
+     - 206.5, 14.1
+   * - clk1
+     - 264.6, 13.7
+     - 336.8, 16.5
+     - 206.3, 13.5
+   * - clk2
+     - 261.8, 11.7
+     - 333.3, 10.5
+     - 203.9, 9.7
+   * - clk3
+     - 259.9, 11.9
+     - 331.5, 14.0
+     - 201.1, 11.8
+   * - clk4
+     - 260.4, 12.6
+     - 332.2, 13.3
+     - 201.5, 12.2
+   * - clk5
+     - 262.0, 11.7
+     - 333.9, 12.9
+     - 202.1, 12.0
+   * - clk6
+     - 264.9, 17.6
+     - 336.2, 18.8
+     - 206.0, 16.6
+   * - clk7
+     - 260.9, 12.4
+     - 333.0, 13.0
+     - 201.9, 12.6
+
+.. list-table:: Duty cycle of the output (%)
+   :header-rows: 1
+
+   * - output
+     - tt, mean, σ
+     - ss_hot, mean, σ
+     - ff_cold, mean, σ
+   * - clk0
+     - 51.85, 2.35
+     - 51.03, 2.33
+     - 50.56, 2.26
+   * - clk1
+     - 52.00, 2.07
+     - 51.03, 2.27
+     - 50.60, 2.22
+   * - clk2
+     - 52.50, 2.26
+     - 51.62, 2.15
+     - 50.92, 1.65
+   * - clk3
+     - 52.80, 1.91
+     - 52.03, 2.12
+     - 51.39, 2.00
+   * - clk4
+     - 52.93, 2.22
+     - 52.20, 2.35
+     - 51.56, 2.10
+   * - clk5
+     - 52.61, 1.70
+     - 51.82, 1.72
+     - 51.38, 1.95
+   * - clk6
+     - 51.94, 3.09
+     - 51.18, 3.26
+     - 50.64, 2.78
+   * - clk7
+     - 52.72, 2.19
+     - 51.89, 2.27
+     - 51.40, 2.15
+
+The duty cycles average 50.56 to 52.93% with 1.65 to 3.26% σ a buffer; over all samples and outputs
+they run from 45.07 to 59.46% (the bench's duty_min_pct and duty_max_pct). A duty-cycle corrector is
+not built (pending duty_cycle_corrector). The bank power is that of the cml2cmos cell's own supply
+(nine buffers, the dummies and the bias diode), without the loads.
+
+The mean of each spacing error over the samples is the part common to all of them: at most 5.21, 5.18
+and 5.56 ps in magnitude. With a standard error of the mean of 4.2 to 5.1 ps, 20 samples do not tell
+it from zero, and since each sample runs with the same seed at the three corners, the three columns
+follow one pattern and are not three independent estimates. The plan's 1 ps of systematic skew is
+neither shown nor ruled out by this run; a run without mismatch would measure it and was not made.
+The eight errors of a sample add up to zero, so the 160 errors of a corner in the histogram come in
+sets of eight that balance.
+
+.. list-table:: Systematic skew: each spacing error's mean over the samples (ps)
+   :header-rows: 1
+
+   * - pair
+     - tt
+     - ss_hot
+     - ff_cold
+   * - clk0 to clk1
+     - −1.66
+     - −0.65
+     - −1.28
+   * - clk1 to clk2
+     - −2.64
+     - −3.59
+     - −1.81
+   * - clk2 to clk3
+     - −1.85
+     - −2.16
+     - −2.93
+   * - clk3 to clk4
+     - 0.13
+     - 0.09
+     - −0.09
+   * - clk4 to clk5
+     - 1.73
+     - 1.84
+     - 0.79
+   * - clk5 to clk6
+     - 2.77
+     - 2.15
+     - 3.91
+   * - clk6 to clk7
+     - −3.71
+     - −2.86
+     - −4.16
+   * - clk7 to clk0
+     - 5.21
+     - 5.18
+     - 5.56
+   * - largest magnitude
+     - 5.21
+     - 5.18
+     - 5.56
+   * - standard error of a mean, σ/√n, largest of the pairs
+     - 4.58
+     - 5.08
+     - 4.23
+
+.. list-table:: Spacing errors of all pairs and samples, bins of 5 ps (lower edge included)
+   :header-rows: 1
+
+   * - error (ps)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - −55 to −50
+     - 0
+     - 1
+     - 1
+   * - −50 to −45
+     - 2
+     - 2
+     - 0
+   * - −45 to −40
+     - 2
+     - 2
+     - 1
+   * - −40 to −35
+     - 2
+     - 1
+     - 1
+   * - −35 to −30
+     - 0
+     - 4
+     - 2
+   * - −30 to −25
+     - 8
+     - 5
+     - 7
+   * - −25 to −20
+     - 9
+     - 12
+     - 8
+   * - −20 to −15
+     - 10
+     - 9
+     - 12
+   * - −15 to −10
+     - 11
+     - 10
+     - 11
+   * - −10 to −5
+     - 15
+     - 13
+     - 16
+   * - −5 to 0
+     - 19
+     - 20
+     - 24
+   * - 0 to 5
+     - 23
+     - 18
+     - 15
+   * - 5 to 10
+     - 13
+     - 20
+     - 17
+   * - 10 to 15
+     - 13
+     - 11
+     - 10
+   * - 15 to 20
+     - 7
+     - 4
+     - 14
+   * - 20 to 25
+     - 15
+     - 11
+     - 11
+   * - 25 to 30
+     - 2
+     - 8
+     - 3
+   * - 30 to 35
+     - 4
+     - 4
+     - 3
+   * - 35 to 40
+     - 2
+     - 2
+     - 4
+   * - 40 to 45
+     - 3
+     - 2
+     - 0
+   * - 45 to 50
+     - 0
+     - 1
+     - 0
+   * - all
+     - 160
+     - 160
+     - 160
+
 Closed loop
 -----------
 

@@ -101,7 +101,10 @@ Plan review
      - Phase spacing budgeted at 2.9σ of one spacing, while the row takes the worst of 8 spacings over
        20 samples.
      - 2.4 ps σ a spacing, systematic skew at most 1 ps.
-     - pending: nutclk:spec:phase_spacing
+     - phases bench, 20 samples a corner (extracted ring, schematic buffers): row phase_spacing missed
+       at 48.74, 52.98 and 50.32 ps at tt, ss_hot and ff_cold against 10 ps, a spacing's error up to
+       22.72 ps σ from the buffers' offsets (datasheet, Output phases); pending:
+       nutclk:spec:phase_spacing
    * - 11
      - serious
      - Static phase offset is the reset overlap times the integral pump mismatch: 86 ps at ss_hot with

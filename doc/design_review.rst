@@ -304,7 +304,8 @@ bench and the waveforms of a loop run at tt, with some block runs repeated at ss
        (band inverters drive 8, 16, 32 and 64 load gates by bit; the diode device carries no current at
        this swing); the PFD reset delay at ff_cold is 194.5 ps by a run, and pfd.spice says so.
      - make tb-cp and make tb-pfd at three corners (datasheet, Blocks). The buffer duty belongs to the
-       phases section, which is not written yet (pending phases_datasheet).
+       phases section: duty cycles of 45.07 to 59.46% over the mismatch samples (datasheet, Output
+       phases).
    * - 7
      - serious
      - lock_err 34.4 ps at tt mixes a static offset (about 16 ps) with a tail still settling at 2.5 µs.
@@ -445,7 +446,8 @@ and 3 bears on each. Attempts 2 and 3 are not adopted (design failures, "Replica
      - A swing of 77 to 764 mV over corners changes the slope at the buffers' inputs (0.64 to 0.77 mV/ps
        at ss cold), so buffer offset costs more phase spacing.
      - Run the buffer-offset case at ss, 1.71 V, −40 °C in the phases bench.
-     - not run: the phases bench is not built (pending phase_spacing)
+     - not run at ss, 1.71 V, −40 °C: the phases bench runs tt, ss_hot and ff_cold and misses the row
+       there already (48.74 to 52.98 ps, pending phase_spacing)
    * - 5
      - moderate
      - Tail noise reaches frequency 3.4 to 3.8 times more strongly at the new swings, and the followers

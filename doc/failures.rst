@@ -742,8 +742,8 @@ The CPU budget after the model bench cuts
    the unchanged loop bench 1.40 times slower than in the run on 6c153a2; scaled by it, 177 minutes. A
    start-up current kick in place of the ring's held initial condition did not shorten the ring decks
    (92 against 88 s on one deck, side by side), and a 100 ps settling step moved the model error at
-   ss_hot from 5.62 to 7.68% through the fit of vprop in lock; neither was kept. Open: pending
-   ci_cpu_budget.
+   ss_hot from 5.62 to 7.68% through the fit of vprop in lock; neither was kept. Closed by the
+   next note: the clean-clone run on commit 61ae959 took 183.8 minutes.
 
 Extracted fingers simulated one by one
    The extraction writes each finger of a drawn device as its own instance: 482 transistors in the
@@ -762,7 +762,9 @@ Extracted fingers simulated one by one
    merged apart. The spur run now takes 100 steps a ring cycle (−64.99 dBc against −65.72 at 200 at tt,
    the same controls). The loop bench at tt fell from 1398 to 957 s of CPU by its own record, the vco bench from 535 to 310 s
    with the same figures but the slow-cold case's last digit (−964.4 to −964.5 mV, 87.96 to 87.95 MHz),
-   and the ring bench from 175 to 118 s with the same figures (user CPU time, tt).
+   and the ring bench from 175 to 118 s with the same figures (user CPU time, tt). The clean-clone run
+   of .ci/run on commit 61ae959, with the phases bench added (21.0 minutes), took 180.9 minutes of user
+   and 2.9 of system time and 35.3 minutes of wall time.
 
 Lock flag with the pumps dead
    On the plant sets from the extracted ring the case pumps_dead (typical set, pumps dead, no lock

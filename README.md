@@ -19,7 +19,7 @@ ref_clk ─► PFD ─┬─► cp_int ─► vint (Ci) ────────
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit d3016e5 (`signoff run
+Every figure below comes from the clean-clone run of .ci/run on commit 61ae959 (`signoff run
 signoff/nutclk.toml` and `signoff run signoff/vco.toml`, stock ngspice 45 build). The ring oscillator
 and its tail bias are drawn (layout/vco.py): the vco, model and loop benches simulate the extracted ring
 (capacitance only, Magic), with every other block from its schematic, and signoff/vco.toml judges the
@@ -39,10 +39,11 @@ not yet built are listed in signoff/pending.
 | jitter peaking (dB) | ≤ 1.5 | 0.74 | 0.75 | 0.85 | model, extracted ring |
 | integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 7.89 | | | model, extracted ring |
 | lock from reset to phase lock within 50 ps, worst of N = 12 to 16 (µs) | ≤ 30 | 27.46 | 29.38 | 26.24 | model with the RTL in Icarus |
-| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 24.6 | 43.76 | 10.28 | loop, settling run (behavioural ring and divider) |
-| model against transistors on a phase and frequency step (% of the largest error) | ≤ 20 | 3.68 | 5.62 | 2.48 | loop, step run, extracted ring |
-| reference spur (dBc) | ≤ −35 | −65.72 | −64.01 | −64.85 | loop, spur run, extracted ring |
-| supply power of the analog blocks, locked at 800 MHz (mW) | ≤ 20 at tt | 8.86 | 8.07 | 10.14 | loop, spur run, extracted ring |
+| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 24.71 | 43.76 | 10.75 | loop, settling run (behavioural ring and divider) |
+| model against transistors on a phase and frequency step (% of the largest error) | ≤ 20 | 6.22 | 5.62 | 2.48 | loop, step run, extracted ring |
+| reference spur (dBc) | ≤ −35 | −65.35 | −63.87 | −64.63 | loop, spur run, extracted ring |
+| supply power of the analog blocks, locked at 800 MHz (mW) | ≤ 20 at tt | 8.87 | 8.07 | 10.14 | loop, spur run, extracted ring |
+| largest adjacent-phase spacing error under mismatch, 20 samples (ps), missed | ≤ 10 | 48.74 | 52.98 | 50.32 | phases, extracted ring, schematic buffers |
 | phase error after a 10 mV supply step (ps), stretch | ≤ 50 | 1105 | 1179 | 1136 | model, pushing on the extracted ring |
 | failed cases of the logic bench | 0 | 0 of 49 | | | logic, RTL |
 | unknown output bits after reset | 0 | 0 | | | logic, RTL |
@@ -56,14 +57,15 @@ not yet built are listed in signoff/pending.
 | drawn ring: cover margin of the bands over 600 to 800 MHz (MHz) | ≥ 0 | 42.01 | 23.53 | 63.05 | ring (signoff/vco.toml), extracted |
 | drawn ring: worst difference between a stage's halves (fF) | ≤ 0.1 | 0.035 | 0.035 | 0.035 | ring (signoff/vco.toml), extracted |
 
-The pump and coupling rows are the project's own. Since that run the logic bench has a 50th case,
-pumps_dead_tt_set, a listed miss counted apart from its failures (signoff sim of the logic bench: 49
-cases pass, the listed miss fails; signoff/pending, logic_listed_misses). The stretch rows miss at the smallest bandwidth of
+The pump and coupling rows are the project's own. The logic bench's 50th case, pumps_dead_tt_set, is a
+listed miss counted apart from its failures (49 cases pass, the listed miss fails; signoff/pending,
+logic_listed_misses). Row phase_spacing is missed at every corner from the buffers' offsets, with four
+recorded attempts (signoff/pending; datasheet, "Output phases"). The stretch rows miss at the smallest bandwidth of
 ss_hot (1.69 against 1.7 MHz) and at the supply step; the jitter estimate meets its stretch row (7.89
 against 8 ps). The routed logic takes 1.86 mW more at tt (flow bench, routed netlist, OpenSTA at the
 typical corner with the activity that the datasheet states), about 10.7 mW in all. The PLL figure of
 merit, 10·log((σt/1 s)²·P/1 mW) from the jitter estimate and the power at tt, is −212.6 dB with the
-analog blocks' 8.86 mW and −211.8 dB with the logic's power added, an estimate; published ring PLLs
+analog blocks' 8.87 mW and −211.8 dB with the logic's power added, an estimate; published ring PLLs
 reach about −225 to −235 dB. The lock
 flag rises when the loop is frequency locked, about 25.8 µs after reset release, with the phase error
 still up to a few hundred picoseconds; row lock_time counts to phase lock (datasheet, "Control logic").
@@ -80,25 +82,20 @@ cycle, starts in lock at the offset phase, and reads spur and power over referen
 the enable. Details are in the datasheet, section "Closed loop".
 
 Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build, in the last run
-(commit d3016e5): 54.2 minutes of wall time (signoff/nutclk.toml: benches 34.8, faults 16.8;
-signoff/vco.toml 2.2). The CPU time of the whole run, as `time` reported it, was 246.4 minutes of user
-and 2.9 of system time. From the benches' own records: vco 36.0 (726, 663 and 771 s), model 52.5
-(1228, 873 and 1047 s), loop 88.8 (1921, 1629 and 1775 s), flow 8.5 (511 s; the stock flow 507 s),
-pump 4.9, logic 0.7, ring 9.9; faults: model 41.8, pump 4.4, logic 0.7; 248.1 in all. The machine ran
-slow in that run: the loop and pump benches, whose decks did not change, took 88.8 and 4.9 minutes
-against 63.2 and 3.7 in the run on commit 6c153a2 (1.40 and 1.32 times), and one parse-only ngspice
-deck took 5.4 to 15 s of CPU within the same hour. Scaled by those two benches, the run is 177 to 188
-minutes at the speed of the run on 6c153a2, against 226 there. A second clean-clone run of the same
-benches (commit fa222e4, documents only) took 58.7 minutes of wall time and 253.1 minutes of user and
-2.9 of system time; by the benches' records 254.8 (vco 34.1, model 46.6, loop 83.9, flow 7.7, pump
-4.5, ring 13.1, logic 0.7; faults: model 56.9, pump 6.4, logic 0.9), 192 to 209 scaled by the loop
-and pump benches. Measured as they ran, both runs are over the 200 minutes within which a 2-core
-machine lands inside CI's 120 minutes (signoff/pending, ci_cpu_budget). The cut from the model bench (the pulse charge at two codes and the divider delay at two
-N, the pump deck at the trim law's codes, one flop-delay probe and five-point charge runs for the lock
-time, six counted cycles a band-table point) is saved again in its fault's rerun; the vco bench counts
-nine cycles a point instead of 13; the flow bench is new. The benches run independent ngspice decks side
-by side, at most two at a time, each in its own folder with one ngspice thread, and take their results in the order of a run one
-after another.
+(commit 61ae959): 35.3 minutes of wall time (signoff/nutclk.toml: benches 22.0, faults 11.5;
+signoff/vco.toml 1.4). The CPU time of the whole run, as `time` reported it, was 180.9 minutes of user
+and 2.9 of system time, 183.8 in all, under the 200 minutes within which a 2-core machine lands inside
+CI's 120 minutes. From the benches' own records (minutes): loop 53.7 (1054, 979 and 1189 s at tt,
+ss_hot and ff_cold), model 35.0 (819, 604 and 674 s), phases 21.0 (60 mismatch runs), vco 16.4, flow
+8.8 (the stock flow 460 s of wall time and 524 s of CPU, the whole bench 464 s of wall time and 527 s of CPU), ring 5.9, pump 5.3,
+logic 0.8; faults: model 30.0, pump 4.6, logic 0.8; 182.3 in all. The runs before it took 246 to 261
+minutes: the vco, ring, model and loop benches now simulate the extracted ring with its parallel fingers
+merged into devices with m (the same circuit; design failures, "Extracted fingers simulated one by
+one"), and the spur run takes 100 steps a ring cycle instead of 200. The machine's speed has varied by
+up to 1.4 times between runs of unchanged benches (design failures, "The CPU budget after the model
+bench cuts"), so the margin of 16 minutes is not a bound. The benches run independent ngspice decks side
+by side, at most two at a time, each in its own folder with one ngspice thread, and take their results
+in the order of a run one after another.
 
 ## Use
 

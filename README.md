@@ -81,8 +81,8 @@ cycle by cycle with the sampled model. The spur run puts every block on transist
 cycle, starts in lock at the offset phase, and reads spur and power over reference edges 1 to 5 after
 the enable. Details are in the datasheet, section "Closed loop".
 
-Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build, in the last run
-(commit 61ae959): 35.3 minutes of wall time (signoff/nutclk.toml: benches 22.0, faults 11.5;
+Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build, in the run
+whose figures this README gives (commit 61ae959): 35.3 minutes of wall time (signoff/nutclk.toml: benches 22.0, faults 11.5;
 signoff/vco.toml 1.4). The CPU time of the whole run, as `time` reported it, was 180.9 minutes of user
 and 2.9 of system time, 183.8 in all, under the 200 minutes within which a 2-core machine lands inside
 CI's 120 minutes. From the benches' own records (minutes): loop 53.7 (1054, 979 and 1189 s at tt,
@@ -93,7 +93,10 @@ minutes: the vco, ring, model and loop benches now simulate the extracted ring w
 merged into devices with m (the same circuit; design failures, "Extracted fingers simulated one by
 one"), and the spur run takes 100 steps a ring cycle instead of 200. The machine's speed has varied by
 up to 1.4 times between runs of unchanged benches (design failures, "The CPU budget after the model
-bench cuts"), so the margin of 16 minutes is not a bound. The benches run independent ngspice decks side
+bench cuts"), so the margin of 16 minutes is not a bound. A second clean-clone run, on commit 6b4f7ae (documents only), printed every
+figure as the first in 33.6 minutes of wall time and 175.3 minutes of user and 2.7 of system time
+(benches and faults 176.8 by their records: loop 54.9, model 33.6, phases 18.7, vco 15.8, flow 9.1,
+pump 5.2, ring 4.9, logic 0.8; faults: model 28.5, pump 4.5, logic 0.8). The benches run independent ngspice decks side
 by side, at most two at a time, each in its own folder with one ngspice thread, and take their results
 in the order of a run one after another.
 

@@ -10,7 +10,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import vco as vco_bench  # noqa: E402
-from nutclk import measure, ngspice  # noqa: E402
+from nutclk import measure, model, ngspice  # noqa: E402
 from nutclk.bench import environment, window  # noqa: E402
 
 F_TARGET = 800e6
@@ -159,17 +159,6 @@ def read_points(path):
     return walk, slope, record
 
 
-def duty(rising, falling):
-    """Mean high time over the period of each whole cycle of one output."""
-    shares = []
-    for a, b in zip(rising[:-1], rising[1:]):
-        fall = falling[(falling > a) & (falling < b)]
-        if fall.size != 1:
-            raise BenchError(f"an output falls {fall.size} times in one cycle")
-        shares.append((fall[0] - a) / (b - a))
-    return float(np.mean(shares))
-
-
 def analyse(folder, vdd):
     data = ngspice.read_columns(os.path.join(folder, RECORD), RING + CLOCKS + ["bank"])
     t = data["scale"]
@@ -184,15 +173,12 @@ def analyse(folder, vdd):
     spacings = measure.phase_spacings(rising)
     ring_spacings = measure.phase_spacings(ring)
     period = float(np.sum(spacings))
-    delays = []
-    for k in range(PHASES):
-        # each output edge against the last ring crossing before it
-        edges = rising[k][rising[k] > ring[k][0]]
-        delays.append(float(np.mean([edge - ring[k][ring[k] < edge][-1] for edge in edges])))
+    # each output edge against the last ring crossing before it
+    delays = [float(np.mean(model.edge_delays(ring[k], rising[k][rising[k] > ring[k][0]]))) for k in range(PHASES)]
     start, stop = rising[0][0], rising[0][-1]
     return {"spacings": spacings, "errors": measure.spacing_errors(spacings, PERIOD), "period": period,
             "ring_errors": measure.spacing_errors(ring_spacings, PERIOD), "delays": np.array(delays),
-            "duties": np.array([duty(r, f) for r, f in zip(rising, falling)]),
+            "duties": np.array([measure.duty_cycle(r, f) for r, f in zip(rising, falling)]),
             "bank_power": measure.average_power(t, data["bank"], vdd, start, stop)}
 
 

@@ -314,3 +314,16 @@ def spacing_errors(spacings, period):
     if total <= 0:
         raise ValueError(f"spacings add up to {total:.4g} s, not a positive period")
     return spacings * period / total - period / spacings.size
+
+
+def duty_cycle(rising, falling):
+    """Mean share of each whole cycle, from one rising edge to the next, that an output is high;
+    exactly one falling edge must lie inside each cycle."""
+    rising, falling = _times(rising, "rising edges", 2), _times(falling, "falling edges")
+    shares = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > start) & (falling < stop)]
+        if fall.size != 1:
+            raise ValueError(f"the output falls {fall.size} times in the cycle from {start:.6g} s")
+        shares.append((fall[0] - start) / (stop - start))
+    return float(np.mean(shares))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nutclk.measure import phase_spacings, spacing_errors, worst
+from nutclk.measure import duty_cycle, phase_spacings, spacing_errors, worst
 
 PS = 1e-12
 PERIOD = 1.25e-9
@@ -103,3 +103,16 @@ def test_garbled_inputs_fail():
         spacing_errors([np.nan] * 8, PERIOD)
     with pytest.raises(ValueError):
         spacing_errors(np.full(8, -1e-10), PERIOD)
+
+
+def test_duty_cycle_known_answer():
+    rising = np.array([0.0, 1.0, 2.0]) * 1.25e-9
+    falling = np.array([0.5, 1.6]) * 1.25e-9
+    assert duty_cycle(rising, falling) == pytest.approx(0.55)
+    assert duty_cycle(rising, falling - 0.25e-9) == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("falling", [[0.5e-9], [0.3e-9, 0.6e-9, 1.8e-9], [float("nan"), 1.8e-9]])
+def test_duty_cycle_needs_one_fall_a_cycle(falling):
+    with pytest.raises(ValueError):
+        duty_cycle(np.array([0.0, 1.25e-9, 2.5e-9]), np.array(falling))

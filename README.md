@@ -96,7 +96,9 @@ up to 1.4 times between runs of unchanged benches (design failures, "The CPU bud
 bench cuts"), so the margin of 16 minutes is not a bound. A second clean-clone run, on commit 6b4f7ae (documents only), printed every
 figure as the first in 33.6 minutes of wall time and 175.3 minutes of user and 2.7 of system time
 (benches and faults 176.8 by their records: loop 54.9, model 33.6, phases 18.7, vco 15.8, flow 9.1,
-pump 5.2, ring 4.9, logic 0.8; faults: model 28.5, pump 4.5, logic 0.8). The benches run independent ngspice decks side
+pump 5.2, ring 4.9, logic 0.8; faults: model 28.5, pump 4.5, logic 0.8). A third, on commit 6c97f7f
+(the phases bench's delay and duty measures moved into shared code, same outputs), printed every figure
+the same in 29.6 minutes of wall time and 150.8 minutes of user and 2.7 of system time. The benches run independent ngspice decks side
 by side, at most two at a time, each in its own folder with one ngspice thread, and take their results
 in the order of a run one after another.
 

@@ -327,3 +327,34 @@ def duty_cycle(rising, falling):
             raise ValueError(f"the output falls {fall.size} times in the cycle from {start:.6g} s")
         shares.append((fall[0] - start) / (stop - start))
     return float(np.mean(shares))
+
+
+def window_edges(offsets, inside):
+    """Early and late edges of a phase window from trials: each divider offset from the reference edge
+    (later positive) and whether the detector found it inside. Each edge lies halfway between the last
+    offset inside and the first outside, going out from zero through an unbroken run of trials inside;
+    the early edge is returned as the divider's lead, a positive number."""
+    offsets = _series(offsets, "offsets")
+    inside = np.asarray(inside)
+    if inside.shape != offsets.shape or inside.dtype != bool:
+        raise ValueError("inside must be one boolean a trial")
+    order = np.argsort(offsets, kind="stable")
+    offsets, inside = offsets[order], inside[order]
+    if np.any(np.diff(offsets) == 0):
+        raise ValueError("offsets repeat")
+    if offsets[0] >= 0 or offsets[-1] <= 0:
+        raise ValueError("offsets do not reach both sides of zero")
+    centre = int(np.argmin(np.abs(offsets)))
+    if not inside[centre]:
+        raise ValueError(f"the trial nearest zero ({offsets[centre]:g}) is outside the window")
+    low = centre
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = centre
+    while high < offsets.size - 1 and inside[high + 1]:
+        high += 1
+    if low == 0 or high == offsets.size - 1:
+        raise ValueError("no trial outside the window on one side")
+    early = (offsets[low] + offsets[low - 1]) / 2
+    late = (offsets[high] + offsets[high + 1]) / 2
+    return float(-early), float(late)

@@ -288,3 +288,35 @@ def test_saturation_margin_garbled():
         measure.saturation_margin([0.1, 0.2], [0.4])
     with pytest.raises(ValueError):
         measure.saturation_margin([], [])
+
+
+def test_window_edges_known_and_swapped_sides():
+    offsets = np.arange(-300, 301, 10) * PS
+    inside = (offsets > -125 * PS) & (offsets < 205 * PS)
+    early, late = measure.window_edges(offsets, inside)
+    assert early == pytest.approx(125 * PS, abs=0.01 * PS)
+    assert late == pytest.approx(205 * PS, abs=0.01 * PS)
+    # the mirror image swaps the two edges, and the order of the trials does not matter
+    early, late = measure.window_edges(-offsets, inside)
+    assert (early, late) == pytest.approx((205 * PS, 125 * PS), abs=0.01 * PS)
+
+
+def test_window_edges_takes_the_run_through_zero():
+    offsets = np.arange(-500, 501, 50) * PS
+    inside = np.abs(offsets) < 120 * PS
+    inside[offsets == -450 * PS] = True
+    assert measure.window_edges(offsets, inside) == pytest.approx((125 * PS, 125 * PS), abs=0.01 * PS)
+
+
+def test_window_edges_garbled():
+    offsets = np.arange(-300, 301, 100) * PS
+    with pytest.raises(ValueError):
+        measure.window_edges(offsets, np.ones(offsets.size, dtype=bool))
+    with pytest.raises(ValueError):
+        measure.window_edges(offsets, np.abs(offsets) > 50 * PS)
+    with pytest.raises(ValueError):
+        measure.window_edges(offsets, np.ones(offsets.size - 1, dtype=bool))
+    with pytest.raises(ValueError):
+        measure.window_edges(np.arange(0, 301, 100) * PS, np.array([True, True, False, False]))
+    with pytest.raises(ValueError):
+        measure.window_edges([-1e-10, np.nan, 1e-10], np.array([False, True, False]))

@@ -17,6 +17,21 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def judge(entry, listed):
+    """(state, counts as a failure) of one case's result. A listed miss is (reason, expected), and it is
+    excused only when it fails with `expected` in its detail; failing otherwise is a failure."""
+    if entry is None:
+        return "FAIL", True
+    if listed is None:
+        return ("pass", False) if entry["passed"] else ("FAIL", True)
+    reason, expected = listed
+    if entry["passed"]:
+        return f"PASS, listed as a miss: take it off the list ({reason})", False
+    if expected in entry["detail"]:
+        return f"listed miss ({reason})", False
+    return f"FAIL, listed as a miss on '{expected}' but failed otherwise", True
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -48,20 +63,13 @@ def main():
     failed, missed = [], []
     lines = []
     for name in selected:
-        entry = results.get(name)
-        if entry is None:
+        state, failure = judge(results.get(name), logic_cases.LISTED_MISSES.get(name))
+        if failure:
             failed.append(name)
-            lines.append(f"{name:34s} FAIL  no result")
-            continue
-        listed = logic_cases.LISTED_MISSES.get(name)
-        if listed is not None:
+        if state.startswith("listed miss"):
             missed.append(name)
-            state = "listed miss" if not entry["passed"] else "PASS, listed as a miss: take it off the list"
-            lines.append(f"{name:34s} {state}  {entry['detail']} ({listed})")
-            continue
-        if not entry["passed"]:
-            failed.append(name)
-        lines.append(f"{name:34s} {'pass' if entry['passed'] else 'FAIL'}  {entry['detail']}")
+        detail = "no result" if results.get(name) is None else results[name]["detail"]
+        lines.append(f"{name:34s} {state}  {detail}")
     with open(os.path.join(folder, "cases.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print("\n".join(lines), file=sys.stderr)

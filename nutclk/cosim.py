@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
-from nutclk.plant import Plant, check
+from nutclk.plant import Plant, check, detector_window, inside_window
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["nutclk_pkg.sv", "nutclk_sync.sv", "nutclk_reset_sync.sv", "nutclk_count.sv", "nutclk_registers.sv",
@@ -62,6 +62,11 @@ class Harness:
         self.lock_ps = None
         self.violations = []
         self.history = []
+        lead, lag = detector_window(self.params)
+        self.window_ps = (lead * 1e12, lag * 1e12)
+        self.ref_rise_ps = None
+        self.excursion_ps = 0
+        self.window_results = []
 
     # time
     def seconds(self, ps):
@@ -149,6 +154,7 @@ class Harness:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_wr.value = 0
+        dut.phase_ok.value = 0
         await Timer(1, unit="ps")
         self.ps += 1
         await ReadOnly()
@@ -170,6 +176,8 @@ class Harness:
         await self._wait_until(self.next_ref_ps)
         self.ref_level ^= 1
         self.dut.ref_clk.value = self.ref_level
+        if self.ref_level:
+            self.ref_rise_ps = self.ps
         if not self.ref_level:
             self._serve_port()
         self.next_ref_ps += REF_PERIOD_PS // 2
@@ -196,6 +204,16 @@ class Harness:
             self.read_value = int(self.dut.reg_rdata.value)
             self.port.pop(0)
             self.port_active = False
+
+    def _detect(self):
+        """The phase window detector's output after a rising div_out edge, which the edge shifted by
+        excursion_ps (a supply step's hold on the divider edge) sets."""
+        following = None
+        if self.ref_running is True or (self.ref_running == "stopping" and not self.ref_level):
+            following = self.next_ref_ps if not self.ref_level else self.next_ref_ps + REF_PERIOD_PS // 2
+        inside = inside_window(self.ps + self.excursion_ps, self.ref_rise_ps, following, self.window_ps)
+        self.window_results.append((self.ps, inside))
+        self.dut.phase_ok.value = int(inside)
 
     # stimulus
     def stop_reference(self):
@@ -245,6 +263,7 @@ class Harness:
                 self.dut.div_out.value = self.div_level
                 if rising:
                     self.div_rises.append(self.ps)
+                    self._detect()
             elif limit_ps == end_ps:
                 if end_ps > self.ps:
                     await self._wait_until(end_ps)

@@ -12,6 +12,11 @@ DAMPING = 1.5
 POLE_RATIO = (1 + math.sqrt(1 - 1 / DAMPING ** 2)) / (1 - math.sqrt(1 - 1 / DAMPING ** 2))
 EDGE_ITERATIONS = 20
 
+# phase window detector: the largest lead and lag (s) of the divider edge over the reference edge that
+# it finds inside, at the pins (window bench, branch lockflag run on commit 830794b, schematic)
+DETECTOR_WINDOW_S = {"tt": (209.0e-12, 208.8e-12), "ss_hot": (251.9e-12, 212.8e-12),
+                     "ff_cold": (169.2e-12, 147.6e-12)}
+
 
 class ParameterError(ValueError):
     pass
@@ -65,6 +70,21 @@ def check(params):
         checked[name] = _number(params, name, 0.0, 1e-3)
     checked["bias_settle_s"] = _number(params, "bias_settle_s", -1e-12, 1e-2)
     return checked
+
+
+def detector_window(params):
+    """(lead, lag) in seconds of the phase window detector at the set's corner."""
+    corner = params.get("corner") if isinstance(params, dict) else None
+    if corner not in DETECTOR_WINDOW_S:
+        raise ParameterError(f"no phase window figures for corner {corner!r}")
+    return DETECTOR_WINDOW_S[corner]
+
+
+def inside_window(edge, previous, following, window):
+    """Whether a divider edge at `edge` falls inside the window of the reference edge before it
+    (`previous`) or after it (`following`); either may be None where there is no such edge."""
+    lead, lag = window
+    return any(reference is not None and -lead <= edge - reference <= lag for reference in (previous, following))
 
 
 def load(path):

@@ -4,6 +4,7 @@ module nutclk_ctrl
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       div_out,
+  input  logic       phase_ok,
   input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_wr,
@@ -41,6 +42,9 @@ module nutclk_ctrl
   logic [2:0]                    ref_binary;
   logic [2:0]                    ref_gray;
   logic                          lost_event;
+  logic                          miss_event;
+  logic                          phase_sample;
+  logic                          phase_synced;
   logic                          cal_done;
   logic                          cal_error;
   logic                          busy;
@@ -55,7 +59,7 @@ module nutclk_ctrl
     .enable(enable_set), .auto_relock(auto_relock), .nsel(nsel_set),
     .band_override(band_override_set), .band(band_set),
     .trim_override(trim_override_set), .code(code_set), .restart(restart),
-    .band_used(band), .code_used(ip_code), .locked(lock), .lost_event(lost_event),
+    .band_used(band), .code_used(ip_code), .locked(lock), .lost_event(lost_event), .miss_event(miss_event),
     .cal_done(cal_done), .cal_error(cal_error), .busy(busy), .dcount(dcount)
   );
 
@@ -64,10 +68,10 @@ module nutclk_ctrl
     .restart(restart), .enable_set(enable_set), .auto_relock(auto_relock), .nsel_set(nsel_set),
     .band_override_set(band_override_set), .band_set(band_set),
     .trim_override_set(trim_override_set), .code_set(code_set),
-    .done(done_synced != done_last), .count(count), .ref_missing(ref_missing_synced),
+    .done(done_synced != done_last), .count(count), .ref_missing(ref_missing_synced), .in_window(phase_synced),
     .band(band), .ip_code(ip_code), .nsel(nsel), .vint_force(vint_force), .sel(sel),
     .div_rst(div_rst), .gate(gate), .pfd_en(pfd_request), .watch(watch), .lock(lock_request),
-    .lost_event(lost_event), .cal_done(cal_done), .cal_error(cal_error), .busy(busy), .dcount(dcount)
+    .lost_event(lost_event), .miss_event(miss_event), .cal_done(cal_done), .cal_error(cal_error), .busy(busy), .dcount(dcount)
   );
 
   nutclk_count counter (
@@ -89,6 +93,20 @@ module nutclk_ctrl
       ref_binary <= ref_binary + 1'b1;
       ref_gray <= (ref_binary + 1'b1) ^ ((ref_binary + 1'b1) >> 1);
     end
+
+  // phase window: the detector's output settles within 1.4 ns of a locked reference edge, so it is
+  // sampled on the falling edge and retimed on the next rising edge, which resolves an unlocked sample
+  always_ff @(negedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n)
+      phase_sample <= 1'b0;
+    else
+      phase_sample <= phase_ok;
+
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n)
+      phase_synced <= 1'b0;
+    else
+      phase_synced <= phase_sample;
 
   // the watchdog acts from the divider domain while the reference is stopped
   assign pfd_en = pfd_request && !ref_missing;

@@ -28,6 +28,9 @@ package nutclk_pkg;
   localparam int unsigned DONE_TIMEOUT = 16;
   localparam int unsigned WATCHDOG_PERIODS = 4;
   localparam int unsigned ACQUIRE_WINDOWS = 32;
+  // a 10 mV supply step holds the divider edge outside the window for about 1 us, which touches two
+  // lock windows of 1.28 us; lock is lost only on misses in more successive windows than that
+  localparam int unsigned MISS_WINDOWS = 4;
 
   // trim bounds
   localparam int unsigned DCOUNT_FLOOR = 12;

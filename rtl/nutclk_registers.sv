@@ -19,6 +19,7 @@ module nutclk_registers (
   input  logic [5:0]        code_used,
   input  logic              locked,
   input  logic              lost_event,
+  input  logic              miss_event,
   input  logic              cal_done,
   input  logic              cal_error,
   input  logic              busy,
@@ -32,6 +33,7 @@ module nutclk_registers (
   localparam logic [2:0] KCOUNT = 3'd4;
 
   logic       lost;
+  logic       missed;
   logic [7:0] kcount;
 
   // nsel above 4 has no divider setting, so such a CTRL write is dropped whole
@@ -47,6 +49,7 @@ module nutclk_registers (
       trim_override <= 1'b0;
       code <= 6'd32;
       lost <= 1'b0;
+      missed <= 1'b0;
     end else begin
       if (restart) begin
         enable <= reg_wdata[0];
@@ -65,6 +68,10 @@ module nutclk_registers (
         lost <= 1'b1;
       else if (reg_wr && reg_addr == STATUS && reg_wdata[1])
         lost <= 1'b0;
+      if (miss_event)
+        missed <= 1'b1;
+      else if (reg_wr && reg_addr == STATUS && reg_wdata[5])
+        missed <= 1'b0;
     end
 
   // kcount saturates at the 8-bit signed range
@@ -81,7 +88,7 @@ module nutclk_registers (
       CTRL:    reg_rdata = {3'b000, nsel, auto_relock, enable};
       BAND:    reg_rdata = {3'b000, band_override, band_used};
       PTRIM:   reg_rdata = {1'b0, trim_override, code_used};
-      STATUS:  reg_rdata = {3'b000, busy, cal_error, cal_done, lost, locked};
+      STATUS:  reg_rdata = {2'b00, missed, busy, cal_error, cal_done, lost, locked};
       KCOUNT:  reg_rdata = kcount;
       default: reg_rdata = 8'h00;
     endcase

@@ -16,6 +16,7 @@ module nutclk_sequencer
   input  logic                          done,
   input  logic [COUNT_WIDTH-1:0]        count,
   input  logic                          ref_missing,
+  input  logic                          in_window,
 
   output logic [3:0]                    band,
   output logic [5:0]                    ip_code,
@@ -28,6 +29,7 @@ module nutclk_sequencer
   output logic                          watch,
   output logic                          lock,
   output logic                          lost_event,
+  output logic                          miss_event,
   output logic                          cal_done,
   output logic                          cal_error,
   output logic                          busy,
@@ -49,6 +51,7 @@ module nutclk_sequencer
   localparam int unsigned STEP_WIDTH = $clog2(NUMERATOR_WIDTH + 1);
   localparam int unsigned BIAS_WIDTH = $clog2(BIAS_WAIT + 1);
   localparam int unsigned WINDOWS_WIDTH = $clog2(ACQUIRE_WINDOWS);
+  localparam int unsigned MISSES_WIDTH = $clog2(MISS_WINDOWS);
 
   state_t                          state;
   phase_t                          phase;
@@ -62,6 +65,8 @@ module nutclk_sequencer
   logic [COUNT_WIDTH-1:0]          low_count;
   logic                            good;
   logic [WINDOWS_WIDTH-1:0]        windows;
+  logic                            missed;
+  logic [MISSES_WIDTH-1:0]         miss_windows;
   logic [BIAS_WIDTH-1:0]           bias_count;
   logic                            bias_ready;
   logic                            gate_request;
@@ -84,7 +89,10 @@ module nutclk_sequencer
   logic                            slow;
   logic                            timed_out;
   logic                            window_bad;
+  logic                            window_done;
+  logic                            window_good;
   logic                            last_window;
+  logic                            last_miss;
 
   assign bias_ready = bias_count == BIAS_WIDTH'(BIAS_WAIT);
   assign calibrating = state == SEARCH || state == NEAR_CHOSEN || state == NEAR_OTHER
@@ -101,8 +109,12 @@ module nutclk_sequencer
   assign slow = count < COUNT_WIDTH'(SEARCH_WINDOW);
   assign shifted = {remainder, numerator[NUMERATOR_WIDTH-1]};
   assign timed_out = phase == WAIT && !done && timer == 0;
-  assign window_bad = phase == WAIT && done && count != COUNT_WIDTH'(LOCK_WINDOW);
+  assign window_done = phase == WAIT && done;
+  assign window_bad = window_done && count != COUNT_WIDTH'(LOCK_WINDOW);
+  assign window_good = count == COUNT_WIDTH'(LOCK_WINDOW) && !missed;
   assign last_window = windows == WINDOWS_WIDTH'(ACQUIRE_WINDOWS - 1);
+  assign last_miss = miss_windows == MISSES_WIDTH'(MISS_WINDOWS - 1);
+  assign miss_event = state == LOCKED && !in_window;
 
   always_comb
     case (state)
@@ -118,6 +130,16 @@ module nutclk_sequencer
       bias_count <= '0;
     else if (!bias_ready)
       bias_count <= bias_count + 1'b1;
+
+  // phase misses of a lock window, from its gate opening to its done; the samples of the divider edges
+  // in its gate arrive one to two cycles after each edge, before the done
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      missed <= 1'b0;
+    else if (!in_lock || window_done)
+      missed <= in_lock && !in_window;
+    else if (!in_window)
+      missed <= 1'b1;
 
   // gate and pfd enable change on falling edges, half a period from every locked divider edge
   // the reference watchdog runs in calibration and in lock, from a flop for its synchroniser
@@ -175,6 +197,7 @@ module nutclk_sequencer
       low_count <= '0;
       good <= 1'b0;
       windows <= '0;
+      miss_windows <= '0;
       vint_force <= 1'b1;
       sel <= TAP_MID;
       div_rst <= 1'b0;
@@ -200,8 +223,11 @@ module nutclk_sequencer
         lock <= 1'b0;
         cal_done <= 1'b0;
 
-      // loss of lock, or of the reference in calibration
-      end else if ((in_lock && (ref_missing || timed_out || (window_bad && (state == LOCKED || last_window))))
+      // loss of lock: a count off in lock, misses in MISS_WINDOWS successive lock windows, no lock
+      // after ACQUIRE_WINDOWS windows, or the reference lost in calibration
+      end else if ((in_lock && (ref_missing || timed_out
+                                || (state == LOCKED && (window_bad || (window_done && missed && last_miss)))
+                                || (state == ACQUIRE && window_done && last_window && !(window_good && good))))
                    || (calibrating && ref_missing)) begin
         lock <= 1'b0;
         div_rst <= 1'b0;
@@ -330,17 +356,19 @@ module nutclk_sequencer
                         start_close();
                       end
                     end
+                    // every window counts towards ACQUIRE_WINDOWS, a good one as well
                     ACQUIRE: begin
-                      if (count == COUNT_WIDTH'(LOCK_WINDOW)) begin
-                        good <= 1'b1;
-                        if (good) begin
-                          state <= LOCKED;
-                          lock <= 1'b1;
-                        end
-                      end else begin
-                        good <= 1'b0;
-                        windows <= windows + 1'b1;
+                      good <= window_good;
+                      if (window_good && good) begin
+                        state <= LOCKED;
+                        lock <= 1'b1;
+                        miss_windows <= '0;
                       end
+                      windows <= windows + 1'b1;
+                      open_gate();
+                    end
+                    LOCKED: begin
+                      miss_windows <= missed ? miss_windows + 1'b1 : '0;
                       open_gate();
                     end
                     default:

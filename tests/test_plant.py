@@ -172,3 +172,27 @@ def test_lock_time_in_icarus(tmp_path):
         lock_time(unreachable, 4, str(tmp_path / "unreachable"))
     with pytest.raises(ParameterError):
         lock_time({"corner": "tt"}, 4, str(tmp_path / "garbled"))
+
+
+def test_detector_window_by_corner():
+    from nutclk.plant import detector_window
+    lead, lag = detector_window({"corner": "ss_hot"})
+    assert lead == pytest.approx(251.9e-12) and lag == pytest.approx(212.8e-12)
+    with pytest.raises(ParameterError):
+        detector_window({"corner": "nokit"})
+    with pytest.raises(ParameterError):
+        detector_window({})
+
+
+def test_inside_window_edges_and_sides():
+    from nutclk.plant import inside_window
+    window = (200.0, 100.0)
+    # lag is held to 100, lead to 200, against the edge before and the edge after
+    assert inside_window(1099.0, 1000.0, None, window)
+    assert not inside_window(1101.0, 1000.0, None, window)
+    assert inside_window(1801.0, None, 2000.0, window)
+    assert not inside_window(1799.0, None, 2000.0, window)
+    assert inside_window(1801.0, 1000.0, 2000.0, window)
+    assert not inside_window(1500.0, 1000.0, 2000.0, window)
+    # no reference edge at all is a miss
+    assert not inside_window(1000.0, None, None, window)

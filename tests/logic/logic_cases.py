@@ -15,7 +15,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 US = 1e-6
 CYCLE = REF_PERIOD_PS * 1e-12
 
-LOCKED, LOST, CAL_DONE, CAL_ERROR, BUSY = 1, 2, 4, 8, 16
+LOCKED, LOST, CAL_DONE, CAL_ERROR, BUSY, MISSED = 1, 2, 4, 8, 16, 32
 LOCK_LIMIT = 80 * US
 
 # the specified numbers, typed in here so that a slip in the package cannot move a limit with it
@@ -27,7 +27,11 @@ NEAREST_WINDOW = 64             # the chosen band and its neighbour, 64 each
 LOCK_WINDOW = 64                # lock after two windows of exactly 64 divider edges
 DIVIDER_RESET = 2               # divider reset before each count and before the pfd enable
 DONE_TIMEOUT = 16               # the done toggle times out after 16
-ACQUIRE_WINDOWS = 32            # lost after 32 lock windows without lock
+ACQUIRE_WINDOWS = 32            # lost after 32 lock windows without lock, every window counted
+MISS_WINDOWS = 4                # lost in lock after phase misses in four successive lock windows
+# a 10 mV supply step holds the divider edge about 1.1 ns off for about 1 us (architecture, known faults)
+SUPPLY_STEP_PS = 1100
+SUPPLY_STEP_HOLD = 1 * US
 SYNCHRONISER_STAGES = 2         # flip-flops of each crossing
 # the watchdog: four idle divider edges after the crossing of the reference count (two synchroniser
 # stages and the compare stage), so the pfd is off on the seventh divider edge after the last reference edge
@@ -127,6 +131,26 @@ def clamped(params, nsel, tap):
     product = CLAMP_DCOUNT * target / (TRIM_WINDOW * (low - high))
     scale = (target - product * (outer - middle) / 2) / middle
     return flattened(scaled(params, scale), product / scale)
+
+
+def tied(params, nsel, chosen=7, below=62, above=66):
+    """Bands moved so that, with vint at vmid, band `chosen` counts `below` and the next band `above`
+    over a nearest-band window, equally far from the target count on both sides; every band keeps its
+    own curve about its vmid frequency."""
+    changed = copy.deepcopy(params)
+    target = target_hz(params, nsel)
+    step = (above - below) / NEAREST_WINDOW * target
+    for band, row in enumerate(changed["band_hz"]):
+        middle = below / NEAREST_WINDOW * target + (band - chosen) * step
+        changed["band_hz"][band] = [middle + frequency - row[1] for frequency in row]
+    return changed
+
+
+def held_near(params, nsel, counts):
+    """Every band scaled so that the band nearest the target runs `counts` of a lock window above it at
+    vmid."""
+    band = nearest_band(params, nsel)
+    return scaled(params, target_hz(params, nsel) * (1 + counts / LOCK_WINDOW) / params["band_hz"][band][1])
 
 
 def steepened(params, nsel, dcount):
@@ -682,7 +706,7 @@ async def window_off(dut):
     return f"one short window cleared lock, relocked: {detail}"
 
 
-def pumps_dead(make, bias_settle_s, locks, held_off=True):
+def pumps_dead(make, bias_settle_s, locks, held_off=True, exact_windows=False):
     async def case(dut):
         params = make()
         params["bias_settle_s"] = bias_settle_s
@@ -704,11 +728,101 @@ def pumps_dead(make, bias_settle_s, locks, held_off=True):
         expect(not harness.outputs["lock"], "lock declared with dead pumps")
         windows = len(harness.counts) - first
         expect(windows == ACQUIRE_WINDOWS, f"pfd disabled after {windows} windows")
+        exact = harness.counts[first:].count(LOCK_WINDOW)
+        if exact_windows:
+            # windows that counted exactly 64 but missed in phase count towards the limit as well
+            expect(exact >= 2, f"{exact} windows counted exactly {LOCK_WINDOW}")
         status = await harness.read(STATUS)
         expect(status & (LOST | LOCKED | BUSY) == LOST, f"STATUS {status:#04x} after {ACQUIRE_WINDOWS} windows")
         expect(harness.outputs["pfd_en"] == 0, "pfd still enabled")
-        return f"no lock with dead pumps, ring held {held / 1e6:+.1f} MHz off, lost after {windows} windows"
+        return (f"no lock with dead pumps, ring held {held / 1e6:+.1f} MHz off, lost after {windows} windows, "
+                f"{exact} of them counting exactly {LOCK_WINDOW}")
     return case
+
+
+# phase window in lock
+async def supply_step(dut):
+    """A supply step's excursion held in lock: the flag stays up, the sticky miss bit is set and lost is
+    not, and a write of 1 clears the miss bit."""
+    params = corner("tt")
+    harness = await start(dut, params)
+    await until_locked(harness)
+    status = await harness.read(STATUS)
+    expect(status & (MISSED | LOST) == 0, f"STATUS {status:#04x} before the step")
+    await harness.run(20 * CYCLE)
+    harness.excursion_ps = SUPPLY_STEP_PS
+    dropped = await harness.run(SUPPLY_STEP_HOLD, until=lambda: not harness.outputs["lock"])
+    harness.excursion_ps = 0
+    expect(not dropped, f"lock dropped {harness.now() * 1e6:.2f} us into the excursion")
+    misses = sum(1 for _, inside in harness.window_results[-60:] if not inside)
+    dropped = await harness.run(4 * LOCK_WINDOW * CYCLE, until=lambda: not harness.outputs["lock"])
+    expect(not dropped, "lock dropped after the excursion")
+    status = await harness.read(STATUS)
+    expect(status & (LOCKED | MISSED | LOST) == LOCKED | MISSED, f"STATUS {status:#04x} after the excursion")
+    await harness.write(STATUS, MISSED)
+    status = await harness.read(STATUS)
+    expect(status & (LOCKED | MISSED | LOST) == LOCKED, f"STATUS {status:#04x} after clearing the miss bit")
+    detail = await check_locked(harness, Truth(params, 4))
+    return (f"divider edge {SUPPLY_STEP_PS} ps late for {SUPPLY_STEP_HOLD / US:.0f} us, {misses} detector misses, "
+            f"flag held, miss bit set and cleared: {detail}")
+
+
+async def phase_held_off(dut):
+    """The divider edge held outside the window in lock with the counts right: lock is lost after
+    MISS_WINDOWS successive lock windows with misses, not on the first."""
+    harness = await start(dut, corner("ss_hot"))
+    await until_locked(harness)
+    await harness.run(2 * LOCK_WINDOW * CYCLE, until=lambda: harness.gate_level == 0)
+    await harness.run(2 * LOCK_WINDOW * CYCLE, until=lambda: harness.gate_level == 1)
+    first = len(harness.counts)
+    harness.excursion_ps = -SUPPLY_STEP_PS
+    dropped = await harness.run((MISS_WINDOWS + 1) * (LOCK_WINDOW + 8) * CYCLE,
+                                until=lambda: not harness.outputs["lock"])
+    harness.excursion_ps = 0
+    expect(dropped, f"lock held {MISS_WINDOWS + 1} windows with the divider edge outside the window")
+    windows = len(harness.counts) - first
+    expect(windows == MISS_WINDOWS, f"lock cleared after {windows} windows with misses, {MISS_WINDOWS} built")
+    counts = harness.counts[first:]
+    expect(set(counts) == {LOCK_WINDOW}, f"counts {counts} while the edge was held off")
+    status = await harness.read(STATUS)
+    expect(status & (LOCKED | LOST | MISSED) == LOST | MISSED, f"STATUS {status:#04x} after the misses")
+    expect(harness.outputs["pfd_en"] == 0, "pfd still enabled")
+    return f"edge {SUPPLY_STEP_PS} ps early: lock cleared after {windows} windows counting {counts}"
+
+
+async def counts_without_phase(dut):
+    """Every window counts exactly 64 but the detector finds the divider edge outside its window: no lock,
+    and lost after ACQUIRE_WINDOWS windows, each of which counted."""
+    harness = await start(dut, corner("ff_cold"))
+    enabled = await harness.run(LOCK_BUDGET, until=lambda: harness.outputs["pfd_en"])
+    expect(enabled, "pfd never enabled")
+    harness.excursion_ps = SUPPLY_STEP_PS
+    first = len(harness.counts)
+    await harness.run((ACQUIRE_WINDOWS + 2) * (LOCK_WINDOW + 8) * CYCLE,
+                      until=lambda: harness.outputs["lock"] or not harness.outputs["pfd_en"])
+    expect(not harness.outputs["lock"], "lock declared with the divider edge outside the window")
+    windows = len(harness.counts) - first
+    exact = harness.counts[first:].count(LOCK_WINDOW)
+    expect(windows == ACQUIRE_WINDOWS, f"pfd disabled after {windows} windows")
+    expect(exact >= ACQUIRE_WINDOWS - 4, f"only {exact} of {windows} windows counted exactly {LOCK_WINDOW}")
+    status = await harness.read(STATUS)
+    expect(status & (LOST | LOCKED | MISSED) == LOST, f"STATUS {status:#04x} after {windows} windows")
+    return f"{exact} of {windows} windows counted {LOCK_WINDOW} with the edge {SUPPLY_STEP_PS} ps late: no lock, lost"
+
+
+# nearest band on a tie
+async def nearest_band_tie(dut):
+    """The search's band and its neighbour equally far from the target count: the search's band is kept
+    (datasheet, Control logic)."""
+    params = tied(corner("tt"), 4)
+    harness = await start(dut, params)
+    await until_locked(harness)
+    check_windows(harness)
+    nearest = harness.counts[4:6]
+    expect(nearest == [62, 66], f"nearest-band counts {nearest}, a tie of 62 and 66 intended")
+    expect(harness.outputs["band"] == 7, f"band {harness.outputs['band']} on a tie, band 7 (the search's) expected")
+    detail = await check_locked(harness, Truth(params, 4))
+    return f"counts {nearest[0]} and {nearest[1]}, the search's band kept: {detail}"
 
 
 # a plant that fails
@@ -735,11 +849,8 @@ async def edge_search_fails(dut):
 
 
 # cases that fail and stay in, counted apart from the failures, each with its reason
-LISTED_MISSES = {
-    "pumps_dead_tt_set": "the lock detector counts frequency only: with the pumps dead and the ring held "
-                         "within a count of the target, two windows can count exactly 64 and the flag rises "
-                         "until a window slips",
-}
+# (reason, words of the failure that is expected; any other failure fails the case)
+LISTED_MISSES = {}
 
 CASES = []
 for name in CORNERS:
@@ -781,6 +892,13 @@ CASES += [
     ("pumps_dead", pumps_dead(lambda: between_bands(corner("tt"), 4), 1e-3, False)),
     # the typical set as it is: the ring held where calibration leaves it
     ("pumps_dead_tt_set", pumps_dead(lambda: corner("tt"), 1e-3, False, held_off=False)),
+    # the ring held a third of a count off: most windows count exactly 64 while the phase slips
+    ("pumps_dead_near_target", pumps_dead(lambda: held_near(corner("tt"), 4, 1 / 3), 1e-3, False, held_off=False,
+                                          exact_windows=True)),
+    ("counts_without_phase", counts_without_phase),
+    ("supply_step_in_lock", supply_step),
+    ("phase_held_off_in_lock", phase_held_off),
+    ("nearest_band_tie", nearest_band_tie),
     ("edge_search_fails", edge_search_fails),
 ]
 for state in ("calibrating", "trimming", "locked", "lost", "error"):

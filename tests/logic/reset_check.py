@@ -44,6 +44,9 @@ async def clocks(dut, cycles, divider):
         now = time
         levels[name] ^= 1
         getattr(dut, name).value = levels[name]
+        # the window detector's output changes after divider edges
+        if name == "div_out":
+            dut.phase_ok.value = levels[name]
 
 
 @cocotb.test()
@@ -51,6 +54,7 @@ async def reset_outputs(dut):
     record = []
     dut.ref_clk.value = 0
     dut.div_out.value = 0
+    dut.phase_ok.value = 0
     dut.reg_wr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_addr.value = 0

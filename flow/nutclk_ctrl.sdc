@@ -30,6 +30,12 @@ set ref_outputs [get_ports {reg_rdata[*] band[*] ip_code[*] pfd_en vint_force se
 set_output_delay -clock ref_clk -max 6.0 $ref_outputs
 set_output_delay -clock ref_clk -min 0.0 $ref_outputs
 
+# the phase window detector's output changes within 1.4 ns of a locked reference edge (window bench,
+# settle_ns, 1.34 ns at ss_hot) and anywhere when unlocked; its first stage takes it on the falling
+# edge and the next rising edge retimes it
+set_input_delay -clock ref_clk -max 2.0 [get_ports phase_ok]
+set_input_delay -clock ref_clk -min 0.0 [get_ports phase_ok]
+
 # rst_n is asynchronous to both clocks and enters only the two reset synchronisers; its assertion
 # is bounded, its release is what the synchronisers take
 set reset_syncs [get_cells {ref_reset.meta* ref_reset.reset_n* div_reset.meta* div_reset.reset_n*}]

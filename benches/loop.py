@@ -254,7 +254,7 @@ def loop_deck(header, netlist, vdd, band, code, vint, vprop, reference_delay, st
 .include {ROOT}/circuits/nutclk.spice
 {sources(vdd, band, code, reference_delay, enable)}
 xdut ref_clk en force sel0 sel1 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel2 div_rst
-+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out vdd 0 nutclk
++ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out phase_ok vdd 0 nutclk
 {loads}
 .ic v(xdut.vint)={vint:.6g} v(xdut.vprop)={vprop:.6g} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.6}
 {transient(saves, step, stop)}"""
@@ -262,6 +262,7 @@ xdut ref_clk en force sel0 sel1 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel2 
 
 PUMPS = """xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd 0 bias
 xpfd ref_clk div_out en up upb dn dnb vdd 0 pfd
+xwin ref_clk div_out phase_ok vdd 0 phase_window
 xcpp dn dnb up upb c0 c1 c2 c3 c4 c5 vprop vref ib_cpp vdd 0 cp_prop
 xcpi dn dnb up upb c0 c1 c2 c3 c4 c5 vint ib_cpi vdd 0 cp_int
 xlf vint vprop vref force sel0 sel1 ib_lf vdd 0 loop_filter
@@ -275,6 +276,7 @@ cw_vint vint 0 10f
 cw_vprop vprop 0 10f
 cw_vref vref 0 10f
 cw_div_out div_out 0 15f
+cw_phase_ok phase_ok 0 10f
 cw_up up 0 10f
 cw_upb upb 0 10f
 cw_dn dn 0 10f

@@ -251,6 +251,7 @@ vsel0 sel0 0 0
 vsel1 sel1 0 0
 {bias_block(0)}
 xpfd ref div en up upb dn dnb vdd 0 pfd
+xwin ref div phase_ok vdd 0 phase_window
 xcpp dn dnb up upb c0 c1 c2 c3 c4 c5 vprop vref ib_cpp0 vdd 0 cp_prop
 xcpi dn dnb up upb c0 c1 c2 c3 c4 c5 vint ib_cpi0 vdd 0 cp_int
 xlf vint vprop vref force sel0 sel1 ib_lf0 vdd 0 loop_filter
@@ -261,6 +262,7 @@ cw_up up 0 10f
 cw_upb upb 0 10f
 cw_dn dn 0 10f
 cw_dnb dnb 0 10f
+cw_phase_ok phase_ok 0 10f
 .ic v(vint)={vint:.6g} v(vprop)={middle:.6g}
 .options method=trap
 .control
@@ -287,7 +289,7 @@ def overlap(header, netlist, folder, vdd, code, vint):
 def divider_deck(header, netlist, vdd, n=16):
     half = DIVIDER_CLOCK / 2 - 50e-12
     selects = "\n".join(f"vn{k} nsel{k} 0 {vdd if (n - 12) >> k & 1 else 0}" for k in range(3))
-    return f"""* divider at 800 mhz, n = {n}, into the pfd input
+    return f"""* divider at 800 mhz, n = {n}, into the pfd and phase window inputs
 .include {header}
 .include {netlist}
 vsupply vdd 0 {vdd}
@@ -302,6 +304,7 @@ xreset rstin 0 0 vaux vaux rst sky130_fd_sc_hd__buf_2
 xpre clk mc pre vdd 0 div_tspc
 xdiv pre mc nsel0 nsel1 nsel2 rst div_out vdd 0 div_static
 xload div_out 0 0 vdd vdd div_in sky130_fd_sc_hd__clkbuf_1
+xwindowload div_out 0 0 vdd vdd window_in sky130_fd_sc_hd__clkbuf_1
 cw_clk clk 0 8f
 cw_mc mc 0 5f
 cw_pre pre 0 5f

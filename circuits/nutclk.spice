@@ -1,5 +1,5 @@
 .subckt nutclk ref_clk en force sel0 sel1 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel2 div_rst
-+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out vdd vss
++ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out phase_ok vdd vss
 
 xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd vss bias
 
@@ -11,6 +11,7 @@ xdiv pre mc nsel0 nsel1 nsel2 div_rst div_out vdd vss div_static
 
 * the controls lower the frequency as they rise, so the pfd's up (reference ahead) drives the pumps' dn
 xpfd ref_clk div_out en up upb dn dnb vdd vss pfd
+xwin ref_clk div_out phase_ok vdd vss phase_window
 xcpp dn dnb up upb c0 c1 c2 c3 c4 c5 vprop vref ib_cpp vdd vss cp_prop
 xcpi dn dnb up upb c0 c1 c2 c3 c4 c5 vint ib_cpi vdd vss cp_int
 xlf vint vprop vref force sel0 sel1 ib_lf vdd vss loop_filter
@@ -23,6 +24,7 @@ cw_clkdiv clkdiv vss 8f
 cw_mc mc vss 5f
 cw_pre pre vss 5f
 cw_div_out div_out vss 15f
+cw_phase_ok phase_ok vss 10f
 cw_up up vss 10f
 cw_upb upb vss 10f
 cw_dn dn vss 10f

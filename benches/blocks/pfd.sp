@@ -16,6 +16,8 @@ xbd ds 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 ven ens 0 pwl(0 0 40n 0 40.1n {vdd})
 xbe ens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xp ref div en up upb dn dnb vddp 0 pfd
+xw ref div win vdd 0 phase_window
+cw_win win 0 10f
 
 * both pumps at code 33 into the loop filter
 vc0 c0 0 {vdd}

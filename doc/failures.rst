@@ -774,3 +774,42 @@ Lock flag with the pumps dead
    case was first rebuilt with the ring held between two bands, which passes and keeps the 32-window
    timeout tested; the typical-set case is back beside it as pumps_dead_tt_set, a listed miss of the logic
    bench counted apart from its failures (signoff/pending, logic_listed_misses). Not mended.
+
+Frequency-only lock flag
+   The flag was set by two lock windows that each counted exactly 64 divider edges, so it said nothing
+   of the phase: with the pumps dead a ring within one count of the target set it (logic bench case
+   pumps_dead_tt_set, a listed miss), and in the model bench at tt it rose with the phase error still
+   −265 to +243 ps. Its cause is a lock condition on counts alone. A phase window detector of kit cells
+   now sits beside the PFD (circuits/phase_window.spice, window bench), and lock needs both the counts and
+   every divider edge of the two windows inside the window. Loss of lock follows a window off by a count
+   or misses in four successive windows, and a miss alone sets the sticky STATUS bit missed, so a supply
+   step's 1 µs excursion leaves the flag up. pumps_dead_tt_set passes as an ordinary case. The flag now
+   rises later: 28.54 µs after reset release at tt, N = 16, against 25.78 µs, and 29.92 µs at tt, N = 12,
+   0.08 µs inside the 30 µs that the logic bench's lock cases hold (logic bench, branch lockflag run).
+
+Phase window off centre
+   The detector's first cut (pulse of two delay cells and the gate, the divider path of one delay cell
+   and a matching gate) gave a window of −117.6 to +223.8 ps at tt (window bench, branch lockflag run),
+   because the flop's setup and hold and the gate's two input paths differ. A clock buffer in the
+   divider path alone moved it to −209.0 to +123.3 ps, one buffer delay rather than half. The same buffer
+   in the pulse path as well widens the pulse by what it moves the divider edge, which gives −209.0 to
+   +208.8 ps at tt, −251.9 to +212.8 at ss_hot and −169.2 to +147.6 at ff_cold.
+
+Window bench trials ran into each other
+   The window bench's first version drove the divider with a 10 ns high pulse, so the trials at +5 ns and
+   then −9 ns, 6 ns apart, merged two divider edges into one and the bench stopped on the edge count. The
+   divider pulse is now 4 ns high, since the detector takes rising edges only. With the whole PFD beside
+   the detector a deck took 52 s of CPU at tt; the PFD's two input cells load ref_clk and div_out as the
+   PFD does, and a corner takes 25 to 35 s.
+
+Nearest-band tie, listed misses and the acquire count
+   Three rules of the logic were not what the datasheet said or not checked. The nearest-band step keeps
+   the search's band when both bands lie equally far from the target count, which no case held: keeping
+   the neighbour passed every case while the pumps_dead ring moved from −30.7 to +30.7 MHz off. The rule
+   is now stated (section "Control logic") and case nearest_band_tie counts 62 and 66 and must keep the
+   search's band. A listed miss was excused whatever it failed on, so a slip that stopped the PFD enable
+   still counted as the listed miss; a listed miss now names the failure that it expects and fails the
+   bench on any other. The acquire counter counted only windows that missed and never cleared, where the
+   datasheet said "after 32 lock windows"; it now counts every window from the PFD enable, and cases
+   pumps_dead_near_target and counts_without_phase, whose windows mostly count exactly 64, end in lost
+   after exactly 32.

@@ -57,9 +57,7 @@ not yet built are listed in signoff/pending.
 | drawn ring: cover margin of the bands over 600 to 800 MHz (MHz) | ≥ 0 | 42.01 | 23.53 | 63.05 | ring (signoff/vco.toml), extracted |
 | drawn ring: worst difference between a stage's halves (fF) | ≤ 0.1 | 0.035 | 0.035 | 0.035 | ring (signoff/vco.toml), extracted |
 
-The pump and coupling rows are the project's own. The logic bench's 50th case, pumps_dead_tt_set, is a
-listed miss counted apart from its failures (49 cases pass, the listed miss fails; signoff/pending,
-logic_listed_misses). Row phase_spacing is missed at every corner from the buffers' offsets, with four
+The pump and coupling rows are the project's own. Row phase_spacing is missed at every corner from the buffers' offsets, with four
 recorded attempts (signoff/pending; datasheet, "Output phases"). The stretch rows miss at the smallest bandwidth of
 ss_hot (1.69 against 1.7 MHz) and at the supply step; the jitter estimate meets its stretch row (7.89
 against 8 ps). The routed logic takes 1.86 mW more at tt (flow bench, routed netlist, OpenSTA at the
@@ -67,8 +65,10 @@ typical corner with the activity that the datasheet states), about 10.7 mW in al
 merit, 10·log((σt/1 s)²·P/1 mW) from the jitter estimate and the power at tt, is −212.6 dB with the
 analog blocks' 8.87 mW and −211.8 dB with the logic's power added, an estimate; published ring PLLs
 reach about −225 to −235 dB. The lock
-flag rises when the loop is frequency locked, about 25.8 µs after reset release, with the phase error
-still up to a few hundred picoseconds; row lock_time counts to phase lock (datasheet, "Control logic").
+flag needs the counts and a phase window detector beside the PFD (window bench: −209.0 to +208.8,
+−251.9 to +212.8 and −169.2 to +147.6 ps at tt, ss_hot and ff_cold, schematic, branch lockflag run); the
+logic bench there ran 55 cases with no failure and no listed miss, and the flag rose 28.54 µs after
+reset release at tt, N = 16 (datasheet, "Control logic").
 
 The loop bench runs the specification's two-run substitute for the whole transistor loop. Its settling
 run has the PFD, both pumps, the loop filter and the bias on transistors and a behavioural ring and
@@ -124,7 +124,7 @@ the project), Magic, netgen, KLayout, GNU make, and Python 3.11 with venv. The l
 `SIGNOFF OPEN` means every failure is listed in signoff/pending, which is printed after every run.
 
 Single blocks have short benches in benches/blocks, run at a corner by `make tb-BLOCK CORNER=tt`
-(vco, vco_startup, vco_band, cml2cmos, bias, pfd, cp, loop_filter, div). `make logic` and `make reset` run the
+(vco, vco_startup, vco_band, cml2cmos, bias, pfd, phase_window, cp, loop_filter, div). `make logic` and `make reset` run the
 logic bench and the reset test alone. One sign-off bench runs alone by
 `signoff sim signoff/nutclk.toml BENCH --corner tt`. `make drift` calibrates the ring at one end of
 the supply or temperature range and reports whether the integral window of the chosen band still holds
@@ -141,7 +141,7 @@ adopted.
 |---|---|
 | circuits | one subcircuit a block, and the top level nutclk.spice that closes the loop |
 | layout | vco.py, the klayout.db script that draws the vco cell |
-| benches | sign-off benches (vco.py, model.py with loop.py, pump.py, logic.py, ring.py, phases.py), block benches, plots, spec_table.py (the datasheet's specification table from a run's values.csv files) |
+| benches | sign-off benches (vco.py, model.py with loop.py, pump.py, window.py, logic.py, ring.py, phases.py), block benches, plots, spec_table.py (the datasheet's specification table from a run's values.csv files) |
 | rtl | nutclk_ctrl, the control logic, in SystemVerilog |
 | nutclk | measurement code, the ngspice runner, the loop model, the jitter estimate, the plant and the logic co-simulation |
 | signoff | the sign-off configurations (nutclk.toml for the loop, vco.toml for the drawn ring), the locked limits, the faults and the pending list |

@@ -773,7 +773,7 @@ Lock flag with the pumps dead
    1.4 µs before a window slipped. Its cause is the detector, which has no phase or pump condition. The
    case was first rebuilt with the ring held between two bands, which passes and keeps the 32-window
    timeout tested; the typical-set case is back beside it as pumps_dead_tt_set, a listed miss of the logic
-   bench counted apart from its failures (signoff/pending, logic_listed_misses). Not mended.
+   bench counted apart from its failures (signoff/pending, logic_listed_misses). Mended by the phase window flag (entry "Frequency-only lock flag").
 
 Frequency-only lock flag
    The flag was set by two lock windows that each counted exactly 64 divider edges, so it said nothing

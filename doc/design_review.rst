@@ -586,8 +586,9 @@ caught when at least one case fails.
    * - 17
      - sequencer
      - nearest band: a tie keeps the neighbour instead of the chosen band
-     - missed
-     - a tie is not specified, and the bench accepts every band within two counts of the nearest
+     - missed; caught since the tie is specified, 1 failure of 55 (logic bench, branch lockflag run):
+       band 8 on a tie of 62 and 66, band 7 expected
+     - nearest_band_tie
    * - 18
      - registers
      - KCOUNT not saturated (dcount[7:0])

@@ -60,9 +60,12 @@ ALIGN_TOLERANCE = 20e-12
 LOCKED_ENABLE = 30e-9
 ALIGN_STOP = 47e-9
 
-# trim law of the calibration: code = round(K / dcount), where dcount is the difference of divider
-# counts over 256 reference cycles with vint forced to vlo and to vhi; K is the logic's one constant
+# trim law of the calibration: code = round(K N / (16 dcount)), where dcount is the difference of
+# prescaler counts at divide by 4 over 64 reference cycles with vint forced to vlo and to vhi; K is
+# the logic's one constant
 TRIM_WINDOW = rtl.parameter("TRIM_WINDOW")
+TRIM_PRESCALE = rtl.parameter("TRIM_PRESCALE")
+TRIM_DIVIDE = rtl.parameter("TRIM_DIVIDE")
 TRIM_CONSTANT = rtl.parameter("TRIM_CONSTANT")
 
 
@@ -161,8 +164,8 @@ def preset(header, netlist, folder, vdd):
         vint = float(np.interp(F_TARGET, np.array(curve)[order], np.array(points)[order]))
         points.append(vint)
         curve.append(frequency(band, vint))
-    dcount = round(TRIM_WINDOW * (curve[0] - curve[2]) / F_TARGET)
-    code = min(63, max(1, round(TRIM_CONSTANT / dcount)))
+    dcount = round(TRIM_WINDOW * (curve[0] - curve[2]) * N / (TRIM_PRESCALE * F_TARGET))
+    code = min(63, max(1, round(TRIM_CONSTANT * N / (TRIM_DIVIDE * dcount))))
     return band, vint, curve[-1], code, found
 
 
@@ -253,8 +256,8 @@ def loop_deck(header, netlist, vdd, band, code, vint, vprop, reference_delay, st
 .include {netlist}
 .include {ROOT}/circuits/nutclk.spice
 {sources(vdd, band, code, reference_delay, enable)}
-xdut ref_clk en force sel0 sel1 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel2 div_rst
-+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out vdd 0 nutclk
+xdut ref_clk en force sel0 sel1 0 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel2 div_rst
++ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out pre vdd 0 nutclk
 {loads}
 .ic v(xdut.vint)={vint:.6g} v(xdut.vprop)={vprop:.6g} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.6}
 {transient(saves, step, stop)}"""
@@ -264,7 +267,7 @@ PUMPS = """xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd 0 bias
 xpfd ref_clk div_out en up upb dn dnb vdd 0 pfd
 xcpp dn dnb up upb c0 c1 c2 c3 c4 c5 vprop vref ib_cpp vdd 0 cp_prop
 xcpi dn dnb up upb c0 c1 c2 c3 c4 c5 vint ib_cpi vdd 0 cp_int
-xlf vint vprop vref force sel0 sel1 ib_lf vdd 0 loop_filter
+xlf vint vprop vref force sel0 sel1 0 ib_lf vdd 0 loop_filter
 * loads the ring and buffers put on the bias and control nets
 xdvco1 ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 m=2
 xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1

@@ -41,7 +41,14 @@ SUPPLY_CYCLES = 200
 # that grid about them, so that the cycles that bracket an offset follow the same cycles as there
 CHARGE_GRID = [e * 1e-12 for e in (-90, -60, -30, 0, 30)]
 TRIM_WINDOW = rtl.parameter("TRIM_WINDOW")
+TRIM_PRESCALE = rtl.parameter("TRIM_PRESCALE")
+TRIM_DIVIDE = rtl.parameter("TRIM_DIVIDE")
 TRIM_CONSTANT = rtl.parameter("TRIM_CONSTANT")
+# lock with the reference 0.5% off either way (periods of 20.1 and 19.9 ns) at the ends of N
+OFFSET_PERIODS = (20.1e-9, 19.9e-9)
+OFFSET_DIVIDERS = (12, 16)
+# a phase window of the lock flag's order, for the time from which every edge stays inside it
+FLAG_WINDOW = 250e-12
 
 LOADS = """* bias outputs feed the consumers' diodes as in the loop
 xdvco{k} ib_vco{k} ib_vco{k} 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 m=2
@@ -253,7 +260,7 @@ vsel1 sel1 0 0
 xpfd ref div en up upb dn dnb vdd 0 pfd
 xcpp dn dnb up upb c0 c1 c2 c3 c4 c5 vprop vref ib_cpp0 vdd 0 cp_prop
 xcpi dn dnb up upb c0 c1 c2 c3 c4 c5 vint ib_cpi0 vdd 0 cp_int
-xlf vint vprop vref force sel0 sel1 ib_lf0 vdd 0 loop_filter
+xlf vint vprop vref force sel0 sel1 0 ib_lf0 vdd 0 loop_filter
 cw_vint vint 0 10f
 cw_vprop vprop 0 10f
 cw_vref vref 0 10f
@@ -302,9 +309,10 @@ xreset rstin 0 0 vaux vaux rst sky130_fd_sc_hd__buf_2
 xpre clk mc pre vdd 0 div_tspc
 xdiv pre mc nsel0 nsel1 nsel2 rst div_out vdd 0 div_static
 xload div_out 0 0 vdd vdd div_in sky130_fd_sc_hd__clkbuf_1
+xloadpre pre 0 0 vdd vdd pre_in sky130_fd_sc_hd__clkbuf_1
 cw_clk clk 0 8f
 cw_mc mc 0 5f
-cw_pre pre 0 5f
+cw_pre pre 0 15f
 cw_div_out div_out 0 15f
 .options method=trap
 .control
@@ -348,7 +356,7 @@ vauxiliary vaux 0 {vdd}
 {bias_block(1)}
 * a: impedances, force open
 vforcea forcea 0 0
-xlfa vint vprop vref forcea 0 0 ib_lf0 vdd 0 loop_filter
+xlfa vint vprop vref forcea 0 0 0 ib_lf0 vdd 0 loop_filter
 xcppa 0 vdd 0 vdd c0 c1 c2 c3 c4 c5 vprop vref ib_cpp0 vdd 0 cp_prop
 xcpia 0 vdd 0 vdd c0 c1 c2 c3 c4 c5 vint ib_cpi0 vdd 0 cp_int
 xgint vdd vint vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 m=32
@@ -367,7 +375,7 @@ vforces forces 0 pwl(0 0 {FORCE_START:.6g} 0 {FORCE_START + 0.1e-9:.6g} {vdd})
 rforces forces forcein 50
 xforcebuffer forcein 0 0 vaux vaux forceb sky130_fd_sc_hd__buf_2
 vsel0b sel0b 0 {vdd}
-xlfb vintb vpropb vrefb forceb sel0b 0 ib_lf1 vdd 0 loop_filter
+xlfb vintb vpropb vrefb forceb sel0b 0 0 ib_lf1 vdd 0 loop_filter
 xcppb 0 vdd 0 vdd c0 c1 c2 c3 c4 c5 vpropb vrefb ib_cpp1 vdd 0 cp_prop
 xcpib 0 vdd 0 vdd c0 c1 c2 c3 c4 c5 vintb ib_cpi1 vdd 0 cp_int
 xgintb vdd vintb vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 m=32
@@ -451,69 +459,101 @@ def plant(corner, vdd, table, kvi, kvp, force_tau, settle, acquire):
 
 
 def lock_time(params, folder, loops, pump_found, header, netlist, vdd):
-    """Worst lock time of N = 12 to 16, or None where the logic is not built or a run gives no lock.
+    """Worst lock time of N = 12 to 16 and worst of the OFFSET_DIVIDERS with the reference at each
+    OFFSET_PERIODS period, or None for either where the logic is not built or a run gives no lock.
     The logic's co-simulation around the plant gives the lock flag and the state at the pfd enable.
     From there the sampled loop model (nutclk.acquire) at each N's loop parameters, with the pump
     currents at the co-simulation's code, gives the phase error at each reference edge, taken from the
     model's static offset to the one that the loop bench's charge run (pfd, pumps, filter and bias on
     transistors) finds at that code and lock voltage. The loop is phase locked from the edge after
-    which that error stays within 50 ps."""
+    which that error stays within 50 ps. A run with the reference off takes the charge run of its N at
+    the reference where the code is the same (its lock voltage lies within the band's slope times
+    0.5% of the target, under 25 mV); only a code that moved gets a charge run of its own."""
     cosim = cosim_module("lock_us not measured")
     if cosim is None:
-        return None
-    from nutclk import acquire
-    period, cycles = 1 / F_REF, 1000
-    levels = window(vdd)
-    worst, delay = None, None
+        return None, None
+    charges, probe = {}, {}
+    worst = None
     for n in DIVIDERS:
-        try:
-            result = cosim.lock_run(params, n - 12, os.path.join(folder, f"lock_n{n}"))
-        except RuntimeError as failure:
-            print(f"# lock_us not measured: {failure}", file=sys.stderr)
-            return None
-        start = result["closure"]
-        if start is None:
-            print(f"# lock_us not measured: N = {n} ends its run with the loop not acquiring", file=sys.stderr)
-            return None
-        band, code = result["band"], result["ip_code"]
-        vint = model.lock_vint(levels, params["band_hz"][band], n * F_REF)
-        # a code the bench did not measure takes the nearest measured code's currents in proportion
-        nearest = min(pump_found, key=lambda known: abs(known - code))
-        currents = {key: value * code / nearest
-                    for key, value in pump_currents(pump_found, nearest, vint, levels[1]).items()}
-        scale = "measured at the code" if nearest == code else f"scaled from code {nearest}"
-        p = model.LoopParameters.from_dict(dict(loops[n].to_dict(), **currents))
-        if delay is None:
-            delay = loop_bench.flop_delay(header, netlist, os.path.join(folder, "probe"), vdd, code, vint)
-        offset, _, _ = loop_bench.charge_run(header, netlist, os.path.join(folder, f"charge_n{n}"), vdd, code, vint,
-                                             CHARGE_GRID, delay)
-        # first sample at the reference edge half a period after the enable
-        first = -period * (start["lead_cycles"] + start["divider_error_hz"] * period / 2)
-        try:
-            errors = acquire.acquisition(p, start["ring_error_hz"], first, cycles)
-        except ValueError as failure:
-            print(f"# lock_us not measured: N = {n}: {failure}", file=sys.stderr)
-            return None
-        errors = errors + offset - model.static_offset(p)
-        edge = acquire.settled_edge(errors)
-        if edge is None:
-            print(f"# lock_us not measured: N = {n}: the phase error is not within "
-                  f"{acquire.PHASE_LIMIT * 1e12:.0f} ps after {cycles} reference cycles (offset "
-                  f"{offset * 1e12:.1f} ps)", file=sys.stderr)
-            return None
-        enable = start["enable_s"] + period / 2
-        phase_lock = enable + edge * period
-        at_flag = errors[min(max(0, int(np.ceil((result["lock_s"] - enable) / period))), errors.size - 1)]
-        lock = max(result["lock_s"], phase_lock)
-        print(f"# lock N = {n}: band {band}, code {code} (pump currents {scale}), pfd enabled at "
-              f"{start['enable_s'] * 1e6:.3f} us with the ring {start['ring_error_hz'] / 1e6:+.3f} MHz off and "
-              f"{first * 1e12:.0f} ps at the first edge, peak {np.max(np.abs(errors)) * 1e12:.0f} ps, offset "
-              f"{offset * 1e12:.1f} ps (charge run; model {model.static_offset(p) * 1e12:.1f} ps); flag "
-              f"{result['lock_s'] * 1e6:.3f} us with {at_flag * 1e12:.0f} ps, within "
-              f"{acquire.PHASE_LIMIT * 1e12:.0f} ps from {phase_lock * 1e6:.3f} us; lock {lock * 1e6:.3f} us",
-              file=sys.stderr)
+        lock = lock_at(cosim, params, n, os.path.join(folder, f"lock_n{n}"), loops, pump_found, header, netlist,
+                        vdd, charges, probe)
+        if lock is None:
+            return None, None
         worst = lock if worst is None else max(worst, lock)
-    return worst
+    offset_worst = None
+    for period in OFFSET_PERIODS:
+        shifted = dict(params, f_ref_hz=1 / period)
+        for n in OFFSET_DIVIDERS:
+            lock = lock_at(cosim, shifted, n, os.path.join(folder, f"lock_n{n}_{period * 1e12:.0f}ps"), loops,
+                            pump_found, header, netlist, vdd, charges, probe)
+            if lock is None:
+                return worst, None
+            offset_worst = lock if offset_worst is None else max(offset_worst, lock)
+    return worst, offset_worst
+
+
+def lock_at(cosim, params, n, folder, loops, pump_found, header, netlist, vdd, charges, probe):
+    """Lock from reset at one N and the parameter set's reference (see lock_time), seconds, or None.
+    `charges` keeps the charge runs' offsets by (n, code) and `probe` the flop delay, for reuse."""
+    from nutclk import acquire
+    f_ref = params["f_ref_hz"]
+    period, cycles = 1 / f_ref, 1000
+    levels = window(vdd)
+    label = f"N = {n}" + ("" if f_ref == F_REF else f", reference {f_ref / 1e6:.4f} MHz")
+    try:
+        result = cosim.lock_run(params, n - 12, folder)
+    except RuntimeError as failure:
+        print(f"# lock_us not measured: {label}: {failure}", file=sys.stderr)
+        return None
+    start = result["closure"]
+    if start is None:
+        print(f"# lock_us not measured: {label} ends its run with the loop not acquiring", file=sys.stderr)
+        return None
+    band, code = result["band"], result["ip_code"]
+    vint = model.lock_vint(levels, params["band_hz"][band], n * f_ref)
+    # a code the bench did not measure takes the nearest measured code's currents in proportion
+    nearest = min(pump_found, key=lambda known: abs(known - code))
+    currents = {key: value * code / nearest
+                for key, value in pump_currents(pump_found, nearest, vint, levels[1]).items()}
+    scale = "measured at the code" if nearest == code else f"scaled from code {nearest}"
+    p = model.LoopParameters.from_dict(dict(loops[n].to_dict(), f_ref=f_ref, **currents))
+    if "delay" not in probe:
+        probe["delay"] = loop_bench.flop_delay(header, netlist, os.path.join(folder, "probe"), vdd, code, vint)
+    if (n, code) in charges:
+        offset, reused = charges[n, code], "reused from the run at the same N and code"
+    else:
+        offset, _, _ = loop_bench.charge_run(header, netlist, os.path.join(folder, "charge"), vdd, code, vint,
+                                             CHARGE_GRID, probe["delay"])
+        charges[n, code] = offset
+        reused = "charge run"
+    # first sample at the reference edge half a period after the enable
+    first = -period * (start["lead_cycles"] + start["divider_error_hz"] * period / 2)
+    try:
+        errors = acquire.acquisition(p, start["ring_error_hz"], first, cycles)
+    except ValueError as failure:
+        print(f"# lock_us not measured: {label}: {failure}", file=sys.stderr)
+        return None
+    errors = errors + offset - model.static_offset(p)
+    edge = acquire.settled_edge(errors)
+    if edge is None:
+        print(f"# lock_us not measured: {label}: the phase error is not within "
+              f"{acquire.PHASE_LIMIT * 1e12:.0f} ps after {cycles} reference cycles (offset "
+              f"{offset * 1e12:.1f} ps)", file=sys.stderr)
+        return None
+    enable = start["enable_s"] + period / 2
+    phase_lock = enable + edge * period
+    at_flag = errors[min(max(0, int(np.ceil((result["lock_s"] - enable) / period))), errors.size - 1)]
+    lock = max(result["lock_s"], phase_lock)
+    window = acquire.settled_edge(errors, FLAG_WINDOW)
+    window_note = "" if window is None else f", within {FLAG_WINDOW * 1e12:.0f} ps from {(enable + window * period) * 1e6:.3f} us"
+    print(f"# lock {label}: band {band}, code {code} (pump currents {scale}), vint released {start['vint_v']:.4f} V "
+          f"for {vint:.4f} V, pfd enabled at {start['enable_s'] * 1e6:.3f} us with the ring "
+          f"{start['ring_error_hz'] / 1e6:+.3f} MHz off and {first * 1e12:.0f} ps at the first edge, peak "
+          f"{np.max(np.abs(errors)) * 1e12:.0f} ps, offset {offset * 1e12:.1f} ps ({reused}; model "
+          f"{model.static_offset(p) * 1e12:.1f} ps); flag {result['lock_s'] * 1e6:.3f} us with {at_flag * 1e12:.0f} ps, "
+          f"within {acquire.PHASE_LIMIT * 1e12:.0f} ps from {phase_lock * 1e6:.3f} us{window_note}; lock {lock * 1e6:.3f} us",
+          file=sys.stderr)
+    return lock
 
 
 def cosim_module(lost):
@@ -714,7 +754,8 @@ def model_bench(runs):
     delay_tasks = {n: measured_delays[PARITY_DIVIDERS[n % 2]] for n in DIVIDERS}
     points = operating_points(table, vdd)
     band, vint, _ = points[16]
-    trims = {n: model.trim_code(table[points[n][0]], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW) for n in DIVIDERS}
+    trims = {n: model.trim_code(table[points[n][0]], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW, TRIM_PRESCALE,
+                                 TRIM_DIVIDE) for n in DIVIDERS}
     # the co-simulation's codes: 14 of 15 at the trim law's over the three corners (run of 6c153a2);
     # a code it sets beyond these takes a second pump deck
     codes = sorted({code for _, code in trims.values()})
@@ -799,7 +840,8 @@ def model_bench(runs):
     rows, loops = [], {}
     for n in DIVIDERS:
         band_n, vint_n, code_n = operating[n]
-        dcount = model.trim_code(table[band_n], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW)[0]
+        dcount = model.trim_code(table[band_n], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW, TRIM_PRESCALE,
+                                 TRIM_DIVIDE)[0]
         loops[n], row = loop_row(n, band_n, vint_n, dcount, code_n, found_gains[n], pump_found, passive, width,
                                  delays[n], vdd, pulses[n])
         rows.append(row)
@@ -839,7 +881,7 @@ def model_bench(runs):
                                    vint_n, code_n),
                        runs.submit(noise.reference_noise, header, extracted, os.path.join(noise_folder, "reference"),
                                    vdd)]
-    lock = lock_task.result() if lock_task is not None else None
+    lock, lock_offset = lock_task.result() if lock_task is not None else (None, None)
     sigma = None if noise is None else jitter(noise, noise_folder, loops[JITTER_N], noise_tasks)
     step = supply_step(loops[16], pushing)
     print(f"# supply step: {SUPPLY_STEP * 1e3:.0f} mV moves the free-running ring {pushing * SUPPLY_STEP / 1e6:.3f} "
@@ -853,6 +895,8 @@ def model_bench(runs):
         print(f"peaking_db = {max(row['peaking_db'] for row in rows):.4f}")
     if lock is not None:
         print(f"lock_us = {lock * 1e6:.3f}")
+    if lock_offset is not None:
+        print(f"lock_offset_us = {lock_offset * 1e6:.3f}")
     if sigma is not None:
         print(f"jitter_ps = {sigma * 1e12:.3f}")
     print(f"kvi_mhz_per_v = {found_gains[16][0] / 1e6:.2f}")

@@ -61,7 +61,7 @@ def circuit(header, netlist, supply, middle_source, code_sources):
             f"vsi_{held} vdd vddi_{held} 0",
             f"xcpp_{held} {up} {upb} {dn} {dnb} {codes} op_{held} vref_{held} ib_cpp_{held} vddp_{held} 0 cp_prop",
             f"xcpi_{held} {up} {upb} {dn} {dnb} {codes} oi_{held} ib_cpi_{held} vddi_{held} 0 cp_int",
-            f"xlf_{held} vint_{held} vprop_{held} vref_{held} vdd 0 0 ib_lf_{held} vdd 0 loop_filter",
+            f"xlf_{held} vint_{held} vprop_{held} vref_{held} vdd 0 0 0 ib_lf_{held} vdd 0 loop_filter",
             f"vmp_{held} op_{held} hold 0",
             f"vmi_{held} oi_{held} hold 0",
         ]

@@ -1,4 +1,4 @@
-.subckt loop_filter vint vprop vref force sel0 sel1 ibias vdd vss
+.subckt loop_filter vint vprop vref force sel0 sel1 sel2 ibias vdd vss
 * integral capacitor
 xci1 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all
 xci2 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 ; one of six 1.83 pf units, 11 pf in all
@@ -94,29 +94,79 @@ xmmirb ob oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 xmout vref ob vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 ; 55 ua sink, short for gm at 10 mhz; the first stage's gain takes up its density step from the mirror (offset under 2 mv)
 xmsrc vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22 ; 55 ua class a source covers a 50 ua load
 xcc ob vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pf miller cap, larger raises rout at 10 mhz
-* tap select
+* tap select: 000 and 111 vmid, 001 vlo, 010 vhi, 011 lad15, 100 lad17, 101 lad21, 110 lad23
 xmns0 sel0b sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
 xmps0 sel0b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
 xmns1 sel1b sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
 xmps1 sel1b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmns2 sel2b sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmps2 sel2b sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
 xmnnloa slo sel0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
 xmnnlob slo sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
-xmpnloa nlom sel0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
-xmpnlob slo sel1 nlom vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
-xmnnhia shi sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
-xmnnhib shi sel1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
-xmpnhia nhim sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
-xmpnhib shi sel1b nhim vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
-xmnnmida smid slo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
-xmnnmidb smid shi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
-xmpnmida nmidm slo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
-xmpnmidb smid shi nmidm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnnloc slo sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpnloa nlom1 sel0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnlob nlom2 sel1 nlom1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnloc slo sel2 nlom2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
 xmnlo slob slo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
 xmplo slob slo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnnhia shi sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnnhib shi sel1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnnhic shi sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpnhia nhim1 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnhib nhim2 sel1b nhim1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnhic shi sel2 nhim2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
 xmnhi shib shi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
 xmphi shib shi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
-xmnmid smidb smid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
-xmpmid smidb smid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnnt15a st15 sel0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnnt15b st15 sel1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnnt15c st15 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpnt15a nt15m1 sel0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnt15b nt15m2 sel1b nt15m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnt15c st15 sel2 nt15m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnt15 st15b st15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpt15 st15b st15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnnt17a st17 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnnt17b st17 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnnt17c st17 sel2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpnt17a nt17m1 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnt17b nt17m2 sel1 nt17m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnt17c st17 sel2b nt17m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnt17 st17b st17 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpt17 st17b st17 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnnt21a st21 sel0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnnt21b st21 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnnt21c st21 sel2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpnt21a nt21m1 sel0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnt21b nt21m2 sel1 nt21m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnt21c st21 sel2b nt21m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnt21 st21b st21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpt21 st21b st21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnnt23a st23 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnnt23b st23 sel1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnnt23c st23 sel2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpnt23a nt23m1 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnt23b nt23m2 sel1b nt23m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpnt23c st23 sel2b nt23m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnt23 st23b st23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpt23 st23b st23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnmidaa mida slo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnmidab mida shi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnmidac mida st15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpmidaa nmidam1 slo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpmidab nmidam2 shi nmidam1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpmidac mida st15 nmidam2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnmidba midb st17 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnmidbb midb st21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnmidbc midb st23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpmidba nmidbm1 st17 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpmidbb nmidbm2 st21 nmidbm1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpmidbc midb st23 nmidbm2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnsmida smidb mida nmidn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmnsmidb nmidn midb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpsmida smidb mida vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmpsmidb smidb midb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
+xmnmid smid smidb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
+xmpmid smid smidb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
 xmnfrc forceb force vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size
 xmpfrc forceb force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum size
 xmntlo vsel slo vlo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap mux, small against the ladder
@@ -125,6 +175,14 @@ xmntmid vsel smid vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xmptmid vsel smidb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tap mux, small against the ladder
 xmnthi vsel shi vhi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap mux, small against the ladder
 xmpthi vsel shib vhi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tap mux, small against the ladder
+xmntt15 vsel st15 lad15 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap mux, small against the ladder
+xmptt15 vsel st15b lad15 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tap mux, small against the ladder
+xmntt17 vsel st17 lad17 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap mux, small against the ladder
+xmptt17 vsel st17b lad17 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tap mux, small against the ladder
+xmntt21 vsel st21 lad21 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap mux, small against the ladder
+xmptt21 vsel st21b lad21 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tap mux, small against the ladder
+xmntt23 vsel st23 lad23 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap mux, small against the ladder
+xmptt23 vsel st23b lad23 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tap mux, small against the ladder
 * force switch
 xmntfrc vint force vsel vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long channel keeps off leakage near 20 pa
 xmptfrc vint forceb vsel vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long channel keeps off leakage near 20 pa
@@ -138,16 +196,41 @@ cw_oa oa vss 2f
 cw_ob ob vss 3f
 cw_sel0b sel0b vss 2f
 cw_sel1b sel1b vss 2f
+cw_sel2b sel2b vss 2f
 cw_slo slo vss 2f
-cw_shi shi vss 2f
-cw_smid smid vss 2f
 cw_slob slob vss 2f
+cw_nlom1 nlom1 vss 1f
+cw_nlom2 nlom2 vss 1f
+cw_shi shi vss 2f
 cw_shib shib vss 2f
+cw_nhim1 nhim1 vss 1f
+cw_nhim2 nhim2 vss 1f
+cw_st15 st15 vss 2f
+cw_st15b st15b vss 2f
+cw_nt15m1 nt15m1 vss 1f
+cw_nt15m2 nt15m2 vss 1f
+cw_st17 st17 vss 2f
+cw_st17b st17b vss 2f
+cw_nt17m1 nt17m1 vss 1f
+cw_nt17m2 nt17m2 vss 1f
+cw_st21 st21 vss 2f
+cw_st21b st21b vss 2f
+cw_nt21m1 nt21m1 vss 1f
+cw_nt21m2 nt21m2 vss 1f
+cw_st23 st23 vss 2f
+cw_st23b st23b vss 2f
+cw_nt23m1 nt23m1 vss 1f
+cw_nt23m2 nt23m2 vss 1f
+cw_mida mida vss 1f
+cw_midb midb vss 1f
+cw_nmidam1 nmidam1 vss 1f
+cw_nmidam2 nmidam2 vss 1f
+cw_nmidbm1 nmidbm1 vss 1f
+cw_nmidbm2 nmidbm2 vss 1f
+cw_nmidn nmidn vss 1f
+cw_smid smid vss 2f
 cw_smidb smidb vss 2f
 cw_forceb forceb vss 3f
-cw_nlom nlom vss 1f
-cw_nhim nhim vss 1f
-cw_nmidm nmidm vss 1f
 cw_lad1 lad1 vss 1f
 cw_lad2 lad2 vss 1f
 cw_lad3 lad3 vss 1f

@@ -1,5 +1,5 @@
-.subckt nutclk ref_clk en force sel0 sel1 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel2 div_rst
-+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out vdd vss
+.subckt nutclk ref_clk en force sel0 sel1 sel2 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel2 div_rst
++ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out pre vdd vss
 
 xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd vss bias
 
@@ -13,7 +13,7 @@ xdiv pre mc nsel0 nsel1 nsel2 div_rst div_out vdd vss div_static
 xpfd ref_clk div_out en up upb dn dnb vdd vss pfd
 xcpp dn dnb up upb c0 c1 c2 c3 c4 c5 vprop vref ib_cpp vdd vss cp_prop
 xcpi dn dnb up upb c0 c1 c2 c3 c4 c5 vint ib_cpi vdd vss cp_int
-xlf vint vprop vref force sel0 sel1 ib_lf vdd vss loop_filter
+xlf vint vprop vref force sel0 sel1 sel2 ib_lf vdd vss loop_filter
 
 * wiring between blocks
 cw_vint vint vss 10f
@@ -21,7 +21,7 @@ cw_vprop vprop vss 10f
 cw_vref vref vss 10f
 cw_clkdiv clkdiv vss 8f
 cw_mc mc vss 5f
-cw_pre pre vss 5f
+cw_pre pre vss 15f
 cw_div_out div_out vss 15f
 cw_up up vss 10f
 cw_upb upb vss 10f

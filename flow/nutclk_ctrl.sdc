@@ -6,6 +6,12 @@ create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 # 5.5 ns is 12 periods at 2.18 GHz, above the faster schematic figure
 create_clock -name div_out -period 5.5 [get_ports div_out]
 
+# the prescaler at divide by 4 in the trim counts, the only time its counter leaves reset: the chosen
+# band at vlo runs at 856 MHz at most over N and the corners (model bench, extracted ring), so 4.0 ns is
+# a ring at 1 GHz; in the band search pre reaches 1841 / 4 MHz at ff_cold with every flop it clocks
+# held in reset
+create_clock -name pre -period 4.0 [get_ports pre]
+
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -36,6 +42,11 @@ set reset_syncs [get_cells {ref_reset.meta* ref_reset.reset_n* div_reset.meta* d
 set_max_delay 5.5 -from [get_ports rst_n] -to $reset_syncs
 set_false_path -hold -from [get_ports rst_n] -to $reset_syncs
 
+# the prescaler's reset synchroniser is cleared by the sequencer's prescale flag and released by pre
+set pre_resets [get_cells {pre_reset.meta* pre_reset.reset_n*}]
+set_max_delay 4.0 -ignore_clock_latency -from [get_cells sequencer.prescale*] -to $pre_resets
+set_false_path -hold -from [get_cells sequencer.prescale*] -to $pre_resets
+
 # crossings into the first stages of the two-flop synchronisers, bounded by the faster period
 # (not clock groups, which would also drop the held count bus below and the gray code's skew bound)
 set div_firsts [get_cells {counter.gate_sync.meta* counter.gray_sync.meta* counter.watch_sync.meta*}]
@@ -44,10 +55,16 @@ set_max_delay 5.5 -ignore_clock_latency -from [get_clocks ref_clk] -to $div_firs
 set_false_path -hold -from [get_clocks ref_clk] -to $div_firsts
 set_max_delay 5.5 -ignore_clock_latency -from [get_clocks div_out] -to $ref_firsts
 set_false_path -hold -from [get_clocks div_out] -to $ref_firsts
+set pre_firsts [get_cells {prescale_counter.gate_sync.meta*}]
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks ref_clk] -to $pre_firsts
+set_false_path -hold -from [get_clocks ref_clk] -to $pre_firsts
+set pre_done_first [get_cells {pre_done_sync.meta*}]
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks pre] -to $pre_done_first
+set_false_path -hold -from [get_clocks pre] -to $pre_done_first
 
 # the count bus crosses unsynchronised: it is held from the gate's close and read at least two
 # reference periods after done_toggle, so one reference period bounds it
-set count_regs [get_cells {counter.count*}]
+set count_regs [get_cells {counter.count* prescale_counter.count*}]
 set_max_delay 20.0 -ignore_clock_latency -from $count_regs -to [get_clocks ref_clk]
 set_false_path -hold -from $count_regs -to [get_clocks ref_clk]
 

@@ -12,6 +12,8 @@ set out $::env(FLOW_REPORTS)
 if {[info exists ::env(FLOW_POWER)]} {
   # lock: the divider at N = 12 for 800 MHz, 66.7 MHz
   create_clock -name div_out -period 15.0 [get_ports div_out]
+  # the prescaler keeps running in lock, its counter held in reset
+  create_clock -name pre -period 5.0 [get_ports pre]
   set_propagated_clock [all_clocks]
   set_power_activity -input -activity 0.1
   set_power_activity -input_ports rst_n -activity 0

@@ -30,30 +30,41 @@ def ctrl_word(enable=1, auto_relock=0, nsel=4):
 
 
 class Harness:
-    """Drives ref_clk, div_out and the register port of nutclk_ctrl in one event loop around the
-    plant. Every control output is read after each clock edge and passed to the plant at once."""
+    """Drives ref_clk, div_out, pre and the register port of nutclk_ctrl in one event loop around the
+    plant. Every control output is read after each clock edge and passed to the plant at once. The
+    reference period is the parameter set's, in whole picoseconds. pre runs while the logic holds the
+    prescaler at divide by 4 for the trim (its prescale flag); outside the trim the logic holds the
+    prescaler's counter in reset, so pre is left low there to keep the run short."""
 
     def __init__(self, dut, params, ref_offset_ps=0, vint=0.0, monitor=True):
         self.dut = dut
         self.params = check(params)
+        self.period_ps = 2 * round(5e11 / self.params["f_ref_hz"])
         self.vint_start = vint
         self.handles = {name: getattr(dut, name) for name in OUTPUTS}
         self.ps = int(get_sim_time("ps"))
         self.ref_level = 0
         self.ref_running = True
-        self.next_ref_ps = self.ps + ref_offset_ps + REF_PERIOD_PS // 2
+        self.next_ref_ps = self.ps + ref_offset_ps + self.period_ps // 2
         self.monitor = monitor
         self.gate_level = 0
         self.gate_open_ps = None
+        self.gate_prescaled = False
         self.div_rises = []
+        self.pre_rises = []
         self.expected_counts = []
+        self.expected_pre_counts = []
         self.done_level = 0
+        self.pre_done_level = 0
         self.counts = []
         self.counts_at_lock = []
         self.origin_ps = None
         self.plant = None
         self.div_level = 0
         self.boundary = None
+        self.prescale = 0
+        self.pre_level = 0
+        self.pre_boundary = None
         self.div_stuck = False
         self.outputs = {}
         self.port = []
@@ -98,6 +109,9 @@ class Harness:
         after = self._read_outputs()
         self._check(before, after)
         self.outputs = after
+        self.prescale = int(self.dut.prescale.value)
+        if not self.prescale:
+            self.pre_boundary = None
         if self.plant is not None:
             changes = {PLANT_CONTROLS[name]: after[name] for name in PLANT_CONTROLS
                        if after[name] != before.get(name)}
@@ -118,21 +132,38 @@ class Harness:
             if gate:
                 # a window whose done toggle timed out is dropped, as the logic drops it
                 self.gate_open_ps = self.ps
+                self.gate_prescaled = bool(self.prescale)
                 self.div_rises = [rise for rise in self.div_rises if rise > self.ps]
+                self.pre_rises = [rise for rise in self.pre_rises if rise > self.ps]
                 self.expected_counts = []
+                self.expected_pre_counts = []
             elif self.gate_open_ps is not None:
                 inside = sum(1 for rise in self.div_rises if self.gate_open_ps < rise < self.ps)
-                self.expected_counts.append(inside)
+                self.expected_counts.append((inside, self.gate_prescaled))
+                if self.gate_prescaled:
+                    inside = sum(1 for rise in self.pre_rises if self.gate_open_ps < rise < self.ps)
+                    self.expected_pre_counts.append(inside)
                 self.gate_open_ps = None
+        # the divider's counter counts every window; a trim window takes the prescaler's count
         done = int(self.dut.done_synced.value)
         if done != self.done_level:
             self.done_level = done
             count = int(self.dut.count.value)
-            self.counts.append(count)
-            if self.expected_counts:
-                expected = self.expected_counts.pop(0)
+            expected, prescaled = self.expected_counts.pop(0) if self.expected_counts else (None, False)
+            if not prescaled:
+                self.counts.append(count)
+            if expected is not None and count != expected:
+                self.violations.append(f"count {count} for {expected} divider edges in the gate "
+                                       f"closed before {self.now() * 1e6:.4f} us")
+        done = int(self.dut.pre_done_synced.value)
+        if done != self.pre_done_level:
+            self.pre_done_level = done
+            count = int(self.dut.pre_count.value)
+            if self.expected_pre_counts:
+                self.counts.append(count)
+                expected = self.expected_pre_counts.pop(0)
                 if count != expected:
-                    self.violations.append(f"count {count} for {expected} divider edges in the gate "
+                    self.violations.append(f"count {count} for {expected} prescaler edges in the gate "
                                            f"closed before {self.now() * 1e6:.4f} us")
 
     # reset
@@ -145,6 +176,7 @@ class Harness:
         self.next_ref_ps = max(self.next_ref_ps, self.ps + 1)
         dut.rst_n.value = 0
         dut.div_out.value = 0
+        dut.pre.value = 0
         dut.ref_clk.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
@@ -153,13 +185,13 @@ class Harness:
         self.ps += 1
         await ReadOnly()
         self.outputs = self._read_outputs()
-        release = self.next_ref_ps + RESET_CYCLES * REF_PERIOD_PS + REF_PERIOD_PS // 4
+        release = self.next_ref_ps + RESET_CYCLES * self.period_ps + self.period_ps // 4
         while self.next_ref_ps < release:
             await self._ref_edge()
         await self._wait_until(release)
         dut.rst_n.value = 1
         self.origin_ps = self.ps
-        rising_ps = self.next_ref_ps if not self.ref_level else self.next_ref_ps + REF_PERIOD_PS // 2
+        rising_ps = self.next_ref_ps if not self.ref_level else self.next_ref_ps + self.period_ps // 2
         controls = {PLANT_CONTROLS[name]: self.outputs[name] for name in PLANT_CONTROLS}
         controls["ref_edge"] = self.seconds(rising_ps)
         self.plant = Plant(self.params, vint=self.vint_start)
@@ -172,7 +204,7 @@ class Harness:
         self.dut.ref_clk.value = self.ref_level
         if not self.ref_level:
             self._serve_port()
-        self.next_ref_ps += REF_PERIOD_PS // 2
+        self.next_ref_ps += self.period_ps // 2
 
     def _serve_port(self):
         """Register port actions start on falling edges: a write holds reg_wr for one rising edge,
@@ -209,17 +241,18 @@ class Harness:
             self.plant.advance(self.now(), ref_running=True, ref_edge=self.seconds(self.next_ref_ps))
 
     def stop_divider(self, stuck=True):
+        """Stops the divider chain, div_out and pre with it, or starts it again."""
         self.div_stuck = stuck
         self.plant.advance(self.now(), div_stuck=stuck)
 
     async def write(self, address, data):
         self.port.append(("write", address, data))
-        await self.run(PORT_LIMIT_CYCLES * REF_PERIOD_PS * 1e-12, until=lambda: not self.port)
+        await self.run(PORT_LIMIT_CYCLES * self.period_ps * 1e-12, until=lambda: not self.port)
 
     async def read(self, address):
         self.port.append(("read", address, None))
         self.read_value = None
-        await self.run(PORT_LIMIT_CYCLES * REF_PERIOD_PS * 1e-12, until=lambda: not self.port)
+        await self.run(PORT_LIMIT_CYCLES * self.period_ps * 1e-12, until=lambda: not self.port)
         if self.read_value is None:
             raise RuntimeError(f"register {address} not read within {PORT_LIMIT_CYCLES} reference cycles")
         return self.read_value
@@ -235,8 +268,21 @@ class Harness:
             wake_ps = math.inf if wake is None else self.origin_ps + int(math.ceil(wake * 1e12))
             limit_ps = min(ref_ps, wake_ps, end_ps)
             edge = None if self.div_stuck else plant.next_edge(self.now(), self.seconds(limit_ps), self.boundary)
+            pre = None
+            if self.prescale and not self.div_stuck:
+                pre = plant.next_pre_edge(self.now(), self.seconds(limit_ps), self.pre_boundary)
+            pre_ps = math.inf if pre is None else self.origin_ps + int(round(pre[0] * 1e12))
             # an edge that rounds onto the reference edge goes first, or it would be searched past
-            if edge is not None and self.origin_ps + int(round(edge[0] * 1e12)) <= limit_ps:
+            if pre_ps <= limit_ps and (edge is None or pre_ps < self.origin_ps + int(round(edge[0] * 1e12))):
+                # the plant's segment runs on across prescaler edges, as the divider's edges see it
+                await self._wait_until(pre_ps)
+                rising = pre[1] and not self.pre_level
+                self.pre_level = pre[1]
+                self.pre_boundary = pre[2]
+                self.dut.pre.value = self.pre_level
+                if rising:
+                    self.pre_rises.append(self.ps)
+            elif edge is not None and self.origin_ps + int(round(edge[0] * 1e12)) <= limit_ps:
                 await self._wait_until(self.origin_ps + int(round(edge[0] * 1e12)))
                 plant.advance(self.now())
                 rising = edge[1] and not self.div_level
@@ -269,6 +315,12 @@ class Harness:
                 self.dut.div_out.value = 0
                 await ReadOnly()
                 self._update_plant()
+            if self.pre_level and not self.prescale:
+                await self._wait_until(self.ps + 1)
+                self.pre_level = 0
+                self.dut.pre.value = 0
+                await ReadOnly()
+                self._update_plant()
             if until is not None and until():
                 return True
 
@@ -284,11 +336,11 @@ def lock_result(harness):
 def closure(plant):
     """The plant at the pfd enable of the last acquisition, for a loop model to take over: the enable
     time (s), the divider's phase lead over the reference (cycles) and its frequency error (Hz) then,
-    and the ring's frequency error (Hz). None where the plant is not acquiring."""
+    the ring's frequency error (Hz) and vint (V). None where the plant is not acquiring."""
     if plant.kind != "acquire":
         return None
     return {"enable_s": plant.t0, "lead_cycles": plant.error0, "divider_error_hz": plant.rate0,
-            "ring_error_hz": plant.rate0 * plant.divide()}
+            "ring_error_hz": plant.rate0 * plant.divide(), "vint_v": plant.vint0}
 
 
 @cocotb.test()
@@ -299,9 +351,9 @@ async def lock_test(dut):
     harness = Harness(dut, params)
     await harness.reset()
     if nsel != 4:
-        await harness.run(RESET_CYCLES * REF_PERIOD_PS * 1e-12)
+        await harness.run(RESET_CYCLES * harness.period_ps * 1e-12)
         await harness.write(CTRL, ctrl_word(nsel=nsel))
-    await harness.run(LOCK_LIMIT_CYCLES * REF_PERIOD_PS * 1e-12,
+    await harness.run(LOCK_LIMIT_CYCLES * harness.period_ps * 1e-12,
                       until=lambda: harness.outputs["lock"] or harness.plant is None)
     status = await harness.read(STATUS)
     result = lock_result(harness)

@@ -343,14 +343,15 @@ def lock_vint(window, curve, target):
     return float(roots[0])
 
 
-def trim_code(curve, n, f_ref, constant, cycles=256):
-    """The calibration's trim law: dcount = round(cycles (f(vlo) - f(vhi)) / (N f_ref)) divider
-    counts, code = round(constant / dcount) clamped to 1 to 63. Returns (dcount, code)."""
+def trim_code(curve, n, f_ref, constant, cycles=64, prescale=4, divide=16):
+    """The calibration's trim law: dcount = round(cycles (f(vlo) - f(vhi)) / (prescale f_ref))
+    prescaler counts, code = round(constant n / (divide dcount)) clamped to 1 to 63. Returns (dcount,
+    code)."""
     curve = _finite(curve, "band frequencies", 3)
-    dcount = round(cycles * (curve[0] - curve[-1]) / (n * f_ref))
+    dcount = round(cycles * (curve[0] - curve[-1]) / (prescale * f_ref))
     if dcount <= 0:
         raise ValueError(f"dcount {dcount}: the band's frequency does not fall over the window")
-    return dcount, min(63, max(1, round(constant / dcount)))
+    return dcount, min(63, max(1, round(constant * n / (divide * dcount))))
 
 
 def pulse_widths(t, v, level):

@@ -663,7 +663,7 @@ vhold_int vint 0 {vint:.6g}
 vforce force 0 0
 vselect0 select0 0 0
 vselect1 select1 0 0
-xlf vint vprop vref force select0 select1 ib_lf vdd 0 loop_filter
+xlf vint vprop vref force select0 select1 0 ib_lf vdd 0 loop_filter
 xcpp off on off on c0 c1 c2 c3 c4 c5 vprop vref ib_cpp vdd 0 cp_prop
 xgates vdd vprop vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 m=32
 cw_vprop vprop 0 10f

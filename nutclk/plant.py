@@ -2,7 +2,11 @@ import json
 import math
 
 BANDS = 16
-TAPS = {0: 1, 1: 0, 2: 2, 3: 1}
+# the loop filter's tap at each sel, in fourteenths of the window from vlo (7 is vmid)
+TAPS = {0: 7, 1: 0, 2: 14, 3: 3, 4: 5, 5: 9, 6: 11, 7: 7}
+WINDOW_STEPS = 14
+# the prescaler's ratio with the modulus control low, which nsel 0 holds through the trim
+PRESCALE = 4
 SIMPSON_POINTS = 8
 EDGE_TOLERANCE = 1e-4
 CONVERGED = 1e-7
@@ -135,6 +139,7 @@ class Plant:
         self.t0 = 0.0
         self.vint0 = float(vint)
         self.phase0 = 0.0
+        self.ring0 = 0.0
         self._segment()
 
     # static model
@@ -145,7 +150,10 @@ class Plant:
         return frequency
 
     def tap(self, sel):
-        return (self.vlo, self.vmid, self.vhi)[TAPS[sel & 3]]
+        step = TAPS[sel & 7]
+        if step == WINDOW_STEPS // 2:
+            return self.vmid
+        return self.vlo + (self.vhi - self.vlo) * step / WINDOW_STEPS
 
     def divide(self):
         return 12 + self.controls["nsel"]
@@ -225,11 +233,54 @@ class Plant:
             return ref_phase + self.cycles + self._acquire_error(s)[0]
         if self.kind == "hold":
             return self.phase0 + s * self.frequency(self.t0)
-        step = s / SIMPSON_POINTS
-        total = self.frequency(self.t0) + self.frequency(t)
+        return self.phase0 + self._integral(self.frequency, t)
+
+    def _integral(self, rate, t):
+        step = (t - self.t0) / SIMPSON_POINTS
+        total = rate(self.t0) + rate(t)
         for index in range(1, SIMPSON_POINTS):
-            total += (4 if index % 2 else 2) * self.frequency(self.t0 + index * step)
-        return self.phase0 + total * step / 3
+            total += (4 if index % 2 else 2) * rate(self.t0 + index * step)
+        return total * step / 3
+
+    # prescaler
+    def ring_rate(self, t):
+        """Ring frequency in Hz, which the divider's reset does not stop."""
+        if self.kind == "acquire":
+            return self.divide() * (self.f_ref + self._acquire_error(t - self.t0)[1])
+        return self.curves[self.controls["band"]](self.vint(t))
+
+    def ring_cycles(self, t):
+        """Ring cycles from reset release to t."""
+        if t <= self.t0:
+            return self.ring0
+        if self.kind == "hold":
+            return self.ring0 + (t - self.t0) * self.ring_rate(self.t0)
+        return self.ring0 + self._integral(self.ring_rate, t)
+
+    def next_pre_edge(self, t, limit, last=None):
+        """(time, level, boundary) of the next change of the prescaler output pre after t and before
+        limit, or None; boundaries in prescaler cycles, rising at whole ones. Only a divider without a
+        swallow count (nsel 0 or 4) holds the prescaler at divide by PRESCALE, as the trim does."""
+        if self.controls["nsel"] & 3:
+            raise ValueError(f"nsel {self.controls['nsel']}: the prescaler swallows, pre is not modelled")
+        phase = self.ring_cycles(t) / PRESCALE
+        if last is not None and phase < last + 0.75:
+            goal = last + 0.5
+        else:
+            goal = math.floor(2 * phase + EDGE_TOLERANCE) / 2 + 0.5
+        time = t
+        for _ in range(EDGE_ITERATIONS):
+            rate = self.ring_rate(time) / PRESCALE
+            if rate <= 0:
+                return None
+            time = time + (goal - self.ring_cycles(time) / PRESCALE) / rate
+            if time > limit:
+                if self.ring_cycles(limit) / PRESCALE < goal:
+                    return None
+                time = limit
+            if abs(self.ring_cycles(time) / PRESCALE - goal) < CONVERGED:
+                return max(time, t), 1 if goal == math.floor(goal) else 0, goal
+        raise EdgeSearchError(f"plant prescaler edge search did not converge after t = {t:.9g} s")
 
     def advance(self, t, **changes):
         """Moves the state to time t and applies control changes from then on. Without a change
@@ -244,8 +295,11 @@ class Plant:
         waking = self.kind == "hold" and self.controls["pfd_en"] and t >= self.bias_settle > self.t0
         if not changed and not waking and self.kind == "acquire":
             return
+        # both integrals run over the old segment, so they are taken before vint0 moves
+        ring, phase = self.ring_cycles(t), self.phase(t)
         self.vint0 = self.vint(t)
-        self.phase0 = self.phase(t)
+        self.phase0 = phase
+        self.ring0 = ring
         self.t0 = t
         self.controls.update(changed)
         if changed or waking:

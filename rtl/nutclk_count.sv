@@ -61,3 +61,36 @@ module nutclk_count
     end
 
 endmodule
+
+module nutclk_prescale_count
+  import nutclk_pkg::*;
+(
+  input  logic                   pre,
+  input  logic                   reset_n,
+  input  logic                   gate,
+  output logic [COUNT_WIDTH-1:0] count,
+  output logic                   done_toggle
+);
+
+  logic gate_synced;
+  logic gate_last;
+
+  nutclk_sync #(.WIDTH(1)) gate_sync (.clk(pre), .reset_n(reset_n), .d(gate), .q(gate_synced));
+
+  // prescaler edge counter, held in reset outside the trim counts
+  always_ff @(posedge pre or negedge reset_n)
+    if (!reset_n) begin
+      gate_last <= 1'b0;
+      count <= '0;
+      done_toggle <= 1'b0;
+    end else begin
+      gate_last <= gate_synced;
+      if (gate_synced && !gate_last)
+        count <= COUNT_WIDTH'(1);
+      else if (gate_synced && count != '1)
+        count <= count + 1'b1;
+      if (!gate_synced && gate_last)
+        done_toggle <= ~done_toggle;
+    end
+
+endmodule

@@ -4,6 +4,7 @@ module nutclk_ctrl
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       div_out,
+  input  logic       pre,
   input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_wr,
@@ -12,7 +13,7 @@ module nutclk_ctrl
   output logic [5:0] ip_code,
   output logic       pfd_en,
   output logic       vint_force,
-  output logic [1:0] sel,
+  output logic [2:0] sel,
   output logic [2:0] nsel,
   output logic       div_rst,
   output logic       lock
@@ -20,6 +21,7 @@ module nutclk_ctrl
 
   logic                          ref_reset_n;
   logic                          div_reset_n;
+  logic                          pre_reset_n;
   logic                          restart;
   logic                          enable_set;
   logic                          auto_relock;
@@ -36,6 +38,12 @@ module nutclk_ctrl
   logic                          done_toggle;
   logic                          done_synced;
   logic                          done_last;
+  logic                          prescale;
+  logic [2:0]                    nsel_used;
+  logic [COUNT_WIDTH-1:0]        pre_count;
+  logic                          pre_done_toggle;
+  logic                          pre_done_synced;
+  logic                          pre_done_last;
   logic                          ref_missing;
   logic                          ref_missing_synced;
   logic [2:0]                    ref_binary;
@@ -48,6 +56,9 @@ module nutclk_ctrl
 
   nutclk_reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .reset_n(ref_reset_n));
   nutclk_reset_sync div_reset (.clk(div_out), .rst_n(rst_n), .reset_n(div_reset_n));
+  // the prescaler's domain runs only while the trim holds the prescaler at divide by 4; prescale is
+  // cleared at once by rst_n through the reference domain's reset
+  nutclk_reset_sync pre_reset (.clk(pre), .rst_n(prescale), .reset_n(pre_reset_n));
 
   nutclk_registers registers (
     .clk(ref_clk), .reset_n(ref_reset_n),
@@ -64,8 +75,9 @@ module nutclk_ctrl
     .restart(restart), .enable_set(enable_set), .auto_relock(auto_relock), .nsel_set(nsel_set),
     .band_override_set(band_override_set), .band_set(band_set),
     .trim_override_set(trim_override_set), .code_set(code_set),
-    .done(done_synced != done_last), .count(count), .ref_missing(ref_missing_synced),
-    .band(band), .ip_code(ip_code), .nsel(nsel), .vint_force(vint_force), .sel(sel),
+    .done(prescale ? pre_done_synced != pre_done_last : done_synced != done_last),
+    .count(prescale ? pre_count : count), .ref_missing(ref_missing_synced),
+    .band(band), .ip_code(ip_code), .nsel(nsel_used), .prescale(prescale), .vint_force(vint_force), .sel(sel),
     .div_rst(div_rst), .gate(gate), .pfd_en(pfd_request), .watch(watch), .lock(lock_request),
     .lost_event(lost_event), .cal_done(cal_done), .cal_error(cal_error), .busy(busy), .dcount(dcount)
   );
@@ -75,17 +87,27 @@ module nutclk_ctrl
     .count(count), .done_toggle(done_toggle), .ref_missing(ref_missing)
   );
 
+  nutclk_prescale_count prescale_counter (
+    .pre(pre), .reset_n(pre_reset_n), .gate(gate), .count(pre_count), .done_toggle(pre_done_toggle)
+  );
+
+  // nsel 0 has no swallow cycle, so the modulus control holds the prescaler at divide by 4
+  assign nsel = prescale ? 3'd0 : nsel_used;
+
   // reference domain side of the counter
   nutclk_sync #(.WIDTH(1)) done_sync (.clk(ref_clk), .reset_n(ref_reset_n), .d(done_toggle), .q(done_synced));
   nutclk_sync #(.WIDTH(1)) missing_sync (.clk(ref_clk), .reset_n(ref_reset_n), .d(ref_missing), .q(ref_missing_synced));
+  nutclk_sync #(.WIDTH(1)) pre_done_sync (.clk(ref_clk), .reset_n(ref_reset_n), .d(pre_done_toggle), .q(pre_done_synced));
 
   always_ff @(posedge ref_clk or negedge ref_reset_n)
     if (!ref_reset_n) begin
       done_last <= 1'b0;
+      pre_done_last <= 1'b0;
       ref_binary <= '0;
       ref_gray <= '0;
     end else begin
       done_last <= done_synced;
+      pre_done_last <= pre_done_synced;
       ref_binary <= ref_binary + 1'b1;
       ref_gray <= (ref_binary + 1'b1) ^ ((ref_binary + 1'b1) >> 1);
     end

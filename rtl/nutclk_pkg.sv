@@ -1,8 +1,12 @@
 package nutclk_pkg;
 
-  // trim law: ip_code = round(TRIM_CONSTANT / dcount), dcount over TRIM_WINDOW reference cycles
+  // trim law: ip_code = round(TRIM_CONSTANT N / (TRIM_DIVIDE dcount)), dcount of prescaler edges over
+  // TRIM_WINDOW reference cycles with the prescaler held at divide by TRIM_PRESCALE; at N = TRIM_DIVIDE
+  // dcount equals that of 256 divider cycles, so the constant is the one fitted to that count
   localparam int unsigned TRIM_CONSTANT = 1220;
-  localparam int unsigned TRIM_WINDOW = 256;
+  localparam int unsigned TRIM_WINDOW = 64;
+  localparam int unsigned TRIM_PRESCALE = 4;
+  localparam int unsigned TRIM_DIVIDE = 16;
 
   // count windows, reference cycles
   localparam int unsigned SEARCH_WINDOW = 32;
@@ -13,8 +17,7 @@ package nutclk_pkg;
   // the vint force settled to 1 mV in 0.39 to 1.06 us over the corners, so FORCE_WAIT is 1.1 us
   localparam int unsigned BAND_WAIT = 10;
   localparam int unsigned FORCE_WAIT = 55;
-  // a trim count averages the force's residue over its 256 cycles: after 0.7 us of settling the
-  // residue moves dcount by under 0.01 counts at ss_hot
+  // after 0.7 us of settling the force's residue moves a trim count by under 0.01 at ss_hot
   localparam int unsigned TRIM_WAIT = 35;
   localparam int unsigned DIVIDER_RESET = 2;
   // the pfd stays off this long after the trim code is written, for the pumps' settling after a
@@ -29,7 +32,7 @@ package nutclk_pkg;
   localparam int unsigned WATCHDOG_PERIODS = 4;
   localparam int unsigned ACQUIRE_WINDOWS = 32;
 
-  // trim bounds
+  // trim bounds, on TRIM_DIVIDE dcount / N
   localparam int unsigned DCOUNT_FLOOR = 12;
   localparam int unsigned DCOUNT_CEILING = 120;
   localparam int unsigned CODE_MIN = 1;

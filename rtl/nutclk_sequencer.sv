@@ -20,8 +20,9 @@ module nutclk_sequencer
   output logic [3:0]                    band,
   output logic [5:0]                    ip_code,
   output logic [2:0]                    nsel,
+  output logic                          prescale,
   output logic                          vint_force,
-  output logic [1:0]                    sel,
+  output logic [2:0]                    sel,
   output logic                          div_rst,
   output logic                          gate,
   output logic                          pfd_en,
@@ -41,11 +42,16 @@ module nutclk_sequencer
 
   typedef enum logic [1:0] {SETTLE, RESET, GATE, WAIT} phase_t;
 
-  localparam logic [1:0] TAP_MID = 2'b00;
-  localparam logic [1:0] TAP_LOW = 2'b01;
-  localparam logic [1:0] TAP_HIGH = 2'b10;
+  // ladder taps, in fourteenths of the window from vlo: 7, 0, 14, then the release taps 3, 5, 9 and 11
+  localparam logic [2:0] TAP_MID = 3'b000;
+  localparam logic [2:0] TAP_LOW = 3'b001;
+  localparam logic [2:0] TAP_HIGH = 3'b010;
+  localparam logic [2:0] TAP_3 = 3'b011;
+  localparam logic [2:0] TAP_5 = 3'b100;
+  localparam logic [2:0] TAP_9 = 3'b101;
+  localparam logic [2:0] TAP_11 = 3'b110;
 
-  localparam int unsigned NUMERATOR_WIDTH = $clog2(2 * TRIM_CONSTANT + DCOUNT_CEILING + 1);
+  localparam int unsigned NUMERATOR_WIDTH = $clog2(TRIM_DIVIDE * (TRIM_CONSTANT + DCOUNT_CEILING) + 1);
   localparam int unsigned STEP_WIDTH = $clog2(NUMERATOR_WIDTH + 1);
   localparam int unsigned BIAS_WIDTH = $clog2(BIAS_WAIT + 1);
   localparam int unsigned WINDOWS_WIDTH = $clog2(ACQUIRE_WINDOWS);
@@ -76,6 +82,11 @@ module nutclk_sequencer
   logic [NUMERATOR_WIDTH:0]        shifted;
 
   logic signed [COUNT_WIDTH:0]     difference;
+  logic [4:0]                      divide;
+  logic [COUNT_WIDTH-1:0]          target;
+  logic signed [COUNT_WIDTH+8:0]   lead;
+  logic signed [COUNT_WIDTH+8:0]   span;
+  logic [2:0]                      nearest_tap;
   logic [COUNT_WIDTH-1:0]          distance;
   logic [COUNT_WIDTH-1:0]          chosen_distance;
   logic [TIMER_WIDTH-1:0]          window;
@@ -103,6 +114,38 @@ module nutclk_sequencer
   assign timed_out = phase == WAIT && !done && timer == 0;
   assign window_bad = phase == WAIT && done && count != COUNT_WIDTH'(LOCK_WINDOW);
   assign last_window = windows == WINDOWS_WIDTH'(ACQUIRE_WINDOWS - 1);
+
+  // trim: prescaler edges at the target, and the tap nearest the lock voltage from the counts at vlo
+  // and vhi. On a band curve with a bow of 0.045 of its span at vmid, the midpoint x between two taps
+  // (in fourteenths from vlo) is where (low - target) / dcount = x - 0.18 x (1 - x), so 112 times that
+  // ratio is compared with 10, 28, 43, 59, 76 and 98 for the midpoints 1.5, 4, 6, 8, 10 and 12.5
+  assign divide = 5'd12 + 5'(nsel);
+  assign target = COUNT_WIDTH'(TRIM_WINDOW / TRIM_PRESCALE) * COUNT_WIDTH'(divide);
+  assign lead = 112 * ($signed({1'b0, low_count}) - $signed({1'b0, target}));
+  assign span = (COUNT_WIDTH + 9)'(difference);
+
+  always_comb
+    if (lead < 10 * span)
+      nearest_tap = TAP_LOW;
+    else if (lead < 28 * span)
+      nearest_tap = TAP_3;
+    else if (lead < 43 * span)
+      nearest_tap = TAP_5;
+    else if (lead < 59 * span)
+      nearest_tap = TAP_MID;
+    else if (lead < 76 * span)
+      nearest_tap = TAP_9;
+    else if (lead < 98 * span)
+      nearest_tap = TAP_11;
+    else
+      nearest_tap = TAP_HIGH;
+
+  // the prescaler is held at divide by 4 and its counter runs through both trim counts
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      prescale <= 1'b0;
+    else
+      prescale <= state == TRIM_LOW || state == TRIM_HIGH;
 
   always_comb
     case (state)
@@ -132,7 +175,7 @@ module nutclk_sequencer
       watch <= calibrating || in_lock;
     end
 
-  // trim division, round(TRIM_CONSTANT / dcount) as floor((2 K + d) / 2 d), one bit a cycle
+  // trim division, round(K N / (16 d)) as floor((K N + 8 d) / 16 d), one bit a cycle
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       numerator <= '0;
@@ -141,8 +184,9 @@ module nutclk_sequencer
       quotient <= '0;
       steps <= '0;
     end else if (state == TRIM_HIGH && phase == WAIT && done) begin
-      numerator <= NUMERATOR_WIDTH'(2 * TRIM_CONSTANT) + NUMERATOR_WIDTH'(difference);
-      denominator <= NUMERATOR_WIDTH'(difference) << 1;
+      numerator <= NUMERATOR_WIDTH'(TRIM_CONSTANT) * NUMERATOR_WIDTH'(divide)
+                   + (NUMERATOR_WIDTH'(difference) << ($clog2(TRIM_DIVIDE) - 1));
+      denominator <= NUMERATOR_WIDTH'(difference) << $clog2(TRIM_DIVIDE);
       remainder <= '0;
       quotient <= '0;
       steps <= STEP_WIDTH'(NUMERATOR_WIDTH);
@@ -319,10 +363,10 @@ module nutclk_sequencer
                     TRIM_HIGH: begin
                       dcount <= difference;
                       // an end band fails only when the target lies beyond its window
-                      if (difference < $signed((COUNT_WIDTH + 1)'(DCOUNT_FLOOR))
-                          || difference > $signed((COUNT_WIDTH + 1)'(DCOUNT_CEILING))
-                          || (band == 4'd15 && low_count < COUNT_WIDTH'(TRIM_WINDOW))
-                          || (band == 4'd0 && count > COUNT_WIDTH'(TRIM_WINDOW))) begin
+                      if (int'(difference) * int'(TRIM_DIVIDE) < int'(DCOUNT_FLOOR) * int'(divide)
+                          || int'(difference) * int'(TRIM_DIVIDE) > int'(DCOUNT_CEILING) * int'(divide)
+                          || (band == 4'd15 && low_count < target)
+                          || (band == 4'd0 && count > target)) begin
                         state <= FAILED;
                         sel <= TAP_MID;
                       end else begin
@@ -406,9 +450,10 @@ module nutclk_sequencer
   endtask
 
   // an override code was written at the configuration copy, so the close waits PUMP_WAIT for it
+  // vint is released from the tap nearest the lock voltage that the trim found, or vmid untrimmed
   task automatic start_close();
     state <= CLOSE;
-    sel <= TAP_MID;
+    sel <= trim_override ? TAP_MID : nearest_tap;
     vint_force <= 1'b1;
     timer <= TIMER_WIDTH'((trim_override ? PUMP_WAIT : FORCE_WAIT) - 1);
   endtask

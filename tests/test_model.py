@@ -206,7 +206,9 @@ def test_lock_vint_on_a_known_quadratic():
 def test_trim_law():
     curve = np.array([823.6e6, 767.6e6, 700.9e6])
     assert model.trim_code(curve, 16, 50e6, 2000) == (39, 51)
-    assert model.trim_code(curve, 12, 50e6, 2000) == (52, 38)
+    # the prescaler's count does not scale with n, the law does
+    assert model.trim_code(curve, 12, 50e6, 2000) == (39, 38)
+    assert model.trim_code(curve, 16, 50e6, 2000, cycles=256, prescale=16) == (39, 51)
     assert model.trim_code(curve, 16, 50e6, 9000) == (39, 63)
     assert model.trim_code(curve, 16, 50e6, 10) == (39, 1)
     with pytest.raises(ValueError):

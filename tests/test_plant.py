@@ -71,6 +71,38 @@ def test_edges_after_divider_reset():
     assert plant.next_edge(rise[0], rise[0] + 0.2 / rate, rise[2]) is None
 
 
+def test_release_taps_on_the_ladder():
+    plant = Plant(parameters())
+    # vlo, vmid, vhi and the release taps at 3, 5, 9 and 11 fourteenths of the window
+    found = [plant.tap(sel) for sel in range(8)]
+    assert found == pytest.approx([0.45, 0.3, 0.6, 0.3 + 0.3 * 3 / 14, 0.3 + 0.3 * 5 / 14, 0.3 + 0.3 * 9 / 14,
+                                   0.3 + 0.3 * 11 / 14, 0.45], abs=1e-12)
+    plant.advance(0.0, band=5, force=1, sel=6)
+    assert plant.vint(1e-5) == pytest.approx(0.3 + 0.3 * 11 / 14, abs=1e-9)
+
+
+def test_prescaler_edges_run_through_divider_reset():
+    plant = Plant(parameters(), vint=0.45)
+    plant.advance(0.0, band=2, nsel=0, force=0, div_rst=0)
+    rate = quadratic(0.45) / 4
+    low = plant.next_pre_edge(0.0, 1.0)
+    assert low[0] == pytest.approx(0.5 / rate, abs=1e-15) and low[1] == 0
+    rise = plant.next_pre_edge(low[0], 1.0, low[2])
+    assert rise[0] == pytest.approx(1 / rate, abs=1e-15) and rise[1] == 1
+    fall = plant.next_pre_edge(rise[0], 1.0, rise[2])
+    assert fall[0] == pytest.approx(1.5 / rate, abs=1e-15) and fall[1] == 0
+    # the divider's reset stops div_out, not pre, whose phase runs on
+    plant.advance(fall[0], div_rst=1)
+    assert plant.next_edge(fall[0], 1.0) is None
+    again = plant.next_pre_edge(fall[0], 1.0, fall[2])
+    assert again[0] == pytest.approx(2 / rate, abs=1e-15) and again[1] == 1
+    assert plant.next_pre_edge(again[0], again[0] + 0.2 / rate, again[2]) is None
+    # a swallowing divider has no steady divide by 4
+    plant.advance(again[0], nsel=1)
+    with pytest.raises(ValueError, match="swallows"):
+        plant.next_pre_edge(again[0], 1.0)
+
+
 def test_acquisition_settles_to_reference():
     plant = Plant(parameters(bias_settle_s=0.0), vint=0.45)
     plant.advance(0.0, band=0, nsel=4, force=0, sel=0, pfd_en=1, ref_edge=0.0)

@@ -4,7 +4,8 @@ from nutclk.rtl import PACKAGE, parameter
 
 
 def test_trim_constant_from_package():
-    assert parameter("TRIM_WINDOW") == 256
+    assert parameter("TRIM_WINDOW") == 64
+    assert parameter("TRIM_PRESCALE") == 4
     assert 1 <= parameter("TRIM_CONSTANT") <= 100000
 
 

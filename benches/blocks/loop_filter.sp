@@ -19,14 +19,15 @@ vsel1_a s1a 0 0
 vint_a vinta 0 {0.264*vdd}
 iprop_a 0 vpropa dc 0
 iref_a 0 vrefa dc 0 ac 1
-xa vinta vpropa vrefa fa s0a s1a iba vdd_lf 0 loop_filter
+xa vinta vpropa vrefa fa s0a s1a 0 iba vdd_lf 0 loop_filter
 
 * b: force closed on the selected tap, vint driven by a small current
 vforce_b fb 0 {vdd}
 vsel0_b s0b 0 0
 vsel1_b s1b 0 0
+vsel2_b s2b 0 0
 iint_b 0 vintb dc 0 ac 1
-xb vintb vpropb vrefb fb s0b s1b ibb vdd 0 loop_filter
+xb vintb vpropb vrefb fb s0b s1b s2b ibb vdd 0 loop_filter
 
 * c: force and select through kit buffers, vint settles from vhi to vlo and back to vhi
 vfs fcs 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -35,7 +36,7 @@ vs1s s1cs 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 2u 0 2.0001u {vdd})
 xbf fcs 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
 xb0 s0cs 0 0 vdd vdd s0c sky130_fd_sc_hd__buf_2
 xb1 s1cs 0 0 vdd vdd s1c sky130_fd_sc_hd__buf_2
-xc vintc vpropc vrefc fc s0c s1c ibc vdd 0 loop_filter
+xc vintc vpropc vrefc fc s0c s1c 0 ibc vdd 0 loop_filter
 .ic v(vintc)={0.361*vdd}
 
 .control
@@ -106,32 +107,26 @@ echo "lf_cp_pf = $&cp"
 
 * closed force switch, tap reached and source resistance with the tap, each select code
 alter vforce_b dc = $vs
-foreach code 00 01 10 11
-  if $code = 00
-    alter vsel0_b dc = 0
-    alter vsel1_b dc = 0
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      let level = $b0 * $vs
+      alter vsel0_b dc = $&level
+      let level = $b1 * $vs
+      alter vsel1_b dc = $&level
+      let level = $b2 * $vs
+      alter vsel2_b dc = $&level
+      alter iint_b dc = 0
+      op
+      let v0 = v(vintb)
+      echo "lf_force_sel{$b2}{$b1}{$b0}_v = $&v0"
+      set v0 = "$&v0"
+      alter iint_b dc = 1u
+      op
+      let rs = (v(vintb) - $v0) / 1u / 1e3
+      echo "lf_force_sel{$b2}{$b1}{$b0}_rsource_kohm = $&rs"
+    end
   end
-  if $code = 01
-    alter vsel0_b dc = $vs
-    alter vsel1_b dc = 0
-  end
-  if $code = 10
-    alter vsel0_b dc = 0
-    alter vsel1_b dc = $vs
-  end
-  if $code = 11
-    alter vsel0_b dc = $vs
-    alter vsel1_b dc = $vs
-  end
-  alter iint_b dc = 0
-  op
-  let v0 = v(vintb)
-  echo "lf_force_sel{$code}_v = $&v0"
-  set v0 = "$&v0"
-  alter iint_b dc = 1u
-  op
-  let rs = (v(vintb) - $v0) / 1u / 1e3
-  echo "lf_force_sel{$code}_rsource_kohm = $&rs"
 end
 alter iint_b dc = 0
 
@@ -139,12 +134,12 @@ alter iint_b dc = 0
 alter vsel0_a dc = $vs
 dc vint_a 0.25 0.7 0.05
 let leak = abs(i(vint_a)) * 1e12
-meas dc lf_force_leak_sel01_pa max leak
+meas dc lf_force_leak_sel001_pa max leak
 alter vsel0_a dc = 0
 alter vsel1_a dc = $vs
 dc vint_a 0.25 0.7 0.05
 let leak = abs(i(vint_a)) * 1e12
-meas dc lf_force_leak_sel10_pa max leak
+meas dc lf_force_leak_sel010_pa max leak
 
 * force settling to 1 mv of the unloaded tap, vhi to vlo then vlo to vhi
 tran 2n 4u

@@ -31,7 +31,7 @@ xcpp up upb dn dnb c0 c1 c2 c3 c4 c5 op vref ibp vdd 0 cp_prop
 xcpi up upb dn dnb c0 c1 c2 c3 c4 c5 oi ibi vdd 0 cp_int
 vmp op vprop 0
 vmi oi vint 0
-xlf vint vprop vref 0 0 0 ibl vdd 0 loop_filter
+xlf vint vprop vref 0 0 0 0 ibl vdd 0 loop_filter
 .ic v(vint)={0.264*vdd}
 
 .control

@@ -28,7 +28,7 @@ cw_b3 b3 0 10f
 vforce force 0 {vdd}
 vsel0 sel0 0 0
 vsel1 sel1 0 0
-xlf vint vprop vref force sel0 sel1 ib_lf vdd 0 loop_filter
+xlf vint vprop vref force sel0 sel1 0 ib_lf vdd 0 loop_filter
 cw_vint vint 0 10f
 cw_vprop vprop 0 10f
 

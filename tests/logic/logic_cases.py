@@ -33,12 +33,16 @@ SYNCHRONISER_STAGES = 2         # flip-flops of each crossing
 # stages and the compare stage), so the pfd is off on the seventh divider edge after the last reference edge
 WATCHDOG_PERIODS = 4
 WATCHDOG_EDGES = SYNCHRONISER_STAGES + 1 + WATCHDOG_PERIODS
+# trim law: code = round(K N / (16 dcount)), dcount of prescaler edges at divide by 4, its floor and
+# ceiling on 16 dcount / N
+TRIM_DIVIDE = 16
+TRIM_PRESCALE = 4
 DCOUNT_FLOOR, DCOUNT_CEILING = 12, 120
 CODE_MIN, CODE_MAX = 1, 63
 KCOUNT_MIN, KCOUNT_MAX = -128, 127
 
 # calibration timing, which a faster calibration may change (datasheet, Calibration sequence)
-TRIM_WINDOW = 256               # trim counts at vlo and vhi
+TRIM_WINDOW = 64                # trim counts at vlo and vhi
 FORCE_WAIT = 55                 # vint force settling before the band search
 TRIM_WAIT = 35                  # settling after each force tap change, before a trim count's divider reset
 PUMP_WAIT = 120                 # pfd held off after the trim code is written, for the pumps' code step
@@ -46,11 +50,27 @@ BAND_WAIT = 10                  # settling after each band step
 
 # fitted to the loop, shared with the model and the loop bench, so read from the package
 TRIM_CONSTANT = parameter("TRIM_CONSTANT")
-# the clamp: round(K / dcount) above CODE_MAX from the floor up to K / (CODE_MAX + 0.5)
-CLAMP_DCOUNT = (DCOUNT_FLOOR + TRIM_CONSTANT / (CODE_MAX + 0.5)) / 2
-# two below the ceiling: each trim count may be one off, so the measured dcount lies within two of the
-# exact one and stays at or under the ceiling, which the sequencer must take
-NEAR_CEILING_DCOUNT = DCOUNT_CEILING - 2
+
+
+def clamp_dcount(n):
+    """The middle of the clamp's dcount range: the code is above CODE_MAX from the floor up to
+    K N / (16 (CODE_MAX + 0.5))."""
+    return n / TRIM_DIVIDE * (DCOUNT_FLOOR + TRIM_CONSTANT / (CODE_MAX + 0.5)) / 2
+
+
+def ceiling_dcount(n):
+    return DCOUNT_CEILING * n / TRIM_DIVIDE
+
+
+def near_ceiling_dcount(n):
+    """Two below the ceiling: each trim count may be one off, so the measured dcount lies within two
+    of the exact one and stays at or under the ceiling, which the sequencer must take."""
+    return ceiling_dcount(n) - 2
+
+
+def trim_span(params, low, high):
+    """dcount of a band running at `low` and `high` Hz at vlo and vhi."""
+    return TRIM_WINDOW * (low - high) / (TRIM_PRESCALE * params["f_ref_hz"])
 
 
 class CaseFailure(AssertionError):
@@ -105,14 +125,14 @@ def end_band(params, nsel, band):
     return scaled(params, target_hz(params, nsel) / (middle + (outer - middle) / 2))
 
 
-def between_bands(params, nsel):
-    """Every band scaled so that the target lies halfway between the vmid frequencies of the two
-    bands around it, the largest miss at vmid that the band table allows."""
-    middles = [row[1] for row in params["band_hz"]]
-    target = target_hz(params, nsel)
-    below = [band for band in range(15) if middles[band] <= target < middles[band + 1]]
-    expect(below, f"{target / 1e6:.0f} MHz outside the bands' vmid frequencies")
-    return scaled(params, target / ((middles[below[0]] + middles[below[0] + 1]) / 2))
+def between_taps(params, nsel, factor):
+    """Every band's curve steepened `factor` times and the set scaled so that the lock voltage in the
+    band nearest the target lies halfway between the release taps at 5 and 7 fourteenths of the
+    window: released from either, the ring starts one ladder step of that slope from the target."""
+    steep = flattened(params, factor)
+    plant = Plant(steep)
+    middle = plant.vlo + (plant.vhi - plant.vlo) * 6 / 14
+    return scaled(steep, target_hz(steep, nsel) / plant.ring_hz(nearest_band(steep, nsel), middle))
 
 
 def clamped(params, nsel, tap):
@@ -123,8 +143,8 @@ def clamped(params, nsel, tap):
     low, middle, high = params["band_hz"][band]
     outer = params["band_hz"][band][tap]
     target = target_hz(params, nsel)
-    # product of the scale and the flattening that gives CLAMP_DCOUNT
-    product = CLAMP_DCOUNT * target / (TRIM_WINDOW * (low - high))
+    # product of the scale and the flattening that gives the clamp's dcount
+    product = clamp_dcount(12 + nsel) / trim_span(params, low, high)
     scale = (target - product * (outer - middle) / 2) / middle
     return flattened(scaled(params, scale), product / scale)
 
@@ -133,7 +153,7 @@ def steepened(params, nsel, dcount):
     """Every band's tuning curve turned about its vmid frequency so that the band nearest the target
     spans `dcount` from its trim count at vlo to the one at vhi."""
     low, _, high = params["band_hz"][nearest_band(params, nsel)]
-    return flattened(params, dcount * target_hz(params, nsel) / (TRIM_WINDOW * (low - high)))
+    return flattened(params, dcount / trim_span(params, low, high))
 
 
 class Truth:
@@ -151,8 +171,9 @@ class Truth:
         self.nearest = {band for band in range(16) if misses[band] <= min(misses) + slack}
 
     def counts(self, band, window=TRIM_WINDOW):
+        """Prescaler edges in the trim counts at vlo and vhi."""
         plant = self.plant
-        return [plant.ring_hz(band, vint) / self.n * window / self.f_ref for vint in (plant.vlo, plant.vhi)]
+        return [plant.ring_hz(band, vint) / TRIM_PRESCALE * window / self.f_ref for vint in (plant.vlo, plant.vhi)]
 
     def dcount(self, band):
         low, high = self.counts(band)
@@ -164,7 +185,7 @@ class Truth:
         exact = self.dcount(band)
         for dcount in (int(exact) - 1, int(exact), int(exact) + 1, int(exact) + 2):
             if dcount > 0:
-                codes.add(min(max(int(TRIM_CONSTANT / dcount + 0.5), CODE_MIN), CODE_MAX))
+                codes.add(min(max(int(TRIM_CONSTANT * self.n / (TRIM_DIVIDE * dcount) + 0.5), CODE_MIN), CODE_MAX))
         return codes
 
 
@@ -206,8 +227,8 @@ class Bench(Harness):
             self.settle = (self._since("band"), self._since("sel"))
         if opened is not None and not self.gate_level:
             window = round((self.ps - opened) / REF_PERIOD_PS)
-            self.gates.append(window)
-            self.settles.append((window,) + (self.settle or (None, None)))
+            self.gates.append((window, self.gate_prescaled))
+            self.settles.append((window, self.gate_prescaled) + (self.settle or (None, None)))
             self.gate_closed_ps = self.ps
         level = int(self.dut.div_out.value)
         if level and not self.div_seen:
@@ -299,24 +320,27 @@ async def check_locked(harness, truth):
 
 def check_windows(harness):
     """Count windows and divider resets from reset to lock: four search steps, one or two nearest-band
-    counts, two trim counts, then lock windows."""
+    counts, two trim counts of the prescaler, then lock windows."""
     gates = harness.gates
-    expect(gates[:4] == [SEARCH_WINDOW] * 4, f"search windows {gates[:4]}")
+    search, nearest, trim, lock = ((SEARCH_WINDOW, False),), ((NEAREST_WINDOW, False),), ((TRIM_WINDOW, True),), \
+        ((LOCK_WINDOW, False),)
+    expect(gates[:4] == list(search) * 4, f"search windows {gates[:4]}")
     rest = gates[4:]
-    fitting = [nearest for nearest in (1, 2) if rest[:nearest] == [NEAREST_WINDOW] * nearest
-               and rest[nearest:nearest + 2] == [TRIM_WINDOW] * 2
-               and len(rest) >= nearest + 4 and set(rest[nearest + 2:]) == {LOCK_WINDOW}]
-    expect(fitting, f"count windows {gates}")
+    fitting = [steps for steps in (1, 2) if rest[:steps] == list(nearest) * steps
+               and rest[steps:steps + 2] == list(trim) * 2
+               and len(rest) >= steps + 4 and set(rest[steps + 2:]) == set(lock)]
+    expect(len(fitting) == 1, f"count windows {gates}")
     expect(set(harness.resets) == {DIVIDER_RESET} and len(harness.resets) == 4 + fitting[0] + 3,
            f"divider resets of {harness.resets} cycles")
     # settling from the control change to the gate, which opens on the falling edge after the reset
-    for window, band_settle, sel_settle in harness.settles:
-        if window == SEARCH_WINDOW and band_settle is not None:
+    for window, prescaled, band_settle, sel_settle in harness.settles:
+        if window == SEARCH_WINDOW and not prescaled and band_settle is not None:
             expect(abs(band_settle - (BAND_WAIT + DIVIDER_RESET + 0.5)) < 0.01,
                    f"search count {band_settle:.2f} cycles after the band step")
-        if window == TRIM_WINDOW:
-            expect(sel_settle is not None and abs(sel_settle - (TRIM_WAIT + DIVIDER_RESET + 0.5)) < 0.01,
-                   f"trim count {sel_settle} cycles after the force tap changed")
+        if prescaled:
+            expect(window == TRIM_WINDOW and sel_settle is not None
+                   and abs(sel_settle - (TRIM_WAIT + DIVIDER_RESET + 0.5)) < 0.01,
+                   f"trim count of {window} cycles {sel_settle} cycles after the force tap changed")
 
 
 # lock from reset
@@ -377,22 +401,22 @@ def exact_band_lock(corner_name, nsel):
 
 
 def near_ceiling_lock(corner_name, nsel):
-    """The band nearest the target steepened to NEAR_CEILING_DCOUNT: the calibration takes the dcount
+    """The band nearest the target steepened to near_ceiling_dcount: the calibration takes the dcount
     and locks in that band."""
     async def case(dut):
         params = corner(corner_name)
         band = nearest_band(params, nsel)
-        changed = steepened(params, nsel, NEAR_CEILING_DCOUNT)
+        ceiling = ceiling_dcount(12 + nsel)
+        changed = steepened(params, nsel, near_ceiling_dcount(12 + nsel))
         dcount = Truth(changed, nsel).dcount(band)
         # within 5% of the ceiling, and every measured figure at or under it
-        expect(0.95 * DCOUNT_CEILING <= dcount < DCOUNT_CEILING - 1,
-               f"dcount {dcount:.2f} not just below the ceiling, {DCOUNT_CEILING}")
+        expect(0.95 * ceiling <= dcount < ceiling - 1, f"dcount {dcount:.2f} not just below the ceiling, {ceiling:.0f}")
         detail = await end_band_lock(lambda: changed, nsel, band)(dut)
-        return f"dcount {dcount:.2f}, ceiling {DCOUNT_CEILING}: {detail}"
+        return f"dcount {dcount:.2f}, ceiling {ceiling:.0f}: {detail}"
     return case
 
 
-# trim code at its clamp: round(K / dcount) above CODE_MAX from the floor up to K / (CODE_MAX + 0.5)
+# trim code at its clamp: round(K N / (16 dcount)) above CODE_MAX from the floor up to K N / (16 (CODE_MAX + 0.5))
 def clamped_lock(make, nsel):
     async def case(dut):
         params = make()
@@ -404,7 +428,8 @@ def clamped_lock(make, nsel):
                        f"counts {harness.counts[-6:]}")
         detail = await check_locked(harness, truth)
         dcount = truth.dcount(harness.outputs["band"])
-        expect(TRIM_CONSTANT / (dcount + 1) > CODE_MAX + 0.5, f"dcount {dcount:.2f} does not reach the clamp")
+        expect(TRIM_CONSTANT * truth.n / (TRIM_DIVIDE * (dcount + 1)) > CODE_MAX + 0.5,
+               f"dcount {dcount:.2f} does not reach the clamp")
         expect(harness.outputs["ip_code"] == CODE_MAX, f"ip_code {harness.outputs['ip_code']} for dcount "
                                                        f"{dcount:.2f}, clamp {CODE_MAX}")
         return f"dcount {dcount:.2f}: {detail}"
@@ -530,7 +555,8 @@ async def reach(harness, state):
         expect(status & BUSY, f"not calibrating at 8 us (STATUS {status:#04x})")
     elif state == "trimming":
         # between the two trim counts, where a new nsel once wrapped dcount
-        await harness.run(17 * US)
+        trimming = await harness.run(LOCK_BUDGET, until=lambda: harness.outputs["sel"] == 2)
+        expect(trimming, "no trim count at vhi")
     elif state == "locked":
         await until_locked(harness)
     elif state == "lost":
@@ -629,8 +655,8 @@ async def override_restart_in_close(dut):
     await harness.write(PTRIM, 64 + 20)
     high = await harness.run(LOCK_BUDGET, until=lambda: harness.outputs["sel"] == 2)
     expect(high, "no trim count at vhi")
-    # CLOSE starts as vint goes back to vmid with the pfd still disabled
-    closing = await harness.run(LOCK_BUDGET, until=lambda: harness.outputs["sel"] == 0)
+    # CLOSE starts as vint goes to its release tap with the pfd still disabled
+    closing = await harness.run(LOCK_BUDGET, until=lambda: harness.outputs["sel"] != 2)
     expect(closing and harness.outputs["vint_force"] == 1 and not harness.outputs["pfd_en"], "no close after the trim")
     await harness.write(CTRL, ctrl_word())
     status = await harness.read(STATUS)
@@ -762,7 +788,7 @@ CASES += [
     ("end_band_0_above_vmid", end_band_lock(lambda: end_band(corner("tt"), 4, 0), 4, 0)),
     ("divider_on_reference_edges", exact_band_lock("tt", 4)),
     ("divider_stopped_in_search", divider_stopped_calibrating(4 * US)),
-    ("divider_stopped_in_trim", divider_stopped_calibrating(15 * US)),
+    ("divider_stopped_in_trim", divider_stopped_calibrating(10 * US)),
     ("divider_stopped_locked", divider_stopped_locked),
     ("reference_stopped_locked", reference_stopped(0)),
     ("reference_stopped_relock", reference_stopped(1)),
@@ -777,8 +803,9 @@ CASES += [
     ("counts_every_band_ss_hot_n16", band_counts("ss_hot", 4, 7919)),
     ("one_window_off", window_off),
     ("pumps_late", pumps_dead(lambda: corner("tt"), 28 * US, True)),
-    # the ring held off the target by more than a count
-    ("pumps_dead", pumps_dead(lambda: between_bands(corner("tt"), 4), 1e-3, False)),
+    # the ring held off the target by more than a count: released a ladder step from its lock voltage on
+    # a slope 2.5 times the typical
+    ("pumps_dead", pumps_dead(lambda: between_taps(corner("tt"), 4, 2.5), 1e-3, False)),
     # the typical set as it is: the ring held where calibration leaves it
     ("pumps_dead_tt_set", pumps_dead(lambda: corner("tt"), 1e-3, False, held_off=False)),
     ("edge_search_fails", edge_search_fails),

@@ -51,6 +51,7 @@ async def reset_outputs(dut):
     record = []
     dut.ref_clk.value = 0
     dut.div_out.value = 0
+    dut.pre.value = 0
     dut.reg_wr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_addr.value = 0

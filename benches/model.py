@@ -467,8 +467,9 @@ def lock_time(params, folder, loops, pump_found, header, netlist, vdd):
     model's static offset to the one that the loop bench's charge run (pfd, pumps, filter and bias on
     transistors) finds at that code and lock voltage. The loop is phase locked from the edge after
     which that error stays within 50 ps. A run with the reference off takes the charge run of its N at
-    the reference where the code is the same (its lock voltage lies within the band's slope times
-    0.5% of the target, under 25 mV); only a code that moved gets a charge run of its own."""
+    the reference where the band and code are the same (its lock voltage lies within 0.5% of the
+    target over the band's slope, under 25 mV); only a band or code that moved gets a charge run of its
+    own."""
     cosim = cosim_module("lock_us not measured")
     if cosim is None:
         return None, None
@@ -494,7 +495,7 @@ def lock_time(params, folder, loops, pump_found, header, netlist, vdd):
 
 def lock_at(cosim, params, n, folder, loops, pump_found, header, netlist, vdd, charges, probe):
     """Lock from reset at one N and the parameter set's reference (see lock_time), seconds, or None.
-    `charges` keeps the charge runs' offsets by (n, code) and `probe` the flop delay, for reuse."""
+    `charges` keeps the charge runs' offsets by (n, band, code) and `probe` the flop delay, for reuse."""
     from nutclk import acquire
     f_ref = params["f_ref_hz"]
     period, cycles = 1 / f_ref, 1000
@@ -519,12 +520,12 @@ def lock_at(cosim, params, n, folder, loops, pump_found, header, netlist, vdd, c
     p = model.LoopParameters.from_dict(dict(loops[n].to_dict(), f_ref=f_ref, **currents))
     if "delay" not in probe:
         probe["delay"] = loop_bench.flop_delay(header, netlist, os.path.join(folder, "probe"), vdd, code, vint)
-    if (n, code) in charges:
-        offset, reused = charges[n, code], "reused from the run at the same N and code"
+    if (n, band, code) in charges:
+        offset, reused = charges[n, band, code], "reused from the run at the same N, band and code"
     else:
         offset, _, _ = loop_bench.charge_run(header, netlist, os.path.join(folder, "charge"), vdd, code, vint,
                                              CHARGE_GRID, probe["delay"])
-        charges[n, code] = offset
+        charges[n, band, code] = offset
         reused = "charge run"
     # first sample at the reference edge half a period after the enable
     first = -period * (start["lead_cycles"] + start["divider_error_hz"] * period / 2)
@@ -544,8 +545,9 @@ def lock_at(cosim, params, n, folder, loops, pump_found, header, netlist, vdd, c
     phase_lock = enable + edge * period
     at_flag = errors[min(max(0, int(np.ceil((result["lock_s"] - enable) / period))), errors.size - 1)]
     lock = max(result["lock_s"], phase_lock)
-    window = acquire.settled_edge(errors, FLAG_WINDOW)
-    window_note = "" if window is None else f", within {FLAG_WINDOW * 1e12:.0f} ps from {(enable + window * period) * 1e6:.3f} us"
+    inside = acquire.settled_edge(errors, FLAG_WINDOW)
+    window_note = ("" if inside is None else
+                   f", within {FLAG_WINDOW * 1e12:.0f} ps from {(enable + inside * period) * 1e6:.3f} us")
     print(f"# lock {label}: band {band}, code {code} (pump currents {scale}), vint released {start['vint_v']:.4f} V "
           f"for {vint:.4f} V, pfd enabled at {start['enable_s'] * 1e6:.3f} us with the ring "
           f"{start['ring_error_hz'] / 1e6:+.3f} MHz off and {first * 1e12:.0f} ps at the first edge, peak "

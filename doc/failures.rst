@@ -774,3 +774,50 @@ Lock flag with the pumps dead
    case was first rebuilt with the ring held between two bands, which passes and keeps the 32-window
    timeout tested; the typical-set case is back beside it as pumps_dead_tt_set, a listed miss of the logic
    bench counted apart from its failures (signoff/pending, logic_listed_misses). Not mended.
+
+Calibration on the prescaler
+----------------------------
+
+Lock time held by the trim counts
+   Lock from reset reached 29.375 µs at ss_hot and 30.065 µs with the reference at 49.7512 MHz (model
+   bench, extracted ring), against the 30 µs row. The two trim counts of 256 divider cycles took
+   11.96 µs, and vint was released at vmid, about half a band from its lock voltage, so that the phase
+   took 3.6 µs more to come within 50 ps. The trim now counts the prescaler's output with the prescaler
+   held at ÷4 (nsel 0 has no swallow cycle) over 64 reference cycles, N/4 times the edges of a divider
+   count in a quarter of the time, so the law carries N itself: code = round(K·N/(16·Δcount)), with
+   the floor and ceiling tests on 16·Δcount/N and the end-band tests against 16·N edges. At N = 16 the
+   count and its resolution are those of the 256-cycle divider count, so K stays at 1220; at N = 12 a
+   count is 4/3 of the old count's frequency step. vint is released from the ladder tap nearest the
+   lock voltage that the two counts give (section "Loop filter" below).
+
+Lock voltage from a straight line between the trim counts
+   With the lock voltage taken on the straight line between the counts at vlo and vhi, the co-simulation
+   at ff_cold, N = 12 released vint at 0.446 V for a lock voltage of 0.494 V, 22 MHz off, further than
+   vmid: band 0 there bows 0.087 of its span above the chord at vmid. The sequencer now compares the
+   count ratio with the tap midpoints moved by a bow of 0.045 of the span, the middle of 0.020 to 0.087
+   over the bands and corners (plant sets of the model bench); the same run then released at vmid,
+   2.3 MHz off.
+
+Plant phase integrated from the new start voltage
+   The logic bench's case counts_every_band_ss_hot_n16 stopped in an edge search that did not converge:
+   the plant's divider phase at a segment restart was 0.008 cycles (120 ps) past the rising boundary
+   that the previous search had placed after the restart time. advance() set vint0 to the voltage at the
+   restart before it integrated the phase up to it, so the old segment's frequency was taken from the
+   new start voltage. With the trim counts of the prescaler the divider's segments run longer between
+   restarts, which made the error large enough to skip an edge. Both integrals (divider phase and ring
+   cycles) are now taken before vint0 moves.
+
+Trim windows as long as the other windows
+   With 64-cycle trim counts, the logic bench's window check could no longer tell a nearest-band count, a
+   trim count and a lock window apart by length, and matched a sequence with one nearest-band step and
+   one with two. The harness records for each window whether the prescaler's counter took it (the
+   sequencer's prescale flag), and the check names the trim windows by that.
+
+Dead pumps after a release near the lock voltage
+   The case pumps_dead held the ring halfway between two bands' vmid frequencies with the pumps dead, so
+   that it stayed more than a count off and the frequency-only lock flag could not rise. Released from
+   the tap nearest its lock voltage, the ring now starts 0.0 MHz off there, the case's precondition
+   failed, and with it held within a count the flag rises as in pumps_dead_tt_set. That scenario stays
+   in as pumps_dead_between_bands, a listed miss for the same reason; pumps_dead now steepens the bands
+   2.5 times and places the lock voltage halfway between two release taps, one ladder step (18.5 MHz at
+   tt) from either, and passes. The phase-window lock condition is the mend for both listed misses.

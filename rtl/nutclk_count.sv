@@ -77,7 +77,8 @@ module nutclk_prescale_count
 
   nutclk_sync #(.WIDTH(1)) gate_sync (.clk(pre), .reset_n(reset_n), .d(gate), .q(gate_synced));
 
-  // prescaler edge counter, held in reset outside the trim counts
+  // prescaler edge counter, held in reset outside the trim counts. It does not saturate, for speed:
+  // a trim window of 64 reference cycles holds under 700 edges of a 2.1 GHz ring over 4
   always_ff @(posedge pre or negedge reset_n)
     if (!reset_n) begin
       gate_last <= 1'b0;
@@ -87,7 +88,7 @@ module nutclk_prescale_count
       gate_last <= gate_synced;
       if (gate_synced && !gate_last)
         count <= COUNT_WIDTH'(1);
-      else if (gate_synced && count != '1)
+      else if (gate_synced)
         count <= count + 1'b1;
       if (!gate_synced && gate_last)
         done_toggle <= ~done_toggle;

@@ -84,9 +84,14 @@ module nutclk_sequencer
   logic signed [COUNT_WIDTH:0]     difference;
   logic [4:0]                      divide;
   logic [COUNT_WIDTH-1:0]          target;
-  logic signed [COUNT_WIDTH+8:0]   lead;
-  logic signed [COUNT_WIDTH+8:0]   span;
+  logic [11:0]                     floor_limit;
+  logic [11:0]                     ceiling_limit;
+  logic signed [COUNT_WIDTH+4:0]   scaled_difference;
+  logic signed [COUNT_WIDTH:0]     excess;
+  logic [COUNT_WIDTH:0]            placed;
+  logic [NUMERATOR_WIDTH-1:0]      product;
   logic [2:0]                      nearest_tap;
+  logic                            placing;
   logic [COUNT_WIDTH-1:0]          distance;
   logic [COUNT_WIDTH-1:0]          chosen_distance;
   logic [TIMER_WIDTH-1:0]          window;
@@ -115,27 +120,39 @@ module nutclk_sequencer
   assign window_bad = phase == WAIT && done && count != COUNT_WIDTH'(LOCK_WINDOW);
   assign last_window = windows == WINDOWS_WIDTH'(ACQUIRE_WINDOWS - 1);
 
-  // trim: prescaler edges at the target, and the tap nearest the lock voltage from the counts at vlo
-  // and vhi. On a band curve with a bow of 0.045 of its span at vmid, the midpoint x between two taps
-  // (in fourteenths from vlo) is where (low - target) / dcount = x - 0.18 x (1 - x), so 112 times that
-  // ratio is compared with 10, 28, 43, 59, 76 and 98 for the midpoints 1.5, 4, 6, 8, 10 and 12.5
+  // trim: prescaler edges at the target, the bounds on 16 dcount / N, and K N for the code
   assign divide = 5'd12 + 5'(nsel);
   assign target = COUNT_WIDTH'(TRIM_WINDOW / TRIM_PRESCALE) * COUNT_WIDTH'(divide);
-  assign lead = 112 * ($signed({1'b0, low_count}) - $signed({1'b0, target}));
-  assign span = (COUNT_WIDTH + 9)'(difference);
+  assign floor_limit = 12'(DCOUNT_FLOOR) * 12'(divide);
+  assign ceiling_limit = 12'(DCOUNT_CEILING) * 12'(divide);
+  assign scaled_difference = difference <<< $clog2(TRIM_DIVIDE);
+
+  always_comb begin
+    product = '0;
+    for (int n = 0; n <= 4; n++)
+      if (nsel == 3'(n))
+        product = NUMERATOR_WIDTH'(TRIM_CONSTANT * (12 + n));
+  end
+
+  // release tap: the divider's second quotient is 112 (low - target) / dcount, the lock voltage's place
+  // between vlo and vhi on a straight line, clamped to 0 to 112. A band curve bows about 0.045 of its
+  // span above that line at vmid, so the midpoints between the taps at 0, 3, 5, 7, 9, 11 and 14
+  // fourteenths of the window fall at 10, 28, 43, 59, 76 and 98
+  assign excess = $signed({1'b0, low_count}) - $signed({1'b0, target});
+  assign placed = excess < 0 ? '0 : excess > dcount ? COUNT_WIDTH'(dcount) : COUNT_WIDTH'(excess);
 
   always_comb
-    if (lead < 10 * span)
+    if (quotient < NUMERATOR_WIDTH'(10))
       nearest_tap = TAP_LOW;
-    else if (lead < 28 * span)
+    else if (quotient < NUMERATOR_WIDTH'(28))
       nearest_tap = TAP_3;
-    else if (lead < 43 * span)
+    else if (quotient < NUMERATOR_WIDTH'(43))
       nearest_tap = TAP_5;
-    else if (lead < 59 * span)
+    else if (quotient < NUMERATOR_WIDTH'(59))
       nearest_tap = TAP_MID;
-    else if (lead < 76 * span)
+    else if (quotient < NUMERATOR_WIDTH'(76))
       nearest_tap = TAP_9;
-    else if (lead < 98 * span)
+    else if (quotient < NUMERATOR_WIDTH'(98))
       nearest_tap = TAP_11;
     else
       nearest_tap = TAP_HIGH;
@@ -175,7 +192,8 @@ module nutclk_sequencer
       watch <= calibrating || in_lock;
     end
 
-  // trim division, round(K N / (16 d)) as floor((K N + 8 d) / 16 d), one bit a cycle
+  // trim division, round(K N / (16 d)) as floor((K N + 8 d) / 16 d), one bit a cycle; then, once the
+  // code is written, the release tap's quotient
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       numerator <= '0;
@@ -184,9 +202,14 @@ module nutclk_sequencer
       quotient <= '0;
       steps <= '0;
     end else if (state == TRIM_HIGH && phase == WAIT && done) begin
-      numerator <= NUMERATOR_WIDTH'(TRIM_CONSTANT) * NUMERATOR_WIDTH'(divide)
-                   + (NUMERATOR_WIDTH'(difference) << ($clog2(TRIM_DIVIDE) - 1));
+      numerator <= product + (NUMERATOR_WIDTH'(difference) << ($clog2(TRIM_DIVIDE) - 1));
       denominator <= NUMERATOR_WIDTH'(difference) << $clog2(TRIM_DIVIDE);
+      remainder <= '0;
+      quotient <= '0;
+      steps <= STEP_WIDTH'(NUMERATOR_WIDTH);
+    end else if (state == CLOSE && trimmed && steps == 0) begin
+      numerator <= (NUMERATOR_WIDTH'(placed) << 7) - (NUMERATOR_WIDTH'(placed) << 4);
+      denominator <= NUMERATOR_WIDTH'(dcount);
       remainder <= '0;
       quotient <= '0;
       steps <= STEP_WIDTH'(NUMERATOR_WIDTH);
@@ -228,6 +251,7 @@ module nutclk_sequencer
       lost_event <= 1'b0;
       cal_done <= 1'b0;
       trimmed <= 1'b0;
+      placing <= 1'b0;
       dcount <= '0;
     end else begin
       lost_event <= 1'b0;
@@ -363,8 +387,8 @@ module nutclk_sequencer
                     TRIM_HIGH: begin
                       dcount <= difference;
                       // an end band fails only when the target lies beyond its window
-                      if (int'(difference) * int'(TRIM_DIVIDE) < int'(DCOUNT_FLOOR) * int'(divide)
-                          || int'(difference) * int'(TRIM_DIVIDE) > int'(DCOUNT_CEILING) * int'(divide)
+                      if (scaled_difference < $signed({1'b0, floor_limit})
+                          || scaled_difference > $signed({1'b0, ceiling_limit})
                           || (band == 4'd15 && low_count < target)
                           || (band == 4'd0 && count > target)) begin
                         state <= FAILED;
@@ -394,20 +418,27 @@ module nutclk_sequencer
             endcase
 
           // the code is written as soon as the quotient is ready, and the pfd waits PUMP_WAIT after it
-          CLOSE:
+          // the release tap follows the code by one division, early in PUMP_WAIT
+          CLOSE: begin
+            if (placing && steps == 0) begin
+              sel <= nearest_tap;
+              placing <= 1'b0;
+            end
             if (trimmed && steps == 0) begin
               ip_code <= quotient > NUMERATOR_WIDTH'(CODE_MAX) ? 6'(CODE_MAX)
                        : quotient < NUMERATOR_WIDTH'(CODE_MIN) ? 6'(CODE_MIN) : quotient[5:0];
               trimmed <= 1'b0;
+              placing <= 1'b1;
               timer <= TIMER_WIDTH'(PUMP_WAIT - 1);
             end else if (timer != 0) begin
               timer <= timer - 1'b1;
-            end else if (bias_ready && !trimmed) begin
+            end else if (bias_ready && !trimmed && !placing) begin
               vint_force <= 1'b0;
               div_rst <= 1'b1;
               timer <= TIMER_WIDTH'(DIVIDER_RESET - 1);
               state <= RELEASE;
             end
+          end
 
           // divider released on a rising edge, pfd enabled on the falling edge after it
           RELEASE:
@@ -450,10 +481,11 @@ module nutclk_sequencer
   endtask
 
   // an override code was written at the configuration copy, so the close waits PUMP_WAIT for it
-  // vint is released from the tap nearest the lock voltage that the trim found, or vmid untrimmed
+  // vint goes to vmid until the trim's release tap is found
   task automatic start_close();
     state <= CLOSE;
-    sel <= trim_override ? TAP_MID : nearest_tap;
+    placing <= 1'b0;
+    sel <= TAP_MID;
     vint_force <= 1'b1;
     timer <= TIMER_WIDTH'((trim_override ? PUMP_WAIT : FORCE_WAIT) - 1);
   endtask

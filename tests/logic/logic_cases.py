@@ -125,6 +125,16 @@ def end_band(params, nsel, band):
     return scaled(params, target_hz(params, nsel) / (middle + (outer - middle) / 2))
 
 
+def between_bands(params, nsel):
+    """Every band scaled so that the target lies halfway between the vmid frequencies of the two
+    bands around it, the largest miss at vmid that the band table allows."""
+    middles = [row[1] for row in params["band_hz"]]
+    target = target_hz(params, nsel)
+    below = [band for band in range(15) if middles[band] <= target < middles[band + 1]]
+    expect(below, f"{target / 1e6:.0f} MHz outside the bands' vmid frequencies")
+    return scaled(params, target / ((middles[below[0]] + middles[below[0] + 1]) / 2))
+
+
 def between_taps(params, nsel, factor):
     """Every band's curve steepened `factor` times and the set scaled so that the lock voltage in the
     band nearest the target lies halfway between the release taps at 5 and 7 fourteenths of the
@@ -765,6 +775,8 @@ LISTED_MISSES = {
     "pumps_dead_tt_set": "the lock detector counts frequency only: with the pumps dead and the ring held "
                          "within a count of the target, two windows can count exactly 64 and the flag rises "
                          "until a window slips",
+    "pumps_dead_between_bands": "as pumps_dead_tt_set: vint released from the tap nearest its lock voltage "
+                                "holds the dead-pump ring within a count of the target",
 }
 
 CASES = []
@@ -808,6 +820,8 @@ CASES += [
     ("pumps_dead", pumps_dead(lambda: between_taps(corner("tt"), 4, 2.5), 1e-3, False)),
     # the typical set as it is: the ring held where calibration leaves it
     ("pumps_dead_tt_set", pumps_dead(lambda: corner("tt"), 1e-3, False, held_off=False)),
+    # the target halfway between two bands, where the release tap near the lock voltage leaves the ring
+    ("pumps_dead_between_bands", pumps_dead(lambda: between_bands(corner("tt"), 4), 1e-3, False, held_off=False)),
     ("edge_search_fails", edge_search_fails),
 ]
 for state in ("calibrating", "trimming", "locked", "lost", "error"):

@@ -821,3 +821,14 @@ Dead pumps after a release near the lock voltage
    in as pumps_dead_between_bands, a listed miss for the same reason; pumps_dead now steepens the bands
    2.5 times and places the lock voltage halfway between two release taps, one ladder step (18.5 MHz at
    tt) from either, and passes. The phase-window lock condition is the mend for both listed misses.
+
+Release tap comparators in the flow
+   The first flow run of the prescaler trim missed setup by 0.382 ns at the slow corner on the
+   prescaler counter at 4.0 ns and grew the logic from 1,347 to 2,443 cells (106 full and 220 half
+   adders) and its power at tt from 1.86 to 5.75 mW. The release tap was chosen by six comparators of
+   multiples of Δcount against 112 times the count excess, the bounds tests ran in 32-bit signed
+   arithmetic, and K·N was a multiplier. The tap is now a second pass of the serial trim divider
+   (112·(count at vlo − 16·N)/Δcount, clamped to 0 to 112) compared with six 7-bit constants, early in
+   the close's PUMP_WAIT; the bounds tests use sized operands, K·N comes from a table of the five N,
+   and the prescaler counter no longer saturates (64 reference cycles of a 2.1 GHz ring over 4 stay
+   under 700). The second run met 0.214 ns at the slow corner with 1,805 cells and 2.55 mW.

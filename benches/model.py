@@ -309,10 +309,12 @@ xreset rstin 0 0 vaux vaux rst sky130_fd_sc_hd__buf_2
 xpre clk mc pre vdd 0 div_tspc
 xdiv pre mc nsel0 nsel1 nsel2 rst div_out vdd 0 div_static
 xload div_out 0 0 vdd vdd div_in sky130_fd_sc_hd__clkbuf_1
-xloadpre pre 0 0 vdd vdd pre_in sky130_fd_sc_hd__clkbuf_1
+xprebuf pre 0 0 vdd vdd pre_out sky130_fd_sc_hd__clkbuf_1
+xloadpre pre_out 0 0 vdd vdd pre_in sky130_fd_sc_hd__clkbuf_1
 cw_clk clk 0 8f
 cw_mc mc 0 5f
-cw_pre pre 0 15f
+cw_pre pre 0 5f
+cw_pre_out pre_out 0 15f
 cw_div_out div_out 0 15f
 .options method=trap
 .control

@@ -6,8 +6,9 @@ xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd vss bias
 xvco vint vprop b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 ib_vco vdd vss vco
 xbuf p0 p1 p2 p3 n0 n1 n2 n3 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clkdiv ib_buf vdd vss cml2cmos
 
-xpre clkdiv mc pre vdd vss div_tspc
-xdiv pre mc nsel0 nsel1 nsel2 div_rst div_out vdd vss div_static
+xpre clkdiv mc prescaled vdd vss div_tspc
+xdiv prescaled mc nsel0 nsel1 nsel2 div_rst div_out vdd vss div_static
+xprebuf prescaled vss vss vdd vdd pre sky130_fd_sc_hd__clkbuf_1 ; smallest clock buffer, keeps the logic's wire off the divider's mc timing
 
 * the controls lower the frequency as they rise, so the pfd's up (reference ahead) drives the pumps' dn
 xpfd ref_clk div_out en up upb dn dnb vdd vss pfd
@@ -21,6 +22,7 @@ cw_vprop vprop vss 10f
 cw_vref vref vss 10f
 cw_clkdiv clkdiv vss 8f
 cw_mc mc vss 5f
+cw_prescaled prescaled vss 5f
 cw_pre pre vss 15f
 cw_div_out div_out vss 15f
 cw_up up vss 10f

@@ -832,3 +832,12 @@ Release tap comparators in the flow
    the close's PUMP_WAIT; the bounds tests use sized operands, K·N comes from a table of the five N,
    and the prescaler counter no longer saturates (64 reference cycles of a 2.1 GHz ring over 4 stay
    under 700). The second run met 0.214 ns at the slow corner with 1,805 cells and 2.55 mW.
+
+The logic's clock on the prescaler's output
+   With pre wired straight from the prescaler to the logic (a 15 fF wire and a clock buffer's input on
+   the net that clocks the static divider), the model bench's divider delay grew by 49.7, 63.6 and
+   41.3 ps at tt, ss_hot and ff_cold (514.4, 692.9 and 398.0 ps at even N, runs on commit 8a0addb). The
+   same load delays the mc flop's clock, which eats the margin from an mc edge to the next prescaler
+   clock edge (93 ps at ff_cold at the top band's frequency, divider block bench). A
+   sky130_fd_sc_hd__clkbuf_1 in the top level now takes the prescaler's output to the pre port, so
+   the divider sees only the buffer's input.

@@ -27,8 +27,10 @@ xtspc_a clk_a mc_a pout_a vdd_tspc_a 0 div_tspc
 xstatic_a pout_a mc_a 0 0 vdd rst out_a vdd_static_a 0 div_static
 xpfd_a out_a vdd vdd 0 0 vdd vdd pq_a sky130_fd_sc_hd__dfrtp_1
 xlog_a out_a lq_a 0 0 vdd vdd lq_a sky130_fd_sc_hd__dfxtp_1
+xprebuf_a pout_a 0 0 vdd vdd pbuf_a sky130_fd_sc_hd__clkbuf_1
 cw_clk_a clk_a 0 8f
 cw_pre_a pout_a 0 5f
+cw_pbuf_a pbuf_a 0 15f
 cw_mc_a mc_a 0 5f
 cw_out_a out_a 0 15f
 
@@ -38,8 +40,10 @@ xtspc clk mc pout vdd 0 div_tspc
 xstatic pout mc nsel0 nsel1 nsel2 rst out vdd 0 div_static
 xpfd out vdd vdd 0 0 vdd vdd pq sky130_fd_sc_hd__dfrtp_1
 xlog out lq 0 0 vdd vdd lq sky130_fd_sc_hd__dfxtp_1
+xprebuf pout 0 0 vdd vdd pbuf sky130_fd_sc_hd__clkbuf_1
 cw_clk clk 0 8f
 cw_pre pout 0 5f
+cw_pbuf pbuf 0 15f
 cw_mc mc 0 5f
 cw_out out 0 15f
 .ends topcase

@@ -788,7 +788,7 @@ Lock time held by the trim counts
    the floor and ceiling tests on 16·Δcount/N and the end-band tests against 16·N edges. At N = 16 the
    count and its resolution are those of the 256-cycle divider count, so K stays at 1220; at N = 12 a
    count is 4/3 of the old count's frequency step. vint is released from the ladder tap nearest the
-   lock voltage that the two counts give (section "Loop filter" below).
+   lock voltage that the two counts give (datasheet, "Control logic").
 
 Lock voltage from a straight line between the trim counts
    With the lock voltage taken on the straight line between the counts at vlo and vhi, the co-simulation
@@ -840,4 +840,6 @@ The logic's clock on the prescaler's output
    same load delays the mc flop's clock, which eats the margin from an mc edge to the next prescaler
    clock edge (93 ps at ff_cold at the top band's frequency, divider block bench). A
    sky130_fd_sc_hd__clkbuf_1 in the top level now takes the prescaler's output to the pre port, so
-   the divider sees only the buffer's input.
+   the divider sees only the buffer's input: the divider delay is 5.9, 9.8 and 5.1 ps above its figure
+   before the trim counted the prescaler at tt, ss_hot and ff_cold (470.6, 639.1 and 361.8 ps at even
+   N, runs on commit d9326ed), and lock from reset did not move.

@@ -786,6 +786,8 @@ Frequency-only lock flag
    step's 1 µs excursion leaves the flag up. pumps_dead_tt_set passes as an ordinary case. The flag now
    rises later: 28.54 µs after reset release at tt, N = 16, against 25.78 µs, and 29.92 µs at tt, N = 12,
    0.08 µs inside the 30 µs that the logic bench's lock cases hold (logic bench, branch lockflag run).
+   The trim counted on the prescaler (entry "Lock time held by the trim counts") took that back: with
+   both merged the lock case at tt, N = 16, locks at 20.93 µs (logic bench).
 
 Phase window off centre
    The detector's first cut (pulse of two delay cells and the gate, the divider path of one delay cell
@@ -813,3 +815,73 @@ Nearest-band tie, listed misses and the acquire count
    datasheet said "after 32 lock windows"; it now counts every window from the PFD enable, and cases
    pumps_dead_near_target and counts_without_phase, whose windows mostly count exactly 64, end in lost
    after exactly 32.
+
+Calibration on the prescaler
+----------------------------
+
+Lock time held by the trim counts
+   Lock from reset reached 29.375 µs at ss_hot and 30.065 µs with the reference at 49.7512 MHz (model
+   bench, extracted ring), against the 30 µs row. The two trim counts of 256 divider cycles took
+   11.96 µs, and vint was released at vmid, about half a band from its lock voltage, so that the phase
+   took 3.6 µs more to come within 50 ps. The trim now counts the prescaler's output with the prescaler
+   held at ÷4 (nsel 0 has no swallow cycle) over 64 reference cycles, N/4 times the edges of a divider
+   count in a quarter of the time, so the law carries N itself: code = round(K·N/(16·Δcount)), with
+   the floor and ceiling tests on 16·Δcount/N and the end-band tests against 16·N edges. At N = 16 the
+   count and its resolution are those of the 256-cycle divider count, so K stays at 1220; at N = 12 a
+   count is 4/3 of the old count's frequency step. vint is released from the ladder tap nearest the
+   lock voltage that the two counts give (datasheet, "Control logic").
+
+Lock voltage from a straight line between the trim counts
+   With the lock voltage taken on the straight line between the counts at vlo and vhi, the co-simulation
+   at ff_cold, N = 12 released vint at 0.446 V for a lock voltage of 0.494 V, 22 MHz off, further than
+   vmid: band 0 there bows 0.087 of its span above the chord at vmid. The sequencer now compares the
+   count ratio with the tap midpoints moved by a bow of 0.045 of the span, the middle of 0.020 to 0.087
+   over the bands and corners (plant sets of the model bench); the same run then released at vmid,
+   2.3 MHz off.
+
+Plant phase integrated from the new start voltage
+   The logic bench's case counts_every_band_ss_hot_n16 stopped in an edge search that did not converge:
+   the plant's divider phase at a segment restart was 0.008 cycles (120 ps) past the rising boundary
+   that the previous search had placed after the restart time. advance() set vint0 to the voltage at the
+   restart before it integrated the phase up to it, so the old segment's frequency was taken from the
+   new start voltage. With the trim counts of the prescaler the divider's segments run longer between
+   restarts, which made the error large enough to skip an edge. Both integrals (divider phase and ring
+   cycles) are now taken before vint0 moves.
+
+Trim windows as long as the other windows
+   With 64-cycle trim counts, the logic bench's window check could no longer tell a nearest-band count, a
+   trim count and a lock window apart by length, and matched a sequence with one nearest-band step and
+   one with two. The harness records for each window whether the prescaler's counter took it (the
+   sequencer's prescale flag), and the check names the trim windows by that.
+
+Dead pumps after a release near the lock voltage
+   The case pumps_dead held the ring halfway between two bands' vmid frequencies with the pumps dead, so
+   that it stayed more than a count off and the frequency-only lock flag could not rise. Released from
+   the tap nearest its lock voltage, the ring now starts 0.0 MHz off there, the case's precondition
+   failed, and with it held within a count the flag rises as in pumps_dead_tt_set. That scenario stays
+   in as pumps_dead_between_bands, a listed miss on the calibration branch alone; pumps_dead now steepens the bands
+   2.5 times and places the lock voltage halfway between two release taps, one ladder step (18.5 MHz at
+   tt) from either, and passes. With the phase-window lock condition merged, pumps_dead_tt_set and
+   pumps_dead_between_bands pass as ordinary cases (logic bench, 56 cases, no failure).
+
+Release tap comparators in the flow
+   The first flow run of the prescaler trim missed setup by 0.382 ns at the slow corner on the
+   prescaler counter at 4.0 ns and grew the logic from 1,347 to 2,443 cells (106 full and 220 half
+   adders) and its power at tt from 1.86 to 5.75 mW. The release tap was chosen by six comparators of
+   multiples of Δcount against 112 times the count excess, the bounds tests ran in 32-bit signed
+   arithmetic, and K·N was a multiplier. The tap is now a second pass of the serial trim divider
+   (112·(count at vlo − 16·N)/Δcount, clamped to 0 to 112) compared with six 7-bit constants, early in
+   the close's PUMP_WAIT; the bounds tests use sized operands, K·N comes from a table of the five N,
+   and the prescaler counter no longer saturates (64 reference cycles of a 2.1 GHz ring over 4 stay
+   under 700). The second run met 0.214 ns at the slow corner with 1,805 cells and 2.55 mW.
+
+The logic's clock on the prescaler's output
+   With pre wired straight from the prescaler to the logic (a 15 fF wire and a clock buffer's input on
+   the net that clocks the static divider), the model bench's divider delay grew by 49.7, 63.6 and
+   41.3 ps at tt, ss_hot and ff_cold (514.4, 692.9 and 398.0 ps at even N, runs on commit 8a0addb). The
+   same load delays the mc flop's clock, which eats the margin from an mc edge to the next prescaler
+   clock edge (93 ps at ff_cold at the top band's frequency, divider block bench). A
+   sky130_fd_sc_hd__clkbuf_1 in the top level now takes the prescaler's output to the pre port, so
+   the divider sees only the buffer's input: the divider delay is 5.9, 9.8 and 5.1 ps above its figure
+   before the trim counted the prescaler at tt, ss_hot and ff_cold (470.6, 639.1 and 361.8 ps at even
+   N, runs on commit d9326ed), and lock from reset did not move.

@@ -21,8 +21,9 @@ module nutclk_sequencer
   output logic [3:0]                    band,
   output logic [5:0]                    ip_code,
   output logic [2:0]                    nsel,
+  output logic                          prescale,
   output logic                          vint_force,
-  output logic [1:0]                    sel,
+  output logic [2:0]                    sel,
   output logic                          div_rst,
   output logic                          gate,
   output logic                          pfd_en,
@@ -43,11 +44,16 @@ module nutclk_sequencer
 
   typedef enum logic [1:0] {SETTLE, RESET, GATE, WAIT} phase_t;
 
-  localparam logic [1:0] TAP_MID = 2'b00;
-  localparam logic [1:0] TAP_LOW = 2'b01;
-  localparam logic [1:0] TAP_HIGH = 2'b10;
+  // ladder taps, in fourteenths of the window from vlo: 7, 0, 14, then the release taps 3, 5, 9 and 11
+  localparam logic [2:0] TAP_MID = 3'b000;
+  localparam logic [2:0] TAP_LOW = 3'b001;
+  localparam logic [2:0] TAP_HIGH = 3'b010;
+  localparam logic [2:0] TAP_3 = 3'b011;
+  localparam logic [2:0] TAP_5 = 3'b100;
+  localparam logic [2:0] TAP_9 = 3'b101;
+  localparam logic [2:0] TAP_11 = 3'b110;
 
-  localparam int unsigned NUMERATOR_WIDTH = $clog2(2 * TRIM_CONSTANT + DCOUNT_CEILING + 1);
+  localparam int unsigned NUMERATOR_WIDTH = $clog2(TRIM_DIVIDE * (TRIM_CONSTANT + DCOUNT_CEILING) + 1);
   localparam int unsigned STEP_WIDTH = $clog2(NUMERATOR_WIDTH + 1);
   localparam int unsigned BIAS_WIDTH = $clog2(BIAS_WAIT + 1);
   localparam int unsigned WINDOWS_WIDTH = $clog2(ACQUIRE_WINDOWS);
@@ -81,6 +87,16 @@ module nutclk_sequencer
   logic [NUMERATOR_WIDTH:0]        shifted;
 
   logic signed [COUNT_WIDTH:0]     difference;
+  logic [4:0]                      divide;
+  logic [COUNT_WIDTH-1:0]          target;
+  logic [11:0]                     floor_limit;
+  logic [11:0]                     ceiling_limit;
+  logic signed [COUNT_WIDTH+4:0]   scaled_difference;
+  logic signed [COUNT_WIDTH:0]     excess;
+  logic [COUNT_WIDTH:0]            placed;
+  logic [NUMERATOR_WIDTH-1:0]      product;
+  logic [2:0]                      nearest_tap;
+  logic                            placing;
   logic [COUNT_WIDTH-1:0]          distance;
   logic [COUNT_WIDTH-1:0]          chosen_distance;
   logic [TIMER_WIDTH-1:0]          window;
@@ -115,6 +131,50 @@ module nutclk_sequencer
   assign last_window = windows == WINDOWS_WIDTH'(ACQUIRE_WINDOWS - 1);
   assign last_miss = miss_windows == MISSES_WIDTH'(MISS_WINDOWS - 1);
   assign miss_event = state == LOCKED && !in_window;
+
+  // trim: prescaler edges at the target, the bounds on 16 dcount / N, and K N for the code
+  assign divide = 5'd12 + 5'(nsel);
+  assign target = COUNT_WIDTH'(TRIM_WINDOW / TRIM_PRESCALE) * COUNT_WIDTH'(divide);
+  assign floor_limit = 12'(DCOUNT_FLOOR) * 12'(divide);
+  assign ceiling_limit = 12'(DCOUNT_CEILING) * 12'(divide);
+  assign scaled_difference = difference <<< $clog2(TRIM_DIVIDE);
+
+  always_comb begin
+    product = '0;
+    for (int n = 0; n <= 4; n++)
+      if (nsel == 3'(n))
+        product = NUMERATOR_WIDTH'(TRIM_CONSTANT * (12 + n));
+  end
+
+  // release tap: the divider's second quotient is 112 (low - target) / dcount, the lock voltage's place
+  // between vlo and vhi on a straight line, clamped to 0 to 112. A band curve bows about 0.045 of its
+  // span above that line at vmid, so the midpoints between the taps at 0, 3, 5, 7, 9, 11 and 14
+  // fourteenths of the window fall at 10, 28, 43, 59, 76 and 98
+  assign excess = $signed({1'b0, low_count}) - $signed({1'b0, target});
+  assign placed = excess < 0 ? '0 : excess > dcount ? COUNT_WIDTH'(dcount) : COUNT_WIDTH'(excess);
+
+  always_comb
+    if (quotient < NUMERATOR_WIDTH'(10))
+      nearest_tap = TAP_LOW;
+    else if (quotient < NUMERATOR_WIDTH'(28))
+      nearest_tap = TAP_3;
+    else if (quotient < NUMERATOR_WIDTH'(43))
+      nearest_tap = TAP_5;
+    else if (quotient < NUMERATOR_WIDTH'(59))
+      nearest_tap = TAP_MID;
+    else if (quotient < NUMERATOR_WIDTH'(76))
+      nearest_tap = TAP_9;
+    else if (quotient < NUMERATOR_WIDTH'(98))
+      nearest_tap = TAP_11;
+    else
+      nearest_tap = TAP_HIGH;
+
+  // the prescaler is held at divide by 4 and its counter runs through both trim counts
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      prescale <= 1'b0;
+    else
+      prescale <= state == TRIM_LOW || state == TRIM_HIGH;
 
   always_comb
     case (state)
@@ -154,7 +214,8 @@ module nutclk_sequencer
       watch <= calibrating || in_lock;
     end
 
-  // trim division, round(TRIM_CONSTANT / dcount) as floor((2 K + d) / 2 d), one bit a cycle
+  // trim division, round(K N / (16 d)) as floor((K N + 8 d) / 16 d), one bit a cycle; then, once the
+  // code is written, the release tap's quotient
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       numerator <= '0;
@@ -163,8 +224,14 @@ module nutclk_sequencer
       quotient <= '0;
       steps <= '0;
     end else if (state == TRIM_HIGH && phase == WAIT && done) begin
-      numerator <= NUMERATOR_WIDTH'(2 * TRIM_CONSTANT) + NUMERATOR_WIDTH'(difference);
-      denominator <= NUMERATOR_WIDTH'(difference) << 1;
+      numerator <= product + (NUMERATOR_WIDTH'(difference) << ($clog2(TRIM_DIVIDE) - 1));
+      denominator <= NUMERATOR_WIDTH'(difference) << $clog2(TRIM_DIVIDE);
+      remainder <= '0;
+      quotient <= '0;
+      steps <= STEP_WIDTH'(NUMERATOR_WIDTH);
+    end else if (state == CLOSE && trimmed && steps == 0) begin
+      numerator <= (NUMERATOR_WIDTH'(placed) << 7) - (NUMERATOR_WIDTH'(placed) << 4);
+      denominator <= NUMERATOR_WIDTH'(dcount);
       remainder <= '0;
       quotient <= '0;
       steps <= STEP_WIDTH'(NUMERATOR_WIDTH);
@@ -207,6 +274,7 @@ module nutclk_sequencer
       lost_event <= 1'b0;
       cal_done <= 1'b0;
       trimmed <= 1'b0;
+      placing <= 1'b0;
       dcount <= '0;
     end else begin
       lost_event <= 1'b0;
@@ -345,10 +413,10 @@ module nutclk_sequencer
                     TRIM_HIGH: begin
                       dcount <= difference;
                       // an end band fails only when the target lies beyond its window
-                      if (difference < $signed((COUNT_WIDTH + 1)'(DCOUNT_FLOOR))
-                          || difference > $signed((COUNT_WIDTH + 1)'(DCOUNT_CEILING))
-                          || (band == 4'd15 && low_count < COUNT_WIDTH'(TRIM_WINDOW))
-                          || (band == 4'd0 && count > COUNT_WIDTH'(TRIM_WINDOW))) begin
+                      if (scaled_difference < $signed({1'b0, floor_limit})
+                          || scaled_difference > $signed({1'b0, ceiling_limit})
+                          || (band == 4'd15 && low_count < target)
+                          || (band == 4'd0 && count > target)) begin
                         state <= FAILED;
                         sel <= TAP_MID;
                       end else begin
@@ -378,20 +446,27 @@ module nutclk_sequencer
             endcase
 
           // the code is written as soon as the quotient is ready, and the pfd waits PUMP_WAIT after it
-          CLOSE:
+          // the release tap follows the code by one division, early in PUMP_WAIT
+          CLOSE: begin
+            if (placing && steps == 0) begin
+              sel <= nearest_tap;
+              placing <= 1'b0;
+            end
             if (trimmed && steps == 0) begin
               ip_code <= quotient > NUMERATOR_WIDTH'(CODE_MAX) ? 6'(CODE_MAX)
                        : quotient < NUMERATOR_WIDTH'(CODE_MIN) ? 6'(CODE_MIN) : quotient[5:0];
               trimmed <= 1'b0;
+              placing <= 1'b1;
               timer <= TIMER_WIDTH'(PUMP_WAIT - 1);
             end else if (timer != 0) begin
               timer <= timer - 1'b1;
-            end else if (bias_ready && !trimmed) begin
+            end else if (bias_ready && !trimmed && !placing) begin
               vint_force <= 1'b0;
               div_rst <= 1'b1;
               timer <= TIMER_WIDTH'(DIVIDER_RESET - 1);
               state <= RELEASE;
             end
+          end
 
           // divider released on a rising edge, pfd enabled on the falling edge after it
           RELEASE:
@@ -434,8 +509,10 @@ module nutclk_sequencer
   endtask
 
   // an override code was written at the configuration copy, so the close waits PUMP_WAIT for it
+  // vint goes to vmid until the trim's release tap is found
   task automatic start_close();
     state <= CLOSE;
+    placing <= 1'b0;
     sel <= TAP_MID;
     vint_force <= 1'b1;
     timer <= TIMER_WIDTH'((trim_override ? PUMP_WAIT : FORCE_WAIT) - 1);

@@ -5,7 +5,7 @@ HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 export TMPDIR ?= /tmp
 SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
-.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only isf-check flow
+.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only isf-check flow ring-groups
 
 venv: .venv/done
 
@@ -97,3 +97,13 @@ build/layout/vco.gds: layout/vco.py
 
 layout-png:
 	$(PYTHON_EXE) layout/vco.py --png doc/layout.png
+
+# the ring's own phase spacings under mismatch on one device group at a time, at tt, outside ci: the
+# kit header and cell netlist of a phases bench run at tt (run first where there is none)
+PHASES_RUN = $(CURDIR)/build/signoff/nutclk.sim.phases
+SEEDS ?= 6
+
+ring-groups: layout
+	test -f $(PHASES_RUN)/spec/phases/tt/header.spice || signoff sim signoff/nutclk.toml phases --corner tt --samples 0
+	mkdir -p build/ring_groups
+	SPICE_USERINIT_DIR=$(PHASES_RUN)/spice $(PYTHON) benches/ring_groups.py $(PHASES_RUN)/spec/phases/tt build/ring_groups $(SEEDS) | tee build/ring_groups.md

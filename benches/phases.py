@@ -28,13 +28,16 @@ SEARCH_STEPS = 30
 FROM_RISE = 2
 WALK_RISES = 1
 SLOPE_RISES = 2
-# record: settle, then whole cycles of clk0 at 50 steps a cycle; 50 against 100 steps moved the
-# eight spacings by 0.5 ps at most, 100 against 200 by 0.2 ps (tt, one sample, by hand). Over 80 ns
-# from the start one ff_cold sample kept its spacings within 0.6 ps from the eighth cycle on, after a
-# shift of up to 4.3 ps in the fifth to seventh; a tt sample wandered by up to 2.6 ps over 60 ns
-STEPS = 50
-SETTLE_CYCLES = 8
-CYCLES = 4
+# record: whole cycles of clk0 at STEPS a cycle after SETTLE_CYCLES, read in windows of WINDOW_CYCLES.
+# The converters' coupling capacitors take their bias over about ten nanoseconds after the start; the
+# first window that agrees with the one before it within AGREE counts, and a sample whose WINDOWS
+# windows never agree fails. At 50 steps a cycle the converters' edges wander by up to 0.9 ps from
+# window to window as the time points slide along the cycle, at 100 by 0.15 ps (tt, one run, by hand)
+STEPS = 100
+SETTLE_CYCLES = 12
+WINDOW_CYCLES = 4
+WINDOWS = 2
+AGREE = 0.5e-12
 # the run's frequency must lie this close to 800 MHz for the scaling to stand
 PULL = 0.02
 RECORD = "phases.txt"
@@ -137,7 +140,7 @@ def deck(header, netlist, vdd, start):
         f'echo "record $band $vnow" >> {POINTS}',
         f"let tmax = {PERIOD / STEPS:.6g}",
         f"let tstart = {SETTLE_CYCLES * PERIOD:.6g}",
-        f"let tstop = {(SETTLE_CYCLES + CYCLES + 1.3) * PERIOD:.6g}",
+        f"let tstop = {(SETTLE_CYCLES + WINDOW_CYCLES * WINDOWS + 1.3) * PERIOD:.6g}",
         "tran $&tmax $&tstop $&tstart $&tmax",
         f"wrdata {RECORD} {' '.join(saves)}",
         ".endc", ".end"]
@@ -159,27 +162,51 @@ def read_points(path):
     return walk, slope, record
 
 
+def crossings(t, data, vdd, start, stop):
+    """Rising edges of the outputs and of the ring phases they follow, differential and single-ended
+    (each node through its own mean over start to stop), phase k from p(k) for k < 4, else n(k-4)."""
+    inside = (t >= start) & (t <= stop)
+    differential, single = [], []
+    for k in range(PHASES):
+        stage, sign = k % 4, 1 if k < 4 else -1
+        node = data[f"v({'p' if k < 4 else 'n'}{stage})"]
+        differential.append(measure.edge_times(t, sign * (data[f"v(p{stage})"] - data[f"v(n{stage})"]), 0.0))
+        single.append(measure.edge_times(t, node, float(np.mean(node[inside]))))
+    return differential, single
+
+
+def within(trains, start, stop):
+    return [train[(train >= start) & (train <= stop)] for train in trains]
+
+
 def analyse(folder, vdd):
     data = ngspice.read_columns(os.path.join(folder, RECORD), RING + CLOCKS + ["bank"])
     t = data["scale"]
     rising = [measure.edge_times(t, data[name], vdd / 2) for name in CLOCKS]
     falling = [measure.edge_times(t, data[name], vdd / 2, rising=False) for name in CLOCKS]
-    ring = []
-    for k in range(PHASES):
-        stage, sign = k % 4, 1 if k < 4 else -1
-        ring.append(measure.edge_times(t, sign * (data[f"v(p{stage})"] - data[f"v(n{stage})"]), 0.0))
-    if rising[0].size < CYCLES + 1:
-        raise BenchError(f"clk0 rose {rising[0].size} times in the record, {CYCLES + 1} needed")
-    spacings = measure.phase_spacings(rising)
-    ring_spacings = measure.phase_spacings(ring)
-    period = float(np.sum(spacings))
-    # each output edge against the last ring crossing before it
-    delays = [float(np.mean(model.edge_delays(ring[k], rising[k][rising[k] > ring[k][0]]))) for k in range(PHASES)]
-    start, stop = rising[0][0], rising[0][-1]
-    return {"spacings": spacings, "errors": measure.spacing_errors(spacings, PERIOD), "period": period,
-            "ring_errors": measure.spacing_errors(ring_spacings, PERIOD), "delays": np.array(delays),
-            "duties": np.array([measure.duty_cycle(r, f) for r, f in zip(rising, falling)]),
+    errors, start = measure.settled_spacings(rising, PERIOD, WINDOW_CYCLES, AGREE)
+    stop = rising[0][np.searchsorted(rising[0], start) + WINDOW_CYCLES]
+    kept = within(rising, start, stop)
+    spacings = measure.phase_spacings(kept)
+    differential, single = crossings(t, data, vdd, start, stop)
+    # each output edge against the last single-ended ring crossing before it
+    delays = [float(np.mean(model.edge_delays(single[k], kept[k][kept[k] > single[k][0]]))) for k in range(PHASES)]
+    return {"spacings": spacings, "errors": errors, "period": float(np.sum(spacings)), "start": start,
+            "ring_errors": ring_window_errors(differential, start, stop),
+            "single_errors": ring_window_errors(single, start, stop), "delays": np.array(delays),
+            "duties": np.array([measure.duty_cycle(r, f) for r, f in zip(kept, falling)]),
             "bank_power": measure.average_power(t, data["bank"], vdd, start, stop)}
+
+
+def ring_window_errors(trains, start, stop):
+    """Spacing errors of ring crossings over whole cycles of phase 0 around the output window."""
+    first = trains[0]
+    inside = first[(first >= start - PERIOD / 2) & (first <= stop + PERIOD / 2)]
+    if inside.size < WINDOW_CYCLES + 1:
+        raise BenchError(f"ring phase 0 crosses {inside.size} times in the window, {WINDOW_CYCLES + 1} needed")
+    kept = [inside[:WINDOW_CYCLES + 1]] + [train[(train > inside[0]) & (train < inside[WINDOW_CYCLES])]
+                                          for train in trains[1:]]
+    return measure.spacing_errors(measure.phase_spacings(kept), PERIOD)
 
 
 def main():
@@ -196,13 +223,16 @@ def main():
     worst = measure.worst(range(PHASES), key=lambda k: abs(found["errors"][k]))
     with open(os.path.join(folder, SPACINGS), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["pair", "spacing_ps", "scaled_err_ps", "ring_err_ps", "delay_ps", "duty_pct"])
+        writer.writerow(["pair", "spacing_ps", "scaled_err_ps", "ring_err_ps", "ring_single_err_ps", "delay_ps",
+                         "duty_pct"])
         for k in range(PHASES):
             writer.writerow([f"clk{k}-clk{(k + 1) % PHASES}", f"{found['spacings'][k] * 1e12:.3f}",
                              f"{found['errors'][k] * 1e12:.3f}", f"{found['ring_errors'][k] * 1e12:.3f}",
-                             f"{found['delays'][k] * 1e12:.2f}", f"{found['duties'][k] * 100:.2f}"])
+                             f"{found['single_errors'][k] * 1e12:.3f}", f"{found['delays'][k] * 1e12:.2f}",
+                             f"{found['duties'][k] * 100:.2f}"])
     summary = {"corner": corner, "seed": os.environ.get("SIGNOFF_SEED"), "band": band, "vint": vint,
                "walk": walk, "slope": slope, "f_hz": frequency, "bank_power_w": found["bank_power"],
+               "window_start_s": found["start"],
                "cpu_s": vco_bench.cpu_seconds()}
     with open(os.path.join(folder, "summary.json"), "w") as handle:
         json.dump(summary, handle, indent=1)
@@ -214,9 +244,14 @@ def main():
                          f"(band {band}, vint {vint:.4f} V)")
     print(f"spacing_err_ps = {abs(found['errors'][worst]) * 1e12:.4g}")
     print(f"ring_err_ps = {np.max(np.abs(found['ring_errors'])) * 1e12:.4g}")
+    print(f"ring_single_err_ps = {np.max(np.abs(found['single_errors'])) * 1e12:.4g}")
     print(f"delay_spread_ps = {np.ptp(found['delays']) * 1e12:.4g}")
+    print(f"delay_sd_ps = {np.std(found['delays'], ddof=1) * 1e12:.4g}")
+    for k in range(PHASES):
+        print(f"duty_clk{k}_pct = {found['duties'][k] * 100:.4g}")
     print(f"duty_min_pct = {np.min(found['duties']) * 100:.4g}")
     print(f"duty_max_pct = {np.max(found['duties']) * 100:.4g}")
+    print(f"window_ns = {found['start'] * 1e9:.4g}")
     print(f"f_mhz = {frequency / 1e6:.5g}")
     print(f"bank_power_mw = {found['bank_power'] * 1e3:.4g}")
     print(f"band = {band}")

@@ -8,12 +8,13 @@ import sys
 import numpy as np
 
 PHASES = 8
-HEADER = ["pair", "spacing_ps", "scaled_err_ps", "ring_err_ps", "delay_ps", "duty_pct"]
+HEADER = ["pair", "spacing_ps", "scaled_err_ps", "ring_err_ps", "ring_single_err_ps", "delay_ps", "duty_pct"]
 BIN_PS = 5.0
 
 
 def read_sample(folder):
-    """One sample's run folder: spacings.csv and summary.json as the phases bench writes them."""
+    """One run folder: spacings.csv and summary.json as the phases bench writes them; a run without
+    mismatch has an empty seed and sample None."""
     path = os.path.join(folder, "spacings.csv")
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
@@ -41,7 +42,7 @@ def read_sample(folder):
         except json.JSONDecodeError as failure:
             raise ValueError(f"{path}: {failure}") from None
     try:
-        sample = int(summary["seed"])
+        sample = int(summary["seed"]) if summary["seed"] != "" else None
         corner = str(summary["corner"])
         f_hz, power = float(summary["f_hz"]), float(summary["bank_power_w"])
         band = int(summary["band"])
@@ -50,24 +51,31 @@ def read_sample(folder):
     if not (math.isfinite(f_hz) and math.isfinite(power)):
         raise ValueError(f"{path}: f_hz or bank_power_w not finite")
     return {"sample": sample, "corner": corner, "band": band, "f_hz": f_hz, "power_w": power,
-            "errors": values[:, 1], "ring": values[:, 2], "delays": values[:, 3], "duties": values[:, 4]}
+            "errors": values[:, 1], "ring": values[:, 2], "single": values[:, 3], "delays": values[:, 4],
+            "duties": values[:, 5]}
 
 
 def read_corner(folder):
-    """Every folder directly under folder is one sample's run folder."""
+    """Every folder directly under folder is one run folder: the samples, and at most one run without
+    mismatch."""
     names = sorted(name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name)))
-    found = [read_sample(os.path.join(folder, name)) for name in names]
+    every = [read_sample(os.path.join(folder, name)) for name in names]
+    nominal = [sample for sample in every if sample["sample"] is None]
+    found = [sample for sample in every if sample["sample"] is not None]
     if not found:
         raise ValueError(f"{folder}: no sample folders")
-    corners = {sample["corner"] for sample in found}
+    if len(nominal) > 1:
+        raise ValueError(f"{folder}: {len(nominal)} runs without mismatch")
+    corners = {sample["corner"] for sample in every}
     if len(corners) != 1:
         raise ValueError(f"{folder}: samples of corners {sorted(corners)}")
     found.sort(key=lambda sample: sample["sample"])
     samples = [sample["sample"] for sample in found]
     if len(set(samples)) != len(samples):
         raise ValueError(f"{folder}: a sample number appears twice: {samples}")
-    run = {"corner": corners.pop(), "samples": np.array(samples), "bands": sorted({s["band"] for s in found})}
-    for key in ("errors", "ring", "delays", "duties", "f_hz", "power_w"):
+    run = {"corner": corners.pop(), "samples": np.array(samples), "bands": sorted({s["band"] for s in found}),
+           "nominal": nominal[0] if nominal else None}
+    for key in ("errors", "ring", "single", "delays", "duties", "f_hz", "power_w"):
         run[key] = np.array([sample[key] for sample in found])
     return run
 
@@ -81,7 +89,7 @@ def figures(run):
     skew = run["errors"].mean(axis=0)
     return {"worst": size[at], "sample": int(run["samples"][at[0]]), "pair": int(at[1]),
             "worst_min": worst.min(), "worst_median": float(np.median(worst)),
-            "ring": float(abs(run["ring"]).max()), "skew": skew, "skew_max": float(abs(skew).max()),
+            "ring": float(abs(run["ring"]).max()), "single": float(abs(run["single"]).max()), "skew": skew, "skew_max": float(abs(skew).max()),
             "sigma_max": float(np.max(sigma)), "delay_mean": run["delays"].mean(axis=0),
             "delay_sigma": run["delays"].std(axis=0, ddof=1), "duty_mean": run["duties"].mean(axis=0),
             "duty_sigma": run["duties"].std(axis=0, ddof=1)}
@@ -113,6 +121,26 @@ def pair(k):
     return f"clk{k} to clk{(k + 1) % PHASES}"
 
 
+def nominal_rows(runs):
+    """The run without mismatch of each corner; the bank power also against tt's where both ran."""
+    runs_by = {run["corner"]: run["nominal"] for run in runs}
+    typical = runs_by.get("tt")
+
+    def cells(text):
+        return [text(run["nominal"]) if run["nominal"] else "not run" for run in runs]
+
+    rows = [["largest spacing error (ps)"] + cells(lambda n: f"{abs(n['errors']).max():.2f}"),
+            ["largest spacing error at the ring nodes, differential, single-ended (ps)"]
+            + cells(lambda n: f"{abs(n['ring']).max():.2f}, {abs(n['single']).max():.2f}"),
+            ["band; run frequency before scaling (MHz)"] + cells(lambda n: f"{n['band']}; {n['f_hz'] / 1e6:.2f}"),
+            ["bank power (mW)"] + cells(lambda n: f"{n['power_w'] * 1e3:.2f}"),
+            ["duty cycle, least to largest output (%)"]
+            + cells(lambda n: f"{n['duties'].min():.2f} to {n['duties'].max():.2f}")]
+    if typical:
+        rows.append(["bank power against tt's"] + cells(lambda n: f"{n['power_w'] / typical['power_w']:.3f}"))
+    return rows
+
+
 def tables(runs):
     found = [figures(run) for run in runs]
     head = ["figure"] + [run["corner"] for run in runs]
@@ -126,7 +154,9 @@ def tables(runs):
         ["its sample and pair"] + [f"sample {f['sample']}, {pair(f['pair'])}" for f in found],
         ["largest spacing error of a sample, least and median over the samples (ps)"]
         + [f"{f['worst_min']:.2f}, {f['worst_median']:.2f}" for f in found],
-        ["largest spacing error at the ring nodes (ps)"] + [f"{f['ring']:.2f}" for f in found],
+        ["largest spacing error at the ring nodes, differential crossings (ps)"] + [f"{f['ring']:.2f}" for f in found],
+        ["largest spacing error at the ring nodes, single-ended crossings (ps)"]
+        + [f"{f['single']:.2f}" for f in found],
         ["largest systematic skew, mean of a pair's error over the samples (ps)"]
         + [f"{f['skew_max']:.2f}" for f in found],
         ["largest σ of a pair's error over the samples (ps)"] + [f"{f['sigma_max']:.2f}" for f in found],
@@ -135,6 +165,8 @@ def tables(runs):
            for run in runs],
     ]
     out = [table("Spacing of the output phases", head, rows)]
+    if any(run["nominal"] for run in runs):
+        out.append(table("Run without mismatch", head, nominal_rows(runs)))
     head = ["output"] + [f"{run['corner']}, mean, σ" for run in runs]
     for key, title, digits in (("delay", "Delay from the ring node's crossing to the rising output (ps)", 1),
                                ("duty", "Duty cycle of the output (%)", 2)):

@@ -327,3 +327,30 @@ def duty_cycle(rising, falling):
             raise ValueError(f"the output falls {fall.size} times in the cycle from {start:.6g} s")
         shares.append((fall[0] - start) / (stop - start))
     return float(np.mean(shares))
+
+
+def settled_spacings(trains, period, cycles, tolerance):
+    """Spacing errors (as spacing_errors) of the first window of `cycles` whole cycles of clk0 whose
+    errors lie within `tolerance` of the window just before it, every one of them; the windows follow
+    each other from the first clk0 edge. Returns the errors and the window's first clk0 edge time.
+    A record in which no two successive windows agree has not settled and fails."""
+    trains = [_times(train, f"clk{k}") for k, train in enumerate(trains)]
+    cycles = int(cycles)
+    if cycles < 1:
+        raise ValueError(f"{cycles} cycles a window, at least 1 needed")
+    tolerance = _number(tolerance, "tolerance", positive=True)
+    first = trains[0]
+    windows = (first.size - 1) // cycles
+    if windows < 2:
+        raise ValueError(f"clk0 rises {first.size} times: fewer than two windows of {cycles} cycles")
+    previous = None
+    for index in range(windows):
+        start, stop = first[index * cycles], first[(index + 1) * cycles]
+        inside = [first[index * cycles:(index + 1) * cycles + 1]]
+        inside += [train[(train > start) & (train < stop)] for train in trains[1:]]
+        errors = spacing_errors(phase_spacings(inside), period)
+        if previous is not None and np.max(np.abs(errors - previous)) <= tolerance:
+            return errors, float(start)
+        previous = errors
+    raise ValueError(f"no two successive windows of {cycles} cycles agree within {tolerance:.3g} s "
+                     f"over {windows} windows")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nutclk.measure import duty_cycle, phase_spacings, spacing_errors, worst
+from nutclk.measure import duty_cycle, phase_spacings, settled_spacings, spacing_errors, worst
 
 PS = 1e-12
 PERIOD = 1.25e-9
@@ -116,3 +116,49 @@ def test_duty_cycle_known_answer():
 def test_duty_cycle_needs_one_fall_a_cycle(falling):
     with pytest.raises(ValueError):
         duty_cycle(np.array([0.0, 1.25e-9, 2.5e-9]), np.array(falling))
+
+
+def drifting(offsets, drift, tau, cycles=24, period=PERIOD, start=0.3e-9):
+    """Eight phases with clk3 late by drift exp(-t/tau) besides its fixed offset."""
+    edges = [start + offset + np.arange(cycles) * period for offset in offsets]
+    edges[3] = edges[3] + drift * np.exp(-(edges[3] - start) / tau)
+    return edges
+
+
+def test_settled_window_follows_the_settling():
+    offsets = even()
+    offsets[3] += 4 * PS
+    edges = drifting(offsets, 20 * PS, 3e-9)
+    errors, start = settled_spacings(edges, PERIOD, 4, 0.5 * PS)
+    # 20 ps exp(-t/3 ns): the change over a 5 ns window first falls under 0.5 ps in the fourth window
+    assert start == pytest.approx(0.3e-9 + 12 * PERIOD, abs=1e-4 * PS)
+    assert errors[2] == pytest.approx(4 * PS + 20 * PS * np.exp(-13.5 * PERIOD / 3e-9), abs=0.3 * PS)
+    assert errors[3] == pytest.approx(-errors[2], abs=1e-3 * PS)
+
+
+def test_settled_window_of_a_steady_record_is_the_second():
+    offsets = even()
+    offsets[6] -= 3 * PS
+    errors, start = settled_spacings(trains(offsets, cycles=9), PERIOD, 4, 0.5 * PS)
+    assert start == pytest.approx(0.3e-9 + 4 * PERIOD, abs=1e-4 * PS)
+    assert errors[5] == pytest.approx(-3 * PS, abs=1e-4 * PS)
+    assert errors[6] == pytest.approx(3 * PS, abs=1e-4 * PS)
+
+
+def test_record_that_does_not_settle_fails():
+    with pytest.raises(ValueError, match="agree"):
+        settled_spacings(drifting(even(), 40 * PS, 30e-9), PERIOD, 4, 0.5 * PS)
+
+
+def test_record_shorter_than_two_windows_fails():
+    with pytest.raises(ValueError, match="two windows"):
+        settled_spacings(trains(even(), cycles=8), PERIOD, 4, 0.5 * PS)
+
+
+def test_garbled_window_input_fails():
+    edges = trains(even(), cycles=12)
+    edges[2] = edges[2][::-1]
+    with pytest.raises(ValueError):
+        settled_spacings(edges, PERIOD, 4, 0.5 * PS)
+    with pytest.raises(ValueError):
+        settled_spacings(trains(even(), cycles=12), PERIOD, 4, float("nan"))

@@ -36,7 +36,7 @@ SLOPE_RISES = 2
 STEPS = 100
 SETTLE_CYCLES = 12
 WINDOW_CYCLES = 4
-WINDOWS = 2
+WINDOWS = 3
 AGREE = 0.5e-12
 # the run's frequency must lie this close to 800 MHz for the scaling to stand
 PULL = 0.02

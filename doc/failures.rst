@@ -320,7 +320,7 @@ Bank power and input load over budget (unmet)
    The seven dummies cost about 0.7 mW, so the bank draws 4.73 mW against 4.05 mW, and each ring node
    carries four pair gates (27 to 29 fF) against a 10 fF aim.
 
-Phase spacing under the kit's mismatch (unmet)
+Phase spacing under the kit's mismatch (first-cut buffers, replaced)
    The phases bench (drawn ring, bank, bias and loads tuned to 800 MHz, 20 fixed-seed samples of the
    kit's mismatch on every device a corner) misses row phase_spacing at every corner: the largest
    spacing error is 48.74, 52.98 and 50.32 ps at tt, ss_hot and ff_cold against 10 ps, and no sample
@@ -351,6 +351,71 @@ Phase spacing under the kit's mismatch (unmet)
    the gate load on a ring node, which the ring cannot drive at 800 MHz. A mend needs a first stage
    whose offset is the pair's alone (resistor loads of kit poly, the mirror moved behind a gain
    stage) together with a larger pair and a ring that drives it, or a larger ring swing; not built.
+
+AC-coupled converters
+---------------------
+
+The first-cut buffers were replaced by AC-coupled converters: each ring node drives a kit MIM capacitor
+into a CMOS inverter held at its own trip point by a res_high_po feedback resistor, then three
+inverters to the load. The entries below are in the order met.
+
+Static current of the self-biased inverter
+   A trial of the topology on the landed ring (inverters of 8/24 µm at 0.15 µm held at their trip
+   point) drew 14.92 mW at ff_cold, 1.6 times its tt figure and 95% static, because the crowbar current
+   of an inverter at its trip point follows process and temperature. The inverter's NMOS now returns
+   through a foot device mirrored from the bank's bias diode (133 µA at tt) that is below the
+   inverter's own current at every corner, and a 200 fF MIM on the foot node carries each edge's
+   charge, so the foot sets only the mean current. The bank draws 3.41, 3.07 and 4.43 mW at tt, ss_hot
+   and ff_cold (phases bench, runs without mismatch), 1.30 times the tt figure at ff_cold, where the
+   bias block's own current is 1.25 times its tt value (24.8 against 19.9 µA).
+
+Common-source first stage on a current source (not adopted)
+   An nfet_01v8_lvt common-source stage (4/1 µm) with a pfet_01v8_lvt current source from the bias as
+   the first stage gave 2.9 to 4.6 ps σ a converter (block runs with sine inputs at tt, three seeds of
+   eight converters) at 2.9 to 4.4 mW. Its output rises at the source's current alone, so the next
+   inverter's offset moved the edge by 0.3 to 0.5 ps/mV, and its trip point sits at the NMOS's gate
+   voltage (0.64 V), far below the middle of its swing, so the outputs ran at 15 to 45% duty. The kit's
+   pfet_01v8 is too weak (under 10 µA/µm at 1.5 V) to serve as the gain device instead.
+
+Second inverter's offset
+   With the first cut's inverter sizes behind the input stage (0.5/1 µm at 0.15 µm) the second inverter
+   set the residue: a 5 mV offset on one device at a time (tt, one converter on a sine input) moved the
+   edge by 0.32 ps/mV from its PMOS and 0.07 ps/mV from its NMOS, against about 14 and 34 mV σ of
+   threshold for those sizes, while the input stage's own devices gave 0.15 to 0.21 ps/mV. The second
+   inverter is now 3/10 µm. The prescaler's chain then doubled the load on clk0's input stage, so it
+   branches from that stage with a small first inverter (0.6/1.5 µm), and each of the other seven input
+   stages carries a dummy of it. The block bench's delay mismatch went from 2.67 to 1.85 ps σ a
+   converter.
+
+Coupling settling and the record's time step
+   With a 190 kΩ feedback resistor the outputs of the phases bench at tt were still off by up to 92 ps
+   at 21 ns and settled with a time constant of about 5.5 ns from the start's kick of the ring nodes.
+   48 kΩ settles them within 15 ns, with the coupling corner near 200 MHz. At 50 time points a cycle
+   the outputs' spacings wandered by up to 0.9 ps from one four-cycle window to the next, because the
+   fixed 25 ps steps slide along the 1234 ps cycle and repeat about every 10 ns; the ring's own
+   crossings stayed within 0.05 ps. At 100 points a cycle they stay within 0.15 ps. A source with a
+   corner every 12.5 ps in the windows alone cost more than the finer step everywhere, because the
+   simulator restarts its step at each corner. The bench now runs 12 cycles to settle and up to three
+   windows at 100 points a cycle, 36.7 and 45.7 s a run at tt and ff_cold with two windows and 41.9 s at
+   ss_hot with three, about 45 CPU minutes for the three corners against the first cut's 18 to 21. At
+   ss_hot sample 16 still moved by 0.8 ps between its first two windows, so a third window was added;
+   it still moves by 0.5 to 0.8 ps in the third, in a slow swing of about 10 ns, not a decay.
+
+Phase spacing under mismatch with the AC-coupled converters (unmet, attempt 1)
+   The phases bench on commit 477887a (20 samples a corner, extracted ring, schematic converters)
+   misses row phase_spacing at 12.72 ps at tt and 15.80 ps at ff_cold (sample 4, clk1 to clk2, at both;
+   1 and 3 samples outside 10 ps), and 12.37 ps over 19 samples at ss_hot,
+   where sample 16 gives no figure because its outputs still move by 0.5 to 0.8 ps between windows
+   (its spacing errors stay within 5.3 ps). The outputs follow the ring nodes' single-ended
+   crossings, whose own spacings stay within 2.64 and 3.26 ps (the differential crossings within 6.79
+   and 6.21 ps), so the converters set the error: their delays from the single-ended crossing spread by
+   2.74 and 3.25 ps σ within a sample (rms over the samples), against 1.85 ps σ in the block bench.
+   The ring's nodes swing 0.206 V peak to peak in band 5 with the new load and cross at 0.46 mV/ps,
+   against 0.235 V and 0.59 mV/ps of the block bench's sine, which accounts for most of the difference.
+   Meeting the row needs about 1.5 ps σ a converter on the ring, which at the coefficients above asks
+   for about three times the gate area of the input stage and the second inverter. The input stage
+   already loads a ring node as much as the first cut did (32.0 against 32.5 fF in the block bench), so
+   the larger area needs a ring that drives it, or a ring with a larger swing.
 
 PFD
 ---

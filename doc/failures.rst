@@ -401,6 +401,13 @@ Coupling settling and the record's time step
    ss_hot sample 16 still moved by 0.8 ps between its first two windows, so a third window was added;
    it still moves by 0.5 to 0.8 ps in the third, in a slow swing of about 10 ns, not a decay.
 
+Jitter estimate over the stretch row with the lighter load
+   The converters load a ring node a little less than the first cut (27.9 against 32.5 fF in the block
+   bench), so the ring reaches 800 MHz one band lower (band 5 at tt, N = 16), on less tail current.
+   The model bench at tt on commit 9dcc0b1 puts the ring's share of the jitter estimate at 8.11 ps
+   (7.43 ps before) and the estimate at 8.50 ps, over the 8 ps stretch row and within the 10 ps row;
+   bandwidth 1.84 to 2.08 MHz, peaking 0.74 dB and lock 27.3 µs stay within their rows. Not mended.
+
 Phase spacing under mismatch with the AC-coupled converters (unmet, attempt 1)
    The phases bench on commit 477887a (20 samples a corner, extracted ring, schematic converters)
    misses row phase_spacing at 12.72 ps at tt and 15.80 ps at ff_cold (sample 4, clk1 to clk2, at both;
@@ -409,12 +416,13 @@ Phase spacing under mismatch with the AC-coupled converters (unmet, attempt 1)
    (its spacing errors stay within 5.3 ps). The outputs follow the ring nodes' single-ended
    crossings, whose own spacings stay within 2.64 and 3.26 ps (the differential crossings within 6.79
    and 6.21 ps), so the converters set the error: their delays from the single-ended crossing spread by
-   2.74 and 3.25 ps σ within a sample (rms over the samples), against 1.85 ps σ in the block bench.
+   2.74 and 3.25 ps σ within a sample (rms over the samples), against 1.89 and 2.03 ps σ in the block
+   bench.
    The ring's nodes swing 0.206 V peak to peak in band 5 with the new load and cross at 0.46 mV/ps,
    against 0.235 V and 0.59 mV/ps of the block bench's sine, which accounts for most of the difference.
    Meeting the row needs about 1.5 ps σ a converter on the ring, which at the coefficients above asks
    for about three times the gate area of the input stage and the second inverter. The input stage
-   already loads a ring node as much as the first cut did (32.0 against 32.5 fF in the block bench), so
+   already loads a ring node nearly as much as the first cut did (27.9 against 32.5 fF, block bench), so
    the larger area needs a ring that drives it, or a ring with a larger swing.
 
 PFD

@@ -425,6 +425,55 @@ Phase spacing under mismatch with the AC-coupled converters (unmet, attempt 1)
    already loads a ring node nearly as much as the first cut did (27.9 against 32.5 fF, block bench), so
    the larger area needs a ring that drives it, or a ring with a larger swing.
 
+Ring's own spacing by device group (recorded, ring not redrawn)
+   The ring's own phases spread by up to 6.1 to 6.8 ps at their differential crossings. make
+   ring-groups (benches/ring_groups.py, outside CI) runs the phases bench's deck at tt with the kit's
+   mismatch on one device group of the extracted ring at a time, every other device taken out of the
+   draw by mult=1e12 (the kit scales each threshold draw by 1/sqrt(w l mult) and uses mult for nothing
+   else), converters and bias without mismatch. Three seeds a group, 24 spacings each, branch conv on
+   commit 4c605b7:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - group
+        - differential σ (ps)
+        - largest (ps)
+        - single-ended σ (ps)
+        - largest (ps)
+      * - every ring device
+        - 3.08
+        - 6.89
+        - 1.24
+        - 2.47
+      * - pair
+        - 2.62
+        - 5.22
+        - 0.55
+        - 1.56
+      * - tail units
+        - 0.45
+        - 0.98
+        - 0.37
+        - 0.62
+      * - load units (controls and diodes)
+        - 0.98
+        - 1.92
+        - 0.99
+        - 1.88
+      * - band segments
+        - 0.58
+        - 1.56
+        - 0.67
+        - 1.15
+
+   The pair sets the differential crossings: a pair offset moves p against n of its stage. The
+   converters now follow the single-ended crossings, where the pair's share is small and the load units
+   (0.7/0.15 µm controls) set most of the 1.24 ps σ. A redraw that halves the ring's share at the
+   outputs needs about four times the area of the control and band load devices, which moves the
+   tuning windows and needs the vco rows again; halving the differential spread needs about four times
+   the pair's area, with its gate load on the previous stage.
+
 PFD
 ---
 

@@ -842,4 +842,6 @@ The logic's clock on the prescaler's output
    sky130_fd_sc_hd__clkbuf_1 in the top level now takes the prescaler's output to the pre port, so
    the divider sees only the buffer's input: the divider delay is 5.9, 9.8 and 5.1 ps above its figure
    before the trim counted the prescaler at tt, ss_hot and ff_cold (470.6, 639.1 and 361.8 ps at even
-   N, runs on commit d9326ed), and lock from reset did not move.
+   N, runs on commit d9326ed), and lock from reset did not move. The divider block bench at ff_cold
+   with the buffer on pre (make tb-div, schematic, run once) gives every ratio at the top band's
+   frequency and 86.4 ps from an mc edge to the next prescaler clock edge, against 93 ps without it.

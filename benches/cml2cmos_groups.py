@@ -5,7 +5,7 @@ The kit draws each device's threshold offset (and each MIM's area error) with a 
 1/sqrt(w l mult), and mult enters nothing else, so a device is taken out of a sample by mult=1e12;
 every kit device outside the group under test is, the standard cells' too. Each group runs the block
 bench (benches/blocks/cml2cmos.sp, its seeds) at one corner.
-Usage: cml2cmos_groups.py OUT_FOLDER [CORNER] [GROUP ...]"""
+Usage (SPICE_USERINIT_DIR as for make tb-cml2cmos): cml2cmos_groups.py OUT_FOLDER [CORNER] [GROUP ...]"""
 import os
 import re
 import subprocess
@@ -81,7 +81,7 @@ def main():
     out = sys.argv[1]
     corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
     groups = sys.argv[3:] or GROUPS
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         sigmas = list(pool.map(lambda group: run(out, corner, group), groups))
     print(f"| group ({corner}) | delay sigma a converter (ps) |")
     print("|---|---|")

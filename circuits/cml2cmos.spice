@@ -4,9 +4,9 @@ xc in g sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 ff, six times the gate,
 xr g a1 vss sky130_fd_pr__res_high_po_0p35 l=50 ; about 48 kohm, holds g at the mean of a1 and settles within 15 ns, corner near 200 mhz
 
 * inverter held at its trip point
-xp1 a1 g vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; area sets the trip-point mismatch, three times xn1 for a trip near mid-supply, four fingers with shared drains to cut the load on a1
-xn1 a1 g f vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; area sets the trip-point mismatch, width bounded by the ring-node load, two fingers on one drain
-xf f ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 10 times the bank diode, about 200 ua, for a steeper a1 against the trip offsets of xn1 and xn2
+xp1 a1 g vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; area sets the trip-point mismatch, three times xn1 for a trip near mid-supply
+xn1 a1 g f vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; area sets the trip-point mismatch, width bounded by the ring-node load
+xf f ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 6.7 times the bank diode, 133 ua from the bias block, below the inverter's own current, so the stage draws what the bias sets
 xcf f vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 ff, carries each edge's charge so xf limits only the mean current
 
 * wiring

@@ -474,6 +474,131 @@ Ring's own spacing by device group (recorded, ring not redrawn)
    tuning windows and needs the vco rows again; halving the differential spread needs about four times
    the pair's area, with its gate load on the previous stage.
 
+Converter delay spread by device group (recorded)
+   The block bench (make tb-cml2cmos, sine drive, seeds 11 to 13, 24 delays) was run at tt with the
+   kit's mismatch on one device group at a time, every other kit device, the loads' and the bias
+   block's too, taken out of the draw by mult=1e12 (benches/cml2cmos_groups.py, outside CI), branch
+   conv2 on commit a43560d, schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - group
+        - delay σ a converter (ps)
+      * - every device (block bench as it stands)
+        - 1.89
+      * - second inverter (xn2, xp2)
+        - 1.33
+      * - input inverter's nmos (xn1)
+        - 1.12
+      * - later stages (xn3, xp3, xn4, xp4)
+        - 0.70
+      * - everything else (loads, bias block, prescaler chain, dummies, bank diode)
+        - 0.60
+      * - input inverter's pmos (xp1)
+        - 0.54
+      * - foot device and its capacitor
+        - 0.27
+
+   The coupling capacitor and the feedback resistor were not run (stopped for time); they carry no
+   direct current and set no trip point. The groups add up in squares to 2.06 ps against 1.89 ps
+   for all at once, within the sampling error of 24 delays. Without mismatch at tt the input stage
+   takes 89.7 ps, the second inverter 111.4 ps, the third 33.8 ps and the output stage 43.3 ps from the
+   node's crossing (a one-off deck on the block bench's drive, 30 to 40 ns). g swings 0.18 V and a1
+   0.99 V peak to peak (0.49 to 1.48 V): the input stage is a linear amplifier with a gain of about
+   5.5 and a1 a sine-like wave that crosses at about 2.5 mV/ps. The feedback resistor holds a1's mean at
+   the input inverter's own trip point, so an offset of xn1 or xp1 (which moves that trip point) and an
+   offset of xn2 or xp2 (which moves the level at which a2 switches) both shift a2's edge by the offset
+   over a1's slope, about 0.4 ps/mV. The spread is set by a1's slow slope at the second inverter, not
+   by the input capacitor, the foot or the input node.
+
+   On the ring the input is slower: the loaded ring's nodes swing 0.21 V and cross at 0.46 to 0.48
+   mV/ps (phases bench on main, attempt 1, tt samples 1 and 2, single-ended rising crossings), against
+   0.235 V and 0.59 mV/ps for the block bench's sine. g and a1 swing less by that ratio, which scales
+   1.89 ps to about 2.4 ps of the 2.74 ps measured on the ring at tt; the rest was not separated (the
+   block figure from 24 delays is uncertain by about 15%).
+
+   The bank's power ratio binds before its budget: the bias block's current is 1.25 times its tt value
+   at ff_cold, so the foot's current costs 1.31 times at ff_cold, and the second inverter, which sees
+   a1's slow wave, draws crowbar current that grows faster still. On the same one-off deck (attempt 1:
+   3.49 and 4.57 mW at tt and ff_cold, 1.31): foot w = 25 µm 4.41 and 6.12 mW (1.39); the second
+   inverter 1.5 times wider with the input stage folded 4.11 and 5.83 mW with foot w = 15 µm (1.42),
+   3.73 and 5.26 mW with the foot as it was (1.41); the input stage folded alone 3.47 and 4.55 mW (1.31).
+   Longer channels are slower here: l = 0.3 µm in the input inverter takes 247 ps in that stage,
+   l = 0.25 µm in the second inverter 248 ps in that one. The unused two thirds of the power budget
+   at tt cannot be spent on static current while the ff_cold figure stays within 1.3 times tt's.
+
+Phase spacing under mismatch, attempt 2 of the AC-coupled converters (unmet, not adopted)
+   Against the cause above, attempt 2 steepened a1: the input inverter folded (xp1 as four fingers
+   and xn1 as two, on shared drains, which halves a1's junction area) and the foot widened to 15 µm
+   (10 times the bank diode, about 200 µA); everything else as attempt 1. Block bench at tt: 1.66 ps σ
+   a converter (1.89 before), 30.0 fF a ring node (27.9 before, first cut 32.5), 3.88 mW, duty 47.0%.
+   Phases bench on branch conv2, commit 2546f74, extracted ring, schematic converters
+   (`signoff sim signoff/nutclk.toml phases --corner CORNER -j 2`):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - largest spacing error (ps), attempt 2
+        - 10.72 (sample 4, clk1 to clk2)
+        - 9.36 over 12 samples (sample 4, clk1 to clk2)
+        - 13.62 over 19 samples (sample 4, clk1 to clk2)
+      * - the same, attempt 1
+        - 12.72
+        - 12.37 over 19 samples
+        - 15.80
+      * - samples outside 10 ps; samples with no figure
+        - 1; 0
+        - 0; 8
+        - 2; 1
+      * - converter delay σ within a sample, rms over the samples (ps), attempt 2 (attempt 1)
+        - 2.37 (2.74)
+        - 2.35
+        - 2.69 (3.25)
+      * - without mismatch: spacing error (ps), bank power (mW), duty (%)
+        - 0.35, 3.80, 43.3
+        - 0.28, 3.39, 43.2
+        - 0.35, 5.09, 42.3
+      * - duty over the samples (%)
+        - 42.2 to 44.5
+        - 42.0 to 44.5
+        - 40.8 to 43.8
+      * - ngspice CPU of the corner's 21 runs (s)
+        - 795
+        - 759
+        - 899
+
+   A sample's largest error is lower than attempt 1's in 19 of 20 samples at tt, 18 of 19 at ff_cold
+   and 11 of the 12 at ss_hot that give a figure on both (attempt 1: phases bench on commit a43560d,
+   the same circuit as 477887a). It is not adopted: the bank draws 5.09 mW at ff_cold,
+   1.34 times its tt figure against the plan's 1.3 (the foot's extra current follows the bias block,
+   1.25 times at ff_cold, and the second inverter's crowbar more), and at ss_hot 8 of the 20 samples
+   give no figure. Five (samples 1, 2, 12, 13 and 19) move by 0.56 to 0.89 ps between successive
+   windows with no decay over three windows (errors within 2.7 to 8.1 ps), and three (9, 16 and 20)
+   settle in band 10 at 816.1 to 816.5 MHz, just over the bench's 2% from 800 MHz. At ff_cold sample 15
+   moves by 0.53 and 0.55 ps between windows (errors within 8.9 ps). The circuit stays at attempt 1.
+   Meeting 10 ps at every corner takes about twice a1's slope at the same power ratio, which resizing
+   does not give; the next attempt is a topology in which the second inverter's threshold does not
+   meet a slow wave (for example a second coupled stage held at its own trip point).
+
+Phases bench CPU (not cut)
+   One tt sample of the phases bench (commit a43560d, ngspice rusage, a loaded machine): 2.3 s to read
+   and expand the deck, two walk transients and the slope transient 10.5 s (615 time points), the
+   record 31 s (2538 time points, 4.5 Newton iterations a point), the four operating points about 4 s.
+   The record's time points sit at the 12.5 ps limit throughout, so its cost follows its length: 12
+   cycles to settle (47% of the record) and three windows of four cycles. The window-to-window
+   differences at tt are 0.08 to 0.49 ps in the first pair with no decay over the next (attempt 1,
+   samples 1 to 6), a floor of the time step rather than settling, and at ss_hot the same floor reaches
+   0.56 to 0.89 ps on attempt 2. A shorter settling or fewer windows would cut up to a fifth of a run
+   but moves the windows the check reads onto that floor; a coarser step raises the floor (0.9 ps at 50
+   points a cycle). Neither was landed: each would need the three corners rerun to show every sample
+   still settles, and no sample was run both ways. The bench still takes 795, 759 and 899 s of ngspice
+   CPU at tt, ss_hot and ff_cold (attempt 2 runs above), about 41 minutes against the 25 planned.
+
 PFD
 ---
 

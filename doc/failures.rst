@@ -593,10 +593,13 @@ Phases bench CPU (not cut)
    cycles to settle (47% of the record) and three windows of four cycles. The window-to-window
    differences at tt are 0.08 to 0.49 ps in the first pair with no decay over the next (attempt 1,
    samples 1 to 6), a floor of the time step rather than settling, and at ss_hot the same floor reaches
-   0.56 to 0.89 ps on attempt 2. A shorter settling or fewer windows would cut up to a fifth of a run
-   but moves the windows the check reads onto that floor; a coarser step raises the floor (0.9 ps at 50
-   points a cycle). Neither was landed: each would need the three corners rerun to show every sample
-   still settles, and no sample was run both ways. The bench still takes 795, 759 and 899 s of ngspice
+   0.56 to 0.89 ps on attempt 2. One sample run three ways (tt sample 4 of commit a43560d, the
+   bench's deck with only SETTLE_CYCLES changed, ngspice CPU on a loaded machine): 12 cycles 12.724 ps,
+   window from 21.2 ns, 33.5 s; 8 cycles 12.711 ps, window from 19.96 ns, 31.0 s; 6 cycles 12.633 ps,
+   window from 17.48 ns, 25.2 s. The pair errors move by up to 0.09 ps, but with 8 or 6 cycles the
+   first two windows disagree and the record is read from the third and last, so a sample that
+   settles later, as several ss_hot samples do, would fail sooner. A coarser step raises the floor (0.9 ps at 50 points a cycle). No cut was landed: none is
+   safe without the three corners rerun. The bench still takes 795, 759 and 899 s of ngspice
    CPU at tt, ss_hot and ff_cold (attempt 2 runs above), about 41 minutes against the 25 planned.
 
 PFD

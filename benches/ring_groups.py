@@ -54,7 +54,8 @@ def netlist(text, group):
         if KIT_DEVICE.match(line) and cell is not None:
             keep = group == "all" and cell == "vco" or cell == "vco" and group_of(line) == group
             if not keep:
-                line = f"{line} {QUIET}"
+                device, _, comment = line.partition(";")
+                line = f"{device.rstrip()} {QUIET}" + (f" ;{comment}" if comment else "")
         lines.append(line)
     return "\n".join(lines) + "\n"
 

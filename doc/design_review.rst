@@ -729,3 +729,147 @@ the README.
        jitter estimate 7.81 to 7.90 ps; the kick size is unchanged. The pending row gives the limit by band.
      - model bench at tt, noise.json half_kick_difference; make isf-check (outside CI, extracted ring,
        tt); signoff/pending slow_cold_linear
+
+Review of the phases, the lock flag and the lock time
+-----------------------------------------------------
+
+The landed design was run as a designer would: a clean-clone CI run, the phases bench with other seeds
+and a trial converter, lock from reset with the reference 0.5% off, and the logic bench under slips
+applied to a copy of the RTL. The findings on the output phases, the lock flag and the lock time are
+below, with the fix and what covers it. "CI" is the clean-clone run of .ci/run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - The eight phases spread by 48.74, 52.98 and 50.32 ps under mismatch against ±10 ps; each first-cut
+       converter (pair with a mirror load) turned its offsets into about 12 ps σ on the ring's 1.2 mV/ps
+       differential edge.
+     - AC-coupled converters: a MIM capacitor into an inverter held at its trip point by a res_high_po
+       resistor, its mean current from the bias block, then inverters to the load.
+     - phases bench, 20 samples at every corner (CI); the row stays in signoff/pending while missed
+       (@PHASES@)
+   * - 2
+     - serious
+     - The coupling network settles over tens of nanoseconds; a trial record read 30.3 ps in its first
+       window against 11.0 ps settled.
+     - The record starts after 12 ring cycles, and a sample counts only where two successive four-cycle
+       windows agree within 0.5 ps; a sample that does not settle gives no figure and fails the row.
+     - phases bench; nutclk.measure.settled_spacings with its tests
+   * - 3
+     - moderate
+     - The ring's own nodes spread by 6.1 to 6.8 ps, most of the budget, with no account of which devices
+       set it.
+     - The ring was run with mismatch on one device group at a time (make ring-groups, outside CI): the
+       pair sets the differential spread (2.62 of 3.08 ps σ), the load units the single-ended one (0.99
+       of 1.24 ps σ), which the outputs now follow. A redraw would need about four times the load and
+       band device area. The ring is not redrawn.
+     - make ring-groups at tt, extracted ring (design failures)
+   * - 4
+     - moderate
+     - The cml2cmos block bench drove the converter with a pulse (1.86 ps σ) where a sine of the ring's
+       swing gave 9.97 ps for the same converter.
+     - The block bench drives 0.235 V peak to peak a side at the ring's common mode and 800 MHz through
+       1 kΩ, reads two windows that must agree, and runs three fixed mismatch seeds.
+     - make tb-cml2cmos (outside CI)
+   * - 5
+     - serious
+     - The lock flag counted frequency only: with the pumps dead a ring within a count of the target set
+       it (listed miss pumps_dead_tt_set), and at tt it rose with the phase still −265 to +243 ps off.
+     - A phase window detector of kit cells beside the PFD (circuits/phase_window.spice); lock needs two
+       exact-count windows with every divider edge inside the window. Loss of lock is a count off or
+       misses in four successive windows; a miss alone sets the sticky STATUS bit missed.
+     - window bench rows window_early, window_late, window_trials and window_settle at every corner;
+       logic bench cases pumps_dead_tt_set, pumps_dead_between_bands, pumps_dead_near_target,
+       counts_without_phase, supply_step_in_lock and phase_held_off_in_lock
+   * - 6
+     - minor
+     - The nearest-band tie was neither specified nor checked: the other way passed every case while the
+       pumps_dead ring moved from −30.7 to +30.7 MHz off.
+     - On equal distance the band that the search chose is kept (datasheet, "Control logic").
+     - logic bench case nearest_band_tie; slip 17 of "Slips against the logic bench" now caught
+   * - 7
+     - minor
+     - A listed miss was excused whatever it failed on, so a slip that stopped the PFD enable still
+       counted as the listed miss.
+     - A listed miss names the failure it expects, and any other failure fails the bench. The bench has no
+       listed miss now.
+     - logic bench (tests/test_logic_bench.py)
+   * - 8
+     - minor
+     - The acquire counter counted windows that missed and never cleared, where the datasheet said "after
+       32 lock windows".
+     - Every window from the PFD enable counts; lost is set after 32 windows without lock.
+     - logic bench cases pumps_dead_near_target and counts_without_phase
+   * - 9
+     - serious
+     - Lock from reset took 29.375 µs at ss_hot and 30.065 µs with the reference at 49.7512 MHz: the trim's
+       two 256-cycle counts of div_out took 12 µs and vint was released at vmid, half a band from its
+       lock voltage.
+     - The trim counts the prescaler's output at ÷4 (nsel forced to 0) over 64 reference cycles, with
+       code = round(K·N/(16·Δcount)), and vint is released from the ladder tap nearest the lock voltage
+       that the two counts give.
+     - model bench rows lock_time and lock_offset (project row, reference 0.5% off either way, N = 12
+       and 16) at every corner (@LOCK@)
+
+Review of the converters, the lock flag and the trim on the prescaler
+---------------------------------------------------------------------
+
+The changed plan (AC-coupled converters, a phase window lock detector, the trim counted on the
+prescaler, the slow-cold mends) was reviewed by working cases through it by hand. The slow-cold mends
+are later work and stay in signoff/pending (corner_crossings, band_wait, slow_cold_linear).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - A spacing is two converter delays and the ring's own error: at 2.5 ps σ a converter and 2.4 ps at
+       the ring, 4.2 ps σ a spacing gives about 12 ps for the worst of 160. The converter's input settles
+       at the mean of its own output, so about 0.3 ps/mV of trip-point mismatch remains.
+     - Converters budgeted at 1.5 ps σ each on a sine of the ring's swing and 3.0 ps σ a spacing; the
+       phases bench prints the ring nodes' single-ended crossings beside the differential ones.
+     - cml2cmos block bench mismatch run; phases bench (@SIGMA@)
+   * - 2
+     - serious
+     - Counting the prescaler removes the 1/N that Δcount of div_out carries: at tt, N = 12, the code
+       would go from 25 to 34 and the bandwidth past 2.5 MHz.
+     - code = round(K·N/(16·Δcount)) with K·N from a table of the five N; the floor and ceiling tests on
+       16·Δcount/N and the end-band tests against 16·N edges. K stays 1220, since a 64-cycle count of
+       the prescaler at N = 16 has the edges of the old 256-cycle count.
+     - model bench rows bandwidth_low, bandwidth_high and peaking over N = 12 to 16 at every corner;
+       logic bench trim cases at N = 12 and 16
+   * - 3
+     - serious
+     - A reset overlap of 0.5 ns at ss, 1.71 V, −40 °C leaves 48 ps of reset delay, 26 ps at ff_cold
+       under the 150 ps minimum.
+     - The overlap is budgeted at 0.85 ns and the PFD is unchanged; the integral pump's match at that
+       crossing carries the static error.
+     - model bench overlap at every corner; the crossing's pump match is open (signoff/pending,
+       corner_crossings)
+   * - 4
+     - serious
+     - A 10 mV supply step holds the divider edge about 1.1 ns off for about 1 µs; a loss of lock on window
+       misses would restart calibration and drop the clock for 20 µs.
+     - Lock on counts and window; loss of lock on a count error or misses in four successive lock
+       windows; a miss alone sets the sticky bit missed.
+     - logic bench case supply_step_in_lock (1.1 ns for 1 µs in lock, the flag stays up, missed set)
+   * - 5
+     - minor
+     - The lock-time table summed to 26.9 µs from waits and counts that the RTL no longer has.
+     - The datasheet's calibration sequence table is taken from the RTL's constants and the logic
+       bench's lock case at tt, N = 16, with the flag's windows and the band wait.
+     - datasheet, "Control logic"; logic bench case lock_tt_n16

@@ -430,8 +430,12 @@ Ring's own spacing by device group (recorded, ring not redrawn)
    ring-groups (benches/ring_groups.py, outside CI) runs the phases bench's deck at tt with the kit's
    mismatch on one device group of the extracted ring at a time, every other device taken out of the
    draw by mult=1e12 (the kit scales each threshold draw by 1/sqrt(w l mult) and uses mult for nothing
-   else), converters and bias without mismatch. Three seeds a group, 24 spacings each, branch conv on
-   commit 4c605b7:
+   else), converters and bias without mismatch. Three seeds a group, 24 spacings each. The first run
+   (branch conv, commit 4c605b7) wrote mult=1e12 after the devices' comments, where ngspice does not
+   read it, so the converters and the bias block kept their mismatch; the script now writes it before
+   the comment (tests/test_ring_groups.py), and its rerun on the merged design (make ring-groups
+   SEEDS=3, extracted ring) gave the same figures to the last digit, since those devices move every
+   ring node alike:
 
    .. list-table::
       :header-rows: 1

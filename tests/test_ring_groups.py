@@ -38,3 +38,11 @@ def test_only_the_group_keeps_its_mismatch():
 def test_header_turns_mismatch_on_with_the_seed():
     text = ring_groups.header(".param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n", 4)
     assert ".param MC_MM_SWITCH=1" in text and ".option seed=4" in text and "seed=1" not in text
+
+
+def test_commented_device_is_quieted_before_its_comment():
+    text = "\n".join([".subckt cml2cmos_input in a1",
+                      "xn1 a1 g f vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ; trip-point area", ".ends cml2cmos_input"])
+    line = ring_groups.netlist(text, "all").splitlines()[1]
+    device, _, comment = line.partition(";")
+    assert device.rstrip().endswith(ring_groups.QUIET) and comment.strip() == "trip-point area"

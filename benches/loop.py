@@ -491,18 +491,24 @@ def locked_start(header, netlist, folder, vdd, band, code, vint, vprop, gains, l
 def refined_start(header, netlist, folder, vdd, band, code, vprop, gains, lead, steps, coarse):
     """locked_start at `steps` a ring cycle from a start found at fewer steps (`coarse`, what
     locked_start returned): one probe from the coarse vint, its frequency taken to `vprop` by the
-    proportional gain, gives the last vint step by the integral gain, and the divider edge that the
-    reference is aligned to, moved as in locked_start. The coarse probes lie too close together for
-    their slope: a secant over their 0.6 mV moved the spur run's error 5.4 ps a reference cycle at tt."""
+    proportional gain, gives the last vint step by the integral gain, and a second probe at that vint
+    gives the divider edge that the reference is aligned to. The divider counts ring cycles from its
+    reset through the ring's start-up, and a step of a few millivolts moved its first edges by a whole
+    ring cycle at tt (1234.6 ps against 16.4 intended), so the edge is not moved from the coarse vint.
+    The coarse probes lie too close together for their slope: a secant over their 0.6 mV moved the
+    spur run's error 5.4 ps a reference cycle at tt."""
     integral, proportional = gains
     vint = coarse[0]
-    data, ring, frequency, drifted = probe(header, netlist, folder, "probe0", vdd, band, code, vint, vprop, steps,
-                                           ALIGN_STOP)
+    _, _, frequency, drifted = probe(header, netlist, folder, "probe0", vdd, band, code, vint, vprop, steps,
+                                     ALIGN_STOP)
     measured = frequency + proportional * (vprop - drifted)
-    delay, enable, edge = aligned(data, vdd, 0.0, LOCKED_ENABLE)
-    moved = ring[0] + (edge - ring[0]) * measured / F_TARGET
-    return vint + (F_TARGET - measured) / integral, delay + (moved - edge) - lead, enable + (moved - edge), \
-        [(vint, measured)]
+    found = [(vint, measured)]
+    vint = vint + (F_TARGET - measured) / integral
+    data, _, frequency, drifted = probe(header, netlist, folder, "probe1", vdd, band, code, vint, vprop, steps,
+                                        ALIGN_STOP)
+    found.append((vint, frequency + proportional * (vprop - drifted)))
+    delay, enable, _ = aligned(data, vdd, 0.0, LOCKED_ENABLE)
+    return vint, delay - lead, enable, found
 
 
 def started(errors, lead, run):

@@ -755,7 +755,9 @@ below, with the fix and what covers it. "CI" is the clean-clone run of .ci/run r
      - AC-coupled converters: a MIM capacitor into an inverter held at its trip point by a res_high_po
        resistor, its mean current from the bias block, then inverters to the load.
      - phases bench, 20 samples at every corner (CI); the row stays in signoff/pending while missed
-       (@PHASES@)
+       (12.72, 12.37 and 15.80 ps at tt, ss_hot and ff_cold in CI, ss_hot sample 16 unsettled; attempt
+       2 gave 10.72, 9.36 and 13.62 ps and was not adopted, its bank at ff_cold 1.34 times its tt
+       power)
    * - 2
      - serious
      - The coupling network settles over tens of nanoseconds; a trial record read 30.3 ps in its first
@@ -817,7 +819,7 @@ below, with the fix and what covers it. "CI" is the clean-clone run of .ci/run r
        code = round(K·N/(16·Δcount)), and vint is released from the ladder tap nearest the lock voltage
        that the two counts give.
      - model bench rows lock_time and lock_offset (project row, reference 0.5% off either way, N = 12
-       and 16) at every corner (@LOCK@)
+       and 16) at every corner (20.98, 21.06 and 20.88 µs, and 21.10, 21.00 and 19.57 µs with the reference off, in CI)
 
 Review of the converters, the lock flag and the trim on the prescaler
 ---------------------------------------------------------------------
@@ -842,7 +844,9 @@ are later work and stay in signoff/pending (corner_crossings, band_wait, slow_co
        at the mean of its own output, so about 0.3 ps/mV of trip-point mismatch remains.
      - Converters budgeted at 1.5 ps σ each on a sine of the ring's swing and 3.0 ps σ a spacing; the
        phases bench prints the ring nodes' single-ended crossings beside the differential ones.
-     - cml2cmos block bench mismatch run; phases bench (@SIGMA@)
+     - cml2cmos block bench mismatch run and phases bench: 1.89 ps σ a converter on the block bench at
+       tt and 2.7 to 3.3 ps on the ring, over the 1.5 ps budget, set by the second inverter and the
+       input inverter's nmos (design failures); row phase_spacing stays in signoff/pending
    * - 2
      - serious
      - Counting the prescaler removes the 1/N that Δcount of div_out carries: at tt, N = 12, the code

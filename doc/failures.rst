@@ -1041,7 +1041,8 @@ Frequency-only lock flag
    rises later: 28.54 µs after reset release at tt, N = 16, against 25.78 µs, and 29.92 µs at tt, N = 12,
    0.08 µs inside the 30 µs that the logic bench's lock cases hold (logic bench, branch lockflag run).
    The trim counted on the prescaler (entry "Lock time held by the trim counts") took that back: with
-   both merged the lock case at tt, N = 16, locks at 20.93 µs (logic bench).
+   both merged the lock case at tt, N = 16, locks at 20.93 µs (logic bench, plant sets of branch calib)
+   and at 19.54 µs on the plant sets of the clean-clone run on commit a43560d.
 
 Phase window off centre
    The detector's first cut (pulse of two delay cells and the gate, the divider path of one delay cell
@@ -1141,3 +1142,12 @@ The logic's clock on the prescaler's output
    N, runs on commit d9326ed), and lock from reset did not move. The divider block bench at ff_cold
    with the buffer on pre (make tb-div, schematic, run once) gives every ratio at the top band's
    frequency and 86.4 ps from an mc edge to the next prescaler clock edge, against 93 ps without it.
+
+Spur run aligned across a vint step
+   With the AC-coupled converters the loop bench at tt stopped in its spur run: the first phase error
+   after the enable was 1234.6 ps where 16.4 ps was intended (clean-clone run of .ci/run on commit
+   a43560d). The run's reference was aligned on a probe at the step run's coarse vint and moved by the
+   frequency change of the last 3.2 mV step, but the divider counts ring cycles from its reset through
+   the ring's start-up, and at the run's vint its first edges came a whole ring cycle (1.25 ns) later
+   than in the probe. The alignment now comes from a second probe at the run's own vint, which is the
+   run's deck up to the enable; the step run already aligned on a probe at its own vint.

@@ -10,97 +10,97 @@ code switches load segments together with the tail current.
 
 ```
 ref_clk ─► PFD ─┬─► cp_int ─► vint (Ci) ───────────────┐
-                └─► cp_prop ─► vprop (Rp to vref, Cp) ─┤ load controls
-        ▲                                              ▼
-        │        band[3:0] ─► tail DAC and load segments ─► 4-stage ring ─► 8 × CML-to-CMOS ─► clk_out[7:0]
-        │                                                        │ (ninth buffer, dummies)
-        └──── div_out ◄── static P/S counters ◄── TSPC 4/5 ◄─────┘
+   │            └─► cp_prop ─► vprop (Rp to vref, Cp) ─┤ load controls
+   └─► phase window ◄─ div_out  ─► phase_ok            ▼
+        ▲        band[3:0] ─► tail DAC and load segments ─► 4-stage ring ─► 8 × AC-coupled converter ─► clk_out[7:0]
+        │                                                        │ (ninth converter, dummies)
+        └──── div_out ◄── static P/S counters ◄── TSPC 4/5 ◄─────┘ (pre: the trim counts the prescaler)
 ```
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 61ae959 (`signoff run
+Every figure below comes from the clean-clone run of .ci/run on commit ed5a466 (`signoff run
 signoff/nutclk.toml` and `signoff run signoff/vco.toml`, stock ngspice 45 build). The ring oscillator
-and its tail bias are drawn (layout/vco.py): the vco, model and loop benches simulate the extracted ring
-(capacitance only, Magic), with every other block from its schematic, and signoff/vco.toml judges the
-drawn cell alone (zero DRC errors, an LVS match, rows drawn_cover and coupling_mismatch). Model figures
-use parameters that the model bench measured on that netlist at the same corner. Rows not yet met or
-not yet built are listed in signoff/pending.
+and its tail bias are drawn (layout/vco.py): the vco, phases, model and loop benches simulate the
+extracted ring (capacitance only, Magic) with every other block from its schematic, and
+signoff/vco.toml judges the drawn cell alone (zero DRC errors, an LVS match, rows drawn_cover and
+coupling_mismatch). Model figures use parameters that the model bench measured on that netlist at the
+same corner. The verdict of signoff/nutclk.toml is SIGNOFF OPEN: every row is met but phase_spacing,
+which is listed in signoff/pending with every other open item.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 (MHz) | ≤ 600 | 373.0 | 298.5 | 489.6 | vco, extracted ring |
-| highest frequency of band 15 (MHz) | ≥ 800 | 1366 | 1011 | 1841 | vco, extracted ring |
-| smallest band overlap (% of span) | ≥ 10 | 43.11 | 35.74 | 45.70 | vco, extracted ring |
+| lowest frequency of band 0 (MHz) | ≤ 600 | 413.0 | 330.4 | 534.3 | vco, extracted ring |
+| highest frequency of band 15 (MHz) | ≥ 800 | 1389 | 1031 | 1865 | vco, extracted ring |
+| smallest band overlap (% of span) | ≥ 10 | 42.90 | 35.25 | 46.18 | vco, extracted ring |
 | smallest stage gain | ≥ 1.414 | 2.529 | 2.015 | 2.883 | vco, extracted ring |
 | load regions that oscillate | 3 | 3 | 3 | 3 | vco, extracted ring |
-| integral device linear margin at vhi (mV) | ≥ 0 | 148.5 | 274.7 | 115.5 | vco, extracted ring |
-| closed-loop bandwidth over N = 12 to 16 (MHz) | 1.5 to 2.5 | 1.92 to 2.10 | 1.69 to 1.81 | 1.94 to 2.24 | model, extracted ring |
-| jitter peaking (dB) | ≤ 1.5 | 0.74 | 0.75 | 0.85 | model, extracted ring |
-| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 7.89 | | | model, extracted ring |
-| lock from reset to phase lock within 50 ps, worst of N = 12 to 16 (µs) | ≤ 30 | 27.46 | 29.38 | 26.24 | model with the RTL in Icarus |
-| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 24.71 | 43.76 | 10.75 | loop, settling run (behavioural ring and divider) |
-| model against transistors on a phase and frequency step (% of the largest error) | ≤ 20 | 6.22 | 5.62 | 2.48 | loop, step run, extracted ring |
-| reference spur (dBc) | ≤ −35 | −65.35 | −63.87 | −64.63 | loop, spur run, extracted ring |
-| supply power of the analog blocks, locked at 800 MHz (mW) | ≤ 20 at tt | 8.87 | 8.07 | 10.14 | loop, spur run, extracted ring |
-| largest adjacent-phase spacing error under mismatch, 20 samples (ps), missed | ≤ 10 | 48.74 | 52.98 | 50.32 | phases, extracted ring, schematic buffers |
-| phase error after a 10 mV supply step (ps), stretch | ≤ 50 | 1105 | 1179 | 1136 | model, pushing on the extracted ring |
-| failed cases of the logic bench | 0 | 0 of 49 | | | logic, RTL |
-| unknown output bits after reset | 0 | 0 | | | logic, RTL |
-| setup slack of the routed logic, worst of the slow and fast corner (ns) | ≥ 0 | 0.364 | | | flow, routed layout |
-| hold slack of the routed logic, worst of the slow and fast corner (ns) | ≥ 0 | 0.095 | | | flow, routed layout |
-| violations left by the detailed router | 0 | 0 | | | flow, routed layout |
+| integral device linear margin at vhi (mV) | ≥ 0 | 173.6 | 300.1 | 134.6 | vco, extracted ring |
+| smallest closed-loop bandwidth over N = 12 to 16 (MHz) | ≥ 1.5 | 1.821 | 1.640 | 1.890 | model, extracted ring |
+| largest closed-loop bandwidth over N = 12 to 16 (MHz) | ≤ 2.5 | 2.064 | 1.854 | 2.221 | model, extracted ring |
+| jitter peaking (dB) | ≤ 1.5 | 0.77 | 0.76 | 0.88 | model, extracted ring |
+| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | ≤ 10 at tt | 8.75 |  |  | model, extracted ring |
+| lock from reset to phase lock with the flag up, worst of N = 12 to 16 (µs) | ≤ 30 | 20.98 | 21.05 | 20.88 | model with the RTL in Icarus |
+| the same with the reference 0.5% off, N = 12 and 16 (µs) | ≤ 30 | 21.10 | 21.00 | 19.57 | model with the RTL in Icarus |
+| phase error at the PFD, last 20 cycles (ps) | ≤ 50 | 20.03 | 36.56 | 11.50 | loop, settling run (behavioural ring and divider) |
+| model against transistors on a phase and frequency step (% of the largest error) | ≤ 20 | 11.23 | 1.45 | 2.94 | loop, step run, extracted ring |
+| reference spur (dBc) | ≤ −35 | −66.91 | −68.92 | −62.97 | loop, spur run, extracted ring |
+| supply power of the analog blocks, locked at 800 MHz (mW) | ≤ 20 at tt | 7.09 |  |  | loop, spur run, extracted ring |
+| largest adjacent-phase spacing error under mismatch, 20 samples (ps), missed | ≤ 10 | 12.72 | 12.37 (19 of 20) | 15.80 | phases, extracted ring, schematic converters |
+| the same without mismatch (ps) | ≤ 10 | 0.33 | 0.29 | 0.32 | phases, extracted ring, schematic converters |
+| converter bank power (mW) | ≤ 9.5 at tt | 3.41 |  |  | phases, extracted ring, schematic converters |
+| phase error after a 10 mV supply step (ps), stretch | ≤ 50 | 1074 | 1094 | 1130 | model, pushing on the extracted ring |
+| phase window, largest divider lead inside (ps) | 100 to 400 | 209.0 | 251.9 | 169.2 | window, schematic |
+| phase window, largest divider lag inside (ps) | 100 to 400 | 208.8 | 212.8 | 147.6 | window, schematic |
+| phase window trials judged wrongly | 0 | 0 | 0 | 0 | window, schematic |
+| phase window output settled after the reference edge (ns) | ≤ 5 | 0.83 | 1.34 | 0.63 | window, schematic |
+| failed cases of the logic bench | 0 | 0 |  |  | logic, RTL |
+| unknown output bits after reset | 0 | 0 |  |  | logic, RTL |
+| setup slack of the routed logic, worst of the slow and fast corner (ns) | ≥ 0 | 0.309 |  |  | flow, routed layout |
+| hold slack of the routed logic, worst of the slow and fast corner (ns) | ≥ 0 | 0.097 |  |  | flow, routed layout |
+| violations left by the detailed router | 0 | 0 |  |  | flow, routed layout |
 | integral pump start-up after a supply ramp (µs) | ≤ 2 | 1.34 | 1.81 | 1.10 | pump, schematic |
 | integral pump up against dn over the window (%) | ≤ 2 | 0.35 | 0.76 | 0.23 | pump, schematic |
-| proportional pump up against dn over the window (%) | ≤ 10 | 2.71 | 2.84 | 1.83 | pump, schematic |
-| integral pump settling after a code step 32 to 12, 32 to 44 (µs) | ≤ 2.4 | 1.59, 0.64 | 2.28, 0.96 | 1.01, 0.62 | pump, schematic |
-| drawn ring: cover margin of the bands over 600 to 800 MHz (MHz) | ≥ 0 | 42.01 | 23.53 | 63.05 | ring (signoff/vco.toml), extracted |
+| proportional pump up against dn over the window (%) | ≤ 10 | 2.71 | 2.83 | 1.83 | pump, schematic |
+| integral pump settling after a code step 32 to 12 (µs) | ≤ 2.4 | 1.59 | 2.28 | 1.01 | pump, schematic |
+| integral pump settling after a code step 32 to 44 (µs) | ≤ 2.4 | 0.64 | 0.96 | 0.62 | pump, schematic |
+| drawn ring: cover margin of the bands over 600 to 800 MHz (MHz) | ≥ 0 | 41.01 | 22.55 | 62.16 | ring (signoff/vco.toml), extracted |
 | drawn ring: worst difference between a stage's halves (fF) | ≤ 0.1 | 0.035 | 0.035 | 0.035 | ring (signoff/vco.toml), extracted |
 
-The pump and coupling rows are the project's own. Row phase_spacing is missed at every corner from the buffers' offsets, with four
-recorded attempts (signoff/pending; datasheet, "Output phases"). The stretch rows miss at the smallest bandwidth of
-ss_hot (1.69 against 1.7 MHz) and at the supply step; the jitter estimate meets its stretch row (7.89
-against 8 ps). The routed logic takes 1.86 mW more at tt (flow bench, routed netlist, OpenSTA at the
-typical corner with the activity that the datasheet states), about 10.7 mW in all. The PLL figure of
-merit, 10·log((σt/1 s)²·P/1 mW) from the jitter estimate and the power at tt, is −212.6 dB with the
-analog blocks' 8.87 mW and −211.8 dB with the logic's power added, an estimate; published ring PLLs
-reach about −225 to −235 dB. The lock
-flag needs the counts and a phase window detector beside the PFD (window bench: −209.0 to +208.8,
-−251.9 to +212.8 and −169.2 to +147.6 ps at tt, ss_hot and ff_cold, schematic, branch lockflag run); the
-logic bench there ran 55 cases with no failure and no listed miss, and the flag rose 28.54 µs after
-reset release at tt, N = 16 (datasheet, "Control logic").
+The pump, window, bank and coupling rows and lock_offset are the project's own. Row phase_spacing is
+missed at every corner, and at ss_hot sample 16 gives no figure because its record does not settle
+within 0.5 ps between windows. The AC-coupled converters took it from 48.74, 52.98 and 50.32 ps (the
+first-cut converters) to 12.72, 12.37 and 15.80 ps. Each converter spreads by 2.7 to 3.3 ps σ on the
+ring against the 1.5 ps of the plan. A second attempt gave 10.72, 9.36 and 13.62 ps but drew 1.34 times
+its tt power at ff_cold and was not adopted (signoff/pending; design failures). The stretch rows miss
+at the smallest bandwidth of ss_hot (1.64 against 1.7 MHz), the jitter estimate (8.75 against 8 ps)
+and the supply step. The routed logic takes 1.62 mW more at tt (flow bench, routed netlist, OpenSTA at
+the typical corner with the activity that the datasheet states), about 8.7 mW in all. The lock flag
+rises after two windows of exactly 64 divider edges in which the phase window detector beside the PFD
+found every divider edge inside its window, and in every model run the phase error is within 50 ps
+before the flag rises (datasheet, "Control logic").
 
 The loop bench runs the specification's two-run substitute for the whole transistor loop. Its settling
-run has the PFD, both pumps, the loop filter and the bias on transistors and a behavioural ring and
-divider fitted to extracted-ring runs at the same corner, and runs 4 µs from the preset with the
-reference 1 ns ahead, at a 50 ps step. A charge run finds the static offset, the error at which the
-integral pump's charge per cycle is zero (−16.7, −39.2 and −10.7 ps). The step run puts every block on
-transistors, starts with the ring 4 MHz low and the reference 400 ps ahead of the offset phase, runs 22
-reference cycles, must count 16 ring cycles in every divider cycle after the enable, and is compared
-cycle by cycle with the sampled model. The spur run puts every block on transistors at 100 steps a ring
-cycle, starts in lock at the offset phase, and reads spur and power over reference edges 1 to 5 after
-the enable. Details are in the datasheet, section "Closed loop".
+run has the PFD, the phase window detector, both pumps, the loop filter and the bias on transistors and
+a behavioural ring and divider fitted to extracted-ring runs at the same corner, and runs 4 µs from the
+preset with the reference 1 ns ahead, at a 50 ps step. A charge run finds the static offset, the error
+at which the integral pump's charge per cycle is zero (−16.4, −26.0 and −9.2 ps). The step run puts
+every block on transistors, starts with the ring 4 MHz low and the reference 400 ps ahead of the offset
+phase, runs 22 reference cycles, must count 16 ring cycles in every divider cycle after the enable, and
+is compared cycle by cycle with the sampled model. The spur run puts every block on transistors at 100
+steps a ring cycle, starts in lock at the offset phase, and reads spur and power over reference edges
+1 to 5 after the enable. Details are in the datasheet, section "Closed loop".
 
-Run time of .ci/run on a clean clone on this 8-core machine, stock ngspice 45 build, in the run
-whose figures this README gives (commit 61ae959): 35.3 minutes of wall time (signoff/nutclk.toml: benches 22.0, faults 11.5;
-signoff/vco.toml 1.4). The CPU time of the whole run, as `time` reported it, was 180.9 minutes of user
-and 2.9 of system time, 183.8 in all, under the 200 minutes within which a 2-core machine lands inside
-CI's 120 minutes. From the benches' own records (minutes): loop 53.7 (1054, 979 and 1189 s at tt,
-ss_hot and ff_cold), model 35.0 (819, 604 and 674 s), phases 21.0 (60 mismatch runs), vco 16.4, flow
-8.8 (the stock flow 460 s of wall time and 524 s of CPU, the whole bench 464 s of wall time and 527 s of CPU), ring 5.9, pump 5.3,
-logic 0.8; faults: model 30.0, pump 4.6, logic 0.8; 182.3 in all. The runs before it took 246 to 261
-minutes: the vco, ring, model and loop benches now simulate the extracted ring with its parallel fingers
-merged into devices with m (the same circuit; design failures, "Extracted fingers simulated one by
-one"), and the spur run takes 100 steps a ring cycle instead of 200. The machine's speed has varied by
-up to 1.4 times between runs of unchanged benches (design failures, "The CPU budget after the model
-bench cuts"), so the margin of 16 minutes is not a bound. A second clean-clone run, on commit 6b4f7ae (documents only), printed every
-figure as the first in 33.6 minutes of wall time and 175.3 minutes of user and 2.7 of system time
-(benches and faults 176.8 by their records: loop 54.9, model 33.6, phases 18.7, vco 15.8, flow 9.1,
-pump 5.2, ring 4.9, logic 0.8; faults: model 28.5, pump 4.5, logic 0.8). A third, on commit 6c97f7f
-(the phases bench's delay and duty measures moved into shared code, same outputs), printed every figure
-the same in 29.6 minutes of wall time and 150.8 minutes of user and 2.7 of system time. The benches run independent ngspice decks side
-by side, at most two at a time, each in its own folder with one ngspice thread, and take their results
-in the order of a run one after another.
+Run time of that clean-clone run of .ci/run on this 8-core machine, stock ngspice 45 build: 71.3
+minutes of wall time (signoff/nutclk.toml: benches 45.1, faults 24.1; signoff/vco.toml about 2). The
+CPU time of the whole run, as `time` reported it, was 369.7 minutes of user and 2.6 of system time,
+372.3 in all. That is far over the 200 minutes within which a 2-core machine lands inside CI's 120
+minutes, so on a 2-core machine this CI would not land; signoff/pending holds it as ci_cpu_budget. The
+earlier run on commit 61ae959 took 183.8 minutes. Against it the phases bench grew from about 21 to
+about 45 CPU minutes (settled records at 100 steps a cycle), the model bench and its fault grew with
+the lock runs at the reference 0.5% off, and the window bench was added; the split of the rest was not
+measured in this run. The benches run independent ngspice decks side by side, at most two at a time,
+each in its own folder with one ngspice thread.
 
 ## Use
 

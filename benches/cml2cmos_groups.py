@@ -17,8 +17,7 @@ sys.path.insert(0, ROOT)
 
 from nutclk import kit  # noqa: E402
 
-QUIET = "mult=1e12"
-KIT_DEVICE = re.compile(r"^(x\S*)\s.*\b(sky130_fd_pr__\w+)", re.IGNORECASE)
+from nutclk.netlist import KIT_DEVICE, QUIET, quiet_device  # noqa: E402,F401
 # group of each converter device by cell and instance name
 GROUP_OF = {
     ("cml2cmos_input", "xc"): "cap",
@@ -51,8 +50,7 @@ def quiet(text, group):
         if match and cell is not None:
             member = GROUP_OF.get((cell, match.group(1).lower()), "other")
             if group != "all" and member != group:
-                device, _, comment = line.partition(";")
-                line = f"{device.rstrip()} {QUIET}" + (f" ;{comment}" if comment else "")
+                line = quiet_device(line)
         lines.append(line)
     return "\n".join(lines) + "\n"
 

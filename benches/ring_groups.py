@@ -18,8 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import phases  # noqa: E402
 
-QUIET = "mult=1e12"
-KIT_DEVICE = re.compile(r"^(x\S*)\s.*\b(sky130_fd_pr__\w+)", re.IGNORECASE)
+from nutclk.netlist import KIT_DEVICE, QUIET, quiet_device  # noqa: E402,F401
 RING_NODES = {f"{side}{stage}" for side in "pn" for stage in range(4)}
 GROUPS = ("all", "pair", "tail", "load", "band")
 
@@ -54,8 +53,7 @@ def netlist(text, group):
         if KIT_DEVICE.match(line) and cell is not None:
             keep = group == "all" and cell == "vco" or cell == "vco" and group_of(line) == group
             if not keep:
-                device, _, comment = line.partition(";")
-                line = f"{device.rstrip()} {QUIET}" + (f" ;{comment}" if comment else "")
+                line = quiet_device(line)
         lines.append(line)
     return "\n".join(lines) + "\n"
 

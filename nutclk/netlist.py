@@ -5,6 +5,10 @@ from dataclasses import dataclass
 RING_NODES = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
 SUPPLIES = ("vdd", "vss")
 STAGES = 4
+# the kit scales each threshold draw by 1/sqrt(w l mult) and uses mult for nothing else, so
+# mult=1e12 takes a device out of a mismatch sample
+QUIET = "mult=1e12"
+KIT_DEVICE = re.compile(r"^(x\S*)\s.*\b(sky130_fd_pr__\w+)", re.IGNORECASE)
 
 
 @dataclass
@@ -168,3 +172,9 @@ def merged_copy(path, folder):
     with open(target, "w") as handle:
         handle.write(text)
     return target
+
+
+def quiet_device(line):
+    """A kit device line with QUIET before its comment, where ngspice reads it."""
+    device, _, comment = line.partition(";")
+    return f"{device.rstrip()} {QUIET}" + (f" ;{comment}" if comment else "")

@@ -25,11 +25,11 @@ signoff: venv layout
 	signoff run signoff/nutclk.toml
 	signoff run signoff/vco.toml
 
-main: venv
+main: venv layout
 	NUTCLK_LOOP_RUN=whole signoff sim signoff/nutclk.toml loop --corner tt; status=$$?; \
 	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.loop/spec/loop/tt && exit $$status
 
-plots: venv
+plots: venv layout
 	signoff sim signoff/nutclk.toml vco --corner tt
 	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.vco/spec/vco/tt
 	signoff sim signoff/nutclk.toml model --corner tt
@@ -40,8 +40,7 @@ $(SPICEINIT)/.spiceinit: $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 	cp $< $@
 
 tb-%: venv $(SPICEINIT)/.spiceinit
-	mkdir -p build/tb/$*/$(CORNER)
-	$(PYTHON) -m nutclk.kit $(CORNER) > build/tb/$*/$(CORNER)/kit.spice
+	$(PYTHON) -m nutclk.kit $(CORNER) build/tb/$*/$(CORNER)/kit.spice
 	{ echo ".include $(HD_SPICE)"; cat circuits/*.spice; } > build/tb/$*/$(CORNER)/cells.spice
 	cd build/tb/$*/$(CORNER) && SPICE_USERINIT_DIR=$(SPICEINIT) ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; tail -n 30 run.log
 

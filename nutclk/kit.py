@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
 COMBINED = os.path.join(KIT, "libs.tech", "combined")
@@ -15,6 +16,8 @@ CORNERS = {
 
 
 def header(corner):
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}; known corners: {', '.join(CORNERS)}")
     process, res, cap, vdd, temp = CORNERS[corner]
     nominal = {"typical": "nom"}
     lines = [f"* {corner}"]
@@ -37,5 +40,33 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def write(corner, target):
+    """The corner's header into target, through a temporary file in its folder so that a failure
+    leaves nothing behind."""
+    text = header(corner)
+    folder = os.path.dirname(os.path.abspath(target))
+    os.makedirs(folder, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".kit.", suffix=".spice")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, target)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2):
+        raise SystemExit("usage: python -m nutclk.kit CORNER [TARGET]")
+    try:
+        if len(arguments) == 1:
+            sys.stdout.write(header(arguments[0]))
+        else:
+            write(*arguments)
+    except ValueError as failure:
+        raise SystemExit(f"nutclk.kit: {failure}")
+
+
 if __name__ == "__main__":
-    sys.stdout.write(header(sys.argv[1]))
+    main(sys.argv[1:])

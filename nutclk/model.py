@@ -10,6 +10,25 @@ from nutclk.measure import edge_times
 F_LOW = 1e3
 POINTS_PER_DECADE = 200
 
+# accepted loop parameters: n as the divider builds it, the rest wide of every corner's measured value
+N_RANGE = (12, 16)
+RANGES = {
+    "f_ref": (10e6, 200e6, "Hz"),
+    "kvi": (-10e9, -1e6, "Hz/V"),
+    "kvp": (-10e9, -1e6, "Hz/V"),
+    "i_int_up": (0.0, 10e-3, "A"),
+    "i_int_dn": (0.0, 10e-3, "A"),
+    "i_prop_up": (0.0, 10e-3, "A"),
+    "i_prop_dn": (0.0, 10e-3, "A"),
+    "ci": (0.1e-15, 1e-6, "F"),
+    "cp": (0.1e-15, 1e-6, "F"),
+    "rp": (1.0, 10e6, "ohm"),
+    "r_vref": (0.0, 1e6, "ohm"),
+    "overlap": (0.0, 10e-9, "s"),
+    "divider_delay": (0.0, 10e-9, "s"),
+}
+ABOVE_LOWEST = {"i_int_up", "i_int_dn", "i_prop_up", "i_prop_dn"}
+
 
 @dataclass
 class LoopParameters:
@@ -40,18 +59,17 @@ class LoopParameters:
                 raise ValueError(f"{field.name}: {value!r} is not a number")
             if not math.isfinite(value):
                 raise ValueError(f"{field.name}: {value} is not finite")
-        if int(self.n) != self.n or self.n < 1:
-            raise ValueError(f"n: {self.n} is not a positive whole number")
+        if int(self.n) != self.n or not N_RANGE[0] <= self.n <= N_RANGE[1]:
+            raise ValueError(f"n: {self.n} is not a whole divide ratio from {N_RANGE[0]} to {N_RANGE[1]}")
         self.n = int(self.n)
         for name in ("kvi", "kvp"):
             if getattr(self, name) >= 0:
                 raise ValueError(f"{name}: {getattr(self, name)} Hz/V, the ring's gains are negative")
-        for name in ("f_ref", "i_int_up", "i_int_dn", "i_prop_up", "i_prop_dn", "ci", "cp", "rp"):
-            if getattr(self, name) <= 0:
-                raise ValueError(f"{name}: {getattr(self, name)} must be positive")
-        for name in ("r_vref", "overlap", "divider_delay"):
-            if getattr(self, name) < 0:
-                raise ValueError(f"{name}: {getattr(self, name)} must not be negative")
+        for name, (low, high, unit) in RANGES.items():
+            value = getattr(self, name)
+            if not low <= value <= high or (value == low and name in ABOVE_LOWEST):
+                bound = "above" if name in ABOVE_LOWEST else "from"
+                raise ValueError(f"{name}: {value:g} {unit} is outside its range, {bound} {low:g} to {high:g} {unit}")
         if self.overlap + self.divider_delay >= 1 / self.f_ref:
             raise ValueError("overlap and divider delay fill the reference period")
 

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -40,7 +41,7 @@ def test_first_order_step_has_closed_form():
     # integral path negligible and ripple pole far: each cycle removes the share b of the error
     rs = 10e3
     current = 60e-6
-    p = parameters(kvi=GAIN, kvp=GAIN, i_int_up=1e-9, i_int_dn=1e-9, ci=1.0, i_prop_up=current, i_prop_dn=current,
+    p = parameters(kvi=GAIN, kvp=GAIN, i_int_up=1e-15, i_int_dn=1e-15, ci=1e-6, i_prop_up=current, i_prop_dn=current,
                    cp=1e-3 / F_REF / rs, rp=rs, r_vref=0.0, overlap=0.0, divider_delay=0.0)
     share = -GAIN * current * rs / (N * F_REF)
     assert share == pytest.approx(0.3)
@@ -130,6 +131,41 @@ def test_bandwidth_rises_with_pump_current():
 def test_garbled_parameters_fail(changes):
     with pytest.raises(ValueError):
         parameters(**changes)
+
+
+@pytest.mark.parametrize("n", [1, 11, 17, 40])
+def test_divide_ratio_outside_the_divider_fails(n):
+    with pytest.raises(ValueError, match=f"n: {n} is not a whole divide ratio from 12 to 16"):
+        parameters(n=n)
+
+
+def test_divide_ratios_of_the_divider_pass():
+    assert [parameters(n=n).n for n in (12, 13, 14, 15, 16)] == [12, 13, 14, 15, 16]
+    assert type(parameters(n=12.0).n) is int
+
+
+@pytest.mark.parametrize("name, value, text", [
+    ("f_ref", 5e6, "from 1e+07 to 2e+08 Hz"), ("f_ref", 400e6, "from 1e+07 to 2e+08 Hz"),
+    ("f_ref", -50e6, "from 1e+07 to 2e+08 Hz"), ("kvi", -20e9, "from -1e+10 to -1e+06 Hz/V"),
+    ("kvp", -0.5e6, "from -1e+10 to -1e+06 Hz/V"), ("kvp", 352e6, "negative"),
+    ("i_int_up", 0.0, "above 0 to 0.01 A"), ("i_int_dn", -3.3e-6, "above 0 to 0.01 A"),
+    ("i_prop_up", 0.0, "above 0 to 0.01 A"), ("i_prop_dn", 20e-3, "above 0 to 0.01 A"),
+    ("ci", 0.0, "from 1e-16 to 1e-06 F"), ("ci", 1.0, "from 1e-16 to 1e-06 F"),
+    ("cp", -1.3e-12, "from 1e-16 to 1e-06 F"), ("rp", 0.0, "from 1 to 1e+07 ohm"),
+    ("rp", 100e6, "from 1 to 1e+07 ohm"), ("r_vref", -1.0, "from 0 to 1e+06 ohm"),
+    ("overlap", 12e-9, "from 0 to 1e-08 s"), ("divider_delay", -1e-12, "from 0 to 1e-08 s"),
+])
+def test_parameter_outside_its_range_fails(name, value, text):
+    with pytest.raises(ValueError, match=f"{name}: .*{re.escape(text)}"):
+        parameters(**{name: value})
+
+
+def test_range_ends_pass():
+    parameters(f_ref=10e6)
+    parameters(f_ref=200e6)
+    parameters(kvi=-10e9, kvp=-1e6)
+    parameters(i_int_up=1e-15, i_prop_dn=10e-3)
+    parameters(ci=1e-6, cp=0.1e-15, rp=1.0, r_vref=0.0, overlap=0.0, divider_delay=0.0)
 
 
 def test_missing_or_unknown_field_fails():

@@ -7,6 +7,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from nutclk.bench import run_view  # noqa: E402
 
 LABELS = {"vco": "ring", "vprop": "Rp and vref follower", "i_prop": "proportional pump",
           "i_int": "integral pump", "ref": "reference, PFD and divider", "total": "total"}
@@ -31,8 +34,15 @@ def read_table(path):
     return columns
 
 
-def draw(path, target, title="output phase noise by source, estimate, model with schematic blocks, tt"):
+def title_of(path):
+    """Title naming the view and corner of the model bench run whose table path is."""
+    view, corner = run_view(path)
+    return f"output phase noise by source, estimate, model with {view}, {corner}"
+
+
+def draw(path, target):
     columns = read_table(path)
+    title = title_of(path)
     offset = columns.pop("offset_hz")
     figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
     for name, values in columns.items():
@@ -46,6 +56,7 @@ def draw(path, target, title="output phase noise by source, estimate, model with
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
+    return title
 
 
 if __name__ == "__main__":

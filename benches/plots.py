@@ -10,9 +10,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from nutclk import measure, ngspice  # noqa: E402
+from nutclk.bench import run_view  # noqa: E402
 
 
 def tuning(folder, target):
+    view, corner = run_view(folder)
+    title = f"tuning curves, 16 bands, {view}, {corner}"
     table = np.genfromtxt(os.path.join(folder, "tuning.csv"), delimiter=",", names=True)
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
     for band in np.unique(table["band"]):
@@ -21,12 +24,16 @@ def tuning(folder, target):
     axes.axhspan(600, 800, color="0.9", zorder=0)
     axes.set_xlabel("vint (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("tuning curves, 16 bands, schematic, tt", fontsize=9)
+    axes.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
+    plt.close(figure)
+    return title
 
 
 def lock(folder, target, vdd=1.8):
+    view, corner = run_view(folder)
+    title = f"whole loop on transistors, 1 ns phase step, {view}, {corner}"
     names = ["ref_clk", "div_out", "supply", "vint", "vprop", "clk0"]
     data = ngspice.read_columns(os.path.join(folder, "loop.txt"), names)
     t = data["scale"]
@@ -42,7 +49,7 @@ def lock(folder, target, vdd=1.8):
         top.legend(fontsize=7)
     top.axhspan(-50, 50, color="0.9", zorder=0)
     top.set_ylabel("phase error (ps)")
-    top.set_title("whole loop on transistors, 1 ns phase step, schematic, tt", fontsize=9)
+    top.set_title(title, fontsize=8)
     bottom.plot(t * 1e6, data["vint"], lw=0.8, label="vint")
     bottom.plot(t * 1e6, data["vprop"], lw=0.5, label="vprop")
     bottom.set_xlabel("time (us)")
@@ -50,6 +57,8 @@ def lock(folder, target, vdd=1.8):
     bottom.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
+    plt.close(figure)
+    return title
 
 
 if __name__ == "__main__":

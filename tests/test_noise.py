@@ -1,4 +1,5 @@
 import os
+import shutil
 import struct
 import sys
 
@@ -344,12 +345,16 @@ def test_phase_noise_table_and_plot(tmp_path):
     assert np.allclose(table["ref"], low)
     total = 10 ** (table["vco"] / 10) + 10 ** (table["ref"] / 10)
     assert np.allclose(table["total"], 10 * np.log10(total))
-    path = str(tmp_path / "phase_noise.csv")
+    for name in ("cells.spice", "header.spice"):
+        shutil.copy(os.path.join(CASES, "run_view", "extracted", name), tmp_path)
+    (tmp_path / "noise").mkdir()
+    path = str(tmp_path / "noise" / "phase_noise.csv")
     noise.write_table(path, table)
     read = phase_noise_plot.read_table(path)
     assert np.allclose(read["ref"], table["ref"], rtol=1e-5)
     image = str(tmp_path / "phase_noise.png")
-    phase_noise_plot.draw(path, image)
+    title = phase_noise_plot.draw(path, image)
+    assert title.endswith("model with extracted ring and schematic blocks, ss_hot")
     assert os.path.getsize(image) > 1000
 
 

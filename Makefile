@@ -5,7 +5,7 @@ HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 export TMPDIR ?= /tmp
 SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
-.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only isf-check flow ring-groups
+.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only isf-check flow ring-groups diagrams integration
 
 venv: .venv/done
 
@@ -43,6 +43,17 @@ tb-%: venv $(SPICEINIT)/.spiceinit
 	$(PYTHON) -m nutclk.kit $(CORNER) build/tb/$*/$(CORNER)/kit.spice
 	{ echo ".include $(HD_SPICE)"; cat circuits/*.spice; } > build/tb/$*/$(CORNER)/cells.spice
 	cd build/tb/$*/$(CORNER) && SPICE_USERINIT_DIR=$(SPICEINIT) ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; tail -n 30 run.log
+
+# the datasheet's block diagram and floorplan sketch, and the integration tables: input loads, areas,
+# and, from the model bench runs in build/ (run them first), the supply move held and the ripple allowed
+diagrams: venv
+	$(PYTHON) benches/diagrams.py
+
+MODEL_RUNS = build/signoff/nutclk.sim.model/spec/model
+JITTER_PS ?=
+
+integration: venv
+	$(PYTHON) benches/integration.py --model-runs $(wildcard $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_hot $(MODEL_RUNS)/ff_cold) $(if $(JITTER_PS),--jitter-ps $(JITTER_PS))
 
 drift: venv $(SPICEINIT)/.spiceinit
 	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/drift.py build/drift | tee build/drift.md

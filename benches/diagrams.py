@@ -1,4 +1,4 @@
-import glob
+import math
 import os
 import sys
 
@@ -37,7 +37,7 @@ BLOCKS = {
 LINKS = [
     ("ref_clk", "pfd", ""), ("ref_clk", "window", ""), ("pfd", "cp_int", "up, dn"), ("pfd", "cp_prop", "up, dn"),
     ("cp_int", "filter", "vint"), ("cp_prop", "filter", "vprop"), ("filter", "vco", "vint, vprop"),
-    ("bias", "vco", ""), ("vco", "buf", "p0..3, n0..3"), ("buf", "clk", ""), ("buf", "tspc", "clkdiv"),
+    ("bias", "vco", "ib_vco; ib_buf, ib_cpp, ib_cpi, ib_lf to the others"), ("vco", "buf", "p0..3, n0..3"), ("buf", "clk", ""), ("buf", "tspc", "clkdiv"),
     ("tspc", "static", "prescaled, mc"), ("static", "pfd", "div_out"), ("static", "window", ""),
     ("window", "ctrl", "phase_ok"), ("tspc", "ctrl", "pre"), ("static", "ctrl", ""),
     ("ctrl", "filter", "force, sel"), ("ctrl", "cp_prop", "c5..c0"), ("ctrl", "vco", "b3..b0"),
@@ -45,22 +45,36 @@ LINKS = [
 ]
 
 
+def box_size(name):
+    return (2.9, 1.0) if name == "ctrl" else (1.5, 0.9)
+
+
+def edge_point(name, towards):
+    """Where the line from the centre of box name towards a point leaves the box."""
+    x, y, _ = BLOCKS[name]
+    width, height = box_size(name)
+    dx, dy = towards[0] - x, towards[1] - y
+    scale = min(width / 2 / abs(dx) if dx else math.inf, height / 2 / abs(dy) if dy else math.inf)
+    return x + dx * scale, y + dy * scale
+
+
 def block_diagram(target):
     figure, axes = plt.subplots(figsize=(9.5, 4.6), dpi=100)
     for name, (x, y, label) in BLOCKS.items():
         pin = name in ("ref_clk", "clk", "host")
-        width, height = (2.9, 1.0) if name == "ctrl" else (1.5, 0.9)
+        width, height = box_size(name)
         axes.add_patch(Rectangle((x - width / 2, y - height / 2), width, height, fill=not pin,
                                  facecolor="0.92", edgecolor="black", lw=0.8, ls="--" if pin else "-"))
         axes.text(x, y, label, ha="center", va="center", fontsize=6.5)
     for start, end, label in LINKS:
         (x0, y0, _), (x1, y1, _) = BLOCKS[start], BLOCKS[end]
-        axes.add_patch(FancyArrowPatch((x0, y0), (x1, y1), arrowstyle="-|>", mutation_scale=7, lw=0.6,
-                                       shrinkA=22, shrinkB=22, color="0.25"))
+        begin, finish = edge_point(start, (x1, y1)), edge_point(end, (x0, y0))
+        axes.add_patch(FancyArrowPatch(begin, finish, arrowstyle="-|>", mutation_scale=7, lw=0.6,
+                                       shrinkA=1, shrinkB=1, color="0.25"))
         if label:
-            share = 0.7 if start == "ctrl" else (0.3 if end == "ctrl" else 0.5)
-            axes.text(x0 + share * (x1 - x0), y0 + share * (y1 - y0) + 0.08, label, ha="center", va="bottom", fontsize=5.5,
-                      color="0.2")
+            share = 0.6 if start == "ctrl" else (0.4 if end == "ctrl" else 0.5)
+            axes.text(begin[0] + share * (finish[0] - begin[0]), begin[1] + share * (finish[1] - begin[1]) + 0.06,
+                      label, ha="center", va="bottom", fontsize=5.5, color="0.2")
     axes.set_xlim(-0.7, 13.4)
     axes.set_ylim(0.2, 7.3)
     axes.set_axis_off()

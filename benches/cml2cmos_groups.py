@@ -26,18 +26,14 @@ GROUP_OF = {
     ("cml2cmos_input", "xp1"): "p1",
     ("cml2cmos_input", "xf"): "foot",
     ("cml2cmos_input", "xcf"): "foot",
-    ("cml2cmos_input", "xc2"): "cap2",
-    ("cml2cmos_input", "xr2"): "res2",
-    ("cml2cmos_input", "xn2"): "inv2",
-    ("cml2cmos_input", "xp2"): "inv2",
-    ("cml2cmos_input", "xf2"): "foot2",
-    ("cml2cmos_input", "xcf2"): "foot2",
+    ("cml2cmos_output", "xn2"): "inv2",
+    ("cml2cmos_output", "xp2"): "inv2",
     ("cml2cmos_output", "xn3"): "later",
     ("cml2cmos_output", "xp3"): "later",
     ("cml2cmos_output", "xn4"): "later",
     ("cml2cmos_output", "xp4"): "later",
 }
-GROUPS = ("all", "cap", "res", "n1", "p1", "foot", "cap2", "res2", "inv2", "foot2", "later", "other")
+GROUPS = ("all", "cap", "res", "n1", "p1", "foot", "inv2", "later", "other")
 FIGURE = re.compile(r"^delay_sigma_ps = (\S+)", re.MULTILINE)
 
 

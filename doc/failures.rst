@@ -589,6 +589,83 @@ Phase spacing under mismatch, attempt 2 of the AC-coupled converters (unmet, not
    does not give; the next attempt is a topology in which the second inverter's threshold does not
    meet a slow wave (for example a second coupled stage held at its own trip point).
 
+Phase spacing under mismatch, attempt 3 of the AC-coupled converters (unmet, not adopted)
+   Attempt 3 changes the topology: a1 drives a second kit MIM capacitor into a second inverter held
+   at its own trip point by its own res_high_po feedback resistor, its foot mirrored from the bank's
+   bias diode with a MIM on the foot node, as in the input stage. The second inverter's offset then
+   moves a2's duty more than its crossing, and the input stage's offset moves only a1's mean, which
+   the capacitor takes away. The prescaler's chain and the seven dummies hang on a2 instead of a1.
+   Branch conv3, commit 2b14f95, schematic converters.
+
+   Block bench at tt (make tb-cml2cmos circuit, seeds 11 to 13), delay σ over the eight phase
+   converters alone and, in brackets, over the nine delays as the bench prints it:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - circuit
+        - σ (ps)
+        - bank (mW)
+        - input load (fF)
+      * - attempt 1 (as adopted)
+        - 1.92 (1.89)
+        - 3.49
+        - 27.9
+      * - second stage 3/10 µm, 200 fF, 48 kΩ, foot 100 µA, divider on a1
+        - 1.64 (2.80)
+        - 3.53
+        - 30.0
+      * - second stage 6/20 µm, 290 fF, 48 kΩ, foot 200 µA, divider on a2
+        - 1.28 (2.03); ff_cold 1.25 (1.91)
+        - 4.15; ff_cold 5.60 (1.35)
+        - 28.2
+
+   The nine-delay figure carries the prescaler chain, whose shift follows the bias block's mismatch
+   (it does not enter the phase spacings). By device group on the first sizes (cml2cmos_groups.py,
+   phase converters alone): second inverter 1.01, later inverters 0.80, input nmos 0.58, input pmos
+   0.27, bias and loads 0.19, second resistor 0.18, second foot 0.02, second capacitor 0.01 ps.
+
+   With 290 fF and 48 kΩ no sample of the phases bench at tt settled: the converters of p0 and n0,
+   which the start's initial condition kicks, still moved by 1 to 2 ps a window at 30 ns (time
+   constant about 6 ns). The stage now has 150 fF and 24 kΩ (l = 25 µm), and every sample settles.
+   Phases bench (`signoff sim signoff/nutclk.toml phases --corner CORNER`, 20 samples, extracted ring):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - largest spacing error (ps), attempt 3
+        - 8.86 (sample 18), 20 settled
+        - no figure: the nominal run and all 20 samples fail to settle
+        - 10.93 (sample 18), 20 settled, 1 outside 10 ps
+      * - the same, attempt 1
+        - 12.72
+        - 12.37 over 19 samples
+        - 15.80
+      * - converter delay σ within a sample, rms over the samples (ps)
+        - 1.69
+        - not measured
+        - 1.97
+      * - without mismatch: spacing error (ps), bank power (mW), duty (%)
+        - 0.43, 4.15, 49.5
+        - not measured
+        - 0.61, 5.77, 48.6
+      * - window start (ns)
+        - 26.0 (third window)
+        - none (p0 and n0 converters still move by up to 2.2 ps between the second and third windows)
+        - 21.1 (second window)
+
+   Not adopted: at ss_hot no run settles within the bench's three windows, and the bank draws 5.77 mW at ff_cold, 1.39 times its tt figure against the plan's 1.3.
+   The two feet follow the bias block (1.25 times at ff_cold); the unstarved later inverters, the
+   prescaler chain and the dummies, which now switch on a2's faster edges, grow more. At tt the first
+   two windows still disagree and the record is read from the third, so a shorter settle is not
+   possible with this coupling. Not run: the block bench on the final coupling (150 fF, 24 kΩ), the
+   vco rows with its load. The circuit stays at attempt 1. A mend for the power ratio would foot
+   the later inverters too, or lower the second foot, with the cost in a2's slope.
+
 Phases bench CPU (not cut)
    One tt sample of the phases bench (commit a43560d, ngspice rusage, a loaded machine): 2.3 s to read
    and expand the deck, two walk transients and the slope transient 10.5 s (615 time points), the
@@ -605,6 +682,8 @@ Phases bench CPU (not cut)
    settles later, as several ss_hot samples do, would fail sooner. A coarser step raises the floor (0.9 ps at 50 points a cycle). No cut was landed: none is
    safe without the three corners rerun. The bench still takes 795, 759 and 899 s of ngspice
    CPU at tt, ss_hot and ff_cold (attempt 2 runs above), about 41 minutes against the 25 planned.
+   Attempt 3's runs took 960 s at tt and 1845 s at ff_cold (21 runs each, same bench settings; the
+   clean-clone run on ed5a466 took 1365, 936 and 1251 s). Still not cut.
 
 PFD
 ---

@@ -658,7 +658,8 @@ Phase spacing under mismatch, attempt 3 of the AC-coupled converters (unmet, not
         - none (p0 and n0 converters still move by up to 2.2 ps between the second and third windows)
         - 21.1 (second window)
 
-   Not adopted: at ss_hot no run settles within the bench's three windows, and the bank draws 5.77 mW at ff_cold, 1.39 times its tt figure against the plan's 1.3.
+   Not adopted: at ss_hot no run settles within the bench's three windows, and the bank draws
+   5.77 mW at ff_cold, 1.39 times its tt figure against the plan's 1.3.
    The two feet follow the bias block (1.25 times at ff_cold); the unstarved later inverters, the
    prescaler chain and the dummies, which now switch on a2's faster edges, grow more. At tt the first
    two windows still disagree and the record is read from the third, so a shorter settle is not

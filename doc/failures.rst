@@ -1231,3 +1231,40 @@ Spur run aligned across a vint step
    the ring's start-up, and at the run's vint its first edges came a whole ring cycle (1.25 ns) later
    than in the probe. The alignment now comes from a second probe at the run's own vint, which is the
    run's deck up to the enable; the step run already aligned on a probe at its own vint.
+
+Loop bench CPU (not cut)
+   The loop bench took 2295, 2012 and 2593 s of CPU at tt, ss_hot and ff_cold (clean-clone run of
+   .ci/run on commit ed5a466), the largest share of CI's 372 CPU minutes. Each cheaper setting was
+   tried on one deck of that run at tt by hand, and each moved a figure beyond what the rows allow
+   to move unexplained (branch cpu-loop, not merged):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - figure before
+        - after
+      * - settling run at a 100 ps step (50 ps)
+        - lock_err 20.03 ps
+        - 26.54 ps
+      * - settling run at a 70 ps step
+        - lock_err 20.03 ps
+        - 23.75 ps
+      * - settling run preset nearer its fit (vprop 0.4735 V, vint 0.4217 V)
+        - −18 ps reached at 2.88 µs
+        - at 2.68 µs, too little to shorten the run
+      * - charge run at a 50 ps step (25 ps)
+        - offset −16.44 ps, 85 s
+        - −14.84 ps, 34 s
+      * - step and spur runs at 24 steps a ring cycle
+        - model_err 11.23%
+        - 3.97%, and the spur run's drift test failed (12.05 ps a cycle)
+      * - spur run at the step run's 36 steps, sharing its first probe (whole bench at tt)
+        - spur −66.91 dBc, power 7.094 mW, 2295 s
+        - neither printed (drift 11.0 ps a cycle), 1640 s
+
+   Cause: the settling run alone costs about 640 s of CPU at tt, the integral tail after the 1 ns
+   step decays with a time constant of about 1 µs (longer at ss_hot, still decaying at 4 µs), and the
+   all-transistor decks cost about 36 ms a time step. Not fixed: the charge and pulse decks step at
+   the ring's 25 ps though they hold no ring, which is the next place to look; CI's CPU stays in
+   signoff/pending as ci_cpu_budget.

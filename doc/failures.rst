@@ -1235,8 +1235,8 @@ Spur run aligned across a vint step
 Loop bench CPU (not cut)
    The loop bench took 2295, 2012 and 2593 s of CPU at tt, ss_hot and ff_cold (clean-clone run of
    .ci/run on commit ed5a466), the largest share of CI's 372 CPU minutes. Each cheaper setting was
-   tried on one deck of that run at tt by hand, and each moved a figure beyond what the rows allow
-   to move unexplained (branch cpu-loop, not merged):
+   tried on one deck of that run at tt by hand; each moved a figure by more than a cheaper setting
+   may, or saved too little (branch cpu-loop, not merged):
 
    .. list-table::
       :header-rows: 1

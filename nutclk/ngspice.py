@@ -21,6 +21,63 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|s
                         r"timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
 
 
+# controls that a deck may preset with .ic: the loop filter's integral and proportional nodes (a second
+# filter's with a b), at any level of the hierarchy
+CONTROL = re.compile(r"^(?:[\w]+\.)*(vint|vprop)b?$", re.I)
+PRESET_TOLERANCE = 1e-3
+PRESET_PREFIX = "preset_check"
+# what ngspice logs where the operating point fails and a transient start replaces it
+STEPPING_FAILED = re.compile(r"^\s*warning:\s*(.*stepping) failed", re.I | re.M)
+TRANSIENT_OP = re.compile(r"^\s*note:\s*transient op started", re.I | re.M)
+
+
+def presets(deck_text):
+    """Control nodes that the deck's .ic lines preset, as {node: volts} in the order written."""
+    found = {}
+    for line in re.findall(r"^\s*\.ic\s+(.*)$", deck_text, re.I | re.M):
+        for node, value in re.findall(r"v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)", line, re.I):
+            if CONTROL.match(node):
+                try:
+                    found[node.lower()] = float(value)
+                except ValueError:
+                    raise SimulationError(f".ic v({node})={value}: not a number to check the first time point against")
+    return found
+
+
+def with_preset_check(deck_text, found):
+    """The deck with lines after its transient command that log each preset control at the first time
+    point, as preset_checkK = value; unchanged where nothing is preset or no transient runs."""
+    lines = deck_text.splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        if found and re.match(r"^\s*tran\s", line, re.I):
+            added = []
+            for k, node in enumerate(found):
+                added += [f"let {PRESET_PREFIX}{k} = v({node})[0]\n", f'echo "{PRESET_PREFIX}{k} = $&{PRESET_PREFIX}{k}"\n']
+            return "".join(lines[:index + 1] + added + lines[index + 1:])
+    return deck_text
+
+
+def check_presets(text, found, deck):
+    """Stop where a preset control differs from its .ic value by more than PRESET_TOLERANCE at the
+    first time point of the transient, as it does where the operating point failed and ngspice started
+    the transient without the .ic values. `text` is the run's log with the lines of with_preset_check."""
+    values = measures(text)
+    failed = [name.lower() for name in STEPPING_FAILED.findall(text)]
+    cause = ""
+    if failed or TRANSIENT_OP.search(text):
+        cause = (f"; the operating point failed ({', '.join(failed) or 'no stepping logged'})"
+                 + (" and ngspice started from a transient op, which drops .ic" if TRANSIENT_OP.search(text) else ""))
+    for k, (node, preset) in enumerate(found.items()):
+        value = values.get(f"{PRESET_PREFIX}{k}")
+        if value is None:
+            raise SimulationError(f"{deck}: no value of v({node}) at the first time point to check against its "
+                                  f".ic preset of {preset:.4f} V")
+        if abs(value - preset) > PRESET_TOLERANCE:
+            raise SimulationError(f"{deck}: v({node}) is {value:.4f} V at the first time point against its .ic "
+                                  f"preset of {preset:.4f} V, {abs(value - preset) * 1e3:.1f} mV off (more than "
+                                  f"{PRESET_TOLERANCE * 1e3:.0f} mV): the transient did not start from the preset{cause}")
+
+
 def outputs(deck_text):
     """Files that the deck's wrdata lines write."""
     return re.findall(r"^\s*wrdata\s+(\S+)", deck_text, re.I | re.M)
@@ -28,8 +85,12 @@ def outputs(deck_text):
 
 def run(deck_text, folder, name="run"):
     """Write the deck into folder, run ngspice in batch mode and return its log. The files of its
-    wrdata lines are removed first and must exist afterwards, so no earlier run's output is read."""
+    wrdata lines are removed first and must exist afterwards, so no earlier run's output is read. Controls
+    that the deck presets with .ic must hold their presets at the first time point (check_presets)."""
     os.makedirs(folder, exist_ok=True)
+    checked = with_preset_check(deck_text, presets(deck_text))
+    preset = presets(deck_text) if checked != deck_text else {}
+    deck_text = checked
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     written = [os.path.join(folder, output) for output in outputs(deck_text)]
@@ -55,6 +116,7 @@ def run(deck_text, folder, name="run"):
     missing = [path for path in written if not os.path.exists(path)]
     if missing:
         raise SimulationError(f"ngspice wrote no {', '.join(missing)}, see {log}")
+    check_presets(text, preset, deck)
     return text
 
 

@@ -144,3 +144,52 @@ def test_side_by_side_drops_waiting_tasks_after_a_failure():
             raise SimulationError("main failed")
     assert ran == ["held"]
 
+
+
+def test_presets_of_a_deck():
+    from nutclk.ngspice import presets
+    deck = (".ic v(xdut.vint)=0.435224 v(xdut.vprop)=0.473271 v(xdut.p0)=1.8 v(xdut.n0)={vdd - 0.6}\n"
+            ".IC V(vintb)=0.65\n* .ic v(vint)=0.1\nvint vint 0 0.3\n")
+    assert presets(deck) == {"xdut.vint": 0.435224, "xdut.vprop": 0.473271, "vintb": 0.65}
+    assert presets(".ic v(p0)=1.8 v(xph)=0\n") == {}
+    with pytest.raises(SimulationError, match="not a number"):
+        presets(".ic v(vint)={vlow}\n")
+
+
+def test_preset_check_lines_follow_the_transient():
+    from nutclk.ngspice import with_preset_check
+    deck = ".ic v(vint)=0.4 v(vprop)=0.5\n.control\nset num_threads=1\ntran 1p 1n\nwrdata a.txt v(a)\n.endc\n"
+    found = {"vint": 0.4, "vprop": 0.5}
+    lines = with_preset_check(deck, found).splitlines()
+    assert lines[4:8] == ["let preset_check0 = v(vint)[0]", 'echo "preset_check0 = $&preset_check0"',
+                          "let preset_check1 = v(vprop)[0]", 'echo "preset_check1 = $&preset_check1"']
+    assert lines[8] == "wrdata a.txt v(a)"
+    assert with_preset_check(deck, {}) == deck
+    assert with_preset_check(".ic v(vint)=0.4\n.control\nop\n.endc\n", {"vint": 0.4}).count("preset_check") == 0
+
+
+def test_check_presets():
+    from nutclk.ngspice import check_presets
+    found = {"xdut.vint": 0.475, "xdut.vprop": 0.4514}
+    check_presets("preset_check0 = 4.7540e-01\npreset_check1 = 4.5100e-01\n", found, "loop.sp")
+    # either control off, in either direction
+    with pytest.raises(SimulationError, match=r"loop.sp: v\(xdut.vint\) is 0.4730 V .* preset of 0.4750 V, 2.0 mV off"):
+        check_presets("preset_check0 = 0.473\npreset_check1 = 0.4514\n", found, "loop.sp")
+    with pytest.raises(SimulationError, match=r"v\(xdut.vprop\) is 0.4530 V"):
+        check_presets("preset_check0 = 0.475\npreset_check1 = 0.453\n", found, "loop.sp")
+    with pytest.raises(SimulationError, match="no value of v\\(xdut.vprop\\)"):
+        check_presets("preset_check0 = 0.475\n", found, "loop.sp")
+    with pytest.raises(SimulationError, match="no value"):
+        check_presets("preset_check0 = garbled\npreset_check1 = 0.4514\n", found, "loop.sp")
+
+
+def test_run_checks_the_presets(tmp_path):
+    from nutclk.ngspice import run
+    deck = ("* preset held\nr1 a vint 1k\nv1 a 0 1\nc1 vint 0 1n\n.ic v(vint)=0.3\n.control\ntran 1n 10n\n"
+            "wrdata out.txt v(vint)\n.endc\n.end\n")
+    text = run(deck, str(tmp_path), "held")
+    assert "preset_check0" in text
+    # a preset on a node that a source holds elsewhere is not kept
+    deck = deck.replace("r1 a vint 1k\nv1 a 0 1", "v1 vint 0 1").replace("* preset held", "* preset lost")
+    with pytest.raises(SimulationError, match=r"lost.sp: v\(vint\) is 1.0000 V .* preset of 0.3000 V"):
+        run(deck, str(tmp_path), "lost")

@@ -953,5 +953,5 @@ if __name__ == "__main__":
         else:
             main()
     except (ngspice.SimulationError, BenchError, ValueError) as failure:
-        print(f"model bench failed: {failure}", file=sys.stderr)
+        print(f"{'loop' if '--loop' in sys.argv[1:] else 'model'} bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -53,7 +53,12 @@ def with_preset_check(deck_text, found):
             added = []
             for k, node in enumerate(found):
                 added += [f"let {PRESET_PREFIX}{k} = v({node})[0]\n", f'echo "{PRESET_PREFIX}{k} = $&{PRESET_PREFIX}{k}"\n']
-            return "".join(lines[:index + 1] + added + lines[index + 1:])
+            lines[index + 1:index + 1] = added
+            # a deck that saves chosen vectors saves the controls too
+            saves = [k for k, text in enumerate(lines) if re.match(r"^\s*\.save\s", text, re.I)]
+            if saves:
+                lines.insert(saves[0] + 1, ".save " + " ".join(f"v({node})" for node in found) + "\n")
+            return "".join(lines)
     return deck_text
 
 

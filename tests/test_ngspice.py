@@ -193,3 +193,29 @@ def test_run_checks_the_presets(tmp_path):
     deck = deck.replace("r1 a vint 1k\nv1 a 0 1", "v1 vint 0 1").replace("* preset held", "* preset lost")
     with pytest.raises(SimulationError, match=r"lost.sp: v\(vint\) is 1.0000 V .* preset of 0.3000 V"):
         run(deck, str(tmp_path), "lost")
+
+
+def test_dropped_presets_of_a_recorded_run():
+    # loop bench probe deck at ss, 1.71 V, -40 C: the operating point fails and the transient op drops .ic
+    from nutclk.ngspice import check_presets, presets
+    found = presets(open(case("ic_dropped_ss_cold.sp")).read())
+    assert found == {"xdut.vint": 0.475, "xdut.vprop": 0.45144}
+    text = open(case("ic_dropped_ss_cold.log")).read()
+    with pytest.raises(SimulationError, match=r"ic_dropped_ss_cold.sp: v\(xdut.vint\) is 0.3163 V at the first time "
+                                              r"point against its .ic preset of 0.4750 V, 158.7 mV off .*source "
+                                              r"stepping\) and ngspice started from a transient op"):
+        check_presets(text, found, "ic_dropped_ss_cold.sp")
+
+
+def test_preset_check_saves_the_controls():
+    from nutclk.ngspice import run, with_preset_check
+    deck = ".ic v(vprop)=0.5\n.save v(a)\n.control\ntran 1p 1n\nwrdata a.txt v(a)\n.endc\n"
+    assert with_preset_check(deck, {"vprop": 0.5}).splitlines()[1:3] == [".save v(a)", ".save v(vprop)"]
+    assert ".save" not in with_preset_check(deck.replace(".save v(a)\n", ""), {"vprop": 0.5})
+
+
+def test_run_checks_a_preset_that_is_not_saved(tmp_path):
+    from nutclk.ngspice import run
+    deck = ("* preset not saved\nr1 a vprop 1k\nv1 a 0 1\nc1 vprop 0 1n\n.ic v(vprop)=0.3\n.save v(a)\n.control\n"
+            "tran 1n 10n\nwrdata out.txt v(a)\n.endc\n.end\n")
+    assert "preset_check0 = 0.3" in run(deck, str(tmp_path), "saved")

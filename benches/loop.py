@@ -1,6 +1,7 @@
 import os
 import resource
 import sys
+import threading
 import time
 from types import SimpleNamespace
 
@@ -60,6 +61,10 @@ ALIGN_TOLERANCE = 20e-12
 # the divider, released at 5 ns, gives its second edge about 38 ns later
 LOCKED_ENABLE = 30e-9
 ALIGN_STOP = 47e-9
+
+# the whole run notes its simulated time and phase error every reference cycle (about 35 s of cpu at tt)
+PROGRESS_CYCLES = 1
+PROGRESS_POLL = 10
 
 # trim law of the calibration: code = round(K N / (16 dcount)), where dcount is the difference of
 # prescaler counts at divide by 4 over 64 reference cycles with vint forced to vlo and to vhi; K is
@@ -229,24 +234,85 @@ xreset rstin 0 0 vaux vaux div_rst sky130_fd_sc_hd__buf_2
 
 # klu: the same spur and power as the default solver to six digits and the lock error within 0.01 ps at
 # tt, for 12 to 19% less cpu (spur and settling decks of one loop bench run, by hand); never in .noise
-def transient(saves, step, stop):
+def transient(saves, step, stop, progress=None):
+    """Options, saves and the transient. With `progress` = (first, every, threshold) the run pauses at
+    `first` and every `every` seconds of simulated time after it, and appends to progress.txt the
+    simulated time and the last rising edges of ref_clk and div_out at `threshold` volts."""
+    run = f"tran {step:.4g} {stop:.6g}"
+    if progress is not None:
+        first, every, threshold = progress
+        edges = "\n".join(f"meas tran progress_{name} when v({name})={threshold:.4g} rise=last"
+                          for name in ("ref_clk", "div_out"))
+        run = f"""let next = {first:.6g}
+stop when time > {first:.6g}
+{run}
+let now = time[length(time) - 1]
+while now < {stop - step:.6g}
+{edges}
+echo "$&now $&progress_ref_clk $&progress_div_out" >> progress.txt
+let next = next + {every:.6g}
+delete all
+stop when time > $&next
+resume
+let now = time[length(time) - 1]
+end"""
     return f""".options method=trap klu
 .save {saves}
 .control
 set num_threads=1
 set numdgt=12
-tran {step:.4g} {stop:.6g}
+{run}
 wrdata loop.txt {saves}
 .endc
 .end
 """
 
 
+class Progress:
+    """Notes each line that a run with progress (transient) appends to `path`: simulated time and the
+    phase error at the last reference edge, while the run goes on; polled every PROGRESS_POLL seconds."""
+
+    def __init__(self, path, stop, label):
+        self.path, self.stop, self.label, self.done = path, stop, label, threading.Event()
+        if os.path.exists(path):
+            os.remove(path)
+        self.thread = threading.Thread(target=self.follow, daemon=True)
+
+    def follow(self):
+        seen, ended = 0, False
+        while not ended:
+            ended = self.done.wait(PROGRESS_POLL)
+            if not os.path.exists(self.path):
+                continue
+            # a line still being written is read at the next poll
+            lines = open(self.path).read().split("\n")[:-1]
+            for line in lines[seen:]:
+                self.show(line)
+            seen = len(lines)
+
+    def show(self, line):
+        try:
+            now, reference, divided = (float(value) for value in line.split())
+        except ValueError:
+            note(f"{self.label}: progress line '{line}' not read")
+            return
+        note(f"{self.label}: {now * 1e9:.0f} of {self.stop * 1e9:.0f} ns simulated, phase error "
+             f"{(divided - reference) * 1e12:.1f} ps at the reference edge at {reference * 1e9:.1f} ns")
+
+    def __enter__(self):
+        self.thread.start()
+        return self
+
+    def __exit__(self, *exc):
+        self.done.set()
+        self.thread.join()
+
+
 LOOP_NAMES = ["ref_clk", "div_out", "supply", "vint", "vprop", "clk0"]
 
 
 def loop_deck(header, netlist, vdd, band, code, vint, vprop, reference_delay, stop, enable,
-              steps=STEPS_PER_CYCLE):
+              steps=STEPS_PER_CYCLE, progress=None):
     loads = "\n".join(f"xl{k}a clk{k} 0 0 vaux vaux o{k}a sky130_fd_sc_hd__inv_4\n"
                       f"xl{k}b clk{k} 0 0 vaux vaux o{k}b sky130_fd_sc_hd__inv_4\n"
                       f"cl{k} clk{k} 0 5f" for k in range(8))
@@ -261,7 +327,7 @@ xdut ref_clk en force sel0 sel1 0 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out phase_ok pre vdd 0 nutclk
 {loads}
 .ic v(xdut.vint)={vint:.6g} v(xdut.vprop)={vprop:.6g} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.6}
-{transient(saves, step, stop)}"""
+{transient(saves, step, stop, progress)}"""
 
 
 PUMPS = """xbias ib_vco ib_buf ib_cpp ib_cpi ib_lf vdd 0 bias
@@ -592,8 +658,10 @@ def whole(header, netlist, folder, vdd, band, code, vint, vprop):
                           None), folder, "probe")
     delay, enable, _ = aligned(ngspice.read_columns(os.path.join(folder, "loop.txt"), LOOP_NAMES), vdd,
                                PHASE_STEP)
-    ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, delay, delay + RUN, enable),
-                folder, "loop")
+    first = enable + REF_PERIOD
+    with Progress(os.path.join(folder, "progress.txt"), delay + RUN, "whole run"):
+        ngspice.run(loop_deck(header, netlist, vdd, band, code, vint, vprop, delay, delay + RUN, enable,
+                              progress=(first, PROGRESS_CYCLES * REF_PERIOD, vdd / 2)), folder, "loop")
     data = ngspice.read_columns(os.path.join(folder, "loop.txt"), LOOP_NAMES)
     t = data["scale"]
     reference, divided, ring = edges(data, vdd)

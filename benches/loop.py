@@ -47,9 +47,10 @@ STEP_CYCLES = 22
 # 36 steps a ring cycle hold its cpu time to that of the 14-cycle run at 50
 STEP_STEPS_PER_CYCLE = 36
 # the same spur run at tt from one loop bench run's controls gave -65.72 dBc and 8.864 mW at 200 steps
-# a ring cycle, -64.99 dBc and 8.865 mW at 100, -67.23 dBc and 8.868 mW at 70 (by hand, 2026-12-23);
-# at the step run's steps it starts from that run's first probe
-SPUR_STEPS_PER_CYCLE = STEP_STEPS_PER_CYCLE
+# a ring cycle, -64.99 dBc and 8.865 mW at 100, -67.23 dBc and 8.868 mW at 70 (by hand, 2026-12-23); at
+# the step run's 36 steps from that run's first probe and one probe of its own the spur run's phase error
+# moved 11.0 ps a reference cycle at tt (probe at 798.914 MHz), so spur and power went unprinted
+SPUR_STEPS_PER_CYCLE = 100
 SPUR_SETTLE = 1
 SPUR_WINDOW = 4
 SPUR_DRIFT = 5e-12
@@ -555,22 +556,27 @@ def locked_start(header, netlist, folder, vdd, band, code, vint, vprop, gains, l
     return lock, delay + (moved - edge) - lead, enable + (moved - edge), found
 
 
-def spur_start(header, netlist, folder, vdd, band, code, vprop, gains, lead, coarse):
-    """locked_start of the spur run from the step run's (`coarse`, what locked_start returned), at the same
-    steps a ring cycle: the step run's first probe, at the settled vint with its frequency taken to `vprop`
-    by the proportional gain, gives the vint step to the target by the integral gain, and one probe at that
-    vint gives the divider edge that the reference is aligned to. The divider counts ring cycles from its
-    reset through the ring's start-up, and a step of a few millivolts moved its first edges by a whole ring
-    cycle at tt (1234.6 ps against 16.4 intended), so the edge comes from a probe at the run's own vint. The
-    step run's lock estimate is not used: it is taken over the vint_step of its second probe, where the
-    probes' slope differs from the fitted gain (371 MHz/V over 4.7 mV against 317.5, tt)."""
+def refined_start(header, netlist, folder, vdd, band, code, vprop, gains, lead, steps, coarse):
+    """locked_start at `steps` a ring cycle from a start found at fewer steps (`coarse`, what
+    locked_start returned): one probe from the coarse vint, its frequency taken to `vprop` by the
+    proportional gain, gives the last vint step by the integral gain, and a second probe at that vint
+    gives the divider edge that the reference is aligned to. The divider counts ring cycles from its
+    reset through the ring's start-up, and a step of a few millivolts moved its first edges by a whole
+    ring cycle at tt (1234.6 ps against 16.4 intended), so the edge is not moved from the coarse vint.
+    The coarse probes lie too close together for their slope: a secant over their 0.6 mV moved the
+    spur run's error 5.4 ps a reference cycle at tt."""
     integral, proportional = gains
-    at, measured = coarse[3][0]
-    vint = at + (F_TARGET - measured) / integral
-    data, _, frequency, drifted = probe(header, netlist, folder, "probe", vdd, band, code, vint, vprop,
-                                        SPUR_STEPS_PER_CYCLE, ALIGN_STOP)
+    vint = coarse[0]
+    _, _, frequency, drifted = probe(header, netlist, folder, "probe0", vdd, band, code, vint, vprop, steps,
+                                     ALIGN_STOP)
+    measured = frequency + proportional * (vprop - drifted)
+    found = [(vint, measured)]
+    vint = vint + (F_TARGET - measured) / integral
+    data, _, frequency, drifted = probe(header, netlist, folder, "probe1", vdd, band, code, vint, vprop, steps,
+                                        ALIGN_STOP)
+    found.append((vint, frequency + proportional * (vprop - drifted)))
     delay, enable, _ = aligned(data, vdd, 0.0, LOCKED_ENABLE)
-    return vint, delay - lead, enable, [(at, measured), (vint, frequency + proportional * (vprop - drifted))]
+    return vint, delay - lead, enable, found
 
 
 def started(errors, lead, run):
@@ -625,11 +631,12 @@ def step_run(header, netlist, folder, vdd, band, code, vprop, offset, start, rai
 
 def spur_run(header, netlist, folder, vdd, band, code, vprop, gains, offset, coarse):
     """All blocks on transistors at SPUR_STEPS_PER_CYCLE steps a ring cycle from the settled controls,
-    started in lock at the offset phase from the step run's start (`coarse`, spur_start);
+    started in lock at the offset phase from the step run's start (`coarse`, refined_start);
     SPUR_SETTLE reference cycles, then a window of SPUR_WINDOW reference cycles for the spur and the
     supply power. Returns spur (dBc), power (W), the window and the phase errors in it."""
     run = os.path.join(folder, "spur")
-    vint, delay, enable, found = spur_start(header, netlist, run, vdd, band, code, vprop, gains, offset, coarse)
+    vint, delay, enable, found = refined_start(header, netlist, run, vdd, band, code, vprop, gains, offset,
+                                               SPUR_STEPS_PER_CYCLE, coarse)
     note("spur run probe: " + ", ".join(f"{f / 1e6:.3f} MHz at vint {v:.5f} V" for v, f in found)
          + f"; run at vint {vint:.5f} V")
     stop = enable + REF_PERIOD / 2 + (SPUR_SETTLE + SPUR_WINDOW) * REF_PERIOD + REF_PERIOD / 4

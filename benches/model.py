@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import loop as loop_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
-from nutclk import measure, model, netlist as netlists, ngspice, rtl  # noqa: E402
+from nutclk import acquire, measure, model, netlist as netlists, ngspice, rtl  # noqa: E402
 from nutclk.bench import environment, window  # noqa: E402
 
 F_REF = 50e6
@@ -23,9 +23,15 @@ DIVIDERS = range(12, 17)
 PARITY_DIVIDERS = {0: 16, 1: 15}
 GAIN_DELTA = 0.05
 # start-up, counted and least cycles a ring point: the band table's, and the gains' (differences of
-# neighbouring points, whose common settling error cancels)
+# neighbouring points, whose common settling error cancels). The gains at 6 counted cycles against 9:
+# Kvi -284.12 and -284.21, Kvp -292.59 and -292.46 MHz/V at N = 16 (band 5), Kvi -329.20 and -329.53,
+# Kvp -320.93 and -321.10 MHz/V at N = 14 (band 4), within 0.10%, for 24% less cpu (gain deck, tt,
+# extracted ring of the clean-clone run on ed5a466, by hand on branch cpu-model)
 TABLE_CYCLES = (3, 6, 4)
-GAIN_CYCLES = (3, 9, 6)
+GAIN_CYCLES = (3, 6, 4)
+# retries of a tuning point whose record holds too few crossings: band 0 at vmid at ss, 1.71 V, -40 C
+# runs at 128.7 MHz, where the probe's first record holds 2 crossings
+LENGTHEN_RETRIES = 2
 FORCE_START = 20e-9
 RAMP = 1e-6
 SETTLE_RUN = 120e-6
@@ -33,6 +39,9 @@ SETTLE_SHARE = 0.01
 VREF_FREQUENCY = 2e6
 PFD_STEP = 10e-12
 DIVIDER_CLOCK = 1.25e-9
+# three divider edges after 20 ns at n = 16: 473.578 ps of delay against 473.573 ps over 110 ns, for a
+# third less cpu (divider deck, tt, clean-clone run on ed5a466, by hand on branch cpu-model)
+DIVIDER_RUN = 70e-9
 JITTER_N = 16
 SUPPLY_STEP = 0.01
 SUPPLY_CYCLES = 200
@@ -120,7 +129,7 @@ def tuning(header, netlist, folder, vdd, steps=None, runs=None):
                                                                   if point[1] % 2 == first]
             last = [name for name, *_ in part if name.endswith(f"_v{len(levels) - 1}")]
             text = vco_bench.deck(header, netlist, vdd, part, {f"probe{first}": vco_bench.PROBE_PERIOD}, last,
-                                  trend=True)
+                                  trend=True, lengthen=LENGTHEN_RETRIES)
             parts.append((text, os.path.join(folder, f"part{first}"), part[1:]))
     if runs is None:
         for text, where, _ in parts:
@@ -216,6 +225,38 @@ def pump_currents(found, code, vint, vprop):
     v, prop_up, prop_dn, int_up, int_dn = found[code]
     return dict(i_int_up=float(np.interp(vint, v, int_up)), i_int_dn=float(np.interp(vint, v, int_dn)),
                 i_prop_up=float(np.interp(vprop, v, prop_up)), i_prop_dn=float(np.interp(vprop, v, prop_dn)))
+
+
+def fill_codes(found):
+    """The pump records at every code from the lowest to the highest measured one: a code not
+    measured takes each current linear in the code between the nearest measured codes below and
+    above it, on the same output voltages. Against every code measured, such a line held within
+    0.13% for the integral pump and 0.21% for the proportional one over the window (codes 42 to 61
+    at ss_hot, 25 to 36 at tt, 16 to 23 at ff_cold; model bench, extracted ring, clean-clone run on
+    ed5a466), so the pump deck runs at the lowest and the highest code alone."""
+    known = sorted(found)
+    filled = dict(found)
+    for code in range(known[0], known[-1] + 1):
+        if code in found:
+            continue
+        below, above = max(k for k in known if k < code), min(k for k in known if k > code)
+        if not np.array_equal(found[below][0], found[above][0]):
+            raise BenchError(f"pump records of codes {below} and {above} are on different voltages")
+        share = (code - below) / (above - below)
+        filled[code] = tuple([found[below][0]] + [(1 - share) * low + share * high for low, high
+                                                  in zip(found[below][1:], found[above][1:])])
+    return filled
+
+
+def pump_currents_at(found, measured, code, vint, vprop):
+    """Pump currents at `code` from the filled records (fill_codes) and how they were had: measured,
+    linear in the code between measured codes, or beyond them the nearest code's in proportion."""
+    if code in found:
+        how = "measured at the code" if code in measured else "linear in the code between measured codes"
+        return pump_currents(found, code, vint, vprop), how
+    nearest = min(found, key=lambda known: abs(known - code))
+    currents = {key: value * code / nearest for key, value in pump_currents(found, nearest, vint, vprop).items()}
+    return currents, f"scaled from code {nearest}"
 
 
 def integral_mismatch(found, code, vdd):
@@ -322,7 +363,7 @@ cw_div_out div_out 0 15f
 .options method=trap
 .control
 set num_threads=1
-tran 25p 110n 0 25p
+tran 25p {DIVIDER_RUN:.4g} 0 25p
 wrdata divider.txt v(clk) v(pre) v(div_out)
 .endc
 .end
@@ -463,75 +504,102 @@ def plant(corner, vdd, table, kvi, kvp, force_tau, settle, acquire):
             "bias_settle_s": settle, "acquire_tau_s": acquire}
 
 
-def lock_time(params, folder, loops, pump_found, header, netlist, vdd):
+def lock_time(params, folder, loops, pump_found, pump_measured, header, netlist, vdd):
     """Worst lock time of N = 12 to 16 and worst of the OFFSET_DIVIDERS with the reference at each
     OFFSET_PERIODS period, or None for either where the logic is not built or a run gives no lock.
     The logic's co-simulation around the plant gives the lock flag and the state at the pfd enable.
     From there the sampled loop model (nutclk.acquire) at each N's loop parameters, with the pump
     currents at the co-simulation's code, gives the phase error at each reference edge, taken from the
     model's static offset to the one that the loop bench's charge run (pfd, pumps, filter and bias on
-    transistors) finds at that code and lock voltage. The loop is phase locked from the edge after
-    which that error stays within 50 ps. A run with the reference off takes the charge run of its N at
-    the reference where the band and code are the same (its lock voltage lies within 0.5% of the
-    target over the band's slope, under 25 mV); only a band or code that moved gets a charge run of its
-    own."""
+    transistors, vint held) finds at that code and lock voltage. The loop is phase locked from the
+    edge after which that error stays within 50 ps. The charge run holds no ring, divider or band, so
+    its offset is a function of the code and vint alone, and a plane in both: charge runs at three of
+    the runs' (code, vint) points (acquire.plane_points) give every run's offset by the plane through
+    them (OFFSET_PLANE)."""
     cosim = cosim_module("lock_us not measured")
     if cosim is None:
         return None, None
-    charges, probe = {}, {}
-    worst = None
-    for n in DIVIDERS:
-        lock = lock_at(cosim, params, n, os.path.join(folder, f"lock_n{n}"), loops, pump_found, header, netlist,
-                        vdd, charges, probe)
-        if lock is None:
-            return None, None
-        worst = lock if worst is None else max(worst, lock)
-    offset_worst = None
+    cases = [(params, n, os.path.join(folder, f"lock_n{n}"), False) for n in DIVIDERS]
     for period in OFFSET_PERIODS:
         shifted = dict(params, f_ref_hz=1 / period)
-        for n in OFFSET_DIVIDERS:
-            lock = lock_at(cosim, shifted, n, os.path.join(folder, f"lock_n{n}_{period * 1e12:.0f}ps"), loops,
-                            pump_found, header, netlist, vdd, charges, probe)
-            if lock is None:
-                return worst, None
+        cases += [(shifted, n, os.path.join(folder, f"lock_n{n}_{period * 1e12:.0f}ps"), True)
+                  for n in OFFSET_DIVIDERS]
+    started = []
+    for case_params, n, where, shifted in cases:
+        start = lock_start(cosim, case_params, n, where, vdd)
+        if start is None and not shifted:
+            return None, None
+        if start is None:
+            cases = [case for case in cases if not case[3]]
+            started = [item for item in started if not item[0][3]]
+            break
+        started.append(((case_params, n, where, shifted), start))
+    points = [(start["code"], start["vint"]) for _, start in started]
+    try:
+        chosen, _ = acquire.plane_points(points)
+    except ValueError as failure:
+        print(f"# charge runs at every distinct code and vint: {failure}", file=sys.stderr)
+        chosen = [k for k, point in enumerate(points) if point not in points[:k]]
+    delay = loop_bench.flop_delay(header, netlist, os.path.join(folder, "probe"), vdd, *points[0])
+    measured = []
+    for index, k in enumerate(chosen):
+        code, vint = points[k]
+        offset, _, _ = loop_bench.charge_run(header, netlist, os.path.join(folder, f"charge{index}"), vdd, code,
+                                             vint, CHARGE_GRID, delay)
+        measured.append(offset)
+    known = [points[k] for k in chosen]
+    offsets = acquire.plane_values(known, measured, points)
+    print("# charge runs at " + ", ".join(f"code {code} and vint {vint:.4f} V: {offset * 1e12:.1f} ps"
+                                          for (code, vint), offset in zip(known, measured))
+          + ("; the others on the plane through them" if len(points) > len(known) else ""), file=sys.stderr)
+    worst, offset_worst = None, None
+    for k, ((case_params, n, where, shifted), start) in enumerate(started):
+        source = "charge run" if any(np.allclose(points[k], point) for point in known) else "plane"
+        lock = lock_finish(case_params, n, loops, pump_found, pump_measured, vdd, start, offsets[k], source)
+        if lock is None and not shifted:
+            return None, None
+        if lock is None:
+            return worst, None
+        if shifted:
             offset_worst = lock if offset_worst is None else max(offset_worst, lock)
+        else:
+            worst = lock if worst is None else max(worst, lock)
     return worst, offset_worst
 
 
-def lock_at(cosim, params, n, folder, loops, pump_found, header, netlist, vdd, charges, probe):
-    """Lock from reset at one N and the parameter set's reference (see lock_time), seconds, or None.
-    `charges` keeps the charge runs' offsets by (n, band, code) and `probe` the flop delay, for reuse."""
-    from nutclk import acquire
+def lock_start(cosim, params, n, folder, vdd):
+    """The co-simulation of one lock from reset at one N and the parameter set's reference (see
+    lock_time): its result with the band and code it set and the lock voltage, or None."""
     f_ref = params["f_ref_hz"]
-    period, cycles = 1 / f_ref, 1000
-    levels = window(vdd)
-    label = f"N = {n}" + ("" if f_ref == F_REF else f", reference {f_ref / 1e6:.4f} MHz")
+    label = lock_label(n, f_ref)
     try:
         result = cosim.lock_run(params, n - 12, folder)
     except RuntimeError as failure:
         print(f"# lock_us not measured: {label}: {failure}", file=sys.stderr)
         return None
-    start = result["closure"]
-    if start is None:
+    if result["closure"] is None:
         print(f"# lock_us not measured: {label} ends its run with the loop not acquiring", file=sys.stderr)
         return None
-    band, code = result["band"], result["ip_code"]
-    vint = model.lock_vint(levels, params["band_hz"][band], n * f_ref)
-    # a code the bench did not measure takes the nearest measured code's currents in proportion
-    nearest = min(pump_found, key=lambda known: abs(known - code))
-    currents = {key: value * code / nearest
-                for key, value in pump_currents(pump_found, nearest, vint, levels[1]).items()}
-    scale = "measured at the code" if nearest == code else f"scaled from code {nearest}"
+    band, code = int(result["band"]), int(result["ip_code"])
+    vint = model.lock_vint(window(vdd), params["band_hz"][band], n * f_ref)
+    return dict(result, band=band, code=code, vint=vint)
+
+
+def lock_label(n, f_ref):
+    return f"N = {n}" + ("" if f_ref == F_REF else f", reference {f_ref / 1e6:.4f} MHz")
+
+
+def lock_finish(params, n, loops, pump_found, pump_measured, vdd, result, offset, source):
+    """Lock time of one co-simulated lock (lock_start) with the static offset `offset` from
+    `source`, seconds, or None."""
+    f_ref = params["f_ref_hz"]
+    period, cycles = 1 / f_ref, 1000
+    levels = window(vdd)
+    label = lock_label(n, f_ref)
+    start = result["closure"]
+    band, code, vint = result["band"], result["code"], result["vint"]
+    currents, scale = pump_currents_at(pump_found, pump_measured, code, vint, levels[1])
     p = model.LoopParameters.from_dict(dict(loops[n].to_dict(), f_ref=f_ref, **currents))
-    if "delay" not in probe:
-        probe["delay"] = loop_bench.flop_delay(header, netlist, os.path.join(folder, "probe"), vdd, code, vint)
-    if (n, band, code) in charges:
-        offset, reused = charges[n, band, code], "reused from the run at the same N, band and code"
-    else:
-        offset, _, _ = loop_bench.charge_run(header, netlist, os.path.join(folder, "charge"), vdd, code, vint,
-                                             CHARGE_GRID, probe["delay"])
-        charges[n, band, code] = offset
-        reused = "charge run"
     # first sample at the reference edge half a period after the enable
     first = -period * (start["lead_cycles"] + start["divider_error_hz"] * period / 2)
     try:
@@ -556,7 +624,7 @@ def lock_at(cosim, params, n, folder, loops, pump_found, header, netlist, vdd, c
     print(f"# lock {label}: band {band}, code {code} (pump currents {scale}), vint released {start['vint_v']:.4f} V "
           f"for {vint:.4f} V, pfd enabled at {start['enable_s'] * 1e6:.3f} us with the ring "
           f"{start['ring_error_hz'] / 1e6:+.3f} MHz off and {first * 1e12:.0f} ps at the first edge, peak "
-          f"{np.max(np.abs(errors)) * 1e12:.0f} ps, offset {offset * 1e12:.1f} ps ({reused}; model "
+          f"{np.max(np.abs(errors)) * 1e12:.0f} ps, offset {offset * 1e12:.1f} ps ({source}; model "
           f"{model.static_offset(p) * 1e12:.1f} ps); flag {result['lock_s'] * 1e6:.3f} us with {at_flag * 1e12:.0f} ps, "
           f"within {acquire.PHASE_LIMIT * 1e12:.0f} ps from {phase_lock * 1e6:.3f} us{window_note}; lock {lock * 1e6:.3f} us",
           file=sys.stderr)
@@ -764,7 +832,8 @@ def model_bench(runs):
     trims = {n: model.trim_code(table[points[n][0]], n, F_REF, TRIM_CONSTANT, TRIM_WINDOW, TRIM_PRESCALE,
                                  TRIM_DIVIDE) for n in DIVIDERS}
     # the co-simulation's codes: 14 of 15 at the trim law's over the three corners (run of 6c153a2);
-    # a code it sets beyond these takes a second pump deck
+    # the pumps run at the lowest and highest of these (fill_codes), and a code it sets beyond them
+    # takes a second pump deck
     codes = sorted({code for _, code in trims.values()})
 
     # the ring's noise runs for the jitter estimate, the longest, then the supply pushing, the gains
@@ -777,7 +846,8 @@ def model_bench(runs):
                                  points[JITTER_N][0], points[JITTER_N][1], middle, netlist)
     tasks = dict(supply=runs.submit(supply_pushing, header, netlist, os.path.join(blocks, "supply"), vdd, band,
                                     vint, middle, 16 * F_REF),
-                 pumps=runs.submit(pumps, header, netlist, os.path.join(blocks, "pumps"), vdd, codes),
+                 pumps=runs.submit(pumps, header, netlist, os.path.join(blocks, "pumps"), vdd,
+                                   sorted({codes[0], codes[-1]})),
                  gains=runs.submit(gains, header, netlist, os.path.join(blocks, "gains"), vdd,
                                    [points[n] for n in DIVIDERS]),
                  pfd=runs.submit(overlap, header, netlist, os.path.join(blocks, "pfd"), vdd, trims[16][1], vint),
@@ -790,7 +860,8 @@ def model_bench(runs):
           f"held: {free_running[0] / 1e6:.3f} MHz at {vdd:.3f} V, {free_running[1] / 1e6:.3f} MHz at "
           f"{vdd + SUPPLY_STEP:.3f} V, {pushing / 1e6:.1f} MHz/V", file=sys.stderr)
     found_gains = dict(zip(DIVIDERS, tasks["gains"].result()))
-    pump_found = tasks["pumps"].result()
+    pump_measured = tasks["pumps"].result()
+    pump_found = fill_codes(pump_measured)
     width, widths = tasks["pfd"].result()
     delays = {n: task.result() for n, task in delay_tasks.items()}
     passive = tasks["filter"].result()
@@ -828,7 +899,8 @@ def model_bench(runs):
     if moved:
         moved_gains = runs.submit(gains, header, netlist, os.path.join(blocks, "gains_moved"), vdd,
                                   [(operating[n][0], operating[n][1], n * F_REF) for n in moved])
-    missing = sorted({operating[n][2] for n in DIVIDERS} - set(codes))
+    needed = [operating[n][2] for n in DIVIDERS]
+    missing = sorted({code for code in (min(needed), max(needed)) if not min(pump_measured) <= code <= max(pump_measured)})
     if missing:
         more_pumps = runs.submit(pumps, header, netlist, os.path.join(blocks, "pumps_more"), vdd, missing)
     # the overlap and the filter do not move with the code or vint: at codes 20 to 27 and vint 0.38 to
@@ -840,7 +912,8 @@ def model_bench(runs):
     if moved:
         found_gains.update(zip(moved, moved_gains.result()))
     if missing:
-        pump_found.update(more_pumps.result())
+        pump_measured.update(more_pumps.result())
+        pump_found = fill_codes(pump_measured)
     pulses = pulse_charges(operating, {n: task.result() for n, task in pulsed.items()}, pump_found, vdd)
 
     # model at each n
@@ -877,8 +950,8 @@ def model_bench(runs):
                                  for row in rows}}, handle, indent=1)
     print("# " + json.dumps(shared), file=sys.stderr)
 
-    lock_task = runs.submit(lock_time, params, os.path.join(folder, "lock"), loops, pump_found, header, netlist,
-                            vdd) if settle is not None else None
+    lock_task = runs.submit(lock_time, params, os.path.join(folder, "lock"), loops, pump_found, set(pump_measured),
+                            header, netlist, vdd) if settle is not None else None
     if noise is not None:
         vint_n, code_n = operating[JITTER_N][1], operating[JITTER_N][2]
         noise_tasks = [ring_noise,

@@ -112,13 +112,16 @@ def band_lines(vdd, band):
     return [f"alter vb{k} dc={vdd if band >> k & 1 else 0}" for k in range(4)]
 
 
-def transient_block(name, estimate, first_of_band, saves, stored=None):
+def transient_block(name, estimate, first_of_band, saves, stored=None, lengthen=0):
     """One transient at the present settings. `estimate` holds the control lines that set the
     period estimate $period before the run (none: the last run's measured period stands), so the
     step stays near a fiftieth of a cycle and the record holds about COUNT_CYCLES cycles after
     SETTLE_CYCLES of start-up. A run that caught too few cycles is repeated with the period it
     measured. `saves` are the vectors written; `stored` names a variable that keeps the measured
-    period for later estimates."""
+    period for later estimates. With `lengthen`, a record that crossed zero at least once but too
+    few times to measure a period (a ring far slower than its estimate) is run again up to
+    `lengthen` times, each with the period that its crossings give, so that its record holds more
+    cycles; a record so lengthened is then run once more at its measured period."""
     lines = list(estimate)
     run = [
         f"let tmax = $period/{STEPS_PER_CYCLE}",
@@ -127,7 +130,7 @@ def transient_block(name, estimate, first_of_band, saves, stored=None):
         "tran $&tmax $&tstop $&tstart $&tmax",
         f"wrdata {name}.txt {' '.join(saves)}",
     ]
-    lines += run + [
+    count = [
         "let diff = v(p0)-v(n0)",
         "let count = length(diff)",
         "let last = count-1",
@@ -135,12 +138,29 @@ def transient_block(name, estimate, first_of_band, saves, stored=None):
         "let side = diff/(abs(diff)+1e-12)",
         "let flips = abs(side[1,$&last]-side[0,$&before])",
         "let crossings = mean(flips)*last/2",
+    ]
+    lines += run + count
+    rerun = f"crossings < {2 * LEAST_CYCLES + 2}"
+    if lengthen:
+        lines += [
+            "set retries = 0",
+            f"while crossings > 0.5 & crossings < 6.5 & $retries < {int(lengthen)}",
+            "let longer = 2*(time[$&last]-time[0])/crossings",
+            'set period = "$&longer"',
+            *run,
+            *count,
+            "let retried = $retries+1",
+            'set retries = "$&retried"',
+            "end",
+        ]
+        rerun += " | $retries > 0"
+    lines += [
         "let amplitude = vecmax(abs(diff))",
         "if crossings > 6",
         "if amplitude > 0.02",
         "let measured = 2*(time[$&last]-time[0])/crossings",
         'set period = "$&measured"',
-        f"if crossings < {2 * LEAST_CYCLES + 2}",
+        f"if {rerun}",
         *run,
         "end",
         "end",
@@ -175,12 +195,13 @@ def estimate_lines(hint, next_band, extrapolate, trend):
 
 # klu: the same frequencies as the default solver to every printed digit over a band table at tt, for
 # about a fifth less cpu (ring bench, by hand)
-def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False, includes=()):
+def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False, includes=(), lengthen=0):
     """points: (name, band, vint, vprop) in run order; hints: period estimates by name;
     extrapolated: names of points whose estimate extends the trend of their band; trend: the
     points are a table of bands with the same levels in the same order after a hinted probe at the
     first band's middle level, and each estimate from the second band on follows the measured
-    periods of the bands before it; includes: netlists beside the cell netlist."""
+    periods of the bands before it; includes: netlists beside the cell netlist; lengthen: retries
+    of a record with too few crossings (transient_block)."""
     saves = saved(netlist)
     lines = [circuit(header, netlist, vdd, includes=includes), f".ic v(p0)={vdd} v(n0)={vdd - 0.6}",
              ".options method=trap klu", ".control", "set num_threads=1", f"set period = {PROBE_PERIOD}",
@@ -210,7 +231,7 @@ def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False, incl
                 known = (f"t{earlier}_0", f"t{earlier}_0", f"t{order[-3]}_0")
         lines += [f"alter vint dc={vint:.6g}", f"alter vprop dc={vprop:.6g}"]
         lines += transient_block(name, estimate_lines(hints.get(name), next_band, name in extrapolated, known),
-                                 first_of_band, saves, stored)
+                                 first_of_band, saves, stored, lengthen)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -70,3 +71,56 @@ def test_bad_arguments():
         acquire.acquisition(parameters(), 0.0, 0.0, 0)
     with pytest.raises(ValueError):
         acquire.settled_edge([])
+
+
+CHARGE_OFFSETS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "charge_offsets.json")
+
+
+def test_plane_points_take_the_largest_triangle():
+    points = [(25, 0.50), (30, 0.50), (35, 0.40), (40, 0.60), (30, 0.50)]
+    chosen, keys = acquire.plane_points(points)
+    assert sorted(chosen) == [0, 2, 3]
+    assert keys == [0, None, 2, 3, None]
+
+
+def test_plane_points_keep_three_or_fewer_distinct_points():
+    chosen, keys = acquire.plane_points([(20, 0.5), (21, 0.4), (20, 0.5)])
+    assert chosen == [0, 1]
+    assert keys == [0, 1, 0]
+
+
+def test_plane_points_refuse_points_on_a_line_and_bad_input():
+    with pytest.raises(ValueError, match="one line"):
+        acquire.plane_points([(20, 0.40), (22, 0.42), (24, 0.44), (26, 0.46)])
+    with pytest.raises(ValueError):
+        acquire.plane_points([])
+    with pytest.raises(ValueError):
+        acquire.plane_points([(20, float("nan"))])
+
+
+def test_plane_values_known_answer():
+    known = [(20, 0.4), (30, 0.4), (20, 0.6)]
+    # offset = -10 - 0.2 ps a code - 50 ps a volt, from 20 and 0.4 on
+    values = [-10.0, -12.0, -20.0]
+    found = acquire.plane_values(known, values, [(25, 0.5), (20, 0.4), (30, 0.6)])
+    assert found == pytest.approx([-16.0, -10.0, -22.0])
+    # swapped code and vint give another plane
+    assert acquire.plane_values(known, values, [(30, 0.6)]) != acquire.plane_values(known, values, [(20, 0.4)])
+    with pytest.raises(ValueError, match="no plane"):
+        acquire.plane_values(known[:2], values[:2], [(25, 0.5)])
+    with pytest.raises(ValueError):
+        acquire.plane_values(known, values[:2], [(25, 0.5)])
+
+
+def test_the_plane_through_three_charge_runs_holds_the_others():
+    # the recorded offsets of every lock run at three corners: the plane through the three points
+    # that plane_points picks gives each other within 1 ps (0.6 ps at worst, ff_cold)
+    import json
+    cases = json.load(open(CHARGE_OFFSETS))
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        rows = cases[corner]
+        points = [(code, vint) for code, vint, _ in rows]
+        chosen, _ = acquire.plane_points(points)
+        assert len(chosen) == 3
+        found = acquire.plane_values([points[k] for k in chosen], [rows[k][2] for k in chosen], points)
+        assert np.max(np.abs(np.array(found) - [row[2] for row in rows])) < 1.0, corner

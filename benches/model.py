@@ -49,6 +49,11 @@ SUPPLY_CYCLES = 200
 # (model bench, extracted ring, run of 6c153a2 on the loop bench's grid of -120 to 120 ps); the part of
 # that grid about them, so that the cycles that bracket an offset follow the same cycles as there
 CHARGE_GRID = [e * 1e-12 for e in (-90, -60, -30, 0, 30)]
+# a grid of -60, -30 and 0 ps alone gave -19.3 against -18.1 ps (code 25, vint 0.4891 V, tt, by hand on
+# branch cpu-model), so the grid stays. The offset is a plane in the code and vint: the plane through
+# the three charge runs that acquire.plane_points picks gave every other lock run's offset within
+# 0.17, 0.46 and 0.60 ps at tt, ss_hot and ff_cold (clean-clone run on ed5a466, a charge run at each of
+# 8, 8 and 5 points; tests/cases/charge_offsets.json), against 1 ps allowed
 TRIM_WINDOW = rtl.parameter("TRIM_WINDOW")
 TRIM_PRESCALE = rtl.parameter("TRIM_PRESCALE")
 TRIM_DIVIDE = rtl.parameter("TRIM_DIVIDE")
@@ -515,7 +520,7 @@ def lock_time(params, folder, loops, pump_found, pump_measured, header, netlist,
     edge after which that error stays within 50 ps. The charge run holds no ring, divider or band, so
     its offset is a function of the code and vint alone, and a plane in both: charge runs at three of
     the runs' (code, vint) points (acquire.plane_points) give every run's offset by the plane through
-    them (OFFSET_PLANE)."""
+    them (see CHARGE_GRID)."""
     cosim = cosim_module("lock_us not measured")
     if cosim is None:
         return None, None

@@ -758,6 +758,31 @@ Model bench over its CPU budget
    only N = 16 has measured gains, and the band search runs on the table, which brought the block
    measurements to 522 to 639 s.
 
+Model bench CPU, second cut
+   The clean-clone run on ed5a466 took 1509, 1198 and 1143 s of CPU at tt, ss_hot and ff_cold, and
+   the bench's fault reruns it at all three. Eight charge runs of about a minute gave the lock runs'
+   static offsets. The charge run holds no ring, divider or band, so its offset depends on the code
+   and vint alone. It is a plane in both within 0.17, 0.46 and 0.60 ps at the three corners, so three
+   charge runs now give every offset. The pumps run at the lowest and highest code, with the other
+   codes linear in the code (within 0.21%). The gains take 6 counted cycles (within 0.10%), the
+   divider decks 70 ns, and the kick runs save the ring nodes alone. A charge grid of -60 to 0 ps moved
+   an offset by 1.2 ps and was not taken. Branch cpu-model runs on 615452c (model bench, extracted
+   ring, schematic other blocks; this machine, less loaded than CI):
+
+   ========= ======== ======== ============ ============ =========== ============ ===========
+   corner    CPU (s)  before   bw_min MHz   bw_max MHz   peaking dB  lock_us      offset_us
+   ========= ======== ======== ============ ============ =========== ============ ===========
+   tt        966      1509     1.8213 (1.8206) 2.0625 (2.0642) 0.7684 (0.7692) 20.975 (20.975) 21.100 (21.100)
+   ss_hot    not kept 1198     1.6383 (1.6401) 1.8431 (1.8537) 0.7588 (0.7597) 21.055 (21.055) 20.999 (20.999)
+   ff_cold   737      1143     1.8885 (1.8901) 2.2204 (2.2212) 0.8798 (0.8802) 20.875 (20.875) 19.572 (19.572)
+   ========= ======== ======== ============ ============ =========== ============ ===========
+
+   Figures in brackets are from ed5a466. jitter_ps at tt read 8.748 (8.749) and supply_step_ps 1074.07
+   (1074.36). At ss_hot bw_max moved by 0.57%, more than the parts' tolerances explain, and the run's
+   log was overwritten before it was read. The bench is still over 10 CPU minutes a corner. What is
+   left: tuning 196 s, the ring's kick and noise runs 233 s (tt), pulse runs 123 s, gains 75 s and
+   charge runs 165 s at tt.
+
 CI over its CPU budget
    A clean-clone run took about 208 minutes of CPU against the 200 that a 2-core machine can spend in
    CI's 120 minutes. The loop bench's settling run, whose oscillator is a phase state, ran at the 25 ps

@@ -769,13 +769,13 @@ Model bench CPU, second cut
    an offset by 1.2 ps and was not taken. Branch cpu-model runs on 615452c (model bench, extracted
    ring, schematic other blocks; this machine, less loaded than CI):
 
-   ========= ======== ======== ============ ============ =========== ============ ===========
-   corner    CPU (s)  before   bw_min MHz   bw_max MHz   peaking dB  lock_us      offset_us
-   ========= ======== ======== ============ ============ =========== ============ ===========
-   tt        966      1509     1.8213 (1.8206) 2.0625 (2.0642) 0.7684 (0.7692) 20.975 (20.975) 21.100 (21.100)
-   ss_hot    not kept 1198     1.6383 (1.6401) 1.8431 (1.8537) 0.7588 (0.7597) 21.055 (21.055) 20.999 (20.999)
-   ff_cold   737      1143     1.8885 (1.8901) 2.2204 (2.2212) 0.8798 (0.8802) 20.875 (20.875) 19.572 (19.572)
-   ========= ======== ======== ============ ============ =========== ============ ===========
+   ======= ======== ========== =============== =============== =============== =============== ===============
+   corner  CPU (s)  before (s) bw_min MHz      bw_max MHz      peaking dB      lock_us         lock_offset_us
+   ======= ======== ========== =============== =============== =============== =============== ===============
+   tt      966      1509       1.8213 (1.8206) 2.0625 (2.0642) 0.7684 (0.7692) 20.975 (20.975) 21.100 (21.100)
+   ss_hot  not kept 1198       1.6383 (1.6401) 1.8431 (1.8537) 0.7588 (0.7597) 21.055 (21.055) 20.999 (20.999)
+   ff_cold 737      1143       1.8885 (1.8901) 2.2204 (2.2212) 0.8798 (0.8802) 20.875 (20.875) 19.572 (19.572)
+   ======= ======== ========== =============== =============== =============== =============== ===============
 
    Figures in brackets are from ed5a466. jitter_ps at tt read 8.748 (8.749) and supply_step_ps 1074.07
    (1074.36). At ss_hot bw_max moved by 0.57%, more than the parts' tolerances explain, and the run's

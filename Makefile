@@ -5,7 +5,7 @@ HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 export TMPDIR ?= /tmp
 SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
-.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only isf-check flow ring-groups diagrams integration
+.PHONY: venv test signoff main plots drift tb-% crossings crossings-loop layout layout-png plant-cases plant-cases-only isf-check flow ring-groups diagrams integration
 
 venv: .venv/done
 
@@ -58,8 +58,13 @@ integration: venv
 drift: venv $(SPICEINIT)/.spiceinit
 	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/drift.py build/drift | tee build/drift.md
 
-crossings: venv $(SPICEINIT)/.spiceinit
-	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/crossings.py build/crossings
+# block benches at the crossings, then the model and loop benches at ss_cold and ff_hot
+crossings: venv layout $(SPICEINIT)/.spiceinit
+	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/crossings.py build/crossings; status=$$?; \
+	$(PYTHON) benches/crossing_loop.py build/crossings/loop && exit $$status
+
+crossings-loop: venv layout
+	$(PYTHON) benches/crossing_loop.py build/crossings/loop
 
 logic: venv
 	signoff sim signoff/nutclk.toml logic

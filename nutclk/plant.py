@@ -17,9 +17,11 @@ POLE_RATIO = (1 + math.sqrt(1 - 1 / DAMPING ** 2)) / (1 - math.sqrt(1 - 1 / DAMP
 EDGE_ITERATIONS = 20
 
 # phase window detector: the largest lead and lag (s) of the divider edge over the reference edge that
-# it finds inside, at the pins (window bench, branch lockflag run on commit 830794b, schematic)
+# it finds inside, at the pins (window bench, branch lockflag run on commit 830794b, schematic; the
+# crossings from the same bench on commit 1185032 with the configuration of benches/crossing_loop.py)
 DETECTOR_WINDOW_S = {"tt": (209.0e-12, 208.8e-12), "ss_hot": (251.9e-12, 212.8e-12),
-                     "ff_cold": (169.2e-12, 147.6e-12)}
+                     "ff_cold": (169.2e-12, 147.6e-12), "ss_cold": (284.3e-12, 230.7e-12),
+                     "ff_hot": (216.3e-12, 226.8e-12)}
 
 
 class ParameterError(ValueError):

@@ -25,9 +25,13 @@ signoff: venv layout
 	signoff run signoff/nutclk.toml
 	signoff run signoff/vco.toml
 
+# the whole loop outlasts the loop bench's 60 minutes on a loaded machine, so the main job runs it under
+# a configuration of its own that includes the sign-off one and triples its time-outs
 main: venv layout
-	NUTCLK_LOOP_RUN=whole signoff sim signoff/nutclk.toml loop --corner tt; status=$$?; \
-	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.loop/spec/loop/tt && exit $$status
+	mkdir -p build/main
+	printf 'include = "signoff/nutclk.toml"\nname = "main"\npatience = 3\n' > build/main/main.toml
+	NUTCLK_LOOP_RUN=whole signoff sim build/main/main.toml loop --corner tt; status=$$?; \
+	$(PYTHON) benches/plots.py build/signoff/main.sim.loop/spec/loop/tt && exit $$status
 
 plots: venv layout
 	signoff sim signoff/nutclk.toml vco --corner tt

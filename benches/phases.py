@@ -28,16 +28,51 @@ SEARCH_STEPS = 30
 FROM_RISE = 2
 WALK_RISES = 1
 SLOPE_RISES = 2
-# record: whole cycles of clk0 at STEPS a cycle after SETTLE_CYCLES, read in windows of WINDOW_CYCLES.
-# The converters' coupling capacitors take their bias over about ten nanoseconds after the start; the
-# first window that agrees with the one before it within AGREE counts, and a sample whose WINDOWS
-# windows never agree fails. At 50 steps a cycle the converters' edges wander by up to 0.9 ps from
-# window to window as the time points slide along the cycle, at 100 by 0.15 ps (tt, one run, by hand)
-STEPS = 100
+# record: whole cycles of clk0 at STEPS a cycle after the settling time, read in windows of
+# WINDOW_CYCLES. The first window that agrees with the one before it within AGREE counts, and a sample
+# whose WINDOWS windows never agree fails. From the kick (stage 0 held apart, the other stages latched)
+# the converters' coupling capacitors take their charge over about ten nanoseconds, so such a record
+# waits SETTLE_CYCLES; from START_STATE it waits STATE_SETTLE_CYCLES, for the converters' own
+# trip-point offsets, which decay by about 0.42 a cycle, and the tuning step below (ss_hot samples 2
+# and 20: first two windows 0.67 and 0.71 ps apart after 5 cycles, 0.26 and 0.31 after 6). A record first holds FIRST_WINDOWS windows and is run
+# again with WINDOWS where they do not agree; the longer run repeats the shorter one's time points. The
+# edges move with where the time points fall in the cycle, by up to 0.9 ps at 50 steps a cycle and
+# 0.8 ps at 100 (tt and ss_hot near 800 MHz, by hand); at 100.5 steps and 800 MHz successive cycles
+# take their points half a step apart, and a window of four cycles averages the step's error out (tt
+# sample 4: 12.44 ps, against 12.48 at 200 steps and 12.73 at 100)
+STEPS = 100.5
 SETTLE_CYCLES = 12
+STATE_SETTLE_CYCLES = 6
 WINDOW_CYCLES = 4
+FIRST_WINDOWS = 2
 WINDOWS = 3
 AGREE = 0.5e-12
+# mismatch samples do not search: band and integral voltage that put the run without mismatch at
+# 800.00, 801.12 and 800.21 MHz (a 25-cycle record from the kick, by hand, branch phasecpu); each
+# sample's own record must still lie within PULL of 800 MHz
+PRESET = {"tt": (5, 0.4225), "ss_hot": (10, 0.4557), "ff_cold": (2, 0.5105)}
+# at the preset a sample's ring runs up to 2% off 800 MHz (tt 785 to 806 MHz), so its record stops
+# after TUNE_CYCLES, and vint moves once by the ring's frequency error over its first whole cycle divided
+# by the band's slope (Hz/V, the search points of the clean-clone run on ed5a466) before it goes on
+TUNE_CYCLES = 2.2
+SLOPE = {"tt": -283.7e6, "ss_hot": -205.5e6, "ff_cold": -501e6}
+# state of the same runs at a rising clk0 edge 20 ns from the start, set by .ic: the ring running and
+# the coupling capacitors charged (the run without mismatch starts from it too, at its own band and
+# voltage)
+START_STATE = {
+    "tt": {"p0": 1.7657, "n0": 1.5698, "p1": 1.7186, "n1": 1.5888, "p2": 1.6501, "n2": 1.6483,
+           "p3": 1.5955, "n3": 1.765, "xbuf.xi0.g": 1.0589, "xbuf.xi1.g": 1.0251, "xbuf.xi2.g": 0.9689,
+           "xbuf.xi3.g": 0.9194, "xbuf.xi4.g": 0.891, "xbuf.xi5.g": 0.9002, "xbuf.xi6.g": 0.9471,
+           "xbuf.xi7.g": 1.05},
+    "ss_hot": {"p0": 1.681, "n0": 1.4923, "p1": 1.656, "n1": 1.4888, "p2": 1.5997, "n2": 1.5253,
+               "p3": 1.5339, "n3": 1.6142, "xbuf.xi0.g": 1.0922, "xbuf.xi1.g": 1.0763, "xbuf.xi2.g": 1.0308,
+               "xbuf.xi3.g": 0.9731, "xbuf.xi4.g": 0.9325, "xbuf.xi5.g": 0.9234, "xbuf.xi6.g": 0.951,
+               "xbuf.xi7.g": 1.0285},
+    "ff_cold": {"p0": 1.8304, "n0": 1.6544, "p1": 1.767, "n1": 1.6898, "p2": 1.6979, "n2": 1.793,
+                "p3": 1.6553, "n3": 1.8699, "xbuf.xi0.g": 1.0698, "xbuf.xi1.g": 1.0224, "xbuf.xi2.g": 0.965,
+                "xbuf.xi3.g": 0.9245, "xbuf.xi4.g": 0.9156, "xbuf.xi5.g": 0.9381, "xbuf.xi6.g": 1.0221,
+                "xbuf.xi7.g": 1.0937},
+}
 # the run's frequency must lie this close to 800 MHz for the scaling to stand
 PULL = 0.02
 RECORD = "phases.txt"
@@ -49,6 +84,10 @@ CLOCKS = [f"v(clk{k})" for k in range(PHASES)]
 
 class BenchError(RuntimeError):
     pass
+
+
+class Unsettled(BenchError):
+    """No two successive windows of a record agree."""
 
 
 def band_lines(vdd):
@@ -79,29 +118,18 @@ def period_lines(vdd, tag, rises):
     ]
 
 
-def deck(header, netlist, vdd, start):
-    """The drawn ring, the buffer bank with its dummies and the bias block, each output
-    loaded by two inv_4 inputs and 5 fF (the vco bench's circuit), tuned to 800 MHz as calibration and
-    the loop tune it, one mismatch sample a run.
+def start_line(vdd, state=None):
+    """.ic of a deck: the nodes of a state, or the kick that starts the ring from rest."""
+    if state:
+        return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items())
+    return f".ic v(p0)={vdd} v(n0)={vdd - 0.6}"
 
-    All of a run is one ngspice deck, because setting up the sample's devices costs more than a
-    short transient. With vint and vprop at vmid the deck walks from a start band, one band a
-    step, until two neighbouring bands bracket 800 MHz and keeps the nearer, as the nearest-band step
-    of calibration does. In that band a second point at the window end on the target's side gives
-    the slope, and the integral voltage for 800 MHz follows by linear interpolation. The last
-    transient at that voltage records the eight outputs. The loop would hold the period at 1.25 ns
-    exactly; the run's period is left within PULL of it and the spacings are scaled to add up to
-    1.25 ns. That assumes every spacing moves in proportion to the period: it holds for the ring's
-    stage delays, while a difference of two buffer delays does not scale, so that part of the error
-    is off by the relative frequency error, 0.23 to 0.51% in the runs at tt, ss_hot and ff_cold
-    (801.9 to 804.1 MHz before scaling, printed as f_mhz: the walk's one-cycle periods read a
-    little long, and the window's curve bends between vmid and the slope point)."""
+
+def search_lines(vdd, start):
+    """From $band = start and vint at vmid, the band walk and the slope point; $band and $vnow end at
+    the band and integral voltage for 800 MHz, also written into POINTS as the record line."""
     low, middle, high = window(vdd)
-    saves = RING + CLOCKS + ["i(vbank)"]
-    lines = [vco_bench.circuit(header, netlist, vdd, bank_supply=True),
-             f".ic v(p0)={vdd} v(n0)={vdd - 0.6}", ".options method=trap klu", ".control",
-             "set num_threads=1", "save " + " ".join(saves),
-             f"set band = {start}", f"set vnow = {middle:.6g}", f"set estimate = {PERIOD:.6g}"]
+    lines = [f"set band = {start}", f"set vnow = {middle:.6g}", f"set estimate = {PERIOD:.6g}"]
     # band walk at vmid
     lines += period_lines(vdd, "walk", WALK_RISES)
     lines += ['set pband = "$period"', f"if $pband > {PERIOD:.6g}", "set step = 1", "else", "set step = -1", "end",
@@ -133,17 +161,70 @@ def deck(header, netlist, vdd, start):
               f"let vstar = {middle:.6g} + ({F_TARGET:.6g} - 1/$pband)*($vnow - {middle:.6g})/(1/$period - 1/$pband)",
               f"if vstar < {low:.6g}", f"let vstar = {low:.6g}", "end",
               f"if vstar > {high:.6g}", f"let vstar = {high:.6g}", "end",
-              'set vnow = "$&vstar"']
-    # record
-    lines += band_lines(vdd) + [
-        "alter vint dc=$vnow",
-        f'echo "record $band $vnow" >> {POINTS}',
-        f"let tmax = {PERIOD / STEPS:.6g}",
-        f"let tstart = {SETTLE_CYCLES * PERIOD:.6g}",
-        f"let tstop = {(SETTLE_CYCLES + WINDOW_CYCLES * WINDOWS + 1.3) * PERIOD:.6g}",
-        "tran $&tmax $&tstop $&tstart $&tmax",
-        f"wrdata {RECORD} {' '.join(saves)}",
-        ".endc", ".end"]
+              'set vnow = "$&vstar"',
+              f'echo "record $band $vnow" >> {POINTS}']
+    return lines
+
+
+def record_span(windows, from_state):
+    """Start and stop of the record in seconds. From a state at a rising clk0 edge, clk0 rises about
+    every period from the start, so the record starts just before the edge that ends the settling
+    time and stops just after the last window's end, for a run within PULL of 800 MHz; from the kick
+    the first edge may come up to a cycle after the start."""
+    if from_state:
+        return ((STATE_SETTLE_CYCLES - 0.15) * PERIOD,
+                (STATE_SETTLE_CYCLES + WINDOW_CYCLES * windows + 0.45) * PERIOD)
+    return SETTLE_CYCLES * PERIOD, (SETTLE_CYCLES + WINDOW_CYCLES * windows + 1.3) * PERIOD
+
+
+def deck(header, netlist, vdd, start=None, preset=None, state=None, windows=WINDOWS, record=True, slope=None):
+    """The drawn ring, the buffer bank with its dummies and the bias block, each output
+    loaded by two inv_4 inputs and 5 fF (the vco bench's circuit), tuned to 800 MHz as calibration and
+    the loop tune it, one mismatch sample a run.
+
+    With a start band the deck searches: with vint and vprop at vmid it walks from the start band, one
+    band a step, until two neighbouring bands bracket 800 MHz and keeps the nearer, as the nearest-band
+    step of calibration does. In that band a second point at the window end on the target's side gives
+    the slope, and the integral voltage for 800 MHz follows by linear interpolation. With a preset
+    (band, vint) it does not search; with a slope as well, the record stops after TUNE_CYCLES and moves
+    vint once by the ring's frequency error over the slope. The record, a transient at that band and
+    voltage, holds the eight outputs; the deck starts from a state (START_STATE) or from the kick. The
+    loop would hold the period at 1.25 ns exactly; the run's period is left within PULL of it and the
+    spacings are scaled to add up to 1.25 ns. That assumes every spacing moves in proportion to the
+    period: it holds for the ring's stage delays, while a difference of two buffer delays does not
+    scale, so that part of the error is off by the relative frequency error: 0.20 to 1.69% in the runs
+    without mismatch at tt, ss_hot and ff_cold (807.0, 813.5 and 801.7 MHz before scaling, printed as
+    f_mhz: the walk's one-cycle periods read a little long, and the window's curve bends between vmid
+    and the slope point), within 0.1% for the tuned samples at tt (799.3 to 800.2 MHz)."""
+    saves = RING + CLOCKS + ["i(vbank)"]
+    lines = [vco_bench.circuit(header, netlist, vdd, bank_supply=True), start_line(vdd, state),
+             ".options method=trap klu", ".control", "set num_threads=1", "save " + " ".join(saves)]
+    if preset is None:
+        lines += search_lines(vdd, start)
+    else:
+        lines += [f"set band = {int(preset[0])}", f"set vnow = {float(preset[1]):.6g}"]
+    if record:
+        tstart, tstop = record_span(windows, bool(state))
+        lines += band_lines(vdd) + ["alter vint dc=$vnow", f"let tmax = {PERIOD / STEPS:.6g}"]
+        if slope is None:
+            lines += [f"tran $&tmax {tstop:.6g} {tstart:.6g} $&tmax"]
+        else:
+            low, _, high = window(vdd)
+            lines += [f"stop when time > {TUNE_CYCLES * PERIOD:.6g}",
+                      f"tran $&tmax {tstop:.6g} 0 $&tmax",
+                      "meas tran ta when v(p0)=v(n0) rise=1",
+                      "meas tran tb when v(p0)=v(n0) rise=2",
+                      "let fring = 1/(tb-ta)",
+                      f"let vtuned = $vnow + (fring - {F_TARGET:.6g})/({-slope:.6g})",
+                      f"if vtuned < {low:.6g}", f"let vtuned = {low:.6g}", "end",
+                      f"if vtuned > {high:.6g}", f"let vtuned = {high:.6g}", "end",
+                      f'echo "tuned $band $vnow $&fring $&vtuned" >> {POINTS}',
+                      'set vnow = "$&vtuned"',
+                      "alter vint dc=$vnow",
+                      "delete all",
+                      "resume"]
+        lines += [f"wrdata {RECORD} {' '.join(saves)}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -160,6 +241,15 @@ def read_points(path):
     if not walk or slope is None or record is None:
         raise BenchError(f"{path}: the search wrote no complete record")
     return walk, slope, record
+
+
+def read_tuned(path):
+    """Integral voltage that a tuned record moved to, from its line in POINTS."""
+    lines = [line.split() for line in open(path)] if os.path.exists(path) else []
+    tuned = [float(words[4]) for words in lines if words and words[0] == "tuned" and len(words) == 5]
+    if len(tuned) != 1:
+        raise BenchError(f"{path}: the record wrote no tuned integral voltage")
+    return tuned[0]
 
 
 def crossings(t, data, vdd, start, stop):
@@ -179,12 +269,19 @@ def within(trains, start, stop):
     return [train[(train >= start) & (train <= stop)] for train in trains]
 
 
-def analyse(folder, vdd):
+def analyse(folder, vdd, after=0.0):
+    """Figures of the record in folder, from its time points at or after `after`."""
     data = ngspice.read_columns(os.path.join(folder, RECORD), RING + CLOCKS + ["bank"])
+    if after > 0:
+        inside = data["scale"] >= after
+        data = {name: values[inside] for name, values in data.items()}
     t = data["scale"]
     rising = [measure.edge_times(t, data[name], vdd / 2) for name in CLOCKS]
     falling = [measure.edge_times(t, data[name], vdd / 2, rising=False) for name in CLOCKS]
-    errors, start = measure.settled_spacings(rising, PERIOD, WINDOW_CYCLES, AGREE)
+    try:
+        errors, start = measure.settled_spacings(rising, PERIOD, WINDOW_CYCLES, AGREE)
+    except ValueError as failure:
+        raise Unsettled(str(failure)) from failure
     stop = rising[0][np.searchsorted(rising[0], start) + WINDOW_CYCLES]
     kept = within(rising, start, stop)
     spacings = measure.phase_spacings(kept)
@@ -209,6 +306,24 @@ def ring_window_errors(trains, start, stop):
     return measure.spacing_errors(measure.phase_spacings(kept), PERIOD)
 
 
+def record(header, netlist, folder, vdd, band, vint, state, slope=None):
+    """The record at a band and integral voltage from a state, analysed: FIRST_WINDOWS windows, run
+    again with WINDOWS where no two agree. Returns the analysis, the windows the record held and the
+    integral voltage it ended at (tuned where a slope is given)."""
+    points = os.path.join(folder, POINTS)
+    for windows, name in ((FIRST_WINDOWS, "phases"), (WINDOWS, "phases_longer")):
+        if slope is not None and os.path.exists(points):
+            os.remove(points)
+        ngspice.run(deck(header, netlist, vdd, preset=(band, vint), state=state, windows=windows, slope=slope),
+                    folder, name)
+        tuned = read_tuned(points) if slope is not None else vint
+        try:
+            return analyse(folder, vdd, after=record_span(windows, True)[0]), windows, tuned
+        except Unsettled:
+            if windows == WINDOWS:
+                raise
+
+
 def main():
     header, netlist, folder, vdd, corner = environment("phases")
     os.makedirs(folder, exist_ok=True)
@@ -216,9 +331,22 @@ def main():
     if os.path.exists(points):
         os.remove(points)
     start = START_BAND.get(corner, MIDDLE_BAND)
-    ngspice.run(deck(header, netlist, vdd, start), folder, "phases")
-    walk, slope, (band, vint) = read_points(points)
-    found = analyse(folder, vdd)
+    state = START_STATE.get(corner)
+    mismatch = bool(os.environ.get("SIGNOFF_SEED"))
+    walk, slope, windows = [], None, WINDOWS
+    if state is None:
+        # no state for the corner: search and record in one deck from the kick
+        ngspice.run(deck(header, netlist, vdd, start), folder, "phases")
+        walk, slope, (band, vint) = read_points(points)
+        found = analyse(folder, vdd)
+    else:
+        if mismatch:
+            band, vint = PRESET[corner]
+            found, windows, vint = record(header, netlist, folder, vdd, band, vint, state, SLOPE[corner])
+        else:
+            ngspice.run(deck(header, netlist, vdd, start, record=False), folder, "search")
+            walk, slope, (band, vint) = read_points(points)
+            found, windows, vint = record(header, netlist, folder, vdd, band, vint, state)
     frequency = 1 / found["period"]
     worst = measure.worst(range(PHASES), key=lambda k: abs(found["errors"][k]))
     with open(os.path.join(folder, SPACINGS), "w", newline="") as handle:
@@ -232,11 +360,12 @@ def main():
                              f"{found['duties'][k] * 100:.2f}"])
     summary = {"corner": corner, "seed": os.environ.get("SIGNOFF_SEED"), "band": band, "vint": vint,
                "walk": walk, "slope": slope, "f_hz": frequency, "bank_power_w": found["bank_power"],
-               "window_start_s": found["start"],
+               "window_start_s": found["start"], "record_windows": windows, "searched": bool(walk),
                "cpu_s": vco_bench.cpu_seconds()}
     with open(os.path.join(folder, "summary.json"), "w") as handle:
         json.dump(summary, handle, indent=1)
-    print(f"# band {band} from {start} ({len(walk)} walk runs), vint {vint:.4f} V, {frequency / 1e6:.2f} MHz "
+    origin = f"from {start} ({len(walk)} walk runs)" if walk else "preset"
+    print(f"# band {band} {origin}, vint {vint:.4f} V, {frequency / 1e6:.2f} MHz "
           f"before scaling; worst pair clk{worst}-clk{(worst + 1) % PHASES}; cpu {summary['cpu_s']:.1f} s",
           file=sys.stderr)
     if abs(frequency / F_TARGET - 1) > PULL:

@@ -667,24 +667,85 @@ Phase spacing under mismatch, attempt 3 of the AC-coupled converters (unmet, not
    vco rows with its load. The circuit stays at attempt 1. A mend for the power ratio would foot
    the later inverters too, or lower the second foot, with the cost in a2's slope.
 
-Phases bench CPU (not cut)
-   One tt sample of the phases bench (commit a43560d, ngspice rusage, a loaded machine): 2.3 s to read
-   and expand the deck, two walk transients and the slope transient 10.5 s (615 time points), the
-   record 31 s (2538 time points, 4.5 Newton iterations a point), the four operating points about 4 s.
-   The record's time points sit at the 12.5 ps limit throughout, so its cost follows its length: 12
-   cycles to settle (47% of the record) and three windows of four cycles. The window-to-window
-   differences at tt are 0.08 to 0.49 ps in the first pair with no decay over the next (attempt 1,
-   samples 1 to 6), a floor of the time step rather than settling, and at ss_hot the same floor reaches
-   0.56 to 0.89 ps on attempt 2. One sample run three ways (tt sample 4 of commit a43560d, the
-   bench's deck with only SETTLE_CYCLES changed, ngspice CPU on a loaded machine): 12 cycles 12.724 ps,
-   window from 21.2 ns, 33.5 s; 8 cycles 12.711 ps, window from 19.96 ns, 31.0 s; 6 cycles 12.633 ps,
-   window from 17.48 ns, 25.2 s. The pair errors move by up to 0.09 ps, but with 8 or 6 cycles the
-   first two windows disagree and the record is read from the third and last, so a sample that
-   settles later, as several ss_hot samples do, would fail sooner. A coarser step raises the floor (0.9 ps at 50 points a cycle). No cut was landed: none is
-   safe without the three corners rerun. The bench still takes 795, 759 and 899 s of ngspice
-   CPU at tt, ss_hot and ff_cold (attempt 2 runs above), about 41 minutes against the 25 planned.
-   Attempt 3's runs took 960 s at tt and 1845 s at ff_cold (21 runs each, same bench settings; the
-   clean-clone run on ed5a466 took 1365, 936 and 1251 s). Still not cut.
+Phases bench CPU
+   The clean-clone run on ed5a466 took 1365, 976 and 1251 s of CPU at tt, ss_hot and ff_cold (21 runs
+   each, about 60 minutes against the 25 planned). Cause: every mismatch sample repeated the band walk
+   and slope search that the run without mismatch had done (a fifth of a run), and every record
+   started from the search's kick, stage 0 held apart and the others latched, so each converter's
+   coupling capacitor started about one ring swing off its charge and the record waited 12 cycles,
+   then read up to three windows of four cycles (three quarters of a run, at 100 time points a cycle).
+
+   Fix (branch phasecpu, commit edf28b4): a sample no longer searches. It runs in the band and at the
+   integral voltage that put the run without mismatch at 800.00, 801.12 and 800.21 MHz (tt band 5 at
+   0.4225 V, ss_hot band 10 at 0.4557 V, ff_cold band 2 at 0.5105 V), and starts by .ic from that run's
+   state at a rising clk0 edge: the eight ring nodes and the eight coupling nodes. Mismatch moves a
+   sample's ring by up to 2% at the preset (785 to 806 MHz at tt), so the record stops after 2.2 cycles
+   and moves vint once by the ring's frequency error over its first cycle divided by the band's slope,
+   then goes on; the samples end at 799.3 to 800.7 MHz. The run without mismatch still searches, in a
+   deck of its own, and records at the band and voltage it found from the same state. From the state a
+   record waits 6 cycles, holds two windows and is run again with three where they disagree (1 run of
+   63). The record takes 100.5 time points a cycle: at 800 MHz successive cycles then take their points
+   half a step apart, and a window of four cycles averages the step's error, which at 100 points a
+   cycle locks to the cycle (tt sample 4: 12.44 ps at 100.5, 12.73 at 100 and 12.48 at 200 points a
+   cycle). The acceptance rule is unchanged: two successive windows within 0.5 ps.
+
+   Phases bench, branch phasecpu, commit edf28b4, extracted ring, schematic converters
+   (`signoff sim signoff/nutclk.toml phases --corner CORNER -j 2`, this machine under the other
+   helpers' load); before, the clean-clone run on ed5a466:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt before, after
+        - ss_hot before, after
+        - ff_cold before, after
+      * - largest spacing error over the samples (ps)
+        - 12.72, 12.43 (sample 4)
+        - 12.37 over 19, 11.63 over 20 (sample 10)
+        - 15.80, 15.77 (sample 4)
+      * - spacing error without mismatch (ps)
+        - 0.33, 0.27
+        - 0.29, 0.23
+        - 0.32, 0.29
+      * - bank power without mismatch (mW)
+        - 3.411, 3.411
+        - 3.071, 3.071
+        - 4.431, 4.431
+      * - duty without mismatch (%)
+        - 41.28 to 41.30, 41.29 to 41.30
+        - 40.05 to 40.07, 40.17 to 40.19
+        - 40.18 to 40.21, 40.18 to 40.20
+      * - duty over the samples (%)
+        - 39.86 to 42.75, 39.38 to 42.87
+        - 38.42 to 41.81, 37.86 to 42.25
+        - 38.31 to 41.98, 38.38 to 42.00
+      * - samples' frequency before scaling (MHz)
+        - 805.8 to 808.1, 799.3 to 800.2
+        - 811.1 to 815.0, 799.9 to 800.7
+        - 801.1 to 802.6, 798.3 to 800.3
+      * - samples read from the third window
+        - 0, 0
+        - 0 (sample 16 unsettled), 1 (sample 9)
+        - 0, 0
+      * - CPU of the corner's 21 runs (s)
+        - 1365, 596
+        - 976, 617
+        - 1251, 678
+
+   The three corners take 31.5 CPU minutes against 59.9, still over the 25 planned. The samples' errors
+   move by -0.74 to +0.11 ps, most of it the frequency: at 800 MHz in place of the search's 806 to 815
+   MHz, the part of a spacing that does not scale with the period (the converters' delays) is scaled
+   by up to 1.9% less; the time points move it by about 0.3 ps. Samples 8 and 14 at tt and ss_hot rise
+   by 0.39 to 1.82 ps, and sample 8's duty falls by up to 0.9 points: the search had put them in the
+   next band (tt band 6 at 0.55 V), the preset keeps them in the nominal band (tt 0.37 V), where their
+   ring runs at another operating point. ss_hot sample 16, unsettled within three windows on ed5a466,
+   settles in two at 4.53 ps. Without mismatch the spacing errors move by up to 0.06 ps; at ss_hot the
+   ring runs at 814.2 MHz in place of 813.5: from the kick it still sped up through the old record (813.1
+   to 813.8 MHz from 15 to 31 ns), from the state it holds 814.2 MHz throughout. What is left of a
+   sample: about 4 s to read the deck and find the operating point, and the record's 14.5 cycles. A
+   5-cycle wait sent 8 of the 20 ss_hot samples to the third window and cost more than it saved (876 s
+   at ss_hot, same branch).
 
 PFD
 ---

@@ -39,7 +39,8 @@ SLOPE_RISES = 2
 # edges move with where the time points fall in the cycle, by up to 0.9 ps at 50 steps a cycle and
 # 0.8 ps at 100 (tt and ss_hot near 800 MHz, by hand); at 100.5 steps and 800 MHz successive cycles
 # take their points half a step apart, and a window of four cycles averages the step's error out (tt
-# sample 4: 12.44 ps, against 12.48 at 200 steps and 12.73 at 100)
+# sample 4: 12.44 ps, against 12.48 at 200 steps and 12.73 at 100; ff_cold sample 4: 15.77 against
+# 15.69 at 200 and 18.65 at 50.5)
 STEPS = 100.5
 SETTLE_CYCLES = 12
 STATE_SETTLE_CYCLES = 6

@@ -687,7 +687,10 @@ Phases bench CPU
    63). The record takes 100.5 time points a cycle: at 800 MHz successive cycles then take their points
    half a step apart, and a window of four cycles averages the step's error, which at 100 points a
    cycle locks to the cycle (tt sample 4: 12.44 ps at 100.5, 12.73 at 100 and 12.48 at 200 points a
-   cycle). The acceptance rule is unchanged: two successive windows within 0.5 ps.
+   cycle). The acceptance rule is unchanged: two successive windows within 0.5 ps. Against records at
+   200 points a cycle (tt and ff_cold sample 4, ss_hot sample 10, by hand) every pair lies within 0.22,
+   0.10 and 0.22 ps, the largest 12.43, 11.63 and 15.77 ps against 12.48, 11.70 and 15.69. At 50.5
+   points a cycle the ff_cold sample read 18.65 ps, so the step stays.
 
    Phases bench, branch phasecpu, commit edf28b4, extracted ring, schematic converters
    (`signoff sim signoff/nutclk.toml phases --corner CORNER -j 2`, this machine under the other

@@ -736,19 +736,20 @@ Phases bench CPU
         - 976, 617
         - 1251, 678
 
-   The three corners take 31.5 CPU minutes against 59.9, still over the 25 planned. The samples' errors
-   move by -0.74 to +0.11 ps, most of it the frequency: at 800 MHz in place of the search's 806 to 815
-   MHz, the part of a spacing that does not scale with the period (the converters' delays) is scaled
-   by up to 1.9% less; the time points move it by about 0.3 ps. Samples 8 and 14 at tt and ss_hot rise
-   by 0.39 to 1.82 ps, and sample 8's duty falls by up to 0.9 points: the search had put them in the
-   next band (tt band 6 at 0.55 V), the preset keeps them in the nominal band (tt 0.37 V), where their
-   ring runs at another operating point. ss_hot sample 16, unsettled within three windows on ed5a466,
-   settles in two at 4.53 ps. Without mismatch the spacing errors move by up to 0.06 ps; at ss_hot the
-   ring runs at 814.2 MHz in place of 813.5: from the kick it still sped up through the old record (813.1
-   to 813.8 MHz from 15 to 31 ns), from the state it holds 814.2 MHz throughout. What is left of a
-   sample: about 4 s to read the deck and find the operating point, and the record's 14.5 cycles. A
-   5-cycle wait sent 8 of the 20 ss_hot samples to the third window and cost more than it saved (876 s
-   at ss_hot, same branch).
+   The three corners take 31.5 CPU minutes against 59.9, still over the 25 planned; side by side on this
+   machine, the ed5a466 deck of tt sample 4 took 55.3 s and this branch's 29.6 s (user and system CPU,
+   ngspice alone). The samples' errors move by -0.74 to +0.11 ps, most of it the frequency: at 800 MHz
+   in place of the search's 806 to 815 MHz, the part of a spacing that does not scale with the period
+   (the converters' delays) is scaled by up to 1.9% less; the time points move it by about 0.3 ps.
+   Samples 8 and 14 at tt and ss_hot rise by 0.39 to 1.82 ps, and sample 8's duty falls by up to 0.9
+   points: the search had put them in the next band (tt band 6 at 0.55 V), the preset keeps them in the
+   nominal band (tt 0.37 V), where their ring runs at another operating point. ss_hot sample 16,
+   unsettled within three windows on ed5a466, settles in two at 4.53 ps. Without mismatch the spacing
+   errors move by up to 0.06 ps; at ss_hot the ring runs at 814.2 MHz in place of 813.5: from the kick
+   it still sped up through the old record (813.1 to 813.8 MHz from 15 to 31 ns), from the state it
+   holds 814.2 MHz throughout. What is left of a sample: about 4 s to read the deck and find the
+   operating point, and the record's 14.5 cycles. A 5-cycle wait sent 8 of the 20 ss_hot samples to the
+   third window and cost more than it saved (876 s at ss_hot, same branch).
 
 PFD
 ---

@@ -21,6 +21,19 @@ EDGE_ITERATIONS = 20
 DETECTOR_WINDOW_S = {"tt": (209.0e-12, 208.8e-12), "ss_hot": (251.9e-12, 212.8e-12),
                      "ff_cold": (169.2e-12, 147.6e-12)}
 
+# ring settling after a band step, band settling bench of make crossings (schematic, run on 2026-12-22;
+# reference "Corner crossings", table "Ring settling after a band step"): the final frequencies (Hz) of
+# bands 7, 8, 0 and 15, and the times (s) from the first band bit's edge until every ring period stays
+# within BAND_TOLERANCE of its final value, for the steps 7 to 8, 8 to 7, 0 to 15 and 15 to 0
+BAND_TOLERANCE = 0.005
+BAND_SETTLING = {
+    "tt": ((968.1e6, 1033.4e6, 496.5e6, 1477.5e6), (12.6e-9, 7.6e-9, 14.8e-9, 2.8e-9)),
+    "ss_hot": ((720.4e6, 768.2e6, 377.4e6, 1095.3e6), (31.4e-9, 15.1e-9, 32.4e-9, 4.0e-9)),
+    "ff_cold": ((1308.2e6, 1396.0e6, 670.0e6, 1991.1e6), (6.4e-9, 5.0e-9, 9.1e-9, 1.7e-9)),
+    "ff_hot": ((1046.2e6, 1115.5e6, 550.3e6, 1591.3e6), (12.6e-9, 10.4e-9, 19.3e-9, 3.0e-9)),
+    "ss_cold": ((626.8e6, 688.4e6, 146.4e6, 1057.4e6), (668.7e-9, 511.5e-9, 229.3e-9, 7.1e-9)),
+}
+
 
 class ParameterError(ValueError):
     pass
@@ -73,7 +86,24 @@ def check(params):
     for name in ("force_tau_s", "acquire_tau_s"):
         checked[name] = _number(params, name, 0.0, 1e-3)
     checked["bias_settle_s"] = _number(params, "bias_settle_s", -1e-12, 1e-2)
+    # a set may carry its own band settling; otherwise the band bench's figures at its corner give it
+    if "band_tau_s" in params:
+        checked["band_tau_s"] = _number(params, "band_tau_s", -1e-12, 1e-3)
+    else:
+        checked["band_tau_s"] = band_tau(checked["corner"])
     return checked
+
+
+def band_tau(corner):
+    """Time constant (s) of the ring's first-order approach to a new band's frequency from the old
+    band's, the longest that the band bench's four steps at the corner give: a step from f_a to f_b
+    within BAND_TOLERANCE after t settles with tau = t / ln(|f_b - f_a| / (BAND_TOLERANCE f_b))."""
+    if corner not in BAND_SETTLING:
+        raise ParameterError(f"no band settling figures for corner {corner!r}")
+    (f7, f8, f0, f15), times = BAND_SETTLING[corner]
+    steps = ((f7, f8), (f8, f7), (f0, f15), (f15, f0))
+    return max(time / math.log(abs(after - before) / (BAND_TOLERANCE * after))
+               for (before, after), time in zip(steps, times))
 
 
 def detector_window(params):
@@ -154,12 +184,15 @@ class Plant:
         self.force_tau = p["force_tau_s"]
         self.acquire_tau = p["acquire_tau_s"]
         self.bias_settle = p["bias_settle_s"]
+        self.band_tau = p["band_tau_s"]
         self.controls = {"band": 8, "nsel": 4, "force": 1, "sel": 0, "pfd_en": 0, "div_rst": 0,
                          "ref_running": True, "ref_edge": 0.0, "div_stuck": False}
         self.t0 = 0.0
         self.vint0 = float(vint)
         self.phase0 = 0.0
         self.ring0 = 0.0
+        # ring frequency less its band's curve at t0 (Hz), left by a band step
+        self.lag0 = 0.0
         self._segment()
 
     # static model
@@ -222,6 +255,14 @@ class Plant:
         rate = -weight_slow / slow * decay_slow - weight_fast / fast * decay_fast
         return error, rate
 
+    def lag(self, t):
+        """Ring frequency less its band's curve (Hz) after a band step: the old band's frequency
+        approaches the new one's with the band bench's time constant. An acquisition starts long after
+        the last band step and holds none."""
+        if self.kind == "acquire" or self.lag0 == 0.0 or self.band_tau <= 0:
+            return 0.0
+        return self.lag0 * math.exp(-(t - self.t0) / self.band_tau)
+
     def vint(self, t):
         s = t - self.t0
         if self.kind in ("forced", "runaway"):
@@ -239,7 +280,7 @@ class Plant:
             return 0.0
         if self.kind == "acquire":
             return self.f_ref + self._acquire_error(t - self.t0)[1]
-        return self.curves[self.controls["band"]](self.vint(t)) / self.divide()
+        return (self.curves[self.controls["band"]](self.vint(t)) + self.lag(t)) / self.divide()
 
     def phase(self, t):
         c = self.controls
@@ -251,7 +292,7 @@ class Plant:
         if self.kind == "acquire":
             ref_phase = (t - c["ref_edge"]) * self.f_ref
             return ref_phase + self.cycles + self._acquire_error(s)[0]
-        if self.kind == "hold":
+        if self.kind == "hold" and self.lag0 == 0.0:
             return self.phase0 + s * self.frequency(self.t0)
         return self.phase0 + self._integral(self.frequency, t)
 
@@ -267,13 +308,13 @@ class Plant:
         """Ring frequency in Hz, which the divider's reset does not stop."""
         if self.kind == "acquire":
             return self.divide() * (self.f_ref + self._acquire_error(t - self.t0)[1])
-        return self.curves[self.controls["band"]](self.vint(t))
+        return self.curves[self.controls["band"]](self.vint(t)) + self.lag(t)
 
     def ring_cycles(self, t):
         """Ring cycles from reset release to t."""
         if t <= self.t0:
             return self.ring0
-        if self.kind == "hold":
+        if self.kind == "hold" and self.lag0 == 0.0:
             return self.ring0 + (t - self.t0) * self.ring_rate(self.t0)
         return self.ring0 + self._integral(self.ring_rate, t)
 
@@ -317,13 +358,20 @@ class Plant:
             return
         # both integrals run over the old segment, so they are taken before vint0 moves
         ring, phase = self.ring_cycles(t), self.phase(t)
+        rate = self.ring_rate(t)
         self.vint0 = self.vint(t)
+        self.lag0 = self.lag(t)
         self.phase0 = phase
         self.ring0 = ring
         self.t0 = t
         self.controls.update(changed)
         if changed or waking:
             self._segment()
+        if "band" in changed and self.kind != "acquire":
+            # the ring leaves the old band's frequency at the step
+            self.lag0 = rate - self.curves[self.controls["band"]](self.vint0)
+        if abs(self.lag0) < CONVERGED * abs(rate):
+            self.lag0 = 0.0
 
     def wake(self):
         """Time at which the plant changes by itself (the pumps come alive), or None."""

@@ -21,7 +21,7 @@ def parameters(**changes):
     params = {"corner": "known", "vdd": 1.8, "f_ref_hz": 50e6, "window_v": list(WINDOW),
               "band_hz": [[quadratic(v) + STEP * (band - 2) for v in WINDOW] for band in range(16)],
               "kvi_hz_per_v": -4e8, "kvp_hz_per_v": -3e8, "force_tau_s": 2e-7, "bias_settle_s": 1e-6,
-              "acquire_tau_s": 1e-6}
+              "acquire_tau_s": 1e-6, "band_tau_s": 0.0}
     params.update(changes)
     return params
 
@@ -165,6 +165,8 @@ def test_edge_at_the_limit_is_found():
     {"force_tau_s": -1e-7},
     {"acquire_tau_s": 0.0},
     {"corner": ""},
+    {"band_tau_s": -1e-9},
+    {"band_tau_s": float("inf")},
 ])
 def test_garbled_parameter_set_fails(change):
     with pytest.raises(ParameterError):
@@ -228,3 +230,41 @@ def test_inside_window_edges_and_sides():
     assert not inside_window(1500.0, 1000.0, 2000.0, window)
     # no reference edge at all is a miss
     assert not inside_window(1000.0, None, None, window)
+
+
+def test_band_step_lags_with_the_band_bench_time_constant():
+    tau = 1e-7
+    plant = Plant(parameters(band_tau_s=tau), vint=0.45)
+    plant.advance(0.0, band=8, nsel=4, force=1, sel=0, pfd_en=0, div_rst=0)
+    before = plant.ring_hz(8, 0.45)
+    plant.advance(2e-7, band=12)
+    after = plant.ring_hz(12, 0.45)
+    assert plant.ring_rate(2e-7) == pytest.approx(before, rel=1e-12)
+    assert plant.ring_rate(3e-7) == pytest.approx(after + (before - after) * math.exp(-1), rel=1e-12)
+    assert plant.frequency(4e-7) == pytest.approx((after + (before - after) * math.exp(-2)) / 16, rel=1e-12)
+    # a segment restart keeps the lag; cycles are the integral of the lagging rate
+    plant.advance(3e-7)
+    assert plant.ring_rate(4e-7) == pytest.approx(after + (before - after) * math.exp(-2), rel=1e-12)
+    cycles = plant.ring_cycles(6e-7) - plant.ring_cycles(3e-7)
+    exact = after * 3e-7 + (before - after) * tau * (math.exp(-1) - math.exp(-4))
+    assert cycles == pytest.approx(exact, abs=0.01)
+    # without a lag the step is at once
+    plant = Plant(parameters(), vint=0.45)
+    plant.advance(0.0, band=8, nsel=4, force=1, sel=0, pfd_en=0, div_rst=0)
+    plant.advance(2e-7, band=12)
+    assert plant.ring_rate(2e-7) == pytest.approx(after, rel=1e-12)
+
+
+def test_band_time_constant_from_the_band_bench():
+    from nutclk.plant import band_tau
+    # ss_cold: 7 to 8 from 626.8 to 688.4 MHz within 0.5% after 668.7 ns is the slowest of its four steps
+    assert band_tau("ss_cold") == pytest.approx(668.7e-9 / math.log(61.6 / (0.005 * 688.4)), rel=1e-9)
+    # tt: 7 to 8 from 968.1 to 1033.4 MHz after 12.6 ns, slower than 0 to 15 after 14.8 ns
+    assert band_tau("tt") == pytest.approx(12.6e-9 / math.log(65.3 / (0.005 * 1033.4)), rel=1e-9)
+    assert check(dict(parameters(corner="ss_hot"), band_tau_s=2e-8))["band_tau_s"] == 2e-8
+    without = parameters(corner="ss_hot")
+    del without["band_tau_s"]
+    assert check(without)["band_tau_s"] == pytest.approx(band_tau("ss_hot"), rel=1e-12)
+    del without["corner"]
+    with pytest.raises(ParameterError):
+        check(dict(without, corner="nokit"))

@@ -1,12 +1,13 @@
 import copy
 import json
+import math
 import os
 
 import cocotb
 
 from nutclk.cosim import BAND, CTRL, KCOUNT, PTRIM, REF_PERIOD_PS, STATUS, Harness, ctrl_word
 import nutclk.plant
-from nutclk.plant import EdgeSearchError, Plant, load
+from nutclk.plant import BAND_SETTLING, EdgeSearchError, Plant, band_tau, load
 from nutclk.rtl import parameter
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -50,7 +51,7 @@ TRIM_WINDOW = 64                # trim counts at vlo and vhi
 FORCE_WAIT = 55                 # vint force settling before the band search
 TRIM_WAIT = 35                  # settling after each force tap change, before a trim count's divider reset
 PUMP_WAIT = 120                 # pfd held off after the trim code is written, for the pumps' code step
-BAND_WAIT = 10                  # settling after each band step
+BAND_WAIT = 40                  # settling after each band step
 
 # fitted to the loop, shared with the model and the loop bench, so read from the package
 TRIM_CONSTANT = parameter("TRIM_CONSTANT")
@@ -240,6 +241,8 @@ class Bench(Harness):
         self.div_seen = 0
         self.div_since_ref = 0
         self.pfd_off_edges = []
+        self.lag_open = None
+        self.count_shifts = []
 
     async def _ref_edge(self):
         await super()._ref_edge()
@@ -259,8 +262,15 @@ class Bench(Harness):
         super()._watch_counter()
         if not was_open and self.gate_level:
             self.settle = (self._since("band"), self._since("sel"))
+            self.lag_open = self.plant.lag(self.now())
         if opened is not None and not self.gate_level:
             window = round((self.ps - opened) / REF_PERIOD_PS)
+            # edges that the band step's lag adds to the count: the lag's integral over the gate
+            tau = self.plant.band_tau
+            if tau > 0 and self.lag_open:
+                edges = self.lag_open * tau * -math.expm1(-window * CYCLE / tau)
+                self.count_shifts.append((window, self.gate_prescaled,
+                                          edges / (TRIM_PRESCALE if self.gate_prescaled else self.plant.divide())))
             self.gates.append((window, self.gate_prescaled))
             self.settles.append((window, self.gate_prescaled) + (self.settle or (None, None)))
             self.gate_closed_ps = self.ps
@@ -391,6 +401,34 @@ def lock_case(corner_name, nsel):
         expect(harness.outputs["lock"] == 1, "lock dropped within ten windows")
         check_clean(harness)
         return f"lock at {lock_s / US:.2f} us, {detail}"
+    return case
+
+
+# the ring's slow settling after a band step at ss, 1.71 V, -40 C (band settling bench, make crossings),
+# on the typical set: every count starts on a ring whose lag moves it by under a quarter of a count
+SLOW_BAND_CORNER = "ss_cold"
+COUNT_SHIFT_LIMIT = 0.25
+
+
+def slow_band_lock(corner_name, nsel):
+    async def case(dut):
+        params = dict(corner(corner_name), band_tau_s=band_tau(SLOW_BAND_CORNER))
+        harness = await start(dut, params, nsel)
+        await until_locked(harness)
+        check_windows(harness)
+        lock_s = harness.seconds(harness.lock_ps)
+        expect(lock_s < LOCK_BUDGET, f"lock after {lock_s / US:.2f} us")
+        slowest = max(BAND_SETTLING[SLOW_BAND_CORNER][1])
+        expect(BAND_WAIT * CYCLE >= slowest, f"BAND_WAIT of {BAND_WAIT * CYCLE * 1e9:.0f} ns under the "
+                                             f"{slowest * 1e9:.1f} ns of the band bench at {SLOW_BAND_CORNER}")
+        shifts = harness.count_shifts
+        expect(shifts, "no count after a band step")
+        worst = max(shifts, key=lambda item: abs(item[2]))
+        expect(abs(worst[2]) < COUNT_SHIFT_LIMIT, f"a {worst[0]}-cycle count moved {worst[2]:+.3f} by the band "
+                                                  f"step's lag (counts {harness.counts[:8]})")
+        detail = await check_locked(harness, Truth(params, nsel))
+        return (f"tau {harness.plant.band_tau * 1e9:.1f} ns, largest count shift {worst[2]:+.3f} in a "
+                f"{worst[0]}-cycle window, lock at {lock_s / US:.2f} us, {detail}")
     return case
 
 
@@ -893,6 +931,8 @@ for name in CORNERS:
     for nsel in (0, 2, 4):
         CASES.append((f"lock_{name}_n{12 + nsel}", lock_case(name, nsel)))
 CASES += [
+    ("slow_band_settling_tt_n12", slow_band_lock("tt", 0)),
+    ("slow_band_settling_tt_n16", slow_band_lock("tt", 4)),
     ("target_above_every_band", failing_calibration(lambda: scaled(corner("tt"), 0.5), 4, "800 MHz above band 15")),
     ("target_below_every_band", failing_calibration(lambda: scaled(corner("tt"), 2.0), 0, "600 MHz below band 0")),
     ("dcount_below_floor", failing_calibration(lambda: flattened(corner("tt"), 0.2), 4, "gain a fifth")),

@@ -310,6 +310,11 @@ class Progress:
 
 
 LOOP_NAMES = ["ref_clk", "div_out", "supply", "vint", "vprop", "clk0"]
+# the prescaler's counter loop (a1, b1, q1b, a2, b2, q2, q2b) holds dynamic nodes that only off devices
+# set while the clock stands still; at ss, 1.71 v, -40 c their leakage leaves the operating point
+# unsolved, so the first dynamic node of each flop in the loop starts at the level the operating point
+# has at tt, ss_hot and ff_cold (clock low)
+PRESCALER_PRESETS = "v(xdut.xpre.a1)={vdd} v(xdut.xpre.a2)=0"
 
 
 def loop_deck(header, netlist, vdd, band, code, vint, vprop, reference_delay, stop, enable,
@@ -328,6 +333,7 @@ xdut ref_clk en force sel0 sel1 0 b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 nsel0 nsel1 nsel
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_out phase_ok pre vdd 0 nutclk
 {loads}
 .ic v(xdut.vint)={vint:.6g} v(xdut.vprop)={vprop:.6g} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.6}
+.ic {PRESCALER_PRESETS.format(vdd=vdd)}
 {transient(saves, step, stop, progress)}"""
 
 

@@ -207,6 +207,21 @@ def test_dropped_presets_of_a_recorded_run():
         check_presets(text, found, "ic_dropped_ss_cold.sp")
 
 
+def test_presets_kept_with_the_prescaler_preset():
+    # the same deck with the prescaler's counter loop preset (a1 at vdd, a2 at 0): the operating point
+    # converges in dynamic gmin stepping and the transient starts from the presets
+    from nutclk.ngspice import STEPPING_FAILED, TRANSIENT_OP, check_presets, presets
+    deck = open(case("ic_kept_ss_cold.sp")).read()
+    assert ".ic v(xdut.xpre.a1)=1.71 v(xdut.xpre.a2)=0" in deck
+    found = presets(deck)
+    assert found == {"xdut.vint": 0.475, "xdut.vprop": 0.45144}
+    text = open(case("ic_kept_ss_cold.log")).read()
+    assert "Dynamic gmin stepping completed" in text
+    assert not STEPPING_FAILED.search(text) and not TRANSIENT_OP.search(text)
+    check_presets(text, found, "ic_kept_ss_cold.sp")
+    assert measures(text)["preset_check0"] == 0.475
+
+
 def test_preset_check_saves_the_controls():
     from nutclk.ngspice import run, with_preset_check
     deck = ".ic v(vprop)=0.5\n.save v(a)\n.control\ntran 1p 1n\nwrdata a.txt v(a)\n.endc\n"

@@ -45,7 +45,10 @@ Figures are from the schematic, run on 2026-12-22 outside CI with benches/crossi
 45 build). One run of `make crossings` gave the band steps at tt, ss_hot, ff_cold and ff_hot and the
 tt block figures, and was stopped there; the ss_cold band steps (lengthened to 1 µs) and the other
 block runs were made task by task with the same script functions. The tt PFD bench was not rerun, so
-its column is empty; its figures are in the datasheet.
+its column is empty; its figures are in the datasheet. The ss_cold steps between bands 7 and 8 were run
+again on 2026-12-24 on branch bandwait (commit a4e7ccf, with the AC-coupled converters that replaced the
+first-cut buffers after the first run) by the script's band_case, 31.1 CPU minutes; the other band
+steps are from the first run, on the first-cut buffers.
 
 Band settling
 -------------
@@ -60,7 +63,7 @@ figure. Band 7 to 8 switches every bit, and 0 to 15 is the largest change of tai
 lasts 250 ns, and 1 µs at ss_cold, at 50 or more time steps a ring cycle. The vprop column gives the
 largest move of vprop from its final value after the edge.
 
-.. list-table:: Ring settling after a band step (schematic, vco_band bench)
+.. list-table:: Ring settling after a band step (schematic, vco_band bench; margin to BAND_WAIT of 40 cycles, 800 ns)
    :header-rows: 1
 
    * - corner
@@ -73,134 +76,143 @@ largest move of vprop from its final value after the edge.
      - 7 → 8
      - 1033.4
      - 12.6
-     - 187.4
+     - 787.4
      - 1.0
    * - tt
      - 8 → 7
      - 968.1
      - 7.6
-     - 192.4
+     - 792.4
      - 1.0
    * - tt
      - 0 → 15
      - 1477.5
      - 14.8
-     - 185.2
+     - 785.2
      - 1.1
    * - tt
      - 15 → 0
      - 496.5
      - 2.8
-     - 197.2
+     - 797.2
      - 0.8
    * - ss_hot
      - 7 → 8
      - 768.2
      - 31.4
-     - 168.6
+     - 768.6
      - 0.9
    * - ss_hot
      - 8 → 7
      - 720.4
      - 15.1
-     - 184.9
+     - 784.9
      - 0.8
    * - ss_hot
      - 0 → 15
      - 1095.3
      - 32.4
-     - 167.6
+     - 767.6
      - 1.0
    * - ss_hot
      - 15 → 0
      - 377.4
      - 4.0
-     - 196.0
+     - 796.0
      - 0.7
    * - ff_cold
      - 7 → 8
      - 1396.0
      - 6.4
-     - 193.6
+     - 793.6
      - 1.1
    * - ff_cold
      - 8 → 7
      - 1308.2
      - 5.0
-     - 195.0
+     - 795.0
      - 1.1
    * - ff_cold
      - 0 → 15
      - 1991.1
      - 9.1
-     - 190.9
+     - 790.9
      - 1.3
    * - ff_cold
      - 15 → 0
      - 670.0
      - 1.7
-     - 198.3
+     - 798.3
      - 0.8
    * - ss_cold
      - 7 → 8
-     - 688.4
-     - 668.7
-     - -468.7
-     - 0.8
+     - 749.3
+     - 121.8
+     - 678.2
+     - 0.7
    * - ss_cold
      - 8 → 7
-     - 626.8
-     - 511.5
-     - -311.5
-     - 0.8
+     - 692.0
+     - 391.1
+     - 408.9
+     - 0.7
    * - ss_cold
      - 0 → 15
      - 1057.4
      - 229.3
-     - -29.3
+     - 570.7
      - 1.2
    * - ss_cold
      - 15 → 0
      - 146.4
      - 7.1
-     - 192.9
+     - 792.9
      - 0.6
    * - ff_hot
      - 7 → 8
      - 1115.5
      - 12.6
-     - 187.4
+     - 787.4
      - 1.0
    * - ff_hot
      - 8 → 7
      - 1046.2
      - 10.4
-     - 189.6
+     - 789.6
      - 0.9
    * - ff_hot
      - 0 → 15
      - 1591.3
      - 19.3
-     - 180.7
+     - 780.7
      - 1.1
    * - ff_hot
      - 15 → 0
      - 550.3
      - 3.0
-     - 197.0
+     - 797.0
      - 0.7
 
 The sequencer writes the band and loads the settling timer on the same reference edge, so BAND_WAIT
-(10 cycles, 200 ns) is counted from the band write. The divider reset (DIVIDER_RESET, 2 cycles) follows,
-and the count gate opens on the next falling edge, 250 ns after the write; the gate then passes two
+(40 cycles, 800 ns) is counted from the band write. The divider reset (DIVIDER_RESET, 2 cycles) follows,
+and the count gate opens on the next falling edge, 850 ns after the write; the gate then passes two
 div_out flip-flops before the count starts. At tt, ss_hot, ff_cold and ff_hot the slowest step settles
-in 32.4 ns (ss_hot, band 0 to 15), which leaves 167.6 ns of BAND_WAIT. At ss_cold the ring's output
-common mode settles slowly (from 1.615 to 1.524 V over 1 µs after the step from band 0 to 15, while the
-tail bias line, the bias gate line and the buffer bias move by less than 2 mV), and the step from
-band 7 to 8 takes 668.7 ns, 468.7 ns more than BAND_WAIT. The frequency is then 1.5 to 1.8% from its
-final value at 200 ns, and 0.74% (7 to 8) and 0.51% (8 to 7) on average over a 32-cycle search window
-that opens at 250 ns, under half a count of the search. The trim waits FORCE_WAIT (1.5 µs) after its
-last band write, so the trim counts are not affected.
+in 32.4 ns (ss_hot, band 0 to 15). At ss_cold the slowest is 391.1 ns (8 to 7, AC-coupled converters;
+668.7 ns from 7 to 8 on the first-cut buffers), which leaves 408.9 ns of BAND_WAIT; BAND_WAIT was 10
+cycles (200 ns) before. The trim's first count follows the last band write by TRIM_WAIT (35 cycles,
+700 ns).
+
+The slow part is the tail DAC's gate lines. A band bit that turns on connects the gates of its tail
+units (1, 2, 4 or 8 units) to the bias line vbn through one minimum NMOS pass device (w = 0.42 µm) whose
+gate is at the supply. At ss, 1.71 V, −40 °C vbn is 0.883 V, so the pass device has almost no overdrive
+near the end of the charge (its threshold is raised by the 0.88 V source) and finishes in subthreshold:
+after the step from 7 to 8 the gate line of bit 3 (8 units) reaches 0.69 V in 5 ns, 0.819 V at 200 ns
+and 0.875 V at 1 µs, and the tail node and the ring's output common mode (1.635 V falling to 1.511 V)
+follow it, while vbn, pulled down 62 mV at the step by the charge it shares with the gate line, is
+back within 1 mV of its level 50 ns later. A bit that turns off is grounded by its own NMOS at once,
+so the step from 15 to 0 settles in 7.1 ns. Wider pass devices weighted with their bits, or
+transmission gates, would end the tail, but they sit in the drawn ring, which is not redrawn here; the
+sequencer waits instead.
 
 Blocks
 ------
@@ -457,8 +469,9 @@ Ring at ss_cold
    device 972 mV outside its linear region. Band 4 at vmid runs at 449 MHz with a 444 mV swing (240 mV
    at tt). This is the known failure of the ring at ss, 1.71 V, −40 °C; three attempts at its repair
    are recorded in the design note "Supply reference of the ring", none adopted, and it is not mended
-   here. The slow output common mode that stretches the band settling to 669 ns belongs to the same
-   case, and the band settling must be rerun on a repaired ring.
+   here. The slow band settling (391.1 ns on the AC-coupled converters, 668.7 ns on the first-cut
+   buffers) comes from the tail DAC's pass devices, not from this case (section "Band settling"), and
+   BAND_WAIT of 800 ns covers it; it must be run again on a repaired or redrawn ring.
 
 Integral pump at ss_cold
    The up current is 13% under the dn current at code 33 (3.996 against 4.597 µA) and 16% at code 1,

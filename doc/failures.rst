@@ -167,12 +167,21 @@ Integral device leaves the linear region at ss_cold (open)
    0 falls to 98 MHz (linear margin −973 mV). The window top lies above the load's threshold there. It
    needs a lower window or lower-threshold load devices, and is listed in signoff/pending.
 
-Slow band settling at ss_cold (open)
+Slow band settling at ss_cold (waited out)
    At ss, 1.71 V, −40 °C the ring took 669 ns to settle within 0.5% after a band step from 7 to 8 (band
-   settling bench, make crossings, schematic), against BAND_WAIT of 200 ns; at tt, ss_hot, ff_cold and
-   ff_hot the worst was 32.4 ns. The ring's output common mode relaxes with a time constant of some
-   250 ns there, while the bias lines stay flat. Lengthening BAND_WAIT to about 35 cycles would leave
-   0.3 µs of the 30 µs lock budget, so the mend belongs to the ring's repair at that corner.
+   settling bench, make crossings, schematic, first-cut buffers), against BAND_WAIT of 200 ns; at tt,
+   ss_hot, ff_cold and ff_hot the worst was 32.4 ns. On the AC-coupled converters the steps between 7
+   and 8 take 121.8 ns (7 to 8) and 391.1 ns (8 to 7) (branch bandwait run, 31.1 CPU minutes). Cause:
+   the tail DAC passes the bias line vbn (0.883 V there) to a bit's tail gates through one minimum NMOS
+   with its gate at the supply, which runs out of overdrive near vbn and finishes the charge in
+   subthreshold; the gate line of bit 3 is still 9 mV short of vbn 1 µs after the step, and the tail
+   current and the ring's output common mode follow it (reference page "Corner crossings", section
+   "Band settling"). The pass devices sit in the drawn ring, and the bias cannot lower vbn without
+   lowering the tail current, so BAND_WAIT is now 40 cycles (800 ns). Lock from reset grows by 3.6 µs
+   (180 cycles, six band writes): 23.135 µs at tt, N = 16, in the logic bench (19.535 µs before). The
+   co-simulation's plant now lags a band step with the band bench's time constant at its corner, and
+   two logic cases run the typical set with the slow-cold one (139 ns): the lag moves no count by more
+   than 0.009 of an edge with BAND_WAIT 40, and by up to 0.44 with BAND_WAIT 10.
 
 VCO bench
    The stand-in buffer copy of the first bench left its outputs floating (singular operating point), an
@@ -1256,6 +1265,28 @@ Spur run aligned across a vint step
    the ring's start-up, and at the run's vint its first edges came a whole ring cycle (1.25 ns) later
    than in the probe. The alignment now comes from a second probe at the run's own vint, which is the
    run's deck up to the enable; the step run already aligned on a probe at its own vint.
+
+Operating point of the loop decks at ss_cold
+   Every all-transistor deck of the loop bench at ss, 1.71 V, −40 °C failed its operating point (both
+   gmin steppings and source stepping), and ngspice's transient start dropped the .ic presets (vint
+   0.3163 V against 0.475 V in the recorded deck, tests/cases/ic_dropped_ss_cold). Adding 1 TΩ from
+   every node to ground (the option rshunt) let it converge, and every node has a DC path (a netlist
+   count of terminals found no node held by gates or capacitors alone). Bisection with 1 TΩ on groups
+   of nodes: on the prescaler's 21 internal nodes alone the operating point converges in dynamic gmin
+   stepping; on every other node but those it fails as before. Cause: the TSPC prescaler's counter is a
+   loop of dynamic stages (a1, b1, q1b, a2, b2, q2, q2b). At DC the ring does not run, the converters
+   hold clkdiv at the supply there, and with the clock high each stage's first dynamic node has its
+   clocked pull-up off and, for the state's inputs, its pull-down off as well, so only off devices set
+   a1 and a2 (−0.23 and 0.91 V in the transient start). At −40 °C, where that leakage is least, the
+   loop has no well-defined operating point and none of the three methods converges. At tt, ss_hot and ff_cold
+   clkdiv sits low and the operating point converges with a1 at the supply and a2 at 0 V. Mend: the
+   loop deck presets a1 to the supply and a2 to 0 V (benches/loop.py), the levels that the operating
+   point has at those corners, which breaks the loop; either preset alone converges, presets of a1 at
+   0 V with a2 and a3 at the supply did as well, and 1 TΩ on seven of the three flops' dynamic nodes
+   (a1, b1, a2, o2, a3, n3, o3) did not. The recorded deck with the preset line (tests/cases/ic_kept_ss_cold) converges in
+   dynamic gmin stepping and starts its transient at vint 0.475 V and vprop 0.45144 V, in 13 s against
+   58 s; the same deck at tt finds the same operating point as without the preset to within 0.5 µV.
+   The circuit is not changed: the prescaler's clock never stops in operation.
 
 Loop bench CPU (not cut)
    The loop bench took 2295, 2012 and 2593 s of CPU at tt, ss_hot and ff_cold (clean-clone run of

@@ -15,8 +15,8 @@ package nutclk_pkg;
 
   // settling waits, reference cycles of 20 ns
   // the vint force settled to 1 mV in 0.39 to 1.06 us over the corners, so FORCE_WAIT is 1.1 us
-  // the ring settles within 0.5% in 668.7 ns after a band step at ss, 1.71 v, -40 c (band settling
-  // bench, schematic), within 32.4 ns at the other corners, so BAND_WAIT is 0.8 us
+  // after a band step the ring settles within 0.5% in up to 391.1 ns at ss, 1.71 v, -40 c (668.7 ns
+  // with the first-cut converters) and 32.4 ns at the other corners (band settling bench, schematic)
   localparam int unsigned BAND_WAIT = 40;
   localparam int unsigned FORCE_WAIT = 55;
   // after 0.7 us of settling the force's residue moves a trim count by under 0.01 at ss_hot

@@ -257,8 +257,8 @@ def test_band_step_lags_with_the_band_bench_time_constant():
 
 def test_band_time_constant_from_the_band_bench():
     from nutclk.plant import band_tau
-    # ss_cold: 7 to 8 from 626.8 to 688.4 MHz within 0.5% after 668.7 ns is the slowest of its four steps
-    assert band_tau("ss_cold") == pytest.approx(668.7e-9 / math.log(61.6 / (0.005 * 688.4)), rel=1e-9)
+    # ss_cold: 8 to 7 from 749.35 to 691.96 MHz within 0.5% after 391.1 ns is the slowest of its four steps
+    assert band_tau("ss_cold") == pytest.approx(391.1e-9 / math.log(57.39 / (0.005 * 691.96)), rel=1e-9)
     # tt: 7 to 8 from 968.1 to 1033.4 MHz after 12.6 ns, slower than 0 to 15 after 14.8 ns
     assert band_tau("tt") == pytest.approx(12.6e-9 / math.log(65.3 / (0.005 * 1033.4)), rel=1e-9)
     assert check(dict(parameters(corner="ss_hot"), band_tau_s=2e-8))["band_tau_s"] == 2e-8

@@ -24,5 +24,5 @@ def test_parameter_absent_or_twice(tmp_path):
 def test_band_wait_covers_the_band_settling():
     from nutclk.plant import BAND_SETTLING
     slowest = max(max(times) for _, times in BAND_SETTLING.values())
-    assert slowest == BAND_SETTLING["ss_cold"][1][0]
+    assert slowest == BAND_SETTLING["ss_cold"][1][1]
     assert parameter("BAND_WAIT") * 20e-9 >= slowest

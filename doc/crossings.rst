@@ -45,10 +45,10 @@ Figures are from the schematic, run on 2026-12-22 outside CI with benches/crossi
 45 build). One run of `make crossings` gave the band steps at tt, ss_hot, ff_cold and ff_hot and the
 tt block figures, and was stopped there; the ss_cold band steps (lengthened to 1 µs) and the other
 block runs were made task by task with the same script functions. The tt PFD bench was not rerun, so
-its column is empty; its figures are in the datasheet. The ss_cold steps between bands 7 and 8 were run
-again on 2026-12-24 on branch bandwait (commit a4e7ccf, with the AC-coupled converters that replaced the
-first-cut buffers after the first run) by the script's band_case, 31.1 CPU minutes; the other band
-steps are from the first run, on the first-cut buffers.
+its column is empty; its figures are in the datasheet. The ss_cold steps between bands 7 and 8 were
+run again on 2026-12-24 on branch bandwait (circuits of main at 1185032, with the AC-coupled converters
+that replaced the first-cut buffers after the first run) by the script's band_case, 31.1 CPU minutes;
+the other band steps are from the first run, on the first-cut buffers.
 
 Band settling
 -------------

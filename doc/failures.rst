@@ -1286,7 +1286,11 @@ Operating point of the loop decks at ss_cold
    (a1, b1, a2, o2, a3, n3, o3) did not. The recorded deck with the preset line (tests/cases/ic_kept_ss_cold) converges in
    dynamic gmin stepping and starts its transient at vint 0.475 V and vprop 0.45144 V, in 13 s against
    58 s; the same deck at tt finds the same operating point as without the preset to within 0.5 µV.
-   The circuit is not changed: the prescaler's clock never stops in operation.
+   A loop deck as benches/loop.py now writes it (schematic blocks, band 8, code 33, ring preset, short
+   transient at ss, 1.71 V, −40 °C) stops without the preset line (vint 0.1998 V against 0.475 V) and
+   starts from its presets with it. At ff_cold the same deck needs true gmin stepping with the preset
+   and without it, as six of the loop bench's ff_cold decks did on commit ed5a466; that cause is not
+   looked into. The circuit is not changed: the prescaler's clock never stops in operation.
 
 Loop bench CPU (not cut)
    The loop bench took 2295, 2012 and 2593 s of CPU at tt, ss_hot and ff_cold (clean-clone run of

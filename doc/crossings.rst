@@ -206,8 +206,8 @@ The slow part is the tail DAC's gate lines. A band bit that turns on connects th
 units (1, 2, 4 or 8 units) to the bias line vbn through one minimum NMOS pass device (w = 0.42 µm) whose
 gate is at the supply. At ss, 1.71 V, −40 °C vbn is 0.883 V, so the pass device has almost no overdrive
 near the end of the charge (its threshold is raised by the 0.88 V source) and finishes in subthreshold:
-after the step from 7 to 8 the gate line of bit 3 (8 units) reaches 0.69 V in 5 ns, 0.819 V at 200 ns
-and 0.875 V at 1 µs, and the tail node and the ring's output common mode (1.635 V falling to 1.511 V)
+after the step from 7 to 8 the gate line of bit 3 (8 units) reaches 0.69 V in 5 ns, 0.819 V after 100 ns
+and 0.876 V after 990 ns, and the tail node and the ring's output common mode (1.635 V falling to 1.511 V)
 follow it, while vbn, pulled down 62 mV at the step by the charge it shares with the gate line, is
 back within 1 mV of its level 50 ns later. A bit that turns off is grounded by its own NMOS at once,
 so the step from 15 to 0 settles in 7.1 ns. Wider pass devices weighted with their bits, or

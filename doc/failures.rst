@@ -174,7 +174,7 @@ Slow band settling at ss_cold (waited out)
    and 8 take 121.8 ns (7 to 8) and 391.1 ns (8 to 7) (branch bandwait run, 31.1 CPU minutes). Cause:
    the tail DAC passes the bias line vbn (0.883 V there) to a bit's tail gates through one minimum NMOS
    with its gate at the supply, which runs out of overdrive near vbn and finishes the charge in
-   subthreshold; the gate line of bit 3 is still 9 mV short of vbn 1 µs after the step, and the tail
+   subthreshold; the gate line of bit 3 is still 7.5 mV short of vbn 990 ns after the step, and the tail
    current and the ring's output common mode follow it (reference page "Corner crossings", section
    "Band settling"). The pass devices sit in the drawn ring, and the bias cannot lower vbn without
    lowering the tail current, so BAND_WAIT is now 40 cycles (800 ns). Lock from reset grows by 3.6 µs

@@ -45,10 +45,11 @@ Figures are from the schematic, run on 2026-12-22 outside CI with benches/crossi
 45 build). One run of `make crossings` gave the band steps at tt, ss_hot, ff_cold and ff_hot and the
 tt block figures, and was stopped there; the ss_cold band steps (lengthened to 1 µs) and the other
 block runs were made task by task with the same script functions. The tt PFD bench was not rerun, so
-its column is empty; its figures are in the datasheet. The ss_cold steps between bands 7 and 8 were
-run again on 2026-12-24 on branch bandwait (circuits of main at 1185032, with the AC-coupled converters
-that replaced the first-cut buffers after the first run) by the script's band_case, 31.1 CPU minutes;
-the other band steps are from the first run, on the first-cut buffers.
+its column is empty; its figures are in the datasheet. The ss_cold band steps were run again on
+2026-12-24 on branch bandwait (circuits of main at 1185032, with the AC-coupled converters that replaced
+the first-cut buffers after the first run) by the script's band_case: 7 and 8 with steps of 1 µs (31.1
+CPU minutes), 0 and 15 with steps of 700 and 300 ns (19.0 CPU minutes). The band steps at the other
+corners are from the first run, on the first-cut buffers.
 
 Band settling
 -------------
@@ -158,16 +159,16 @@ largest move of vprop from its final value after the edge.
      - 0.7
    * - ss_cold
      - 0 → 15
-     - 1057.4
-     - 229.3
-     - 570.7
+     - 1107.4
+     - 298.7
+     - 501.3
      - 1.2
    * - ss_cold
      - 15 → 0
-     - 146.4
-     - 7.1
-     - 792.9
-     - 0.6
+     - 208.4
+     - 28.0
+     - 772.0
+     - 0.5
    * - ff_hot
      - 7 → 8
      - 1115.5
@@ -210,7 +211,7 @@ after the step from 7 to 8 the gate line of bit 3 (8 units) reaches 0.69 V in 5 
 and 0.876 V after 990 ns, and the tail node and the ring's output common mode (1.635 V falling to 1.511 V)
 follow it, while vbn, pulled down 62 mV at the step by the charge it shares with the gate line, is
 back within 1 mV of its level 50 ns later. A bit that turns off is grounded by its own NMOS at once,
-so the step from 15 to 0 settles in 7.1 ns. Wider pass devices weighted with their bits, or
+so the step from 15 to 0 settles in 28.0 ns. Wider pass devices weighted with their bits, or
 transmission gates, would end the tail, but they sit in the drawn ring, which is not redrawn here; the
 sequencer waits instead.
 

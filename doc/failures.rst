@@ -170,8 +170,9 @@ Integral device leaves the linear region at ss_cold (open)
 Slow band settling at ss_cold (waited out)
    At ss, 1.71 V, −40 °C the ring took 669 ns to settle within 0.5% after a band step from 7 to 8 (band
    settling bench, make crossings, schematic, first-cut buffers), against BAND_WAIT of 200 ns; at tt,
-   ss_hot, ff_cold and ff_hot the worst was 32.4 ns. On the AC-coupled converters the steps between 7
-   and 8 take 121.8 ns (7 to 8) and 391.1 ns (8 to 7) (branch bandwait run, 31.1 CPU minutes). Cause:
+   ss_hot, ff_cold and ff_hot the worst was 32.4 ns. On the AC-coupled converters the steps take
+   121.8 ns (7 to 8), 391.1 ns (8 to 7), 298.7 ns (0 to 15) and 28.0 ns (15 to 0) there (branch
+   bandwait runs, 50.1 CPU minutes). Cause:
    the tail DAC passes the bias line vbn (0.883 V there) to a bit's tail gates through one minimum NMOS
    with its gate at the supply, which runs out of overdrive near vbn and finishes the charge in
    subthreshold; the gate line of bit 3 is still 7.5 mV short of vbn 990 ns after the step, and the tail

@@ -25,15 +25,15 @@ DETECTOR_WINDOW_S = {"tt": (209.0e-12, 208.8e-12), "ss_hot": (251.9e-12, 212.8e-
 # crossings", table "Ring settling after a band step"): the final frequencies (Hz) of bands 7, 8, 0 and
 # 15, and the times (s) from the first band bit's edge until every ring period stays within
 # BAND_TOLERANCE of its final value, for the steps 7 to 8, 8 to 7, 0 to 15 and 15 to 0. Run on
-# 2026-12-22 with the first-cut converters, but ss_cold's 7 and 8, which are from branch bandwait's run
-# on the ac-coupled converters (668.7 and 511.5 ns before)
+# 2026-12-22 with the first-cut buffers, but ss_cold, which is from branch bandwait's runs on the
+# ac-coupled converters (668.7, 511.5, 229.3 and 7.1 ns before)
 BAND_TOLERANCE = 0.005
 BAND_SETTLING = {
     "tt": ((968.1e6, 1033.4e6, 496.5e6, 1477.5e6), (12.6e-9, 7.6e-9, 14.8e-9, 2.8e-9)),
     "ss_hot": ((720.4e6, 768.2e6, 377.4e6, 1095.3e6), (31.4e-9, 15.1e-9, 32.4e-9, 4.0e-9)),
     "ff_cold": ((1308.2e6, 1396.0e6, 670.0e6, 1991.1e6), (6.4e-9, 5.0e-9, 9.1e-9, 1.7e-9)),
     "ff_hot": ((1046.2e6, 1115.5e6, 550.3e6, 1591.3e6), (12.6e-9, 10.4e-9, 19.3e-9, 3.0e-9)),
-    "ss_cold": ((691.96e6, 749.35e6, 146.4e6, 1057.4e6), (121.8e-9, 391.1e-9, 229.3e-9, 7.1e-9)),
+    "ss_cold": ((691.96e6, 749.35e6, 208.39e6, 1107.42e6), (121.8e-9, 391.1e-9, 298.7e-9, 28.0e-9)),
 }
 
 

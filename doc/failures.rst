@@ -1286,7 +1286,9 @@ Operating point of the loop decks at ss_cold
    0 V with a2 and a3 at the supply did as well, and 1 TΩ on seven of the three flops' dynamic nodes
    (a1, b1, a2, o2, a3, n3, o3) did not. The recorded deck with the preset line (tests/cases/ic_kept_ss_cold) converges in
    dynamic gmin stepping and starts its transient at vint 0.475 V and vprop 0.45144 V, in 13 s against
-   58 s; the same deck at tt finds the same operating point as without the preset to within 0.5 µV.
+   58 s; the same deck at tt finds the same operating point as without the preset to within 0.5 µV,
+   and a 120 ns loop deck at tt (schematic blocks, band 5, code 36) gives the same six div_out edges
+   with and without it (to 10⁻⁸ ps).
    A loop deck as benches/loop.py now writes it (schematic blocks, band 8, code 33, ring preset, short
    transient at ss, 1.71 V, −40 °C) stops without the preset line (vint 0.1998 V against 0.475 V) and
    starts from its presets with it. At ff_cold the same deck needs true gmin stepping with the preset

@@ -853,15 +853,34 @@ Model bench CPU, second cut
    corner  CPU (s)  before (s) bw_min MHz      bw_max MHz      peaking dB      lock_us         lock_offset_us
    ======= ======== ========== =============== =============== =============== =============== ===============
    tt      966      1509       1.8213 (1.8206) 2.0625 (2.0642) 0.7684 (0.7692) 20.975 (20.975) 21.100 (21.100)
-   ss_hot  not kept 1198       1.6383 (1.6401) 1.8431 (1.8537) 0.7588 (0.7597) 21.055 (21.055) 20.999 (20.999)
+   ss_hot  791      1198       1.6383 (1.6401) 1.8431 (1.8537) 0.7588 (0.7597) 21.055 (21.055) 20.999 (20.999)
    ff_cold 737      1143       1.8885 (1.8901) 2.2204 (2.2212) 0.8798 (0.8802) 20.875 (20.875) 19.572 (19.572)
    ======= ======== ========== =============== =============== =============== =============== ===============
 
    Figures in brackets are from ed5a466. jitter_ps at tt read 8.748 (8.749) and supply_step_ps 1074.07
-   (1074.36). At ss_hot bw_max moved by 0.57%, more than the parts' tolerances explain, and the run's
-   log was overwritten before it was read. The bench is still over 10 CPU minutes a corner. What is
-   left: tuning 196 s, the ring's kick and noise runs 233 s (tt), pulse runs 123 s, gains 75 s and
-   charge runs 165 s at tt.
+   (1074.36). The ss_hot row is from branch modelv's run on 1185032 (the same figures as the branch
+   cpu-model run), in which kvi_mhz_per_v read −191.47 (−191.64), kvp_mhz_per_v −191.99 (−192.15),
+   supply_step_ps 1094.86 (1094.10), and code_n16, overlap_ps, r_vref_ohm, lock_us and lock_offset_us
+   the same. The bench is still over 10 CPU minutes a corner. What is left: tuning 196 s, the ring's
+   kick and noise runs 233 s (tt), pulse runs 123 s, gains 75 s and charge runs 165 s at tt.
+
+   bw_max at ss_hot is N = 15 (band 9, code 57). Its code and band are the same in both runs, and its
+   pump currents, now linear in the code between codes 44 and 61, moved by 0.04% (integral 7.680 to
+   7.678 µA, proportional pulse charge 49.91 to 49.89 µA up). The gains moved: Kvi −199.3 to
+   −198.4 and Kvp −197.5 to −196.5 MHz/V, 0.45 and 0.51%, which is the whole 0.57% (N = 13, 14 and
+   16 moved by 0.05 to 0.33%). A gain is the difference of two ring records 0.1 V apart, about 2.6% of
+   the frequency, so a settling error that differs by 0.01% between the two records moves it by
+   0.4%. The ring is not settled in either record: from its start the frequency still rises by 0.27%
+   over 40 cycles (band 9, vint 0.4435 V, ss_hot), because the gates of the band's tail units, fed
+   from the bias through the band decode's small switches, take a time constant of about 14 ns to
+   return to the bias after the start (the converters' coupling settles within 5 ns). Against long
+   records (3 cycles of start-up and 40 counted, slopes over cycles 33 to 42), the gains are
+   −199.3 and −197.4 MHz/V at N = 15 and −192.4 and −192.9 at N = 16: 9 counted cycles read N = 15
+   within 0.05% and N = 16 0.4% low, 6 counted cycles read both 0.4 to 0.5% low. The cut therefore
+   made bw_max at ss_hot 0.5% less accurate (1.8431 against 1.8519 MHz from the settled gains with
+   the same pumps), and the 9-cycle figure was close by chance. It was not mended: 12 cycles of
+   start-up would read the gains within 0.05% for about twice the gain deck's CPU, against a 0.5%
+   error on rows that allow ±25%.
 
 CI over its CPU budget
    A clean-clone run took about 208 minutes of CPU against the 200 that a 2-core machine can spend in

@@ -36,6 +36,19 @@ SIDES = {"a": "p0", "b": "n0"}
 OPERATING = ("vgs", "vds", "vth", "vdsat")
 REGIONS = ("linear", "saturation", "cutoff")
 SUPPLIES = (1.71, 1.89)
+# chains: the points of a band in one transient, the controls stepped between them. The first point
+# counts after CHAIN_START cycles, while the band's tail gates settle from the start through their
+# small switches; the others skip CHAIN_SETTLE cycles after their step. A tuning table so run read
+# within 0.052% of one after 40 cycles of start-up (tt, design failures, "Vco bench CPU").
+CHAIN_START = 8
+CHAIN_FIRST = 7
+CHAIN_FIRST_LEAST = 5
+CHAIN_SETTLE = 2
+CHAIN_COUNT = 3
+CHAIN_LEAST = 2
+CHAIN_MARGIN = 1.2
+CHAIN_GROWTH = 1.1
+CHAIN_RETRIES = 2
 COLD_CORNER = "ss_cold"
 COLD_BANDS = (0, 15)
 
@@ -195,19 +208,26 @@ def estimate_lines(hint, next_band, extrapolate, trend):
 
 # klu: the same frequencies as the default solver to every printed digit over a band table at tt, for
 # about a fifth less cpu (ring bench, by hand)
-def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False, includes=(), lengthen=0):
+def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False, includes=(), lengthen=0, chain=False,
+         breaks=(), growth=None, start=CHAIN_START):
     """points: (name, band, vint, vprop) in run order; hints: period estimates by name;
     extrapolated: names of points whose estimate extends the trend of their band; trend: the
     points are a table of bands with the same levels in the same order after a hinted probe at the
     first band's middle level, and each estimate from the second band on follows the measured
     periods of the bands before it; includes: netlists beside the cell netlist; lengthen: retries
-    of a record with too few crossings (transient_block)."""
+    of a record with too few crossings (transient_block). With `chain`, the points of a band run
+    as chains (chains, chain_block): a chain's first point as without it, the others after it in
+    the same transient; `breaks` names points that start a chain of their own and `growth` gives a
+    point's estimate as a factor on the one before it (CHAIN_GROWTH where not given); `start` is
+    the start-up of a chain's first point in its cycles."""
     saves = saved(netlist)
     lines = [circuit(header, netlist, vdd, includes=includes), f".ic v(p0)={vdd} v(n0)={vdd - 0.6}",
              ".options method=trap klu", ".control", "set num_threads=1", f"set period = {PROBE_PERIOD}",
-             f"set bandperiod = {PROBE_PERIOD}", "save " + " ".join(saves)]
+             f"set bandperiod = {PROBE_PERIOD}", "save " + " ".join(saves + (["v(vint)", "v(vprop)"] if chain else []))]
     band, order, position = None, [], 0
-    for name, point_band, vint, vprop in points:
+    groups = chains(points, hints, trend, breaks) if chain else [[point] for point in points]
+    for group in groups:
+        name, point_band, vint, vprop = group[0]
         next_band = band is not None and point_band != band
         first_of_band = point_band != band
         if point_band != band:
@@ -229,11 +249,113 @@ def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False, incl
                 known = (f"t{band}_{position - 1}", f"t{earlier}_{position}", f"t{earlier}_{position - 1}")
             elif len(order) > 2 and position == 0:
                 known = (f"t{earlier}_0", f"t{earlier}_0", f"t{order[-3]}_0")
-        lines += [f"alter vint dc={vint:.6g}", f"alter vprop dc={vprop:.6g}"]
-        lines += transient_block(name, estimate_lines(hints.get(name), next_band, name in extrapolated, known),
-                                 first_of_band, saves, stored, lengthen)
+        estimate = estimate_lines(hints.get(name), next_band, name in extrapolated, known)
+        if not chain:
+            lines += [f"alter vint dc={vint:.6g}", f"alter vprop dc={vprop:.6g}"]
+            lines += transient_block(name, estimate, first_of_band, saves, stored, lengthen)
+            continue
+        later, names = [], [stored]
+        for index, (later_name, _, _, _) in enumerate(group[1:], 1):
+            if later_name in hints:
+                later.append(f"{hints[later_name]:.6g}")
+            elif trend and len(order) > 1:
+                later.append(f"$e0 * $t{order[-2]}_{position + index} / $t{order[-2]}_{position}")
+            elif trend and index == 1:
+                later.append("$bandperiod")
+            else:
+                later.append(f"$e{index - 1} * {(growth or {}).get(later_name, CHAIN_GROWTH):.6g}")
+            names.append(f"t{band}_{position + index}" if stored else None)
+        position += len(group) - 1
+        lines += chain_block(chain_file(group), [(vint, vprop)] + [(v, p) for _, _, v, p in group[1:]],
+                             estimate, later, first_of_band, saves, names, start)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def chains(points, hints, trend, breaks=()):
+    """The points in run order split into chains: a new chain at every band, at a hinted probe of a
+    band table (trend) and at every name in `breaks`."""
+    groups = []
+    for point in points:
+        name, band = point[0], point[1]
+        if (not groups or band != groups[-1][-1][1] or name in breaks
+                or (trend and (name in hints or groups[-1][0][0] in hints))):
+            groups.append([point])
+        else:
+            groups[-1].append(point)
+    return groups
+
+
+def chain_file(group):
+    return f"chain_{group[0][0]}"
+
+
+def chain_block(name, levels, estimate, later, first_of_band, saves, stored, start=CHAIN_START):
+    """One transient through the chain's (vint, vprop) `levels`: the first point with `start` cycles
+    of start-up and CHAIN_FIRST counted at the period that `estimate` sets, each later point for
+    CHAIN_SETTLE + CHAIN_COUNT cycles at its estimate (`later`, expressions of the first one's $e0,
+    the one before it and the table's stored periods) times CHAIN_MARGIN, the time step a fiftieth
+    of the first point's period, which is the shortest of the chain. The record, with v(vint) and
+    v(vprop), goes to one file. Where a point caught too few crossings the chain is run again, up to
+    CHAIN_RETRIES times, at the periods it measured. `stored` names a variable for each point's
+    measured period (or None); the last point's period stands for the next estimate. Values pass
+    between runs as variables, since each run's vectors belong to its own plot."""
+    count = len(levels)
+
+    def keep(vector, expression):
+        return [f"let {vector} = {expression}", f'set {vector} = "$&{vector}"']
+
+    lines = list(estimate) + keep("e0", "$period")
+    for index, expression in enumerate(later, 1):
+        lines += keep(f"e{index}", expression)
+    run = keep("tmax", f"$e0 / {STEPS_PER_CYCLE}") + keep("s0", f"{start} * $e0")
+    run += keep("b0", f"$s0 + {CHAIN_FIRST} * $e0")
+    for index in range(1, count):
+        run += keep(f"b{index}", f"$b{index - 1} + {(CHAIN_SETTLE + CHAIN_COUNT) * CHAIN_MARGIN:.6g} * $e{index}")
+    for source, side in (("vint", 0), ("vprop", 1)):
+        values = []
+        for index, level in enumerate(levels):
+            values += ["0" if index == 0 else f"$b{index - 1} + $tmax", f"{level[side]:.6g}", f"$b{index}",
+                       f"{level[side]:.6g}"]
+        values = values[:-2]
+        run += [f"let w{source} = vector({len(values)})"]
+        run += [f"let w{source}[{k}] = {value}" for k, value in enumerate(values)]
+        run += [f"alter {source} dc={levels[0][side]:.6g}", f"alter @{source}[pwl] = w{source}"]
+    run += [f"tran $tmax $b{count - 1} $s0 $tmax",
+            f"wrdata {name}.txt {' '.join(saves)} v(vint) v(vprop)",
+            "let diff = v(p0)-v(n0)",
+            "let samples = length(diff)",
+            "let last = samples-1",
+            "let before = samples-2",
+            "let side = diff/(abs(diff)+1e-12)",
+            "let flips = abs(side[1,$&last]-side[0,$&before])",
+            "let swing = vecmax(diff) - vecmin(diff)",
+            "let at = time[1,$&last]"]
+    short = []
+    for index in range(count):
+        start = "$s0" if index == 0 else f"$b{index - 1}"
+        least = 2 * CHAIN_FIRST_LEAST + 2 if index == 0 else 2 * (CHAIN_SETTLE + CHAIN_LEAST + 1)
+        # sign changes in the stretch, and the period from the first and last of them
+        run += [f"let f{index} = (flips gt 1)*(at gt {start})*(at le $b{index})",
+                f"let c{index} = mean(f{index})*last",
+                f"let m{index} = 2*(vecmax(at*f{index}) - vecmin(at*f{index} + 1 - f{index}))/(c{index} - 1 + 1e-3)"]
+        short.append(f"(c{index} lt {least})")
+    run += [f"let redo = (swing gt 0.04)*({'+'.join(short)})",
+            f'echo "{name} crossings {" ".join(f"$&c{index}" for index in range(count))}"']
+    lines += ["set retries = 0"] + run
+    lines += [f"while redo > 0.5 & $retries < {CHAIN_RETRIES}"]
+    for index in range(count):
+        lines += keep(f"e{index}", f"(c{index} gt 2)*m{index} + (c{index} le 2)*2*$e{index}")
+    lines += run + ["let retried = $retries+1", 'set retries = "$&retried"', "end"]
+    for index in range(count):
+        kept = [f'set period = "$&m{index}"']
+        if index == 0 and first_of_band:
+            kept.append(f'set bandperiod = "$&m{index}"')
+        if stored[index]:
+            kept.append(f'set {stored[index]} = "$&m{index}"')
+        lines += [f"if c{index} > 6", "if swing > 0.04", *kept, "end", "end"]
+    lines += ["destroy all"]
+    return lines
 
 
 def gain_deck(header, netlist, vdd, points, includes=()):
@@ -290,19 +412,27 @@ def read_gains(text, count):
     return values, unbalanced
 
 
-def record(folder, name, vdd):
+def record(folder, name, vdd, levels=None, skip=0, least=None):
     """Frequency, ring power, swing, common mode and the integral devices' samples of one run,
-    or None for the frequency where the ring did not oscillate."""
+    or None for the frequency where the ring did not oscillate. With `levels` (vint, vprop) the
+    file is a chain's (chain_block) and the point is the stretch at those levels, less its first
+    `skip` rising crossings; `least` counted cycles are needed (LEAST_CYCLES where not given)."""
+    least = LEAST_CYCLES if least is None else least
     columns = ["p0", "n0", "ring"] + [f"{name}_{side}" for side in SIDES for name in OPERATING]
-    data = ngspice.read_columns(os.path.join(folder, name + ".txt"), columns)
+    if levels is None:
+        data = ngspice.read_columns(os.path.join(folder, name + ".txt"), columns)
+    else:
+        data = ngspice.read_columns(os.path.join(folder, name + ".txt"), columns + ["vint", "vprop"])
+        held = (np.abs(data["vint"] - levels[0]) < 1e-6) & (np.abs(data["vprop"] - levels[1]) < 1e-6)
+        data = {key: value[held] for key, value in data.items()}
     t = data["scale"]
     diff = data["p0"] - data["n0"]
     result = {"name": name, "frequency": None}
     try:
-        edges = measure.edge_times(t, diff, 0.0)
+        edges = measure.edge_times(t, diff, 0.0)[skip:]
     except ValueError:
         return result
-    if edges.size < LEAST_CYCLES + 1:
+    if edges.size < least + 1:
         return result
     first, last = edges[0], edges[-1]
     inside = (t >= first) & (t <= last)
@@ -327,6 +457,17 @@ def record(folder, name, vdd):
     share = [float(np.sum(weights[regions[0] == index])) for index in range(3)]
     result["region"] = REGIONS[int(np.argmax(share))]
     return result
+
+
+def chain_records(folder, points, hints, vdd, trend=False, breaks=()):
+    """record() of every point of a deck run with chain, by name."""
+    results = {}
+    for group in chains(points, hints, trend, breaks):
+        for index, (name, _, vint, vprop) in enumerate(group):
+            results[name] = dict(record(folder, chain_file(group), vdd, (vint, vprop),
+                                        0 if index == 0 else CHAIN_SETTLE,
+                                        CHAIN_FIRST_LEAST if index == 0 else CHAIN_LEAST), name=name)
+    return results
 
 
 def sweep_controls(vdd):
@@ -384,12 +525,12 @@ def main():
     # tuning curves
     points, levels = tuning_points(vdd)
     last = [name for name, *_ in points if name.endswith(f"_v{len(levels) - 1}")]
-    ngspice.run(deck(header, netlist, vdd, points, {"probe": PROBE_PERIOD}, last, trend=True), folder, "tuning")
+    probe = {"probe": PROBE_PERIOD}
+    ngspice.run(deck(header, netlist, vdd, points, probe, last, trend=True, chain=True), folder, "tuning")
+    results = chain_records(folder, points, probe, vdd, trend=True)
     points = points[1:]
     curves = {}
-    results = {}
     for name, band, vint, vprop in points:
-        results[name] = record(folder, name, vdd)
         curves.setdefault(band, []).append(results[name]["frequency"])
     with open(os.path.join(folder, "tuning.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -438,20 +579,29 @@ def main():
         proportional = [(f"prop_{index}", nearest, middle, level) for index, level in enumerate((low, high))]
         hints[proportional[0][0]] = 0.9 / table[nearest][0]
         hints[proportional[1][0]] = 0.9 / table[nearest][-1]
-    ngspice.run(deck(header, netlist, vdd, sweep + proportional, hints), folder, "sweep")
+    # chains of like frequencies: falling with the control up to a third of vdd, then to the cutoff
+    # near 0.6 vdd, then flat. The sweep gives regions alone, so its chains start as a single run does.
+    breaks = [next((name for name, _, level, _ in sweep if level > bound), None) for bound in (vdd / 3, 0.6 * vdd)]
+    growth = {name: 1.0 for name, _, level, _ in sweep if level > 0.6 * vdd}
+    ngspice.run(deck(header, netlist, vdd, sweep, hints, chain=True, breaks=breaks, growth=growth,
+                     start=SETTLE_CYCLES), folder, "sweep")
+    swept = chain_records(folder, sweep, hints, vdd, breaks=breaks)
+    if proportional:
+        ngspice.run(deck(header, netlist, vdd, proportional, hints, chain=True), folder, "proportional")
+        swept.update(chain_records(folder, proportional, hints, vdd))
     found = set()
     with open(os.path.join(folder, "sweep.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["control", "f_mhz", "region"])
         for name, band, level, _ in sweep:
-            result = record(folder, name, vdd)
+            result = swept[name]
             if result["frequency"] is not None:
                 found.add(result["region"])
             writer.writerow([f"{level:.3f}", "" if result["frequency"] is None else
                              f"{result['frequency'] / 1e6:.2f}", result.get("region", "")])
     figures["regions"] = len(found)
     if proportional:
-        ends = [record(folder, name, vdd)["frequency"] for name, *_ in proportional]
+        ends = [swept[name]["frequency"] for name, *_ in proportional]
         if None not in ends:
             figures["kvp_mhz_per_v"] = (ends[1] - ends[0]) / (high - low) / 1e6
         else:
@@ -464,10 +614,12 @@ def main():
             if abs(supply - vdd) < 1e-6:
                 continue
             points = supply_points(nearest, supply)
-            hints = {name: 1 / table[nearest][index] for index, (name, *_) in enumerate(points)}
+            # the ring follows its supply, about in proportion
+            hints = {name: vdd / supply / table[nearest][index] for index, (name, *_) in enumerate(points)}
             tag = f"{supply:.2f}".replace(".", "p")
-            ngspice.run(deck(header, netlist, supply, points, hints), folder, f"supply_{tag}")
-            ends[supply] = [record(folder, name, supply)["frequency"] for name, *_ in points]
+            ngspice.run(deck(header, netlist, supply, points, hints, chain=True), folder, f"supply_{tag}")
+            held = chain_records(folder, points, hints, supply)
+            ends[supply] = [held[name]["frequency"] for name, *_ in points]
             if None in ends[supply]:
                 failures.append(f"no steady oscillation in band {nearest} at {supply} V")
         if not any(None in curve for curve in ends.values()):

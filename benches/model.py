@@ -123,8 +123,9 @@ def tuning(header, netlist, folder, vdd, steps=None, runs=None):
     """Frequency of every band at vlo, vmid and vhi with vprop at vmid, 16 rows of 3, Hz, from two
     decks, the even bands and the odd ones, side by side in `runs` (ngspice.side_by_side) or one
     after the other. The table takes 3 start-up and 6 counted cycles a point, against 5 and 9 in
-    the vco bench, to hold the bench's run time; it then reads 0.11% low to 0.03% high against the vco
-    bench's table (clean-clone run on d3016e5, three corners), where the ring is still settling."""
+    the vco bench's single runs before its chains, to hold the bench's run time; it then read 0.11%
+    low to 0.03% high against that table (clean-clone run on d3016e5, three corners), where the ring
+    is still settling."""
     points, levels = vco_bench.tuning_points(vdd)
     middle = levels[1]
     parts = []

@@ -36,13 +36,14 @@ SIDES = {"a": "p0", "b": "n0"}
 OPERATING = ("vgs", "vds", "vth", "vdsat")
 REGIONS = ("linear", "saturation", "cutoff")
 SUPPLIES = (1.71, 1.89)
-# chains: the points of a band in one transient, the controls stepped between them. The first point
-# counts after CHAIN_START cycles, while the band's tail gates settle from the start through their
-# small switches; the others skip CHAIN_SETTLE cycles after their step. A tuning table so run read
-# within 0.052% of one after 40 cycles of start-up (tt, design failures, "Vco bench CPU").
-CHAIN_START = 8
-CHAIN_FIRST = 7
-CHAIN_FIRST_LEAST = 5
+# chains: the points of a band in one transient, the controls stepped between them. The band's tail
+# gates, fed from the bias through small switches, take some ten cycles to settle from the start, so
+# the first point's stretch only sets the time step and a chain reads that point again at its end;
+# each point skips CHAIN_SETTLE cycles after its step. A tuning table so run read within 0.042% of
+# one after 40 cycles of start-up (tt, design failures, "Vco bench CPU").
+CHAIN_START = 6
+CHAIN_FIRST = 5
+CHAIN_FIRST_LEAST = 3
 CHAIN_SETTLE = 2
 CHAIN_COUNT = 3
 CHAIN_LEAST = 2
@@ -209,7 +210,7 @@ def estimate_lines(hint, next_band, extrapolate, trend):
 # klu: the same frequencies as the default solver to every printed digit over a band table at tt, for
 # about a fifth less cpu (ring bench, by hand)
 def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False, includes=(), lengthen=0, chain=False,
-         breaks=(), growth=None, start=CHAIN_START):
+         breaks=(), growth=None, start=CHAIN_START, again=True):
     """points: (name, band, vint, vprop) in run order; hints: period estimates by name;
     extrapolated: names of points whose estimate extends the trend of their band; trend: the
     points are a table of bands with the same levels in the same order after a hinted probe at the
@@ -219,7 +220,8 @@ def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False, incl
     as chains (chains, chain_block): a chain's first point as without it, the others after it in
     the same transient; `breaks` names points that start a chain of their own and `growth` gives a
     point's estimate as a factor on the one before it (CHAIN_GROWTH where not given); `start` is
-    the start-up of a chain's first point in its cycles."""
+    the start-up of a chain's first point in its cycles; with `again` a chain of more than one
+    point returns to its first point's levels at its end, where that point is read (chain_records)."""
     saves = saved(netlist)
     lines = [circuit(header, netlist, vdd, includes=includes), f".ic v(p0)={vdd} v(n0)={vdd - 0.6}",
              ".options method=trap klu", ".control", "set num_threads=1", f"set period = {PROBE_PERIOD}",
@@ -266,8 +268,12 @@ def deck(header, netlist, vdd, points, hints, extrapolated=(), trend=False, incl
                 later.append(f"$e{index - 1} * {(growth or {}).get(later_name, CHAIN_GROWTH):.6g}")
             names.append(f"t{band}_{position + index}" if stored else None)
         position += len(group) - 1
-        lines += chain_block(chain_file(group), [(vint, vprop)] + [(v, p) for _, _, v, p in group[1:]],
-                             estimate, later, first_of_band, saves, names, start)
+        levels = [(vint, vprop)] + [(v, p) for _, _, v, p in group[1:]]
+        if again and len(group) > 1:
+            levels.append((vint, vprop))
+            later.append("$e0")
+            names.append(None)
+        lines += chain_block(chain_file(group), levels, estimate, later, first_of_band, saves, names, start)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -291,8 +297,9 @@ def chain_file(group):
 
 
 def chain_block(name, levels, estimate, later, first_of_band, saves, stored, start=CHAIN_START):
-    """One transient through the chain's (vint, vprop) `levels`: the first point with `start` cycles
-    of start-up and CHAIN_FIRST counted at the period that `estimate` sets, each later point for
+    """One transient through the chain's (vint, vprop) `levels` (a chain that reads its first point
+    again ends at its levels): the first stretch with `start` cycles of start-up and CHAIN_FIRST
+    counted at the period that `estimate` sets, each later one for
     CHAIN_SETTLE + CHAIN_COUNT cycles at its estimate (`later`, expressions of the first one's $e0,
     the one before it and the table's stored periods) times CHAIN_MARGIN, the time step a fiftieth
     of the first point's period, which is the shortest of the chain. The record, with v(vint) and
@@ -424,7 +431,12 @@ def record(folder, name, vdd, levels=None, skip=0, least=None):
     else:
         data = ngspice.read_columns(os.path.join(folder, name + ".txt"), columns + ["vint", "vprop"])
         held = (np.abs(data["vint"] - levels[0]) < 1e-6) & (np.abs(data["vprop"] - levels[1]) < 1e-6)
-        data = {key: value[held] for key, value in data.items()}
+        # the last stretch at the levels: a chain that returns to its first point reads it there
+        rows = np.flatnonzero(held)
+        if rows.size:
+            breaks = np.flatnonzero(np.diff(rows) > 1)
+            rows = rows[breaks[-1] + 1:] if breaks.size else rows
+        data = {key: value[rows] for key, value in data.items()}
     t = data["scale"]
     diff = data["p0"] - data["n0"]
     result = {"name": name, "frequency": None}
@@ -459,14 +471,15 @@ def record(folder, name, vdd, levels=None, skip=0, least=None):
     return result
 
 
-def chain_records(folder, points, hints, vdd, trend=False, breaks=()):
-    """record() of every point of a deck run with chain, by name."""
+def chain_records(folder, points, hints, vdd, trend=False, breaks=(), again=True):
+    """record() of every point of a deck run with chain (and `again` as there), by name."""
     results = {}
     for group in chains(points, hints, trend, breaks):
         for index, (name, _, vint, vprop) in enumerate(group):
+            first = index == 0 and not (again and len(group) > 1)
             results[name] = dict(record(folder, chain_file(group), vdd, (vint, vprop),
-                                        0 if index == 0 else CHAIN_SETTLE,
-                                        CHAIN_FIRST_LEAST if index == 0 else CHAIN_LEAST), name=name)
+                                        0 if first else CHAIN_SETTLE,
+                                        CHAIN_FIRST_LEAST if first else CHAIN_LEAST), name=name)
     return results
 
 
@@ -580,12 +593,13 @@ def main():
         hints[proportional[0][0]] = 0.9 / table[nearest][0]
         hints[proportional[1][0]] = 0.9 / table[nearest][-1]
     # chains of like frequencies: falling with the control up to a third of vdd, then to the cutoff
-    # near 0.6 vdd, then flat. The sweep gives regions alone, so its chains start as a single run does.
+    # near 0.6 vdd, then flat. The sweep gives regions alone: its chains start as a single run does
+    # and read their first points there.
     breaks = [next((name for name, _, level, _ in sweep if level > bound), None) for bound in (vdd / 3, 0.6 * vdd)]
     growth = {name: 1.0 for name, _, level, _ in sweep if level > 0.6 * vdd}
     ngspice.run(deck(header, netlist, vdd, sweep, hints, chain=True, breaks=breaks, growth=growth,
-                     start=SETTLE_CYCLES), folder, "sweep")
-    swept = chain_records(folder, sweep, hints, vdd, breaks=breaks)
+                     start=SETTLE_CYCLES, again=False), folder, "sweep")
+    swept = chain_records(folder, sweep, hints, vdd, breaks=breaks, again=False)
     if proportional:
         ngspice.run(deck(header, netlist, vdd, proportional, hints, chain=True), folder, "proportional")
         swept.update(chain_records(folder, proportional, hints, vdd))

@@ -37,7 +37,7 @@ def run_chain(folder, case, first, later):
 def test_each_point_of_a_chain_reads_its_own_levels(tmp_path):
     points, log, kept = run_chain(tmp_path, "chain_ring.spice", 1 / 650e6, [1.18, 1.22, 1.28])
     assert log.count("No. of Data Rows") == 1
-    results = vco.chain_records(str(tmp_path), points, {}, 1.8)
+    results = vco.chain_records(str(tmp_path), points, {}, 1.8, again=False)
     for (name, _, vint, vprop), period in zip(points, kept):
         assert results[name]["frequency"] == pytest.approx(expected(vint, vprop), rel=1e-3)
         assert 1 / period == pytest.approx(expected(vint, vprop), rel=0.01)
@@ -49,7 +49,7 @@ def test_a_short_estimate_runs_the_chain_again(tmp_path):
     # estimates a fifth short of every point: too few crossings, one more run at the measured periods
     points, log, _ = run_chain(tmp_path, "chain_ring.spice", 0.8 / 650e6, [1.18, 1.22, 1.28])
     assert log.count("No. of Data Rows") == 2
-    results = vco.chain_records(str(tmp_path), points, {}, 1.8)
+    results = vco.chain_records(str(tmp_path), points, {}, 1.8, again=False)
     for name, _, vint, vprop in points:
         assert results[name]["frequency"] == pytest.approx(expected(vint, vprop), rel=1e-3)
 
@@ -58,7 +58,7 @@ def test_a_dead_ring_is_not_rerun(tmp_path):
     points, log, kept = run_chain(tmp_path, "dead_ring_controls.spice", 1 / 650e6, [1.1, 1.1, 1.1])
     assert log.count("No. of Data Rows") == 1
     assert kept == [0, 0, 0, 0]
-    results = vco.chain_records(str(tmp_path), points, {}, 1.8)
+    results = vco.chain_records(str(tmp_path), points, {}, 1.8, again=False)
     assert all(result["frequency"] is None for result in results.values())
 
 
@@ -76,3 +76,17 @@ def test_chains_split_at_bands_breaks_and_the_probe():
     assert names == [["probe"], ["a", "b"], ["c", "d", "e"]]
     names = [[point[0] for point in group] for group in vco.chains(points[1:], {}, False, breaks=["e"])]
     assert names == [["a", "b"], ["c", "d"], ["e"]]
+
+
+def test_a_chain_that_returns_reads_its_first_point_at_the_end(tmp_path):
+    points = [("x0", 0, 0.2, 0.3), ("x1", 0, 0.4, 0.5)]
+    levels = [(0.2, 0.3), (0.4, 0.5), (0.2, 0.3)]
+    lines = ["* chain back to its first point", f".include {os.path.join(CASES, 'chain_ring.spice')}",
+             ".options method=trap", ".control", "save " + " ".join(SAVES + ["v(vint)", "v(vprop)"]),
+             "set period = 1.54e-9"]
+    lines += vco.chain_block(vco.chain_file(points), levels, [], ["$e0 * 2.3", "$e0"], True, SAVES, [None] * 3)
+    lines += [".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", str(tmp_path), "chain")
+    again = vco.chain_records(str(tmp_path), points, {}, 1.8)
+    for name, _, vint, vprop in points:
+        assert again[name]["frequency"] == pytest.approx(expected(vint, vprop), rel=1e-3)

@@ -181,6 +181,60 @@ VCO bench
    The bench now requires the real buffer and bias blocks, stores values before the ac run, gives each
    run its own period hint, and reads its results from a file by whole lines.
 
+Vco bench CPU
+   The bench took 501 s of CPU at tt on 1185032 (the clean-clone run on ed5a466: 505, 433 and 510 s
+   at tt, ss_hot and ff_cold, about 24 minutes), 326 s of it in the tuning deck's 50 transients and
+   103 s in the control sweep's 16. Each point started the ring from its held initial condition and
+   counted 9 cycles after 5 of start-up, and the ring was still settling. The gates of the band's tail
+   units, fed from the bias through the band decode's small switches, are moved by the start and
+   return with a time constant of about 14 ns (ss_hot, band 9, about ten cycles), and the frequency
+   follows them. The converters' coupling settles within 5 ns, so it does not set the start-up. At tt
+   the table so read 0.05 to 0.13% low in bands 8 to 15 against one read after 40 cycles of start-up.
+   A point whose control steps inside a running transient settles within two cycles.
+
+   The points of a band now run as one chain: one transient, the controls stepped by pwl sources. The
+   first point's stretch (6 cycles of start-up and 5 counted) sets the time step, the later points
+   skip 2 cycles after their step and count 3, and the chain ends back at the first point's levels,
+   where that point is read. The tuning table, the supply windows and the proportional pair run so.
+   The control sweep, which gives the load regions alone, runs in three chains with 5 cycles of
+   start-up and reads each chain's first point at its start. A chain that catches too few crossings at
+   a point is run again at the periods it measured; none was in the runs below. The cold-corner deck
+   is unchanged but for its period hints, which come from the table.
+
+   Vco bench, extracted ring, schematic other blocks; before: tt on 1185032 (this branch, the same
+   figures as ed5a466), ss_hot and ff_cold from the clean-clone run on ed5a466; after: branch modelv
+   on eb9a755; settled: the tuning deck alone, chained, after 40 cycles of start-up (by hand on this
+   branch, tt and ss_hot).
+   CPU is the bench's own record on this machine under a load of 8 to 10, where the unchanged cold
+   deck took 22.7 s against 22.5 and 24.2 s before:
+
+   ================ ========= ======== ========== ============= ============ ============== ==============
+   figure           tt before tt after tt settled ss_hot before ss_hot after ss_hot settled ff_cold before
+   ================ ========= ======== ========== ============= ============ ============== ==============
+   CPU (s)          501       288                 433           229                         510
+   f_low_mhz        412.98    413.11   413.08     330.38        330.44       329.86         534.33
+   f_high_mhz       1388.78   1390.81  1390.55    1031.42       1033.49      1032.46        1864.71
+   overlap_pct      42.90     43.14    42.77      35.25         35.70        35.54          46.18
+   linear_margin_mv 173.59    173.70   173.69     300.06        300.12       300.10         134.60
+   kvi_mhz_per_v    -301.19   -299.97  -299.97    -192.18       -193.97      -192.76        -444.32
+   kvp_mhz_per_v    -300.69   -300.01             -191.99       -194.33                     -445.16
+   drift_margin_mhz -32.37    -31.85              -78.72        -79.28                      -70.88
+   ================ ========= ======== ========== ============= ============ ============== ==============
+
+   At ff_cold the run on eb9a755 took 253 s and read f_low 534.50, f_high 1866.26, overlap 46.25,
+   linear margin 134.78 mV, Kvi −443.28, Kvp −442.83 and drift margin −71.28 MHz. Stage gain (2.529,
+   2.015, 2.883), regions (3), band_800 (5, 10, 2) and the ring power within 0.24% are as before;
+   pushing moved by 0.15% or less, and the slow-cold case read f_low_cold 98.60 (98.64) MHz and
+   linear_margin_cold −873.68 (−873.49) mV. The three corners took 770 s (12.8 minutes) against
+   1448 s. At tt every point of the table is within 0.042% of the settled table (0.131% before), and
+   Kvi matches it. At ss_hot the settled table reads 0.15% below both runs in bands 0 to 7 as well,
+   so something slower than 40 cycles still moves there, and the chain's later points, read 11 to 29
+   cycles after the start, still rise with the tail gates. Kvi, the difference of the band's end
+   points, reads 0.63% steeper than the settled table's (it read 0.30% shallower before), and Kvp
+   1.2% steeper than before. Each 5 more cycles of start-up would cost about a sixth of the tuning
+   deck. The rows' figures moved by at most 0.2% in frequency and 0.45 points of overlap, far inside their
+   limits; no limit was eased.
+
 Tail bias diode flicker
    The model bench's jitter estimate at tt was 14.95 ps against 10 ps. The ring was −86.5 dBc/Hz at
    1 MHz with a 2.8 MHz flicker corner, and 95% of its flicker came from the two-unit tail bias diode

@@ -1293,3 +1293,35 @@ Loop bench CPU (not cut)
    all-transistor decks cost about 36 ms a time step. Not fixed: the charge and pulse decks step at
    the ring's 25 ps though they hold no ring, which is the next place to look; CI's CPU stays in
    signoff/pending as ci_cpu_budget.
+
+Corner crossings
+----------------
+
+No prescaler clock at ff_hot
+   make crossings-loop ran the loop bench at ff_hot (ff, low res and cap, 1.71 V, 125 °C; commit
+   0c07f79, extracted ring): the settling and charge runs gave 9.93 ps of lock error and −7.40 ps of
+   offset, but the step run's probe stopped with no divider edge, div_out held at 1.71 V for 47 ns. A
+   20 ns cut of that deck with the divider's nodes saved showed clkdiv held low, so the prescaler and
+   the static divider never left their start state, and a0, the output of the input stage under clk0
+   and the prescaler chain, swinging 0.87 to 1.34 V about 1.12 V on a ring node swing of 0.13 V. The
+   input inverter's NMOS returns through a foot that carries less than the inverter's own current, so
+   a0 settles where the PMOS carries the foot current, a PMOS threshold and a little below vdd. A DC
+   run of the bank puts it at 1.115 V at ff_hot, where that threshold is lowest, against 0.97, 1.00,
+   0.99 and 0.78 V at tt, ss_hot, ff_cold and ss_cold, while a plain inverter of the chains trips near
+   mid-supply (0.906 V for the prescaler chain's first stage at ff_hot, 0.925 V for a phase chain's).
+   a0's dips stopped 0.21 V short of the prescaler chain's trip, and reached the phase chain's for
+   clk0 pulses of about 0.2 ns in a 1.25 ns cycle.
+
+   The prescaler chain's first NMOS, and the same device of the seven dummies so that every input
+   stage keeps one load, now takes its source from its input stage's foot node instead of vss: with
+   the input stage's width ratio, its trip follows a0's bias point at every corner, and its current
+   comes out of the foot's. On the bank's block drive (sine ring nodes through 1 kΩ, the prescaler as
+   load, one-off decks of 30 ns, schematic) clkdiv now toggles with 54 to 61% duty at tt, ss_hot,
+   ff_cold and ff_hot for ring swings of 0.13 and 0.235 V, where it gave no edge at ff_hot before; at
+   ss_cold it toggles at 0.235 V and not at 0.13 V. A separate foot of the same current density under
+   that inverter (8.3 µA, 50 fF MIM) gave 73 to 81% duty at ss_hot and ss_cold and no clkdiv edge at
+   ss_hot on a 0.13 V swing, and was not adopted.
+
+   Not mended: the phase chains' first inverters keep their source on vss, so at ff_hot they see the
+   same 0.2 V offset (clk0 at about 17% duty in the loop deck, no edge on the block drive at a 0.13 V
+   swing).

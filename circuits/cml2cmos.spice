@@ -1,4 +1,4 @@
-.subckt cml2cmos_input in a1 f ibias vdd vss
+.subckt cml2cmos_input in a1 ibias vdd vss
 * coupling and self-bias
 xc in g sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 ff, six times the gate, so g gets most of the ring's swing
 xr g a1 vss sky130_fd_pr__res_high_po_0p35 l=50 ; about 48 kohm, holds g at the mean of a1 and settles within 15 ns, corner near 200 mhz
@@ -27,8 +27,8 @@ cw_a2 a2 vss 2f
 cw_a3 a3 vss 2f
 .ends cml2cmos_output
 
-.subckt cml2cmos_divider a1 f out vdd vss
-xn2 a2 a1 f vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; small, a light second load on a0, its offset moves only the prescaler clock; source on the input stage's foot, so its trip follows a0's self-bias point
+.subckt cml2cmos_divider a1 out vdd vss
+xn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; small, a light second load on a0, its offset moves only the prescaler clock
 xp2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same ratio to xn2 as in the phase chains
 xn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output stage
 xp3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice xn3 for equal edges
@@ -40,8 +40,8 @@ cw_a2 a2 vss 1f
 cw_a3 a3 vss 1f
 .ends cml2cmos_divider
 
-.subckt cml2cmos_dummy a1 f vdd vss
-xn2 a2 a1 f vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; same as the divider chain's first inverter, source on its stage's foot
+.subckt cml2cmos_dummy a1 vdd vss
+xn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; same as the divider chain's first inverter
 xp2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same as the divider chain's first inverter
 xn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same load on a2 as in the divider chain
 xp3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same load on a2 as in the divider chain
@@ -56,14 +56,14 @@ xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 p
 xcb ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pf, holds the foot gates against the kicks of eight stages
 
 * one input stage a ring node, clk k follows the node that crosses k times 45 degrees after p0
-xi0 p0 a0 f0 ibias vdd vss cml2cmos_input
-xi1 p1 a1 f1 ibias vdd vss cml2cmos_input
-xi2 p2 a2 f2 ibias vdd vss cml2cmos_input
-xi3 p3 a3 f3 ibias vdd vss cml2cmos_input
-xi4 n0 a4 f4 ibias vdd vss cml2cmos_input
-xi5 n1 a5 f5 ibias vdd vss cml2cmos_input
-xi6 n2 a6 f6 ibias vdd vss cml2cmos_input
-xi7 n3 a7 f7 ibias vdd vss cml2cmos_input
+xi0 p0 a0 ibias vdd vss cml2cmos_input
+xi1 p1 a1 ibias vdd vss cml2cmos_input
+xi2 p2 a2 ibias vdd vss cml2cmos_input
+xi3 p3 a3 ibias vdd vss cml2cmos_input
+xi4 n0 a4 ibias vdd vss cml2cmos_input
+xi5 n1 a5 ibias vdd vss cml2cmos_input
+xi6 n2 a6 ibias vdd vss cml2cmos_input
+xi7 n3 a7 ibias vdd vss cml2cmos_input
 
 * output chains, the divider's beside clk0's on a0
 xo0 a0 clk0 vdd vss cml2cmos_output
@@ -74,16 +74,16 @@ xo4 a4 clk4 vdd vss cml2cmos_output
 xo5 a5 clk5 vdd vss cml2cmos_output
 xo6 a6 clk6 vdd vss cml2cmos_output
 xo7 a7 clk7 vdd vss cml2cmos_output
-xodiv a0 f0 clkdiv vdd vss cml2cmos_divider
+xodiv a0 clkdiv vdd vss cml2cmos_divider
 
 * dummies give every input stage the second load that xodiv puts on a0
-xd1 a1 f1 vdd vss cml2cmos_dummy
-xd2 a2 f2 vdd vss cml2cmos_dummy
-xd3 a3 f3 vdd vss cml2cmos_dummy
-xd4 a4 f4 vdd vss cml2cmos_dummy
-xd5 a5 f5 vdd vss cml2cmos_dummy
-xd6 a6 f6 vdd vss cml2cmos_dummy
-xd7 a7 f7 vdd vss cml2cmos_dummy
+xd1 a1 vdd vss cml2cmos_dummy
+xd2 a2 vdd vss cml2cmos_dummy
+xd3 a3 vdd vss cml2cmos_dummy
+xd4 a4 vdd vss cml2cmos_dummy
+xd5 a5 vdd vss cml2cmos_dummy
+xd6 a6 vdd vss cml2cmos_dummy
+xd7 a7 vdd vss cml2cmos_dummy
 
 * wiring
 cw_a0 a0 vss 3f

@@ -1312,16 +1312,33 @@ No prescaler clock at ff_hot
    a0's dips stopped 0.21 V short of the prescaler chain's trip, and reached the phase chain's for
    clk0 pulses of about 0.2 ns in a 1.25 ns cycle.
 
-   The prescaler chain's first NMOS, and the same device of the seven dummies so that every input
-   stage keeps one load, now takes its source from its input stage's foot node instead of vss: with
-   the input stage's width ratio, its trip follows a0's bias point at every corner, and its current
-   comes out of the foot's. On the bank's block drive (sine ring nodes through 1 kΩ, the prescaler as
-   load, one-off decks of 30 ns, schematic) clkdiv now toggles with 54 to 61% duty at tt, ss_hot,
-   ff_cold and ff_hot for ring swings of 0.13 and 0.235 V, where it gave no edge at ff_hot before; at
-   ss_cold it toggles at 0.235 V and not at 0.13 V. A separate foot of the same current density under
-   that inverter (8.3 µA, 50 fF MIM) gave 73 to 81% duty at ss_hot and ss_cold and no clkdiv edge at
-   ss_hot on a 0.13 V swing, and was not adopted.
+   Trial mends, none adopted (the converter stays as before; the loop bench still gives no divider
+   edge at ff_hot):
 
-   Not mended: the phase chains' first inverters keep their source on vss, so at ff_hot they see the
-   same 0.2 V offset (clk0 at about 17% duty in the loop deck, no edge on the block drive at a 0.13 V
-   swing).
+   .. list-table::
+      :header-rows: 1
+
+      * - trial
+        - result
+      * - the prescaler chain's first NMOS and the same device of the seven dummies take their source
+          from their input stage's foot node, so their trip follows a0's bias point (branch ffhot,
+          commit a7a3526)
+        - block drive (sine ring nodes through 1 kΩ, prescaler as load, one-off 30 ns decks,
+          schematic): clkdiv toggles with 54 to 61% duty at tt, ss_hot, ff_cold and ff_hot at ring
+          swings of 0.13 and 0.235 V, at ss_cold only at 0.235 V; loop bench at ff_hot (make
+          crossings-loop): lock error 10.60 ps, offset −8.24 ps, residue 2.36 ps, model against
+          transistors 6.85%, spur −66.07 dBc, power 8.43 mW; phases bench: tt 0.2849 ps nominal,
+          3.292 mW, 12.52 ps worst of 20 samples; ff_cold 0.3571 ps, 4.252 mW, 14.50 ps; ss_hot no
+          figure, the ring at 816.30 MHz (813.49 before) is past the bench's 2% pull and 14 of 20
+          samples do not settle
+      * - the prescaler chain alone on its stage's foot, dummies on vss
+        - phases bench at ss_hot: 13.0 ps nominal spacing (clk7 to clk0) against the 10 ps row
+      * - a foot of its own under the prescaler chain's first inverter, at the input stage's current
+          density (8.3 µA, 50 fF MIM)
+        - block drive: 73 to 81% duty on the chain's first node at ss_hot and ss_cold, no clkdiv edge
+          at ss_hot on a 0.13 V swing
+
+   The phase chains' first inverters have the same offset at ff_hot (clk0 at about 17% duty in the
+   loop deck, no edge on the block drive at a 0.13 V swing). The mend left is to set the input stage's
+   bias point near a plain inverter's trip at every corner, or to move every chain's first inverter
+   onto its stage's foot together, with the phases bench at every corner.

@@ -1305,12 +1305,13 @@ No prescaler clock at ff_hot
    the static divider never left their start state, and a0, the output of the input stage under clk0
    and the prescaler chain, swinging 0.87 to 1.34 V about 1.12 V on a ring node swing of 0.13 V. The
    input inverter's NMOS returns through a foot that carries less than the inverter's own current, so
-   a0 settles where the PMOS carries the foot current, a PMOS threshold and a little below vdd. A DC
+   a0 settles where the PMOS carries the foot current, a PMOS threshold and a little more below vdd. A DC
    run of the bank puts it at 1.115 V at ff_hot, where that threshold is lowest, against 0.97, 1.00,
    0.99 and 0.78 V at tt, ss_hot, ff_cold and ss_cold, while a plain inverter of the chains trips near
    mid-supply (0.906 V for the prescaler chain's first stage at ff_hot, 0.925 V for a phase chain's).
-   a0's dips stopped 0.21 V short of the prescaler chain's trip, and reached the phase chain's for
-   clk0 pulses of about 0.2 ns in a 1.25 ns cycle.
+   a0's mean sat 0.21 V above the prescaler chain's trip and its dips passed the trip by 0.03 V, too
+   briefly for the small chain to switch; the phase chain gave clk0 pulses of about 0.2 ns in a
+   1.25 ns cycle.
 
    Trial mends, none adopted (the converter stays as before; the loop bench still gives no divider
    edge at ff_hot):

@@ -1469,3 +1469,53 @@ Loop bench CPU (not cut)
    all-transistor decks cost about 36 ms a time step. Not fixed: the charge and pulse decks step at
    the ring's 25 ps though they hold no ring, which is the next place to look; CI's CPU stays in
    signoff/pending as ci_cpu_budget.
+
+Corner crossings
+----------------
+
+No prescaler clock at ff_hot
+   make crossings-loop ran the loop bench at ff_hot (ff, low res and cap, 1.71 V, 125 °C; commit
+   0c07f79, extracted ring): the settling and charge runs gave 9.93 ps of lock error and −7.40 ps of
+   offset, but the step run's probe stopped with no divider edge, div_out held at 1.71 V for 47 ns. A
+   20 ns cut of that deck with the divider's nodes saved showed clkdiv held low, so the prescaler and
+   the static divider never left their start state, and a0, the output of the input stage under clk0
+   and the prescaler chain, swinging 0.87 to 1.34 V about 1.12 V on a ring node swing of 0.13 V. The
+   input inverter's NMOS returns through a foot that carries less than the inverter's own current, so
+   a0 settles where the PMOS carries the foot current, a PMOS threshold and a little more below vdd. A DC
+   run of the bank puts it at 1.115 V at ff_hot, where that threshold is lowest, against 0.97, 1.00,
+   0.99 and 0.78 V at tt, ss_hot, ff_cold and ss_cold, while a plain inverter of the chains trips near
+   mid-supply (0.906 V for the prescaler chain's first stage at ff_hot, 0.925 V for a phase chain's).
+   a0's mean sat 0.21 V above the prescaler chain's trip and its dips passed the trip by 0.03 V, too
+   briefly for the small chain to switch; the phase chain gave clk0 pulses of about 0.2 ns in a
+   1.25 ns cycle.
+
+   Trial mends, none adopted (the converter stays as before; the loop bench still gives no divider
+   edge at ff_hot):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - trial
+        - result
+      * - the prescaler chain's first NMOS and the same device of the seven dummies take their source
+          from their input stage's foot node, so their trip follows a0's bias point (branch ffhot,
+          commit a7a3526)
+        - block drive (sine ring nodes through 1 kΩ, prescaler as load, one-off 30 ns decks,
+          schematic): clkdiv toggles with 54 to 61% duty at tt, ss_hot, ff_cold and ff_hot at ring
+          swings of 0.13 and 0.235 V, at ss_cold only at 0.235 V; loop bench at ff_hot (make
+          crossings-loop): lock error 10.60 ps, offset −8.24 ps, residue 2.36 ps, model against
+          transistors 6.85%, spur −66.07 dBc, power 8.43 mW; phases bench: tt 0.2849 ps nominal,
+          3.292 mW, 12.52 ps worst of 20 samples; ff_cold 0.3571 ps, 4.252 mW, 14.50 ps; ss_hot no
+          figure, the ring at 816.30 MHz (813.49 before) is past the bench's 2% pull and 14 of 20
+          samples do not settle
+      * - the prescaler chain alone on its stage's foot, dummies on vss
+        - phases bench at ss_hot: 13.0 ps nominal spacing (clk7 to clk0) against the 10 ps row
+      * - a foot of its own under the prescaler chain's first inverter, at the input stage's current
+          density (8.3 µA, 50 fF MIM)
+        - block drive: 73 to 81% duty on the chain's first node at ss_hot and ss_cold, no clkdiv edge
+          at ss_hot on a 0.13 V swing
+
+   The phase chains' first inverters have the same offset at ff_hot (clk0 at about 17% duty in the
+   loop deck, no edge on the block drive at a 0.13 V swing). The mend left is to set the input stage's
+   bias point near a plain inverter's trip at every corner, or to move every chain's first inverter
+   onto its stage's foot together, with the phases bench at every corner.

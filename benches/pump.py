@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import sys
 
@@ -16,7 +17,9 @@ SWEEP_POINTS = 5
 HELD = ("up", "dn", "both")
 PUMPS = ("prop", "int")
 RAMP = 1e-6
-RECORD = 50e-6
+# start-up ends by 2.5 us at every corner; the last 2 us of a 12 us record give the same figures to
+# four digits as those of a 50 us record (clean-clone run on ed5a466, records cut after the run)
+RECORD = 12e-6
 STEP = 2e-9
 MAX_STEP = 20e-9
 FINAL_SPAN = 2e-6
@@ -26,12 +29,17 @@ TOLERANCE = 0.01
 STEP_FROM = 32
 STEP_CODES = (12, 44)
 STEP_AT = 0.5e-6
-STEP_RECORD = 10.5e-6
+# the step to 44 settles within 1.2 us at every corner; its figures from a 6.5 us record equal those
+# of the 10.5 us one to four digits (tt, ss_hot and ss at -40 C, records cut after the run)
+STEP_RECORD = {12: 10.5e-6, 44: 6.5e-6}
 STEP_EDGE = 100e-12
 STEP_MAX_STEP = 5e-9
 # after a code step up and dn drift by about 1.5% over 10 us at ff_cold, which moves the loop gain
 # alone; the net current sets the static phase offset, 1% of the dn current being 6 ps at tt
 STEP_TOLERANCE = {"up": 0.02, "dn": 0.02, "both": 0.01}
+# the run at ss_hot also takes the slow-cold crossing: the same transistors, supply and passives at -40 C,
+# the integral pump alone
+CROSSING = {"ss_hot": ("cold", -40)}
 
 
 def bits(code):
@@ -40,11 +48,12 @@ def bits(code):
     return [code >> k & 1 for k in range(6)]
 
 
-def circuit(header, netlist, supply, middle_source, code_sources):
+def circuit(header, netlist, supply, middle_source, code_sources, pumps=PUMPS):
     """Three copies of the pump corner of the loop, each a bias block feeding cp_prop, cp_int and
     the loop filter, with up held, dn held or both held as during the reset overlap. Both pump
     outputs of a copy are held at node hold_K by an ideal probe source; vref comes from the
-    loop filter, whose force switch holds vint on vmid."""
+    loop filter, whose force switch holds vint on vmid. With pumps ("int",) a copy is the bias block
+    and cp_int, the bias outputs of cp_prop and the loop filter loaded by their input diodes."""
     lines = [f".include {header}", f".include {netlist}", supply, middle_source, *code_sources]
     for held in HELD:
         up = "vdd" if held in ("up", "both") else "0"
@@ -59,32 +68,55 @@ def circuit(header, netlist, supply, middle_source, code_sources):
             f"xdbuf_{held} ib_buf_{held} ib_buf_{held} 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1",
             f"vsp_{held} vdd vddp_{held} 0",
             f"vsi_{held} vdd vddi_{held} 0",
-            f"xcpp_{held} {up} {upb} {dn} {dnb} {codes} op_{held} vref_{held} ib_cpp_{held} vddp_{held} 0 cp_prop",
             f"xcpi_{held} {up} {upb} {dn} {dnb} {codes} oi_{held} ib_cpi_{held} vddi_{held} 0 cp_int",
-            f"xlf_{held} vint_{held} vprop_{held} vref_{held} vdd 0 0 0 ib_lf_{held} vdd 0 loop_filter",
-            f"vmp_{held} op_{held} hold 0",
             f"vmi_{held} oi_{held} hold 0",
         ]
+        if "prop" in pumps:
+            lines += [
+                f"xcpp_{held} {up} {upb} {dn} {dnb} {codes} op_{held} vref_{held} ib_cpp_{held} vddp_{held} 0 cp_prop",
+                f"xlf_{held} vint_{held} vprop_{held} vref_{held} vdd 0 0 0 ib_lf_{held} vdd 0 loop_filter",
+                f"vmp_{held} op_{held} hold 0",
+            ]
+        else:
+            lines += [
+                f"xdcpp_{held} ib_cpp_{held} ib_cpp_{held} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=23",
+                f"xdlf_{held} ib_lf_{held} ib_lf_{held} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4",
+            ]
     return "\n".join(lines) + "\n"
 
 
-def currents_deck(header, netlist, vdd, code):
-    """DC currents of every copy with the held outputs swept over the integral window. A current
-    into an ammeter is current that the pump pushes out of its output."""
+def currents_deck(header, netlist, vdd, codes=CODES, temp=None, pumps=PUMPS):
+    """DC currents of every copy with the held outputs swept over the integral window, one sweep a
+    code, each written to currents_c{code}.txt. A current into an ammeter is current that the pump
+    pushes out of its output. `temp` runs the deck at another temperature than the corner's."""
     low, _, high = window(vdd)
     step = (high - low) / (SWEEP_POINTS - 1)
-    sources = [f"vc{k} c{k} 0 {vdd if bit else 0}" for k, bit in enumerate(bits(code))]
-    names = [f"i(vm{pump[0]}_{held})" for pump in PUMPS for held in HELD]
-    power = [f"i(vs{pump[0]}_both)" for pump in PUMPS]
-    return f"""* pump currents over the integral window, code {code}
-{circuit(header, netlist, f"vsupply vdd 0 {vdd}", f"vhold hold 0 {low:.6g}", sources)}
+    sources = [f"vc{k} c{k} 0 0" for k in range(6)]
+    names = [f"i(vm{pump[0]}_{held})" for pump in pumps for held in HELD]
+    power = [f"i(vs{pump[0]}_both)" for pump in pumps]
+    sweeps = []
+    for code in codes:
+        sweeps += [f"alter vc{k} dc = {vdd if bit else 0}" for k, bit in enumerate(bits(code))]
+        sweeps += [f"dc vhold {low:.6g} {high + step / 10:.6g} {step:.6g}",
+                   f"wrdata currents_c{code}.txt {' '.join(names + power)}"]
+    temperature = "" if temp is None else f".temp {temp:g}\n"
+    newline = "\n"
+    return f"""* pump currents over the integral window, codes {' '.join(map(str, codes))}
+{circuit(header, netlist, f"vsupply vdd 0 {vdd}", f"vhold hold 0 {low:.6g}", sources, pumps)}{temperature}.options klu
 .control
 set num_threads=1
-dc vhold {low:.6g} {high + step / 10:.6g} {step:.6g}
-wrdata currents.txt {' '.join(names + power)}
+{newline.join(sweeps)}
 .endc
 .end
 """
+
+
+def analysis_temperatures(log):
+    """Temperatures (C) at which ngspice ran the analyses of a log, in order."""
+    found = [float(value) for value in re.findall(r"^\s*Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)", log, re.M)]
+    if not found:
+        raise ValueError("the log names no analysis temperature")
+    return found
 
 
 def ramp_deck(header, netlist, vdd):
@@ -95,6 +127,7 @@ def ramp_deck(header, netlist, vdd):
     names = [f"i(vm{pump[0]}_{held})" for pump in PUMPS for held in HELD]
     return f"""* pump start-up after a supply ramp, code {START_CODE}
 {circuit(header, netlist, f"vsupply vdd 0 pwl(0 0 {RAMP:.6g} {vdd})", f"vhold hold 0 pwl(0 0 {RAMP:.6g} {middle:.6g})", sources)}
+* klu stalls in the initial solution with the supply at 0 V (ss_hot)
 .options method=trap xmu=0.49
 .control
 set num_threads=1
@@ -116,11 +149,11 @@ def step_deck(header, netlist, vdd, code):
     names = [f"i(vm{pump[0]}_{held})" for pump in PUMPS for held in HELD]
     return f"""* pump code step from {STEP_FROM} to {code}
 {circuit(header, netlist, f"vsupply vdd 0 {vdd}", f"vhold hold 0 {middle:.6g}", sources)}
-* plain trap rings from sample to sample by 0.3% of the current at ff_cold
+* plain trap rings from sample to sample by 0.3% of the current at ff_cold; klu stalls at ss_hot
 .options method=trap xmu=0.49
 .control
 set num_threads=1
-tran {STEP:.4g} {STEP_RECORD:.6g} 0 {STEP_MAX_STEP:.4g}
+tran {STEP:.4g} {STEP_RECORD[code]:.6g} 0 {STEP_MAX_STEP:.4g}
 wrdata step.txt {' '.join(names)}
 .endc
 .end
@@ -175,23 +208,25 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def main():
-    header, netlist, folder, vdd, corner = environment("pump")
+def pump_currents(folder, header, netlist, vdd, suffix="", temp=None, pumps=PUMPS):
+    """Currents deck at codes CODES; figures (names ending in suffix), the worst up against dn of
+    each pump over every code, and the up and dn currents at vmid of each pump and code."""
     low, middle, high = window(vdd)
-    columns = [f"{pump}_{held}" for pump in PUMPS for held in HELD]
+    columns = [f"{pump}_{held}" for pump in pumps for held in HELD]
     figures = {}
-    worst = {pump: [] for pump in PUMPS}
+    worst = {pump: [] for pump in pumps}
     currents_at_middle = {}
-
+    log = ngspice.run(currents_deck(header, netlist, vdd, CODES, temp, pumps), folder, "currents")
+    if temp is not None and any(abs(found - temp) > 1e-6 for found in analysis_temperatures(log)):
+        raise ngspice.SimulationError(f"the deck ran at {analysis_temperatures(log)} C, not at {temp} C")
     for code in CODES:
-        run = os.path.join(folder, f"code{code}")
-        ngspice.run(currents_deck(header, netlist, vdd, code), run, "currents")
-        data = ngspice.read_columns(os.path.join(run, "currents.txt"), columns + ["prop_supply", "int_supply"])
+        data = ngspice.read_columns(os.path.join(folder, f"currents_c{code}.txt"),
+                                    columns + [f"{pump}_supply" for pump in pumps])
         vout = data["scale"]
         if vout.size != SWEEP_POINTS or abs(vout[0] - low) > 1e-6 or abs(vout[-1] - high) > 1e-6:
             raise ngspice.SimulationError(f"code {code}: sweep points {vout}, expected {SWEEP_POINTS} from vlo to vhi")
         centre = int(np.argmin(np.abs(vout - middle)))
-        for pump in PUMPS:
+        for pump in pumps:
             up = data[f"{pump}_up"]
             down = -data[f"{pump}_dn"]
             net = data[f"{pump}_both"]
@@ -199,16 +234,26 @@ def main():
             overlap = 100 * net / ((up + down) / 2)
             worst[pump] += list(separate) + list(overlap)
             currents_at_middle[pump, code] = (up[centre], down[centre])
-            figures[f"{pump}_up_c{code}_ua"] = up[centre] * 1e6
-            figures[f"{pump}_dn_c{code}_ua"] = down[centre] * 1e6
-            figures[f"{pump}_mismatch_c{code}_pct"] = measure.worst(list(separate) + list(overlap))
+            figures[f"{pump}_up_c{code}{suffix}_ua"] = up[centre] * 1e6
+            figures[f"{pump}_dn_c{code}{suffix}_ua"] = down[centre] * 1e6
+            figures[f"{pump}_mismatch_c{code}{suffix}_pct"] = measure.worst(list(separate) + list(overlap))
         if code == START_CODE:
-            figures["prop_power_uw"] = data["prop_supply"][centre] * vdd * 1e6
-            figures["int_power_uw"] = data["int_supply"][centre] * vdd * 1e6
+            for pump in pumps:
+                figures[f"{pump}_power{suffix}_uw"] = data[f"{pump}_supply"][centre] * vdd * 1e6
+    for pump in pumps:
+        figures[f"{pump}_mismatch{suffix}_pct"] = abs(measure.worst(worst[pump]))
+    return figures, currents_at_middle
 
-    for pump in PUMPS:
-        figures[f"{pump}_mismatch_pct"] = abs(measure.worst(worst[pump]))
+
+def main():
+    header, netlist, folder, vdd, corner = environment("pump")
+    columns = [f"{pump}_{held}" for pump in PUMPS for held in HELD]
+    figures, currents_at_middle = pump_currents(os.path.join(folder, "codes"), header, netlist, vdd)
     figures["prop_int_ratio"] = currents_at_middle["prop", START_CODE][1] / currents_at_middle["int", START_CODE][1]
+    if corner in CROSSING:
+        suffix, temp = CROSSING[corner]
+        crossing, _ = pump_currents(os.path.join(folder, suffix), header, netlist, vdd, f"_{suffix}", temp, ("int",))
+        figures.update(crossing)
 
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")

@@ -110,7 +110,7 @@ cw_rnsw rnsw vss 2f
 cw_rpsw rpsw vss 2f
 xmrsd rep vdd rnsw vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; closed copy of the dn switch
 xmrsu rpsw vdd rep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; closed copy of the up switch
-xrrep rep vdum vss sky130_fd_pr__res_high_po_0p35 l=300 ; 300 kohm keeps the replica pole above the servo crossover
+xrrep rep vdum vss sky130_fd_pr__res_high_po_0p35 l=600 ; 600 kohm holds code 1 within 1.1% against the servo's 1 mv offset at ss cold, pole still above the servo crossover
 * up gate preset
 xmpre vbp ibias npre vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=117 ; preset, 117 dn units into the 144-unit diode
 xmpresw npre vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=39 ; closed copy of the code switches
@@ -120,9 +120,12 @@ xcvbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pf against the gate caps 
 * trim
 xmttail ttail ibias tts vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=36 ; 36 units trim the diode current from 81 to 106% of 144 units
 xmttsw tts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; closed copy of the code switches
-xmt1 vbp tbias ttail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim into the diode, long for a wide linear range, lvt for tail headroom at ss cold where tbias is 0.62 v
+xmt1 vbp tref ttail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim into the diode, long for a wide linear range, gate at tref
 xmt2 vdd strim ttail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim dumped, driven by the servo, matches xmt1
-xcst strim tbias sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pf servo integrator, referred to tbias so that power-up leaves the trim centred
+xcst strim tref sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pf servo integrator against the 600 kohm replica, referred to tref so that power-up leaves the trim centred
+xmtrl tref tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 ; 2.1 ua, twice the trim pair's balanced current
+xmtrd tref tref trs vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 ; replica of the trim pair at its balanced density
+xrtr trs vss vss sky130_fd_pr__res_high_po_0p35 l=70 ; 70 kohm puts the trim tail 0.12 to 0.16 v up at every corner (10 mv at ss cold with the gate at tbias); more lifts strim and the servo offset
 * servo
 xmstail stail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; four up units, so that the servo waits for the preset of the up gate
 xms1 sa rep stail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair, replica side
@@ -156,6 +159,8 @@ cw_strim strim vss 3f
 cw_npre npre vss 2f
 cw_pd pd vss 2f
 cw_ttail ttail vss 2f
+cw_tref tref vss 3f
+cw_trs trs vss 2f
 cw_tts tts vss 1f
 cw_vcn vcn vss 3f
 cw_stail stail vss 2f

@@ -52,10 +52,10 @@ xmcnleg vcn pbias pcs vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xmcnsw pcs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; closed copy of the code switches
 xmcnb vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; puts the dn dac drain near 0.2 v
 * steering
-xmsdo out dn nsw vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dn to out, small for little injection
-xmsdd vdum dnb nsw vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dn to the dummy, same as its twin
-xmsuo psw up out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; up to out, lvt nfet passes 47 ua at 0.8 v
-xmsud psw upb vdum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; up to the dummy, same as its twin
+xmsdo out dn nsw vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; dn to out, as wide as the up switch for equal injection
+xmsdd vdum dnb nsw vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; dn to the dummy, same as its twin
+xmsuo psw up out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; up to out, lvt nfet passes code 63 at 0.8 v with ss transistors at 1.71 v and -40 c (w=2 left 50 of 64 ua)
+xmsud psw upb vdum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; up to the dummy, same as its twin
 cw_pbias pbias vss 10f
 cw_nbs nbs vss 2f
 cw_nls nls vss 2f

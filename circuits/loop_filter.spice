@@ -91,8 +91,8 @@ xmina oa vref tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.
 xminb ob vmid tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; input pair, wide for gm
 xmmira oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; first stage mirror, long for low gm and 8 times the area against flicker
 xmmirb ob oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmmira
-xmout vref ob vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 ; 55 ua sink, short for gm at 10 mhz; the first stage's gain takes up its density step from the mirror (offset under 2 mv)
-xmsrc vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22 ; 55 ua class a source covers a 50 ua load
+xmout vref ob vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=14 ; 70 ua sink at the source's density, short for gm at 10 mhz; the first stage's gain takes up its density step from the mirror (offset under 2 mv)
+xmsrc vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28 ; 70 ua class a source covers a 50 ua load at the lowest ib_lf (56 ua at 8 ua; 22 units left 44 to 48 ua at ss)
 xcc ob vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pf miller cap, larger raises rout at 10 mhz
 * tap select: 000 and 111 vmid, 001 vlo, 010 vhi, 011 lad15, 100 lad17, 101 lad21, 110 lad23
 xmns0 sel0b sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum size

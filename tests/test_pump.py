@@ -97,3 +97,26 @@ def test_code_step_deck_steps_each_bit_once():
         assert float(values[1]) == 1.8 * before and float(values[-1]) == 1.8 * after
         assert float(values[-2]) == pytest.approx(pump.STEP_AT + pump.STEP_EDGE)
     assert "xmu=0.49" in deck
+
+
+def test_analysis_temperatures_in_order():
+    log = ("Circuit: * pump\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+           "No. of Data Rows : 5\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
+    assert pump.analysis_temperatures(log) == [-40.0, 125.0]
+    with pytest.raises(ValueError, match="no analysis temperature"):
+        pump.analysis_temperatures("Circuit: * pump\nNo. of Data Rows : 5\n")
+
+
+def test_currents_deck_runs_every_code_and_the_asked_temperature():
+    deck = pump.currents_deck("h.spice", "n.spice", 1.71, temp=-40, pumps=("int",))
+    assert deck.count("\ndc vhold ") == len(pump.CODES)
+    for code in pump.CODES:
+        assert f"wrdata currents_c{code}.txt" in deck
+    assert "\n.temp -40\n" in deck
+    assert " cp_prop" not in deck and " loop_filter" not in deck and deck.count(" cp_int") == 3
+    assert "i(vmp_" not in deck
+    whole = pump.currents_deck("h.spice", "n.spice", 1.8)
+    assert ".temp" not in whole and whole.count(" cp_prop") == 3 and whole.count(" loop_filter") == 3
+    # code 33 sets bits 0 and 5 before its sweep
+    before = whole.split("wrdata currents_c33.txt")[0].split("wrdata currents_c1.txt")[1]
+    assert "alter vc0 dc = 1.8" in before and "alter vc5 dc = 1.8" in before and "alter vc1 dc = 0" in before

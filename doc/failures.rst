@@ -681,7 +681,7 @@ Trapezoidal ringing on probe currents
    In the supply-ramp runs the currents through the probe sources flipped sign at every time step, and
    the model bench found no settling time. Both ramp decks (pump bench, model bench) now use xmu = 0.49.
 
-Trim servo at its end at ss_cold (partly mended)
+Trim servo at its end at ss_cold (mended)
    At ss, 1.71 V, −40 °C the integral pump's up current was 13% under dn at code 33 (3.996 against
    4.597 µA, make crossings) and the PFD bench showed 116 ps of static offset. The trim pair's gates sit
    at tbias, 0.62 V there, so the trim tail had 10 mV across it and the servo railed with its trim line
@@ -693,11 +693,52 @@ Trim servo at its end at ss_cold (partly mended)
    slow transistors (−28.3% at ss_cold, −16.4% at ss, 125 °C, low res and cap); the loop does not reach
    that case in lock (codes 33 to 44 at the slow corners, vprop near vref).
 
+Trim pair without a gate reference at ss_cold (mended)
+   At ss, 1.71 V, −40 °C (ss transistors, res and cap high) the loop settled 86.4 ps off against the
+   50 ps row, because up stayed 7.7 to 9.9% under dn with the lvt trim pair (the attempt above). Four
+   further attempts, each judged by an operating-point probe of the integral pump with its bias block
+   at codes 1, 33 and 63 and vlo, vmid and vhi (schematic, branch slowcold):
+
+   1. The trim pair's gate moved from tbias to tref, a diode stack of a replica of the trim pair
+      (two lvt units at the pair's balanced density, 2.1 µA from 30 tbias units) over 120 kΩ of
+      res_high_po, so that the tail sits about 0.25 V up whatever the transistor corner; the
+      integrator is referred to tref. Codes 33 and 63 came within 0.12%, but code 1 reached +3.0% at
+      ss_cold, +1.36% at tt and +1.52% at ff_cold (0.35% and 0.23% before): the servo's offset, 0.7 to
+      1.8 mV between the replica and the dummy, grows with the trim line's level (0.88 to 0.93 V, about
+      0.78 V before), and at code 1 the replica's 300 kΩ turns it into a few percent.
+   2. 70 kΩ under the replica diode (tail 0.12 to 0.16 V up, trim line back near 0.76 V at tt): code 1
+      at 0.13% at tt but 1.91% at ss_cold.
+   3. With that, the replica resistor doubled to 600 kΩ: 1.06% at ss_cold, 0.07% at tt, 0.39% at
+      ss_hot, 0.28% at ff_cold (code 1, the worst code). The servo's loop gain doubled with it and the
+      up current rang after the supply ramp: start-up 2.28 µs at ss_hot and 2.41 µs at ss_cold (pump
+      bench by hand), code step to 44 1.49 µs at ss_hot (0.96 before).
+   4. With that, the servo integrator doubled to 0.8 pF, which gives the loop gain of the first
+      design: start-up 1.48, 1.99 and FFSTART µs at tt, ss_hot and ff_cold, and 1.88 µs at ss_cold. This
+      is the design kept. The start-up at ss_hot is 1.994 µs against the 2 µs row (1.81 µs before the
+      mend): the up current leaves the preset 6.6% high at 1 µs after the ramp and the servo pulls it
+      in with a time constant near 0.7 µs. A servo integrator between 0.4 and 0.8 pF was not tried.
+
+   The pump bench's crossing deck (ss_hot run at −40 °C, below) gives 1.06% for the integral pump at
+   the crossing, 0.04% at code 33; the static phase error at the crossing has not been rerun.
+
+Proportional up switch out of headroom at 1.71 V (mended)
+   At code 63 and 0.8 V, 1.71 V with ss transistors, the up current fell to 49.8 µA at ss_cold
+   (63.6 µA at 0.2 V): the lvt up switch (w = 2 µm) had 0.91 V of gate drive with its source at
+   0.8 V, so its drain rose to 1.47 V and the gate-at-vss cascode and the DAC left saturation. An
+   operating-point probe with an ideal vref (schematic, branch slowcold) gave, for code 63 from 0.2 to
+   0.8 V: up switches at w = 4 µm, −4.7% at ss_cold and +12.9% to −5.2% at ss, 125 °C, low res and
+   cap, where the dn side was 12.9% short at 0.2 V before; all four steering switches at w = 4 µm
+   (kept, equal injection on both sides), −1.3 to −4.7% at ss_cold, +7.1 to −5.2% at the passive
+   crossing and +3.6 to −1.7% at tt; a cascode of twice the width alone, −22% at ss_cold. The pump
+   bench's proportional match at the sign-off corners stays within 3% (PROPFIG).
+
 Fault patch left behind by a circuit change
    After the trim pair moved to lvt devices, the fault patch pump_servo_reference no longer applied,
    because its context held the old device lines, and the clean-clone run of .ci/run ended SIGNOFF FAIL
    on the faults. The patch now carries the new lines; applied to a copy it makes the pump bench's
    start-up row miss at tt (2.43 µs) and ss_hot (3.56 µs).
+   With the trim pair's gate on tref the integrator is referred to tref, and the patch was remade
+   from the new lines (integrator referred to vss instead of tref).
 
 Loop filter
 -----------
@@ -716,11 +757,14 @@ vref follower noise
    mostly flicker. The mirror is now 4/4, and the first stage's tail is 20 µA against the mirror's white
    noise. That gives 2.0 ps, with 158 Ω at 10 MHz at tt and 360 Ω at ss_hot.
 
-vref source current at the slow corners (open)
-   The class-A source of the vref follower is 5.5 times ib_lf, 44 to 48 µA at ss_cold and ss_hot, so
-   vref fell by 0.8 to 0.9 V under the crossing bench's 50 µA source load (make crossings). The
-   proposed mend is 28 source units (15 µA and 27 µW more at tt), with the sink and offset rerun at
-   every corner.
+vref source current at the slow corners (mended)
+   The class-A source of the vref follower was 5.5 times ib_lf, 44 to 48 µA at ss_cold and ss_hot, so
+   vref fell by 0.8 to 0.9 V under the crossing bench's 50 µA source load (make crossings). The source
+   is now 28 units and the output sink 14 (the same density as before, so the offset is unchanged):
+   under 50 µA sourced vref moves −1.42 mV at ss_cold, −3.62 mV at ss_hot and −2.08 mV at tt, sunk
+   −0.53, −1.62 and −1.20 mV; output resistance at 10 MHz 165, 307 and 137 Ω; offset −0.78, −2.13 and
+   −1.49 mV (−1.49 mV at tt before); block power 244 µW at tt against 217 µW (loop filter block
+   bench, schematic, branch slowcold).
 
 Dividers
 --------

@@ -589,6 +589,84 @@ Phase spacing under mismatch, attempt 2 of the AC-coupled converters (unmet, not
    does not give; the next attempt is a topology in which the second inverter's threshold does not
    meet a slow wave (for example a second coupled stage held at its own trip point).
 
+Phase spacing under mismatch, attempt 3 of the AC-coupled converters (unmet, not adopted)
+   Attempt 3 changes the topology: a1 drives a second kit MIM capacitor into a second inverter held
+   at its own trip point by its own res_high_po feedback resistor, its foot mirrored from the bank's
+   bias diode with a MIM on the foot node, as in the input stage. The second inverter's offset then
+   moves a2's duty more than its crossing, and the input stage's offset moves only a1's mean, which
+   the capacitor takes away. The prescaler's chain and the seven dummies hang on a2 instead of a1.
+   Branch conv3, commit 2b14f95, schematic converters.
+
+   Block bench at tt (make tb-cml2cmos circuit, seeds 11 to 13), delay σ over the eight phase
+   converters alone and, in brackets, over the nine delays as the bench prints it:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - circuit
+        - σ (ps)
+        - bank (mW)
+        - input load (fF)
+      * - attempt 1 (as adopted)
+        - 1.92 (1.89)
+        - 3.49
+        - 27.9
+      * - second stage 3/10 µm, 200 fF, 48 kΩ, foot 100 µA, divider on a1
+        - 1.64 (2.80)
+        - 3.53
+        - 30.0
+      * - second stage 6/20 µm, 290 fF, 48 kΩ, foot 200 µA, divider on a2
+        - 1.28 (2.03); ff_cold 1.25 (1.91)
+        - 4.15; ff_cold 5.60 (1.35)
+        - 28.2
+
+   The nine-delay figure carries the prescaler chain, whose shift follows the bias block's mismatch
+   (it does not enter the phase spacings). By device group on the first sizes (cml2cmos_groups.py,
+   phase converters alone): second inverter 1.01, later inverters 0.80, input nmos 0.58, input pmos
+   0.27, bias and loads 0.19, second resistor 0.18, second foot 0.02, second capacitor 0.01 ps.
+
+   With 290 fF and 48 kΩ no sample of the phases bench at tt settled: the converters of p0 and n0,
+   which the start's initial condition kicks, still moved by 1 to 2 ps a window at 30 ns (time
+   constant about 6 ns). The stage now has 150 fF and 24 kΩ (l = 25 µm), and every sample settles.
+   Phases bench (`signoff sim signoff/nutclk.toml phases --corner CORNER`, 20 samples, extracted ring):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - largest spacing error (ps), attempt 3
+        - 8.86 (sample 18), 20 settled
+        - no figure: the nominal run and all 20 samples fail to settle
+        - 10.93 (sample 18), 20 settled, 1 outside 10 ps
+      * - the same, attempt 1
+        - 12.72
+        - 12.37 over 19 samples
+        - 15.80
+      * - converter delay σ within a sample, rms over the samples (ps)
+        - 1.69
+        - not measured
+        - 1.97
+      * - without mismatch: spacing error (ps), bank power (mW), duty (%)
+        - 0.43, 4.15, 49.5
+        - not measured
+        - 0.61, 5.77, 48.6
+      * - window start (ns)
+        - 26.0 (third window)
+        - none (p0 and n0 converters still move by up to 2.2 ps between the second and third windows)
+        - 21.1 (second window)
+
+   Not adopted: at ss_hot no run settles within the bench's three windows, and the bank draws
+   5.77 mW at ff_cold, 1.39 times its tt figure against the plan's 1.3.
+   The two feet follow the bias block (1.25 times at ff_cold); the unstarved later inverters, the
+   prescaler chain and the dummies, which now switch on a2's faster edges, grow more. At tt the first
+   two windows still disagree and the record is read from the third, so a shorter settle is not
+   possible with this coupling. Not run: the block bench on the final coupling (150 fF, 24 kΩ), the
+   vco rows with its load. The circuit stays at attempt 1. A mend for the power ratio would foot
+   the later inverters too, or lower the second foot, with the cost in a2's slope.
+
 Phases bench CPU (not cut)
    One tt sample of the phases bench (commit a43560d, ngspice rusage, a loaded machine): 2.3 s to read
    and expand the deck, two walk transients and the slope transient 10.5 s (615 time points), the
@@ -605,6 +683,8 @@ Phases bench CPU (not cut)
    settles later, as several ss_hot samples do, would fail sooner. A coarser step raises the floor (0.9 ps at 50 points a cycle). No cut was landed: none is
    safe without the three corners rerun. The bench still takes 795, 759 and 899 s of ngspice
    CPU at tt, ss_hot and ff_cold (attempt 2 runs above), about 41 minutes against the 25 planned.
+   Attempt 3's runs took 960 s at tt and 1845 s at ff_cold (21 runs each, same bench settings; the
+   clean-clone run on ed5a466 took 1365, 936 and 1251 s). Still not cut.
 
 PFD
 ---
@@ -801,6 +881,31 @@ Model bench over its CPU budget
    points and a separate preset search made up most of it. The table now takes 3 and 9 cycles a point,
    only N = 16 has measured gains, and the band search runs on the table, which brought the block
    measurements to 522 to 639 s.
+
+Model bench CPU, second cut
+   The clean-clone run on ed5a466 took 1509, 1198 and 1143 s of CPU at tt, ss_hot and ff_cold, and
+   the bench's fault reruns it at all three. Eight charge runs of about a minute gave the lock runs'
+   static offsets. The charge run holds no ring, divider or band, so its offset depends on the code
+   and vint alone. It is a plane in both within 0.17, 0.46 and 0.60 ps at the three corners, so three
+   charge runs now give every offset. The pumps run at the lowest and highest code, with the other
+   codes linear in the code (within 0.21%). The gains take 6 counted cycles (within 0.10%), the
+   divider decks 70 ns, and the kick runs save the ring nodes alone. A charge grid of -60 to 0 ps moved
+   an offset by 1.2 ps and was not taken. Branch cpu-model runs on 615452c (model bench, extracted
+   ring, schematic other blocks; this machine, less loaded than CI):
+
+   ======= ======== ========== =============== =============== =============== =============== ===============
+   corner  CPU (s)  before (s) bw_min MHz      bw_max MHz      peaking dB      lock_us         lock_offset_us
+   ======= ======== ========== =============== =============== =============== =============== ===============
+   tt      966      1509       1.8213 (1.8206) 2.0625 (2.0642) 0.7684 (0.7692) 20.975 (20.975) 21.100 (21.100)
+   ss_hot  not kept 1198       1.6383 (1.6401) 1.8431 (1.8537) 0.7588 (0.7597) 21.055 (21.055) 20.999 (20.999)
+   ff_cold 737      1143       1.8885 (1.8901) 2.2204 (2.2212) 0.8798 (0.8802) 20.875 (20.875) 19.572 (19.572)
+   ======= ======== ========== =============== =============== =============== =============== ===============
+
+   Figures in brackets are from ed5a466. jitter_ps at tt read 8.748 (8.749) and supply_step_ps 1074.07
+   (1074.36). At ss_hot bw_max moved by 0.57%, more than the parts' tolerances explain, and the run's
+   log was overwritten before it was read. The bench is still over 10 CPU minutes a corner. What is
+   left: tuning 196 s, the ring's kick and noise runs 233 s (tt), pulse runs 123 s, gains 75 s and
+   charge runs 165 s at tt.
 
 CI over its CPU budget
    A clean-clone run took about 208 minutes of CPU against the 200 that a 2-core machine can spend in
@@ -1195,3 +1300,40 @@ Spur run aligned across a vint step
    the ring's start-up, and at the run's vint its first edges came a whole ring cycle (1.25 ns) later
    than in the probe. The alignment now comes from a second probe at the run's own vint, which is the
    run's deck up to the enable; the step run already aligned on a probe at its own vint.
+
+Loop bench CPU (not cut)
+   The loop bench took 2295, 2012 and 2593 s of CPU at tt, ss_hot and ff_cold (clean-clone run of
+   .ci/run on commit ed5a466), the largest share of CI's 372 CPU minutes. Each cheaper setting was
+   tried on one deck of that run at tt by hand; each moved a figure by more than a cheaper setting
+   may, or saved too little (branch cpu-loop, not merged):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - figure before
+        - after
+      * - settling run at a 100 ps step (50 ps)
+        - lock_err 20.03 ps
+        - 26.54 ps
+      * - settling run at a 70 ps step
+        - lock_err 20.03 ps
+        - 23.75 ps
+      * - settling run preset nearer its fit (vprop 0.4735 V, vint 0.4217 V)
+        - −18 ps reached at 2.88 µs
+        - at 2.68 µs, too little to shorten the run
+      * - charge run at a 50 ps step (25 ps)
+        - offset −16.44 ps, 85 s
+        - −14.84 ps, 34 s
+      * - step and spur runs at 24 steps a ring cycle
+        - model_err 11.23%
+        - 3.97%, and the spur run's drift test failed (12.05 ps a cycle)
+      * - spur run at the step run's 36 steps, sharing its first probe (whole bench at tt)
+        - spur −66.91 dBc, power 7.094 mW, 2295 s
+        - neither printed (drift 11.0 ps a cycle), 1640 s
+
+   Cause: the settling run alone costs about 640 s of CPU at tt, the integral tail after the 1 ns
+   step decays with a time constant of about 1 µs (longer at ss_hot, still decaying at 4 µs), and the
+   all-transistor decks cost about 36 ms a time step. Not fixed: the charge and pulse decks step at
+   the ring's 25 ps though they hold no ring, which is the next place to look; CI's CPU stays in
+   signoff/pending as ci_cpu_budget.

@@ -102,8 +102,7 @@ def currents_deck(header, netlist, vdd, codes=CODES, temp=None, pumps=PUMPS):
     temperature = "" if temp is None else f".temp {temp:g}\n"
     newline = "\n"
     return f"""* pump currents over the integral window, codes {' '.join(map(str, codes))}
-{circuit(header, netlist, f"vsupply vdd 0 {vdd}", f"vhold hold 0 {low:.6g}", sources, pumps)}{temperature}.options klu
-.control
+{circuit(header, netlist, f"vsupply vdd 0 {vdd}", f"vhold hold 0 {low:.6g}", sources, pumps)}{temperature}.control
 set num_threads=1
 {newline.join(sweeps)}
 .endc

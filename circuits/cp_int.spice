@@ -122,7 +122,7 @@ xmttail ttail ibias tts vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 
 xmttsw tts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 ; closed copy of the code switches
 xmt1 vbp tref ttail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim into the diode, long for a wide linear range, gate at tref
 xmt2 vdd strim ttail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; trim dumped, driven by the servo, matches xmt1
-xcst strim tref sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pf servo integrator against the 600 kohm replica, referred to tref so that power-up leaves the trim centred
+xcst strim tref sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 ; 0.6 pf servo integrator against the 600 kohm replica, referred to tref so that power-up leaves the trim centred
 xmtrl tref tbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 ; 2.1 ua, twice the trim pair's balanced current
 xmtrd tref tref trs vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 ; replica of the trim pair at its balanced density
 xrtr trs vss vss sky130_fd_pr__res_high_po_0p35 l=70 ; 70 kohm puts the trim tail 0.12 to 0.16 v up at every corner (10 mv at ss cold with the gate at tbias); more lifts strim and the servo offset

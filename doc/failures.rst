@@ -775,9 +775,10 @@ Trim servo at its end at ss_cold (mended)
 
 Trim pair without a gate reference at ss_cold (mended)
    At ss, 1.71 V, −40 °C (ss transistors, res and cap high) the loop settled 86.4 ps off against the
-   50 ps row, because up stayed 7.7 to 9.9% under dn with the lvt trim pair (the attempt above). Four
-   further attempts, each judged by an operating-point probe of the integral pump with its bias block
-   at codes 1, 33 and 63 and vlo, vmid and vhi (schematic, branch slowcold):
+   50 ps row, because up stayed 7.7 to 9.9% under dn with the lvt trim pair (the attempt above). Five
+   further attempts, the first three judged by an operating-point probe of the integral pump with its
+   bias block at codes 1, 33 and 63 and vlo, vmid and vhi, the last two by the pump bench (schematic,
+   branch slowcold):
 
    1. The trim pair's gate moved from tbias to tref, a diode stack of a replica of the trim pair
       (two lvt units at the pair's balanced density, 2.1 µA from 30 tbias units) over 120 kΩ of
@@ -793,13 +794,90 @@ Trim pair without a gate reference at ss_cold (mended)
       up current rang after the supply ramp: start-up 2.28 µs at ss_hot and 2.41 µs at ss_cold (pump
       bench by hand), code step to 44 1.49 µs at ss_hot (0.96 before).
    4. With that, the servo integrator doubled to 0.8 pF, which gives the loop gain of the first
-      design: start-up 1.48, 1.99 and FFSTART µs at tt, ss_hot and ff_cold, and 1.88 µs at ss_cold. This
-      is the design kept. The start-up at ss_hot is 1.994 µs against the 2 µs row (1.81 µs before the
-      mend): the up current leaves the preset 6.6% high at 1 µs after the ramp and the servo pulls it
-      in with a time constant near 0.7 µs. A servo integrator between 0.4 and 0.8 pF was not tried.
+      design: start-up 1.48, 1.99 and 1.27 µs at tt, ss_hot and ff_cold (pump bench, branch slowcold
+      run on fc75da6) and 1.88 µs at ss_cold (ramp deck by hand). The start-up at ss_hot was 1.994 µs
+      against the 2 µs row (1.81 µs before the mend): the up current leaves the preset 6.6% high at
+      1 µs after the ramp and the servo pulls it in with a time constant near 0.7 µs.
+   5. The servo integrator at 0.6 pF, between attempt 3's ringing and attempt 4's slow pull-in: the
+      design kept. DC figures do not depend on it; the transients move as in the table.
 
-   The pump bench's crossing deck (ss_hot run at −40 °C, below) gives 1.06% for the integral pump at
-   the crossing, 0.04% at code 33; the static phase error at the crossing has not been rerun.
+   .. list-table:: Integral pump transients against the servo integrator (pump bench, schematic,
+      branch slowcold runs on fc75da6 and 0afabec; ss_cold: the ramp deck by hand)
+      :header-rows: 1
+
+      * - figure (µs)
+        - 0.8 pF: tt, ss_hot, ff_cold
+        - 0.6 pF: tt, ss_hot, ff_cold
+      * - start-up after the supply ramp (row ≤ 2)
+        - 1.48, 1.99, 1.27; ss_cold 1.88
+        - 1.43, 1.90, 1.30; ss_cold 1.83
+      * - code step 32 to 12 (row ≤ 2.4)
+        - 1.52, 2.20, 0.97
+        - 1.32, 1.96, 0.84
+      * - code step 32 to 44 (row ≤ 2.4)
+        - 0.77, 1.15, 0.74
+        - 1.03, 1.09, 0.95
+
+   Every pump row with the design kept (pump bench, schematic, branch slowcold run on 0afabec; the
+   slow-cold column is the crossing deck of the ss_hot run, the ramp deck by hand and, for the
+   proportional pump, the cp block bench over 0.2 to 0.8 V at ss_cold; clean-clone run on ed5a466
+   in brackets):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - row
+        - limit
+        - tt
+        - ss_hot
+        - ff_cold
+        - ss, 1.71 V, −40 °C
+      * - pump_startup (µs)
+        - ≤ 2
+        - 1.43 (1.34)
+        - 1.90 (1.81)
+        - 1.30 (1.10)
+        - 1.83
+      * - pump_int_match (%)
+        - ≤ 2
+        - 0.14 (0.35)
+        - 0.40 (0.76)
+        - 0.28 (0.23)
+        - 1.06 (row pump_int_match_slow_cold)
+      * - pump_prop_match (%)
+        - ≤ 10
+        - 2.71 (2.71)
+        - 2.85 (2.84)
+        - 1.83 (1.83)
+        - 4.69 (0.2 to 0.8 V)
+      * - pump_code_step_low (µs)
+        - ≤ 2.4
+        - 1.32 (1.59)
+        - 1.96 (2.28)
+        - 0.84 (1.01)
+        - not run
+      * - pump_code_step_high (µs)
+        - ≤ 2.4
+        - 1.03 (0.64)
+        - 1.09 (0.96)
+        - 0.95 (0.62)
+        - not run
+      * - prop_int_ratio
+        - 7.03 to 7.77 (row pump_ratio)
+        - 7.54 (7.54)
+        - 7.51 (7.51)
+        - 7.54 (7.54)
+        - not run
+      * - prop_int_ratio with the fault patch prop_bias_width on a copy
+        - 7.03 to 7.77
+        - 3.67
+        - 3.68
+        - 3.66
+        - not run
+
+   The PFD block bench at ss_cold (both pumps at code 33 into the loop filter, schematic, branch
+   slowcold on fc75da6) gives a static offset of 2.63 ps with 0.81 ns of reset overlap (116 ps before
+   the lvt trim pair). The loop's settling run at the crossing has not been rerun.
 
 Proportional up switch out of headroom at 1.71 V (mended)
    At code 63 and 0.8 V, 1.71 V with ss transistors, the up current fell to 49.8 µA at ss_cold
@@ -810,7 +888,10 @@ Proportional up switch out of headroom at 1.71 V (mended)
    cap, where the dn side was 12.9% short at 0.2 V before; all four steering switches at w = 4 µm
    (kept, equal injection on both sides), −1.3 to −4.7% at ss_cold, +7.1 to −5.2% at the passive
    crossing and +3.6 to −1.7% at tt; a cascode of twice the width alone, −22% at ss_cold. The pump
-   bench's proportional match at the sign-off corners stays within 3% (PROPFIG).
+   bench gives 2.71, 2.85 and 1.83% at tt, ss_hot and ff_cold over the integral window (2.71, 2.84
+   and 1.83% before), and the cp block bench over 0.2 to 0.8 V −4.69% at ss_cold and −5.20% at ss,
+   125 °C, low res and cap (−28.3% and −16.4% before; crossing runs of the block bench, schematic,
+   branch slowcold on fc75da6).
 
 Fault patch left behind by a circuit change
    After the trim pair moved to lvt devices, the fault patch pump_servo_reference no longer applied,
@@ -818,7 +899,40 @@ Fault patch left behind by a circuit change
    on the faults. The patch now carries the new lines; applied to a copy it makes the pump bench's
    start-up row miss at tt (2.43 µs) and ss_hot (3.56 µs).
    With the trim pair's gate on tref the integrator is referred to tref, and the patch was remade
-   from the new lines (integrator referred to vss instead of tref).
+   from the new lines (integrator referred to vss instead of tref), and again for the 0.6 pF
+   integrator. Applied to a copy it makes the start-up row miss at tt: 2.98 µs (3.63 µs with the
+   0.8 pF integrator; pump bench, branch slowcold runs on 0afabec and fc75da6).
+
+Pump bench CPU with the crossing deck
+   The currents of all codes in one deck on the KLU solver took 110, 58 and 180 s of CPU at tt, ss_hot
+   and ff_cold, against 95, 96 and 109 s on the default solver (the same deck, run in pairs side by
+   side). Every sweep point of the held pump copies starts dynamic gmin stepping, since Newton does not
+   converge from the previous point even 9 mV away; a bias block alone does the same, and without its
+   kick devices or its trickle device its sweep converges directly. The deck now runs on the default
+   solver. One deck of three codes costs what three decks cost (65.2 against 68.4 s at ss_hot, side by
+   side). The slow-cold crossing deck (integral pump alone) adds 11 to 18 s at ss_hot, and the shorter
+   ramp and step-44 records save about as much. CPU figures move by up to a half with the machine's
+   load, so the comparison below was run at the same time (pump bench, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - tt (s)
+        - ss_hot (s)
+        - ff_cold (s)
+      * - main on ea06a7c, this machine
+        - 174
+        - 144
+        - 162
+      * - branch slowcold on 0afabec, this machine
+        - 118
+        - 170
+        - 136
+      * - clean-clone run on ed5a466
+        - 225
+        - 226
+        - 239
 
 Loop filter
 -----------

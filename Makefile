@@ -5,7 +5,7 @@ HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 export TMPDIR ?= /tmp
 SPICEINIT = $(TMPDIR)/nutclk-spiceinit
 
-.PHONY: venv test signoff main plots drift tb-% crossings layout layout-png plant-cases plant-cases-only isf-check flow ring-groups diagrams integration
+.PHONY: venv test signoff main plots drift tb-% crossings crossings-loop layout layout-png plant-cases plant-cases-only isf-check flow ring-groups diagrams integration
 
 venv: .venv/done
 
@@ -25,9 +25,13 @@ signoff: venv layout
 	signoff run signoff/nutclk.toml
 	signoff run signoff/vco.toml
 
+# the whole loop outlasts the loop bench's 60 minutes on a loaded machine, so the main job runs it under
+# a configuration of its own that includes the sign-off one and triples its time-outs
 main: venv layout
-	NUTCLK_LOOP_RUN=whole signoff sim signoff/nutclk.toml loop --corner tt; status=$$?; \
-	$(PYTHON) benches/plots.py build/signoff/nutclk.sim.loop/spec/loop/tt && exit $$status
+	mkdir -p build/main
+	printf 'include = "signoff/nutclk.toml"\nname = "main"\npatience = 3\n' > build/main/main.toml
+	NUTCLK_LOOP_RUN=whole signoff sim build/main/main.toml loop --corner tt; status=$$?; \
+	$(PYTHON) benches/plots.py build/signoff/main.sim.loop/spec/loop/tt && exit $$status
 
 plots: venv layout
 	signoff sim signoff/nutclk.toml vco --corner tt
@@ -58,8 +62,13 @@ integration: venv
 drift: venv $(SPICEINIT)/.spiceinit
 	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/drift.py build/drift | tee build/drift.md
 
-crossings: venv $(SPICEINIT)/.spiceinit
-	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/crossings.py build/crossings
+# block benches at the crossings, then the model and loop benches at ss_cold and ff_hot
+crossings: venv layout $(SPICEINIT)/.spiceinit
+	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/crossings.py build/crossings; status=$$?; \
+	$(PYTHON) benches/crossing_loop.py build/crossings/loop && exit $$status
+
+crossings-loop: venv layout
+	$(PYTHON) benches/crossing_loop.py build/crossings/loop
 
 logic: venv
 	signoff sim signoff/nutclk.toml logic

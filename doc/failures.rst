@@ -167,12 +167,22 @@ Integral device leaves the linear region at ss_cold (open)
    0 falls to 98 MHz (linear margin −973 mV). The window top lies above the load's threshold there. It
    needs a lower window or lower-threshold load devices, and is listed in signoff/pending.
 
-Slow band settling at ss_cold (open)
+Slow band settling at ss_cold (waited out)
    At ss, 1.71 V, −40 °C the ring took 669 ns to settle within 0.5% after a band step from 7 to 8 (band
-   settling bench, make crossings, schematic), against BAND_WAIT of 200 ns; at tt, ss_hot, ff_cold and
-   ff_hot the worst was 32.4 ns. The ring's output common mode relaxes with a time constant of some
-   250 ns there, while the bias lines stay flat. Lengthening BAND_WAIT to about 35 cycles would leave
-   0.3 µs of the 30 µs lock budget, so the mend belongs to the ring's repair at that corner.
+   settling bench, make crossings, schematic, first-cut buffers), against BAND_WAIT of 200 ns; at tt,
+   ss_hot, ff_cold and ff_hot the worst was 32.4 ns. On the AC-coupled converters the steps take
+   121.8 ns (7 to 8), 391.1 ns (8 to 7), 298.7 ns (0 to 15) and 28.0 ns (15 to 0) there (branch
+   bandwait runs, 50.1 CPU minutes). Cause:
+   the tail DAC passes the bias line vbn (0.883 V there) to a bit's tail gates through one minimum NMOS
+   with its gate at the supply, which runs out of overdrive near vbn and finishes the charge in
+   subthreshold; the gate line of bit 3 is still 7.5 mV short of vbn 990 ns after the step, and the tail
+   current and the ring's output common mode follow it (reference page "Corner crossings", section
+   "Band settling"). The pass devices sit in the drawn ring, and the bias cannot lower vbn without
+   lowering the tail current, so BAND_WAIT is now 40 cycles (800 ns). Lock from reset grows by 3.6 µs
+   (180 cycles, six band writes): 23.135 µs at tt, N = 16, in the logic bench (19.535 µs before). The
+   co-simulation's plant now lags a band step with the band bench's time constant at its corner, and
+   two logic cases run the typical set with the slow-cold one (139 ns): the lag moves no count by more
+   than 0.009 of an edge with BAND_WAIT 40, and by up to 0.44 with BAND_WAIT 10.
 
 VCO bench
    The stand-in buffer copy of the first bench left its outputs floating (singular operating point), an
@@ -180,6 +190,60 @@ VCO bench
    run counted one edge too few, and ngspice's gmin-stepping notes landed inside an echoed result line.
    The bench now requires the real buffer and bias blocks, stores values before the ac run, gives each
    run its own period hint, and reads its results from a file by whole lines.
+
+Vco bench CPU
+   The bench took 501 s of CPU at tt on 1185032 (the clean-clone run on ed5a466: 505, 433 and 510 s
+   at tt, ss_hot and ff_cold, about 24 minutes), 326 s of it in the tuning deck's 50 transients and
+   103 s in the control sweep's 16. Each point started the ring from its held initial condition and
+   counted 9 cycles after 5 of start-up, and the ring was still settling. The gates of the band's tail
+   units, fed from the bias through the band decode's small switches, are moved by the start and
+   return with a time constant of about 14 ns (ss_hot, band 9, about ten cycles), and the frequency
+   follows them. The converters' coupling settles within 5 ns, so it does not set the start-up. At tt
+   the table so read 0.05 to 0.13% low in bands 8 to 15 against one read after 40 cycles of start-up.
+   A point whose control steps inside a running transient settles within two cycles.
+
+   The points of a band now run as one chain: one transient, the controls stepped by pwl sources. The
+   first point's stretch (6 cycles of start-up and 5 counted) sets the time step, the later points
+   skip 2 cycles after their step and count 3, and the chain ends back at the first point's levels,
+   where that point is read. The tuning table, the supply windows and the proportional pair run so.
+   The control sweep, which gives the load regions alone, runs in three chains with 5 cycles of
+   start-up and reads each chain's first point at its start. A chain that catches too few crossings at
+   a point is run again at the periods it measured; none was in the runs below. The cold-corner deck
+   is unchanged but for its period hints, which come from the table.
+
+   Vco bench, extracted ring, schematic other blocks; before: tt on 1185032 (this branch, the same
+   figures as ed5a466), ss_hot and ff_cold from the clean-clone run on ed5a466; after: branch modelv
+   on eb9a755; settled: the tuning deck alone, chained, after 40 cycles of start-up (by hand on this
+   branch, tt and ss_hot).
+   CPU is the bench's own record on this machine under a load of 8 to 10, where the unchanged cold
+   deck took 22.7 s against 22.5 and 24.2 s before:
+
+   ================ ========= ======== ========== ============= ============ ============== ==============
+   figure           tt before tt after tt settled ss_hot before ss_hot after ss_hot settled ff_cold before
+   ================ ========= ======== ========== ============= ============ ============== ==============
+   CPU (s)          501       288                 433           229                         510
+   f_low_mhz        412.98    413.11   413.08     330.38        330.44       329.86         534.33
+   f_high_mhz       1388.78   1390.81  1390.55    1031.42       1033.49      1032.46        1864.71
+   overlap_pct      42.90     43.14    42.77      35.25         35.70        35.54          46.18
+   linear_margin_mv 173.59    173.70   173.69     300.06        300.12       300.10         134.60
+   kvi_mhz_per_v    -301.19   -299.97  -299.97    -192.18       -193.97      -192.76        -444.32
+   kvp_mhz_per_v    -300.69   -300.01             -191.99       -194.33                     -445.16
+   drift_margin_mhz -32.37    -31.85              -78.72        -79.28                      -70.88
+   ================ ========= ======== ========== ============= ============ ============== ==============
+
+   At ff_cold the run on eb9a755 took 253 s and read f_low 534.50, f_high 1866.26, overlap 46.25,
+   linear margin 134.78 mV, Kvi −443.28, Kvp −442.83 and drift margin −71.28 MHz. Stage gain (2.529,
+   2.015, 2.883), regions (3), band_800 (5, 10, 2) and the ring power within 0.24% are as before;
+   pushing moved by 0.15% or less, and the slow-cold case read f_low_cold 98.60 (98.64) MHz and
+   linear_margin_cold −873.68 (−873.49) mV. The three corners took 770 s (12.8 minutes) against
+   1448 s. At tt every point of the table is within 0.042% of the settled table (0.131% before), and
+   Kvi matches it. At ss_hot the settled table reads 0.15% below both runs in bands 0 to 7 as well,
+   so something slower than 40 cycles still moves there, and the chain's later points, read 11 to 29
+   cycles after the start, still rise with the tail gates. Kvi, the difference of the band's end
+   points, reads 0.63% steeper than the settled table's (it read 0.30% shallower before), and Kvp
+   1.2% steeper than before. Each 5 more cycles of start-up would cost about a sixth of the tuning
+   deck. The rows' figures moved by at most 0.2% in frequency and 0.45 points of overlap, far inside their
+   limits; no limit was eased.
 
 Tail bias diode flicker
    The model bench's jitter estimate at tt was 14.95 ps against 10 ps. The ring was −86.5 dBc/Hz at
@@ -667,24 +731,89 @@ Phase spacing under mismatch, attempt 3 of the AC-coupled converters (unmet, not
    vco rows with its load. The circuit stays at attempt 1. A mend for the power ratio would foot
    the later inverters too, or lower the second foot, with the cost in a2's slope.
 
-Phases bench CPU (not cut)
-   One tt sample of the phases bench (commit a43560d, ngspice rusage, a loaded machine): 2.3 s to read
-   and expand the deck, two walk transients and the slope transient 10.5 s (615 time points), the
-   record 31 s (2538 time points, 4.5 Newton iterations a point), the four operating points about 4 s.
-   The record's time points sit at the 12.5 ps limit throughout, so its cost follows its length: 12
-   cycles to settle (47% of the record) and three windows of four cycles. The window-to-window
-   differences at tt are 0.08 to 0.49 ps in the first pair with no decay over the next (attempt 1,
-   samples 1 to 6), a floor of the time step rather than settling, and at ss_hot the same floor reaches
-   0.56 to 0.89 ps on attempt 2. One sample run three ways (tt sample 4 of commit a43560d, the
-   bench's deck with only SETTLE_CYCLES changed, ngspice CPU on a loaded machine): 12 cycles 12.724 ps,
-   window from 21.2 ns, 33.5 s; 8 cycles 12.711 ps, window from 19.96 ns, 31.0 s; 6 cycles 12.633 ps,
-   window from 17.48 ns, 25.2 s. The pair errors move by up to 0.09 ps, but with 8 or 6 cycles the
-   first two windows disagree and the record is read from the third and last, so a sample that
-   settles later, as several ss_hot samples do, would fail sooner. A coarser step raises the floor (0.9 ps at 50 points a cycle). No cut was landed: none is
-   safe without the three corners rerun. The bench still takes 795, 759 and 899 s of ngspice
-   CPU at tt, ss_hot and ff_cold (attempt 2 runs above), about 41 minutes against the 25 planned.
-   Attempt 3's runs took 960 s at tt and 1845 s at ff_cold (21 runs each, same bench settings; the
-   clean-clone run on ed5a466 took 1365, 936 and 1251 s). Still not cut.
+Phases bench CPU
+   The clean-clone run on ed5a466 took 1365, 976 and 1251 s of CPU at tt, ss_hot and ff_cold (21 runs
+   each, about 60 minutes against the 25 planned). Cause: every mismatch sample repeated the band walk
+   and slope search that the run without mismatch had done (a fifth of a run), and every record
+   started from the search's kick, stage 0 held apart and the others latched, so each converter's
+   coupling capacitor started about one ring swing off its charge and the record waited 12 cycles,
+   then read up to three windows of four cycles (three quarters of a run, at 100 time points a cycle).
+
+   Fix (branch phasecpu, commit edf28b4): a sample no longer searches. It runs in the band and at the
+   integral voltage that put the run without mismatch at 800.00, 801.12 and 800.21 MHz (tt band 5 at
+   0.4225 V, ss_hot band 10 at 0.4557 V, ff_cold band 2 at 0.5105 V), and starts by .ic from that run's
+   state at a rising clk0 edge: the eight ring nodes and the eight coupling nodes. Mismatch moves a
+   sample's ring by up to 2% at the preset (785 to 806 MHz at tt), so the record stops after 2.2 cycles
+   and moves vint once by the ring's frequency error over its first cycle divided by the band's slope,
+   then goes on; the samples end at 799.3 to 800.7 MHz. The run without mismatch still searches, in a
+   deck of its own, and records at the band and voltage it found from the same state. From the state a
+   record waits 6 cycles, holds two windows and is run again with three where they disagree (1 run of
+   63). The record takes 100.5 time points a cycle: at 800 MHz successive cycles then take their points
+   half a step apart, and a window of four cycles averages the step's error, which at 100 points a
+   cycle locks to the cycle (tt sample 4: 12.44 ps at 100.5, 12.73 at 100 and 12.48 at 200 points a
+   cycle). The acceptance rule is unchanged: two successive windows within 0.5 ps. Against records at
+   200 points a cycle (tt and ff_cold sample 4, ss_hot sample 10, by hand) every pair lies within 0.22,
+   0.10 and 0.22 ps, the largest 12.43, 11.63 and 15.77 ps against 12.48, 11.70 and 15.69. At 50.5
+   points a cycle the ff_cold sample read 18.65 ps, so the step stays.
+
+   Phases bench, branch phasecpu, commit edf28b4, extracted ring, schematic converters
+   (`signoff sim signoff/nutclk.toml phases --corner CORNER -j 2`, this machine under the other
+   helpers' load); before, the clean-clone run on ed5a466:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt before, after
+        - ss_hot before, after
+        - ff_cold before, after
+      * - largest spacing error over the samples (ps)
+        - 12.72, 12.43 (sample 4)
+        - 12.37 over 19, 11.63 over 20 (sample 10)
+        - 15.80, 15.77 (sample 4)
+      * - spacing error without mismatch (ps)
+        - 0.33, 0.27
+        - 0.29, 0.23
+        - 0.32, 0.29
+      * - bank power without mismatch (mW)
+        - 3.411, 3.411
+        - 3.071, 3.071
+        - 4.431, 4.431
+      * - duty without mismatch (%)
+        - 41.28 to 41.30, 41.29 to 41.30
+        - 40.05 to 40.07, 40.17 to 40.19
+        - 40.18 to 40.21, 40.18 to 40.20
+      * - duty over the samples (%)
+        - 39.86 to 42.75, 39.38 to 42.87
+        - 38.42 to 41.81, 37.86 to 42.25
+        - 38.31 to 41.98, 38.38 to 42.00
+      * - samples' frequency before scaling (MHz)
+        - 805.8 to 808.1, 799.3 to 800.2
+        - 811.1 to 815.0, 799.9 to 800.7
+        - 801.1 to 802.6, 798.3 to 800.3
+      * - samples read from the third window
+        - 0, 0
+        - 0 (sample 16 unsettled), 1 (sample 9)
+        - 0, 0
+      * - CPU of the corner's 21 runs (s)
+        - 1365, 596
+        - 976, 617
+        - 1251, 678
+
+   The three corners take 31.5 CPU minutes against 59.9, still over the 25 planned; side by side on this
+   machine, the ed5a466 deck of tt sample 4 took 55.3 s and this branch's 29.6 s (user and system CPU,
+   ngspice alone). The samples' errors move by -0.74 to +0.11 ps, most of it the frequency: at 800 MHz
+   in place of the search's 806 to 815 MHz, the part of a spacing that does not scale with the period
+   (the converters' delays) is scaled by up to 1.9% less; the time points move it by about 0.3 ps.
+   Samples 8 and 14 at tt and ss_hot rise by 0.39 to 1.82 ps, and sample 8's duty falls by up to 0.9
+   points: the search had put them in the next band (tt band 6 at 0.55 V), the preset keeps them in the
+   nominal band (tt 0.37 V), where their ring runs at another operating point. ss_hot sample 16,
+   unsettled within three windows on ed5a466, settles in two at 4.53 ps. Without mismatch the spacing
+   errors move by up to 0.06 ps; at ss_hot the ring runs at 814.2 MHz in place of 813.5: from the kick
+   it still sped up through the old record (813.1 to 813.8 MHz from 15 to 31 ns), from the state it
+   holds 814.2 MHz throughout. What is left of a sample: about 4 s to read the deck and find the
+   operating point, and the record's 14.5 cycles. A 5-cycle wait sent 8 of the 20 ss_hot samples to the
+   third window and cost more than it saved (876 s at ss_hot, same branch).
 
 PFD
 ---
@@ -1011,15 +1140,34 @@ Model bench CPU, second cut
    corner  CPU (s)  before (s) bw_min MHz      bw_max MHz      peaking dB      lock_us         lock_offset_us
    ======= ======== ========== =============== =============== =============== =============== ===============
    tt      966      1509       1.8213 (1.8206) 2.0625 (2.0642) 0.7684 (0.7692) 20.975 (20.975) 21.100 (21.100)
-   ss_hot  not kept 1198       1.6383 (1.6401) 1.8431 (1.8537) 0.7588 (0.7597) 21.055 (21.055) 20.999 (20.999)
+   ss_hot  791      1198       1.6383 (1.6401) 1.8431 (1.8537) 0.7588 (0.7597) 21.055 (21.055) 20.999 (20.999)
    ff_cold 737      1143       1.8885 (1.8901) 2.2204 (2.2212) 0.8798 (0.8802) 20.875 (20.875) 19.572 (19.572)
    ======= ======== ========== =============== =============== =============== =============== ===============
 
    Figures in brackets are from ed5a466. jitter_ps at tt read 8.748 (8.749) and supply_step_ps 1074.07
-   (1074.36). At ss_hot bw_max moved by 0.57%, more than the parts' tolerances explain, and the run's
-   log was overwritten before it was read. The bench is still over 10 CPU minutes a corner. What is
-   left: tuning 196 s, the ring's kick and noise runs 233 s (tt), pulse runs 123 s, gains 75 s and
-   charge runs 165 s at tt.
+   (1074.36). The ss_hot row is from branch modelv's run on 1185032 (the same figures as the branch
+   cpu-model run), in which kvi_mhz_per_v read −191.47 (−191.64), kvp_mhz_per_v −191.99 (−192.15),
+   supply_step_ps 1094.86 (1094.10), and code_n16, overlap_ps, r_vref_ohm, lock_us and lock_offset_us
+   the same. The bench is still over 10 CPU minutes a corner. What is left: tuning 196 s, the ring's
+   kick and noise runs 233 s (tt), pulse runs 123 s, gains 75 s and charge runs 165 s at tt.
+
+   bw_max at ss_hot is N = 15 (band 9, code 57). Its code and band are the same in both runs, and its
+   pump currents, now linear in the code between codes 44 and 61, moved by 0.04% (integral 7.680 to
+   7.678 µA, proportional pulse charge 49.91 to 49.89 µA up). The gains moved: Kvi −199.3 to
+   −198.4 and Kvp −197.5 to −196.5 MHz/V, 0.45 and 0.51%, which is the whole 0.57% (N = 13, 14 and
+   16 moved by 0.05 to 0.33%). A gain is the difference of two ring records 0.1 V apart, about 2.6% of
+   the frequency, so a settling error that differs by 0.01% between the two records moves it by
+   0.4%. The ring is not settled in either record: from its start the frequency still rises by 0.27%
+   over 40 cycles (band 9, vint 0.4435 V, ss_hot), because the gates of the band's tail units, fed
+   from the bias through the band decode's small switches, take a time constant of about 14 ns to
+   return to the bias after the start (the converters' coupling settles within 5 ns). Against long
+   records (3 cycles of start-up and 40 counted, slopes over cycles 33 to 42), the gains are
+   −199.3 and −197.4 MHz/V at N = 15 and −192.4 and −192.9 at N = 16: 9 counted cycles read N = 15
+   within 0.05% and N = 16 0.4% low, 6 counted cycles read both 0.4 to 0.5% low. The cut therefore
+   made bw_max at ss_hot 0.5% less accurate (1.8431 against 1.8519 MHz from the settled gains with
+   the same pumps), and the 9-cycle figure was close by chance. It was not mended: 12 cycles of
+   start-up would read the gains within 0.05% for about twice the gain deck's CPU, against a 0.5%
+   error on rows that allow ±25%.
 
 CI over its CPU budget
    A clean-clone run took about 208 minutes of CPU against the 200 that a 2-core machine can spend in
@@ -1414,6 +1562,34 @@ Spur run aligned across a vint step
    the ring's start-up, and at the run's vint its first edges came a whole ring cycle (1.25 ns) later
    than in the probe. The alignment now comes from a second probe at the run's own vint, which is the
    run's deck up to the enable; the step run already aligned on a probe at its own vint.
+
+Operating point of the loop decks at ss_cold
+   Every all-transistor deck of the loop bench at ss, 1.71 V, −40 °C failed its operating point (both
+   gmin steppings and source stepping), and ngspice's transient start dropped the .ic presets (vint
+   0.3163 V against 0.475 V in the recorded deck, tests/cases/ic_dropped_ss_cold). Adding 1 TΩ from
+   every node to ground (the option rshunt) let it converge, and every node has a DC path (a netlist
+   count of terminals found no node held by gates or capacitors alone). Bisection with 1 TΩ on groups
+   of nodes: on the prescaler's 21 internal nodes alone the operating point converges in dynamic gmin
+   stepping; on every other node but those it fails as before. Cause: the TSPC prescaler's counter is a
+   loop of dynamic stages (a1, b1, q1b, a2, b2, q2, q2b). At DC the ring does not run, the converters
+   hold clkdiv at the supply there, and with the clock high each stage's first dynamic node has its
+   clocked pull-up off and, for the state's inputs, its pull-down off as well, so only off devices set
+   a1 and a2 (−0.23 and 0.91 V in the transient start). At −40 °C, where that leakage is least, the
+   loop has no well-defined operating point and none of the three methods converges. At tt, ss_hot and ff_cold
+   clkdiv sits low and the operating point converges with a1 at the supply and a2 at 0 V. Mend: the
+   loop deck presets a1 to the supply and a2 to 0 V (benches/loop.py), the levels that the operating
+   point has at those corners, which breaks the loop; either preset alone converges, presets of a1 at
+   0 V with a2 and a3 at the supply did as well, and 1 TΩ on seven of the three flops' dynamic nodes
+   (a1, b1, a2, o2, a3, n3, o3) did not. The recorded deck with the preset line (tests/cases/ic_kept_ss_cold) converges in
+   dynamic gmin stepping and starts its transient at vint 0.475 V and vprop 0.45144 V, in 13 s against
+   58 s; the same deck at tt finds the same operating point as without the preset to within 0.5 µV,
+   and a 120 ns loop deck at tt (schematic blocks, band 5, code 36) gives the same six div_out edges
+   with and without it (to 10⁻⁸ ps).
+   A loop deck as benches/loop.py now writes it (schematic blocks, band 8, code 33, ring preset, short
+   transient at ss, 1.71 V, −40 °C) stops without the preset line (vint 0.1998 V against 0.475 V) and
+   starts from its presets with it. At ff_cold the same deck needs true gmin stepping with the preset
+   and without it, as six of the loop bench's ff_cold decks did on commit ed5a466; that cause is not
+   looked into. The circuit is not changed: the prescaler's clock never stops in operation.
 
 Loop bench CPU (not cut)
    The loop bench took 2295, 2012 and 2593 s of CPU at tt, ss_hot and ff_cold (clean-clone run of

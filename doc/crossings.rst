@@ -489,6 +489,14 @@ Integral pump at ss_cold
    above), the trim line still sits at 4 mV and the tail node at 10 mV, so the pair needs a gate
    reference above tbias. The figures in the table above are those of the first trim pair.
 
+   Mended on branch slowcold: the trim pair's gate sits at tref, a replica of the pair over 70 kΩ,
+   the replica resistor is 600 kΩ and the servo integrator 0.6 pF. At ss, 1.71 V, −40 °C up against
+   dn is 1.06% at worst (code 1) and 0.04% at code 33 (pump bench, crossing deck of the ss_hot run,
+   row pump_int_match_slow_cold; cp block bench at ss_cold: 1.05%), and the PFD block bench at ss_cold
+   gives a static offset of 2.63 ps (schematic, runs on fc75da6 and 0afabec). The steps and every
+   figure are in the design failures, section "Trim pair without a gate reference at ss_cold". The
+   loop's settling run at this crossing has not been rerun.
+
 Proportional pump at code 63, 1.71 V with slow transistors
    At 0.8 V, the top of the block bench's sweep, the up current of code 63 falls to 49.8 µA at ss_cold
    (63.6 µA at 0.225 V) and to 72.8 µA at ss_hot_rc_low (82.1 µA), so up against dn reaches −28% and
@@ -497,9 +505,19 @@ Proportional pump at code 63, 1.71 V with slow transistors
    proposed mend is a cap on the proportional code at 1.71 V; the largest code that keeps 10% at 0.8 V
    has not been measured.
 
+   Mended on branch slowcold instead by steering switches of w = 4 µm on both sides: over 0.2 to 0.8 V
+   the worst up against dn is −4.69% at ss_cold and −5.20% at ss_hot_rc_low (cp block bench through
+   the crossing runner, schematic, run on fc75da6), and the pump bench's figure stays at 2.71, 2.85 and
+   1.83% at tt, ss_hot and ff_cold.
+
 vref follower under a 50 µA source load
    vref falls by 926 mV at ss_cold and by 809 mV at ss_hot (a probe run of the loop filter bench at
    the sign-off corner). The class-A source is 22 units of the 2.5 µA mirror, 5.5 times ib_lf, which
    is 47.5 µA at ss_cold (ib_lf 8.64 µA) and about 44 µA at ss_hot, under the bench's 50 µA. The
    proposed mend is 28 units (56 µA at the lowest ib_lf of 8 µA, 15 µA and 27 µW more at tt), with
    the sink and the offset checked again at every corner.
+
+   Mended on branch slowcold: source 28 units, sink 14. Under 50 µA sourced vref moves −1.42 mV at
+   ss_cold, −3.62 mV at ss_hot and −2.08 mV at tt (sunk −0.53, −1.62 and −1.20 mV); output
+   resistance at 10 MHz 165, 307 and 137 Ω; offset −0.78, −2.13 and −1.49 mV (loop filter block bench
+   through the crossing runner, schematic, run on fc75da6).

@@ -1050,7 +1050,7 @@ Pump bench CPU with the crossing deck
         - tt (s)
         - ss_hot (s)
         - ff_cold (s)
-      * - main on ea06a7c, this machine
+      * - main on e781cc5, this machine
         - 174
         - 144
         - 162

@@ -1,4 +1,6 @@
+import ast
 import contextlib
+import operator
 import os
 import re
 import subprocess
@@ -31,16 +33,71 @@ STEPPING_FAILED = re.compile(r"^\s*warning:\s*(.*stepping) failed", re.I | re.M)
 TRANSIENT_OP = re.compile(r"^\s*note:\s*transient op started", re.I | re.M)
 
 
-def presets(deck_text):
-    """Control nodes that the deck's .ic lines preset, as {node: volts} in the order written."""
+def parameters(deck_text, folder=None):
+    """.param lines of the deck and of the files that it includes directly (relative to folder), as
+    {name: text}; a name given two different texts is left out, since its value is not one."""
+    texts = [deck_text]
+    for path in re.findall(r"^\s*\.inc(?:lude)?\s+\"?([^\s\"]+)", deck_text, re.I | re.M):
+        path = path if os.path.isabs(path) or folder is None else os.path.join(folder, path)
+        if os.path.isfile(path) and os.path.getsize(path) < 1e6:
+            with open(path, errors="replace") as handle:
+                texts.append(handle.read())
+    found, clashing = {}, set()
+    for text in texts:
+        for line in re.findall(r"^\s*\.param\s+(.*)$", text, re.I | re.M):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line):
+                name = name.lower()
+                if name in found and found[name] != value:
+                    clashing.add(name)
+                found[name] = value
+    return {name: value for name, value in found.items() if name not in clashing}
+
+
+def evaluate(text, known, depth=0):
+    """Value of a number or a braced expression of numbers, + - * / and the known .param names."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1].strip()
+    try:
+        return float(text)
+    except ValueError:
+        pass
+    if depth > 5:
+        raise ValueError(f"{text}: parameters nested too deep")
+    operators = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.BinOp) and type(node.op) in operators:
+            return operators[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        if isinstance(node, ast.Name) and node.id.lower() in known:
+            return evaluate(known[node.id.lower()], known, depth + 1)
+        raise ValueError(f"{text}: not numbers, + - * / and known parameters")
+
+    try:
+        return value(ast.parse(text, mode="eval").body)
+    except SyntaxError:
+        raise ValueError(f"{text}: not an expression")
+
+
+def presets(deck_text, folder=None):
+    """Control nodes that the deck's .ic lines preset, as {node: volts} in the order written; a braced
+    value is evaluated from the .param lines of the deck and the files it includes (relative to folder)."""
     found = {}
+    known = None
     for line in re.findall(r"^\s*\.ic\s+(.*)$", deck_text, re.I | re.M):
-        for node, value in re.findall(r"v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)", line, re.I):
+        for node, value in re.findall(r"v\(\s*([^)\s]+)\s*\)\s*=\s*(\{[^}]*\}|\S+)", line, re.I):
             if CONTROL.match(node):
+                if known is None:
+                    known = parameters(deck_text, folder)
                 try:
-                    found[node.lower()] = float(value)
-                except ValueError:
-                    raise SimulationError(f".ic v({node})={value}: not a number to check the first time point against")
+                    found[node.lower()] = evaluate(value, known)
+                except ValueError as failure:
+                    raise SimulationError(f".ic v({node})={value}: not a number to check the first time point "
+                                          f"against ({failure})")
     return found
 
 
@@ -93,8 +150,9 @@ def run(deck_text, folder, name="run"):
     wrdata lines are removed first and must exist afterwards, so no earlier run's output is read. Controls
     that the deck presets with .ic must hold their presets at the first time point (check_presets)."""
     os.makedirs(folder, exist_ok=True)
-    checked = with_preset_check(deck_text, presets(deck_text))
-    preset = presets(deck_text) if checked != deck_text else {}
+    found = presets(deck_text, folder)
+    checked = with_preset_check(deck_text, found)
+    preset = found if checked != deck_text else {}
     deck_text = checked
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")

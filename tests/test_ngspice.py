@@ -156,6 +156,24 @@ def test_presets_of_a_deck():
         presets(".ic v(vint)={vlow}\n")
 
 
+def test_braced_presets_from_the_included_parameters(tmp_path):
+    from nutclk.ngspice import presets
+    (tmp_path / "kit.spice").write_text("* ss_cold\n.param vdd=1.71\n")
+    deck = ".include kit.spice\n.param share=0.264\n.ic v(vint)={share*vdd} v(vprop)={ vdd / 2 - 0.1 }\n"
+    found = presets(deck, str(tmp_path))
+    assert found["vint"] == pytest.approx(0.264 * 1.71, abs=1e-12)
+    assert found["vprop"] == pytest.approx(0.755, abs=1e-12)
+    # without the folder the include is not read, so vdd is unknown
+    with pytest.raises(SimulationError, match="not a number"):
+        presets(deck)
+    # a parameter given two values is no value
+    (tmp_path / "kit.spice").write_text(".param vdd=1.71\n.param vdd=1.89\n")
+    with pytest.raises(SimulationError, match="not a number"):
+        presets(deck, str(tmp_path))
+    with pytest.raises(SimulationError, match="not a number"):
+        presets(".ic v(vint)={vdd**2}\n.param vdd=1.8\n")
+
+
 def test_preset_check_lines_follow_the_transient():
     from nutclk.ngspice import with_preset_check
     deck = ".ic v(vint)=0.4 v(vprop)=0.5\n.control\nset num_threads=1\ntran 1p 1n\nwrdata a.txt v(a)\n.endc\n"

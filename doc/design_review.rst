@@ -877,3 +877,105 @@ are later work and stay in signoff/pending (corner_crossings, band_wait, slow_co
      - The datasheet's calibration sequence table is taken from the RTL's constants and the logic
        bench's lock case at tt, N = 16, with the flag's windows and the band wait.
      - datasheet, "Control logic"; logic bench case lock_tt_n16
+
+Review of the loop over its whole range
+---------------------------------------
+
+The landed design was run at the crossings ss_cold (ss, high resistor and capacitor values, 1.71 V,
+−40 °C) and ff_hot (ff, low values, 1.71 V, 125 °C) with the model and loop benches in a copied
+configuration, and the project was tried from a fresh clone as a new user would. The findings, the fix
+and what covers each are below. "CI" is the clean-clone run of .ci/run recorded in the README; the
+crossing runs are those of the page "Corner crossings".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - At ss_cold the loop settled 86.4 ps off with the flag up: the integral pump's up and dn differed
+       by 8.1 to 8.4% at 1.71 V (trim tail starved of headroom) and the PFD's reset overlap was 0.80 ns.
+     - The integral pump's trim pair takes its gate from a replica reference, the replica resistor is
+       600 kΩ and the servo integrator 0.6 pF; the proportional pump's switches are wider and the vref
+       follower larger (design failures, "Trim servo at its end at ss_cold" and "Trim pair without a
+       gate reference at ss_cold"). The reset overlap stays at its 0.85 ns budget.
+     - pump bench row pump_int_match_slow_cold (a deck at −40 °C in the ss_hot run: 1.06% at code 1,
+       branch run) and the pump rows at every corner (CI); pfd block bench at ss_cold, static offset
+       2.63 ps (116 ps before); the loop bench at ss_cold (crossing run, page "Corner crossings")
+   * - 2
+     - serious
+     - Every all-transistor deck at ss_cold failed its operating point, and ngspice's transient start
+       dropped the .ic presets (vint 0.316 V for 0.475 V); the step run aborted on a first error of
+       4880 ps.
+     - Each deck that presets vint or vprop is checked at its first time point and stops with the deck,
+       node, preset and value when they differ by over 1 mV (nutclk/ngspice.py). The cause was the
+       prescaler's counter loop, whose dynamic nodes only off devices hold while its clock stands still
+       at −40 °C; the loop decks preset two of them to the levels the operating point has at the
+       sign-off corners (design failures, "Operating point of the loop decks at ss_cold").
+     - tests/test_ngspice.py with the recorded cases tests/cases/ic_dropped_ss_cold and
+       ic_kept_ss_cold; tests/test_loop_deck.py; loop bench at ss_cold (crossing run)
+   * - 3
+     - moderate
+     - The model bench gave no figure at ss_cold: band 0 at vmid runs at 128.7 MHz and the probe's
+       22.5 ns record held 2 crossings.
+     - A probe that sees too few crossings lengthens its record from the period it saw, within a bounded
+       number of reruns; a ring that does not oscillate is not rerun.
+     - tests/test_vco_lengthen.py; model bench at ss_cold (crossing run)
+   * - 4
+     - serious
+     - The ring took 668.7 ns to settle after a band step at ss_cold (band 7 to 8) against BAND_WAIT's
+       200 ns; the co-simulation's plant stepped bands at once, so the lock time did not see it.
+     - The slow part is the tail DAC's pass devices near the bias line, inside the drawn ring; BAND_WAIT
+       is 40 reference cycles (800 ns) over the 391.1 ns measured on the AC-coupled converters, and the
+       plant lags a band step by the band bench's time constant at its corner.
+     - logic bench cases slow_band_settling_tt_n12 and slow_band_settling_tt_n16 (fail with BAND_WAIT
+       10); model bench rows lock_time and lock_offset (CI); signoff/pending band_wait while the other
+       corners' band steps are not rerun
+   * - 5
+     - minor
+     - make main on a fresh clone stopped on a missing build/layout/vco.gds; the whole-loop deck
+       printed nothing for 13 min 51 s and its error named the model bench; the loop bench's 60 minutes
+       were under the 50 to 58 minutes of the deck.
+     - main and plots depend on the layout; the whole run prints the simulated time and phase error each
+       reference cycle and names the loop bench; make main runs under a configuration of its own with
+       tripled time-outs.
+     - tests/test_loop_progress.py; the main job on commit 7f2fb44 (datasheet, "Closed loop": 52
+       minutes of wall time)
+   * - 6
+     - minor
+     - make tb-vco CORNER=nokit ended in a KeyError and left an empty kit file; LoopParameters accepted
+       N = 40 and N = 1.
+     - An unknown corner stops with one line that names the known corners and writes nothing; the model
+       refuses N outside 12 to 16 and other values outside their physical ranges.
+     - tests/test_kit.py; tests/test_model.py (test_parameter_outside_its_range_fails,
+       test_range_ends_pass)
+   * - 7
+     - minor
+     - Documents mixed runs: K = 1060 against the RTL's 1220, five figure pairs that differed, a tuning
+       plot of the schematic ring and plot titles hard-coded to "schematic".
+     - Every table of the datasheet is generated from one named clean-clone run, and plot titles are
+       taken from the view and corner of the run plotted.
+     - benches/spec_table.py; tests/test_plots.py
+   * - 8
+     - minor
+     - The datasheet gave no block diagram, input loads, block areas or supply drift held after
+       calibration.
+     - Datasheet section "Integration": block diagram, floorplan sketch, input capacitance from Liberty
+       and an .ac bench, area estimates of the undrawn blocks, the supply move one calibration holds,
+       with the advice to recalibrate once the supply has settled, and the ripple allowed as an estimate.
+     - tests/test_integration.py; make diagrams and make integration
+   * - 9
+     - serious
+     - At ff_hot the all-transistor loop decks give no divider edge: the converter input stage under clk0
+       and the prescaler chain sits about one PMOS threshold below the supply (1.115 V against 0.97 V at
+       tt), 0.21 V above the chain's trip, and the ring's nodes swing 0.13 V there; clk0 makes pulses of
+       about 17% duty. Found by the crossing run of the loop bench.
+     - Not mended: a foot for the prescaler chain's first inverter and its dummies made the loop lock at
+       ff_hot (lock error 10.60 ps, spur −66.07 dBc) but put the phases bench at ss_hot past its 2%
+       frequency limit (design failures, "No prescaler clock at ff_hot").
+     - signoff/pending corner_crossings; loop bench at ff_hot (crossing run)

@@ -1257,11 +1257,11 @@ Spur run aligned across a vint step
    than in the probe. The alignment now comes from a second probe at the run's own vint, which is the
    run's deck up to the enable; the step run already aligned on a probe at its own vint.
 
-Loop bench CPU (not cut)
+Loop bench CPU
    The loop bench took 2295, 2012 and 2593 s of CPU at tt, ss_hot and ff_cold (clean-clone run of
-   .ci/run on commit ed5a466), the largest share of CI's 372 CPU minutes. Each cheaper setting was
-   tried on one deck of that run at tt by hand; each moved a figure by more than a cheaper setting
-   may, or saved too little (branch cpu-loop, not merged):
+   .ci/run on commit ed5a466), the largest share of CI's 372 CPU minutes. A first attempt (branch
+   cpu-loop) tried cheaper settings on single decks of that run at tt by hand; each moved a figure by
+   more than a cheaper setting may, or saved too little, and none was taken:
 
    .. list-table::
       :header-rows: 1
@@ -1275,7 +1275,7 @@ Loop bench CPU (not cut)
       * - settling run at a 70 ps step
         - lock_err 20.03 ps
         - 23.75 ps
-      * - settling run preset nearer its fit (vprop 0.4735 V, vint 0.4217 V)
+      * - settling run preset nearer its fit (vprop 0.4735 V, vint 0.4217 V), reference still 1 ns ahead
         - −18 ps reached at 2.88 µs
         - at 2.68 µs, too little to shorten the run
       * - charge run at a 50 ps step (25 ps)
@@ -1288,8 +1288,36 @@ Loop bench CPU (not cut)
         - spur −66.91 dBc, power 7.094 mW, 2295 s
         - neither printed (drift 11.0 ps a cycle), 1640 s
 
-   Cause: the settling run alone costs about 640 s of CPU at tt, the integral tail after the 1 ns
-   step decays with a time constant of about 1 µs (longer at ss_hot, still decaying at 4 µs), and the
-   all-transistor decks cost about 36 ms a time step. Not fixed: the charge and pulse decks step at
-   the ring's 25 ps though they hold no ring, which is the next place to look; CI's CPU stays in
-   signoff/pending as ci_cpu_budget.
+   Cause: the settling run alone cost about 640 s of CPU at tt: the integral tail after the 1 ns step
+   decays with a time constant of about 1 µs (longer at ss_hot, still decaying at 4 µs), and most of
+   its 4 µs only waited for it. The tail's size is set by the start: a phase step excites it, and so
+   does every millivolt of vint away from its lock value (about 50 ps of tail at tt).
+
+   Fix (branch loopcpu), steps and cycle counts unchanged where a figure rests on them:
+
+   - The settling run starts near its end state and ends by a count. vprop starts where an open-loop
+     run leaves it, moved by the proportional pump's mean current at the offset (charge run, which now
+     also senses that pump) through rp and the vref follower; vint where the fitted oscillator runs at
+     800 MHz with that vprop; the reference at the charge run's offset. The run pauses every 20
+     reference cycles and ends at the first window, from the third on, whose mean phase error and
+     mean vint differ from the window before by at most 1 ps and 25 µV, or at 200 cycles (its old
+     length). The charge run therefore comes first, with vint held at the fitted value for vprop at
+     rest (0.42168 V at tt against 0.42193 V settled before): the offset moved by 0.01 ps.
+   - The settling, charge and pulse decks keep only the phase window's two input cells, the load on
+     ref_clk and div_out; nothing reads its output there. Its delay cells and flop took a third of the
+     settling deck's CPU and half of the charge deck's. At tt the charge run's offset moved from
+     −16.43 to −16.43 ps (0.005 ps) and the pulse currents from 42.03 and 37.42 to 42.02 and 37.42 µA
+     (by hand, same vint; these decks also serve the model bench's lock-time and pulse runs).
+   - Tried and not taken: the probes and runs of the all-transistor decks ending and enabling 20 ns
+     earlier (probe window 18 to 30 ns). At 100 steps a ring cycle the ring at ss_hot still ran 0.45
+     MHz slower in a window from 8 ns than in one from 16 ns and reached its frequency only after
+     about 40 ns (spur run of run ed5a466), so the start-up the probes wait for is real there.
+
+   The new start exposed a fault of the step run's alignment. At tt the second probe read 0.65 MHz
+   below its aim (the probes' 12 ns windows at 36 steps scatter by about ±0.5 MHz: a third probe at
+   the run's vint read 796.647 MHz, against 795.355 MHz 2.25 mV higher, a slope of −574 against the
+   fitted −286.6 MHz/V), the last vint step grew to 2.25 mV, and the divider's first edge slipped by a
+   whole ring cycle (first error 1638.8 ps against 383.6 intended; the same cause as "Spur run aligned
+   across a vint step"). A last step over 1 mV now aligns on a third probe at the run's own vint.
+
+   FIGURES

@@ -74,10 +74,6 @@ ALIGN_TOLERANCE = 20e-12
 # the divider, released at 5 ns, gives its second edge about 38 ns later
 LOCKED_ENABLE = 30e-9
 ALIGN_STOP = 47e-9
-# the step run's last vint step from its second probe was 0.17 to 0.4 mV at the three corners (clean-clone
-# run ed5a466); one of 2.25 mV at tt slipped the divider's first edge by a whole ring cycle (1638.8 ps
-# against 383.6 intended, branch loopcpu), so a step over this aligns on a probe of its own
-ALIGN_STEP = 1e-3
 
 # the whole run notes its simulated time and phase error every reference cycle (about 35 s of cpu at tt)
 PROGRESS_CYCLES = 1
@@ -696,32 +692,27 @@ def locked_start(header, netlist, folder, vdd, band, code, vint, vprop, gains, l
     frequency is taken to `vprop` by the proportional gain (gains = (integral, proportional) in
     Hz/V). Each lock estimate takes the probe's frequency error over the integral gain, so that the
     run's ring lies `raised` times that gain below the target as its last probe measured it (the
-    probes' slope is no better: 371 MHz/V over 4.7 mV against 317.5 fitted, tt). The second probe
-    also gives the divider edge that the
-    reference is aligned to; that edge is moved for the last vint step by its distance from the first
-    ring edge times the frequency change, because the divider counts ring cycles from its reset (the
-    start-up moves it further, so the second probe lies at the run's vint). Where the last vint step is
-    over ALIGN_STEP, a third probe at the run's vint gives the edge instead. Returns vint at the
-    target, the reference source delay, the enable time and the probes' (vint, frequency at vprop)."""
+    probes' slope is no better: 371 MHz/V over 4.7 mV against 317.5 fitted, tt). A third probe at the
+    run's vint gives the divider edge that the reference is aligned to: the divider counts ring cycles
+    from its reset through the ring's start-up, and an edge moved from the second probe by the frequency
+    change slipped by a whole ring cycle after last vint steps of 2.25 mV at tt and 0.82 mV at ss_hot
+    (first errors 1638.8 and -882.4 ps against 383.6 and 374.0 intended, branch loopcpu). Returns vint
+    at the target, the reference source delay, the enable time and the probes' (vint, frequency at
+    vprop)."""
     integral, proportional = gains
     found = []
     at = vint
     for attempt in range(2):
-        data, ring, frequency, drifted = probe(header, netlist, folder, f"probe{attempt}", vdd, band, code, at,
-                                               vprop, steps, ALIGN_STOP)
+        _, _, frequency, drifted = probe(header, netlist, folder, f"probe{attempt}", vdd, band, code, at,
+                                         vprop, steps, ALIGN_STOP)
         found.append((at, frequency + proportional * (vprop - drifted)))
         lock = at + (F_TARGET - found[-1][1]) / integral
         at = lock + raised
-    if abs(at - found[-1][0]) > ALIGN_STEP:
-        data, _, frequency, drifted = probe(header, netlist, folder, "probe2", vdd, band, code, at, vprop, steps,
-                                            ALIGN_STOP)
-        found.append((at, frequency + proportional * (vprop - drifted)))
-        delay, enable, _ = aligned(data, vdd, 0.0, LOCKED_ENABLE)
-        return lock, delay - lead, enable, found
-    running = found[-1][1] + integral * (at - found[-1][0])
-    delay, enable, edge = aligned(data, vdd, 0.0, LOCKED_ENABLE)
-    moved = ring[0] + (edge - ring[0]) * found[-1][1] / running
-    return lock, delay + (moved - edge) - lead, enable + (moved - edge), found
+    data, _, frequency, drifted = probe(header, netlist, folder, "probe2", vdd, band, code, at, vprop, steps,
+                                        ALIGN_STOP)
+    found.append((at, frequency + proportional * (vprop - drifted)))
+    delay, enable, _ = aligned(data, vdd, 0.0, LOCKED_ENABLE)
+    return lock, delay - lead, enable, found
 
 
 def refined_start(header, netlist, folder, vdd, band, code, vprop, gains, lead, steps, coarse):

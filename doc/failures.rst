@@ -1313,11 +1313,117 @@ Loop bench CPU
      MHz slower in a window from 8 ns than in one from 16 ns and reached its frequency only after
      about 40 ns (spur run of run ed5a466), so the start-up the probes wait for is real there.
 
-   The new start exposed a fault of the step run's alignment. At tt the second probe read 0.65 MHz
-   below its aim (the probes' 12 ns windows at 36 steps scatter by about ±0.5 MHz: a third probe at
-   the run's vint read 796.647 MHz, against 795.355 MHz 2.25 mV higher, a slope of −574 against the
-   fitted −286.6 MHz/V), the last vint step grew to 2.25 mV, and the divider's first edge slipped by a
-   whole ring cycle (first error 1638.8 ps against 383.6 intended; the same cause as "Spur run aligned
-   across a vint step"). A last step over 1 mV now aligns on a third probe at the run's own vint.
+   The new start exposed a fault of the step run's alignment. Its reference was aligned on the second
+   probe's divider edge, moved for the last vint step by the frequency change. At tt that probe read
+   0.65 MHz below its aim (the probes' 12 ns windows at 36 steps scatter by about ±0.5 MHz: a probe at
+   the run's vint read 796.647 MHz against 795.355 MHz 2.25 mV higher, a slope of −574 against the
+   fitted −286.6 MHz/V), the last step grew to 2.25 mV, and the divider's first edge slipped by a
+   whole ring cycle (first error 1638.8 ps against 383.6 intended). At ss_hot a step of 0.82 mV did
+   the same (−882.4 ps against 374.0). The cause is the one of "Spur run aligned across a vint step":
+   the divider counts ring cycles from its reset through the ring's start-up. The step run now aligns
+   on a third probe at its own vint, as the spur run does; it costs about 30 to 80 s of CPU a corner.
 
-   FIGURES
+   Whole bench at each corner, branch loopcpu (one sign-off bench run a corner, schematic blocks and
+   the extracted ring, as in CI) against the clean-clone run of ed5a466:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt before
+        - tt after
+        - ss_hot before
+        - ss_hot after
+        - ff_cold before
+        - ff_cold after
+      * - lock_err (ps)
+        - 20.03
+        - 18.70
+        - 36.56
+        - 23.95
+        - 11.50
+        - 13.40
+      * - offset (ps)
+        - −16.44
+        - −16.43
+        - −26.04
+        - −26.04
+        - −9.23
+        - −9.22
+      * - residue (ps)
+        - 3.60
+        - 2.28
+        - 10.52
+        - 2.37
+        - 2.27
+        - 4.18
+      * - model_err (%)
+        - 11.23
+        - 2.64
+        - 1.45
+        - 3.65
+        - 2.94
+        - 2.16
+      * - spur (dBc)
+        - −66.91
+        - −67.30
+        - −68.92
+        - −67.97
+        - −62.97
+        - −63.02
+      * - power (mW)
+        - 7.094
+        - 7.094
+        - 6.908
+        - 6.908
+        - 8.219
+        - 8.219
+      * - settling run, cycles after the enable
+        - 200
+        - 60
+        - 200
+        - 60
+        - 200
+        - 60
+      * - settling decks, CPU (s)
+        - 654
+        - 178
+        - 608
+        - 132
+        - 657
+        - 126
+      * - whole bench, CPU (s)
+        - 2295
+        - 1987
+        - 2012
+        - 1126
+        - 2593
+        - 1698
+
+   The CPU time of a deck follows the machine's load: the decks that did not change (step and spur
+   runs, their first two probes, the preset's ring runs) took 1.10 times their ed5a466 time in the tt
+   run, 0.71 times in the ss_hot run and 0.85 times in the ff_cold run, so at the load of that run the
+   bench would take about 1810, 1580 and 2000 s at tt, ss_hot and ff_cold. The cut is the settling run (about 475 s a corner), the charge and
+   pulse decks (about 35 s), less the step run's third probe.
+
+   How the figures moved. lock_err and residue: the old runs ended on the integral tail of the 1 ns
+   step. At tt their last 20-cycle means were −18.2, −16.1 and −18.8 ps, and the new run's two last
+   windows −17.92 and −18.14 ps; at ss_hot the old means still fell by 4.3 and 3.1 ps a window (−40.5,
+   −36.2, −33.1 ps), which extrapolates geometrically to about −25 ps, where the new run settles (−24.26
+   and −23.82 ps). So the new figures lie nearer the settled state, the nearer reference. The same
+   settling decks run on by hand to 200 cycles without the end test (without the kit's ngspice start-up
+   file) gave a largest error over the last 20 cycles of 18.71 ps at cycle 60 and 18.52 ps at 180 at tt,
+   and 11.02 and 11.09 ps at ff_cold. At ff_cold the bench's run ended with the same window means as the
+   old run (−10.90 and −10.53 ps against −10.8 and −11.0) but with cycle errors scattered from −8 to
+   −13 ps where the hand run of the same deck keeps within 0.2 ps, so its 13.40 ps (11.50 before) is
+   that scatter, a numerical one; why the bench's ngspice scatters there was not found. model_err: the
+   step run's vint rests on its second probe, whose frequency scatters by about ±0.5 MHz against the
+   4 MHz step, and the slightly different settled controls drew other values from that scatter; the
+   figure moved within it (11.23% at tt before, against 4.22% on the recorded tt run of tests/cases). spur moved by up to 0.95 dB at the same step, within the 0.7 to 2.2 dB that the time
+   step alone moves it (section "Closed loop" of the datasheet), and power by at most 0.001 mW.
+
+   Not reached: about 1200 s a corner. What is left is the all-transistor loop: the step run (about
+   550 s at tt, 22 cycles at 36 steps, which the model comparison needs), the spur run and its two
+   probes at 100 steps (about 545 s) and the blocks the model comparison measures (about 280 s). Each
+   cheaper setting of those moved a figure (table above), so none was taken; CI's CPU stays in
+   signoff/pending as ci_cpu_budget.

@@ -461,6 +461,87 @@ instead of its built-in value for the supply. A block works when it meets the co
 The PFD works at both crossings it ran. Its static offset of 116 ps at ss_cold is the integral pump's
 up and dn mismatch (0.60 µA of 4.2 µA over the 812 ps reset overlap), not the PFD.
 
+Loop at the crossings
+---------------------
+
+`make crossings` ends with benches/crossing_loop.py (also `make crossings-loop`), which runs the model
+bench and the loop bench (settling, charge, step and spur runs) at ss_cold and ff_hot under a
+configuration that adds those two corners to signoff/nutclk.toml: the extracted ring and the other
+blocks from their schematics, as in CI. The figures below are from its run on commit d3fd166 (after
+the slow-cold pump mends, before the loop bench's settling-run cut), outside CI; the runs before the
+mends are on commit 50178da. The rows are the sign-off configuration's; at the crossings they are
+reported, not judged.
+
+.. list-table:: Model and loop benches at the crossings (commit d3fd166)
+   :header-rows: 1
+
+   * - figure
+     - limit at the sign-off corners
+     - ss_cold
+     - ss_cold before the pump mends (50178da)
+     - ff_hot
+   * - lock from reset (µs)
+     - ≤ 30
+     - 25.955
+     - no figure (error not within 50 ps after 1000 cycles, offset −82.6 ps)
+     - 23.175
+   * - lock with the reference 0.5% off (µs)
+     - ≤ 30
+     - 25.865
+     - no figure
+     - 23.271
+   * - smallest and largest bandwidth (MHz)
+     - 1.5 to 2.5
+     - 2.3046, 2.4162
+     - 2.3094, 2.4211
+     - 1.7973, 1.9224
+   * - peaking (dB)
+     - ≤ 1.5
+     - 0.5474
+     - 0.5241
+     - 1.0077
+   * - lock error, largest over the last 20 cycles (ps)
+     - ≤ 50
+     - 40.72
+     - 82.59
+     - 9.53
+   * - static offset from the charge run (ps)
+     - (plan: within 25)
+     - −29.35
+     - −87.66
+     - −7.72
+   * - residue about the offset (ps)
+     -
+     - 11.38
+     - 5.11
+     - 1.81
+   * - model against transistors, step run (%)
+     - ≤ 20
+     - 9.92
+     - 19.52
+     - no figure (no divider edge)
+   * - reference spur (dBc), power (mW)
+     - ≤ −35, ≤ 10
+     - not printed: the phase error moves 9.9 ps a cycle in the window (−56.47 dBc, 6.138 mW unsettled)
+     - not printed (5.8 ps a cycle; −58.77 dBc, 6.110 mW unsettled)
+     - no figure (no divider edge)
+   * - CPU of the model and loop runs (min)
+     -
+     - 15.8, 34.2
+     - 11.2, 26.0
+     - 13.4, 15.3
+
+At ss_cold the lock error meets the 50 ps row after the integral pump's mend (82.59 ps before), but the
+static offset of −29.35 ps is over the plan's 25 ps. The offset is where the integral pump's net charge
+per reference cycle is zero in the charge run; the model's DC pump currents and the 0.80 ns overlap give
+0.4 ps, so the rest comes from charge that only the transient decks carry (switching and charge sharing
+of the pumps at the PFD's pulses; the proportional pump's pulse charge gives 28.23 against 26.13 µA up
+and dn there, against 29.71 and 28.94 µA DC). Its cause is not run down and it is not mended. At ff_hot
+the settling and charge runs hold (9.53 ps), but every all-transistor deck fails: the divider gives no
+edge (section "Failures at the crossings"), so there is no step, spur or power figure and the model
+bench's jitter row, measured at tt only, has no figure at either crossing. The jitter estimate is not
+run at the crossings.
+
 Failures at the crossings
 -------------------------
 
@@ -495,7 +576,7 @@ Integral pump at ss_cold
    row pump_int_match_slow_cold; cp block bench at ss_cold: 1.05%), and the PFD block bench at ss_cold
    gives a static offset of 2.63 ps (schematic, runs on fc75da6 and 0afabec). The steps and every
    figure are in the design failures, section "Trim pair without a gate reference at ss_cold". The
-   loop's settling run at this crossing has not been rerun.
+   loop at this crossing settles 40.72 ps off (section "Loop at the crossings").
 
 Proportional pump at code 63, 1.71 V with slow transistors
    At 0.8 V, the top of the block bench's sweep, the up current of code 63 falls to 49.8 µA at ss_cold
@@ -521,3 +602,12 @@ vref follower under a 50 µA source load
    ss_cold, −3.62 mV at ss_hot and −2.08 mV at tt (sunk −0.53, −1.62 and −1.20 mV); output
    resistance at 10 MHz 165, 307 and 137 Ω; offset −0.78, −2.13 and −1.49 mV (loop filter block bench
    through the crossing runner, schematic, run on fc75da6).
+
+Divider at ff_hot
+   In every all-transistor loop deck at ff_hot (ff, low passives, 1.71 V, 125 °C) the divider gives no
+   edge: the input stage under clk0 and the prescaler chain sits at 1.115 V (0.97 V at tt), about one
+   PMOS threshold below the supply, 0.21 V above the prescaler chain's trip, and the ring's nodes swing
+   0.13 V there, so clkdiv never moves and clk0 makes pulses of about 17% duty. The cause, three trial
+   mends and why none was kept (one locked the loop at ff_hot with 10.60 ps of lock error but moved the
+   phases bench at ss_hot past its 2% frequency limit) are in the design failures, "No prescaler clock
+   at ff_hot". Not mended.

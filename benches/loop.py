@@ -18,20 +18,8 @@ N = 16
 F_TARGET = N / REF_PERIOD
 PHASE_STEP = 1e-9
 RUN = 2.5e-6
-# settling run: it starts near its end state, the reference SETTLING_LEAD beyond the charge run's offset,
-# vprop where an open-loop run leaves it moved by the proportional pump's current at the offset, and
-# vint where the fitted oscillator runs at the target there (at tt 0.42190 V against 0.42191 V at the
-# end, branch loopcpu), and it ends at the first window of SETTLING_WINDOW reference cycles whose mean phase error and mean vint
-# differ from the window before by at most SETTLING_PHASE_DRIFT and SETTLING_VINT_DRIFT (vint moves by
-# about 11 uV a window for each ps of distance from the integral pump's zero-charge error at tt), or at
-# SETTLING_CYCLES. From the preset with the reference 1 ns ahead the integral tail took 4 us at tt and
-# still moved at ss_hot, where the crossover is lowest
-SETTLING_LEAD = 0.0
-SETTLING_WINDOW = 20
-SETTLING_MIN_WINDOWS = 3
-SETTLING_CYCLES = 200
-SETTLING_PHASE_DRIFT = 1e-12
-SETTLING_VINT_DRIFT = 25e-6
+# the settling run goes on until the integral tail has decayed at ss_hot, where the crossover is lowest
+SETTLING_RUN = 4e-6
 # its oscillator is a phase state, so no ring cycle sets the step: 50 ps against 25 ps moved the
 # lock error from 23.93 to 24.00 ps at tt and from 15.91 to 15.50 ps at ff_cold (settling decks by hand)
 SETTLING_STEP = 50e-12
@@ -373,98 +361,32 @@ cw_dnb dnb 0 10f
 """
 
 
-def settling_transient(saves, step, stop, enable):
-    """Options, saves and the settling run's transient: it pauses every SETTLING_WINDOW reference periods
-    after `enable`, appends to settling.txt the window's end and its means of v(xph) and v(vint), and
-    ends at the first window after SETTLING_MIN_WINDOWS whose means differ from the window before by at
-    most SETTLING_PHASE_DRIFT (xph is in ns) and SETTLING_VINT_DRIFT, or at `stop`."""
-    every = SETTLING_WINDOW * REF_PERIOD
-    return f""".options method=trap klu
-.save {saves}
-.control
-set num_threads=1
-set numdgt=12
-let windows = 0
-let before_phase = 1e9
-let before_vint = 1e9
-let start = {enable:.9g}
-let next = {enable + every:.9g}
-stop when time > {enable + every:.9g}
-tran {step:.4g} {stop:.9g}
-let now = time[length(time) - 1]
-while now < {stop - step:.9g}
-meas tran window_phase avg v(xph) from=$&start to=$&now
-meas tran window_vint avg v(vint) from=$&start to=$&now
-let windows = windows + 1
-echo "$&now $&window_phase $&window_vint" >> settling.txt
-if windows ge {SETTLING_MIN_WINDOWS} and abs(window_phase - before_phase) le {SETTLING_PHASE_DRIFT * 1e9:.6g} and abs(window_vint - before_vint) le {SETTLING_VINT_DRIFT:.6g}
-break
-end
-let before_phase = window_phase
-let before_vint = window_vint
-let start = now
-let next = next + {every:.9g}
-delete all
-stop when time > $&next
-resume
-let now = time[length(time) - 1]
-end
-wrdata loop.txt {saves}
-.endc
-.end
-"""
-
-
-# the settling, charge and pulse decks keep the phase window's input cells, the load it puts on ref_clk
-# and div_out; its output is read by nothing there, and its delay cells and flop took a third of the
-# settling deck's cpu time and half of the charge deck's at tt, where the offset moved by 0.005 ps and
-# the pulse currents by 0.01 uA without them (by hand, branch loopcpu)
-WINDOW_LOADS = """xwinref ref_clk 0 0 vdd vdd winref sky130_fd_sc_hd__clkbuf_1
-xwindiv div_out 0 0 vdd vdd windiv sky130_fd_sc_hd__clkbuf_1
-"""
-
-
-def without_window(pumps):
-    """The blocks of PUMPS with the phase window replaced by its input cells."""
-    text = (pumps.replace("xwin ref_clk div_out phase_ok vdd 0 phase_window\n", WINDOW_LOADS)
-            .replace("cw_phase_ok phase_ok 0 10f\n", ""))
-    if "phase_window" in text or "phase_ok" in text:
-        raise ValueError("the phase window is still in the blocks")
-    return text
-
-
-def settling_deck(header, netlist, vdd, band, code, vint, vprop, oscillator, reference_delay, stop, enable):
+def settling_deck(header, netlist, vdd, band, code, vint, oscillator, reference_delay, stop, enable):
     """Pumps, filter, pfd and bias on transistors as wired in the top cell; the ring, its
-    buffers and the dividers replaced by the fitted oscillator, and the phase window by its input
-    cells. Its phase state xph is the ring's time lead over a clock at the target frequency, in ns;
-    the divider output is the sign of the sine of the divided phase, through the same kit buffer as
-    the reference. Without an enable the pfd is held off for the whole run; with one the run ends
-    as settling_transient ends it."""
+    buffers and the dividers replaced by the fitted oscillator. Its phase state xph is the
+    ring's time lead over a clock at the target frequency, in ns; the divider output is the
+    sign of the sine of the divided phase, through the same kit buffer as the reference."""
     middle = window(vdd)[1]
     integral, proportional = oscillator
     offset = float(np.polyval(proportional, middle))
     f = f"({polynomial(integral, 'vint')} + {polynomial(proportional, 'vprop')} - ({offset:.9g}))"
-    saves = "v(ref_clk) v(div_out) v(vint) v(vprop) v(xph)"
-    pumps = without_window(PUMPS)
-    run = (transient(saves, SETTLING_STEP, stop) if enable is None
-           else settling_transient(saves, SETTLING_STEP, stop, enable))
+    saves = "v(ref_clk) v(div_out) v(vint) v(vprop)"
     return f"""* nutclk loop, settling run: behavioural oscillator and divider
 .include {header}
 .include {netlist}
 {sources(vdd, band, code, reference_delay, enable)}
-{pumps}* behavioural oscillator and divider; cphase holds the phase state of the model, it is no circuit element
+{PUMPS}* behavioural oscillator and divider; cphase holds the phase state of the model, it is no circuit element
 bphase 0 xph i = 1e9 * ({f} / {F_TARGET:.9g} - 1)
 cphase xph 0 1
 bdivide dsrc 0 v = {vdd / 2} * (1 + tanh(20 * sin(2 * pi * ({F_TARGET:.9g} * time + {F_TARGET * 1e-9:.9g} * v(xph)) / {N})))
 rdivide dsrc divin 50
 xdivbuffer divin 0 0 vaux vaux div_out sky130_fd_sc_hd__buf_4
-.ic v(vint)={vint:.6g} v(vprop)={vprop:.6g} v(xph)=0
-{run}"""
+.ic v(vint)={vint:.6g} v(vprop)={middle:.6g} v(xph)=0
+{transient(saves, SETTLING_STEP, stop)}"""
 
 
 def charge_deck(header, netlist, vdd, code, vint, reference_delay, errors, stop, proportional=False):
-    """The pfd, pumps, filter and bias of the settling run (the phase window by its input cells) with
-    vint held at `vint` by a source.
+    """The pfd, pumps, filter and bias of the settling run with vint held at `vint` by a source.
     The divider input comes from a kit dfxtp_4 flop, as the divider's output stage drives it in the
     loop, clocked through the reference's resistor and kit buffer so that its rising output follows
     each reference edge by about the next of `errors` seconds plus the flop's delay. With
@@ -478,9 +400,7 @@ def charge_deck(header, netlist, vdd, code, vint, reference_delay, errors, stop,
             data += [(edge - REF_PERIOD / 4, vdd - level), (edge - REF_PERIOD / 4 + 100e-12, level)]
     text = {name: " ".join(f"{t:.6g} {v:.4g}" for t, v in points) for name, points in (("clock", clock), ("data", data))}
     saves = "v(ref_clk) v(div_out) i(vhold)" + (" i(vpump)" if proportional else "")
-    pumps = without_window(PUMPS)
-    if proportional:
-        pumps = pumps.replace(" vprop vref ib_cpp ", " pump vref ib_cpp ") + "vpump pump vprop 0\n"
+    pumps = PUMPS.replace(" vprop vref ib_cpp ", " pump vref ib_cpp ") + "vpump pump vprop 0\n" if proportional else PUMPS
     return f"""* nutclk pfd and pumps at fixed phase errors
 .include {header}
 .include {netlist}
@@ -507,22 +427,19 @@ def flop_delay(header, netlist, folder, vdd, code, vint):
     return measure.phase_errors(reference, divided)[1][-1]
 
 
-def charge_run(header, netlist, folder, vdd, code, vint, grid=CHARGE_ERRORS, delay=None, proportional=False):
+def charge_run(header, netlist, folder, vdd, code, vint, grid=CHARGE_ERRORS, delay=None):
     """Static phase offset: the phase error at the pfd pins at which the integral pump's net
     charge per reference cycle is zero, with vint held at its locked value, over the errors of
     `grid`. The flop's delay is probed first unless given. Returns the offset, and the errors and
-    charges of the measured cycles; with `proportional` also the proportional pump's charge into vprop
-    in each of them."""
+    charges of the measured cycles."""
     run = os.path.join(folder, "charge")
     if delay is None:
         delay = flop_delay(header, netlist, run, vdd, code, vint)
 
     applied = [-delay] * CHARGE_WARMUP + [error - delay for error in grid]
     stop = (len(applied) + 1) * REF_PERIOD
-    ngspice.run(charge_deck(header, netlist, vdd, code, vint, REF_PERIOD, applied, stop, proportional), run,
-                "charge")
-    data = ngspice.read_columns(os.path.join(run, "loop.txt"),
-                                ["ref_clk", "div_out", "hold"] + (["pump"] if proportional else []))
+    ngspice.run(charge_deck(header, netlist, vdd, code, vint, REF_PERIOD, applied, stop), run, "charge")
+    data = ngspice.read_columns(os.path.join(run, "loop.txt"), ["ref_clk", "div_out", "hold"])
     reference, divided, _ = edges(data, vdd)
     if reference.size != len(applied):
         raise ngspice.SimulationError(f"charge run: {reference.size} reference edges, {len(applied)} expected")
@@ -531,12 +448,7 @@ def charge_run(header, netlist, folder, vdd, code, vint, grid=CHARGE_ERRORS, del
     charges = REF_PERIOD * measure.window_means(data["scale"], data["hold"], reference - REF_PERIOD / 2,
                                                 reference + REF_PERIOD / 2)
     errors, charges = errors[CHARGE_WARMUP:], charges[CHARGE_WARMUP:]
-    offset = measure.zero_charge_error(errors, charges)
-    if not proportional:
-        return offset, errors, charges
-    pumped = REF_PERIOD * measure.window_means(data["scale"], data["pump"], reference - REF_PERIOD / 2,
-                                               reference + REF_PERIOD / 2)
-    return offset, errors, charges, pumped[CHARGE_WARMUP:]
+    return measure.zero_charge_error(errors, charges), errors, charges
 
 
 def pulse_currents(header, netlist, folder, vdd, code, vint):
@@ -585,91 +497,22 @@ def edges(data, vdd):
             measure.edge_times(t, data["clk0"], vdd / 2) if "clk0" in data else None)
 
 
-def rest_vprop(header, netlist, folder, vdd, band, code, vint, oscillator):
-    """vprop where it rests with the pfd held off from the preset (`vint`, vprop at vmid): the filter's
-    vref, over the last reference period of an open-loop settling deck."""
-    names = ["ref_clk", "div_out", "vint", "vprop", "xph"]
+def settle(header, netlist, folder, vdd, band, code, vint, oscillator):
+    """Settling run from the preset with the reference one phase step ahead. Returns the reference
+    edges, the phase error at each, vint over the last reference cycle, and vprop over each cycle."""
+    names = ["ref_clk", "div_out", "vint", "vprop"]
     run = os.path.join(folder, "settle")
-    ngspice.run(settling_deck(header, netlist, vdd, band, code, vint, window(vdd)[1], oscillator, 1e-9,
-                              ENABLE + 2 * REF_PERIOD, None), run, "rest")
-    data = ngspice.read_columns(os.path.join(run, "loop.txt"), names)
-    stop = data["scale"][-1]
-    return float(measure.window_means(data["scale"], data["vprop"], [stop - REF_PERIOD], [stop])[0])
-
-
-def fitted_vint(vdd, oscillator, vprop, near):
-    """vint in the window at which the fitted oscillator runs at the target with `vprop`, the root
-    nearest `near`."""
-    middle = window(vdd)[1]
-    integral, proportional = oscillator
-    target = np.array(integral, dtype=float)
-    target[-1] -= F_TARGET - float(np.polyval(proportional, vprop)) + float(np.polyval(proportional, middle))
-    roots = [float(r.real) for r in np.roots(target) if abs(r.imag) < 1e-9]
-    low, _, high = window(vdd)
-    inside = [r for r in roots if low <= r <= high]
-    if not inside:
-        raise ngspice.SimulationError(f"settling start: the fitted oscillator reaches {F_TARGET / 1e6:.0f} MHz at "
-                                      f"no vint in the window with vprop at {vprop:.5f} V (roots {roots})")
-    return min(inside, key=lambda r: abs(r - near))
-
-
-def lock_vprop(rest, offset, errors, pumped, rp):
-    """vprop in lock: `rest` (rest_vprop) plus rp times the proportional pump's mean current at the
-    `offset`, from the charge run's charges into vprop (`pumped`) at its `errors`, interpolated; rp is
-    the filter's resistance with the vref follower's output resistance."""
-    order = np.argsort(errors)
-    charge = float(np.interp(offset, np.asarray(errors)[order], np.asarray(pumped)[order]))
-    return rest + rp * charge / REF_PERIOD
-
-
-def settled(reference, errors, t, vint):
-    """Means of the phase error and of vint over the last two windows of SETTLING_WINDOW reference cycles,
-    as ((phase before, phase last), (vint before, vint last))."""
-    if errors.size < 2 * SETTLING_WINDOW + 1:
-        raise ngspice.SimulationError(f"settling run: {errors.size} reference edges, at least "
-                                      f"{2 * SETTLING_WINDOW + 1} needed")
-    phases = (float(np.mean(errors[-2 * SETTLING_WINDOW - 1:-SETTLING_WINDOW - 1])),
-              float(np.mean(errors[-SETTLING_WINDOW - 1:-1])))
-    means = measure.window_means(t, vint, reference[[-2 * SETTLING_WINDOW - 1, -SETTLING_WINDOW - 1]],
-                                 reference[[-SETTLING_WINDOW - 1, -1]])
-    return phases, (float(means[0]), float(means[1]))
-
-
-def settle(header, netlist, folder, vdd, band, code, start, oscillator, offset):
-    """Settling run from `start` = (vint, vprop) with the reference SETTLING_LEAD ahead of
-    the charge run's `offset` at the first edge after the enable, ended by settling_transient. Returns
-    the reference edges, the phase error at each, vint over the last reference cycle, vprop over each
-    cycle, and whether the run ended settled."""
-    names = ["ref_clk", "div_out", "vint", "vprop", "xph"]
-    run = os.path.join(folder, "settle")
-    vint, vprop = start
-    ngspice.run(settling_deck(header, netlist, vdd, band, code, vint, vprop, oscillator, 1e-9,
+    ngspice.run(settling_deck(header, netlist, vdd, band, code, vint, oscillator, 1e-9,
                               ENABLE + 2 * REF_PERIOD, None), run, "probe")
-    delay, enable, _ = aligned(ngspice.read_columns(os.path.join(run, "loop.txt"), names), vdd,
-                               offset + SETTLING_LEAD)
-    if os.path.exists(os.path.join(run, "settling.txt")):
-        os.remove(os.path.join(run, "settling.txt"))
-    ngspice.run(settling_deck(header, netlist, vdd, band, code, vint, vprop, oscillator, delay,
-                              enable + REF_PERIOD / 2 + SETTLING_CYCLES * REF_PERIOD, enable), run, "loop")
+    delay, enable, _ = aligned(ngspice.read_columns(os.path.join(run, "loop.txt"), names), vdd, PHASE_STEP)
+    ngspice.run(settling_deck(header, netlist, vdd, band, code, vint, oscillator, delay,
+                              delay + SETTLING_RUN, enable), run, "loop")
     data = ngspice.read_columns(os.path.join(run, "loop.txt"), names)
     reference, divided, _ = edges(data, vdd)
     _, errors = measure.phase_errors(reference, divided)
-    first = float(errors[np.argmax(reference > enable)])
-    if abs(first - offset - SETTLING_LEAD) > ALIGN_TOLERANCE:
-        raise ngspice.SimulationError(f"settling run: first phase error {first * 1e12:.1f} ps, "
-                                      f"{(offset + SETTLING_LEAD) * 1e12:.1f} ps intended")
-    (phase_before, phase_last), (vint_before, vint_last) = settled(reference, errors, data["scale"], data["vint"])
-    ended = (abs(phase_last - phase_before) <= SETTLING_PHASE_DRIFT
-             and abs(vint_last - vint_before) <= SETTLING_VINT_DRIFT)
-    cycles = int(np.count_nonzero(reference > enable))
-    note(f"settling run: {cycles} reference cycles after the enable; mean phase error {phase_before * 1e12:.2f} and "
-         f"{phase_last * 1e12:.2f} ps and mean vint {vint_before:.5f} and {vint_last:.5f} V over the last two "
-         f"windows of {SETTLING_WINDOW} cycles"
-         + ("" if ended else f": not settled by {SETTLING_CYCLES} cycles (bounds {SETTLING_PHASE_DRIFT * 1e12:.0f} ps "
-                             f"and {SETTLING_VINT_DRIFT * 1e6:.0f} uV)"))
     vint = measure.window_means(data["scale"], data["vint"], reference[-2:-1], reference[-1:])[0]
     vprop = measure.window_means(data["scale"], data["vprop"], reference[:-1], reference[1:])
-    return reference, errors, float(vint), vprop, ended
+    return reference, errors, float(vint), vprop
 
 
 def probe(header, netlist, folder, name, vdd, band, code, vint, vprop, steps, stop):
@@ -698,27 +541,25 @@ def locked_start(header, netlist, folder, vdd, band, code, vint, vprop, gains, l
     frequency is taken to `vprop` by the proportional gain (gains = (integral, proportional) in
     Hz/V). Each lock estimate takes the probe's frequency error over the integral gain, so that the
     run's ring lies `raised` times that gain below the target as its last probe measured it (the
-    probes' slope is no better: 371 MHz/V over 4.7 mV against 317.5 fitted, tt). A third probe at the
-    run's vint gives the divider edge that the reference is aligned to: the divider counts ring cycles
-    from its reset through the ring's start-up, and an edge moved from the second probe by the frequency
-    change slipped by a whole ring cycle after last vint steps of 2.25 mV at tt and 0.82 mV at ss_hot
-    (first errors 1638.8 and -882.4 ps against 383.6 and 374.0 intended, branch loopcpu). Returns vint
-    at the target, the reference source delay, the enable time and the probes' (vint, frequency at
-    vprop)."""
+    probes' slope is no better: 371 MHz/V over 4.7 mV against 317.5 fitted, tt). The second probe
+    also gives the divider edge that the
+    reference is aligned to; that edge is moved for the last vint step by its distance from the first
+    ring edge times the frequency change, because the divider counts ring cycles from its reset (the
+    start-up moves it further, so the second probe lies at the run's vint). Returns vint at the
+    target, the reference source delay, the enable time and the probes' (vint, frequency at vprop)."""
     integral, proportional = gains
     found = []
     at = vint
     for attempt in range(2):
-        _, _, frequency, drifted = probe(header, netlist, folder, f"probe{attempt}", vdd, band, code, at,
-                                         vprop, steps, ALIGN_STOP)
+        data, ring, frequency, drifted = probe(header, netlist, folder, f"probe{attempt}", vdd, band, code, at,
+                                               vprop, steps, ALIGN_STOP)
         found.append((at, frequency + proportional * (vprop - drifted)))
         lock = at + (F_TARGET - found[-1][1]) / integral
         at = lock + raised
-    data, _, frequency, drifted = probe(header, netlist, folder, "probe2", vdd, band, code, at, vprop, steps,
-                                        ALIGN_STOP)
-    found.append((at, frequency + proportional * (vprop - drifted)))
-    delay, enable, _ = aligned(data, vdd, 0.0, LOCKED_ENABLE)
-    return lock, delay - lead, enable, found
+    running = found[-1][1] + integral * (at - found[-1][0])
+    delay, enable, edge = aligned(data, vdd, 0.0, LOCKED_ENABLE)
+    moved = ring[0] + (edge - ring[0]) * found[-1][1] / running
+    return lock, delay + (moved - edge) - lead, enable + (moved - edge), found
 
 
 def refined_start(header, netlist, folder, vdd, band, code, vprop, gains, lead, steps, coarse):
@@ -914,42 +755,29 @@ def run(header, netlist, folder, measured):
         found.update(ring_points(header, netlist, os.path.join(folder, "ring"), vdd, band, vint))
     oscillator = fit_oscillator(header, netlist, os.path.join(folder, "ring"), vdd, band, vint, found)
     watch.lap("oscillator fit")
-    rest = rest_vprop(header, netlist, folder, vdd, band, code, vint, oscillator)
-    held = fitted_vint(vdd, oscillator, rest, vint)
-
-    # static offset, vint held where the fitted oscillator runs at the target with vprop at rest
-    offset, applied, charges, pumped = charge_run(header, netlist, folder, vdd, code, held, proportional=True)
-    parameters = loop_parameters(measured)
-    note(f"charge run: integral charge per cycle "
-         + ", ".join(f"{q * 1e15:.3f} fC at {e * 1e12:.0f} ps" for e, q in zip(applied, charges))
-         + "; proportional " + ", ".join(f"{q * 1e15:.3f}" for q in pumped) + " fC")
-    note(f"offset_ps from the charge run: phase error at the pfd pins at which the integral pump's net charge "
-         f"per cycle is zero, vint held at {held:.5f} V"
-         + ("" if parameters is None else
-            f"; the model's pump currents and overlap give {model.static_offset(parameters) * 1e12:.1f} ps"))
-    watch.lap("charge run")
-
-    # settling start near the end state: vprop at rest moved by the proportional pump's mean current at the
-    # offset through the filter's rp (from the blocks; at rest where no model ran), vint where the fitted
-    # oscillator runs at the target with it
-    vprop_start = (rest if parameters is None
-                   else lock_vprop(rest, offset, applied, pumped, parameters.rp + parameters.r_vref))
-    start = (fitted_vint(vdd, oscillator, vprop_start, held), vprop_start)
-    note(f"settling start: vprop {rest:.5f} V at rest with the pfd off, {vprop_start:.5f} V in lock at the offset; "
-         f"vint {start[0]:.5f} V where the fitted oscillator runs at {F_TARGET / 1e6:.0f} MHz")
-
-    reference, errors, vint_locked, vprop_cycles, ended = settle(header, netlist, folder, vdd, band, code, start,
-                                                                 oscillator, offset)
+    reference, errors, vint_locked, vprop_cycles = settle(header, netlist, folder, vdd, band, code, vint,
+                                                          oscillator)
     error = float(np.max(np.abs(errors[-LAST:])))
-    residue = float(np.max(np.abs(errors[-LAST:] - offset)))
     note(f"settling run: vint {vint_locked:.5f} V over the last cycle; phase error over the last {LAST} cycles "
          f"{sequence_text(errors[-LAST:])} ps")
+    watch.lap("settling run")
+
+    # static offset and residue
+    offset, applied, charges = charge_run(header, netlist, folder, vdd, code, vint_locked)
+    parameters = loop_parameters(measured)
+    residue = float(np.max(np.abs(errors[-LAST:] - offset)))
+    note(f"charge run: integral charge per cycle "
+         + ", ".join(f"{q * 1e15:.3f} fC at {e * 1e12:.0f} ps" for e, q in zip(applied, charges)))
+    note(f"offset_ps from the charge run: phase error at the pfd pins at which the integral pump's net charge "
+         f"per cycle is zero, vint held at the settled {vint_locked:.5f} V"
+         + ("" if parameters is None else
+            f"; the model's pump currents and overlap give {model.static_offset(parameters) * 1e12:.1f} ps"))
     note(f"residue_ps from the settling run: largest distance of the phase error from the offset over the "
          f"last {LAST} cycles")
     print(f"lock_err_ps = {error * 1e12:.2f}")
     print(f"offset_ps = {offset * 1e12:.2f}")
     print(f"residue_ps = {residue * 1e12:.2f}")
-    watch.lap("settling run")
+    watch.lap("charge run")
 
     # vprop in lock: the proportional pump's mean current follows the phase error, so its line
     # through the last cycles of the settling run is taken to the offset

@@ -1591,11 +1591,11 @@ Operating point of the loop decks at ss_cold
    and without it, as six of the loop bench's ff_cold decks did on commit ed5a466; that cause is not
    looked into. The circuit is not changed: the prescaler's clock never stops in operation.
 
-Loop bench CPU
+Loop bench CPU (not cut)
    The loop bench took 2295, 2012 and 2593 s of CPU at tt, ss_hot and ff_cold (clean-clone run of
-   .ci/run on commit ed5a466), the largest share of CI's 372 CPU minutes. A first attempt (branch
-   cpu-loop) tried cheaper settings on single decks of that run at tt by hand; each moved a figure by
-   more than a cheaper setting may, or saved too little, and none was taken:
+   .ci/run on commit ed5a466), the largest share of CI's 372 CPU minutes. Each cheaper setting was
+   tried on one deck of that run at tt by hand; each moved a figure by more than a cheaper setting
+   may, or saved too little (branch cpu-loop, not merged):
 
    .. list-table::
       :header-rows: 1
@@ -1609,7 +1609,7 @@ Loop bench CPU
       * - settling run at a 70 ps step
         - lock_err 20.03 ps
         - 23.75 ps
-      * - settling run preset nearer its fit (vprop 0.4735 V, vint 0.4217 V), reference still 1 ns ahead
+      * - settling run preset nearer its fit (vprop 0.4735 V, vint 0.4217 V)
         - −18 ps reached at 2.88 µs
         - at 2.68 µs, too little to shorten the run
       * - charge run at a 50 ps step (25 ps)
@@ -1622,144 +1622,10 @@ Loop bench CPU
         - spur −66.91 dBc, power 7.094 mW, 2295 s
         - neither printed (drift 11.0 ps a cycle), 1640 s
 
-   Cause: the settling run alone cost about 640 s of CPU at tt: the integral tail after the 1 ns step
-   decays with a time constant of about 1 µs (longer at ss_hot, still decaying at 4 µs), and most of
-   its 4 µs only waited for it. The tail's size is set by the start: a phase step excites it, and so
-   does every millivolt of vint away from its lock value (about 50 ps of tail at tt).
-
-   Fix (branch loopcpu), steps and cycle counts unchanged where a figure rests on them:
-
-   - The settling run starts near its end state and ends by a count. vprop starts where an open-loop
-     run leaves it, moved by the proportional pump's mean current at the offset (charge run, which now
-     also senses that pump) through rp and the vref follower; vint where the fitted oscillator runs at
-     800 MHz with that vprop; the reference at the charge run's offset. The run pauses every 20
-     reference cycles and ends at the first window, from the third on, whose mean phase error and
-     mean vint differ from the window before by at most 1 ps and 25 µV, or at 200 cycles (its old
-     length). The charge run therefore comes first, with vint held at the fitted value for vprop at
-     rest (0.42168 V at tt against 0.42193 V settled before): the offset moved by 0.01 ps.
-   - The settling, charge and pulse decks keep only the phase window's two input cells, the load on
-     ref_clk and div_out; nothing reads its output there. Its delay cells and flop took a third of the
-     settling deck's CPU and half of the charge deck's. At tt the charge run's offset moved from
-     −16.43 to −16.43 ps (0.005 ps) and the pulse currents from 42.03 and 37.42 to 42.02 and 37.42 µA
-     (by hand, same vint; these decks also serve the model bench's lock-time and pulse runs).
-   - Tried and not taken: the probes and runs of the all-transistor decks ending and enabling 20 ns
-     earlier (probe window 18 to 30 ns). At 100 steps a ring cycle the ring at ss_hot still ran 0.45
-     MHz slower in a window from 8 ns than in one from 16 ns and reached its frequency only after
-     about 40 ns (spur run of run ed5a466), so the start-up the probes wait for is real there.
-
-   The new start exposed a fault of the step run's alignment. Its reference was aligned on the second
-   probe's divider edge, moved for the last vint step by the frequency change. At tt that probe read
-   0.65 MHz below its aim (the probes' 12 ns windows at 36 steps scatter by about ±0.5 MHz: a probe at
-   the run's vint read 796.647 MHz against 795.355 MHz 2.25 mV higher, a slope of −574 against the
-   fitted −286.6 MHz/V), the last step grew to 2.25 mV, and the divider's first edge slipped by a
-   whole ring cycle (first error 1638.8 ps against 383.6 intended). At ss_hot a step of 0.82 mV did
-   the same (−882.4 ps against 374.0). The cause is the one of "Spur run aligned across a vint step":
-   the divider counts ring cycles from its reset through the ring's start-up. The step run now aligns
-   on a third probe at its own vint, as the spur run does; it costs about 30 to 80 s of CPU a corner.
-
-   Whole bench at each corner, branch loopcpu (one sign-off bench run a corner, schematic blocks and
-   the extracted ring, as in CI) against the clean-clone run of ed5a466:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - figure
-        - tt before
-        - tt after
-        - ss_hot before
-        - ss_hot after
-        - ff_cold before
-        - ff_cold after
-      * - lock_err (ps)
-        - 20.03
-        - 18.70
-        - 36.56
-        - 23.95
-        - 11.50
-        - 13.40
-      * - offset (ps)
-        - −16.44
-        - −16.43
-        - −26.04
-        - −26.04
-        - −9.23
-        - −9.22
-      * - residue (ps)
-        - 3.60
-        - 2.28
-        - 10.52
-        - 2.37
-        - 2.27
-        - 4.18
-      * - model_err (%)
-        - 11.23
-        - 2.64
-        - 1.45
-        - 3.65
-        - 2.94
-        - 2.16
-      * - spur (dBc)
-        - −66.91
-        - −67.30
-        - −68.92
-        - −67.97
-        - −62.97
-        - −63.02
-      * - power (mW)
-        - 7.094
-        - 7.094
-        - 6.908
-        - 6.908
-        - 8.219
-        - 8.219
-      * - settling run, cycles after the enable
-        - 200
-        - 60
-        - 200
-        - 60
-        - 200
-        - 60
-      * - settling decks, CPU (s)
-        - 654
-        - 178
-        - 608
-        - 132
-        - 657
-        - 126
-      * - whole bench, CPU (s)
-        - 2295
-        - 1987
-        - 2012
-        - 1126
-        - 2593
-        - 1698
-
-   The CPU time of a deck follows the machine's load: the decks that did not change (step and spur
-   runs, their first two probes, the preset's ring runs) took 1.10 times their ed5a466 time in the tt
-   run, 0.71 times in the ss_hot run and 0.85 times in the ff_cold run, so at the load of that run the
-   bench would take about 1810, 1580 and 2000 s at tt, ss_hot and ff_cold. The cut is the settling run (about 475 s a corner), the charge and
-   pulse decks (about 35 s), less the step run's third probe.
-
-   How the figures moved. lock_err and residue: the old runs ended on the integral tail of the 1 ns
-   step. At tt their last 20-cycle means were −18.2, −16.1 and −18.8 ps, and the new run's two last
-   windows −17.92 and −18.14 ps; at ss_hot the old means still fell by 4.3 and 3.1 ps a window (−40.5,
-   −36.2, −33.1 ps), which extrapolates geometrically to about −25 ps, where the new run settles (−24.26
-   and −23.82 ps). So the new figures lie nearer the settled state, the nearer reference. The same
-   settling decks run on by hand to 200 cycles without the end test (without the kit's ngspice start-up
-   file) gave a largest error over the last 20 cycles of 18.71 ps at cycle 60 and 18.52 ps at 180 at tt,
-   and 11.02 and 11.09 ps at ff_cold. At ff_cold the bench's run ended with the same window means as the
-   old run (−10.90 and −10.53 ps against −10.8 and −11.0) but with cycle errors scattered from −8 to
-   −13 ps where the hand run of the same deck keeps within 0.2 ps, so its 13.40 ps (11.50 before) is
-   that scatter, a numerical one; why the bench's ngspice scatters there was not found. model_err: the
-   step run's vint rests on its second probe, whose frequency scatters by about ±0.5 MHz against the
-   4 MHz step, and the slightly different settled controls drew other values from that scatter; the
-   figure moved within it (11.23% at tt before, against 4.22% on the recorded tt run of tests/cases). spur moved by up to 0.95 dB at the same step, within the 0.7 to 2.2 dB that the time
-   step alone moves it (section "Closed loop" of the datasheet), and power by at most 0.001 mW.
-
-   Not reached: about 1200 s a corner. What is left is the all-transistor loop: the step run (about
-   550 s at tt, 22 cycles at 36 steps, which the model comparison needs), the spur run and its two
-   probes at 100 steps (about 545 s) and the blocks the model comparison measures (about 280 s). Each
-   cheaper setting of those moved a figure (table above), so none was taken; CI's CPU stays in
+   Cause: the settling run alone costs about 640 s of CPU at tt, the integral tail after the 1 ns
+   step decays with a time constant of about 1 µs (longer at ss_hot, still decaying at 4 µs), and the
+   all-transistor decks cost about 36 ms a time step. Not fixed: the charge and pulse decks step at
+   the ring's 25 ps though they hold no ring, which is the next place to look; CI's CPU stays in
    signoff/pending as ci_cpu_budget.
 
 Corner crossings

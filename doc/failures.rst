@@ -1627,6 +1627,17 @@ Loop bench CPU (not cut)
    all-transistor decks cost about 36 ms a time step. Not fixed: the charge and pulse decks step at
    the ring's 25 ps though they hold no ring, which is the next place to look; CI's CPU stays in
    signoff/pending as ci_cpu_budget.
+   A second attempt (branch loopcpu, commits d67ebb5 and 7eaeb88) started the settling run near its
+   end state and ended it by a count once two 20-cycle windows agreed within 1 ps and 25 µV (60
+   cycles against 200), took the phase window detector out of the settling, charge and pulse decks,
+   and aligned the step run on a probe at its own vint: 1987, 1126 and 1698 s of CPU at tt, ss_hot and
+   ff_cold on the branch, every loop row met there. In the clean-clone run of .ci/run on its merge
+   (commit 405db39: 40.1 minutes of wall time, 234.4 minutes of CPU with the vco configuration not
+   reached) the spur run at tt started from its probe's vint 0.42589 V and its phase error moved
+   7.9 ps a reference cycle in the spur window, so spur and power were not printed and the rows
+   spur and power failed; the merge was reverted. The spur run's start from a probe whose frequency
+   scatters by about ±0.5 MHz against the settled controls is the weak point, and the next attempt
+   starts there.
 
 Corner crossings
 ----------------

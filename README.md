@@ -34,9 +34,10 @@ the model figures use parameters that the model bench measured on that netlist a
 loop bench runs the specification's two-run substitute for the whole transistor loop (datasheet,
 "Closed loop").
 
-That run took 71.3 minutes of wall time on this 8-core machine and 372.3 minutes of CPU time (369.7 user,
-2.6 system), far over the 200 minutes within which a 2-core machine lands inside CI's 120, so
-signoff/pending holds it as ci_cpu_budget. The benches run independent ngspice decks side by side, at
+The last clean-clone run, on commit 2e7367f, ended SIGNOFF OPEN for signoff/nutclk.toml (35 of 36 rows
+met, phase_spacing open) and took 42.7 minutes of wall time on this 8-core machine and 238.9 minutes of
+CPU time (236.8 user, 2.1 system), over the 200 minutes within which a 2-core machine lands inside
+CI's 120, so signoff/pending holds it as ci_cpu_budget. The benches run independent ngspice decks side by side, at
 most two at a time, each in its own folder with one ngspice thread.
 
 ## Use

@@ -1,6 +1,7 @@
 import csv
 import json
 import os
+import re
 import sys
 
 import numpy as np
@@ -81,6 +82,22 @@ POINTS = "points.txt"
 SPACINGS = "spacings.csv"
 RING = [f"v({side}{stage})" for stage in range(4) for side in "pn"]
 CLOCKS = [f"v(clk{k})" for k in range(PHASES)]
+# fast-hot crossings, run with the ff_cold corner's transistors and passives at 125 C: supply and the
+# band nearest 800 MHz with vint and vprop at vmid (band 3 at 1.89 V, band 4 at 1.71 V; hand runs of
+# this deck, extracted ring); the ring starts from the kick, the coupling network settles within
+# HOT_SETTLE and the outputs are judged over the rest of HOT_STOP, at HOT_STEPS time points a cycle
+HOT_CORNER = "ff_cold"
+HOT_TEMP = 125
+HOT_CASES = {"1v89": (1.89, 3), "1v71": (1.71, 4)}
+HOT_STOP = 80e-9
+HOT_SETTLE = 30e-9
+HOT_STEPS = 50
+HOT_NSEL = 4
+HOT_OUTPUTS = CLOCKS + ["v(clkdiv)"]
+HOT_SAVES = ["v(p0)", "v(n0)"] + HOT_OUTPUTS + ["v(prescaled)", "v(div_out)"]
+# a full swing: under 10% and over 90% of the supply between two rising crossings of half of it
+HOT_LOW = 0.1
+HOT_HIGH = 0.9
 
 
 class BenchError(RuntimeError):
@@ -325,6 +342,85 @@ def record(header, netlist, folder, vdd, band, vint, state, slope=None):
                 raise
 
 
+def temperatures(log):
+    """Temperatures (C) at which ngspice ran the analyses of a log."""
+    found = [float(value) for value in re.findall(r"^\s*Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)", log, re.M)]
+    if not found:
+        raise BenchError("the log names no analysis temperature")
+    return found
+
+
+def hot_deck(header, netlist, vdd, band):
+    """The ring, bias and converter bank as in the record deck, with the prescaler and the static
+    divider (N = 16, out of reset) on clkdiv as in the top level: the buffer on the prescaler's output,
+    a clkbuf_1 input on pre and on div_out, the top level's wire loads; static controls through 1 kohm.
+    Run from the kick at HOT_TEMP."""
+    low, middle, high = window(vdd)
+    text = vco_bench.circuit(header, netlist, vdd).replace("xldiv clkdiv 0 0 vdd vdd odiv sky130_fd_sc_hd__inv_4\n", "")
+    if "xldiv clkdiv" in text:
+        raise BenchError("the vco bench's circuit no longer loads clkdiv as this deck expects")
+    controls = [f"v{name} {name}_s 0 {vdd if bit else 0}\nr{name} {name}_s {name} 1k"
+                for name, bit in (("nsel0", HOT_NSEL & 1), ("nsel1", HOT_NSEL >> 1 & 1), ("nsel2", HOT_NSEL >> 2 & 1),
+                                  ("div_rst", 0))]
+    lines = [text, *controls,
+             "* the prescaler and the static divider on clkdiv, as in the top level",
+             "xpre clkdiv mc prescaled vdd 0 div_tspc",
+             "xdiv prescaled mc nsel0 nsel1 nsel2 div_rst div_out vdd 0 div_static",
+             "xprebuf prescaled 0 0 vdd vdd pre sky130_fd_sc_hd__clkbuf_1",
+             "xlpre pre 0 0 vdd vdd opre sky130_fd_sc_hd__clkbuf_1",
+             "xldivout div_out 0 0 vdd vdd odivout sky130_fd_sc_hd__clkbuf_1",
+             "cw_mc mc 0 5f", "cw_prescaled prescaled 0 5f", "cw_pre pre 0 15f", "cw_div_out div_out 0 15f",
+             f".temp {HOT_TEMP}", start_line(vdd), ".options method=trap klu", ".control", "set num_threads=1",
+             "save " + " ".join(HOT_SAVES), *vco_bench.band_lines(vdd, band), f"alter vint dc={middle:.6g}",
+             f"alter vprop dc={middle:.6g}", f"tran {PERIOD / HOT_STEPS:.6g} {HOT_STOP:.6g} 0 {PERIOD / HOT_STEPS:.6g}",
+             f"wrdata hot.txt {' '.join(HOT_SAVES)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hot_figures(folder, vdd):
+    """Full-swing cycles of each output and of clkdiv as a share of the ring's cycles after
+    HOT_SETTLE, with the swings, duty cycles and the prescaler's and divider's cycles."""
+    data = ngspice.read_columns(os.path.join(folder, "hot.txt"), HOT_SAVES)
+    inside = data["scale"] >= HOT_SETTLE
+    t = data["scale"][inside]
+    ring = measure.full_swing_cycles(t, data["v(p0)"][inside] - data["v(n0)"][inside], 0.0, -0.01, 0.01)
+    if ring < 10:
+        raise BenchError(f"the ring makes {ring} cycles after {HOT_SETTLE * 1e9:g} ns, 10 needed")
+    shares, swings, duties = {}, [], []
+    for name in HOT_OUTPUTS:
+        v = data[name][inside]
+        shares[name] = measure.full_swing_cycles(t, v, vdd / 2, HOT_LOW * vdd, HOT_HIGH * vdd) / ring
+        swings.append(float(np.ptp(v)))
+        duties.append(float(np.mean(v > vdd / 2)))
+    divided = {name: measure.full_swing_cycles(t, data[name][inside], vdd / 2, HOT_LOW * vdd, HOT_HIGH * vdd)
+               for name in ("v(prescaled)", "v(div_out)")}
+    frequency = measure.frequency(measure.edge_times(t, data["v(p0)"][inside] - data["v(n0)"][inside], 0.0))
+    return {"ring_cycles": ring, "f_mhz": frequency / 1e6, "clock_pct": 100 * min(shares.values()),
+            "worst": min(shares, key=shares.get), "swing_min_v": min(swings), "duty_min_pct": 100 * min(duties),
+            "duty_max_pct": 100 * max(duties), "prescaler_cycles": divided["v(prescaled)"],
+            "divider_cycles": divided["v(div_out)"]}
+
+
+def hot_crossings(header, netlist, folder):
+    """Both fast-hot decks, their figures printed; returns the smallest clock share."""
+    worst = None
+    for tag, (vdd, band) in HOT_CASES.items():
+        run = os.path.join(folder, f"hot_{tag}")
+        log = ngspice.run(hot_deck(header, netlist, vdd, band), run, "hot")
+        if any(abs(found - HOT_TEMP) > 1e-6 for found in temperatures(log)):
+            raise BenchError(f"{run}: the deck ran at {temperatures(log)} C, not at {HOT_TEMP} C")
+        found = hot_figures(run, vdd)
+        print(f"# fast-hot {vdd} V band {band}: {found['ring_cycles']} ring cycles ({found['f_mhz']:.1f} MHz), "
+              f"worst output {found['worst']}", file=sys.stderr)
+        for name in ("clock_pct", "swing_min_v", "duty_min_pct", "duty_max_pct", "f_mhz"):
+            print(f"hot_{tag}_{name} = {found[name]:.4g}")
+        print(f"hot_{tag}_prescaler_cycles = {found['prescaler_cycles']}")
+        print(f"hot_{tag}_divider_cycles = {found['divider_cycles']}")
+        print(f"hot_{tag}_ring_cycles = {found['ring_cycles']}")
+        worst = found["clock_pct"] if worst is None else min(worst, found["clock_pct"])
+    print(f"hot_clock_pct = {worst:.4g}")
+
+
 def main():
     header, netlist, folder, vdd, corner = environment("phases")
     os.makedirs(folder, exist_ok=True)
@@ -385,6 +481,8 @@ def main():
     print(f"f_mhz = {frequency / 1e6:.5g}")
     print(f"bank_power_mw = {found['bank_power'] * 1e3:.4g}")
     print(f"band = {band}")
+    if corner == HOT_CORNER and not mismatch:
+        hot_crossings(header, netlist, folder)
 
 
 if __name__ == "__main__":

@@ -329,6 +329,19 @@ def duty_cycle(rising, falling):
     return float(np.mean(shares))
 
 
+def full_swing_cycles(t, v, level, low, high):
+    """Cycles of v, from one rising crossing of level to the next, in which v goes below low and
+    above high; 0 where v crosses level upward fewer than twice."""
+    t, v = _pair(t, v)
+    if not low < level < high:
+        raise ValueError(f"levels {low}, {level} and {high} are not in rising order")
+    side = np.sign(v - level)
+    decided = np.flatnonzero(side)
+    rises = decided[1:][(side[decided[:-1]] < 0) & (side[decided[1:]] > 0)]
+    return sum(1 for start, stop in zip(rises[:-1], rises[1:])
+               if np.min(v[start:stop]) < low and np.max(v[start:stop]) > high)
+
+
 def window_edges(offsets, inside):
     """Early and late edges of a phase window from trials: each divider offset from the reference edge
     (later positive) and whether the detector found it inside. Each edge lies halfway between the last

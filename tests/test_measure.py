@@ -320,3 +320,35 @@ def test_window_edges_garbled():
         measure.window_edges(np.arange(0, 301, 100) * PS, np.array([True, True, False, False]))
     with pytest.raises(ValueError):
         measure.window_edges([-1e-10, np.nan, 1e-10], np.array([False, True, False]))
+
+
+def test_full_swing_cycles_of_square_and_sine():
+    t, v = square(cycles=8)
+    assert measure.full_swing_cycles(t, v, 0.9, 0.18, 1.62) == 7
+    t, v = sine()
+    assert measure.full_swing_cycles(t, v, 0.9, 0.18, 1.62) == 4
+
+
+def test_full_swing_cycles_small_or_offset_swing_counts_nothing():
+    t, v = sine()
+    small = 0.9 + 0.1 * (v - 0.9)
+    assert measure.full_swing_cycles(t, small, 0.9, 0.18, 1.62) == 0
+    high = 1.6 + 0.2 * np.sin(2 * np.pi * 100e6 * t)
+    assert measure.full_swing_cycles(t, high, 0.9, 0.18, 1.62) == 0
+    assert measure.full_swing_cycles(t, high, 1.6, 0.18, 1.7) == 0
+
+
+def test_full_swing_cycles_one_short_pulse_missed():
+    t, v = square(cycles=8)
+    # one cycle's high level stops at 1.0 V: a pulse that crosses mid-supply but not 90%
+    cycle = (t > 0.2e-9 + 3 * 1.25e-9) & (t < 0.2e-9 + 3.5 * 1.25e-9 + 50e-12)
+    v[cycle] = np.minimum(v[cycle], 1.0)
+    assert measure.full_swing_cycles(t, v, 0.9, 0.18, 1.62) == 6
+
+
+def test_full_swing_cycles_garbled():
+    t, v = sine()
+    with pytest.raises(ValueError):
+        measure.full_swing_cycles(t, v, 0.9, 1.62, 0.18)
+    with pytest.raises(ValueError):
+        measure.full_swing_cycles(t[:5], v, 0.9, 0.18, 1.62)

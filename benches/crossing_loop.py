@@ -11,7 +11,7 @@ sys.path.insert(0, ROOT)
 
 from nutclk import kit  # noqa: E402
 
-CORNERS = ("ss_cold", "ff_hot")
+CORNERS = ("ss_cold", "ff_hot", "ff_hot_1v89")
 BENCHES = ("model", "loop")
 # figures of the page "Corner crossings", in its order
 FIGURES = [

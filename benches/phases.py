@@ -50,30 +50,30 @@ FIRST_WINDOWS = 2
 WINDOWS = 3
 AGREE = 0.5e-12
 # mismatch samples do not search: band and integral voltage that put the run without mismatch at
-# 800.00, 801.12 and 800.21 MHz (a 25-cycle record from the kick, by hand, branch phasecpu); each
-# sample's own record must still lie within PULL of 800 MHz
-PRESET = {"tt": (5, 0.4225), "ss_hot": (10, 0.4557), "ff_cold": (2, 0.5105)}
+# 799.63, 799.68 and 801.92 MHz (the ring's crossings over 30 to 40 ns of a run from the kick, by hand,
+# extracted ring); each sample's own record must still lie within PULL of 800 MHz
+PRESET = {"tt": (5, 0.468), "ss_hot": (10, 0.5162), "ff_cold": (2, 0.5274)}
 # at the preset a sample's ring runs up to 2% off 800 MHz (tt 785 to 806 MHz), so its record stops
 # after TUNE_CYCLES, and vint moves once by the ring's frequency error over its first whole cycle divided
 # by the band's slope (Hz/V, the search points of the clean-clone run on ed5a466) before it goes on
 TUNE_CYCLES = 2.2
 SLOPE = {"tt": -283.7e6, "ss_hot": -205.5e6, "ff_cold": -501e6}
-# state of the same runs at a rising clk0 edge 20 ns from the start, set by .ic: the ring running and
+# state of the same runs at their first rising clk0 edge after 20 ns, set by .ic: the ring running and
 # the coupling capacitors charged (the run without mismatch starts from it too, at its own band and
 # voltage)
 START_STATE = {
-    "tt": {"p0": 1.7657, "n0": 1.5698, "p1": 1.7186, "n1": 1.5888, "p2": 1.6501, "n2": 1.6483,
-           "p3": 1.5955, "n3": 1.765, "xbuf.xi0.g": 1.0589, "xbuf.xi1.g": 1.0251, "xbuf.xi2.g": 0.9689,
-           "xbuf.xi3.g": 0.9194, "xbuf.xi4.g": 0.891, "xbuf.xi5.g": 0.9002, "xbuf.xi6.g": 0.9471,
-           "xbuf.xi7.g": 1.05},
-    "ss_hot": {"p0": 1.681, "n0": 1.4923, "p1": 1.656, "n1": 1.4888, "p2": 1.5997, "n2": 1.5253,
-               "p3": 1.5339, "n3": 1.6142, "xbuf.xi0.g": 1.0922, "xbuf.xi1.g": 1.0763, "xbuf.xi2.g": 1.0308,
-               "xbuf.xi3.g": 0.9731, "xbuf.xi4.g": 0.9325, "xbuf.xi5.g": 0.9234, "xbuf.xi6.g": 0.951,
-               "xbuf.xi7.g": 1.0285},
-    "ff_cold": {"p0": 1.8304, "n0": 1.6544, "p1": 1.767, "n1": 1.6898, "p2": 1.6979, "n2": 1.793,
-                "p3": 1.6553, "n3": 1.8699, "xbuf.xi0.g": 1.0698, "xbuf.xi1.g": 1.0224, "xbuf.xi2.g": 0.965,
-                "xbuf.xi3.g": 0.9245, "xbuf.xi4.g": 0.9156, "xbuf.xi5.g": 0.9381, "xbuf.xi6.g": 1.0221,
-                "xbuf.xi7.g": 1.0937},
+    "tt": {"p0": 1.7651, "n0": 1.5654, "p1": 1.7181, "n1": 1.5819, "p2": 1.6494, "n2": 1.64, "p3": 1.5935,
+          "n3": 1.7603, "xbuf.xi0.g": 1.0867, "xbuf.xi1.g": 1.0539, "xbuf.xi2.g": 0.99798,
+          "xbuf.xi3.g": 0.94632, "xbuf.xi4.g": 0.91402, "xbuf.xi5.g": 0.91853, "xbuf.xi6.g": 0.96524,
+          "xbuf.xi7.g": 1.0726},
+    "ss_hot": {"p0": 1.6764, "n0": 1.4954, "p1": 1.6655, "n1": 1.4784, "p2": 1.6149, "n2": 1.506,
+              "p3": 1.5462, "n3": 1.5826, "xbuf.xi0.g": 1.1261, "xbuf.xi1.g": 1.1233, "xbuf.xi2.g": 1.0833,
+              "xbuf.xi3.g": 1.0227, "xbuf.xi4.g": 0.97321, "xbuf.xi5.g": 0.95123, "xbuf.xi6.g": 0.97142,
+              "xbuf.xi7.g": 1.0386},
+    "ff_cold": {"p0": 1.812, "n0": 1.6607, "p1": 1.742, "n1": 1.7054, "p2": 1.6811, "n2": 1.8342,
+               "p3": 1.6468, "n3": 1.8584, "xbuf.xi0.g": 1.0784, "xbuf.xi1.g": 1.0255,
+               "xbuf.xi2.g": 0.97393, "xbuf.xi3.g": 0.93838, "xbuf.xi4.g": 0.9397, "xbuf.xi5.g": 0.96727,
+               "xbuf.xi6.g": 1.0764, "xbuf.xi7.g": 1.1074},
 }
 # the run's frequency must lie this close to 800 MHz for the scaling to stand
 PULL = 0.02
@@ -82,10 +82,11 @@ POINTS = "points.txt"
 SPACINGS = "spacings.csv"
 RING = [f"v({side}{stage})" for stage in range(4) for side in "pn"]
 CLOCKS = [f"v(clk{k})" for k in range(PHASES)]
-# fast-hot crossings, run with the ff_cold corner's transistors and passives at 125 C: supply and the
-# band nearest 800 MHz with vint and vprop at vmid (band 3 at 1.89 V, band 4 at 1.71 V; hand runs of
-# this deck, extracted ring); the ring starts from the kick, the coupling network settles within
-# HOT_SETTLE and the outputs are judged over the rest of HOT_STOP, at HOT_STEPS time points a cycle
+# fast-hot crossings, run with the ff_cold corner's transistors and passives at 125 C, vint and vprop at
+# vmid: band 3 at 1.89 V, where the converter's fault was found (the band nearest 800 MHz there on the
+# converter before its mend), and band 4 at 1.71 V (bands 3, 4 and 5 at about 740, 790 and 860 MHz, hand
+# runs of this deck); the ring starts from the kick, the coupling network settles within HOT_SETTLE and
+# the outputs are judged over the rest of HOT_STOP, at HOT_STEPS time points a cycle
 HOT_CORNER = "ff_cold"
 HOT_TEMP = 125
 HOT_CASES = {"1v89": (1.89, 3), "1v71": (1.71, 4)}
@@ -195,7 +196,8 @@ def record_span(windows, from_state):
     return SETTLE_CYCLES * PERIOD, (SETTLE_CYCLES + WINDOW_CYCLES * windows + 1.3) * PERIOD
 
 
-def deck(header, netlist, vdd, start=None, preset=None, state=None, windows=WINDOWS, record=True, slope=None):
+def deck(header, netlist, vdd, start=None, preset=None, state=None, windows=WINDOWS, record=True, slope=None,
+         tune_only=False):
     """The drawn ring, the buffer bank with its dummies and the bias block, each output
     loaded by two inv_4 inputs and 5 fF (the vco bench's circuit), tuned to 800 MHz as calibration and
     the loop tune it, one mismatch sample a run.
@@ -205,7 +207,7 @@ def deck(header, netlist, vdd, start=None, preset=None, state=None, windows=WIND
     step of calibration does. In that band a second point at the window end on the target's side gives
     the slope, and the integral voltage for 800 MHz follows by linear interpolation. With a preset
     (band, vint) it does not search; with a slope as well, the record stops after TUNE_CYCLES and moves
-    vint once by the ring's frequency error over the slope. The record, a transient at that band and
+    vint once by the ring's frequency error over the slope, and with tune_only it ends there. The record, a transient at that band and
     voltage, holds the eight outputs; the deck starts from a state (START_STATE) or from the kick. The
     loop would hold the period at 1.25 ns exactly; the run's period is left within PULL of it and the
     spacings are scaled to add up to 1.25 ns. That assumes every spacing moves in proportion to the
@@ -236,12 +238,11 @@ def deck(header, netlist, vdd, start=None, preset=None, state=None, windows=WIND
                       f"let vtuned = $vnow + (fring - {F_TARGET:.6g})/({-slope:.6g})",
                       f"if vtuned < {low:.6g}", f"let vtuned = {low:.6g}", "end",
                       f"if vtuned > {high:.6g}", f"let vtuned = {high:.6g}", "end",
-                      f'echo "tuned $band $vnow $&fring $&vtuned" >> {POINTS}',
-                      'set vnow = "$&vtuned"',
-                      "alter vint dc=$vnow",
-                      "delete all",
-                      "resume"]
-        lines += [f"wrdata {RECORD} {' '.join(saves)}"]
+                      f'echo "tuned $band $vnow $&fring $&vtuned" >> {POINTS}']
+            if not tune_only:
+                lines += ['set vnow = "$&vtuned"', "alter vint dc=$vnow", "delete all", "resume"]
+        if not tune_only:
+            lines += [f"wrdata {RECORD} {' '.join(saves)}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -443,7 +444,12 @@ def main():
         else:
             ngspice.run(deck(header, netlist, vdd, start, record=False), folder, "search")
             walk, slope, (band, vint) = read_points(points)
-            found, windows, vint = record(header, netlist, folder, vdd, band, vint, state)
+            # the search's vint lies up to 0.1 V from 800 MHz (ss_hot, 821.5 MHz), a move after which the
+            # record's few cycles do not settle, so one short run from the state tunes it first
+            ngspice.run(deck(header, netlist, vdd, preset=(band, vint), state=state, slope=SLOPE[corner],
+                             tune_only=True), folder, "tune")
+            vint = read_tuned(points)
+            found, windows, vint = record(header, netlist, folder, vdd, band, vint, state, SLOPE[corner])
     frequency = 1 / found["period"]
     worst = measure.worst(range(PHASES), key=lambda k: abs(found["errors"][k]))
     with open(os.path.join(folder, SPACINGS), "w", newline="") as handle:

@@ -12,6 +12,7 @@ CORNERS = {
     "ff_cold": ("ff", "low", "low", 1.89, -40),
     "ss_cold": ("ss", "high", "high", 1.71, -40),
     "ff_hot": ("ff", "low", "low", 1.71, 125),
+    "ff_hot_1v89": ("ff", "low", "low", 1.89, 125),
 }
 
 

@@ -53,5 +53,5 @@ def test_command_line_error_is_one_line(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert done.stderr.strip().splitlines() == [
-        "nutclk.kit: unknown corner 'nokit'; known corners: tt, ss_hot, ff_cold, ss_cold, ff_hot"]
+        "nutclk.kit: unknown corner 'nokit'; known corners: tt, ss_hot, ff_cold, ss_cold, ff_hot, ff_hot_1v89"]
     assert not target.exists()

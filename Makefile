@@ -62,7 +62,7 @@ integration: venv
 drift: venv $(SPICEINIT)/.spiceinit
 	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/drift.py build/drift | tee build/drift.md
 
-# block benches at the crossings, then the model and loop benches at ss_cold and ff_hot
+# block benches at the crossings, then the model and loop benches at ss_cold, ff_hot and ff_hot_1v89
 crossings: venv layout $(SPICEINIT)/.spiceinit
 	SPICE_USERINIT_DIR=$(SPICEINIT) $(PYTHON) benches/crossings.py build/crossings; status=$$?; \
 	$(PYTHON) benches/crossing_loop.py build/crossings/loop && exit $$status

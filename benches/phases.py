@@ -207,15 +207,15 @@ def deck(header, netlist, vdd, start=None, preset=None, state=None, windows=WIND
     step of calibration does. In that band a second point at the window end on the target's side gives
     the slope, and the integral voltage for 800 MHz follows by linear interpolation. With a preset
     (band, vint) it does not search; with a slope as well, the record stops after TUNE_CYCLES and moves
-    vint once by the ring's frequency error over the slope, and with tune_only it ends there. The record, a transient at that band and
-    voltage, holds the eight outputs; the deck starts from a state (START_STATE) or from the kick. The
-    loop would hold the period at 1.25 ns exactly; the run's period is left within PULL of it and the
-    spacings are scaled to add up to 1.25 ns. That assumes every spacing moves in proportion to the
-    period: it holds for the ring's stage delays, while a difference of two buffer delays does not
-    scale, so that part of the error is off by the relative frequency error: 0.20 to 1.69% in the runs
-    without mismatch at tt, ss_hot and ff_cold (807.0, 813.5 and 801.7 MHz before scaling, printed as
-    f_mhz: the walk's one-cycle periods read a little long, and the window's curve bends between vmid
-    and the slope point), within 0.1% for the tuned samples at tt (799.3 to 800.2 MHz)."""
+    vint once by the ring's frequency error over the slope, and with tune_only it ends there. The
+    record, a transient at that band and voltage, holds the eight outputs; the deck starts from a state
+    (START_STATE) or from the kick. The loop would hold the period at 1.25 ns exactly; the run's period
+    is left within PULL of it and the spacings are scaled to add up to 1.25 ns. That assumes every
+    spacing moves in proportion to the period: it holds for the ring's stage delays, while a difference
+    of two buffer delays does not scale, so that part of the error is off by the relative frequency
+    error, printed as f_mhz: the search alone leaves up to 2.7% (821.5 MHz at ss_hot; the walk's
+    one-cycle periods read a little long, and the window's curve bends between vmid and the slope
+    point), one tuning move within 0.3% (798.55 to 801.82 MHz over the three corners' runs)."""
     saves = RING + CLOCKS + ["i(vbank)"]
     lines = [vco_bench.circuit(header, netlist, vdd, bank_supply=True), start_line(vdd, state),
              ".options method=trap klu", ".control", "set num_threads=1", "save " + " ".join(saves)]
@@ -356,7 +356,7 @@ def hot_deck(header, netlist, vdd, band):
     divider (N = 16, out of reset) on clkdiv as in the top level: the buffer on the prescaler's output,
     a clkbuf_1 input on pre and on div_out, the top level's wire loads; static controls through 1 kohm.
     Run from the kick at HOT_TEMP."""
-    low, middle, high = window(vdd)
+    middle = window(vdd)[1]
     text = vco_bench.circuit(header, netlist, vdd).replace("xldiv clkdiv 0 0 vdd vdd odiv sky130_fd_sc_hd__inv_4\n", "")
     if "xldiv clkdiv" in text:
         raise BenchError("the vco bench's circuit no longer loads clkdiv as this deck expects")
@@ -380,7 +380,8 @@ def hot_deck(header, netlist, vdd, band):
 
 def hot_figures(folder, vdd):
     """Full-swing cycles of each output and of clkdiv as a share of the ring's cycles after
-    HOT_SETTLE, with the swings, duty cycles and the prescaler's and divider's cycles."""
+    HOT_SETTLE, with the swings, duty cycles and the prescaler's and divider's cycles; the ring's cycles
+    are those of p0 - n0 through zero that swing past 10 mV either way."""
     data = ngspice.read_columns(os.path.join(folder, "hot.txt"), HOT_SAVES)
     inside = data["scale"] >= HOT_SETTLE
     t = data["scale"][inside]
@@ -403,7 +404,7 @@ def hot_figures(folder, vdd):
 
 
 def hot_crossings(header, netlist, folder):
-    """Both fast-hot decks, their figures printed; returns the smallest clock share."""
+    """Both fast-hot decks with their figures, and the smaller clock share of the two as hot_clock_pct."""
     worst = None
     for tag, (vdd, band) in HOT_CASES.items():
         run = os.path.join(folder, f"hot_{tag}")

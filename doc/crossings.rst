@@ -26,6 +26,11 @@ the two process and temperature crossings.
      - low
      - 1.71
      - 125
+   * - ff_hot_1v89
+     - ff
+     - low
+     - 1.89
+     - 125
    * - ss_hot_rc_low
      - ss
      - low
@@ -49,7 +54,11 @@ its column is empty; its figures are in the datasheet. The ss_cold band steps we
 2026-12-24 on branch bandwait (circuits of main at 1185032, with the AC-coupled converters that replaced
 the first-cut buffers after the first run) by the script's band_case: 7 and 8 with steps of 1 µs (31.1
 CPU minutes), 0 and 15 with steps of 700 and 300 ns (19.0 CPU minutes). The band steps at the other
-corners are from the first run, on the first-cut buffers.
+corners are from the first run, on the first-cut buffers. ff_hot_1v89 (ff, low passives, 1.89 V,
+125 °C) was added with the converter mend that gives a clock there (section "Clock at fast process and
+125 °C"); its band steps were run on 2026-12-25 on commit 75a4781 by the script's band_case (10.0 and
+18.5 minutes of wall time), and its window bench by `signoff sim` with the configuration of
+benches/crossing_loop.py.
 
 Band settling
 -------------
@@ -193,6 +202,30 @@ largest move of vprop from its final value after the edge.
      - 3.0
      - 797.0
      - 0.7
+   * - ff_hot_1v89
+     - 7 → 8
+     - 1318.1
+     - 7.5
+     - 792.5
+     - 0.9
+   * - ff_hot_1v89
+     - 8 → 7
+     - 1244.0
+     - 7.6
+     - 792.4
+     - 0.8
+   * - ff_hot_1v89
+     - 0 → 15
+     - 1824.6
+     - 10.8
+     - 789.2
+     - 1.0
+   * - ff_hot_1v89
+     - 15 → 0
+     - 703.0
+     - 2.0
+     - 798.0
+     - 0.5
 
 The sequencer writes the band and loads the settling timer on the same reference edge, so BAND_WAIT
 (40 cycles, 800 ns) is counted from the band write. The divider reset (DIVIDER_RESET, 2 cycles) follows,
@@ -465,71 +498,84 @@ Loop at the crossings
 ---------------------
 
 `make crossings` ends with benches/crossing_loop.py (also `make crossings-loop`), which runs the model
-bench and the loop bench (settling, charge, step and spur runs) at ss_cold and ff_hot under a
-configuration that adds those two corners to signoff/nutclk.toml: the extracted ring and the other
-blocks from their schematics, as in CI. The figures below are from its run on commit d3fd166 (after
-the slow-cold pump mends, before the loop bench's settling-run cut), outside CI; the runs before the
-mends are on commit 50178da. The rows are the sign-off configuration's; at the crossings they are
-reported, not judged.
+bench and the loop bench (settling, charge, step and spur runs) at ss_cold, ff_hot and ff_hot_1v89 under
+a configuration that adds those corners to signoff/nutclk.toml: the extracted ring and the other blocks
+from their schematics, as in CI. The ss_cold figures are from its run on commit d3fd166 (after the
+slow-cold pump mends, before the loop bench's settling-run cut, on the converter before its fast-hot
+mend); the runs before the pump mends are on commit 50178da. The ff_hot and ff_hot_1v89 figures are from
+its runs of 2026-12-25 on the circuits of commit 75a4781, with the converter's first inverters on the
+foot node, one bench and corner a run. All outside CI. The rows are the sign-off configuration's; at the
+crossings they are reported, not judged.
 
-.. list-table:: Model and loop benches at the crossings (commit d3fd166)
+.. list-table:: Model and loop benches at the crossings
    :header-rows: 1
 
    * - figure
      - limit at the sign-off corners
-     - ss_cold
+     - ss_cold (d3fd166)
      - ss_cold before the pump mends (50178da)
-     - ff_hot
+     - ff_hot (75a4781)
+     - ff_hot_1v89 (75a4781)
    * - lock from reset (µs)
      - ≤ 30
      - 25.955
      - no figure (error not within 50 ps after 1000 cycles, offset −82.6 ps)
+     - 23.215
      - 23.175
    * - lock with the reference 0.5% off (µs)
      - ≤ 30
      - 25.865
      - no figure
-     - 23.271
+     - 23.311
+     - 24.638
    * - smallest and largest bandwidth (MHz)
      - 1.5 to 2.5
      - 2.3046, 2.4162
      - 2.3094, 2.4211
-     - 1.7973, 1.9224
+     - 1.8050, 1.8893
+     - 1.8744, 2.0223
    * - peaking (dB)
      - ≤ 1.5
      - 0.5474
      - 0.5241
-     - 1.0077
+     - 1.0035
+     - 0.9817
    * - lock error, largest over the last 20 cycles (ps)
      - ≤ 50
      - 40.72
      - 82.59
-     - 9.53
+     - 13.72
+     - 9.36
    * - static offset from the charge run (ps)
      - (plan: within 25)
      - −29.35
      - −87.66
-     - −7.72
+     - −11.42
+     - −10.30
    * - residue about the offset (ps)
      -
      - 11.38
      - 5.11
-     - 1.81
+     - 2.30
+     - 0.95
    * - model against transistors, step run (%)
      - ≤ 20
      - 9.92
      - 19.52
-     - no figure (no divider edge)
+     - 5.59
+     - 7.42
    * - reference spur (dBc), power (mW)
      - ≤ −35, ≤ 10
      - not printed: the phase error moves 9.9 ps a cycle in the window (−56.47 dBc, 6.138 mW unsettled)
      - not printed (5.8 ps a cycle; −58.77 dBc, 6.110 mW unsettled)
-     - no figure (no divider edge)
+     - −60.24, 6.498
+     - −61.50, 8.091
    * - CPU of the model and loop runs (min)
      -
      - 15.8, 34.2
      - 11.2, 26.0
-     - 13.4, 15.3
+     - 8.4, 25.3
+     - 11.5, 24.8
 
 At ss_cold the lock error meets the 50 ps row after the integral pump's mend (82.59 ps before), but the
 static offset of −29.35 ps is over the plan's 25 ps. The offset is where the integral pump's net charge
@@ -537,10 +583,11 @@ per reference cycle is zero in the charge run; the model's DC pump currents and 
 0.4 ps, so the rest comes from charge that only the transient decks carry (switching and charge sharing
 of the pumps at the PFD's pulses; the proportional pump's pulse charge gives 28.23 against 26.13 µA up
 and dn there, against 29.71 and 28.94 µA DC). Its cause is not run down and it is not mended. At ff_hot
-the settling and charge runs hold (9.53 ps), but every all-transistor deck fails: the divider gives no
-edge (section "Failures at the crossings"), so there is no step, spur or power figure and the model
-bench's jitter row, measured at tt only, has no figure at either crossing. The jitter estimate is not
-run at the crossings.
+and ff_hot_1v89 every run gives its figure: the divider counts 16 ring cycles in every reference cycle
+of the step runs, and every row that holds at the sign-off corners holds there too. The model bench's
+jitter row, measured at tt only, has no figure at the crossings, so each crossing's model run ends with
+exit status 1; the jitter estimate is not run at the crossings. The ss_cold column is not rerun on the
+mended converter.
 
 Failures at the crossings
 -------------------------
@@ -603,11 +650,65 @@ vref follower under a 50 µA source load
    resistance at 10 MHz 165, 307 and 137 Ω; offset −0.78, −2.13 and −1.49 mV (loop filter block bench
    through the crossing runner, schematic, run on fc75da6).
 
-Divider at ff_hot
-   In every all-transistor loop deck at ff_hot (ff, low passives, 1.71 V, 125 °C) the divider gives no
-   edge: the input stage under clk0 and the prescaler chain sits at 1.115 V (0.97 V at tt), about one
-   PMOS threshold below the supply, 0.21 V above the prescaler chain's trip, and the ring's nodes swing
-   0.13 V there, so clkdiv never moves and clk0 makes pulses of about 17% duty. The cause, three trial
-   mends and why none was kept (one locked the loop at ff_hot with 10.60 ps of lock error but moved the
-   phases bench at ss_hot past its 2% frequency limit) are in the design failures, "No prescaler clock
-   at ff_hot". Not mended.
+Clock at fast process and 125 °C
+   The converter's input stage settles where its PMOS carries the foot current, 0.27 V above a plain
+   inverter's trip at ff, 1.89 V, 125 °C (0.19 V at 1.71 V), so before its mend no output switched at
+   1.89 V and the divider got no edge at 1.71 V. Each chain's first inverter now takes its NMOS source
+   from its input stage's foot node and trips at the stage's bias point (datasheet, section "Output
+   phases"; design failures, "No clock at fast process and 125 °C"). Row hot_clock, run by the phases
+   bench's ff_cold run at 125 °C with the ring, bias, bank, prescaler and static divider in place,
+   holds at both supply ends (section "Loop at the crossings" for the loop). Hand runs of the same deck
+   (80 ns, extracted ring) switch every phase and clkdiv at tt, ss and ff transistors, 1.71 and 1.89 V,
+   −40 and 125 °C, in bands 0, 8 and 15, but one: at ff, 1.89 V, 125 °C in band 15 (1.62 GHz) the
+   phases run at 78% duty and clkdiv stays high. Calibration starts at band 8 and steps down at the fast
+   corners, so it does not reach band 15 there.
+
+   The converter block bench (benches/blocks/cml2cmos.sp, sine ring nodes of 0.235 V peak to peak through
+   1 kΩ, schematic) ran at the crossings through the script's header on commit 75a4781, by hand:
+
+   .. list-table:: Converter block bench at the crossings (commit 75a4781)
+      :header-rows: 1
+
+      * - figure
+        - ss_cold
+        - ff_hot
+        - ff_hot_1v89
+        - ss_hot_rc_low
+        - ff_cold_rc_high
+      * - delay from the input's rising crossing to the rising output, mean of clk0 to clk7 (ps)
+        - 612
+        - 276
+        - 240
+        - 386
+        - 242
+      * - duty of clk0, of clkdiv (%)
+        - 52.4, 57.6
+        - 57.2, 58.2
+        - 58.8, 59.6
+        - 54.4, 55.6
+        - 55.5, 56.2
+      * - bank power (mW)
+        - 1.81
+        - 3.15
+        - 4.18
+        - 2.78
+        - 3.15
+      * - input load of a ring node (fF)
+        - 22.2
+        - 26.7
+        - 27.9
+        - 19.1
+        - 30.4
+      * - delay mismatch, three seeds of nine converters (ps σ)
+        - 9.99
+        - 1.61
+        - 1.50
+        - 2.06
+        - 1.67
+
+   Every output switches at every crossing. At ss_cold the delay and its mismatch grow: 612 ps and
+   9.99 ps σ, against 497 ps and 6.77 ps σ for the converter before the mend in the same bench (run
+   the same way on commit b394dda); the cause is not run down. The phases bench is not run at
+   ss_cold, where the ring swings more (0.31 to 0.33 V peak to peak at p0 in bands 8 and 15, hand
+   runs) than the bench's sine. The cml2cmos rows of the block table above are from the first-cut
+   buffers.

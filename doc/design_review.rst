@@ -971,11 +971,7 @@ crossing runs are those of the page "Corner crossings".
      - tests/test_integration.py; make diagrams and make integration
    * - 9
      - serious
-     - At ff_hot the all-transistor loop decks give no divider edge: the converter input stage under clk0
-       and the prescaler chain sits about one PMOS threshold below the supply (1.115 V against 0.97 V at
-       tt), 0.21 V above the chain's trip, and the ring's nodes swing 0.13 V there; clk0 makes pulses of
-       about 17% duty. Found by the crossing run of the loop bench.
-     - Not mended: a foot for the prescaler chain's first inverter and its dummies made the loop lock at
-       ff_hot (lock error 10.60 ps, spur −66.07 dBc) but put the phases bench at ss_hot past its 2%
-       frequency limit (design failures, "No prescaler clock at ff_hot").
-     - signoff/pending corner_crossings; loop bench at ff_hot (crossing run)
+     - Fast process, 125 °C: converter input stage 0.27 V above its chains' trip; no clock at 1.89 V,
+       no prescaler clock at 1.71 V.
+     - Chains' first NMOS return to the stage's foot, so their trip follows its bias point.
+     - row hot_clock

@@ -1685,6 +1685,53 @@ No prescaler clock at ff_hot
           at ss_hot on a 0.13 V swing
 
    The phase chains' first inverters have the same offset at ff_hot (clk0 at about 17% duty in the
-   loop deck, no edge on the block drive at a 0.13 V swing). The mend left is to set the input stage's
-   bias point near a plain inverter's trip at every corner, or to move every chain's first inverter
-   onto its stage's foot together, with the phases bench at every corner.
+   loop deck, no edge on the block drive at a 0.13 V swing).
+
+No clock at fast process and 125 °C (mended)
+   At ff, 1.89 V, 125 °C (low passives) no output switched at all: the input stage's bias point sat at
+   1.277 V against 1.006 V for a phase chain's first inverter and 0.987 V for the prescaler chain's
+   (DC operating point of the bias block and the bank), and the ring's 0.13 V swing moved it 1.017 to
+   1.511 V. The phases bench's ff_cold run now also runs the ring, bias, bank, prescaler and static
+   divider at 125 °C at 1.89 and 1.71 V (row hot_clock); on the converter above it gave 0% at both: no
+   switching output at 1.89 V, and at 1.71 V clkdiv at 10.5% duty without a full swing while the
+   prescaler still counted it.
+
+   Two directions were tried by hand (operating points and 80 ns decks of the extracted ring with the
+   bias, bank and prescaler at eleven supply and temperature crossings of tt, ss and ff):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - trial
+        - result
+      * - input stage's PMOS narrowed from 24 to 4 to 12 µm, or the foot widened two and four times, so
+          that the bias point falls toward a plain inverter's trip
+        - bias point less the phase chain's trip over seven or eight of the crossings (operating points
+          only): 0.003 to 0.272 V as built, −0.017 to 0.181 V at 12 µm, −0.037 to 0.070 V at 6 µm, −0.050 to
+          −0.003 V at 4 µm, −0.007 to 0.105 V with the foot four times as wide (and four times the
+          bank's current); the narrow PMOS has a sixth of the area that sets the bias point's mismatch,
+          and the offset still moves with temperature, so it was not carried into the phases bench
+      * - every chain's first NMOS (phase chains, prescaler chain, dummies) on its input stage's foot
+          node, PMOS at the stage's 3:1 ratio, so the first inverter is a scaled copy of the input stage
+          and trips at its bias point
+        - every phase and clkdiv switch at every crossing in bands 0, 8 and 15, but clkdiv stuck high
+          at band 15 at ss, 1.71 V, −40 °C (1.0 GHz) and at fast-hot crossings with the prescaler
+          chain's 0.6/1.8 µm; 1.2/3 µm (2.5:1) holds it there up to 77% duty, at 0.6/1.5 µm it stuck again
+
+   Adopted: the second, with the prescaler chain and dummies at 1.2/3 µm. The pull-down of the first
+   inverter now ends at the foot node (0.03 to 0.08 V at ss, −40 °C, up to 0.59 V at ff, 1.89 V, 125
+   °C), and the phase outputs run above 50% duty, most where that node is high: 51.9, 53.0 and 52.5% at
+   tt, ss_hot and ff_cold at 800 MHz (phases bench), 61 to 62% at ff, 1.89 V, 125 °C in band 3, 78%
+   there in band 15. One case still fails: at ff, 1.89 V, 125 °C in band 15 (1.62 GHz, twice the top of
+   the range) clkdiv stays high; calibration starts at band 8 and moves down at fast corners, so it does
+   not reach band 15 there. The mend also lowers the input load of a ring node from 27.9 to 24.9 fF
+   (block bench, tt), which raises the ring about 1.5% at the phases bench's presets, now moved; the
+   phases bench's spacing row comes to 9.267, 10.32 and 9.07 ps at tt, ss_hot and ff_cold (12.43, 11.63
+   and 15.77 before), the bank to 2.81, 2.45 and 3.49 mW (1.24 times the tt figure at ff_cold), and row
+   hot_clock to 100% at 1.89 V and 97.4% at 1.71 V, where the ring's and the outputs' cycle counts over
+   the window differ by the one cycle at its edge. The converter block bench at ss, 1.71 V, −40 °C gives
+   612 ps of delay and 9.99 ps σ of delay mismatch against 497 ps and 6.77 ps σ before (reference page
+   "Corner crossings"); that crossing is not run in the phases bench, and the cause is not run down. The
+   phases bench's run without mismatch now moves vint once from its start state before its record: on
+   the new load the search's vint lay 0.1 V off at ss_hot (821.5 MHz), and after that move the record
+   did not settle in three windows.

@@ -18,17 +18,19 @@ EDGE_ITERATIONS = 20
 
 # phase window detector: the largest lead and lag (s) of the divider edge over the reference edge that
 # it finds inside, at the pins (window bench, branch lockflag run on commit 830794b, schematic; the
-# crossings from the same bench on commit 1185032 with the configuration of benches/crossing_loop.py)
+# crossings from the same bench on commit 1185032 with the configuration of benches/crossing_loop.py,
+# ff_hot_1v89 from it on commit 75a4781)
 DETECTOR_WINDOW_S = {"tt": (209.0e-12, 208.8e-12), "ss_hot": (251.9e-12, 212.8e-12),
                      "ff_cold": (169.2e-12, 147.6e-12), "ss_cold": (284.3e-12, 230.7e-12),
-                     "ff_hot": (216.3e-12, 226.8e-12)}
+                     "ff_hot": (216.3e-12, 226.8e-12), "ff_hot_1v89": (176.3e-12, 180.3e-12)}
 
 # ring settling after a band step, band settling bench of make crossings (schematic; reference "Corner
 # crossings", table "Ring settling after a band step"): the final frequencies (Hz) of bands 7, 8, 0 and
 # 15, and the times (s) from the first band bit's edge until every ring period stays within
 # BAND_TOLERANCE of its final value, for the steps 7 to 8, 8 to 7, 0 to 15 and 15 to 0. Run on
 # 2026-12-22 with the first-cut buffers, but ss_cold, which is from branch bandwait's runs on the
-# ac-coupled converters (668.7, 511.5, 229.3 and 7.1 ns before)
+# ac-coupled converters (668.7, 511.5, 229.3 and 7.1 ns before), and ff_hot_1v89 (ff, low passives,
+# 1.89 V, 125 C), run by hand with the same bench's band_case on commit 75a4781
 BAND_TOLERANCE = 0.005
 BAND_SETTLING = {
     "tt": ((968.1e6, 1033.4e6, 496.5e6, 1477.5e6), (12.6e-9, 7.6e-9, 14.8e-9, 2.8e-9)),
@@ -36,6 +38,7 @@ BAND_SETTLING = {
     "ff_cold": ((1308.2e6, 1396.0e6, 670.0e6, 1991.1e6), (6.4e-9, 5.0e-9, 9.1e-9, 1.7e-9)),
     "ff_hot": ((1046.2e6, 1115.5e6, 550.3e6, 1591.3e6), (12.6e-9, 10.4e-9, 19.3e-9, 3.0e-9)),
     "ss_cold": ((691.96e6, 749.35e6, 208.39e6, 1107.42e6), (121.8e-9, 391.1e-9, 298.7e-9, 28.0e-9)),
+    "ff_hot_1v89": ((1244.04e6, 1318.08e6, 703.04e6, 1824.57e6), (7.5e-9, 7.6e-9, 10.8e-9, 2.0e-9)),
 }
 
 

@@ -19,14 +19,16 @@ ref_clk ─► PFD ─┬─► cp_int ─► vint (Ci) ────────
 
 ## Results
 
-The last clean-clone run of .ci/run, on commit ed5a466 (`signoff run signoff/nutclk.toml` and
-`signoff run signoff/vco.toml`, stock ngspice 45 build), ends in SIGNOFF OPEN for signoff/nutclk.toml:
-every binding row is met but phase_spacing, the spacing of the eight phases under mismatch (12.72, 12.37
-and 15.80 ps against 10 ps at tt, ss_hot and ff_cold), which signoff/pending lists with every other open
-item. The stretch rows miss the smallest bandwidth at ss_hot, the jitter estimate (8.75 against 8 ps)
-and the supply step. signoff/vco.toml, which judges the drawn ring alone (zero DRC errors, an LVS
-match, rows drawn_cover and coupling_mismatch), ends in SIGNOFF PASS. Every figure, with its bench, corner and view, is in the datasheet,
-whose section "Specification summary" is generated from that run.
+The clean-clone run of .ci/run on commit 75a4781 (`signoff run signoff/nutclk.toml` and
+`signoff run signoff/vco.toml`, stock ngspice 45 build) ends in SIGNOFF OPEN for signoff/nutclk.toml:
+every binding row is met but phase_spacing, the spacing of the eight phases under mismatch, which holds
+at tt and ff_cold (9.267 and 9.07 ps) and misses 10 ps at ss_hot by one sample of 20 (10.32 ps);
+signoff/pending lists it with every other open item. Row hot_clock shows a clock on every output and
+the prescaler at ff, 125 °C, 1.89 and 1.71 V. The stretch rows miss the smallest bandwidth at ss_hot
+and the supply step, and meet the jitter estimate (7.80 against 8 ps). signoff/vco.toml, which judges the
+drawn ring alone (zero DRC errors, an LVS match, rows drawn_cover and coupling_mismatch), ends in
+SIGNOFF PASS. Every figure, with its bench, corner and view, is in the datasheet, whose section
+"Specification summary" is generated from that run.
 
 The ring oscillator and its tail bias are drawn (layout/vco.py). The vco, phases, model and loop benches
 simulate the extracted ring (capacitance only, Magic) with every other block from its schematic, and
@@ -34,11 +36,11 @@ the model figures use parameters that the model bench measured on that netlist a
 loop bench runs the specification's two-run substitute for the whole transistor loop (datasheet,
 "Closed loop").
 
-The last clean-clone run, on commit 2e7367f, ended SIGNOFF OPEN for signoff/nutclk.toml (35 of 36 rows
-met, phase_spacing open) and took 42.7 minutes of wall time on this 8-core machine and 238.9 minutes of
-CPU time (236.8 user, 2.1 system), over the 200 minutes within which a 2-core machine lands inside
-CI's 120, so signoff/pending holds it as ci_cpu_budget. The benches run independent ngspice decks side by side, at
-most two at a time, each in its own folder with one ngspice thread.
+The clean-clone run on commit 75a4781 took 41.7 minutes of wall time on this 8-core machine, which other
+runs kept loaded, and 200.9 minutes of CPU time (197.9 user, 3.0 system), just over the 200 minutes
+within which a 2-core machine lands inside CI's 120, so signoff/pending holds it as ci_cpu_budget. The
+benches run independent ngspice decks side by side, at most two at a time, each in its own folder with
+one ngspice thread.
 
 ## Use
 
@@ -70,8 +72,9 @@ logic bench and the reset test alone. One sign-off bench runs alone by
 the supply or temperature range and reports whether the integral window of the chosen band still holds
 800 MHz at the other end; its last results are in the design review. `make crossings` runs each block's
 bench once at the crossings that the specification's ranges allow (ss at 1.71 V and −40 °C, ff at
-1.71 V and 125 °C, and the passives against the transistors) and the ring's settling after a band step
-at five corners; its results, from a run outside CI, are in the reference page "Corner crossings". The
+1.71 V and 125 °C, and the passives against the transistors), the ring's settling after a band step
+at five corners, and the model and loop benches at ss_cold, ff_hot and ff at 1.89 V and 125 °C
+(ff_hot_1v89); its results, from runs outside CI, are in the reference page "Corner crossings". The
 design note "Supply reference of the ring" records three attempts at the ring's supply reference, none
 adopted.
 `make diagrams` redraws the block diagram and the floorplan sketch of the datasheet's section

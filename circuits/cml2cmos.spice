@@ -6,7 +6,7 @@ xr g a1 vss sky130_fd_pr__res_high_po_0p35 l=50 ; about 48 kohm, holds g at the 
 * inverter held at the mean of its output; the foot carries less than the inverter's own current, so
 * a1 settles where xp1 carries the foot current, up to a pmos threshold below the supply at fast and hot
 xp1 a1 g vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; area sets the bias-point mismatch, three times xn1
-xn1 a1 g f vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; area sets the trip-point mismatch, width bounded by the ring-node load
+xn1 a1 g f vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; area sets the bias-point mismatch, width bounded by the ring-node load
 xf f ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 6.7 times the bank diode, 133 ua from the bias block for this stage and the two first inverters on f
 xcf f vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 ff, carries each edge's charge so xf limits only the mean current
 
@@ -17,7 +17,7 @@ cw_f f vss 3f
 
 .subckt cml2cmos_output a1 out f vdd vss
 * first inverter a scaled copy of the input stage, its nmos on the stage's foot node, so its trip follows a1's bias point
-xn2 a2 a1 f vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; area for matching, its offset shifts the edge by about 0.15 ps/mv
+xn2 a2 a1 f vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; area for matching, its offset moves the edge
 xp2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; three times xn2, the input stage's ratio
 xn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the output stage
 xp3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twice xn3 for equal edges
@@ -31,8 +31,8 @@ cw_a3 a3 vss 2f
 
 .subckt cml2cmos_divider a1 out f vdd vss
 * first inverter on the stage's foot node as in the phase chains
-xn2 a2 a1 f vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; a light second load on a0, wide enough to pull a2 through f at the top band, fast and hot
-xp2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2.5 times xn2, below the phase chains' ratio, so clkdiv stays under 80% duty up to the top band
+xn2 a2 a1 f vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; a light second load on a0; at 0.6 um a2 stuck high in band 15 at ss cold and at fast hot corners
+xp2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2.5 times xn2, below the phase chains' ratio: clkdiv at most 77% duty in band 15 but at ff, 1.89 v, 125 c
 xn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output stage
 xp3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice xn3 for equal edges
 xn4 out a3 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; drives the prescaler input and 5 ff

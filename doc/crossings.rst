@@ -663,6 +663,37 @@ Clock at fast process and 125 °C
    phases run at 78% duty and clkdiv stays high. Calibration starts at band 8 and steps down at the fast
    corners, so it does not reach band 15 there.
 
+   The phases bench on the mended converter (clean-clone run of .ci/run on commit 75a4781, extracted
+   ring, schematic converters; datasheet, section "Output phases"):
+
+   .. list-table:: Phases bench rows on the mended converter (commit 75a4781)
+      :header-rows: 1
+
+      * - row
+        - tt
+        - ss_hot
+        - ff_cold
+      * - phase_spacing, worst of 20 samples (ps, at most 10)
+        - 9.267
+        - 10.32 (missed, sample 4)
+        - 9.07
+      * - phase_spacing_nominal (ps, at most 10)
+        - 0.3821
+        - 0.4453
+        - 0.5084
+      * - bank power without mismatch (mW; row bank_power at tt, at most 9.5)
+        - 2.815
+        - 2.448
+        - 3.487
+      * - duty of the outputs without mismatch (%)
+        - 51.86 to 51.90
+        - 53.02 to 53.05
+        - 52.54 to 52.57
+      * - hot_clock, ff at 125 °C, 1.89 V and 1.71 V (%, at least 95; in the ff_cold run)
+        -
+        -
+        - 100 and 97.44 (duty 60.7 to 62.3 and 57.9 to 59.3)
+
    The converter block bench (benches/blocks/cml2cmos.sp, sine ring nodes of 0.235 V peak to peak through
    1 kΩ, schematic) ran at the crossings through the script's header on commit 75a4781, by hand:
 

@@ -403,6 +403,7 @@ Phase spacing under the kit's mismatch (first-cut buffers, replaced)
    its own offset, against 0.87 ps from the ring's differential slope of 1.15 mV/ps alone.
 
    Attempts, by the same sensitivity run, none adopted:
+
    1. The mirror at four times its area with the same W/L (8/0.3 and 16/0.6), or longer alone (4/0.25,
       6/0.25): the output stops toggling; at 4/0.25 d1 falls from 0.78 to 0.52 V and the pair sits
       deep in triode (16/0.6 also in the phases bench, 6 samples at tt).

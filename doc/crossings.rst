@@ -46,19 +46,17 @@ The two passive crossings keep the supply and temperature of ss_hot and ff_cold 
 resistor and capacitor corner. Their headers are written by the script, so the kit's corner list is
 unchanged.
 
-Figures are from the schematic, run on 2026-12-22 outside CI with benches/crossings.py (stock ngspice
-45 build). One run of `make crossings` gave the band steps at tt, ss_hot, ff_cold and ff_hot and the
-tt block figures, and was stopped there; the ss_cold band steps (lengthened to 1 µs) and the other
-block runs were made task by task with the same script functions. The tt PFD bench was not rerun, so
-its column is empty; its figures are in the datasheet. The ss_cold band steps were run again on
-2026-12-24 on branch bandwait (circuits of main at 1185032, with the AC-coupled converters that replaced
-the first-cut buffers after the first run) by the script's band_case: 7 and 8 with steps of 1 µs (31.1
-CPU minutes), 0 and 15 with steps of 700 and 300 ns (19.0 CPU minutes). The band steps at the other
-corners are from the first run, on the first-cut buffers. ff_hot_1v89 (ff, low passives, 1.89 V,
-125 °C) was added with the converter mend that gives a clock there (section "Clock at fast process and
-125 °C"); its band steps were run on 2026-12-25 on commit 75a4781 by the script's band_case (10.0 and
-18.5 minutes of wall time), and its window bench by `signoff sim` with the configuration of
-benches/crossing_loop.py.
+Figures are from the schematic, run on 2026-12-22 outside CI with benches/crossings.py (stock ngspice 45
+build). One run of `make crossings` gave the band steps at tt, ss_hot, ff_cold and ff_hot and the tt
+block figures, and was stopped there; the ss_cold band steps (lengthened to 1 µs) and the other block
+runs were made task by task with the same script functions. The tt PFD bench was not rerun, so its
+column is empty; its figures are in the datasheet. The ss_cold band steps were run again on 2026-12-24
+on branch bandwait (circuits of main at 1185032, with the AC-coupled converters that replaced the
+first-cut buffers after the first run) by the script's band_case: 7 and 8 with steps of 1 µs (31.1 CPU
+minutes), 0 and 15 with steps of 700 and 300 ns (19.0 CPU minutes). The band steps at the other corners
+are from the first run, on the first-cut buffers. The band steps of ff_hot_1v89 (ff, low passives, 1.89
+V, 125 °C) were run on 2026-12-25 on commit 75a4781 by the script's band_case (10.0 and 18.5 minutes of
+wall time), and its window bench by `signoff sim` with the configuration of benches/crossing_loop.py.
 
 Band settling
 -------------
@@ -652,16 +650,17 @@ vref follower under a 50 µA source load
 
 Clock at fast process and 125 °C
    The converter's input stage settles where its PMOS carries the foot current, 0.27 V above a plain
-   inverter's trip at ff, 1.89 V, 125 °C (0.19 V at 1.71 V), so before its mend no output switched at
-   1.89 V and the divider got no edge at 1.71 V. Each chain's first inverter now takes its NMOS source
-   from its input stage's foot node and trips at the stage's bias point (datasheet, section "Output
-   phases"; design failures, "No clock at fast process and 125 °C"). Row hot_clock, run by the phases
-   bench's ff_cold run at 125 °C with the ring, bias, bank, prescaler and static divider in place,
-   holds at both supply ends (section "Loop at the crossings" for the loop). Hand runs of the same deck
-   (80 ns, extracted ring) switch every phase and clkdiv at tt, ss and ff transistors, 1.71 and 1.89 V,
-   −40 and 125 °C, in bands 0, 8 and 15, but one: at ff, 1.89 V, 125 °C in band 15 (1.62 GHz) the
-   phases run at 78% duty and clkdiv stays high. Calibration starts at band 8 and steps down at the fast
-   corners, so it does not reach band 15 there.
+   inverter's trip at ff, 1.89 V, 125 °C (0.19 V at 1.71 V). Each chain's first inverter takes its NMOS
+   source from its input stage's foot node and trips at the stage's bias point (datasheet, section
+   "Output phases"; design failures, "No clock at fast process and 125 °C"). Row hot_clock, run by the
+   phases bench's ff_cold run at 125 °C with the ring, bias, bank, prescaler and static divider in
+   place, holds at both supply ends (section "Loop at the crossings" for the loop). Hand runs of the
+   same deck (80 ns, extracted ring) switch every phase in bands 0, 8 and 15 at ss and ff transistors at
+   both supply and both temperature ends and at tt at 1.8 V and 27 °C, 1.89 V and 125 °C and 1.71 V and
+   −40 °C (33 runs, with the prescaler chain at 0.6/1.8 µm); with the adopted 1.2/3 µm, 15 runs that
+   include band 15 at eight of those cases switch clkdiv as well, but one: at ff, 1.89 V, 125 °C in band
+   15 (1.62 GHz) the phases run at 78% duty and clkdiv stays high. Calibration starts at band 8 and
+   steps down at the fast corners, so it does not reach band 15 there.
 
    The phases bench on the mended converter (clean-clone run of .ci/run on commit 75a4781, extracted
    ring, schematic converters; datasheet, section "Output phases"):
@@ -737,9 +736,8 @@ Clock at fast process and 125 °C
         - 2.06
         - 1.67
 
-   Every output switches at every crossing. At ss_cold the delay and its mismatch grow: 612 ps and
-   9.99 ps σ, against 497 ps and 6.77 ps σ for the converter before the mend in the same bench (run
-   the same way on commit b394dda); the cause is not run down. The phases bench is not run at
-   ss_cold, where the ring swings more (0.31 to 0.33 V peak to peak at p0 in bands 8 and 15, hand
+   Every output switches at every crossing. At ss_cold the delay and its mismatch are largest, 612 ps
+   and 9.99 ps σ (design failures, "No clock at fast process and 125 °C"). The phases bench is not run
+   at ss_cold, where the ring swings more (0.31 to 0.33 V peak to peak at p0 in bands 8 and 15, hand
    runs) than the bench's sine. The cml2cmos rows of the block table above are from the first-cut
    buffers.

@@ -1715,9 +1715,10 @@ No clock at fast process and 125 °C (mended)
       * - every chain's first NMOS (phase chains, prescaler chain, dummies) on its input stage's foot
           node, PMOS at the stage's 3:1 ratio, so the first inverter is a scaled copy of the input stage
           and trips at its bias point
-        - every phase and clkdiv switch at every crossing in bands 0, 8 and 15, but clkdiv stuck high
-          at band 15 at ss, 1.71 V, −40 °C (1.0 GHz) and at fast-hot crossings with the prescaler
-          chain's 0.6/1.8 µm; 1.2/3 µm (2.5:1) holds it there up to 77% duty, at 0.6/1.5 µm it stuck again
+        - every phase switches at all eleven crossings in bands 0, 8 and 15 (33 runs), and
+          clkdiv too but in band 15 at ss, 1.71 V, −40 °C (1.0 GHz) and at fast-hot crossings,
+          where it stuck high with the prescaler chain's 0.6/1.8 µm; 1.2/3 µm (2.5:1) holds it
+          there up to 77% duty, at 0.6/1.5 µm it stuck again
 
    Adopted: the second, with the prescaler chain and dummies at 1.2/3 µm. The pull-down of the first
    inverter now ends at the foot node (0.03 to 0.08 V at ss, −40 °C, up to 0.59 V at ff, 1.89 V, 125

@@ -1640,6 +1640,14 @@ Loop bench CPU (not cut)
    scatters by about ±0.5 MHz against the settled controls is the weak point, and the next attempt
    starts there.
 
+   Not cut, but within the budget on a quiet machine: the clean-clone run of .ci/run on commit 499d082
+   took 160.3 minutes of CPU (157.5 user, 2.8 system; 26.9 minutes of wall time on 8 cores, no other
+   run on the machine), with the loop bench at 1214, 1135 and 1339 s of CPU at tt, ss_hot and ff_cold.
+   The run on commit 75a4781 gave the same figures to the last digit in 200.9 minutes of CPU (loop bench
+   1691, 1528 and 1819 s) while other runs kept the machine at a load of 12 to 16 on its 8 cores, so the
+   CPU time follows the machine's load by about a quarter, and a loaded 2-core machine can still pass
+   200 minutes.
+
 Corner crossings
 ----------------
 

@@ -36,11 +36,11 @@ the model figures use parameters that the model bench measured on that netlist a
 loop bench runs the specification's two-run substitute for the whole transistor loop (datasheet,
 "Closed loop").
 
-The clean-clone run on commit 75a4781 took 41.7 minutes of wall time on this 8-core machine, which other
-runs kept loaded, and 200.9 minutes of CPU time (197.9 user, 3.0 system), just over the 200 minutes
-within which a 2-core machine lands inside CI's 120, so signoff/pending holds it as ci_cpu_budget. The
-benches run independent ngspice decks side by side, at most two at a time, each in its own folder with
-one ngspice thread.
+The clean-clone run on commit 499d082, with the same figures, took 26.9 minutes of wall time on this
+8-core machine, alone on it, and 160.3 minutes of CPU time (157.5 user, 2.8 system), within the 200
+minutes in which a 2-core machine lands inside CI's 120; the run on 75a4781 took 200.9 minutes of CPU
+while other runs loaded the machine. The benches run independent ngspice decks side by side, at most two
+at a time, each in its own folder with one ngspice thread.
 
 ## Use
 

@@ -1,7 +1,6 @@
 import csv
 import json
 import os
-import re
 import sys
 
 import numpy as np
@@ -343,23 +342,13 @@ def record(header, netlist, folder, vdd, band, vint, state, slope=None):
                 raise
 
 
-def temperatures(log):
-    """Temperatures (C) at which ngspice ran the analyses of a log."""
-    found = [float(value) for value in re.findall(r"^\s*Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)", log, re.M)]
-    if not found:
-        raise BenchError("the log names no analysis temperature")
-    return found
-
-
 def hot_deck(header, netlist, vdd, band):
     """The ring, bias and converter bank as in the record deck, with the prescaler and the static
     divider (N = 16, out of reset) on clkdiv as in the top level: the buffer on the prescaler's output,
     a clkbuf_1 input on pre and on div_out, the top level's wire loads; static controls through 1 kohm.
     Run from the kick at HOT_TEMP."""
     middle = window(vdd)[1]
-    text = vco_bench.circuit(header, netlist, vdd).replace("xldiv clkdiv 0 0 vdd vdd odiv sky130_fd_sc_hd__inv_4\n", "")
-    if "xldiv clkdiv" in text:
-        raise BenchError("the vco bench's circuit no longer loads clkdiv as this deck expects")
+    text = vco_bench.circuit(header, netlist, vdd, divider_load=False)
     controls = [f"v{name} {name}_s 0 {vdd if bit else 0}\nr{name} {name}_s {name} 1k"
                 for name, bit in (("nsel0", HOT_NSEL & 1), ("nsel1", HOT_NSEL >> 1 & 1), ("nsel2", HOT_NSEL >> 2 & 1),
                                   ("div_rst", 0))]
@@ -385,7 +374,8 @@ def hot_figures(folder, vdd):
     data = ngspice.read_columns(os.path.join(folder, "hot.txt"), HOT_SAVES)
     inside = data["scale"] >= HOT_SETTLE
     t = data["scale"][inside]
-    ring = measure.full_swing_cycles(t, data["v(p0)"][inside] - data["v(n0)"][inside], 0.0, -0.01, 0.01)
+    differential = data["v(p0)"][inside] - data["v(n0)"][inside]
+    ring = measure.full_swing_cycles(t, differential, 0.0, -0.01, 0.01)
     if ring < 10:
         raise BenchError(f"the ring makes {ring} cycles after {HOT_SETTLE * 1e9:g} ns, 10 needed")
     shares, swings, duties = {}, [], []
@@ -396,7 +386,7 @@ def hot_figures(folder, vdd):
         duties.append(float(np.mean(v > vdd / 2)))
     divided = {name: measure.full_swing_cycles(t, data[name][inside], vdd / 2, HOT_LOW * vdd, HOT_HIGH * vdd)
                for name in ("v(prescaled)", "v(div_out)")}
-    frequency = measure.frequency(measure.edge_times(t, data["v(p0)"][inside] - data["v(n0)"][inside], 0.0))
+    frequency = measure.frequency(measure.edge_times(t, differential, 0.0))
     return {"ring_cycles": ring, "f_mhz": frequency / 1e6, "clock_pct": 100 * min(shares.values()),
             "worst": min(shares, key=shares.get), "swing_min_v": min(swings), "duty_min_pct": 100 * min(duties),
             "duty_max_pct": 100 * max(duties), "prescaler_cycles": divided["v(prescaled)"],
@@ -409,8 +399,9 @@ def hot_crossings(header, netlist, folder):
     for tag, (vdd, band) in HOT_CASES.items():
         run = os.path.join(folder, f"hot_{tag}")
         log = ngspice.run(hot_deck(header, netlist, vdd, band), run, "hot")
-        if any(abs(found - HOT_TEMP) > 1e-6 for found in temperatures(log)):
-            raise BenchError(f"{run}: the deck ran at {temperatures(log)} C, not at {HOT_TEMP} C")
+        ran = ngspice.analysis_temperatures(log)
+        if any(abs(found - HOT_TEMP) > 1e-6 for found in ran):
+            raise BenchError(f"{run}: the deck ran at {ran} C, not at {HOT_TEMP} C")
         found = hot_figures(run, vdd)
         print(f"# fast-hot {vdd} V band {band}: {found['ring_cycles']} ring cycles ({found['f_mhz']:.1f} MHz), "
               f"worst output {found['worst']}", file=sys.stderr)

@@ -1,5 +1,4 @@
 import os
-import re
 import resource
 import sys
 
@@ -110,14 +109,6 @@ set num_threads=1
 """
 
 
-def analysis_temperatures(log):
-    """Temperatures (C) at which ngspice ran the analyses of a log, in order."""
-    found = [float(value) for value in re.findall(r"^\s*Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)", log, re.M)]
-    if not found:
-        raise ValueError("the log names no analysis temperature")
-    return found
-
-
 def ramp_deck(header, netlist, vdd):
     """Supply ramp from 0 to vdd in RAMP with the code at START_CODE, up and dn held as in each
     copy, and the held outputs ramping with the supply to vmid."""
@@ -216,8 +207,8 @@ def pump_currents(folder, header, netlist, vdd, suffix="", temp=None, pumps=PUMP
     worst = {pump: [] for pump in pumps}
     currents_at_middle = {}
     log = ngspice.run(currents_deck(header, netlist, vdd, CODES, temp, pumps), folder, "currents")
-    if temp is not None and any(abs(found - temp) > 1e-6 for found in analysis_temperatures(log)):
-        raise ngspice.SimulationError(f"the deck ran at {analysis_temperatures(log)} C, not at {temp} C")
+    if temp is not None and any(abs(found - temp) > 1e-6 for found in ngspice.analysis_temperatures(log)):
+        raise ngspice.SimulationError(f"the deck ran at {ngspice.analysis_temperatures(log)} C, not at {temp} C")
     for code in CODES:
         data = ngspice.read_columns(os.path.join(folder, f"currents_c{code}.txt"),
                                     columns + [f"{pump}_supply" for pump in pumps])

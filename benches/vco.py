@@ -79,9 +79,10 @@ def saved(netlist):
     return ["v(p0)", "v(n0)", "i(vring)"] + [probe for side in probes(netlist).values() for probe in side.values()]
 
 
-def circuit(header, netlist, vdd, loaded=True, includes=(), bank_supply=False):
+def circuit(header, netlist, vdd, loaded=True, includes=(), bank_supply=False, divider_load=True):
     """The ring with its bias, buffer bank and loads; `includes` are netlists beside the cell netlist;
-    `bank_supply` gives the bank a source of its own, vbank, for its power."""
+    `bank_supply` gives the bank a source of its own, vbank, for its power; without `divider_load` clkdiv
+    keeps only its wire, for a deck that puts the prescaler itself there."""
     text = "".join(open(path, errors="replace").read() for path in (netlist, *includes))
     if not defined(text, "vco"):
         raise BenchError(f"{netlist} defines no subcircuit vco")
@@ -116,7 +117,7 @@ def circuit(header, netlist, vdd, loaded=True, includes=(), bank_supply=False):
         "* each phase drives two inv_4 and 5 fF, the ninth buffer the prescaler",
         *[f"xl{k}a clk{k} 0 0 vdd vdd o{k}a sky130_fd_sc_hd__inv_4\n"
           f"xl{k}b clk{k} 0 0 vdd vdd o{k}b sky130_fd_sc_hd__inv_4\ncl{k} clk{k} 0 5f" for k in range(8)],
-        "xldiv clkdiv 0 0 vdd vdd odiv sky130_fd_sc_hd__inv_4",
+        *(["xldiv clkdiv 0 0 vdd vdd odiv sky130_fd_sc_hd__inv_4"] if divider_load else []),
         "cldiv clkdiv 0 5f",
     ]
     return "\n".join(lines) + "\n"

@@ -183,6 +183,14 @@ def run(deck_text, folder, name="run"):
     return text
 
 
+def analysis_temperatures(log):
+    """Temperatures (C) at which ngspice ran the analyses of a log, in order."""
+    found = [float(value) for value in re.findall(r"^\s*Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)", log, re.M)]
+    if not found:
+        raise ValueError("the log names no analysis temperature")
+    return found
+
+
 def read_columns(path, names):
     """Read a wrdata file. ngspice writes each vector with its own scale column, so
     an n-vector file holds 2n columns; the scale is taken from the first."""

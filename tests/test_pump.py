@@ -8,6 +8,7 @@ BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 spec = importlib.util.spec_from_file_location("pump_bench", BENCH)
 pump = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(pump)
+ngspice = pump.ngspice
 
 US = 1e-6
 
@@ -102,9 +103,9 @@ def test_code_step_deck_steps_each_bit_once():
 def test_analysis_temperatures_in_order():
     log = ("Circuit: * pump\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
            "No. of Data Rows : 5\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
-    assert pump.analysis_temperatures(log) == [-40.0, 125.0]
+    assert ngspice.analysis_temperatures(log) == [-40.0, 125.0]
     with pytest.raises(ValueError, match="no analysis temperature"):
-        pump.analysis_temperatures("Circuit: * pump\nNo. of Data Rows : 5\n")
+        ngspice.analysis_temperatures("Circuit: * pump\nNo. of Data Rows : 5\n")
 
 
 def test_currents_deck_runs_every_code_and_the_asked_temperature():
